@@ -1,0 +1,46 @@
+CONFIG := signoff/wavrix.toml
+CORNER := tt_0v70_25c
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists test measure-test signoff settle cell step-check tuning plots results clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder under HOME, and runs started in the same second can collide
+build/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o ../$(@D) $*.sch
+	@test -s $@
+
+test: netlists measure-test signoff
+
+measure-test:
+	python3 -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+settle: netlists
+	signoff sim $(CONFIG) settle --corner $(CORNER)
+
+cell: netlists
+	signoff sim $(CONFIG) cell --corner $(CORNER)
+
+# the settle testbench with its largest time step halved, recorded once in doc/
+step-check: netlists
+	signoff sim $(CONFIG) settle --corner $(CORNER) -D step=0.5
+
+tuning: netlists
+	signoff sim $(CONFIG) tuning --corner $(CORNER)
+
+plots:
+	python3 bench/plots.py
+
+results:
+	python3 bench/results.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,390 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+DIRECTIONS = ("rise", "fall")
+
+
+def _vector_key(name):
+    key = name.strip().lower()
+    match = re.fullmatch(r"v\((.+)\)", key)
+    if match:
+        return match.group(1)
+    match = re.fullmatch(r"i\((.+)\)", key)
+    if match:
+        return match.group(1) + "#branch"
+    return key
+
+
+def _edges(values, what, minimum=0):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise ValueError(f"{what} must be a one-dimensional array")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{what} contains a non-finite value")
+    if array.size > 1 and np.any(np.diff(array) <= 0):
+        raise ValueError(f"{what} are not strictly increasing")
+    if array.size < minimum:
+        raise ValueError(f"{what}: {array.size} found, at least {minimum} needed")
+    return array
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata table (wr_singlescale, wr_vecnames, numdgt=15) by vector name, plus "time"."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+
+    header = lines[0].split()
+    if not header or _vector_key(header[0]) != "time":
+        raise ValueError(f"{path}: first column is not time (header {lines[0].strip()!r})")
+    keys = [_vector_key(name) for name in header]
+    columns = {}
+    for name in names:
+        key = _vector_key(name)
+        if key not in keys:
+            raise ValueError(f"{path}: vector {name!r} not in header {header}")
+        columns[name] = keys.index(key)
+    if len(lines) < 3:
+        raise ValueError(f"{path}: fewer than two data rows")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        cells = line.split()
+        if len(cells) != len(header):
+            raise ValueError(f"{path}:{number}: {len(cells)} columns, header has {len(header)}")
+        try:
+            rows.append([float(cell) for cell in cells])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: non-numeric cell in {line.strip()!r}") from None
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        row = int(np.argwhere(~np.isfinite(table))[0][0]) + 2
+        raise ValueError(f"{path}:{row}: NaN or infinite value")
+    time = table[:, 0]
+    if np.any(np.diff(time) <= 0):
+        row = int(np.argmax(np.diff(time) <= 0)) + 3
+        raise ValueError(f"{path}:{row}: time does not increase (set numdgt=15 before wrdata)")
+
+    result = {"time": time}
+    for name, column in columns.items():
+        result[name] = table[:, column]
+    return result
+
+
+def crossings(time, values, level, direction):
+    """Linearly interpolated times where values cross level, direction 'rise' or 'fall'."""
+    if direction not in DIRECTIONS:
+        raise ValueError(f"direction must be 'rise' or 'fall', not {direction!r}")
+    time = _edges(time, "time", minimum=2)
+    values = np.asarray(values, dtype=float)
+    if values.shape != time.shape:
+        raise ValueError(f"{values.shape[0] if values.ndim else 0} values for {time.size} time points")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("values contain a non-finite sample")
+
+    above = values >= level
+    if direction == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    v0, v1 = values[index], values[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def phase_errors(reference_edges, feedback_edges):
+    """e_k = t_feedback - t_reference for the feedback edge nearest each reference edge (positive: ring late)."""
+    reference = _edges(reference_edges, "reference edges", minimum=2)
+    feedback = _edges(feedback_edges, "feedback edges", minimum=1)
+
+    intervals = np.diff(reference)
+    half_period = 0.5 * np.append(intervals, intervals[-1])
+    errors = np.empty(reference.size)
+    for k, t_reference in enumerate(reference):
+        nearest = feedback[np.argmin(np.abs(feedback - t_reference))]
+        if abs(nearest - t_reference) >= half_period[k]:
+            raise ValueError(
+                f"no feedback edge within half a period of the reference edge at {t_reference:.6e} s")
+        errors[k] = nearest - t_reference
+    return errors
+
+
+def edges_per_period(reference_edges, ring_edges, shift=0.0):
+    """Ring edges in each interval [t_ref(k) + shift, t_ref(k+1) + shift)."""
+    if not math.isfinite(shift):
+        raise ValueError(f"shift must be finite, not {shift}")
+    reference = _edges(reference_edges, "reference edges", minimum=2) + shift
+    ring = _edges(ring_edges, "ring edges")
+    positions = np.searchsorted(ring, reference, side="left")
+    return np.diff(positions)
+
+
+def lock_judgement(errors, counts, expected_count, limit, last):
+    """1 when the last periods all hold expected_count cycles and |e_k| < limit, else 0."""
+    errors = np.asarray(errors, dtype=float)
+    counts = np.asarray(counts)
+    if last < 1:
+        raise ValueError(f"last must be at least 1, not {last}")
+    if limit <= 0:
+        raise ValueError(f"limit must be positive, not {limit}")
+    if errors.size < last or counts.size < last:
+        raise ValueError(
+            f"{min(errors.size, counts.size)} periods available, {last} needed for the judgement")
+    if not np.all(np.isfinite(errors[-last:])):
+        raise ValueError("phase errors contain a non-finite value")
+    held = np.all(counts[-last:] == expected_count) and np.all(np.abs(errors[-last:]) < limit)
+    return 1 if held else 0
+
+
+def _replaced_indices(out_edges, reference):
+    indices = np.searchsorted(out_edges, reference, side="left")
+    if np.any(indices >= out_edges.size):
+        raise ValueError("no output edge after the last reference edge")
+    following = np.append(reference[1:], np.inf)
+    if np.any(out_edges[indices] >= following):
+        k = int(np.argmax(out_edges[indices] >= following))
+        raise ValueError(f"no output edge between reference edges {k} and {k + 1}")
+    return indices
+
+
+def _check_cycles(indices, cycles):
+    counts = np.diff(indices)
+    if cycles is not None and np.any(counts != cycles):
+        k = int(np.argmax(counts != cycles))
+        raise ValueError(f"{counts[k]} output cycles in reference period {k}, expected {cycles}")
+    if np.any(counts < 2):
+        raise ValueError("a reference period holds fewer than two output cycles")
+    return counts
+
+
+def replaced_period_offset(out_edges, reference_edges, cycles):
+    """Per reference edge after the first, the replaced cycle's period less the mean of the other cycles (positive: replaced cycle long)."""
+    out = _edges(out_edges, "output edges", minimum=2)
+    reference = _edges(reference_edges, "reference edges", minimum=2)
+    indices = _replaced_indices(out, reference)
+    _check_cycles(indices, cycles)
+
+    offsets = np.empty(reference.size - 1)
+    for k in range(1, reference.size):
+        replaced = indices[k]
+        periods = np.diff(out[indices[k - 1]:replaced + 1])
+        offsets[k - 1] = periods[-1] - periods[:-1].mean()
+    return offsets
+
+
+def direct_offset(out_edges, a_edges, reference_edges, cycles=None):
+    """Per reference edge after the first, the replaced OUT edge less the natural edge predicted from A (positive: replaced edge late)."""
+    out = _edges(out_edges, "output edges", minimum=2)
+    natural = _edges(a_edges, "A edges", minimum=2)
+    reference = _edges(reference_edges, "reference edges", minimum=2)
+    indices = _replaced_indices(out, reference)
+    _check_cycles(indices, cycles)
+
+    def nearest_a(t_out):
+        position = np.argmin(np.abs(natural - t_out))
+        return natural[position]
+
+    offsets = np.empty(reference.size - 1)
+    for k in range(1, reference.size):
+        others = out[indices[k - 1] + 1:indices[k]]
+        delays = np.array([t - nearest_a(t) for t in others])
+        replaced = out[indices[k]]
+        offsets[k - 1] = replaced - (nearest_a(replaced) + delays.mean())
+    return offsets
+
+
+def spur_dbc(edges, reference_edges, cycles, fout):
+    """Reference spur in dBc from the time-interval error of the output edges against the reference grid."""
+    out = _edges(edges, "output edges", minimum=2)
+    reference = _edges(reference_edges, "reference edges", minimum=2)
+    if fout <= 0:
+        raise ValueError(f"fout must be positive, not {fout}")
+    indices = _replaced_indices(out, reference)
+    _check_cycles(indices, cycles)
+
+    # only the grid's offset is fitted, because a fitted slope would absorb the sawtooth itself
+    n = np.arange(cycles)
+    phases = []
+    for k in range(reference.size - 1):
+        spacing = (reference[k + 1] - reference[k]) / cycles
+        times = out[indices[k]:indices[k + 1]]
+        residual = times - n * spacing
+        phases.append(2 * math.pi * fout * (residual - residual.mean()))
+    phi = np.concatenate(phases)
+    index = np.arange(phi.size)
+    c1 = np.mean(phi * np.exp(-2j * math.pi * index / cycles))
+    if abs(c1) == 0:
+        raise ValueError("no phase modulation at the reference frequency")
+    return 20 * math.log10(abs(c1))
+
+
+def half_cycle_error(rise_edges, fall_edges, reference_edges, period):
+    """Worst |half-cycle - period/2| outside the two half-cycles that share each replaced rising edge."""
+    rises = _edges(rise_edges, "rising edges", minimum=2)
+    falls = _edges(fall_edges, "falling edges", minimum=2)
+    reference = _edges(reference_edges, "reference edges", minimum=2)
+    if period <= 0:
+        raise ValueError(f"period must be positive, not {period}")
+
+    times = np.concatenate([rises, falls])
+    rising = np.concatenate([np.ones(rises.size, bool), np.zeros(falls.size, bool)])
+    order = np.argsort(times, kind="stable")
+    times, rising = times[order], rising[order]
+    if np.any(rising[1:] == rising[:-1]):
+        k = int(np.argmax(rising[1:] == rising[:-1]))
+        raise ValueError(f"rising and falling edges do not alternate near {times[k]:.6e} s")
+
+    replaced = rises[_replaced_indices(rises, reference)]
+    first = np.searchsorted(times, replaced[0])
+    last = np.searchsorted(times, replaced[-1])
+    halves = np.diff(times[first:last + 1])
+    starts = times[first:last]
+    ends = times[first + 1:last + 1]
+    keep = ~(np.isin(starts, replaced) | np.isin(ends, replaced))
+    if not np.any(keep):
+        raise ValueError("no half-cycle outside the replaced cycles")
+    return float(np.max(np.abs(halves[keep] - period / 2)))
+
+
+def settling_time(times, errors, tolerance):
+    """Time of the first sample after which every error stays within tolerance of the final value."""
+    times = _edges(times, "times", minimum=4)
+    errors = np.asarray(errors, dtype=float)
+    if errors.shape != times.shape:
+        raise ValueError(f"{errors.size} errors for {times.size} times")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("errors contain a non-finite value")
+    if tolerance <= 0:
+        raise ValueError(f"tolerance must be positive, not {tolerance}")
+
+    quarter = errors.size // 4
+    final = errors[-quarter:].mean()
+    outside = np.flatnonzero(np.abs(errors - final) > tolerance)
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    if first > errors.size - quarter:
+        raise ValueError(
+            f"not settled within {tolerance:.3e} of {final:.3e} before the last quarter of the run")
+    return float(times[first])
+
+
+def average_power(time, current, vdd, start, stop):
+    """Time average of |current| * vdd over [start, stop]."""
+    time = _edges(time, "time", minimum=2)
+    current = np.asarray(current, dtype=float)
+    if current.shape != time.shape:
+        raise ValueError(f"{current.size} current samples for {time.size} time points")
+    if not np.all(np.isfinite(current)):
+        raise ValueError("current contains a non-finite sample")
+    if not start < stop:
+        raise ValueError(f"window start {start} is not before stop {stop}")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window {start}..{stop} s lies outside the data {time[0]}..{time[-1]} s")
+
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    magnitude = np.interp(grid, time, np.abs(current))
+    charge = np.sum(0.5 * (magnitude[1:] + magnitude[:-1]) * np.diff(grid))
+    return float(vdd * charge / (stop - start))
+
+
+def _netlist_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        line = re.split(r"\s[$;]|^[$;]", line)[0].rstrip()
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError("continuation line with nothing to continue")
+            lines[-1] += " " + line[1:].strip()
+        elif line:
+            lines.append(line)
+    return lines
+
+
+def _tokens(line):
+    line = re.sub(r"\{[^}]*\}", lambda match: re.sub(r"\s+", "", match.group(0)), line)
+    line = re.sub(r"\s*=\s*", "=", line)
+    return line.split()
+
+
+def _parse_subcircuits(text):
+    subcircuits = {}
+    stack = []
+    in_control = False
+    for line in _netlist_lines(text):
+        word = line.split()[0].lower()
+        if in_control:
+            in_control = word != ".endc"
+            continue
+        if word == ".control":
+            in_control = True
+        elif word == ".subckt":
+            tokens = line.split()
+            if len(tokens) < 2:
+                raise ValueError(f"subcircuit without a name: {line!r}")
+            name = tokens[1].lower()
+            if name in subcircuits:
+                raise ValueError(f"subcircuit {tokens[1]} is defined twice")
+            subcircuits[name] = []
+            stack.append(name)
+        elif word == ".ends":
+            if not stack:
+                raise ValueError(f".ends without .subckt: {line!r}")
+            stack.pop()
+        elif stack and word[0] in "nmx":
+            subcircuits[stack[-1]].append(line)
+    if stack:
+        raise ValueError(f"subcircuit {stack[-1]} has no .ends")
+    return subcircuits
+
+
+def count_devices(netlist_text, top):
+    """N (BSIM-CMG) and M device instances in the flattened hierarchy under subcircuit top."""
+    subcircuits = _parse_subcircuits(netlist_text)
+    totals = {}
+
+    def expand(name, path):
+        if name not in subcircuits:
+            raise ValueError(f"subcircuit {name} is instanced under {'/'.join(path)} but not defined")
+        if name in path:
+            raise ValueError(f"subcircuit {name} instances itself through {'/'.join(path)}")
+        for line in subcircuits[name]:
+            tokens = _tokens(line)
+            kind = tokens[0][0].lower()
+            if kind in "nm":
+                copies = 1
+                for token in tokens[1:]:
+                    if token.lower().startswith("m="):
+                        value = token[2:]
+                        if not value.isdigit() or int(value) < 1:
+                            raise ValueError(
+                                f"device {tokens[0]} in {name} has a multiplier {value!r}, not a whole number")
+                        copies = int(value)
+                totals[kind.upper()] = totals.get(kind.upper(), 0) + copies
+                continue
+            if any(token.lower().startswith("m=") for token in tokens[1:]):
+                raise ValueError(f"m= on subcircuit instance {tokens[0]} in {name}")
+            positional = [token for token in tokens[1:]
+                          if "=" not in token and token.lower() != "params:"]
+            if not positional:
+                raise ValueError(f"instance {tokens[0]} in {name} names no subcircuit")
+            expand(positional[-1].lower(), path + [name])
+
+    if top.lower() not in subcircuits:
+        raise ValueError(f"subcircuit {top} is not defined")
+    expand(top.lower(), [])
+    return {"N": totals.get("N", 0), "M": totals.get("M", 0)}
+
+
+def count_finfets(netlist_text, top):
+    """N and M device instances together under subcircuit top."""
+    devices = count_devices(netlist_text, top)
+    return devices["N"] + devices["M"]

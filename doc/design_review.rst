@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who worked concrete cases through it and reported
+only the faults they could show. A second reading of the plan added the cases R2-1 to R2-4. Each fault
+below is stated with its failing case, its severity and its fix, and the last column names the test or
+run that covers it. Where that test belongs to a later step, the step is named and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 36 8 30 19
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - Only ring 1 is replaced, and the three coupled rings keep about a third of each correction
+       (β ≈ 1/3). At g = 0.2 the sampled loop has a damping of 0.15 and a 10 ps step overshoots by
+       29 %.
+     - high
+     - β is measured at every corner, the loop is written as
+       e(k+1) = (1 − β)·e(k) + 16·T0 − Tref − p·e(k), and g ≤ 0.06 sets a damping of 0.6.
+     - the ``blocks`` bench and the model step row (next step); the ``settle`` bench shows the
+       transistor loop's settling now
+   * - DR-2
+     - A SEL window of one whole ring period holds REF's level into the next half-cycle, so the
+       replaced half-cycle is 65 ps instead of 125 ps at 4 GHz while the PFD still nulls.
+     - high
+     - SEL opens from the ring-1 tap 0.2·T0 before the natural edge and closes at the tap 0.2·T0
+       after it, retimed from the taps so that the counter's delay cannot move it.
+     - ``settle``: ring-1 edges per period and the worst half-cycle error outside the replaced
+       cycle
+   * - DR-3
+     - The ring swings to VR, below VDD. REF entering the VR mux with full overdrive lands 5 to
+       10 ps early, and VDD logic reading the taps skews rise against fall by 4 to 8 ps.
+     - high
+     - REF enters the mux through a VR stage matched to a ring stage, and the taps leave through
+       level-restoring buffers with matched rise and fall.
+     - ``settle`` (offset at the mux output); ``ccro_mc`` at PH (next step)
+   * - DR-4
+     - In a noiseless lock e(k) sits on one side of zero, so lock judged on EL's sign reads a
+       locked loop as lost and restarts the search over and over.
+     - high
+     - Lock is judged by magnitude: INWIN, asserted when REF falls within ±12 ps of FB, counted
+       over N periods; EL serves the band search only.
+     - logic bench case with a held one-sided offset (next step)
+   * - DR-5
+     - 32 bands of 2.2 % give 1.96× where a voltage-fed ring needs 2.09×, and the plan called an
+       end band a calibration failure.
+     - high
+     - The band code has at least 40 monotonic bands of at most 2.2 % with spare bands at both
+       ends, and an end band only saturates tracking. The ring is current-fed, which narrows its
+       spread, and the code has eight bits (see R2-1).
+     - range rows of the ``blocks`` bench (next step)
+   * - DR-6
+     - An uncompensated 2.2 % band step adds 16·Δf/f·T0 in every period and, with β ≈ 1/3, peaks
+       past half a ring period and slips.
+     - high
+     - Each tracking step is taken as four fine steps of the two low band bits, one loop time
+       constant apart.
+     - drift_no_slip in the model and a band step on transistors at ss hot (next step)
+   * - DR-7
+     - The full transistor loop takes 30 to 60 CPU minutes a settle, and seven of them cannot fit
+       in CI.
+     - high
+     - One full transistor settle at typical in CI, the other corners split into a fitted
+       behavioural settle and ten transistor cycles, PH loads as clock-input replicas, at most
+       450 FinFETs.
+     - ``settle`` prints its FinFET count and CPU time
+   * - DR-8
+     - A mux 1 ps slower than a dcell in every ring lands 0.93 ps on two spacings, and the random
+       spread pushes the worst spacing past 0.3 tq in 13 % of seed sets.
+     - medium
+     - repmux within 0.4 ps of a dcell, rise against fall within 0.3 ps, σ ≤ 0.45 ps per spacing.
+     - ``cell`` prints the repmux-to-dcell delay difference; ``ccro_mc`` (next step)
+   * - DR-9
+     - Two clocked comparators with 28 mV σ each leave one band of window margin short of 3σ, so
+       the band steps back and forth.
+     - medium
+     - Size the window for two band spans plus 3σ of the thresholds' difference and 3σ of a finger
+       step, from a fixed-seed mismatch run.
+     - mismatch run of vcwin and the fingers (make target, next step)
+   * - DR-10
+     - The static offset's sawtooth and the VCTRL ripple are coherent, so 3 ps at 4.8 GHz with
+       −45 dBc of ripple gives −34.0 dBc.
+     - medium
+     - Budget the offset at 2.5 ps at 4.8 GHz and the ripple at −49.5 dBc or below.
+     - ref_spur of the ``loop`` bench (next step); ``settle`` prints the spur at typical
+   * - DR-11
+     - cspread applied to the 0.5 fF ring-node wire loads would cost several bands at ss.
+     - low
+     - {rspread} and {cspread} scale the design's resistors and capacitors only, {wire} scales the
+       wire loads.
+     - the netlists: every wire load is written with {wire} and every design R and C with a spread
+   * - R2-1
+     - A one-band tracking step of 2.2 % at 4.8 GHz adds 0.35·T0 of error a period and slips, and
+       six band bits cannot express the four finer steps that would avoid it.
+     - high
+     - The bias takes eight band bits, BAND[7:2] coarse and BAND[1:0] quarter steps, and tracking
+       takes each band step as four fine steps. A band step on transistors at ss hot is a required
+       run.
+     - the bias's code sweep (``blocks``, next step) and the transistor band step (make target,
+       next step)
+   * - R2-2
+     - Charge-pump sources with 20 mV threshold offsets differ by about 28 % one-sigma, which with a
+       30 ps reset pulse gives 8.5 ps of static offset against 0.8 ps budgeted.
+     - high
+     - Offset and spur figures include fixed-seed mismatch of pfd, cp and the mux paths, and the
+       offset is cancelled in the structure if the mismatch run confirms it.
+     - still open: the mismatch run of the loop (pending)
+   * - R2-3
+     - A band search that releases the divider only once decides later bits on phase left by
+       earlier trials, ends out of VCTRL's reach and waits with LOCK low and no flag.
+     - high
+     - The divider restarts on a REF edge before each bit and the first comparison decides it. If
+       lock is not declared within a set time after the loop closes, the search runs again and
+       repeated failure raises a flag.
+     - the logic bench (next step)
+   * - R2-4
+     - The replaced cycle's period at ring 1 reads only part of the offset, because the coupling
+       pulls the replaced edge back towards rings 2 and 3 within a few stages.
+     - medium
+     - The offset is measured directly, as the replaced edge at the mux output less the natural
+       edge at A plus the mean A-to-output delay of the other cycles. The period reading is
+       printed beside it.
+     - ``settle`` prints offset_ps (direct) and offset_period_ps

@@ -1,0 +1,1 @@
+.param wire=2

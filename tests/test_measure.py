@@ -1,0 +1,361 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "bench"))
+
+import measure  # noqa: E402
+
+TREF = 4e-9
+CYCLES = 16
+PS = 1e-12
+
+
+def reference(count=8, period=TREF, start=1e-9):
+    return start + period * np.arange(count)
+
+
+def locked_output(ref, ring_period, replaced_delay=0.0, cycles=CYCLES):
+    edges = [t + replaced_delay + n * ring_period for t in ref for n in range(cycles)]
+    return np.array(edges)
+
+
+# read_table
+
+def test_read_table_columns_and_names():
+    table = measure.read_table(CASES / "table_ok.txt", ["v(out)", "ref", "i(vdd)"])
+    assert np.allclose(table["time"], [0, 1e-12, 3e-12], atol=1e-18)
+    assert np.allclose(table["v(out)"], [0.7, 0.35, 0.0])
+    assert np.allclose(table["ref"], [0.0, 0.35, 0.7])
+    assert np.allclose(table["i(vdd)"], [-1e-3, -2e-3, -3e-3])
+
+
+def test_read_table_vdd_branch_alias():
+    table = measure.read_table(CASES / "table_ok.txt", ["vdd#branch"])
+    assert table["vdd#branch"][2] == pytest.approx(-3e-3)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing.txt", "no such file"),
+    ("table_empty.txt", "empty"),
+    ("table_header_only.txt", "fewer than two"),
+    ("table_text_cell.txt", "non-numeric"),
+    ("table_short_row.txt", "columns"),
+    ("table_nan.txt", "NaN"),
+    ("table_time_back.txt", "time does not increase"),
+    ("table_no_header.txt", "not time"),
+])
+def test_read_table_rejects(name, message):
+    with pytest.raises(ValueError, match=message):
+        measure.read_table(CASES / name, ["v(ref)"])
+
+
+def test_read_table_missing_vector():
+    with pytest.raises(ValueError, match="v\\(sel\\)"):
+        measure.read_table(CASES / "table_ok.txt", ["v(out)", "v(sel)"])
+
+
+# crossings
+
+def triangle():
+    time = np.array([0.0, 10e-12, 20e-12, 30e-12, 40e-12])
+    values = np.array([0.0, 0.7, 0.0, 0.7, 0.0])
+    return time, values
+
+
+def test_crossings_rise_and_fall():
+    time, values = triangle()
+    assert np.allclose(measure.crossings(time, values, 0.175, "rise"), [2.5e-12, 22.5e-12], atol=1e-18)
+    assert np.allclose(measure.crossings(time, values, 0.175, "fall"), [17.5e-12, 37.5e-12], atol=1e-18)
+
+
+def test_crossings_sample_on_level_counts_once():
+    time = np.array([0.0, 1e-12, 2e-12, 3e-12])
+    values = np.array([0.0, 0.35, 0.35, 0.7])
+    assert np.allclose(measure.crossings(time, values, 0.35, "rise"), [1e-12], atol=1e-18)
+
+
+def test_crossings_rejects():
+    time, values = triangle()
+    with pytest.raises(ValueError, match="direction"):
+        measure.crossings(time, values, 0.35, "up")
+    with pytest.raises(ValueError, match="values"):
+        measure.crossings(time, values[:-1], 0.35, "rise")
+    bad = values.copy()
+    bad[2] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        measure.crossings(time, bad, 0.35, "rise")
+    with pytest.raises(ValueError, match="increasing"):
+        measure.crossings(time[::-1], values, 0.35, "rise")
+
+
+# phase_errors
+
+def test_phase_errors_sign_and_nearest():
+    ref = reference(4)
+    offsets = np.array([3.0, -5.0, 0.5, -0.25]) * PS
+    ring = np.concatenate([ref + offsets, ref + 250 * PS, ref - 250 * PS])
+    errors = measure.phase_errors(ref, np.sort(ring))
+    assert np.allclose(errors, offsets, atol=1e-18)
+
+
+def test_phase_errors_missing_edge():
+    ref = reference(4)
+    feedback = np.delete(ref + 2 * PS, 2)
+    with pytest.raises(ValueError, match="half a period"):
+        measure.phase_errors(ref, feedback)
+
+
+def test_phase_errors_too_few_reference_edges():
+    with pytest.raises(ValueError, match="reference edges"):
+        measure.phase_errors([1e-9], [1e-9])
+
+
+# edges_per_period
+
+def test_edges_per_period_counts():
+    ref = reference(4)
+    ring = locked_output(ref[:3], TREF / 16)
+    ring = np.delete(ring, 20)
+    assert list(measure.edges_per_period(ref, ring)) == [16, 15, 16]
+
+
+def test_edges_per_period_shift_avoids_straddle():
+    ref = reference(4)
+    sides = np.repeat([-0.5, 0.5, -0.5, -0.5], CYCLES) * PS
+    ring = locked_output(ref, TREF / 16) + sides
+    assert list(measure.edges_per_period(ref, ring)) == [15, 17, 16]
+    assert list(measure.edges_per_period(ref, ring, shift=TREF / 32)) == [16, 16, 16]
+
+
+# lock_judgement
+
+def test_lock_judgement():
+    errors = np.array([40, 20, 9, -9.5, 3, 1]) * PS
+    counts = np.array([15, 17, 16, 16, 16])
+    assert measure.lock_judgement(errors, counts, 16, 10 * PS, 3) == 1
+    assert measure.lock_judgement(errors, counts, 16, 10 * PS, 4) == 0
+    assert measure.lock_judgement(-errors, counts, 16, 10 * PS, 3) == 1
+    assert measure.lock_judgement(errors, counts, 16, 9 * PS, 3) == 0
+    assert measure.lock_judgement(errors, counts, 8, 10 * PS, 3) == 0
+
+
+def test_lock_judgement_too_few_periods():
+    with pytest.raises(ValueError, match="periods"):
+        measure.lock_judgement(np.zeros(6), np.full(5, 16), 16, 10 * PS, 6)
+
+
+# replaced_period_offset
+
+def test_replaced_period_offset_sign_and_size():
+    ref = reference(6)
+    out = locked_output(ref, 249.5 * PS, replaced_delay=6 * PS)
+    offsets = measure.replaced_period_offset(out, ref, CYCLES)
+    assert offsets.size == 5
+    assert np.allclose(offsets, 8 * PS, atol=1e-16)
+
+    fast = locked_output(ref, 250.5 * PS, replaced_delay=6 * PS)
+    assert np.allclose(measure.replaced_period_offset(fast, ref, CYCLES), -8 * PS, atol=1e-16)
+
+
+def test_replaced_period_offset_wrong_count():
+    ref = reference(4)
+    out = np.delete(locked_output(ref, 250 * PS), 20)
+    with pytest.raises(ValueError, match="output cycles"):
+        measure.replaced_period_offset(out, ref, CYCLES)
+
+
+# direct_offset
+
+def replaced_ring(ref, natural_error, a_to_out, ref_to_out, period=250 * PS):
+    a_edges, out_edges = [], []
+    for t in ref:
+        for n in range(CYCLES):
+            a_edges.append(t + natural_error + n * period)
+            out_edges.append(t + ref_to_out if n == 0 else a_edges[-1] + a_to_out)
+    return np.array(a_edges), np.array(out_edges)
+
+
+def test_direct_offset_sign_and_size():
+    ref = reference(5)
+    a_edges, out_edges = replaced_ring(ref, -3 * PS, 6 * PS, 7 * PS)
+    offsets = measure.direct_offset(out_edges, a_edges, ref, cycles=CYCLES)
+    assert offsets.size == 4
+    assert np.allclose(offsets, 4 * PS, atol=1e-16)
+
+    a_edges, out_edges = replaced_ring(ref, 3 * PS, 6 * PS, 5 * PS)
+    assert np.allclose(measure.direct_offset(out_edges, a_edges, ref), -4 * PS, atol=1e-16)
+
+
+def test_direct_offset_wrong_count():
+    ref = reference(4)
+    a_edges, out_edges = replaced_ring(ref, 0, 6 * PS, 6 * PS)
+    with pytest.raises(ValueError, match="output cycles"):
+        measure.direct_offset(np.delete(out_edges, 5), a_edges, ref, cycles=CYCLES)
+
+
+def test_direct_offset_no_output_edge():
+    ref = reference(4)
+    a_edges, out_edges = replaced_ring(ref, 0, 6 * PS, 6 * PS)
+    with pytest.raises(ValueError, match="no output edge"):
+        measure.direct_offset(out_edges[out_edges < ref[-1]], a_edges, ref)
+
+
+# spur_dbc
+
+def sawtooth_edges(ref, slope):
+    edges = []
+    for k in range(ref.size - 1):
+        spacing = (ref[k + 1] - ref[k]) / CYCLES
+        edges.extend(ref[k] + n * (spacing + slope) for n in range(CYCLES))
+    edges.append(ref[-1])
+    return np.array(edges)
+
+
+def test_spur_dbc_sawtooth():
+    fout = 4e9
+    slope = 0.1 * PS
+    ref = reference(9)
+    spur = measure.spur_dbc(sawtooth_edges(ref, slope), ref, CYCLES, fout)
+    exact = 20 * math.log10(2 * math.pi * fout * slope / (2 * math.sin(math.pi / CYCLES)))
+    assert spur == pytest.approx(exact, abs=0.01)
+    peak_to_peak = (CYCLES - 1) * slope
+    assert spur == pytest.approx(20 * math.log10(fout * peak_to_peak), abs=1.0)
+
+    double = measure.spur_dbc(sawtooth_edges(ref, 2 * slope), ref, CYCLES, fout)
+    assert double - spur == pytest.approx(6.02, abs=0.01)
+    negative = measure.spur_dbc(sawtooth_edges(ref, -slope), ref, CYCLES, fout)
+    assert negative == pytest.approx(spur, abs=0.01)
+
+
+def test_spur_dbc_ignores_reference_frequency_offset():
+    fout = 4e9
+    slope = 0.1 * PS
+    nominal = reference(9)
+    offset = reference(9, period=TREF * 1.01)
+    spur = measure.spur_dbc(sawtooth_edges(nominal, slope), nominal, CYCLES, fout)
+    shifted = measure.spur_dbc(sawtooth_edges(offset, slope), offset, CYCLES, fout)
+    assert shifted == pytest.approx(spur, abs=0.01)
+
+
+def test_spur_dbc_rejects():
+    ref = reference(5)
+    edges = sawtooth_edges(ref, 0.1 * PS)
+    with pytest.raises(ValueError, match="output cycles"):
+        measure.spur_dbc(np.delete(edges, 3), ref, CYCLES, 4e9)
+    with pytest.raises(ValueError, match="fout"):
+        measure.spur_dbc(edges, ref, CYCLES, 0.0)
+
+
+# half_cycle_error
+
+def ring_halves(ref, period, errors):
+    rises, falls = [], []
+    for t in ref:
+        for n in range(CYCLES):
+            rises.append(t + n * period)
+            falls.append(t + n * period + period / 2 + errors.get(len(falls), 0.0))
+    return np.array(rises), np.array(falls)
+
+
+@pytest.mark.parametrize("first, second", [(0.8, -0.5), (-0.5, 0.8)])
+def test_half_cycle_error_picks_worst(first, second):
+    ref = reference(3)
+    period = TREF / CYCLES
+    rises, falls = ring_halves(ref, period, {5: first * PS, 21: second * PS})
+    worst = measure.half_cycle_error(rises, falls, ref, period)
+    assert worst == pytest.approx(0.8 * PS, abs=1e-16)
+
+
+def test_half_cycle_error_skips_replaced_cycle():
+    ref = reference(3)
+    period = TREF / CYCLES
+    rises, falls = ring_halves(ref, period, {17: 0.3 * PS})
+    rises[16] += 20 * PS
+    worst = measure.half_cycle_error(rises, falls, ref, period)
+    assert worst == pytest.approx(0.3 * PS, abs=1e-16)
+
+
+def test_half_cycle_error_rejects():
+    ref = reference(3)
+    period = TREF / CYCLES
+    rises, falls = ring_halves(ref, period, {5: 0.8 * PS})
+    with pytest.raises(ValueError, match="alternate"):
+        measure.half_cycle_error(rises, np.delete(falls, 7), ref, period)
+    with pytest.raises(ValueError, match="reference edges"):
+        measure.half_cycle_error(rises, falls, ref[:1], period)
+
+
+# settling_time
+
+def test_settling_time_decay():
+    k = np.arange(40)
+    times = k * TREF
+    errors = 10 * PS * 0.7 ** k
+    assert measure.settling_time(times, errors, 1 * PS) == pytest.approx(7 * TREF)
+    assert measure.settling_time(times, -errors + 2 * PS, 1 * PS) == pytest.approx(7 * TREF)
+
+
+@pytest.mark.parametrize("late", [12, 20])
+def test_settling_time_last_excursion(late):
+    k = np.arange(40)
+    errors = np.zeros(40)
+    errors[3] = 5 * PS
+    errors[late] = -3 * PS
+    assert measure.settling_time(k * TREF, errors, 1 * PS) == pytest.approx((late + 1) * TREF)
+
+
+def test_settling_time_never_settles():
+    k = np.arange(40)
+    with pytest.raises(ValueError, match="not settled"):
+        measure.settling_time(k * TREF, 5 * PS * (-1.0) ** k, 1 * PS)
+    with pytest.raises(ValueError, match="not settled"):
+        measure.settling_time(k * TREF, k * PS, 1 * PS)
+    with pytest.raises(ValueError, match="times"):
+        measure.settling_time(k[:3] * TREF, k[:3] * PS, 1 * PS)
+
+
+# average_power
+
+def test_average_power():
+    time = np.linspace(0, 10e-9, 10001)
+    current = -1e-3 * np.sin(2 * math.pi * 1e9 * time)
+    power = measure.average_power(time, current, 0.7, 2e-9, 6e-9)
+    assert power == pytest.approx(0.7 * 1e-3 * 2 / math.pi, rel=1e-4)
+    step = np.where(time < 5e-9, 1e-3, 3e-3)
+    assert measure.average_power(time, step, 0.7, 4e-9, 6e-9) == pytest.approx(1.4e-3, rel=1e-3)
+
+
+def test_average_power_rejects():
+    time = np.linspace(0, 10e-9, 101)
+    current = np.full(101, 1e-3)
+    with pytest.raises(ValueError, match="outside"):
+        measure.average_power(time, current, 0.7, 5e-9, 11e-9)
+    with pytest.raises(ValueError, match="before stop"):
+        measure.average_power(time, current, 0.7, 6e-9, 5e-9)
+    current[50] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        measure.average_power(time, current, 0.7, 1e-9, 9e-9)
+
+
+# count_finfets
+
+def test_count_devices_tree():
+    text = (CASES / "count_tree.spice").read_text()
+    assert measure.count_devices(text, "top") == {"N": 12, "M": 4}
+    assert measure.count_finfets(text, "TOP") == 16
+    assert measure.count_finfets(text, "pair") == 6
+
+
+def test_count_finfets_rejects():
+    with pytest.raises(ValueError, match="leaf_typo"):
+        measure.count_finfets((CASES / "count_undefined.spice").read_text(), "top")
+    with pytest.raises(ValueError, match="m="):
+        measure.count_finfets((CASES / "count_multiplier.spice").read_text(), "top")
+    with pytest.raises(ValueError, match="absent"):
+        measure.count_finfets((CASES / "count_tree.spice").read_text(), "absent")

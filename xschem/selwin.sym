@@ -1,0 +1,44 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"}
+V {}
+S {}
+E {}
+B 4 -60 -20 60 220 {}
+T {@symname} -50 -40 0 0 0.25 0.25 {}
+T {@name} -50 -60 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=TAPE dir=in}
+L 4 -80 0 -60 0 {}
+T {TAPE} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=QB0 dir=in}
+L 4 -80 20 -60 20 {}
+T {QB0} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=Y0 dir=in}
+L 4 -80 40 -60 40 {}
+T {Y0} -55 34 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=QB1 dir=in}
+L 4 -80 60 -60 60 {}
+T {QB1} -55 54 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=QB2 dir=in}
+L 4 -80 80 -60 80 {}
+T {QB2} -55 74 0 0 0.15 0.15 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=QB3 dir=in}
+L 4 -80 100 -60 100 {}
+T {QB3} -55 94 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=W dir=out}
+L 4 -80 120 -60 120 {}
+T {W} -55 114 0 0 0.15 0.15 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=SEL dir=out}
+L 4 -80 140 -60 140 {}
+T {SEL} -55 134 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=SELB dir=out}
+L 4 -80 160 -60 160 {}
+T {SELB} -55 154 0 0 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=VDD dir=inout}
+L 4 -80 180 -60 180 {}
+T {VDD} -55 174 0 0 0.15 0.15 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=VSS dir=inout}
+L 4 -80 200 -60 200 {}
+T {VSS} -55 194 0 0 0.15 0.15 {}
