@@ -3,7 +3,7 @@ CORNER := tt_0v70_25c
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test measure-test signoff settle cell step-check tuning plots results clean
+.PHONY: all netlists test measure-test signoff settle cell step-check behavioural tuning plots results clean
 
 all: netlists
 
@@ -32,6 +32,11 @@ cell: netlists
 # the settle testbench with its largest time step halved, recorded once in doc/
 step-check: netlists
 	signoff sim $(CONFIG) settle --corner $(CORNER) -D step=0.5
+
+# the loop closed on the behavioural oscillator, divider, detector and pump
+behavioural:
+	mkdir -p build/behavioural
+	python3 bench/behavioural/run_loop.py --run-dir build/behavioural
 
 tuning: netlists
 	signoff sim $(CONFIG) tuning --corner $(CORNER)

@@ -18,7 +18,7 @@ CYCLES = 16
 SETTLE_PERIODS = 24
 HELD_PERIODS = 16
 LOCK_LIMIT = 10e-12
-START_ERROR = 10e-12
+START_ERROR = -10e-12
 SETTLE_TOLERANCE = 1e-12
 MAX_STEP = 1e-12
 EDGE = 20e-12
@@ -32,13 +32,19 @@ REPLACING = "xmdll.xosc.b"
 REFERENCE = "xmdll.refr"
 FEEDBACK = "xmdll.div"
 CONTROL = "xmdll.vctrl"
-FILTER_ZERO = "xmdll.xlf.zero"
+FILTER_ZERO = "xmdll.xfilter.zero"
 RING_SUPPLY = "xmdll.vr"
 
 # the array starts in its own mode from one state of the 15 nodes, since its operating point is metastable
 RING_HIGH = [1, 3, 6, 8, 11, 13, 14]
-RING_VOLTAGE = 0.43
-RING_START = " ".join(f"v(xmdll.n{k})={RING_VOLTAGE if k in RING_HIGH else 0}" for k in range(15)) + f" v({RING_SUPPLY})={RING_VOLTAGE}"
+RING_GUESS = 0.43
+RING_RUN = 14e-9
+FIRST_CODE = 128
+SECOND_CODE_STEP = 32
+
+
+def ring_start(ring):
+    return " ".join(f"v(xmdll.n{k})={ring if k in RING_HIGH else 0:.4f}" for k in range(15)) + f" v({RING_SUPPLY})={ring:.4f}"
 
 
 def fail(message):
@@ -128,7 +134,7 @@ def run(text, name, env):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     output = log.read_text()
-    for pattern in (r"Timestep too small", r"aborted", r"(?m)^\s*Error", r"error:", r"Undefined parameter"):
+    for pattern in (r"Timestep too small", r"aborted", r"(?m)^\s*Error", r"error:", r"Undefined parameter", r"IC on non-existent node"):
         if re.search(pattern, output):
             fail(f"ngspice run {name} failed ({pattern}); see {log}")
     if done.returncode:
@@ -144,7 +150,7 @@ def table(env, name, vectors):
         fail(f"{name}: {error}")
 
 
-def bias_start(env, code, control):
+def bias_start(env, code, control, ring):
     """Operating point of the bias, pump and window at the given code and control voltage, as initial conditions.
 
     The whole loop has no operating point that ngspice can find (the ring's is metastable), and from rest
@@ -152,7 +158,7 @@ def bias_start(env, code, control):
     """
     name = f"start_{code}_{round(control * 1000)}"
     band = " ".join(f"band{bit}" for bit in reversed(range(BAND_BITS)))
-    lines = ["vdd vdd 0 {vdd}", "iref vdd iref 10u", f"vring vr 0 {RING_VOLTAGE}", f"vcontrol vctrl 0 {control:.5f}",
+    lines = ["vdd vdd 0 {vdd}", "iref vdd iref 10u", f"vring vr 0 {ring:.4f}", f"vcontrol vctrl 0 {control:.5f}",
              f"xbias iref vctrl {band} vr ibp ibn vmid vdd 0 bias",
              "xpump 0 vdd 0 vdd 0 0 vmid ibp ibn vctrl vdd 0 cp",
              "xwindow vctrl 0 vc_hi vc_lo vdd 0 vcwin"]
@@ -175,46 +181,59 @@ def bias_start(env, code, control):
     return " ".join(points + [f"v(vdd)={env['vdd']}"])
 
 
-def ring_frequency(env, code, control):
-    """The free-running ring at a held control voltage, counted over eight cycles of ring 1's output."""
+def ring_frequency(env, code, control, ring):
+    """The free-running ring at a held control voltage: frequency of its last eight cycles, and VR at the end.
+
+    VR starts from a guess and settles with a time constant of about 1.5 ns, so the run lasts 14 ns.
+    """
     name = f"band_{code}_{round(control * 1000)}"
-    body = top(env, code, "0", [], [], []) + f"\nvhold {CONTROL} 0 {control:.4f}\n.ic {RING_START} {bias_start(env, code, control)}"
-    control_lines = f"""save v({OUT})
-tran 0.5p 4n 0 {MAX_STEP} uic
+    body = top(env, code, "0", [], [], []) + f"\nvhold {CONTROL} 0 {control:.4f}\n.ic {ring_start(ring)} {bias_start(env, code, control, ring)}"
+    vectors = f"v({OUT}) v({RING_SUPPLY})"
+    control_lines = f"""save {vectors}
+tran 0.5p {RING_RUN:.3e} 0 {MAX_STEP} uic
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata {name}.txt v({OUT})"""
+wrdata {name}.txt {vectors}"""
     run(deck(env, body, control_lines, "ring frequency"), name, env)
-    data = table(env, name, [f"v({OUT})"])
+    data = table(env, name, [f"v({OUT})", f"v({RING_SUPPLY})"])
     edges = measure.crossings(data["time"], data[f"v({OUT})"], env["vdd"] / 4, "rise")
-    if len(edges) < 12:
-        fail(f"{name}: the ring gave {len(edges)} rising edges in 4 ns")
-    return 8 / (edges[11] - edges[3])
+    if len(edges) < 24:
+        fail(f"{name}: the ring gave {len(edges)} rising edges in {RING_RUN * 1e9:.0f} ns")
+    periods = numpy.diff(edges[-9:])
+    early, late = numpy.mean(periods[:4]), numpy.mean(periods[4:])
+    if abs(late / early - 1) > 1e-3:
+        fail(f"{name}: the ring's period still moves by {abs(late / early - 1) * 100:.2f} % over its last eight cycles")
+    return 1 / numpy.mean(periods), float(data[f"v({RING_SUPPLY})"][-1])
 
 
 def pick_band(env):
     """Measure the ring at VCTRL = VMID for two codes, interpolate to the target, then read the gain there."""
     target = CYCLES * env["fref"]
     vmid = env["vdd"] / 2
-    low, high = 64, 192
-    f_low, f_high = ring_frequency(env, low, vmid), ring_frequency(env, high, vmid)
-    if not f_low < target < f_high:
-        fail(f"codes {low} to {high} at VMID give {f_low / 1e9:.3f} to {f_high / 1e9:.3f} GHz, not {target / 1e9:.3f} GHz")
-    code = round(low + (target - f_low) * (high - low) / (f_high - f_low))
-    f_code = ring_frequency(env, code, vmid)
-    gain = (ring_frequency(env, code, vmid + KV_STEP) - f_code) / KV_STEP
+    f_first, ring_first = ring_frequency(env, FIRST_CODE, vmid, RING_GUESS)
+    second = FIRST_CODE + (SECOND_CODE_STEP if f_first < target else -SECOND_CODE_STEP)
+    f_second, ring_second = ring_frequency(env, second, vmid, ring_first)
+    slope = (f_second - f_first) / (second - FIRST_CODE)
+    if slope <= 0:
+        fail("the band code has no positive gain")
+    code = round(FIRST_CODE + (target - f_first) / slope)
+    if not 0 <= code < 2 ** BAND_BITS:
+        fail(f"no band code reaches {target / 1e9:.3f} GHz (code {code} wanted)")
+    ring = ring_first + (ring_second - ring_first) * (code - FIRST_CODE) / (second - FIRST_CODE)
+    f_code, ring = ring_frequency(env, code, vmid, ring)
+    gain = (ring_frequency(env, code, vmid + KV_STEP, ring)[0] - f_code) / KV_STEP
     if gain <= 0:
         fail("the control voltage has no positive gain")
-    return code, vmid + (target - f_code) / gain, gain, f_code
+    return code, vmid + (target - f_code) / gain, gain, f_code, ring
 
 
-def loop_deck(env, code, preset, first_reference, periods, stop, saves, name):
+def loop_deck(env, code, preset, ring, first_reference, periods, stop, saves, name):
     """The whole loop from preset codes and voltages: the divider is released at START, the pump closes at the first reference edge."""
     vdd, period = env["vdd"], 1 / env["fref"]
     reference = reference_wave(first_reference, period, periods, vdd) if first_reference else "0"
     body = top(env, code, reference, [(START, 1)], [], [(first_reference - period / 4, 1)] if first_reference else [])
-    body += f"\n.ic v({CONTROL})={preset:.5f} v({FILTER_ZERO})={preset:.5f} {RING_START} {bias_start(env, code, preset)}"
+    body += f"\n.ic v({CONTROL})={preset:.5f} v({FILTER_ZERO})={preset:.5f} {ring_start(ring)} {bias_start(env, code, preset, ring)}"
     vectors = " ".join(saves)
     control = f"""save {vectors}
 option klu
@@ -227,16 +246,21 @@ wrdata {name}.txt {vectors}"""
 
 
 def main():
+    global MAX_STEP
+    if len(sys.argv) == 3 and sys.argv[1] == "--step-ps":
+        MAX_STEP = float(sys.argv[2]) * 1e-12
+    elif len(sys.argv) != 1:
+        fail("usage: settle.py [--step-ps PS]")
     env = environment()
     vdd, period = env["vdd"], 1 / env["fref"]
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    code, preset, gain, f_code = pick_band(env)
+    code, preset, gain, f_code, ring = pick_band(env)
 
     # natural edge of the first window, then the reference path's delay
     edges = [f"v({NATURAL})", f"v({REPLACING})", f"v({OUT})"]
     stop = START + (CYCLES + 3) / (CYCLES * env["fref"])
-    run(*loop_deck(env, code, preset, None, 0, stop, edges + ["v(xmdll.sel)"], "window")[:1], "window", env)
+    run(*loop_deck(env, code, preset, ring, None, 0, stop, edges + ["v(xmdll.sel)"], "window")[:1], "window", env)
     data = table(env, "window", edges + ["v(xmdll.sel)"])
     opened = measure.crossings(data["time"], data["v(xmdll.sel)"], vdd / 2, "rise")
     natural = measure.crossings(data["time"], data[f"v({NATURAL})"], vdd / 4, "rise")
@@ -245,10 +269,11 @@ def main():
     inside = natural[natural > opened[0]]
     if not len(inside):
         fail("no natural edge followed the first window")
+    window_lead = inside[0] - opened[0]
     target = inside[0] - START_ERROR
     guess = target - 60e-12
     stop = inside[0] + 100e-12
-    run(loop_deck(env, code, preset, guess, 1, stop, edges, "delay")[0], "delay", env)
+    run(loop_deck(env, code, preset, ring, guess, 1, stop, edges, "delay")[0], "delay", env)
     data = table(env, "delay", edges)
     replacing = measure.crossings(data["time"], data[f"v({REPLACING})"], vdd / 4, "rise")
     replacing = replacing[replacing > guess]
@@ -260,7 +285,7 @@ def main():
     periods = SETTLE_PERIODS + HELD_PERIODS
     stop = first + periods * period + period / 2
     saves = edges + [f"v({REFERENCE})", f"v({FEEDBACK})", f"v({CONTROL})", "i(vdd)"]
-    run(loop_deck(env, code, preset, first, periods + 1, stop, saves, "loop")[0], "loop", env)
+    run(loop_deck(env, code, preset, ring, first, periods + 1, stop, saves, "loop")[0], "loop", env)
     data = table(env, "loop", saves)
     time = data["time"]
     level = vdd / 4
@@ -279,7 +304,11 @@ def main():
     offsets = measure.direct_offset(out_fall, natural, reference, CYCLES)
     period_offsets = measure.replaced_period_offset(out_fall, reference, CYCLES)
     spur = measure.spur_dbc(out_fall[out_fall > reference[-HELD_PERIODS - 1]], reference[-HELD_PERIODS - 1:], CYCLES, CYCLES * env["fref"])
-    settled = measure.settling_time(reference[:-1], errors[:-1], SETTLE_TOLERANCE)
+    try:
+        settled = measure.settling_time(reference[:-1], errors[:-1], SETTLE_TOLERANCE)
+    except ValueError as error:
+        print(f"settle: {error}", file=sys.stderr)
+        settled = None
     power = measure.average_power(time, data["i(vdd)"], vdd, reference[-HELD_PERIODS - 1], reference[-1])
     half = measure.half_cycle_error(out_rise, out_fall, reference[-HELD_PERIODS - 1:], period / CYCLES)
     finfets = measure.count_finfets("\n".join([env["cells"], *(Path(ROOT / "spice" / f"{n}.spice").read_text() for n in LEVELS)]), "mdll")
@@ -289,6 +318,7 @@ def main():
     print(f"band_code = {code}")
     print(f"kv_ghz_per_v = {gain / 1e9:.4f}")
     print(f"vctrl_preset_v = {preset:.4f}")
+    print(f"window_lead_ps = {window_lead * 1e12:.2f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.3f}")
     print(f"final_error_ps = {numpy.mean(errors[held]) * 1e12:.3f}")
     print(f"lock_held = {lock}")
@@ -296,11 +326,13 @@ def main():
     print(f"offset_period_ps = {abs(numpy.mean(period_offsets[held])) * 1e12:.3f}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {power * 1e3:.4f}")
-    print(f"settle_time_ns = {(settled - first) * 1e9:.2f}")
+    if settled is not None:
+        print(f"settle_time_ns = {(settled - first) * 1e9:.2f}")
     print(f"ring_edges_min = {int(min(edge_counts[held]))}")
     print(f"ring_edges_max = {int(max(edge_counts[held]))}")
     print(f"half_cycle_error_ps = {half * 1e12:.3f}")
     print(f"finfet_count = {finfets}")
+    print(f"max_step_ps = {MAX_STEP * 1e12:.3f}")
     print(f"cpu_minutes = {(cpu.ru_utime - usage.ru_utime) / 60:.2f}")
 
 

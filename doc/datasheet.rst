@@ -27,10 +27,13 @@ capacitor into a self-biased inverter, so that it switches at the mean of the no
 Fifteen of them drive the PH outputs, and three more drive the select counter and the detector, so that
 the counter's load moves no phase.
 
-The select counter counts 16 ring cycles on the late tap and opens SEL from the early tap (N5, T0/3
-before the natural edge at N4) to the late tap (N9, T0/15 after it) in the 16th cycle. DIV is the
+The select counter counts 16 ring cycles on the late tap and opens SEL from the early tap (N0, 0.4·T0
+before the natural edge at N4) to the late tap (N9, T0/15 after it) in the 16th cycle. The window logic
+takes about 45 ps to open and 41 ps to close at tt, so the window sits about 40 ps before and 73 ps
+after the natural edge at the mux. DIV is the
 buffered N4 edge gated by the window, and the phase detector compares it with REFR, the reference
-through a replica of the REF stage and a tap buffer. The detector repeats the divider's gate on its
+through a replica of the REF stage and a DC-coupled level restorer whose rising delay matches the tap
+buffer's at tt. The detector repeats the divider's gate on its
 reference input. The charge pump steers its currents between VCTRL and a dump node that a replica loop
 holds at VCTRL, and the loop filter is R in series with C1, in parallel with C2.
 

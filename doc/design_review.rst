@@ -109,8 +109,12 @@ run that covers it. Where that test belongs to a later step, the step is named a
        30 ps reset pulse gives 8.5 ps of static offset against 0.8 ps budgeted.
      - high
      - Offset and spur figures include fixed-seed mismatch of pfd, cp and the mux paths, and the
-       offset is cancelled in the structure if the mismatch run confirms it.
-     - still open: the mismatch run of the loop (pending)
+       offset is cancelled in the structure. A one-off run of the charge pump and its bias alone at tt
+       (not yet a testbench of the project),
+       with 20 mV σ on every FinFET over 30 fixed seeds and a 26 ps joint pulse, gave a static
+       offset of −3.6 ps mean and 34 ps σ, because the sources run at gm/I of 17 to 22 /V and the
+       pump's trim loop saturates in about half the seeds. The case holds and is worse than stated.
+     - still open: the pump's structure and the loop's mismatch run (pending)
    * - R2-3
      - A band search that releases the divider only once decides later bits on phase left by
        earlier trials, ends out of VCTRL's reach and waits with LOCK low and no flag.

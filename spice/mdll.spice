@@ -40,10 +40,10 @@ xload13 PH13 VDD VSS phload
 xload14 PH14 VDD VSS phload
 
 * counter and detector taps, apart from the PH outputs so that their loads do not move a phase
-* N5 rises T0/3 before the natural edge at N4 and N9 T0/15 after it, because the window logic
+* N0 rises 0.4*T0 before the natural edge at N4 and N9 T0/15 after it, because the window logic
 * takes 45 ps at tt to open and 41 ps to close
 xtapclock N4 CK VR VDD VSS tapbuf
-xtapearly N5 TAPE VR VDD VSS tapbuf
+xtapearly N0 TAPE VR VDD VSS tapbuf
 xtaplate N9 TAPL VR VDD VSS tapbuf
 
 * select counter and detector

@@ -6,7 +6,13 @@ first settle run opened SEL 15 ps after the natural edge at the mux input, so no
 be passed. The window logic takes 45 ps at tt (62 ps at ss) from TAPE to SEL, which the plan's
 symmetric taps did not allow for.
 
-The early tap moved to N5, which rises T0/3 before N4, and the late tap to N9, T0/15 after it. At tt
-SEL now rises about 23 ps before the natural edge and falls about 73 ps after it, and the divider's
-output pulse stays longer than the 50 ps that the detector needs. At ss the window opens only a few ps
-before the natural edge, so the corners need a faster window stack (pending with the loop bench).
+The early tap then moved to N5 (T0/3 before N4) and the late tap to N9 (T0/15 after it). In the next
+settle run SEL opened only 16 ps before the natural edge. Every reference edge that came earlier than
+that was passed only when SEL rose, so the replacement clipped at about −21 ps whatever the phase error
+was. The clipped correction acted like a much smaller β, and the loop rang with a period of about 40
+reference cycles, reaching 56 ps of phase error before it turned.
+
+The early tap is now N0, which rises 0.4·T0 before N4, so SEL opens about 40 ps before the natural
+edge at tt. N9 falls only about 8 ps before N0 rises, against about 10 ps that the counter's release
+wants, so the window may open a few ps later than that. At ss the window logic is slower still, and
+the corners need a faster window stack (pending with the loop bench).
