@@ -318,6 +318,7 @@ def _tokens(line):
 def _parse_subcircuits(text):
     subcircuits = {}
     stack = []
+    repeated = []
     in_control = False
     for line in _netlist_lines(text):
         word = line.split()[0].lower()
@@ -331,14 +332,20 @@ def _parse_subcircuits(text):
             if len(tokens) < 2:
                 raise ValueError(f"subcircuit without a name: {line!r}")
             name = tokens[1].lower()
+
+            # a hierarchical netlist repeats its children, which is harmless only when the copies agree
             if name in subcircuits:
-                raise ValueError(f"subcircuit {tokens[1]} is defined twice")
+                repeated.append((name, subcircuits[name]))
             subcircuits[name] = []
             stack.append(name)
         elif word == ".ends":
             if not stack:
                 raise ValueError(f".ends without .subckt: {line!r}")
-            stack.pop()
+            closed = stack.pop()
+            for name, first in repeated:
+                if name == closed and first != subcircuits[name]:
+                    raise ValueError(f"subcircuit {name} is defined twice, in different ways")
+            repeated = [(name, first) for name, first in repeated if name != closed]
         elif stack and word[0] in "nmx":
             subcircuits[stack[-1]].append(line)
     if stack:

@@ -22,7 +22,7 @@ START_ERROR = -10e-12
 SETTLE_TOLERANCE = 1e-12
 MAX_STEP = 1e-12
 EDGE = 20e-12
-START = 1e-9
+START = 6e-9
 KV_STEP = 0.05
 
 # probed nets of the top

@@ -149,6 +149,17 @@ before the first reference edge. From then on each reference edge replaces the n
 N4 at the mux, and the charge pump moves VCTRL until the reference and the natural edge coincide at the
 detector.
 
+Control logic
+-------------
+
+The control logic, which replaces the testbench's sources in the next release, must keep to these
+rules. The band search decides each of the band bits on the first comparison after the divider has
+been restarted on a reference edge, so that no bit is decided on phase left by an earlier trial. If lock
+is not declared within a set time after the loop closes, the search runs again, and repeated failure
+sets a flag. Lock is declared from INWIN, never from EL. Drift tracking takes each band step as four
+steps of BAND[1:0], one loop time constant apart, changing the code on the falling edge of the
+reference while the mux is idle.
+
 Results
 -------
 

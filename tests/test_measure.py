@@ -359,3 +359,13 @@ def test_count_finfets_rejects():
         measure.count_finfets((CASES / "count_multiplier.spice").read_text(), "top")
     with pytest.raises(ValueError, match="absent"):
         measure.count_finfets((CASES / "count_tree.spice").read_text(), "absent")
+
+
+def test_count_repeated_child():
+    text = (CASES / "count_tree.spice").read_text()
+    pair = text[text.lower().index(".subckt pair"):]
+    pair = pair[:pair.lower().index(".ends") + len(".ends")]
+    assert measure.count_finfets(text + "\n" + pair + "\n", "top") == 16
+    changed = pair.replace("nmos_lvt", "pmos_lvt", 1)
+    with pytest.raises(ValueError, match="different ways"):
+        measure.count_finfets(text + "\n" + changed + "\n", "top")
