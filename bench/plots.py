@@ -28,7 +28,7 @@ def tuning():
     figure, axis = plt.subplots(figsize=(5.5, 3.6))
     for code in numpy.unique(rows["code"]):
         chosen = rows[rows["code"] == code]
-        axis.plot(chosen["vctrl_v"], chosen["frequency_ghz"], marker="o", label=f"band {int(code)}")
+        axis.plot(chosen["vctrl_v"], chosen["frequency_ghz"], marker="o", label=f"code {int(code)}")
     axis.axhspan(4.0, 4.8, color="0.9", zorder=0)
     axis.set_xlabel("VCTRL (V)")
     axis.set_ylabel("ring frequency (GHz)")

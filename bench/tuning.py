@@ -5,16 +5,17 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import settle  # noqa: E402
 
-CODES = [32, 48, 64, 80, 96, 112, 128, 144, 160]
+CODES = [72, 88, 104, 120, 136]
 CONTROLS = [0.20, 0.35, 0.50]
 
 
 def main():
     env = settle.environment()
     rows = []
+    ring = settle.RING_GUESS
     for code in CODES:
         for control in CONTROLS:
-            frequency = settle.ring_frequency(env, code, control)
+            frequency, ring = settle.ring_frequency(env, code, control, ring)
             rows.append((code, control, frequency))
             print(f"f_{code}_{round(control * 1000)}_ghz = {frequency / 1e9:.4f}")
     lines = ["code,vctrl_v,frequency_ghz"] + [f"{code},{control:.3f},{frequency / 1e9:.5f}" for code, control, frequency in rows]

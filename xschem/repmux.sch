@@ -61,7 +61,7 @@ C {lab_pin.sym} 1220 190 0 0 {name=l_N8_s lab=VSS}
 C {lab_pin.sym} 1220 160 0 0 {name=l_N8_b lab=VSS}
 T {same data fins as the A path} 1260 120 0 0 0.2 0.2 {}
 C {pfet.sym} 0 320 0 0 {name=N9 model=pmos_lvt nfin=\{dcell_nc\} l=\{dcell_lc\}}
-C {lab_pin.sym} 20 290 0 0 {name=l_N9_d lab=PSTACK}
+C {lab_pin.sym} 20 290 0 0 {name=l_N9_d lab=PCOUPLE}
 C {lab_pin.sym} -20 320 0 1 {name=l_N9_g lab=C}
 C {lab_pin.sym} 20 350 0 0 {name=l_N9_s lab=VR}
 C {lab_pin.sym} 20 320 0 0 {name=l_N9_b lab=VR}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 820 350 0 0 {name=l_N11_s lab=NSTACK}
 C {lab_pin.sym} 820 320 0 0 {name=l_N11_b lab=VSS}
 T {coupling as in a dcell} 860 280 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 320 0 0 {name=N12 model=nmos_lvt nfin=\{dcell_nc\} l=\{dcell_lc\}}
-C {lab_pin.sym} 1220 290 0 0 {name=l_N12_d lab=NSTACK}
+C {lab_pin.sym} 1220 290 0 0 {name=l_N12_d lab=NCOUPLE}
 C {lab_pin.sym} 1180 320 0 1 {name=l_N12_g lab=C}
 C {lab_pin.sym} 1220 350 0 0 {name=l_N12_s lab=VSS}
 C {lab_pin.sym} 1220 320 0 0 {name=l_N12_b lab=VSS}
@@ -102,3 +102,22 @@ C {lab_pin.sym} 480 610 0 0 {name=l_C5_m lab=VSS}
 C {wirecap.sym} 600 580 0 0 {name=C6 value=\{0.15f*wire\}}
 C {lab_pin.sym} 600 550 0 0 {name=l_C6_p lab=NSTACK}
 C {lab_pin.sym} 600 610 0 0 {name=l_C6_m lab=VSS}
+C {pfet.sym} 0 1100 0 0 {name=N13 model=pmos_lvt nfin=8 l=20n}
+C {lab_pin.sym} 20 1070 0 0 {name=l_N13_d lab=PSTACK}
+C {lab_pin.sym} -20 1100 0 1 {name=l_N13_g lab=SEL}
+C {lab_pin.sym} 20 1130 0 0 {name=l_N13_s lab=PCOUPLE}
+C {lab_pin.sym} 20 1100 0 0 {name=l_N13_b lab=VR}
+T {opens the coupling pull-up while A is selected} 60 1060 0 0 0.2 0.2 {}
+C {nfet.sym} 400 1100 0 0 {name=N14 model=nmos_lvt nfin=6 l=20n}
+C {lab_pin.sym} 420 1070 0 0 {name=l_N14_d lab=NSTACK}
+C {lab_pin.sym} 380 1100 0 1 {name=l_N14_g lab=SELB}
+C {lab_pin.sym} 420 1130 0 0 {name=l_N14_s lab=NCOUPLE}
+C {lab_pin.sym} 420 1100 0 0 {name=l_N14_b lab=VSS}
+T {opens the coupling pull-down while A is selected} 460 1060 0 0 0.2 0.2 {}
+C {wirecap.sym} 800 1100 0 0 {name=C7 value=\{0.15f*wire\}}
+C {lab_pin.sym} 800 1070 0 0 {name=l_C7_p lab=PCOUPLE}
+C {lab_pin.sym} 800 1130 0 0 {name=l_C7_m lab=VSS}
+C {wirecap.sym} 920 1100 0 0 {name=C8 value=\{0.15f*wire\}}
+C {lab_pin.sym} 920 1070 0 0 {name=l_C8_p lab=NCOUPLE}
+C {lab_pin.sym} 920 1130 0 0 {name=l_C8_m lab=VSS}
+T {the coupling tristate follows A, so it is switched off with the A path; otherwise it drives the replaced edge at the natural time and a late reference can never retard it} 0 1200 0 0 0.2 0.2 {}
