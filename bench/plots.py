@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 RUNS = Path("build/signoff")
-SETTLE = RUNS / "wavrix.sim.settle/spec/settle/tt_0v70_25c_fref_250000000.0"
+SETTLE = RUNS / "wavrix/spec/settle/tt_0v70_25c_fref_250000000.0"
 TUNING = RUNS / "wavrix.sim.tuning/spec/tuning/tt_0v70_25c"
 DOC = Path("doc")
 
@@ -44,7 +44,7 @@ def settle():
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.4), sharex=True)
     upper.plot(data["time"] * 1e9, data["v(xmdll.vctrl)"] * 1e3, linewidth=0.8)
     upper.set_ylabel("VCTRL (mV)")
-    upper.set_title("settle, schematic, tt 0.70 V 25 C, 250 MHz (make settle)", fontsize=9)
+    upper.set_title("settle, schematic, tt 0.70 V 25 C, 250 MHz (sign-off run of make test)", fontsize=9)
     lower.plot(errors[:, 0] * 1e9, errors[:, 1] * 1e12, marker="o", markersize=3)
     lower.axhline(0, color="0.6", linewidth=0.6)
     lower.set_ylabel("e_k (ps)")

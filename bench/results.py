@@ -47,9 +47,8 @@ def main():
     rows = ["| figure | value | unit | testbench, corner |", "|---|---|---|---|"]
     settle = printed(find("settle", CORNERS[0]) / "command.log")
     for name, text, unit in SETTLE:
-        if name not in settle:
-            sys.exit(f"results: the settle run printed no {name}")
-        rows.append(f"| {text} | {settle[name]} | {unit} | settle, tt 0.70 V 25 °C, 250 MHz |")
+        value = settle.get(name, "not measured (see the run's log)")
+        rows.append(f"| {text} | {value} | {unit} | settle, tt 0.70 V 25 °C, 250 MHz |")
     for corner in CORNERS:
         cell = printed(find("cell", corner) / "run.log")
         for name, text, unit in CELL:

@@ -301,40 +301,37 @@ def main():
     edge_counts = measure.edges_per_period(reference, out_edges, half_period)
     held = slice(-HELD_PERIODS, None)
     lock = measure.lock_judgement(errors[:-1], counts, CYCLES, LOCK_LIMIT, HELD_PERIODS)
-    offsets = measure.direct_offset(out_fall, natural, reference, CYCLES)
-    period_offsets = measure.replaced_period_offset(out_fall, reference, CYCLES)
-    spur = measure.spur_dbc(out_fall[out_fall > reference[-HELD_PERIODS - 1]], reference[-HELD_PERIODS - 1:], CYCLES, CYCLES * env["fref"])
-    try:
-        settled = measure.settling_time(reference[:-1], errors[:-1], SETTLE_TOLERANCE)
-    except ValueError as error:
-        print(f"settle: {error}", file=sys.stderr)
-        settled = None
-    power = measure.average_power(time, data["i(vdd)"], vdd, reference[-HELD_PERIODS - 1], reference[-1])
-    half = measure.half_cycle_error(out_rise, out_fall, reference[-HELD_PERIODS - 1:], period / CYCLES)
-    finfets = measure.count_finfets("\n".join([env["cells"], *(Path(ROOT / "spice" / f"{n}.spice").read_text() for n in LEVELS)]), "mdll")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-
     numpy.savetxt(env["folder"] / "errors.csv", numpy.column_stack([reference[:len(errors)], errors]), delimiter=",", header="time_s,error_s")
-    print(f"band_code = {code}")
-    print(f"kv_ghz_per_v = {gain / 1e9:.4f}")
-    print(f"vctrl_preset_v = {preset:.4f}")
-    print(f"window_lead_ps = {window_lead * 1e12:.2f}")
-    print(f"initial_error_ps = {errors[0] * 1e12:.3f}")
-    print(f"final_error_ps = {numpy.mean(errors[held]) * 1e12:.3f}")
-    print(f"lock_held = {lock}")
-    print(f"offset_ps = {abs(numpy.mean(offsets[held])) * 1e12:.3f}")
-    print(f"offset_period_ps = {abs(numpy.mean(period_offsets[held])) * 1e12:.3f}")
-    print(f"spur_dbc = {spur:.2f}")
-    print(f"power_mw = {power * 1e3:.4f}")
-    if settled is not None:
-        print(f"settle_time_ns = {(settled - first) * 1e9:.2f}")
-    print(f"ring_edges_min = {int(min(edge_counts[held]))}")
-    print(f"ring_edges_max = {int(max(edge_counts[held]))}")
-    print(f"half_cycle_error_ps = {half * 1e12:.3f}")
-    print(f"finfet_count = {finfets}")
-    print(f"max_step_ps = {MAX_STEP * 1e12:.3f}")
-    print(f"cpu_minutes = {(cpu.ru_utime - usage.ru_utime) / 60:.2f}")
+    held_start = reference[-HELD_PERIODS - 1]
+    netlist = "\n".join([env["cells"], *(Path(ROOT / "spice" / f"{n}.spice").read_text() for n in LEVELS)])
 
+    # the offsets and the spur need exactly 16 cycles a period, so an unlocked run reports them as not measured
+    figures = {
+        "band_code": lambda: f"{code}",
+        "kv_ghz_per_v": lambda: f"{gain / 1e9:.4f}",
+        "vctrl_preset_v": lambda: f"{preset:.4f}",
+        "window_lead_ps": lambda: f"{window_lead * 1e12:.2f}",
+        "initial_error_ps": lambda: f"{errors[0] * 1e12:.3f}",
+        "final_error_ps": lambda: f"{numpy.mean(errors[held]) * 1e12:.3f}",
+        "lock_held": lambda: f"{lock}",
+        "offset_ps": lambda: f"{abs(numpy.mean(measure.direct_offset(out_fall, natural, reference, CYCLES)[held])) * 1e12:.3f}",
+        "offset_period_ps": lambda: f"{abs(numpy.mean(measure.replaced_period_offset(out_fall, reference, CYCLES)[held])) * 1e12:.3f}",
+        "spur_dbc": lambda: f"{measure.spur_dbc(out_fall[out_fall > held_start], reference[-HELD_PERIODS - 1:], CYCLES, CYCLES * env['fref']):.2f}",
+        "power_mw": lambda: f"{measure.average_power(time, data['i(vdd)'], vdd, held_start, reference[-1]) * 1e3:.4f}",
+        "settle_time_ns": lambda: f"{(measure.settling_time(reference[:-1], errors[:-1], SETTLE_TOLERANCE) - first) * 1e9:.2f}",
+        "ring_edges_min": lambda: f"{int(min(edge_counts[held]))}",
+        "ring_edges_max": lambda: f"{int(max(edge_counts[held]))}",
+        "half_cycle_error_ps": lambda: f"{measure.half_cycle_error(out_rise, out_fall, reference[-HELD_PERIODS - 1:], period / CYCLES) * 1e12:.3f}",
+        "finfet_count": lambda: f"{measure.count_finfets(netlist, 'mdll')}",
+        "max_step_ps": lambda: f"{MAX_STEP * 1e12:.3f}",
+    }
+    for name, figure in figures.items():
+        try:
+            print(f"{name} = {figure()}")
+        except ValueError as error:
+            print(f"settle: {name} not measured: {error}", file=sys.stderr)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(cpu.ru_utime - usage.ru_utime) / 60:.2f}")
 
 if __name__ == "__main__":
     main()
