@@ -16,7 +16,7 @@ SETTLE = [
     ("offset_ps", "static offset, replaced edge against the natural one at the mux output", "ps"),
     ("offset_period_ps", "static offset read from the replaced period at the mux output", "ps"),
     ("spur_dbc", "reference spur from ring 1's edges over the held periods", "dBc"),
-    ("power_mw", "supply power in lock at 4.0 GHz", "mW"),
+    ("power_mw", "supply power over the last 16 periods", "mW"),
     ("ring_edges_min", "ring 1 output edges per reference period, least", ""),
     ("ring_edges_max", "ring 1 output edges per reference period, most", ""),
     ("half_cycle_error_ps", "worst half-cycle error outside the replaced cycle", "ps"),

@@ -164,4 +164,7 @@ Results
 -------
 
 The results table is in the README, generated from the sign-off run. Each figure there names its
-testbench, and all are from the schematic.
+testbench, and all are from the schematic. ``ccro_tuning.png`` shows the ring frequency against VCTRL
+for five band codes (``make tuning``). ``settle.png`` shows VCTRL and e(k) of the sign-off run's settle
+testbench, in which the loop does not hold lock: after a detector miss near 25 ns the pump drives
+VCTRL to the rails and the ring loses the count.
