@@ -225,7 +225,7 @@ def pick_band(env):
     gain = (ring_frequency(env, code, vmid + KV_STEP, ring)[0] - f_code) / KV_STEP
     if gain <= 0:
         fail("the control voltage has no positive gain")
-    return code, vmid + (target - f_code) / gain, gain, f_code, ring
+    return code, vmid + (target - f_code) / gain, gain, ring
 
 
 def loop_deck(env, code, preset, ring, first_reference, periods, stop, saves, name):
@@ -242,7 +242,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 wrdata {name}.txt {vectors}"""
-    return deck(env, body, control, "settle"), name
+    return deck(env, body, control, "settle")
 
 
 def main():
@@ -255,12 +255,12 @@ def main():
     vdd, period = env["vdd"], 1 / env["fref"]
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    code, preset, gain, f_code, ring = pick_band(env)
+    code, preset, gain, ring = pick_band(env)
 
     # natural edge of the first window, then the reference path's delay
     edges = [f"v({NATURAL})", f"v({REPLACING})", f"v({OUT})"]
     stop = START + (CYCLES + 3) / (CYCLES * env["fref"])
-    run(*loop_deck(env, code, preset, ring, None, 0, stop, edges + ["v(xmdll.sel)"], "window")[:1], "window", env)
+    run(loop_deck(env, code, preset, ring, None, 0, stop, edges + ["v(xmdll.sel)"], "window"), "window", env)
     data = table(env, "window", edges + ["v(xmdll.sel)"])
     opened = measure.crossings(data["time"], data["v(xmdll.sel)"], vdd / 2, "rise")
     natural = measure.crossings(data["time"], data[f"v({NATURAL})"], vdd / 4, "rise")
@@ -273,7 +273,7 @@ def main():
     target = inside[0] - START_ERROR
     guess = target - 60e-12
     stop = inside[0] + 100e-12
-    run(loop_deck(env, code, preset, ring, guess, 1, stop, edges, "delay")[0], "delay", env)
+    run(loop_deck(env, code, preset, ring, guess, 1, stop, edges, "delay"), "delay", env)
     data = table(env, "delay", edges)
     replacing = measure.crossings(data["time"], data[f"v({REPLACING})"], vdd / 4, "rise")
     replacing = replacing[replacing > guess]
@@ -285,7 +285,7 @@ def main():
     periods = SETTLE_PERIODS + HELD_PERIODS
     stop = first + periods * period + period / 2
     saves = edges + [f"v({REFERENCE})", f"v({FEEDBACK})", f"v({CONTROL})", "i(vdd)"]
-    run(loop_deck(env, code, preset, ring, first, periods + 1, stop, saves, "loop")[0], "loop", env)
+    run(loop_deck(env, code, preset, ring, first, periods + 1, stop, saves, "loop"), "loop", env)
     data = table(env, "loop", saves)
     time = data["time"]
     level = vdd / 4
