@@ -40,9 +40,11 @@ behavioural:
 
 tuning: netlists
 	signoff sim $(CONFIG) tuning --corner $(CORNER)
+	python3 bench/plots.py tuning
 
+# the settle plot from the last sign-off run
 plots:
-	python3 bench/plots.py
+	python3 bench/plots.py settle
 
 results:
 	python3 bench/results.py

@@ -224,23 +224,26 @@ def spur_dbc(edges, reference_edges, cycles, fout):
     return 20 * math.log10(abs(c1))
 
 
-def half_cycle_error(rise_edges, fall_edges, reference_edges, period):
-    """Worst |half-cycle - period/2| outside the two half-cycles that share each replaced rising edge."""
-    rises = _edges(rise_edges, "rising edges", minimum=2)
-    falls = _edges(fall_edges, "falling edges", minimum=2)
+def half_cycle_error(replaced_edges, other_edges, reference_edges, period):
+    """Worst |half-cycle - period/2| outside the two half-cycles that share each replaced edge.
+
+    replaced_edges are the node's edges of the kind that the reference replaces, other_edges the other kind.
+    """
+    replaced_kind = _edges(replaced_edges, "replaced-kind edges", minimum=2)
+    other_kind = _edges(other_edges, "other-kind edges", minimum=2)
     reference = _edges(reference_edges, "reference edges", minimum=2)
     if period <= 0:
         raise ValueError(f"period must be positive, not {period}")
 
-    times = np.concatenate([rises, falls])
-    rising = np.concatenate([np.ones(rises.size, bool), np.zeros(falls.size, bool)])
+    times = np.concatenate([replaced_kind, other_kind])
+    kind = np.concatenate([np.ones(replaced_kind.size, bool), np.zeros(other_kind.size, bool)])
     order = np.argsort(times, kind="stable")
-    times, rising = times[order], rising[order]
-    if np.any(rising[1:] == rising[:-1]):
-        k = int(np.argmax(rising[1:] == rising[:-1]))
-        raise ValueError(f"rising and falling edges do not alternate near {times[k]:.6e} s")
+    times, kind = times[order], kind[order]
+    if np.any(kind[1:] == kind[:-1]):
+        k = int(np.argmax(kind[1:] == kind[:-1]))
+        raise ValueError(f"the two kinds of edge do not alternate near {times[k]:.6e} s")
 
-    replaced = rises[_replaced_indices(rises, reference)]
+    replaced = replaced_kind[_replaced_indices(replaced_kind, reference)]
     first = np.searchsorted(times, replaced[0])
     last = np.searchsorted(times, replaced[-1])
     halves = np.diff(times[first:last + 1])
@@ -395,3 +398,39 @@ def count_finfets(netlist_text, top):
     """N and M device instances together under subcircuit top."""
     devices = count_devices(netlist_text, top)
     return devices["N"] + devices["M"]
+
+
+def frequency(edges, start, cycles):
+    """Frequency over exactly `cycles` cycles from the first edge at or after start."""
+    edges = _edges(edges, "edges", minimum=2)
+    if cycles < 1:
+        raise ValueError(f"cycles must be at least 1, not {cycles}")
+    first = int(np.searchsorted(edges, start, side="left"))
+    if first + cycles >= edges.size:
+        raise ValueError(f"{edges.size - first} edges after {start:.6e} s, {cycles + 1} needed")
+    return cycles / (edges[first + cycles] - edges[first])
+
+
+def cycle_stretch(edges):
+    """The longest cycle less the mean cycle."""
+    periods = np.diff(_edges(edges, "edges", minimum=3))
+    return float(periods.max() - periods.mean())
+
+
+def edge_wander(edges):
+    """Largest distance of an edge from the least-squares uniform grid through all of them."""
+    edges = _edges(edges, "edges", minimum=3)
+    index = np.arange(edges.size)
+    slope, offset = np.polyfit(index, edges, 1)
+    return float(np.max(np.abs(edges - (offset + slope * index))))
+
+
+def path_delay(inputs, outputs):
+    """Mean time from the latest input edge to each output edge that follows an input edge."""
+    inputs = _edges(inputs, "input edges", minimum=1)
+    outputs = _edges(outputs, "output edges", minimum=1)
+    outputs = outputs[outputs > inputs[0]]
+    if outputs.size == 0:
+        raise ValueError("no output edge follows an input edge")
+    latest = inputs[np.searchsorted(inputs, outputs, side="left") - 1]
+    return float(np.mean(outputs - latest))

@@ -54,5 +54,8 @@ def settle():
 
 
 if __name__ == "__main__":
-    tuning()
-    settle()
+    plots = {"tuning": tuning, "settle": settle}
+    if len(sys.argv) < 2 or any(name not in plots for name in sys.argv[1:]):
+        sys.exit("usage: plots.py tuning|settle ...")
+    for name in sys.argv[1:]:
+        plots[name]()

@@ -10,6 +10,15 @@ END = "<!-- end of results -->"
 CORNERS = ["tt_0v70_25c", "ss_0v665_125c", "ff_0v735_m40c"]
 
 SETTLE = [
+    ("band_code", "band code picked from the ring alone", ""),
+    ("vctrl_preset_v", "VCTRL at the PLL-mode lock point", "V"),
+    ("kv_ghz_per_v", "Kv at the PLL-mode lock point", "GHz/V"),
+    ("pll_cycle_stretch_ps", "largest ring cycle stretch, REF running, replacement off", "ps"),
+    ("pll_edge_wander_ps", "peak ring edge wander, REF running, replacement off", "ps"),
+    ("detector_skew_ps", "detector-input skew, (DIV − A) less (REFD − B)", "ps"),
+    ("window_lead_ps", "SEL rise before the natural edge at A", "ps"),
+    ("window_lag_ps", "SEL fall after the natural edge at A", "ps"),
+    ("initial_error_ps", "phase error at the first comparison, aimed at −10 ps", "ps"),
     ("lock_held", "lock reached and held (1 = yes)", ""),
     ("settle_time_ns", "settling time to within 1 ps", "ns"),
     ("final_error_ps", "mean phase error at the mux over the held periods", "ps"),
@@ -17,8 +26,8 @@ SETTLE = [
     ("offset_period_ps", "static offset read from the replaced period at the mux output", "ps"),
     ("spur_dbc", "reference spur from ring 1's edges over the held periods", "dBc"),
     ("power_mw", "supply power over the last 16 periods", "mW"),
-    ("ring_edges_min", "ring 1 output edges per reference period, least", ""),
-    ("ring_edges_max", "ring 1 output edges per reference period, most", ""),
+    ("ring_edges_min", "ring 1 output edges per reference period, least (32 expected)", ""),
+    ("ring_edges_max", "ring 1 output edges per reference period, most (32 expected)", ""),
     ("half_cycle_error_ps", "worst half-cycle error outside the replaced cycle", "ps"),
     ("finfet_count", "FinFETs in the loop deck", ""),
     ("cpu_minutes", "CPU time of the testbench", "min"),

@@ -12,10 +12,15 @@ Cyclic-Coupled Ring Oscillator With Delay-Based Injection Locking", Section II).
 its coupling input from node i−1 of ring r+1, and stage i of ring 2 from node i+1 of ring 0, so the
 rings settle 24° apart and the rising and falling edges of the 15 nodes fall every T0/30.
 
-Stage 0 of ring 0 is the replacement mux (repmux). While SEL is high it passes the reference edge, which
-enters through a delay cell on the ring rail (the REF stage) so that it has the slope and swing of a
-ring edge. Rings 1 and 2 carry idle muxes, so every ring has the same stages and loads. Only ring 0 is
-replaced, and the coupling shares the correction among the three rings.
+Stage 0 of ring 0 is the replacement mux (repmux). While SEL is high it passes the reference edge at its
+B input, which comes from a delay cell (the REF stage) so that it has the slope and swing of a ring edge.
+Rings 1 and 2 carry idle muxes, so every ring has the same stages. Only ring 0 is replaced, and the
+coupling shares the correction among the three rings.
+
+VR is fed by a current, so charge drawn from it at the reference frequency would stretch the following
+ring cycles. The REF stage and the mux's B stack therefore run on the REF rail VREF, which a small
+regulator (refrail) holds at VR's level while drawing nothing from VR but the gate current of its
+input, and the select signals switch no device whose source is VR.
 
 The ring runs on the rail VR, fed by the bias block with a current of a base finger, eight binary band
 fingers and a VCTRL-controlled part. The current-fed ring runs at nearly the same frequency for a given
@@ -24,18 +29,22 @@ band and BAND[1:0] takes quarter steps, so that drift tracking can take a band s
 
 Level-restoring tap buffers bring the ring's swing to VDD. Each couples the ring node through a
 capacitor into a self-biased inverter, so that it switches at the mean of the node wherever VR sits.
-Fifteen of them drive the PH outputs, and three more drive the select counter and the detector, so that
-the counter's load moves no phase.
+Fifteen of them drive the PH outputs, and two more drive the select counter, so that the counter's load
+moves no phase.
 
 The select counter counts 16 ring cycles on the late tap and opens SEL from the early tap (N0, 0.4·T0
 before the natural edge at N4) to the late tap (N9, T0/15 after it) in the 16th cycle. The window logic
-takes about 45 ps to open and 41 ps to close at tt, so the window sits about 40 ps before and 73 ps
-after the natural edge at the mux. DIV is the
-buffered N4 edge gated by the window, and the phase detector compares it with REFR, the reference
-through a replica of the REF stage and a DC-coupled level restorer whose rising delay matches the tap
-buffer's at tt. The detector repeats the divider's gate on its
-reference input. The charge pump steers its currents between VCTRL and a dump node that a replica loop
-holds at VCTRL, and the loop filter is R in series with C1, in parallel with C2.
+takes about 45 ps to open and 41 ps to close at tt, so SEL rises about 33 ps before the natural edge at
+the mux and falls about 76 ps after it (settle testbench, schematic, tt). REPL_EN gates SEL and nothing else: with it low the mux stays on A
+and the loop is a charge-pump PLL that divides by 16.
+
+The detector's two inputs leave B and A (N4) of the live mux through two instances of one DC-coupled
+restorer, whose input inverter runs on VREF and trips at the middle of a ring swing, so that the two
+paths match by construction and the detector nulls where the mux does. The natural edge then passes a hold gate enabled by
+the window, which keeps DIV high until N4 falls, and the reference passes an identical gate with its
+enable tied high. The charge pump steers its currents between VCTRL and a dump node that a replica loop
+holds at VCTRL, and the loop filter is R in series with C1, in parallel with C2. The window comparator
+sees VCTRL through 200 kΩ and 100 fF, so that its kickback at each reference edge stays off VCTRL.
 
 Ports
 -----
@@ -70,6 +79,9 @@ Ports
    * - DIV_EN
      - input
      - releases the select counter; low holds it in reset with SEL low
+   * - REPL_EN
+     - input
+     - high for MDLL mode, in which SEL opens in each counted window; low for PLL mode
    * - EL
      - output
      - high when the reference edge led the ring's, held for the period
@@ -96,32 +108,40 @@ Blocks
      - tristate delay cell
    * - repmux
      - xschem
-     - 12
-     - replacement mux with its coupling tristate
+     - 14
+     - replacement mux with its coupling tristate, B stack on VREF
    * - ccro
      - SPICE
-     - 114
-     - 3×5 array, REF stage and idle muxes
+     - 128
+     - 3×5 array, REF stage, idle muxes and the two detector restorers
+   * - restorer
+     - xschem
+     - 4
+     - DC-coupled level restorer from a ring swing to VDD
    * - tapbuf
      - xschem
      - 4
-     - level-restoring tap buffer (18 in the top)
+     - level-restoring tap buffer (17 in the top)
    * - phload
      - xschem
      - 2
      - replica of a sampler's clock input on each PH output
    * - refbuf
      - xschem
-     - 14
-     - reference buffer and the replica path REFR
+     - 2
+     - reference input buffer
+   * - refrail
+     - xschem
+     - 7
+     - regulator that holds VREF at VR's level
    * - selcnt
      - SPICE over leaves
-     - 60
-     - divide-by-16 and the select window
+     - 67
+     - divide-by-16, the select window and the DIV hold gate
    * - pfd
      - SPICE over leaves
-     - 51
-     - tristate detector with EL and INWIN
+     - 53
+     - tristate detector with EL and INWIN, and the reference's hold gate
    * - cp
      - xschem
      - 19
@@ -137,17 +157,19 @@ Blocks
    * - vcwin
      - xschem
      - 30
-     - clocked window comparator on VCTRL
+     - clocked window comparator on VCTRL, behind an RC
 
 Operation
 ---------
 
-In this release the testbench stands in for the control logic. It sets the band code, holds DIV_EN
-low while the ring starts, and releases it on a reference edge. The counter opens its first window on
-the 16th clock edge after the release, and the charge pump is enabled a quarter of a reference period
-before the first reference edge. From then on each reference edge replaces the natural rising edge of
-N4 at the mux, and the charge pump moves VCTRL until the reference and the natural edge coincide at the
-detector.
+In this release the testbench stands in for the control logic. The control logic acquires in PLL mode
+(REPL_EN low) and switches to MDLL mode once INWIN has held. The settle testbench reproduces the switch:
+it picks the band from two short runs of the ring alone, finds the PLL-mode lock point from two runs of
+the loop deck with REF and the divider running and the replacement and pump off, and then starts the
+loop at that VCTRL in MDLL mode with the first reference edge 10 ps after the natural edge at the mux.
+The counter opens its first window on the 16th clock edge after DIV_EN rises, and from then on each
+reference edge replaces the natural rising edge of N4 at the mux, and the charge pump moves VCTRL until
+the reference and the natural edge coincide at the detector.
 
 Control logic
 -------------
@@ -156,9 +178,11 @@ The control logic, which replaces the testbench's sources in the next release, m
 rules. The band search decides each of the band bits on the first comparison after the divider has
 been restarted on a reference edge, so that no bit is decided on phase left by an earlier trial. If lock
 is not declared within a set time after the loop closes, the search runs again, and repeated failure
-sets a flag. Lock is declared from INWIN, never from EL. Drift tracking takes each band step as four
-steps of BAND[1:0], one loop time constant apart, changing the code on the falling edge of the
-reference while the mux is idle.
+sets a flag. The loop acquires in PLL mode with REPL_EN low, and REPL_EN rises on a falling reference
+edge once INWIN has held. Lock is declared from INWIN, never from EL. Drift tracking takes each band step
+as sixteen fine steps, one MDLL-mode time constant apart, changing the code on the falling edge of the
+reference while the mux is idle. That needs a ten-bit band code, BAND[9:4] coarse and BAND[3:0] fine,
+where the bias of this release takes eight bits.
 
 Results
 -------
@@ -166,5 +190,4 @@ Results
 The results table is in the README, generated from the sign-off run. Each figure there names its
 testbench, and all are from the schematic. ``ccro_tuning.png`` shows the ring frequency against VCTRL
 for five band codes (``make tuning``). ``settle.png`` shows VCTRL and e(k) of the sign-off run's settle
-testbench, in which the loop does not hold lock: after a detector miss near 25 ns the pump drives
-VCTRL to the rails and the ring loses the count.
+testbench.

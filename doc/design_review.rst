@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who worked concrete cases through it and reported
-only the faults they could show. A second reading of the plan added the cases R2-1 to R2-4. Each fault
+only the faults they could show. A second reading of the plan added the cases R2-1 to R2-4, and a review
+of the first transistor loop, which lost lock at the typical corner, added DR-12 to DR-25. Each fault
 below is stated with its failing case, its severity and its fix, and the last column names the test or
 run that covers it. Where that test belongs to a later step, the step is named and the item stands in
 ``signoff/pending``.
@@ -131,3 +132,101 @@ run that covers it. Where that test belongs to a later step, the step is named a
        edge at A plus the mean A-to-output delay of the other cycles. The period reading is
        printed beside it.
      - ``settle`` prints offset_ps (direct) and offset_period_ps
+   * - DR-12
+     - Acquiring with the replacement on turns the band search's residual of up to 1.1 % into
+       16·δ·T0/β ≈ 130 ps of phase error, three times the window's lead. The first loop met a
+       milder case (a preset read with REF idle, 0.33 % off) and lost the count.
+     - high
+     - REPL_EN gates SEL and nothing else. The loop acquires as a charge-pump PLL with REPL_EN low
+       and switches on a falling REF edge once INWIN has held. The settle testbench presets VCTRL at
+       the PLL-mode lock point, read in the loop deck with REF and the divider running and the
+       replacement and pump off.
+     - ``settle`` (PLL-mode preset, lock from the switch); the logic bench's 1.1 % and 100 ps cases
+       (next step)
+   * - DR-13
+     - With the replacement on, K = β + p sets a reference-to-output bandwidth of about 21 MHz
+       whatever the filter, and the first-cut filter (zero at 80 MHz) leaves the pump loop with a
+       damping of about 0.05 in PLL mode.
+     - high
+     - The bandwidth and margin rows are those of the charge-pump loop in PLL mode, sampling delay
+       included, with the MDLL-mode figures printed beside them.
+     - loop_bandwidth and phase_margin in ``blocks`` (next step); the filter is still the first cut
+   * - DR-14
+     - SEL passes through the counter's window logic, so the window opens about 45 ps after its
+       early tap at tt and its lead shrinks to a few ps at ss.
+     - medium
+     - The counter prepares an enable half a ring cycle ahead and one gate forms SEL from it and
+       the two taps.
+     - ``settle`` prints the lead and lag at tt; ``blocks`` at every corner (next step)
+   * - DR-15
+     - The first loop was closed four times before β, the offset o and the reference path's effect on
+       the ring were measured.
+     - high
+     - Measure them on short runs first and design the loop from the measured figures.
+     - ``settle`` reads the ring with REF running and the detector-input skew in its PLL-mode runs
+       before it closes the loop; β and o in ``blocks`` (next step)
+   * - DR-16
+     - Each rising reference edge pulled VR down by 4.2 mV and stretched the next ring cycles by up
+       to 4.9 ps, 13 ps a period, which a preset read with REF idle missed.
+     - high
+     - Nothing that switches at fref draws from or couples into VR: the REF stage and the mux's B
+       stack run on the REF rail, which follows VR in level, SEL switches no device whose source is
+       VR, and the window comparator sees VCTRL through an RC (design note: Reference edges on the ring's rail).
+     - ``settle`` prints the largest cycle stretch and the peak edge wander with REF running and the
+       replacement off; ref_spur (next step)
+   * - DR-17
+     - The detector's inputs left through different cells, and DIV − REFR exceeded N4 − B by 15.6 ps
+       in every period.
+     - high
+     - Both detector inputs leave B and A through two instances of one DC-coupled restorer on the REF
+       rail, each followed by the same hold gate, enabled by the window or tied high.
+     - ``settle`` prints the detector-input skew; lock_offset (next step)
+   * - DR-18
+     - N0, N4 and N9 carried more load than the other nodes and the idle muxes were 2.6 to 5 ps fast,
+       so the worst spacing at PH was 0.48 tq at tt with no mismatch.
+     - high
+     - Every ring node carries the same loads, with dummy tap buffers, and the repmux comes within
+       0.4 ps of a dcell.
+     - ``ccro_mc`` (next step); not built yet
+   * - DR-19
+     - A filter that gives PLL mode its margin leaves MDLL mode with g ≈ 0.001 and a slow tail of 290
+       to 640 periods.
+     - high
+     - REPL_EN also raises Icp and lowers R by the same factor, about 25, through real switches.
+     - MDLL-mode poles in ``blocks`` and ``settle`` (next step); not built yet
+   * - DR-20
+     - Twin detector cells on VR draw from it again at fref, and on a follower rail they differ by the
+       follower's offset.
+     - high
+     - Both twins are DC-coupled on the REF rail, which is not VR, so that its level and droop are
+       common to both edges.
+     - ``settle`` prints the detector-input skew; the mismatch run (next step)
+   * - DR-21
+     - With g ≈ 0.001 the temperature ramp holds e at 12 to 14 ps, outside INWIN.
+     - high
+     - The MDLL-mode gear of DR-19 brings the ramp's lag under 1 ps.
+     - drift_no_slip (next step)
+   * - DR-22
+     - A band step taken as a charge packet or as four quarter steps leaves 0.32 to 0.46·T0 of error,
+       past the window's lead.
+     - high
+     - BAND[9:0], with BAND[3:0] as sixteenth steps one MDLL-mode time constant apart, with the gear.
+     - drift_no_slip and the transistor band step at ss hot (next step); the bias still takes eight
+       bits
+   * - DR-23
+     - The example filter sits at its peak margin and falls to 59.4° over the R, C and gain spread.
+     - medium
+     - C1/C2 near 100 with the zero lower, for example R ≈ 50 kΩ, C1 ≈ 10 pF, C2 ≈ 100 fF at 10 µA.
+     - loop_bandwidth and phase_margin (next step)
+   * - DR-24
+     - With 20 mV on each ring device the worst spacing at PH is 0.66 to 0.95 tq.
+     - high
+     - Repeated separate devices for each switching position, a lightly starved ring and strong
+       coupling, with a merged view for the loop decks held to the unit view by a test.
+     - ``ccro_mc`` on the unit view (next step)
+   * - DR-25
+     - The bias mirrors run in weak inversion, and 20 mV on them moved the ring period from 250 ps to
+       148 ps or 1540 ps.
+     - high
+     - Strong-inversion mirrors, long or stacked, with finger weights built from repeated units.
+     - the bias's fixed-seed mismatch run (next step)

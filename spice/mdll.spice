@@ -1,11 +1,12 @@
 .subckt mdll VDD VSS REF_IN IREF PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 PH9 PH10 PH11 PH12 PH13 PH14
-+ BAND7 BAND6 BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CP_EN VC_PRE DIV_EN EL INWIN VC_HI VC_LO
++ BAND7 BAND6 BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CP_EN VC_PRE DIV_EN REPL_EN EL INWIN VC_HI VC_LO
 
-* reference in, and its replica into the detector
-xreference REF_IN REF REFR VR VDD VSS refbuf
+* reference in, and its rail that follows VR
+xreference REF_IN REF VDD VSS refbuf
+xrail VR IBN VREF VDD VSS refrail
 
-* oscillator
-xosc VR VDD VSS REF SEL SELB N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 ccro
+* oscillator, with the detector's two inputs restored from B and A of the live mux
+xosc VR VREF VDD VSS REF SEL SELB REFR NATURAL N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 ccro
 
 * phase taps, each loaded by a sampler's clock input
 xtap0 N0 PH0 VR VDD VSS tapbuf
@@ -39,15 +40,14 @@ xload12 PH12 VDD VSS phload
 xload13 PH13 VDD VSS phload
 xload14 PH14 VDD VSS phload
 
-* counter and detector taps, apart from the PH outputs so that their loads do not move a phase
+* counter taps, apart from the PH outputs so that their loads do not move a phase
 * N0 rises 0.4*T0 before the natural edge at N4 and N9 T0/15 after it, because the window logic
 * takes 45 ps at tt to open and 41 ps to close
-xtapclock N4 CK VR VDD VSS tapbuf
 xtapearly N0 TAPE VR VDD VSS tapbuf
 xtaplate N9 TAPL VR VDD VSS tapbuf
 
 * select counter and detector
-xselect CK TAPE TAPL DIV_EN SEL SELB DIV VDD VSS selcnt
+xselect NATURAL TAPE TAPL DIV_EN REPL_EN SEL SELB DIV VDD VSS selcnt
 xdetector REFR DIV UP UPB DN DNB EL INWIN VDD VSS pfd
 
 * pump, filter and bias
@@ -63,7 +63,8 @@ cref REF VSS {2f*wire}
 crefr REFR VSS {2f*wire}
 csel SEL VSS {2f*wire}
 cselb SELB VSS {2f*wire}
-cck CK VSS {2f*wire}
+cnatural NATURAL VSS {2f*wire}
+cvref VREF VSS {2f*wire}
 ctape TAPE VSS {2f*wire}
 ctapl TAPL VSS {2f*wire}
 cdiv DIV VSS {2f*wire}

@@ -1,7 +1,7 @@
 .subckt pfd REF FB UP UPB DN DNB EL INWIN VDD VSS
 
 * replica of the divider gate so REF and FB see the same delay
-Xreplica REF VDD REFD VDD VSS and2
+Xreplica REF VDD REFD VDD VSS holdgate
 
 * tristate core
 Xup REFD RST XU YU UPA UP UPB VDD VSS tspcr

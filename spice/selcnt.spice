@@ -1,4 +1,4 @@
-.subckt selcnt CK TAPE TAPL DIV_EN SEL SELB DIV VDD VSS
+.subckt selcnt CK TAPE TAPL DIV_EN REPL_EN SEL SELB DIV VDD VSS
 
 * ripple count on TAPL
 * The count moves just after TAPL rises, once the window has closed, and has
@@ -10,8 +10,8 @@ Xbit2 X1 DIV_EN X2 QB2 VDD VSS toggle_set
 Xbit3 X2 DIV_EN X3 QB3 VDD VSS toggle_set
 
 * window and divider output
-Xwindow TAPE QB0 Y0 QB1 QB2 QB3 W SEL SELB VDD VSS selwin
-Xdivider CK W DIV VDD VSS and2
+Xwindow TAPE QB0 Y0 QB1 QB2 QB3 REPL_EN W SEL SELB VDD VSS selwin
+Xdivider CK W DIV VDD VSS holdgate
 
 C1 QB0 VSS {0.5f*wire}
 C2 Y0 VSS {0.5f*wire}

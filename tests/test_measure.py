@@ -369,3 +369,72 @@ def test_count_repeated_child():
     changed = pair.replace("nmos_lvt", "pmos_lvt", 1)
     with pytest.raises(ValueError, match="different ways"):
         measure.count_finfets(text + "\n" + changed + "\n", "top")
+
+
+# frequency, stretch, wander, path delay
+
+def test_frequency_over_whole_cycles():
+    edges = 0.5e-9 + 250 * PS * np.arange(80)
+    assert measure.frequency(edges, 1e-9, 64) == pytest.approx(4e9, rel=1e-9)
+
+
+def test_frequency_starts_at_the_first_edge_after_start():
+    edges = np.concatenate([200 * PS * np.arange(10), 2e-9 + 250 * PS * np.arange(1, 70)])
+    assert measure.frequency(edges, 2e-9, 64) == pytest.approx(4e9, rel=1e-9)
+
+
+def test_frequency_needs_enough_edges():
+    with pytest.raises(ValueError, match="needed"):
+        measure.frequency(250 * PS * np.arange(30), 0, 64)
+
+
+def test_cycle_stretch_is_the_longest_cycle_over_the_mean():
+    periods = np.full(16, 250 * PS)
+    periods[5] += 4 * PS
+    edges = np.concatenate([[0], np.cumsum(periods)])
+    assert measure.cycle_stretch(edges) == pytest.approx(3.75 * PS, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(4, 2), (2, 4)])
+def test_cycle_stretch_picks_the_worst_in_either_order(first, second):
+    periods = np.full(16, 250 * PS)
+    periods[3] += first * PS
+    periods[9] += second * PS
+    edges = np.concatenate([[0], np.cumsum(periods)])
+    assert measure.cycle_stretch(edges) == pytest.approx(3.625 * PS, rel=1e-6)
+
+
+def test_edge_wander_of_a_uniform_grid_is_zero():
+    assert measure.edge_wander(1e-9 + 250 * PS * np.arange(32)) == pytest.approx(0, abs=1e-18)
+
+
+def test_edge_wander_of_a_sine_modulation():
+    index = np.arange(320)
+    edges = 250 * PS * index + 2 * PS * np.sin(2 * np.pi * index / 16)
+    assert measure.edge_wander(edges) == pytest.approx(2 * PS, rel=0.02)
+
+
+def test_path_delay_from_the_latest_input():
+    inputs = 1e-9 * np.arange(10)
+    outputs = inputs[2:] + 40 * PS
+    assert measure.path_delay(inputs, outputs) == pytest.approx(40 * PS, rel=1e-9)
+
+
+def test_path_delay_sign_follows_the_order():
+    early = 1e-9 * np.arange(1, 10)
+    late = early + 30 * PS
+    assert measure.path_delay(early, late) == pytest.approx(30 * PS, rel=1e-9)
+    assert measure.path_delay(late, early) == pytest.approx(1e-9 - 30 * PS, rel=1e-9)
+
+
+def test_path_delay_without_a_following_output():
+    with pytest.raises(ValueError, match="no output edge"):
+        measure.path_delay([2e-9], [1e-9])
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9, np.nan, 3e-9], [2e-9, 1e-9, 3e-9]])
+def test_new_edge_measures_reject_garbled_input(edges):
+    for call in (lambda: measure.cycle_stretch(edges), lambda: measure.edge_wander(edges),
+                 lambda: measure.frequency(edges, 0, 1), lambda: measure.path_delay(edges, [5e-9])):
+        with pytest.raises(ValueError):
+            call()

@@ -6,7 +6,7 @@ template="name=x1"}
 V {}
 S {}
 E {}
-B 4 -60 -20 60 120 {}
+B 4 -60 -20 60 80 {}
 T {@symname} -50 -40 0 0 0.25 0.25 {}
 T {@name} -50 -60 0 0 0.2 0.2 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=REF_IN dir=in}
@@ -15,15 +15,9 @@ T {REF_IN} -55 -6 0 0 0.15 0.15 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=REF dir=out}
 L 4 -80 20 -60 20 {}
 T {REF} -55 14 0 0 0.15 0.15 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=REFR dir=out}
+B 5 -82.5 37.5 -77.5 42.5 {name=VDD dir=inout}
 L 4 -80 40 -60 40 {}
-T {REFR} -55 34 0 0 0.15 0.15 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=VR dir=inout}
+T {VDD} -55 34 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=VSS dir=inout}
 L 4 -80 60 -60 60 {}
-T {VR} -55 54 0 0 0.15 0.15 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=VDD dir=inout}
-L 4 -80 80 -60 80 {}
-T {VDD} -55 74 0 0 0.15 0.15 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=VSS dir=inout}
-L 4 -80 100 -60 100 {}
-T {VSS} -55 94 0 0 0.15 0.15 {}
+T {VSS} -55 54 0 0 0.15 0.15 {}

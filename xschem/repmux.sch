@@ -11,17 +11,18 @@ C {ipin.sym} -400 120 0 0 {name=p4 lab=SELB}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=C}
 C {opin.sym} -400 200 0 0 {name=p6 lab=OUT}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=VR}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=VSS}
+C {iopin.sym} -400 280 0 0 {name=p8 lab=VREF}
+C {iopin.sym} -400 320 0 0 {name=p9 lab=VSS}
 C {pfet.sym} 0 0 0 0 {name=N1 model=pmos_lvt nfin=8 l=20n}
-C {lab_pin.sym} 20 -30 0 0 {name=l_N1_d lab=ASTACKP}
+C {lab_pin.sym} 20 -30 0 0 {name=l_N1_d lab=OUT}
 C {lab_pin.sym} -20 0 0 1 {name=l_N1_g lab=SEL}
-C {lab_pin.sym} 20 30 0 0 {name=l_N1_s lab=VR}
+C {lab_pin.sym} 20 30 0 0 {name=l_N1_s lab=ASTACKP}
 C {lab_pin.sym} 20 0 0 0 {name=l_N1_b lab=VR}
-T {wide so the A stack pulls up like a dcell} 60 -40 0 0 0.2 0.2 {}
+T {wide so the A stack pulls up like a dcell, placed at OUT so that SEL switches no device whose source is VR} 60 -40 0 0 0.2 0.2 {}
 C {pfet.sym} 400 0 0 0 {name=N2 model=pmos_lvt nfin=3 l=20n}
-C {lab_pin.sym} 420 -30 0 0 {name=l_N2_d lab=OUT}
+C {lab_pin.sym} 420 -30 0 0 {name=l_N2_d lab=ASTACKP}
 C {lab_pin.sym} 380 0 0 1 {name=l_N2_g lab=A}
-C {lab_pin.sym} 420 30 0 0 {name=l_N2_s lab=ASTACKP}
+C {lab_pin.sym} 420 30 0 0 {name=l_N2_s lab=VR}
 C {lab_pin.sym} 420 0 0 0 {name=l_N2_b lab=VR}
 T {one fin over a dcell to make up for the stack} 460 -40 0 0 0.2 0.2 {}
 C {nfet.sym} 800 0 0 0 {name=N3 model=nmos_lvt nfin=3 l=20n}
@@ -40,14 +41,14 @@ C {pfet.sym} 0 160 0 0 {name=N5 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 20 130 0 0 {name=l_N5_d lab=OUT}
 C {lab_pin.sym} -20 160 0 1 {name=l_N5_g lab=SELB}
 C {lab_pin.sym} 20 190 0 0 {name=l_N5_s lab=BSTACKP}
-C {lab_pin.sym} 20 160 0 0 {name=l_N5_b lab=VR}
+C {lab_pin.sym} 20 160 0 0 {name=l_N5_b lab=VREF}
 T {select at the output keeps the idle B stack off OUT} 60 120 0 0 0.2 0.2 {}
 C {pfet.sym} 400 160 0 0 {name=N6 model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 420 130 0 0 {name=l_N6_d lab=BSTACKP}
 C {lab_pin.sym} 380 160 0 1 {name=l_N6_g lab=B}
-C {lab_pin.sym} 420 190 0 0 {name=l_N6_s lab=VR}
-C {lab_pin.sym} 420 160 0 0 {name=l_N6_b lab=VR}
-T {same data fins as the A path} 460 120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 190 0 0 {name=l_N6_s lab=VREF}
+C {lab_pin.sym} 420 160 0 0 {name=l_N6_b lab=VREF}
+T {same data fins as the A path, on the REF rail so that B switches nothing on VR} 460 120 0 0 0.2 0.2 {}
 C {nfet.sym} 800 160 0 0 {name=N7 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 820 130 0 0 {name=l_N7_d lab=OUT}
 C {lab_pin.sym} 780 160 0 1 {name=l_N7_g lab=SEL}

@@ -6,7 +6,7 @@ template="name=x1"}
 V {}
 S {}
 E {}
-B 4 -60 -20 60 220 {}
+B 4 -60 -20 60 240 {}
 T {@symname} -50 -40 0 0 0.25 0.25 {}
 T {@name} -50 -60 0 0 0.2 0.2 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=TAPE dir=in}
@@ -27,18 +27,21 @@ T {QB2} -55 74 0 0 0.15 0.15 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=QB3 dir=in}
 L 4 -80 100 -60 100 {}
 T {QB3} -55 94 0 0 0.15 0.15 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=W dir=out}
+B 5 -82.5 117.5 -77.5 122.5 {name=REPL_EN dir=in}
 L 4 -80 120 -60 120 {}
-T {W} -55 114 0 0 0.15 0.15 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=SEL dir=out}
+T {REPL_EN} -55 114 0 0 0.15 0.15 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=W dir=out}
 L 4 -80 140 -60 140 {}
-T {SEL} -55 134 0 0 0.15 0.15 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=SELB dir=out}
+T {W} -55 134 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=SEL dir=out}
 L 4 -80 160 -60 160 {}
-T {SELB} -55 154 0 0 0.15 0.15 {}
-B 5 -82.5 177.5 -77.5 182.5 {name=VDD dir=inout}
+T {SEL} -55 154 0 0 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=SELB dir=out}
 L 4 -80 180 -60 180 {}
-T {VDD} -55 174 0 0 0.15 0.15 {}
-B 5 -82.5 197.5 -77.5 202.5 {name=VSS dir=inout}
+T {SELB} -55 174 0 0 0.15 0.15 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=VDD dir=inout}
 L 4 -80 200 -60 200 {}
-T {VSS} -55 194 0 0 0.15 0.15 {}
+T {VDD} -55 194 0 0 0.15 0.15 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=VSS dir=inout}
+L 4 -80 220 -60 220 {}
+T {VSS} -55 214 0 0 0.15 0.15 {}

@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 0 0 0 {name=l_N1_b lab=VSS}
 T {clocked tail} 60 -40 0 0 0.2 0.2 {}
 C {nfet.sym} 400 0 0 0 {name=N2 model=nmos_slvt nfin=4 l=20n}
 C {lab_pin.sym} 420 -30 0 0 {name=l_N2_d lab=DRAINHIGH1}
-C {lab_pin.sym} 380 0 0 1 {name=l_N2_g lab=VCTRL}
+C {lab_pin.sym} 380 0 0 1 {name=l_N2_g lab=SENSE}
 C {lab_pin.sym} 420 30 0 0 {name=l_N2_s lab=TAILHIGH}
 C {lab_pin.sym} 420 0 0 0 {name=l_N2_b lab=VSS}
 T {input, slvt for a 0.2 V common mode} 460 -40 0 0 0.2 0.2 {}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 20 640 0 0 {name=l_N17_b lab=VSS}
 T {input, slvt for a 0.2 V common mode} 60 600 0 0 0.2 0.2 {}
 C {nfet.sym} 400 640 0 0 {name=N18 model=nmos_slvt nfin=4 l=20n}
 C {lab_pin.sym} 420 610 0 0 {name=l_N18_d lab=DRAINLOW2}
-C {lab_pin.sym} 380 640 0 1 {name=l_N18_g lab=VCTRL}
+C {lab_pin.sym} 380 640 0 1 {name=l_N18_g lab=SENSE}
 C {lab_pin.sym} 420 670 0 0 {name=l_N18_s lab=TAILLOW}
 C {lab_pin.sym} 420 640 0 0 {name=l_N18_b lab=VSS}
 T {input, matches its partner} 460 600 0 0 0.2 0.2 {}
@@ -251,3 +251,11 @@ C {capa.sym} 640 1700 0 0 {name=C51 value=\{50f*cspread\} m=1}
 C {lab_pin.sym} 640 1670 0 0 {name=l_C51_p lab=THRESHOLDLOW}
 C {lab_pin.sym} 640 1730 0 0 {name=l_C51_m lab=VSS}
 T {absorbs comparator kickback} 660 1740 0 0 0.2 0.2 {}
+C {res.sym} 800 1700 0 0 {name=R4 value=\{200k*rspread\} m=1}
+C {lab_pin.sym} 800 1670 0 0 {name=l_R4_p lab=VCTRL}
+C {lab_pin.sym} 800 1730 0 0 {name=l_R4_m lab=SENSE}
+T {keeps the kickback of every reference edge off VCTRL, which sets the ring's current} 820 1740 0 0 0.2 0.2 {}
+C {capa.sym} 960 1700 0 0 {name=C52 value=\{100f*cspread\} m=1}
+C {lab_pin.sym} 960 1670 0 0 {name=l_C52_p lab=SENSE}
+C {lab_pin.sym} 960 1730 0 0 {name=l_C52_m lab=VSS}
+T {20 ns with R4, far below the drift it watches} 980 1740 0 0 0.2 0.2 {}

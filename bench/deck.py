@@ -1,0 +1,266 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+import measure
+
+ROOT = Path.cwd()
+LEVELS = ["ccro", "selcnt", "pfd", "bias", "lf", "mdll"]
+BAND_BITS = 8
+CYCLES = 16
+EDGE = 20e-12
+START = 6e-9
+
+# probed nets of the top
+OUT = "xmdll.n0"
+NATURAL = "xmdll.n4"
+REPLACING = "xmdll.xosc.b"
+REFERENCE = "xmdll.refr"
+FEEDBACK = "xmdll.div"
+SELECT = "xmdll.sel"
+CONTROL = "xmdll.vctrl"
+FILTER_ZERO = "xmdll.xfilter.zero"
+RING_SUPPLY = "xmdll.vr"
+REFERENCE_SOURCE = "ref_source"
+
+# the array starts in its own mode from one state of the 15 nodes, since its operating point is metastable
+RING_HIGH = [1, 3, 6, 8, 11, 13, 14]
+RING_GUESS = 0.43
+RING_RUN = 14e-9
+
+# ngspice's own ways of saying that a run went wrong, some of them with exit code 0
+FAILURES = (r"Timestep too small", r"aborted", r"(?m)^\s*Error", r"error:", r"Undefined parameter",
+            r"IC on non-existent node", r"stepping failed", r"singular matrix")
+
+# An operating point may pass through a failed gmin method or a singular step on an idle device's
+# thermal node and still converge by the next method. It fails when source stepping, the last method
+# before ngspice's transient fallback, fails too.
+OPERATING_POINT_FAILURES = (r"Timestep too small", r"aborted", r"(?m)^\s*Error", r"error:", r"Undefined parameter",
+                            r"source stepping failed", r"DC solution failed", r"(?i)\bnan\b")
+
+# transistors of the kit's INVx2 cell, without its layout parasitics
+DRIVER = """.subckt refdriver A Y VDD VSS
+N1 Y A VSS VSS nmos_rvt l=20n nfin=3
+N2 Y A VSS VSS nmos_rvt l=20n nfin=3
+N3 Y A VDD VDD pmos_rvt l=20n nfin=3
+N4 Y A VDD VDD pmos_rvt l=20n nfin=3
+.ends"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def fail(bench, message):
+    print(f"{bench}: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment():
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise BenchError("missing " + ", ".join(missing))
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+        "cells": Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+        "folder": folder,
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "fref": float(os.environ.get("SIGNOFF_FREF", "250e6")),
+        "step": 1e-12,
+    }
+
+
+def levels():
+    return "\n".join(f".include {ROOT / 'spice' / (name + '.spice')}" for name in LEVELS)
+
+
+def netlist(env):
+    return "\n".join([env["cells"], *((ROOT / "spice" / f"{name}.spice").read_text() for name in LEVELS)])
+
+
+def ring_start(ring):
+    nodes = " ".join(f"v(xmdll.n{k})={ring if k in RING_HIGH else 0:.4f}" for k in range(15))
+    return f"{nodes} v({RING_SUPPLY})={ring:.4f}"
+
+
+def ramp(points, vdd):
+    """A PWL of logic levels from (time, level) pairs, each change a 20 ps edge; a pair at time 0 sets the start."""
+    changes, level = list(points), 0
+    if changes and changes[0][0] <= 0:
+        level = changes.pop(0)[1]
+    words = ["0", f"{level * vdd:.4f}"]
+    for time, value in changes:
+        words += [f"{time:.6e}", f"{level * vdd:.4f}", f"{time + EDGE:.6e}", f"{value * vdd:.4f}"]
+        level = value
+    return "pwl(" + " ".join(words) + ")"
+
+
+def reference_wave(first, period, count, vdd):
+    points = []
+    for k in range(count):
+        rise = first + k * period
+        points += [(rise, 1), (rise + period / 2, 0)]
+    return ramp(points, vdd)
+
+
+def top(env, code, reference, controls):
+    """The top with the kit driver on REF_IN and the bench's controls, each through 1 kohm.
+
+    controls maps div_en, vc_pre, cp_en and repl_en to (time, level) pairs.
+    """
+    vdd = env["vdd"]
+    ports = " ".join(f"ph{k}" for k in range(15))
+    band = " ".join(f"band{bit}" for bit in reversed(range(BAND_BITS)))
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "iref vdd iref 10u",
+        f"xmdll vdd 0 ref_in iref {ports} {band} cp_en vc_pre div_en repl_en el inwin vc_hi vc_lo mdll",
+        f"vref {REFERENCE_SOURCE} 0 {reference}",
+        f"xdrive1 {REFERENCE_SOURCE} ref_mid vdd 0 refdriver",
+        "xdrive2 ref_mid ref_in vdd 0 refdriver",
+        "cref ref_in 0 {2f*wire}",
+    ]
+    for bit in range(BAND_BITS):
+        lines.append(f"vband{bit} band{bit}_source 0 {vdd * ((code >> bit) & 1):.4f}")
+        lines.append(f"rband{bit} band{bit}_source band{bit} 1k")
+    for name in ("div_en", "vc_pre", "cp_en", "repl_en"):
+        lines.append(f"v{name} {name}_source 0 {ramp(controls.get(name, []), vdd)}")
+        lines.append(f"r{name} {name}_source {name} 1k")
+    return "\n".join(lines)
+
+
+def deck(env, body, control, title):
+    return "\n".join([f"* {title}", env["header"], env["cells"], levels(), DRIVER, body, ".control", control, ".endc", ".end", ""])
+
+
+def run(env, text, name, failures=FAILURES):
+    folder = env["folder"]
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    output = log.read_text()
+    for pattern in failures:
+        if re.search(pattern, output):
+            raise BenchError(f"ngspice run {name} failed ({pattern}); see {log}")
+    if done.returncode:
+        raise BenchError(f"ngspice run {name} exited with {done.returncode}; see {log}")
+    return output
+
+
+def start_runs(env, decks):
+    """Start several decks at once, one ngspice process each; finish() waits for them."""
+    folder, started = env["folder"], []
+    for name, text in decks:
+        path = folder / f"{name}.sp"
+        path.write_text(text)
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        started.append((name, process))
+    return started
+
+
+def finish(env, started):
+    outputs = {}
+    problems = []
+    for name, process in started:
+        output, _ = process.communicate()
+        log = env["folder"] / f"{name}.log"
+        log.write_text(output)
+        for pattern in FAILURES:
+            if re.search(pattern, output):
+                problems.append(f"ngspice run {name} failed ({pattern}); see {log}")
+                break
+        else:
+            if process.returncode:
+                problems.append(f"ngspice run {name} exited with {process.returncode}; see {log}")
+        outputs[name] = output
+    if problems:
+        raise BenchError("; ".join(problems))
+    return outputs
+
+
+def table(env, name, vectors):
+    try:
+        return measure.read_table(env["folder"] / f"{name}.txt", vectors)
+    except ValueError as error:
+        raise BenchError(f"{name}: {error}") from None
+
+
+def transient(stop, step, vectors, name, klu=True):
+    solver = "option klu\n" if klu else ""
+    return f"""save {vectors}
+{solver}tran 0.5p {stop:.6e} 0 {step:.3e} uic
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata {name}.txt {vectors}"""
+
+
+def bias_start(env, code, control, ring):
+    """Operating point of the bias, pump and window at the given code and control voltage, as initial conditions.
+
+    The whole loop has no operating point that ngspice can find (the ring's is metastable), and from rest
+    the bias's decoupling takes tens of ns to charge, so the loop starts from this point with uic. The
+    pump is enabled here, with both currents steered to its dump node, because with CP_EN low the
+    nodes between its switches have no DC path and the solver falls through every stepping method.
+    """
+    name = f"start_{code}_{round(control * 1000)}_{round(ring * 1000)}"
+    band = " ".join(f"band{bit}" for bit in reversed(range(BAND_BITS)))
+    lines = ["vdd vdd 0 {vdd}", "iref vdd iref 10u", f"vring vr 0 {ring:.4f}", f"vcontrol vctrl 0 {control:.5f}",
+             f"xbias iref vctrl {band} vr ibp ibn vmid vdd 0 bias",
+             "xrail vr ibn vref vdd 0 refrail",
+             "xpump 0 vdd 0 vdd vdd 0 vmid ibp ibn vctrl vdd 0 cp",
+             "xwindow vctrl 0 vc_hi vc_lo vdd 0 vcwin"]
+    lines += [f"vband{bit} band{bit} 0 {env['vdd'] * ((code >> bit) & 1):.4f}" for bit in range(BAND_BITS)]
+    output = run(env, deck(env, "\n".join(lines), "option itl1=1000\nop\nprint all", "bias operating point"), name,
+                 OPERATING_POINT_FAILURES)
+    points = []
+    for node, value in re.findall(r"(?m)^([\w.#]+) = (\S+)$", output):
+        if "#" in node or node in ("vdd", "vr", "vctrl", "iref") or node.startswith("band") or node.startswith("vc_"):
+            continue
+        if "." in node:
+            block, rest = node.split(".", 1)
+            node = {"xbias": "xmdll.xbias.", "xrail": "xmdll.xrail.", "xpump": "xmdll.xpump.", "xwindow": "xmdll.xwindow."}[block] + rest
+        else:
+            node = "xmdll." + node
+        points.append(f"v({node})={float(value):.5f}")
+    if not points:
+        raise BenchError(f"{name}: no operating point")
+
+    # uic sets a capacitor to VDD from both of its nodes, so VDD must be given too
+    return " ".join(points + [f"v(vdd)={env['vdd']}"])
+
+
+def ring_frequency(env, code, control, ring):
+    """The free-running ring at a held control voltage: frequency of its last eight cycles, and VR at the end.
+
+    VR starts from a guess and settles with a time constant of about 1.5 ns, so the run lasts 14 ns.
+    """
+    name = f"band_{code}_{round(control * 1000)}"
+    body = top(env, code, "0", {}) + f"\nvhold {CONTROL} 0 {control:.4f}\n.ic {ring_start(ring)} {bias_start(env, code, control, ring)}"
+    vectors = f"v({OUT}) v({RING_SUPPLY})"
+    run(env, deck(env, body, transient(RING_RUN, env["step"], vectors, name), "ring frequency"), name)
+    data = table(env, name, [f"v({OUT})", f"v({RING_SUPPLY})"])
+    edges = measure.crossings(data["time"], data[f"v({OUT})"], env["vdd"] / 4, "rise")
+    if len(edges) < 24:
+        raise BenchError(f"{name}: the ring gave {len(edges)} rising edges in {RING_RUN * 1e9:.0f} ns")
+    periods = numpy.diff(edges[-9:])
+    early, late = numpy.mean(periods[:4]), numpy.mean(periods[4:])
+    if abs(late / early - 1) > 1e-3:
+        raise BenchError(f"{name}: the ring's period still moves by {abs(late / early - 1) * 100:.2f} % over its last eight cycles")
+    return 1 / numpy.mean(periods), float(data[f"v({RING_SUPPLY})"][-1])
+
+
+def loop_deck(env, code, preset, ring, reference, controls, stop, saves, name, title):
+    """The whole loop from a preset control voltage, with the filter's zero at the same voltage."""
+    body = top(env, code, reference, controls)
+    body += f"\n.ic v({CONTROL})={preset:.5f} v({FILTER_ZERO})={preset:.5f} {ring_start(ring)} {bias_start(env, code, preset, ring)}"
+    return deck(env, body, transient(stop, env["step"], " ".join(saves), name), title)

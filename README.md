@@ -8,21 +8,25 @@ the quantizer step tq = 1/(30·fout), 8.33 ps at 4.0 GHz and 6.94 ps at 4.8 GHz,
 rather than by temperature. The design is pre-layout, simulated in ngspice 45 on the 0.7 V ASAP7 models.
 
 ```
-REF_IN ─► refbuf ─┬─► REF stage (on VR) ───────────────► B ┐
-                  │                                          repmux ─► ring 1 ─┐
-                  └─► REFR ─► pfd ◄── DIV ◄── selcnt ÷16 ◄── A ┘  ▲ SEL, SELB   │  rings 2, 3: dummy muxes,
-                              │ UP, DN        ▲ CK, TAPE, TAPL     │             │  cyclic tristate coupling
-                              ▼               └── tapbuf ×3 ◄──────┴─────────────┤
-               VC_PRE ─► cp ─► VCTRL ◄─ lf (R, C1, C2)                          │
-                               │  └─► vcwin ─► VC_HI, VC_LO                      │
-                               ▼                                                 │
-              IREF ─► bias (V-to-I, 8-bit band fingers) ─► VR ─► ccro 3×5 ─► tapbuf ×15 ─► PH[14:0]
+REF_IN ─► refbuf ─► REF stage ─► B ─┬─────────────────────────────────────────► repmux B input
+                    (on VREF)       └─► restorer ─► hold gate, enable tied high ─► REFD ─┐
+N4 (repmux A input) ─► restorer ─► hold gate, enabled by the window W ─► DIV ────────────┴─► pfd
+N0, N9 ─► tapbuf ─► TAPE, TAPL ─► selcnt ÷16 ─► W, and SEL gated by REPL_EN ─► repmux         │ UP, DN
+                                                                                              ▼
+                      VC_HI, VC_LO ◄── vcwin ◄── VCTRL, with lf (R, C1, C2) ◄──────────────── cp
+                                                   │
+IREF ─► bias (V-to-I, 8-bit band fingers) ◄────────┘
+          └─► VR ─► ccro 3×5 (ring 1 through repmux, rings 2 and 3 through idle muxes) ─► tapbuf ×15 ─► PH[14:0]
+               └─► refrail ─► VREF (REF stage, repmux B stack, restorers)
 ```
 
 The ring runs on the rail VR, which the bias block feeds with a current set by the band code and VCTRL.
-Level-restoring tap buffers bring the ring's VR swing to VDD for the phase outputs, the select counter and
-the phase detector. The band code, CP_EN, VC_PRE and DIV_EN come from the testbench in this release; the
-control logic (`wavrix_ctrl`) follows.
+Nothing that switches at the reference frequency draws from VR: the REF stage, the mux's B stack and the
+detector's two restorers run on VREF, which the regulator `refrail` holds at VR's level. Level-restoring
+tap buffers bring the ring's swing to VDD for the phase outputs and the select counter. With REPL_EN low
+the mux stays on A and the loop is a charge-pump PLL, which is how it acquires; with REPL_EN high each
+counted window passes a reference edge. The band code, CP_EN, VC_PRE, DIV_EN and REPL_EN come from the
+testbench in this release; the control logic (`wavrix_ctrl`) follows.
 
 ## Results
 
@@ -56,11 +60,11 @@ All from the schematic, in the sign-off run of `make test`.
 
 <!-- end of results -->
 
-The transistor loop does not hold lock yet. In the settle testbench it counts 16 cycles a period
-at first, but its phase error grows past the select window's lead and the loop loses the count, so
-the row of the specification for lock at the typical corner stands in `signoff/pending`, and the
-attempts so far are in `doc/failures/settle_attempts.rst`. The same loop on behavioural blocks
-(`make behavioural`) locks in 15 periods.
+The settle testbench holds lock at the typical corner, the row of the specification for lock at tt. It
+starts at the switch to MDLL mode from the PLL-mode lock point, which it measures in the loop deck itself,
+with the first reference edge 10 ps after the natural one. Its runs so far are in
+`doc/failures/settle_attempts.rst`. The same loop on behavioural blocks (`make behavioural`) locks in 15
+periods.
 
 Every figure is from the schematic (xschem leaf cells and hand-written SPICE above them, with estimated
 wire loads), not from an extracted layout. Rows of the specification that are not met yet stand in
@@ -69,8 +73,9 @@ is `doc/design_review.rst`.
 
 ## Use
 
-The project needs ngspice 45, xschem, the ASAP7 kit under `$PDK_ROOT`, Python 3 with numpy and pytest,
-and `signoff`, the sign-off command of this workplace. Only a `signoff run` whose last line is
+The project needs ngspice 45, xschem, the ASAP7 kit under `$PDK_ROOT`, make, patch, Python 3 with numpy,
+matplotlib and pytest, and `signoff`, the sign-off command of this workplace. `.ci/setup` installs make and
+patch with apt, which needs root, and the Python packages with pip. Only a `signoff run` whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 The main job, the whole transistor loop settling into lock at the typical corner at 250 MHz:
@@ -88,7 +93,9 @@ The tests (measurement code, then the whole sign-off run, then the pending list)
 | `make settle` | the settle testbench at the typical corner |
 | `make cell` | the delay cell testbench at the typical corner |
 | `make step-check` | the settle testbench with its time step halved |
-| `make plots` | the PNG plots in `doc/` from the last settle run |
+| `make tuning` | the CCRO tuning curves at the typical corner, and their plot |
+| `make behavioural` | the loop on behavioural blocks at 250 MHz |
+| `make plots` | the settle plot in `doc/` from the last sign-off run |
 | `make results` | the results table above from the last sign-off run |
 
 ## Layout of the repository
