@@ -36,27 +36,36 @@ All from the schematic, in the sign-off run of `make test`.
 
 | figure | value | unit | testbench, corner |
 |---|---|---|---|
-| lock reached and held (1 = yes) | 0 |  | settle, tt 0.70 V 25 °C, 250 MHz |
-| settling time to within 1 ps | not measured (see the run's log) | ns | settle, tt 0.70 V 25 °C, 250 MHz |
-| mean phase error at the mux over the held periods | -9.263 | ps | settle, tt 0.70 V 25 °C, 250 MHz |
-| static offset, replaced edge against the natural one at the mux output | not measured (see the run's log) | ps | settle, tt 0.70 V 25 °C, 250 MHz |
-| static offset read from the replaced period at the mux output | not measured (see the run's log) | ps | settle, tt 0.70 V 25 °C, 250 MHz |
-| reference spur from ring 1's edges over the held periods | not measured (see the run's log) | dBc | settle, tt 0.70 V 25 °C, 250 MHz |
-| supply power over the last 16 periods | 0.2276 | mW | settle, tt 0.70 V 25 °C, 250 MHz |
-| ring 1 output edges per reference period, least | 33 |  | settle, tt 0.70 V 25 °C, 250 MHz |
-| ring 1 output edges per reference period, most | 33 |  | settle, tt 0.70 V 25 °C, 250 MHz |
-| worst half-cycle error outside the replaced cycle | 59.921 | ps | settle, tt 0.70 V 25 °C, 250 MHz |
-| FinFETs in the loop deck | 432 |  | settle, tt 0.70 V 25 °C, 250 MHz |
-| CPU time of the testbench | 26.08 | min | settle, tt 0.70 V 25 °C, 250 MHz |
+| band code picked from the ring alone | 113 |  | settle, tt 0.70 V 25 °C, 250 MHz |
+| VCTRL at the PLL-mode lock point | 0.3487 | V | settle, tt 0.70 V 25 °C, 250 MHz |
+| Kv at the PLL-mode lock point | 0.6277 | GHz/V | settle, tt 0.70 V 25 °C, 250 MHz |
+| largest ring cycle stretch, REF running, replacement off | 0.011 | ps | settle, tt 0.70 V 25 °C, 250 MHz |
+| peak ring edge wander, REF running, replacement off | 0.054 | ps | settle, tt 0.70 V 25 °C, 250 MHz |
+| detector-input skew, (DIV − A) less (REFD − B) | -1.342 | ps | settle, tt 0.70 V 25 °C, 250 MHz |
+| SEL rise before the natural edge at A | 35.39 | ps | settle, tt 0.70 V 25 °C, 250 MHz |
+| SEL fall after the natural edge at A | 73.36 | ps | settle, tt 0.70 V 25 °C, 250 MHz |
+| phase error at the first comparison, aimed at −10 ps | -11.757 | ps | settle, tt 0.70 V 25 °C, 250 MHz |
+| lock reached and held (1 = yes) | 1 |  | settle, tt 0.70 V 25 °C, 250 MHz |
+| settling time to within 1 ps | 72.05 | ns | settle, tt 0.70 V 25 °C, 250 MHz |
+| mean phase error at the mux over the held periods | -2.408 | ps | settle, tt 0.70 V 25 °C, 250 MHz |
+| static offset, replaced edge against the natural one at the mux output | 1.456 | ps | settle, tt 0.70 V 25 °C, 250 MHz |
+| static offset read from the replaced period at the mux output | 1.067 | ps | settle, tt 0.70 V 25 °C, 250 MHz |
+| reference spur from ring 1's edges over the held periods | -37.70 | dBc | settle, tt 0.70 V 25 °C, 250 MHz |
+| supply power over the last 16 periods | 0.2258 | mW | settle, tt 0.70 V 25 °C, 250 MHz |
+| ring 1 output edges per reference period, least (32 expected) | 32 |  | settle, tt 0.70 V 25 °C, 250 MHz |
+| ring 1 output edges per reference period, most (32 expected) | 32 |  | settle, tt 0.70 V 25 °C, 250 MHz |
+| worst half-cycle error outside the replaced cycle | 3.698 | ps | settle, tt 0.70 V 25 °C, 250 MHz |
+| FinFETs in the loop deck | 440 |  | settle, tt 0.70 V 25 °C, 250 MHz |
+| CPU time of the testbench | 22.76 | min | settle, tt 0.70 V 25 °C, 250 MHz |
 | worst error of η against 1 + Wc·Lm/(2·Wm·Lc) | 10.3 | % | cell, tt_0v70_25c |
 | width ratios measured | 4 |  | cell, tt_0v70_25c |
-| repmux against dcell delay | 3.66 | ps | cell, tt_0v70_25c |
+| repmux against dcell delay | 2.62 | ps | cell, tt_0v70_25c |
 | worst error of η against 1 + Wc·Lm/(2·Wm·Lc) | 7.22 | % | cell, ss_0v665_125c |
 | width ratios measured | 4 |  | cell, ss_0v665_125c |
-| repmux against dcell delay | 5 | ps | cell, ss_0v665_125c |
+| repmux against dcell delay | 3.13 | ps | cell, ss_0v665_125c |
 | worst error of η against 1 + Wc·Lm/(2·Wm·Lc) | 11.1 | % | cell, ff_0v735_m40c |
 | width ratios measured | 4 |  | cell, ff_0v735_m40c |
-| repmux against dcell delay | 2.64 | ps | cell, ff_0v735_m40c |
+| repmux against dcell delay | 2.21 | ps | cell, ff_0v735_m40c |
 
 <!-- end of results -->
 
