@@ -140,51 +140,32 @@ def deck(env, body, control, title):
     return "\n".join([f"* {title}", env["header"], env["cells"], levels(), DRIVER, body, ".control", control, ".endc", ".end", ""])
 
 
-def run(env, text, name, failures=FAILURES):
-    folder = env["folder"]
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    output = log.read_text()
-    for pattern in failures:
-        if re.search(pattern, output):
-            raise BenchError(f"ngspice run {name} failed ({pattern}); see {log}")
-    if done.returncode:
-        raise BenchError(f"ngspice run {name} exited with {done.returncode}; see {log}")
-    return output
-
-
-def start_runs(env, decks):
-    """Start several decks at once, one ngspice process each; finish() waits for them."""
+def runs(env, decks, failures=FAILURES):
+    """Run (name, text) decks at once, one ngspice process each, and return their logs by name."""
     folder, started = env["folder"], []
     for name, text in decks:
         path = folder / f"{name}.sp"
         path.write_text(text)
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         started.append((name, process))
-    return started
-
-
-def finish(env, started):
-    outputs = {}
-    problems = []
+    outputs, problems = {}, []
     for name, process in started:
         output, _ = process.communicate()
-        log = env["folder"] / f"{name}.log"
+        log = folder / f"{name}.log"
         log.write_text(output)
-        for pattern in FAILURES:
-            if re.search(pattern, output):
-                problems.append(f"ngspice run {name} failed ({pattern}); see {log}")
-                break
-        else:
-            if process.returncode:
-                problems.append(f"ngspice run {name} exited with {process.returncode}; see {log}")
+        failed = [pattern for pattern in failures if re.search(pattern, output)]
+        if failed:
+            problems.append(f"ngspice run {name} failed ({failed[0]}); see {log}")
+        elif process.returncode:
+            problems.append(f"ngspice run {name} exited with {process.returncode}; see {log}")
         outputs[name] = output
     if problems:
         raise BenchError("; ".join(problems))
     return outputs
+
+
+def run(env, text, name, failures=FAILURES):
+    return runs(env, [(name, text)], failures)[name]
 
 
 def table(env, name, vectors):
@@ -194,10 +175,10 @@ def table(env, name, vectors):
         raise BenchError(f"{name}: {error}") from None
 
 
-def transient(stop, step, vectors, name, klu=True):
-    solver = "option klu\n" if klu else ""
+def transient(stop, step, vectors, name):
     return f"""save {vectors}
-{solver}tran 0.5p {stop:.6e} 0 {step:.3e} uic
+option klu
+tran 0.5p {stop:.6e} 0 {step:.3e} uic
 set wr_singlescale
 set wr_vecnames
 set numdgt=15

@@ -59,7 +59,7 @@ def pll_lock_point(env, code, ring):
     controls = [env["vdd"] / 2 - PRESET_STEP, env["vdd"] / 2 + PRESET_STEP]
     decks = [(f"pll_{k}", deck.loop_deck(env, code, control, ring, reference, {"div_en": [(START, 1)]}, stop, saves, f"pll_{k}", "PLL mode"))
              for k, control in enumerate(controls)]
-    deck.finish(env, deck.start_runs(env, decks))
+    deck.runs(env, decks)
 
     points, figures = [], {}
     for k in range(len(controls)):
