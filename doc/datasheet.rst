@@ -35,8 +35,8 @@ moves no phase.
 The select counter counts 16 ring cycles on the late tap and opens SEL from the early tap (N0, 0.4·T0
 before the natural edge at N4) to the late tap (N9, T0/15 after it) in the 16th cycle. The window logic
 takes about 45 ps to open and 41 ps to close at tt, so SEL rises about 35 ps before the natural edge at
-the mux and falls about 73 ps after it (settle testbench, schematic, tt). REPL_EN gates SEL and nothing else: with it low the mux stays on A
-and the loop is a charge-pump PLL that divides by 16.
+the mux and falls about 73 ps after it (settle testbench, schematic, tt). REPL_EN gates SEL and
+nothing else: with it low the mux stays on A and the loop is a charge-pump PLL that divides by 16.
 
 The detector's two inputs leave B and A (N4) of the live mux through two instances of one DC-coupled
 restorer, whose input inverter runs on VREF and trips at the middle of a ring swing, so that the two
