@@ -1,0 +1,168 @@
+module wavrix_ctrl (
+  input  logic        ref_clock,
+  input  logic        reset_n,
+  input  logic        el,
+  input  logic        inwin,
+  input  logic        vc_hi,
+  input  logic        vc_lo,
+  input  logic        register_write,
+  input  logic [1:0]  register_address,
+  input  logic [15:0] register_write_data,
+  output logic [15:0] register_read_data,
+  output logic [9:0]  band,
+  output logic        cp_en,
+  output logic        vc_pre,
+  output logic        div_en,
+  output logic        repl_en,
+  output logic        lock
+);
+
+  // held and missing periods of INWIN: 64 periods is about three time constants of the
+  // slowest PLL-mode crossover (1.5 MHz), and 32 is longer than the 10 to 25 period tail of
+  // the MDLL mode, so a transient that the loop corrects is never read as a loss
+  localparam int HELD_PERIODS    = 64;
+  localparam int MISSING_PERIODS = 32;
+
+  // the pump slews VCTRL across the whole comparator window in about 125 periods, so a loop
+  // that has not switched after 2048 periods will not
+  localparam int TIMEOUT_PERIODS = 2048;
+
+  logic       reset_n_sync;
+  logic       el_sync;
+  logic       inwin_sync;
+  logic       vc_hi_sync;
+  logic       vc_lo_sync;
+  logic       loop_enable;
+  logic       drift_enable;
+  logic       manual_enable;
+  logic [7:0] step_periods;
+  logic [9:0] manual_band;
+  logic       clear_lost;
+  logic       clear_failed;
+  logic       held;
+  logic       missing;
+  logic       window_restart;
+  logic       blank;
+  logic       fine_step;
+  logic       fine_up;
+  logic       band_end;
+  logic [3:0] state;
+  logic [9:0] band_request;
+  logic       cp_en_request;
+  logic       vc_pre_request;
+  logic       repl_en_request;
+  logic       lost;
+  logic       calibration_failed;
+  logic [7:0] loss_count;
+
+  wavrix_reset_sync reset_sync (
+    .clock        (ref_clock),
+    .reset_n      (reset_n),
+    .reset_n_sync (reset_n_sync)
+  );
+
+  wavrix_sync #(.WIDTH(4)) input_sync (
+    .clock    (ref_clock),
+    .reset_n  (reset_n_sync),
+    .data_in  ({el, inwin, vc_hi, vc_lo}),
+    .data_out ({el_sync, inwin_sync, vc_hi_sync, vc_lo_sync})
+  );
+
+  wavrix_registers registers (
+    .clock               (ref_clock),
+    .reset_n             (reset_n_sync),
+    .register_write      (register_write),
+    .register_address    (register_address),
+    .register_write_data (register_write_data),
+    .register_read_data  (register_read_data),
+    .state               (state),
+    .band                (band),
+    .lock                (lock),
+    .lost                (lost),
+    .calibration_failed  (calibration_failed),
+    .band_end            (band_end),
+    .loss_count          (loss_count),
+    .loop_enable         (loop_enable),
+    .drift_enable        (drift_enable),
+    .manual_enable       (manual_enable),
+    .step_periods        (step_periods),
+    .manual_band         (manual_band),
+    .clear_lost          (clear_lost),
+    .clear_failed        (clear_failed)
+  );
+
+  wavrix_window_count #(
+    .HELD_PERIODS    (HELD_PERIODS),
+    .MISSING_PERIODS (MISSING_PERIODS)
+  ) window_count (
+    .clock   (ref_clock),
+    .reset_n (reset_n_sync),
+    .restart (window_restart),
+    .blank   (blank),
+    .inwin   (inwin_sync),
+    .held    (held),
+    .missing (missing)
+  );
+
+  wavrix_tracker tracker (
+    .clock        (ref_clock),
+    .reset_n      (reset_n_sync),
+    .enable       (drift_enable && lock),
+    .vc_hi        (vc_hi_sync),
+    .vc_lo        (vc_lo_sync),
+    .band         (band_request),
+    .step_periods (step_periods),
+    .fine_step    (fine_step),
+    .fine_up      (fine_up),
+    .blank        (blank),
+    .band_end     (band_end)
+  );
+
+  wavrix_sequencer #(
+    .TIMEOUT_PERIODS (TIMEOUT_PERIODS),
+    .RAIL_PERIODS    (HELD_PERIODS)
+  ) sequencer (
+    .clock              (ref_clock),
+    .reset_n            (reset_n_sync),
+    .loop_enable        (loop_enable),
+    .manual_enable      (manual_enable),
+    .manual_band        (manual_band),
+    .el                 (el_sync),
+    .vc_hi              (vc_hi_sync),
+    .vc_lo              (vc_lo_sync),
+    .held               (held),
+    .missing            (missing),
+    .fine_step          (fine_step),
+    .fine_up            (fine_up),
+    .clear_lost         (clear_lost),
+    .clear_failed       (clear_failed),
+    .window_restart     (window_restart),
+    .state              (state),
+    .band               (band_request),
+    .cp_en              (cp_en_request),
+    .vc_pre             (vc_pre_request),
+    .div_en             (div_en),
+    .repl_en            (repl_en_request),
+    .lock               (lock),
+    .lost               (lost),
+    .calibration_failed (calibration_failed),
+    .loss_count         (loss_count)
+  );
+
+  // the band, the pump and the replacement change on the falling edge, half a period away
+  // from the reference edge that the mux may be passing
+  always_ff @(negedge ref_clock or negedge reset_n_sync) begin
+    if (!reset_n_sync) begin
+      band    <= 10'd512;
+      cp_en   <= 1'b0;
+      vc_pre  <= 1'b1;
+      repl_en <= 1'b0;
+    end else begin
+      band    <= band_request;
+      cp_en   <= cp_en_request;
+      vc_pre  <= vc_pre_request;
+      repl_en <= repl_en_request;
+    end
+  end
+
+endmodule
