@@ -1,0 +1,21 @@
+`timescale 1ps / 1fs
+
+module bias_model (
+  input  logic [9:0] band,
+  input  real        vctrl_v,
+  output real        ring_current,
+  output real        current_per_volt,
+  output real        vmid_v
+);
+  `include "wavrix_parameters.svh"
+
+  // ring current relative to the one at BAND_MID and VMID
+  always_comb begin
+    current_per_volt = KV_HZ_PER_V / F_MID_HZ;
+    ring_current = $exp(BAND_STEP * (real'(band) - BAND_MID)) + current_per_volt * (vctrl_v - VMID_V);
+    vmid_v = VMID_V;
+  end
+
+  always @(band or vctrl_v)
+    assert (ring_current > 0.0) else $error("bias: ring current %g at band %0d and VCTRL %g V", ring_current, band, vctrl_v);
+endmodule
