@@ -1,0 +1,26 @@
+// round values for the model's known-answer tests, not a corner of the design
+localparam real FREF_HZ = 250e6;
+localparam real VDD_V = 0.70;
+localparam real VMID_V = 0.35;
+localparam real BAND_MID = 512.0;
+localparam real F_MID_HZ = 4.0e9;
+localparam real BAND_STEP = 0.001;
+localparam real KV_HZ_PER_V = 1.0e9;
+localparam real F_COLD_RATIO = 1.05;
+localparam real F_HOT_RATIO = 0.95;
+localparam real BETA = 0.25;
+localparam real OFFSET_PS = 0.0;
+localparam real WINDOW_LEAD_PS = 40.0;
+localparam real WINDOW_LAG_PS = 60.0;
+localparam real RESET_PULSE_PS = 20.0;
+localparam real INWIN_PS = 10.0;
+localparam real ICP_A = 10e-6;
+localparam real ICP_MISMATCH = 0.0;
+localparam real GEAR = 10.0;
+localparam real R_OHM = 50e3;
+localparam real C1_F = 10e-12;
+localparam real C2_F = 100e-15;
+localparam real VC_HIGH_V = 0.45;
+localparam real VC_LOW_V = 0.25;
+localparam real VCTRL_MIN_V = 0.10;
+localparam real VCTRL_MAX_V = 0.60;
