@@ -38,7 +38,7 @@ module ccro_model (
   always @(negedge ref_clock) f_first_hz <= F_MID_HZ * ring_current * temperature_scale(temperature_c);
 
   // e(k+1) = e(k) + 16 T0(V(k)) - Tref - r beta (e(k) - o) - p e(k)
-  // kick_ps is p e(k) with the tail of earlier kicks, from the proportional part of VCTRL
+  // V(k) is VCTRL's charge-weighted value at the edge, and kick_ps is p e(k) with the tail of earlier kicks.
   // A reference edge outside the window is not passed: the mux switches at the window's edge.
   always_comb begin
     scale = temperature_scale(temperature_c);

@@ -11,7 +11,7 @@ module lf_model (
   input  real  period_ps,
   input  real  vmid_v,
   output real  vctrl_v,
-  output real  settled_v,
+  output real  integral_v,
   output real  ripple_vs
 );
   `include "wavrix_parameters.svh"
@@ -56,13 +56,14 @@ module lf_model (
     idle_ps = period_ps - single_ps - both_ps;
     if (idle_ps < 0.0) idle_ps = 0.0;
 
+    integral_v = u;
     segment(single_a, single_ps * 1e-12, tau, u, d, u_area, d_area);
     segment(both_a, both_ps * 1e-12, tau, u, d, u_area, d_area);
-    settled_v = u;
     segment(0.0, idle_ps * 1e-12, tau, u, d, u_area, d_area);
 
-    // proportional part of VCTRL over the period, which the ring integrates as its kick
-    ripple_vs = u_area + C1_F / C_TOTAL * d_area - settled_v * period_ps * 1e-12;
+    // VCTRL over the period less its value at the edge, which the ring integrates as its kick
+    // This holds the proportional tail and the first period of the pulse's integral step.
+    ripple_vs = u_area + C1_F / C_TOTAL * d_area - integral_v * period_ps * 1e-12;
     v2_next = u + C1_F / C_TOTAL * d;
     v1_next = u - C2_F / C_TOTAL * d;
 
@@ -70,8 +71,7 @@ module lf_model (
     if (precharge) begin
       v1_next = vmid_v;
       v2_next = vmid_v;
-      settled_v = vmid_v;
-      ripple_vs = 0.0;
+      ripple_vs = (vmid_v - integral_v) * period_ps * 1e-12;
     end
 
     // pump compliance
@@ -79,8 +79,6 @@ module lf_model (
     if (v1_next > VCTRL_MAX_V) v1_next = VCTRL_MAX_V;
     if (v2_next < VCTRL_MIN_V) v2_next = VCTRL_MIN_V;
     if (v2_next > VCTRL_MAX_V) v2_next = VCTRL_MAX_V;
-    if (settled_v < VCTRL_MIN_V) settled_v = VCTRL_MIN_V;
-    if (settled_v > VCTRL_MAX_V) settled_v = VCTRL_MAX_V;
     vctrl_v = v2;
   end
 

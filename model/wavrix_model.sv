@@ -22,7 +22,7 @@ module wavrix_model (
   localparam real TREF_PS = 1e12 / FREF_HZ;
 
   real edge_ps, period_ps, next_edge_ps, ideal_ps;
-  real ring_current, current_per_volt, vmid_v, settled_v, ripple_vs;
+  real ring_current, current_per_volt, vmid_v, integral_v, ripple_vs;
   real up_ps, down_ps, single_a, single_ps, both_a, both_ps;
   real t0_ps, error_running_ps, error_counted_ps;
   logic counting, replacing;
@@ -52,7 +52,7 @@ module wavrix_model (
   end
 
   bias_model bias (
-    .band, .vctrl_v(settled_v), .ring_current, .current_per_volt, .vmid_v);
+    .band, .vctrl_v(integral_v), .ring_current, .current_per_volt, .vmid_v);
 
   ccro_model ccro (
     .ref_clock, .temperature_c, .ring_current, .current_per_volt, .ripple_vs, .period_ps,
@@ -70,7 +70,7 @@ module wavrix_model (
 
   lf_model lf (
     .ref_clock, .vc_pre, .repl_en, .single_a, .single_ps, .both_a, .both_ps, .period_ps, .vmid_v,
-    .vctrl_v, .settled_v, .ripple_vs);
+    .vctrl_v, .integral_v, .ripple_vs);
 
   vcwin_model vcwin (
     .ref_clock, .vctrl_v, .vc_hi, .vc_lo);
