@@ -16,7 +16,10 @@ module lf_model (
 );
   `include "wavrix_parameters.svh"
 
-  localparam real C_TOTAL = C1_F + C2_F;
+  localparam real R = R_OHM * RSPREAD;
+  localparam real C1 = C1_F * CSPREAD;
+  localparam real C2 = C2_F * CSPREAD;
+  localparam real C_TOTAL = C1 + C2;
 
   // v1 on C1 behind R, v2 on C2, which is VCTRL
   real v1, v2, v1_next, v2_next;
@@ -30,7 +33,7 @@ module lf_model (
     v2 = VMID_V;
     precharge = 1'b0;
     geared = 1'b0;
-    assert (R_OHM > 0.0 && C1_F > 0.0 && C2_F > 0.0 && GEAR >= 1.0) else $fatal(1, "lf: R, C1, C2 and GEAR must be positive");
+    assert (R > 0.0 && C1 > 0.0 && C2 > 0.0 && GEAR >= 1.0) else $fatal(1, "lf: R, C1, C2 and GEAR must be positive");
     assert (VCTRL_MIN_V < VCTRL_MAX_V) else $fatal(1, "lf: VCTRL range out of order");
   end
 
@@ -38,7 +41,7 @@ module lf_model (
   function automatic void segment(input real i, input real h, input real tau_s,
                                   inout real u_v, inout real d_v, inout real u_vs, inout real d_vs);
     real d_final, decay;
-    d_final = i * tau_s / C2_F;
+    d_final = i * tau_s / C2;
     decay = $exp(-h / tau_s);
     u_vs += u_v * h + 0.5 * i * h * h / C_TOTAL;
     d_vs += d_final * h + (d_v - d_final) * tau_s * (1.0 - decay);
@@ -47,9 +50,9 @@ module lf_model (
   endfunction
 
   always_comb begin
-    r = geared ? R_OHM / GEAR : R_OHM;
-    tau = r * C1_F * C2_F / C_TOTAL;
-    u = (C1_F * v1 + C2_F * v2) / C_TOTAL;
+    r = geared ? R / GEAR : R;
+    tau = r * C1 * C2 / C_TOTAL;
+    u = (C1 * v1 + C2 * v2) / C_TOTAL;
     d = v2 - v1;
     u_area = 0.0;
     d_area = 0.0;
@@ -63,9 +66,9 @@ module lf_model (
 
     // VCTRL over the period less its value at the edge, which the ring integrates as its kick
     // This holds the proportional tail and the first period of the pulse's integral step.
-    ripple_vs = u_area + C1_F / C_TOTAL * d_area - integral_v * period_ps * 1e-12;
-    v2_next = u + C1_F / C_TOTAL * d;
-    v1_next = u - C2_F / C_TOTAL * d;
+    ripple_vs = u_area + C1 / C_TOTAL * d_area - integral_v * period_ps * 1e-12;
+    v2_next = u + C1 / C_TOTAL * d;
+    v1_next = u - C2 / C_TOTAL * d;
 
     // precharge switch to VMID
     if (precharge) begin

@@ -7,7 +7,7 @@ class VerilateError(RuntimeError):
 
 
 def build(sources, top, folder, include_dirs=(), defines=None, options=(), simulator="verilator"):
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "top").unlink(missing_ok=True)
     sources = [Path(source).resolve() for source in sources]
@@ -65,7 +65,7 @@ FAILURES = ("%Error", "%Fatal", "Assertion failed", "ERROR:", "FATAL:")
 
 
 def run(folder, arguments=()):
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     try:
         simulator, top = (folder / "top").read_text().split()
     except (FileNotFoundError, ValueError) as error:

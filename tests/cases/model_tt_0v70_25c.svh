@@ -29,6 +29,8 @@ localparam real GEAR = 25.0;              // plan value: the schematic has no ge
 localparam real R_OHM = 50e3;
 localparam real C1_F = 10e-12;
 localparam real C2_F = 100e-15;
+localparam real RSPREAD = 1.0;           // the corner's rspread
+localparam real CSPREAD = 1.0;           // the corner's cspread
 
 // vcwin and VCTRL range
 localparam real VC_HIGH_V = 0.4697;       // schematic: vcwin ladder at 0.671 VDD, comparator offset not included

@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import verilate  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "model" / "benches" / "ramp.sv"
+FIGURES = ("ramp_cycle_slips", "ramp_band_steps", "ramp_peak_error_ps")
+LINE = re.compile(r"^(ramp_[a-z_]+) = (-?[0-9.]+)$")
+
+
+def parse(output):
+    figures = {}
+    for line in output.splitlines():
+        match = LINE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise ValueError("ramp printed no " + ", ".join(missing))
+    return figures
+
+
+def ramp(parameter_file, folder):
+    folder = Path(folder)
+    include = verilate.stage_parameters(parameter_file, folder)
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    if not rtl:
+        raise verilate.VerilateError(f"no RTL in {ROOT / 'rtl'}")
+    verilate.build(verilate.MODEL_SOURCES + rtl + [BENCH], "ramp", folder / "build", [include])
+    return parse(verilate.run(folder / "build"))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="temperature ramp of wavrix_ctrl around the real-number model")
+    parser.add_argument("parameters", help="model parameter file")
+    parser.add_argument("folder", help="run folder")
+    arguments = parser.parse_args()
+    try:
+        figures = ramp(arguments.parameters, arguments.folder)
+    except (verilate.VerilateError, ValueError, OSError) as error:
+        print(f"ramp: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:g}")
+
+
+if __name__ == "__main__":
+    main()
