@@ -1,0 +1,349 @@
+Real-number model
+=================
+
+Design
+------
+
+The model (``model/wavrix_model.sv``) describes the loop once per reference period. Every block is a
+SystemVerilog module in its own file, holds its state in ``real`` variables and updates it on the rising
+edge of REF, so that the whole loop advances by one sampled step per period. Inside a period the pump
+current is piecewise constant, and the filter is solved exactly over it. The model needs Verilator with
+``--timing`` (``model/verilate.py`` builds it) and reads its parameters from ``wavrix_parameters.svh`` on
+the include path.
+
+The quantity that every block works on is the error at the detector, e(k), the natural edge of ring 1
+less the reference edge in period k. A positive e(k) means that the ring is late. Per period it obeys
+
+    e(k+1) = e(k) + 16·T0(V(k)) − Tref − r·β·(e(k) − o) − p·e(k)
+
+where V(k) is VCTRL's charge-weighted value (C1·V1 + C2·V2)/(C1 + C2) at edge k and r is 1 while the
+counter runs with REPL_EN high. The term p·e(k) is the ring time gained from VCTRL's excursion above
+V(k) during the period. It holds the proportional kick through R and the first period of the pulse's
+integral step, because the pulse comes at the start of the period, and it carries the part of earlier
+kicks that outlasts one period. Tref is the measured interval between the two reference edges, so a
+change of ``reference_shift_ps`` enters as a phase step.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - file
+     - equations
+   * - ``bias_model.sv``
+     - Ring current relative to the one at BAND_MID and VMID,
+       I = exp(BAND_STEP·(band − BAND_MID)) + KV_HZ_PER_V/F_MID_HZ·(V − VMID_V). VMID is VMID_V.
+   * - ``ccro_model.sv``
+     - f = F_MID_HZ·I·θ(T), with θ linear from F_COLD_RATIO at −40 °C through 1 at 25 °C to
+       F_HOT_RATIO at 125 °C. The frequency of the first half of the period is taken at the falling
+       edge, so a band change made there acts for the second half only. Kv = KV_HZ_PER_V·θ(T). The
+       error recursion above, and the window clip and slip count below.
+   * - ``selcnt_model.sv``
+     - Divide by 16, held while DIV_EN is low. The count restarts on the first ring edge after DIV_EN
+       rises, and its 16th edge is compared with the next rising REF edge. SEL, and with it r, is
+       the count gated by REPL_EN.
+   * - ``pfd_model.sv``
+     - UP lasts max(e, 0) + RESET_PULSE_PS and DN lasts max(−e, 0) + RESET_PULSE_PS, both capped at the
+       period. With the counter held there is no FB edge, and UP stays high for the whole period. EL
+       is high when e > 0 and INWIN when |e| ≤ INWIN_PS, both set once the reset pulse has ended.
+   * - ``cp_model.sv``
+     - Icp·(1 + ICP_MISMATCH/2) up and Icp·(1 − ICP_MISMATCH/2) down, off while CP_EN is low. With
+       REPL_EN high Icp is ICP_A·GEAR.
+   * - ``lf_model.sv``
+     - VCTRL on C2, R in series with C1, each times its spread (RSPREAD, CSPREAD). With REPL_EN high R
+       is divided by GEAR. For a constant current the charge-weighted voltage rises at
+       I/(C1 + C2) and the difference V2 − V1 relaxes to I·R·C1/(C1 + C2) with
+       τ = R·C1·C2/(C1 + C2), which is solved in closed form over each segment of the period. VC_PRE
+       sets both capacitors to VMID. Both voltages are clamped to VCTRL_MIN_V and VCTRL_MAX_V, the
+       pump's compliance.
+   * - ``vcwin_model.sv``
+     - VC_HI is VCTRL > VC_HIGH_V and VC_LO is VCTRL < VC_LOW_V, sampled on the rising edge of REF.
+
+The controls (CP_EN, VC_PRE, DIV_EN, REPL_EN) are sampled on the rising edge of REF and act for the
+period that it starts. The logic changes them on the falling edge, so each takes effect at the next
+rising edge.
+
+Window and slips
+----------------
+
+SEL opens WINDOW_LEAD_PS before the natural edge at the mux and closes WINDOW_LAG_PS after it. A
+reference edge outside that window is not passed, and the mux switches at the window's edge instead, so
+the replacement moves the ring by β·(clip(e) − o), with e clipped to −WINDOW_LAG_PS and
++WINDOW_LEAD_PS. The ``slips`` output counts:
+
+- in MDLL mode, every clipped replacement and every period with |e| beyond half a ring period;
+- in PLL mode, every period with |e| of a reference period or more, where the detector loses an edge.
+
+Note that the restart rule leaves the first comparison after DIV_EN rises on a rising REF edge with
+e = 16·T0 − Tref − φ·T0, where φ is the ring's fractional phase at the restart (0 ≤ φ < 1). That first
+error therefore reads early by up to one ring period, as the transistor counter does, and logic that
+decides a band bit from it must allow for that offset.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - ``ref_clock``
+     - output
+     - REF at FREF_HZ, rising edges moved by ``reference_shift_ps``
+   * - ``band[9:0]``
+     - input
+     - band code, BAND[9:4] coarse and BAND[3:0] sixteenths
+   * - ``cp_en``, ``vc_pre``, ``div_en``, ``repl_en``
+     - input
+     - the logic's controls
+   * - ``el``, ``inwin``, ``vc_hi``, ``vc_lo``
+     - output
+     - detector and window comparator outputs, asynchronous to the logic
+   * - ``temperature_c``
+     - input
+     - die temperature, −40 to 125 °C (an assertion fails outside)
+   * - ``reference_shift_ps``
+     - input
+     - reference phase; a change is a phase step, taken at the edge after the next falling edge
+   * - ``error_ps``
+     - output
+     - e(k)
+   * - ``vctrl_v``
+     - output
+     - VCTRL at the latest rising REF edge
+   * - ``slips``
+     - output
+     - cycle slips so far
+
+Parameters
+----------
+
+The parameter sets are ``tests/cases/model_<corner>.svh``, one ``localparam real`` a line, each with
+the run that gave it. The typical set takes what the schematic benches have measured so far, and the
+slow and fast sets scale it by the kit's inverter ring. Every value that no run has given is marked
+as a plan value in its comment.
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - unit
+     - meaning
+     - tt
+     - source at tt
+   * - FREF_HZ
+     - Hz
+     - reference frequency
+     - 250e6
+     - settle testbench
+   * - VDD_V, VMID_V
+     - V
+     - supply and the precharge level
+     - 0.70, 0.35
+     - corner, bias ladder (schematic)
+   * - F_MID_HZ
+     - Hz
+     - ring at VMID, BAND_MID and 25 °C
+     - 4.0008e9
+     - settle testbench lock point moved to VMID with Kv
+   * - BAND_MID
+     -
+     - code at F_MID_HZ
+     - 452
+     - settle testbench, code 113 of today's 8-bit code times 4
+   * - BAND_STEP
+     -
+     - fractional frequency step per LSB of the 10-bit code
+     - 0.0007
+     - tuning testbench, 0.28 % per 8-bit code
+   * - KV_HZ_PER_V
+     - Hz/V
+     - ∂f/∂VCTRL
+     - 0.6277e9
+     - settle testbench
+   * - F_COLD_RATIO, F_HOT_RATIO
+     -
+     - f at −40 °C and 125 °C over f at 25 °C
+     - 1.063, 0.917
+     - plan value (kit inverter ring)
+   * - BETA
+     -
+     - share of a replacement that the array keeps
+     - 0.19
+     - scratch run outside the project's benches
+   * - OFFSET_PS
+     - ps
+     - o, the replaced edge against the natural one
+     - 1.46
+     - settle testbench
+   * - WINDOW_LEAD_PS, WINDOW_LAG_PS
+     - ps
+     - SEL rise before and fall after the natural edge
+     - 35.4, 73.4
+     - settle testbench
+   * - RESET_PULSE_PS, INWIN_PS
+     - ps
+     - detector reset pulse and lock window
+     - 40, 12
+     - plan value
+   * - ICP_A, ICP_MISMATCH
+     - A
+     - pump current and its up-down mismatch
+     - 10e-6, 0.02
+     - schematic, plan value
+   * - GEAR
+     -
+     - Icp factor and R divisor with REPL_EN high
+     - 25
+     - plan value
+   * - R_OHM, C1_F, C2_F
+     - Ω, F
+     - filter, nominal
+     - 50e3, 10e-12, 100e-15
+     - plan value (the schematic's filter is 10 kΩ, 200 fF, 20 fF)
+   * - RSPREAD, CSPREAD
+     -
+     - the corner's spread of R and of C
+     - 1.0, 1.0
+     - corner
+   * - VC_HIGH_V, VC_LOW_V
+     - V
+     - window comparator thresholds
+     - 0.4697, 0.2303
+     - vcwin ladder (schematic), offsets not included
+   * - VCTRL_MIN_V, VCTRL_MAX_V
+     - V
+     - pump compliance
+     - 0.15, 0.55
+     - plan value
+
+Fitting
+-------
+
+Each parameter is meant to come from the ``blocks`` testbench at the same corner, which writes a
+parameter set of this form. The tuning curves at −40, 25 and 125 °C give F_MID_HZ, BAND_STEP,
+KV_HZ_PER_V and the two temperature ratios, by a least-squares fit of the bias and ring equations
+above. A single replacement shifted by ±10 ps gives BETA, and replacements at zero detector error give
+OFFSET_PS. The window lead and lag, the detector's reset pulse and window, the pump's current and
+mismatch across the VCTRL window and the comparator thresholds are read from their own measurements.
+Until that testbench exists, only the typical values named in the table come from runs, and every
+other value is a plan value.
+
+Loop analysis
+-------------
+
+``model/loop.py`` takes a parameter set and prints the charge-pump loop in PLL mode and the sampled
+MDLL loop. In PLL mode L(s) = Icp·Kv·Z(s)/(16·s)·exp(−s·Tref/2), with Kv in Hz/V and the exponential
+standing for the detector's sampling delay. The closed-loop −3 dB bandwidth and the phase margin are
+taken as the worst over R and C at 0.8, 1.0 and 1.2 of nominal and Icp·Kv at 0.7, 1.0 and 1.4 of
+nominal, which a measured spread replaces through ``--gain-spread``.
+
+In MDLL mode the recursion is written with three states: e(k), the frequency error
+y(k) = 16·T0(V(k)) − Tref, and the part w(k) of earlier kicks still to come:
+
+    e(k+1) = (1 − β − p)·e(k) + y(k) − (1 − a)·w(k)
+    y(k+1) = y(k) − g·e(k)
+    w(k+1) = a·(w(k) + q·e(k))
+
+with the geared Icp and R, q = Icp·Kv·R·(C1/(C1 + C2))²/f for the whole kick,
+a = exp(−Tref·(C1 + C2)/(R·C1·C2)), g = 16·Icp·Kv/(f²·(C1 + C2)) and p = g + (1 − a)·q. The poles,
+their damping, the periods for a 10 ps error to settle within 1 ps and the peak error of a ramp of the
+ring's own period are printed. The ramp moves 16·T0 by the whole temperature swing of F_COLD_RATIO and
+F_HOT_RATIO in 200 µs.
+
+The figures below are from ``python3 model/loop.py tests/cases/model_<corner>.svh`` on this release.
+They are model figures on the parameter sets above, so at ss and ff they rest on plan values only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - PLL-mode closed-loop bandwidth, highest over the spread
+     - 7.50 MHz
+     - 5.79 MHz
+     - 9.62 MHz
+   * - PLL-mode closed-loop bandwidth, lowest over the spread
+     - 2.22 MHz
+     - 1.83 MHz
+     - 2.68 MHz
+   * - PLL-mode phase margin, worst over the spread
+     - 71.1°
+     - 68.7°
+     - 68.2°
+   * - MDLL-mode p and g
+     - 0.092, 0.0155
+     - 0.075, 0.0126
+     - 0.113, 0.0190
+   * - MDLL-mode slowest pole
+     - 0.925
+     - 0.938
+     - 0.912
+   * - MDLL-mode damping
+     - 1
+     - 1
+     - 1
+   * - 10 ps step settled within 1 ps
+     - 21 periods
+     - 22 periods
+     - 20 periods
+   * - ramp lag
+     - 0.77 ps
+     - 0.96 ps
+     - 0.62 ps
+
+Temperature ramp
+----------------
+
+``model/benches/ramp.sv`` runs ``wavrix_ctrl`` in the loop with the model. It sets the manual band to
+the code that puts the ring at −40 °C on 16·fref at VMID, so that the search is skipped, and enables
+drift tracking with fine steps 32 periods apart. Once LOCK is high it waits 200 periods, then ramps
+the die from −40 to 125 °C in 200 µs and back in 200 µs, moving the temperature once a period. It
+prints the slips counted during the ramp, the band steps (changes of BAND[9:4]), the peak |e|, the
+losses of LOCK and LOCK at the end. A run that does not lock within 20 000 periods stops with an error.
+``python3 model/ramp.py PARAMETERS FOLDER`` builds and runs it, prints the figures and fails on any
+build or run error or a missing figure.
+
+The figures below are from ``python3 model/ramp.py tests/cases/model_<corner>.svh FOLDER`` on this
+release, with the logic as committed beside it (model, plan values as above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - ramp_cycle_slips
+     - 0
+     - 0
+     - 0
+   * - ramp_band_steps
+     - 23
+     - 25
+     - 22
+   * - ramp_peak_error_ps
+     - 9.61
+     - 14.50
+     - 9.28
+   * - losses of LOCK during the ramp
+     - 0
+     - 0
+     - 0
+
+Limits of the model
+-------------------
+
+- The window's lead and lag, β, o, the reset pulse and INWIN do not move with temperature, and each
+  corner set holds one value for the whole ramp.
+- The ring's frequency is exponential in the band code and linear in VCTRL, with one Kv per corner.
+- The detector pairs each FB edge with one REF edge per period, so frequency detection far from lock
+  is only the pump held on for whole periods.
+- The pump's compliance is a clamp on both filter voltages, and the kick's integral is not clamped
+  with them.
+- Noise is not modelled.
