@@ -47,7 +47,7 @@ Blocks
    * - ``pfd_model.sv``
      - UP lasts max(e, 0) + RESET_PULSE_PS and DN lasts max(−e, 0) + RESET_PULSE_PS, both capped at the
        period. With the counter held there is no FB edge, and UP stays high for the whole period. EL
-       is high when e > 0 and INWIN when |e| ≤ INWIN_PS, both set once the reset pulse has ended.
+       is high when e > 0 and INWIN when \|e\| ≤ INWIN_PS, both set once the reset pulse has ended.
    * - ``cp_model.sv``
      - Icp·(1 + ICP_MISMATCH/2) up and Icp·(1 − ICP_MISMATCH/2) down, off while CP_EN is low. With
        REPL_EN high Icp is ICP_A·GEAR.
@@ -73,8 +73,8 @@ reference edge outside that window is not passed, and the mux switches at the wi
 the replacement moves the ring by β·(clip(e) − o), with e clipped to −WINDOW_LAG_PS and
 +WINDOW_LEAD_PS. The ``slips`` output counts:
 
-- in MDLL mode, every clipped replacement and every period with |e| beyond half a ring period;
-- in PLL mode, every period with |e| of a reference period or more, where the detector loses an edge.
+- in MDLL mode, every clipped replacement and every period with \|e\| beyond half a ring period;
+- in PLL mode, every period with \|e\| of a reference period or more, where the detector loses an edge.
 
 Note that the restart rule leaves the first comparison after DIV_EN rises on a rising REF edge with
 e = 16·T0 − Tref − φ·T0, where φ is the ring's fractional phase at the restart (0 ≤ φ < 1). That first
@@ -304,7 +304,7 @@ Temperature ramp
 the code that puts the ring at −40 °C on 16·fref at VMID, so that the search is skipped, and enables
 drift tracking with fine steps 32 periods apart. Once LOCK is high it waits 200 periods, then ramps
 the die from −40 to 125 °C in 200 µs and back in 200 µs, moving the temperature once a period. It
-prints the slips counted during the ramp, the band steps (changes of BAND[9:4]), the peak |e|, the
+prints the slips counted during the ramp, the band steps (changes of BAND[9:4]), the peak \|e\|, the
 losses of LOCK and LOCK at the end. A run that does not lock within 20 000 periods stops with an error.
 ``python3 model/ramp.py PARAMETERS FOLDER`` builds and runs it, prints the figures and fails on any
 build or run error or a missing figure.
