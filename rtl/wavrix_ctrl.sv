@@ -108,6 +108,7 @@ module wavrix_ctrl (
     .clock        (ref_clock),
     .reset_n      (reset_n_sync),
     .enable       (drift_enable && lock),
+    .settled      (held),
     .vc_hi        (vc_hi_sync),
     .vc_lo        (vc_lo_sync),
     .band         (band_request),

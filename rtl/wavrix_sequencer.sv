@@ -1,7 +1,7 @@
 module wavrix_sequencer #(
   parameter int PRECHARGE_PERIODS = 64,
   parameter int SETTLE_PERIODS    = 8,
-  parameter int DECIDE_PERIODS    = 3,
+  parameter int DECIDE_PERIODS    = 4,
   parameter int TIMEOUT_PERIODS   = 2048,
   parameter int RAIL_PERIODS      = 64,
   parameter int ATTEMPTS          = 3
@@ -54,16 +54,18 @@ module wavrix_sequencer #(
   logic [1:0]            attempt;
   logic                  rail_held;
   logic                  end_band;
+  logic                  walk;
 
   assign decided   = el ? coarse : (coarse & ~(6'd1 << bit_index));
   assign rail_held = (rail_count == RAIL_BITS'(RAIL_PERIODS));
-  assign end_band  = (band[9:4] == 6'd0) || (band[9:4] == 6'd63);
+  assign end_band  = vc_hi ? (band[9:4] == 6'd63) : (band[9:4] == 6'd0);
+  assign walk      = (state == PLL) && rail_held && !end_band && !held;
 
-  // consecutive periods with VCTRL past either threshold
+  // consecutive periods with VCTRL past one threshold, counted afresh after each band move
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n)
       rail_count <= '0;
-    else if (!(vc_hi || vc_lo) || state != PLL)
+    else if (!(vc_hi ^ vc_lo) || state != PLL || walk)
       rail_count <= '0;
     else if (!rail_held)
       rail_count <= rail_count + 1'b1;
@@ -174,27 +176,32 @@ module wavrix_sequencer #(
           end
 
           // charge-pump loop with the replacement off
+          // The first comparison after a restart reads the ring's frequency only to one ring period
+          // in sixteen, so the search can end several bands low. A band is therefore moved one
+          // coarse step whenever VCTRL holds past a threshold, and an end band held so fails.
           PLL: begin
             if (held) begin
               state          <= SWITCH;
               repl_en        <= 1'b1;
               timer          <= '0;
               window_restart <= 1'b1;
-            end else if (timer == TIMER_BITS'(TIMEOUT_PERIODS - 1)) begin
+            end else if (walk) begin
               timer <= '0;
-              if (end_band && rail_held) begin
-                if (attempt == 2'(ATTEMPTS - 1)) begin
-                  state              <= FAILED;
-                  calibration_failed <= 1'b1;
-                  attempt            <= '0;
-                end else begin
-                  state   <= PRECHARGE;
-                  attempt <= attempt + 1'b1;
-                end
+              band  <= vc_hi ? band + 10'd16 : band - 10'd16;
+            end else if (rail_held) begin
+              timer <= '0;
+              if (attempt == 2'(ATTEMPTS - 1)) begin
+                state              <= FAILED;
+                calibration_failed <= 1'b1;
+                attempt            <= '0;
               end else begin
                 state   <= PRECHARGE;
-                attempt <= '0;
+                attempt <= attempt + 1'b1;
               end
+            end else if (timer == TIMER_BITS'(TIMEOUT_PERIODS - 1)) begin
+              timer   <= '0;
+              state   <= PRECHARGE;
+              attempt <= '0;
             end else begin
               timer <= timer + 1'b1;
             end

@@ -2,6 +2,7 @@ module wavrix_tracker (
   input  logic       clock,
   input  logic       reset_n,
   input  logic       enable,
+  input  logic       settled,
   input  logic       vc_hi,
   input  logic       vc_lo,
   input  logic [9:0] band,
@@ -48,7 +49,8 @@ module wavrix_tracker (
       end
     end else if (blank_timer != 10'd0) begin
       blank_timer <= blank_timer - 1'b1;
-    end else if (vc_hi && !vc_lo) begin
+    // requests are taken only while INWIN holds, never during a phase transient
+    end else if (settled && vc_hi && !vc_lo) begin
       if (room_up) begin
         steps_left <= 5'd16;
         fine_up    <= 1'b1;
@@ -56,7 +58,7 @@ module wavrix_tracker (
       end else begin
         band_end <= 1'b1;
       end
-    end else if (vc_lo && !vc_hi) begin
+    end else if (settled && vc_lo && !vc_hi) begin
       if (room_down) begin
         steps_left <= 5'd16;
         fine_up    <= 1'b0;

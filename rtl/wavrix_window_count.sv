@@ -20,7 +20,9 @@ module wavrix_window_count #(
   assign held    = (held_count == HELD_BITS'(HELD_PERIODS));
   assign missing = (missing_count == MISSING_BITS'(MISSING_PERIODS));
 
-  // consecutive periods in and out of the window
+  // held counts consecutive periods in the window
+  // The missing count goes up for each period out of it and down for each period in it, because an
+  // error swinging through zero is inside INWIN for single periods and would clear a plain run count.
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       held_count    <= '0;
@@ -29,9 +31,10 @@ module wavrix_window_count #(
       held_count    <= '0;
       missing_count <= '0;
     end else if (inwin) begin
-      missing_count <= '0;
       if (!held)
         held_count <= held_count + 1'b1;
+      if (missing_count != '0)
+        missing_count <= missing_count - 1'b1;
     end else begin
       held_count <= '0;
       if (blank)

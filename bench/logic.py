@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import verilate  # noqa: E402
+
+PARAMETER_FILE = "wavrix_parameters.svh"
+PARAMETER_LINE = re.compile(r"^(\s*localparam\s+real\s+)(\w+)(\s*=\s*)([^;]+)(;.*)$")
+
+# corner, parameter overrides, die temperature and cases of each build
+VARIANTS = [
+    ("tt_250", "tt_0v70_25c", {"FREF_HZ": "250e6"}, 25,
+     ["lock", "registers", "manual", "residual_slow", "residual_fast", "initial_error", "relock",
+      "track"]),
+    ("tt_300", "tt_0v70_25c", {"FREF_HZ": "300e6"}, 25, ["lock"]),
+    ("ss_250", "ss_0v665_125c", {"FREF_HZ": "250e6"}, 125, ["lock"]),
+    ("ss_300", "ss_0v665_125c", {"FREF_HZ": "300e6"}, 125, ["lock"]),
+    ("ff_250", "ff_0v735_m40c", {"FREF_HZ": "250e6"}, -40, ["lock"]),
+    ("ff_300", "ff_0v735_m40c", {"FREF_HZ": "300e6"}, -40, ["lock"]),
+    # 6.4 GHz is above the top band at the slow corner
+    ("ss_out_of_range", "ss_0v665_125c", {"FREF_HZ": "400e6"}, 125, ["out_of_range"]),
+    # the integral path nulls the pump's net charge, so e settles at -ICP_MISMATCH * RESET_PULSE_PS
+    ("tt_offset", "tt_0v70_25c", {"FREF_HZ": "250e6", "RESET_PULSE_PS": "40.0", "ICP_MISMATCH": "-0.0625"},
+     25, ["offset"]),
+]
+
+
+# unoptimised C++, because the build costs more than the run
+BUILD_OPTIONS = ["--timescale", "1ps/1fs", "-Wno-fatal",
+                 "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def derive_parameters(text, overrides):
+    """The parameter file with the named values replaced; every name must be present once."""
+    found = {}
+    lines = []
+    for line in text.splitlines():
+        match = PARAMETER_LINE.match(line)
+        if match and match.group(2) in overrides:
+            name = match.group(2)
+            if name in found:
+                raise BenchError(f"{name} is set twice")
+            found[name] = True
+            line = f"{match.group(1)}{name}{match.group(3)}{overrides[name]}; // set by the logic testbench"
+        lines.append(line)
+    missing = sorted(set(overrides) - set(found))
+    if missing:
+        raise BenchError("parameters not found: " + ", ".join(missing))
+    return "\n".join(lines) + "\n"
+
+
+CASE_RESULT = re.compile(r"^case (\w+) failures = (\d+)$")
+
+
+def case_failures(text, name):
+    """Failures of one run: the count that the case printed, plus any assertion the run reported."""
+    results = [CASE_RESULT.match(line.strip()) for line in text.splitlines()]
+    results = [match for match in results if match]
+    if len(results) != 1 or results[0].group(1) != name:
+        raise BenchError(f"case {name} did not finish: {len(results)} result lines")
+    if "%Fatal" in text:
+        raise BenchError(f"case {name} reported a fatal error")
+    reported = sum(1 for line in text.splitlines() if "%Error" in line and "$stop" not in line)
+    return int(results[0].group(2)) + reported
+
+
+def run_case(folder, name, temperature):
+    arguments = [f"+case={name}", f"+temperature={temperature}", "+verilator+error+limit+100000"]
+    try:
+        verilate.run(folder, arguments)
+    except verilate.VerilateError:
+        # an assertion may leave the run whole; a crash leaves no result line
+        log = Path(folder) / "run.log"
+        if not log.is_file():
+            raise
+        return case_failures(log.read_text(), name)
+    return case_failures((Path(folder) / "run.log").read_text(), name)
+
+
+def reuse_runtime(source, target):
+    """Copies Verilator's runtime objects from the first build and returns the options that keep
+    make from compiling them again. Every build of one run uses the same Verilator and flags."""
+    target.mkdir(parents=True, exist_ok=True)
+    options = []
+    for path in sorted(source.glob("verilated*.o")):
+        shutil.copy2(path, target / path.name)
+        options += ["-MAKEFLAGS", f"--old-file={path.name}"]
+    return options
+
+
+def reset_test(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "reset.vvp"
+    sources = [str(ROOT / "bench" / "logic_reset.sv")] + [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + sources, capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError("iverilog failed:\n" + build.stderr)
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    (folder / "reset.log").write_text(run.stdout + run.stderr)
+    values = re.findall(r"^reset_unknowns = (\d+)$", run.stdout, re.MULTILINE)
+    if run.returncode != 0 or len(values) != 1:
+        raise BenchError("reset test did not finish:\n" + run.stdout + run.stderr)
+    return int(values[0])
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
+    parser.add_argument("--only", nargs="*", help="variants to run")
+    arguments = parser.parse_args()
+    folder = Path(arguments.folder).resolve()
+
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    model = sorted((ROOT / "model").glob("*.sv"))
+    if not rtl or not model:
+        raise BenchError("missing RTL or model sources")
+
+    unknowns = reset_test(folder / "reset")
+
+    failures = 0
+    runtime = None
+    for name, corner, overrides, temperature, cases in VARIANTS:
+        if arguments.only and name not in arguments.only:
+            continue
+        source = ROOT / "tests" / "cases" / f"model_{corner}.svh"
+        if not source.is_file():
+            raise BenchError(f"missing parameter set {source}")
+        variant = folder / name
+        include = variant / "include"
+        include.mkdir(parents=True, exist_ok=True)
+        (include / PARAMETER_FILE).write_text(derive_parameters(source.read_text(), overrides))
+        build_options = BUILD_OPTIONS + (reuse_runtime(runtime, variant / "obj") if runtime else [])
+        verilate.build(model + rtl + [ROOT / "bench" / "logic_bench.sv"], "logic_bench", variant,
+                       include_dirs=[include], options=build_options)
+        runtime = runtime or variant / "obj"
+        for case in cases:
+            count = case_failures_or_raise(variant, case, temperature)
+            print(f"{name} {case}: {count} failed", file=sys.stderr)
+            failures += count
+
+    print(f"failures = {failures}")
+    print(f"reset_unknowns = {unknowns}")
+
+
+def case_failures_or_raise(folder, case, temperature):
+    count = run_case(folder, case, temperature)
+    (Path(folder) / f"{case}.log").write_text((Path(folder) / "run.log").read_text())
+    return count
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, verilate.VerilateError, OSError) as error:
+        print(f"logic testbench failed: {error}", file=sys.stderr)
+        sys.exit(1)
