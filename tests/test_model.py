@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 
+import loop  # noqa: E402
 import verilate  # noqa: E402
 
 TREF = 4e-9
@@ -73,6 +74,15 @@ def test_geared_pump_adds_its_gains(known):
     rows = known["gear"]
     expected = 1 - BETA - proportional(ICP * GEAR, R / GEAR) - integral(ICP * GEAR)
     assert rows[2]["error"] / rows[1]["error"] == pytest.approx(expected, rel=2e-3)
+
+
+def test_step_follows_the_sampled_recursion(known):
+    errors = [row["error"] for row in known["gear"][1:]]
+    gains = loop.mdll_gains(ICP, KV, R, C1, C2, F0, 1 / TREF, GEAR)
+    expected = loop.mdll_response(BETA, gains["p"], gains["g"], gains["q"], gains["a"], start_ps=errors[0],
+                                  periods=len(errors))
+    assert errors == pytest.approx(list(expected), abs=0.01)
+    assert min(errors) < -9.9 and max(errors) > 0.1
 
 
 def test_pll_mode_has_no_replacement(known):

@@ -71,7 +71,7 @@ module model_known_bench;
     after_edge;
     reference_shift_ps = 20.0;
     phase = "gear";
-    periods(6);
+    periods(30);
 
     // PLL mode
     after_edge;
