@@ -39,7 +39,7 @@ module ccro_model (
 
   // e(k+1) = e(k) + 16 T0(V(k)) - Tref - r beta (e(k) - o) - p e(k)
   // V(k) is VCTRL's charge-weighted value at the edge, and kick_ps is p e(k) with the tail of earlier kicks.
-  // A reference edge outside the window is not passed: the mux switches at the window's edge.
+  // a reference edge outside the window is not passed: the mux switches at the window's edge.
   always_comb begin
     scale = temperature_scale(temperature_c);
     f_second_hz = F_MID_HZ * ring_current * scale;

@@ -65,7 +65,7 @@ module lf_model (
     segment(0.0, idle_ps * 1e-12, tau, u, d, u_area, d_area);
 
     // VCTRL over the period less its value at the edge, which the ring integrates as its kick
-    // This holds the proportional tail and the first period of the pulse's integral step.
+    // this holds the proportional tail and the first period of the pulse's integral step.
     ripple_vs = u_area + C1 / C_TOTAL * d_area - integral_v * period_ps * 1e-12;
     v2_next = u + C1 / C_TOTAL * d;
     v1_next = u - C2 / C_TOTAL * d;

@@ -21,7 +21,7 @@ module pfd_model (
   end
 
   // pulse widths from the reference edge, both ending one reset pulse after the later edge
-  // Without FB edges (counter held) UP rises on REF and is never reset, so it spans the period.
+  // without FB edges (counter held) UP rises on REF and is never reset, so it spans the period.
   always_comb begin
     if (!counting) begin
       up_ps = period_ps;
@@ -35,7 +35,7 @@ module pfd_model (
   end
 
   // EL and INWIN settle once the reset pulse ends
-  // The error is read after the edge, once the ring has written this period's value.
+  // the error is read after the edge, once the ring has written this period's value.
   always @(posedge ref_clock) begin
     #(0.5 * RESET_PULSE_PS);
     decision_ps = error_ps > 0.0 ? error_ps : 0.0;

@@ -37,8 +37,8 @@ module selcnt_model (
     restarts = restarts + 1;
   end
 
-  // The count restarts on the first ring edge after DIV_EN rises, and its 16th edge meets the next
-  // REF edge. Ring edges lie a whole T0 apart, so the counted edge keeps the running error modulo T0.
+  // the count restarts on the first ring edge after DIV_EN rises and meets the next REF edge with its
+  // 16th, which keeps the running error modulo T0 because ring edges lie a whole T0 apart
   always_comb begin
     earliest_ps = restart_ps + 15.0 * t0_ps - period_ps;
     cycles = (error_running_ps - earliest_ps) / t0_ps;

@@ -28,7 +28,7 @@ module wavrix_model (
   logic counting, replacing;
 
   // reference, whose rising edges move with reference_shift_ps
-  // The next edge is placed on the falling edge, so a shift made in the second half of a period
+  // the next edge is placed on the falling edge, so a shift made in the second half of a period
   // moves the edge after next.
   initial begin
     ref_clock = 1'b0;
