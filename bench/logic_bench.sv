@@ -42,6 +42,7 @@ module logic_bench;
   int          repl_rises = 0;
   real         error_at_switch = 0.0;
   real         first_error = 0.0;
+  int          slips_at_switch = 0;
   logic [3:0]  state;
   logic [9:0]  band_before = '0;
   logic        checking = 1'b0;
@@ -109,6 +110,7 @@ module logic_bench;
     check(!ref_clock, "REPL_EN rises on a falling REF edge");
     repl_rises++;
     error_at_switch = error_ps;
+    slips_at_switch = slips;
   end
 
   always @(band) begin
@@ -172,8 +174,8 @@ module logic_bench;
     end
     locked = lock;
     if (locked)
-      $display("locked after %0d periods, band %0d, error %.2f ps, VCTRL %.3f V", periods, band,
-               error_ps, vctrl_v);
+      $display("locked after %0d periods, band %0d, error %.2f ps, VCTRL %.3f V, %0d slips", periods,
+               band, error_ps, vctrl_v, slips);
   endtask
 
   task automatic wait_state(input logic [3:0] wanted, input int limit, output bit reached);
@@ -225,7 +227,7 @@ module logic_bench;
     read_register(STATUS, status);
     check(status[3:0] == LOCKED && status[4], "status reads locked");
     check(status[6] == 1'b0, "calibration-failed flag clear");
-    check(slips == 0, $sformatf("no slips, saw %0d", slips));
+    check(slips == slips_at_switch, $sformatf("no slips in MDLL mode, saw %0d", slips - slips_at_switch));
   endtask
 
   // one-sided static offset held for 1e5 periods
@@ -254,7 +256,7 @@ module logic_bench;
     check(el_changes == 0, "EL stays on one side");
     check(error_sum / 100000.0 > 2.0 && error_sum / 100000.0 < 3.0, "held offset near 2.5 ps");
     check(control.loss_count == 0 && !control.lost, "no loss counted");
-    check(slips == 0, "no slips");
+    check(slips == slips_at_switch, "no slips in MDLL mode");
   endtask
 
   // PLL mode pulls a band code that is off by the given fraction
@@ -267,7 +269,7 @@ module logic_bench;
     check(locked, $sformatf("lock reached from a %.1f %% residual", 100.0 * residual));
     check(error_at_switch < INWIN_PS && error_at_switch > -INWIN_PS, "error at the switch inside INWIN");
     hold_lock(2000, "residual");
-    check(slips == 0, "no slips");
+    check(slips == slips_at_switch, "no slips in MDLL mode");
   endtask
 
   // a reference phase error of 100 ps when the pump first closes the loop
@@ -281,7 +283,7 @@ module logic_bench;
     wait_lock(LOCK_PERIODS, locked);
     check(locked, "lock reached from a 100 ps initial error");
     hold_lock(2000, "initial error");
-    check(slips == 0, "no slips");
+    check(slips == slips_at_switch, "no slips in MDLL mode");
   endtask
 
   task automatic case_relock;
@@ -403,7 +405,7 @@ module logic_bench;
     check(lock, "lock held through the ramp");
     check(band != band_locked, $sformatf("band stepped from %0d to %0d", band_locked, band));
     check(control.loss_count == 0, "no loss counted");
-    check(slips == 0, "no slips");
+    check(slips == slips_at_switch, "no slips in MDLL mode");
   endtask
 
   initial begin

@@ -1,0 +1,95 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "bench"))
+
+import logic  # noqa: E402
+
+
+# derive_parameters
+
+def test_derive_replaces_named_values_only():
+    text = (CASES / "logic_parameters.svh").read_text()
+    derived = logic.derive_parameters(text, {"FREF_HZ": "300e6", "OFFSET_PS": "2.5"})
+    lines = derived.splitlines()
+    assert lines[0] == "// reference"
+    assert lines[1].startswith("localparam real FREF_HZ = 300e6;")
+    assert lines[2].startswith("localparam real OFFSET_PS = 2.5;")
+    assert lines[3] == "localparam real INWIN_PS = 12.0;"
+
+
+def test_derive_without_overrides_keeps_the_text():
+    text = (CASES / "logic_parameters.svh").read_text()
+    assert logic.derive_parameters(text, {}) == text
+
+
+def test_derive_missing_name_fails():
+    text = (CASES / "logic_parameters.svh").read_text()
+    with pytest.raises(logic.BenchError, match="ICP_MISMATCH"):
+        logic.derive_parameters(text, {"FREF_HZ": "300e6", "ICP_MISMATCH": "0.1"})
+
+
+def test_derive_name_set_twice_fails():
+    text = (CASES / "logic_parameters.svh").read_text()
+    with pytest.raises(logic.BenchError, match="twice"):
+        logic.derive_parameters(text + "localparam real FREF_HZ = 1e6;\n", {"FREF_HZ": "300e6"})
+
+
+def test_derive_empty_file_fails():
+    with pytest.raises(logic.BenchError):
+        logic.derive_parameters("", {"FREF_HZ": "300e6"})
+
+
+# case_failures
+
+def test_failures_are_the_printed_count():
+    assert logic.case_failures((CASES / "logic_run_ok.txt").read_text(), "lock") == 2
+
+
+def test_each_assertion_counts_once():
+    assert logic.case_failures((CASES / "logic_run_assertion.txt").read_text(), "lock") == 2
+
+
+def test_run_without_result_fails():
+    with pytest.raises(logic.BenchError, match="did not finish"):
+        logic.case_failures((CASES / "logic_run_crashed.txt").read_text(), "lock")
+
+
+def test_result_of_another_case_fails():
+    with pytest.raises(logic.BenchError):
+        logic.case_failures((CASES / "logic_run_ok.txt").read_text(), "relock")
+
+
+def test_two_results_fail():
+    with pytest.raises(logic.BenchError):
+        logic.case_failures((CASES / "logic_run_twice.txt").read_text(), "lock")
+
+
+def test_fatal_fails():
+    with pytest.raises(logic.BenchError, match="fatal"):
+        logic.case_failures((CASES / "logic_run_fatal.txt").read_text(), "relock")
+
+
+def test_empty_log_fails():
+    with pytest.raises(logic.BenchError):
+        logic.case_failures("", "lock")
+
+
+# reset_unknowns
+
+def test_reset_count_is_read():
+    assert logic.reset_unknowns("unknown output bits in reset: 3\nreset_unknowns = 3\n") == 3
+
+
+def test_reset_without_count_fails():
+    with pytest.raises(logic.BenchError):
+        logic.reset_unknowns("unknown output bits in reset: 3\n")
+
+
+def test_reset_count_twice_fails():
+    with pytest.raises(logic.BenchError):
+        logic.reset_unknowns("reset_unknowns = 0\nreset_unknowns = 0\n")
