@@ -157,8 +157,8 @@ as a plan value in its comment.
    * - BAND_STEP
      -
      - fractional frequency step per LSB of the 10-bit code
-     - 0.0007
-     - tuning testbench, 0.28 % per 8-bit code
+     - 0.000716
+     - tuning testbench, 0.286 % per 8-bit code
    * - KV_HZ_PER_V
      - Hz/V
      - ∂f/∂VCTRL
@@ -325,12 +325,12 @@ release, with the logic as committed beside it (model, plan values as above).
      - 0
    * - ramp_band_steps
      - 23
-     - 25
-     - 22
+     - 23
+     - 20
    * - ramp_peak_error_ps
-     - 9.61
-     - 14.50
-     - 9.28
+     - 9.84
+     - 12.22
+     - 8.33
    * - losses of LOCK during the ramp
      - 0
      - 0

@@ -7,7 +7,7 @@ localparam real VMID_V = 0.3675;          // schematic: VDD/2 from the bias ladd
 // BAND_MID is code 113 of the bias's 8-bit code with two fine bits placed below it, which the bias does not take yet
 localparam real BAND_MID = 452.0;         // plan value: the typical corner's code map
 localparam real F_MID_HZ = 4.8844e9;      // plan value: the typical figure times 726/595 ps, the kit inverter ring at tt 25 C over ff 0.735 V 25 C (560 ps at -40 C, 648 ps at 125 C)
-localparam real BAND_STEP = 0.0007;       // plan value: the typical figure
+localparam real BAND_STEP = 0.000716;     // plan value: the typical figure
 localparam real KV_HZ_PER_V = 0.7663e9;   // plan value: the typical figure scaled as F_MID_HZ
 localparam real F_COLD_RATIO = 1.0619;    // plan value, not measured: the kit's inverter ring at this process, -40 C over 25 C
 localparam real F_HOT_RATIO = 0.9177;     // plan value, not measured: the kit's inverter ring at this process, 125 C over 25 C

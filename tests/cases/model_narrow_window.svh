@@ -7,7 +7,7 @@ localparam real VMID_V = 0.35;            // schematic: bias ladder of 50 kohm a
 // BAND_MID is code 113 of the bias's 8-bit code with two fine bits placed below it, which the bias does not take yet
 localparam real BAND_MID = 452.0;         // settle bench, same run: band code 113 picked from the ring alone
 localparam real F_MID_HZ = 4.0008e9;      // settle bench, same run: 4.000 GHz at the PLL-mode lock point (0.3487 V), moved to VMID with KV
-localparam real BAND_STEP = 0.0007;       // tuning bench at tt: 3.44 to 4.32 GHz over codes 72 to 136 and 0.2 to 0.5 V, 0.28 % a code, a quarter of it a fine LSB
+localparam real BAND_STEP = 0.000716;     // tuning bench at tt: 3.44 GHz at code 72 and 0.2 V, 4.32 GHz at code 136 and 0.5 V, 0.286 % a code with KV taken out, a quarter of it a fine LSB
 localparam real KV_HZ_PER_V = 0.6277e9;   // settle bench, same run: Kv at the PLL-mode lock point
 localparam real F_COLD_RATIO = 1.063;     // plan value, not measured: kit inverter ring at ss and ff, -40 C over 25 C
 localparam real F_HOT_RATIO = 0.917;      // plan value, not measured: kit inverter ring at ss and ff, 125 C over 25 C
