@@ -38,13 +38,11 @@ module logic_bench;
   int          failures = 0;
   int          periods = 0;
   int          divider_restarts = 0;
-  int          band_moves = 0;
   int          repl_rises = 0;
   real         error_at_switch = 0.0;
   real         first_error = 0.0;
   int          slips_at_switch = 0;
   logic [3:0]  state;
-  logic [9:0]  band_before = '0;
   logic        checking = 1'b0;
   bit          tracing = 1'b0;
 
@@ -116,7 +114,6 @@ module logic_bench;
   always @(band) begin
     if (checking) begin
       check(!ref_clock, "band changes on a falling REF edge");
-      band_moves++;
       if (tracing)
         $display("period %0d: band %0d, state %0d, VCTRL %.3f V", periods, band, state, vctrl_v);
     end

@@ -17,14 +17,14 @@ module wavrix_ctrl (
   output logic        lock
 );
 
-  // held and missing periods of INWIN: 64 periods is about three time constants of the
-  // slowest PLL-mode crossover (1.5 MHz), and 32 is longer than the 10 to 25 period tail of
-  // the MDLL mode, so a transient that the loop corrects is never read as a loss
+  // INWIN must hold for 64 periods, about three time constants of the slowest PLL-mode
+  // crossover (1.8 MHz) at 250 MHz. Loss takes 32 periods without it, longer than the 10 to 25
+  // period tail of the MDLL mode, so a transient that the loop corrects is not a loss.
   localparam int HELD_PERIODS    = 64;
   localparam int MISSING_PERIODS = 32;
 
-  // the pump slews VCTRL across the whole comparator window in about 125 periods, so a loop
-  // that has not switched after 2048 periods will not
+  // The pump's full 10 uA crosses the 0.24 V comparator window on 10 pF in about 60 periods,
+  // so a loop that has not switched after 2048 periods will not.
   localparam int TIMEOUT_PERIODS = 2048;
 
   logic       reset_n_sync;

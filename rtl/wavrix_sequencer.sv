@@ -147,6 +147,8 @@ module wavrix_sequencer #(
 
           // binary search of the coarse bits, each decided by the first comparison
           // after the divider restarts on a reference edge
+          // EL of that comparison is read four periods after the restart: one for the
+          // comparison, two in the synchroniser and one into this register.
           SEARCH: begin
             if (!div_en) begin
               if (timer == TIMER_BITS'(SETTLE_PERIODS - 1)) begin
