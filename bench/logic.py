@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import re
 import shutil
@@ -14,24 +15,6 @@ import verilate  # noqa: E402
 
 PARAMETER_FILE = "wavrix_parameters.svh"
 PARAMETER_LINE = re.compile(r"^(\s*localparam\s+real\s+)(\w+)(\s*=\s*)([^;]+)(;.*)$")
-
-# corner, parameter overrides, die temperature and cases of each build
-VARIANTS = [
-    ("tt_250", "tt_0v70_25c", {"FREF_HZ": "250e6"}, 25,
-     ["lock", "registers", "manual", "residual_slow", "residual_fast", "initial_error", "relock",
-      "track"]),
-    ("tt_300", "tt_0v70_25c", {"FREF_HZ": "300e6"}, 25, ["lock"]),
-    ("ss_250", "ss_0v665_125c", {"FREF_HZ": "250e6"}, 125, ["lock"]),
-    ("ss_300", "ss_0v665_125c", {"FREF_HZ": "300e6"}, 125, ["lock"]),
-    ("ff_250", "ff_0v735_m40c", {"FREF_HZ": "250e6"}, -40, ["lock"]),
-    ("ff_300", "ff_0v735_m40c", {"FREF_HZ": "300e6"}, -40, ["lock"]),
-    # 6.4 GHz is above the top band at the slow corner
-    ("ss_out_of_range", "ss_0v665_125c", {"FREF_HZ": "400e6"}, 125, ["out_of_range"]),
-    # the integral path nulls the pump's net charge, so e settles at -ICP_MISMATCH * RESET_PULSE_PS
-    ("tt_offset", "tt_0v70_25c", {"FREF_HZ": "250e6", "RESET_PULSE_PS": "40.0", "ICP_MISMATCH": "-0.0625"},
-     25, ["offset"]),
-]
-
 
 # unoptimised C++, because the build costs more than the run
 BUILD_OPTIONS = ["--timescale", "1ps/1fs", "-Wno-fatal",
@@ -66,6 +49,33 @@ def derive_parameters(text, overrides):
     if missing:
         raise BenchError("parameters not found: " + ", ".join(missing))
     return "\n".join(lines) + "\n"
+
+
+def read_parameters(text):
+    values = {}
+    for line in text.splitlines():
+        match = PARAMETER_LINE.match(line)
+        if match:
+            try:
+                values[match.group(2)] = float(match.group(4))
+            except ValueError as error:
+                raise BenchError(f"{match.group(2)} is not a number: {match.group(4)}") from error
+    return values
+
+
+BAND_END_CODE = 1015
+
+
+def band_end_reference(parameters):
+    """The reference that code 1015 reaches with VCTRL halfway from VC_HI to the pump's top, so that
+    the loop locks on an end band with a step up requested."""
+    try:
+        vctrl = 0.5 * (parameters["VC_HIGH_V"] + parameters["VCTRL_MAX_V"])
+        ring = (math.exp(parameters["BAND_STEP"] * (BAND_END_CODE - parameters["BAND_MID"]))
+                + parameters["KV_HZ_PER_V"] / parameters["F_MID_HZ"] * (vctrl - parameters["VMID_V"]))
+        return {"FREF_HZ": f"{parameters['F_MID_HZ'] * ring / 16.0:.6e}"}
+    except KeyError as error:
+        raise BenchError(f"parameter {error} missing") from error
 
 
 CASE_RESULT = re.compile(r"^case (\w+) failures = (\d+)$")
@@ -130,6 +140,25 @@ def reset_test(folder):
     return reset_unknowns(run.stdout)
 
 
+# corner, parameter overrides, die temperature and cases of each build
+VARIANTS = [
+    ("tt_250", "tt_0v70_25c", {"FREF_HZ": "250e6"}, 25,
+     ["lock", "registers", "manual", "residual_slow", "residual_fast", "initial_error", "relock",
+      "track"]),
+    ("tt_300", "tt_0v70_25c", {"FREF_HZ": "300e6"}, 25, ["lock"]),
+    ("ss_250", "ss_0v665_125c", {"FREF_HZ": "250e6"}, 125, ["lock"]),
+    ("ss_300", "ss_0v665_125c", {"FREF_HZ": "300e6"}, 125, ["lock"]),
+    ("ff_250", "ff_0v735_m40c", {"FREF_HZ": "250e6"}, -40, ["lock"]),
+    ("ff_300", "ff_0v735_m40c", {"FREF_HZ": "300e6"}, -40, ["lock"]),
+    # 6.4 GHz is above the top band at the slow corner
+    ("ss_out_of_range", "ss_0v665_125c", {"FREF_HZ": "400e6"}, 125, ["out_of_range"]),
+    ("tt_band_end", "tt_0v70_25c", band_end_reference, 25, ["band_end"]),
+    # the integral path nulls the pump's net charge, so e settles at -ICP_MISMATCH * RESET_PULSE_PS
+    ("tt_offset", "tt_0v70_25c", {"FREF_HZ": "250e6", "RESET_PULSE_PS": "40.0", "ICP_MISMATCH": "-0.0625"},
+     25, ["offset"]),
+]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
@@ -155,7 +184,10 @@ def main():
         variant = folder / name
         include = variant / "include"
         include.mkdir(parents=True, exist_ok=True)
-        (include / PARAMETER_FILE).write_text(derive_parameters(source.read_text(), overrides))
+        text = source.read_text()
+        if callable(overrides):
+            overrides = overrides(read_parameters(text))
+        (include / PARAMETER_FILE).write_text(derive_parameters(text, overrides))
         build_options = BUILD_OPTIONS + (reuse_runtime(runtime, variant / "obj") if runtime else [])
         verilate.build(model + rtl + [ROOT / "bench" / "logic_bench.sv"], "logic_bench", variant,
                        include_dirs=[include], options=build_options)

@@ -42,6 +42,8 @@ module logic_bench;
   real         error_at_switch = 0.0;
   real         first_error = 0.0;
   int          slips_at_switch = 0;
+  logic [9:0]  band_last = 10'd512;
+  int          band_change_period = 0;
   logic [3:0]  state;
   logic        checking = 1'b0;
   bit          tracing = 1'b0;
@@ -114,9 +116,15 @@ module logic_bench;
   always @(band) begin
     if (checking) begin
       check(!ref_clock, "band changes on a falling REF edge");
+      if (repl_en) begin
+        check(band == band_last + 10'd1 || band == band_last - 10'd1, "one code a step in MDLL mode");
+        check(periods - band_change_period >= 32, "fine steps at least 32 periods apart");
+      end
       if (tracing)
         $display("period %0d: band %0d, state %0d, VCTRL %.3f V", periods, band, state, vctrl_v);
     end
+    band_last = band;
+    band_change_period = periods;
   end
 
   always @(posedge div_en) begin
@@ -224,7 +232,8 @@ module logic_bench;
     read_register(STATUS, status);
     check(status[3:0] == LOCKED && status[4], "status reads locked");
     check(status[6] == 1'b0, "calibration-failed flag clear");
-    check(slips == slips_at_switch, $sformatf("no slips in MDLL mode, saw %0d", slips - slips_at_switch));
+    if (repl_rises != 0)
+      check(slips == slips_at_switch, $sformatf("no slips in MDLL mode, saw %0d", slips - slips_at_switch));
   endtask
 
   // one-sided static offset held for 1e5 periods
@@ -405,6 +414,24 @@ module logic_bench;
     check(slips == slips_at_switch, "no slips in MDLL mode");
   endtask
 
+  // a reference that the top codes reach only with VCTRL above VC_HI
+  task automatic case_band_end;
+    bit locked;
+    logic [15:0] status;
+    start();
+    write_register(MANUAL, 16'd1015);
+    write_register(CONTROL, 16'h2007);
+    wait_lock(LOCK_PERIODS, locked);
+    check(locked, "lock reached on band 1015");
+    hold_lock(2000, "band end");
+    read_register(STATUS, status);
+    check(status[7], "band end bit set");
+    check(!status[6], "calibration-failed flag clear");
+    check(band == 10'd1015, $sformatf("band %0d held at 1015", band));
+    check(vc_hi, "VCTRL above VC_HI");
+    check(slips == slips_at_switch, "no slips in MDLL mode");
+  endtask
+
   initial begin
     string name;
     real start_temperature;
@@ -424,6 +451,7 @@ module logic_bench;
       "registers":     case_registers();
       "out_of_range":  case_out_of_range();
       "track":         case_track();
+      "band_end":      case_band_end();
       default:         check(0, {"known case ", name});
     endcase
     $display("case %s failures = %0d", name, failures);

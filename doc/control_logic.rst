@@ -231,11 +231,12 @@ search.
      - 3
      - a reference outside the range fails the same way each time
 
-Calibration fails only when the loop has closed on an end band (coarse 0 with VC_LO, or 63 with VC_HI)
-and VCTRL has held past that threshold for N periods. Each such attempt runs the search again, and the
-third raises the calibration-failed flag and parks the loop with LOCK low. A time-out in PLL mode without
-an end band also runs the search again but is not counted as a failed attempt. Disabling the loop clears
-the flag, and enabling it starts the sequence afresh.
+On an end band (coarse 0 with VC_LO, or 63 with VC_HI) the band is not moved, because the loop can
+still lock with VCTRL beyond the threshold. Calibration fails only when the PLL time-out ends with the
+loop on such an end band and VCTRL held past that threshold for the last N periods. Each such attempt runs
+the search again, and the third raises the calibration-failed flag and parks the loop with LOCK low. A
+time-out without that condition also runs the search again but is not counted as a failed attempt.
+Disabling the loop clears the flag, and enabling it starts the sequence afresh.
 
 Drift tracking
 --------------
@@ -256,7 +257,8 @@ with the reference frequency, and for the offset case the pump's mismatch, repla
 in a case counts as one failure, as does every assertion of the model that fires. Checks that run in every
 case are: outputs known after reset, no pump while precharging, LOCK only with REPL_EN, REPL_EN only with
 the pump and the divider running, REPL_EN rising and the band changing only while REF is low, and each
-search bit following the sign of the model's first comparison after its restart. Slips are counted from
+search bit following the sign of the model's first comparison after its restart. In MDLL mode the band
+may move only by one code at a time, at least 32 periods apart. Slips are counted from
 the switch to MDLL mode on, because a PFD pulls in frequency with slips in PLL mode.
 
 .. list-table::
@@ -292,6 +294,11 @@ the switch to MDLL mode on, because a PFD pulls in frequency with slips in PLL m
      - ss, 400 MHz
      - calibration fails on an end band, LOCK and REPL_EN stay low, no loss is counted, the loop is
        parked, and disabling and enabling the loop clears the flag and starts the search again
+   * - band end
+     - tt, the reference that code 1015 reaches with VCTRL halfway from VC_HI to the pump's top
+       (380 MHz with the present parameter set)
+     - lock on the manual band 1015, the band end bit set with the band held, no calibration failure,
+       no loss and no slip
    * - offset
      - tt, 250 MHz, pump mismatch −6.25 % of a 40 ps reset pulse
      - mean error 2 to 3 ps with EL on one side for 1e5 periods in lock, no loss and no slip

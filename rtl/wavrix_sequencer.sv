@@ -180,7 +180,8 @@ module wavrix_sequencer #(
           // charge-pump loop with the replacement off
           // The first comparison after a restart reads the ring's frequency only to one ring period
           // in sixteen, so the search can end several bands low. A band is therefore moved one
-          // coarse step whenever VCTRL holds past a threshold, and an end band held so fails.
+          // coarse step whenever VCTRL holds past a threshold. On an end band the loop may still
+          // lock beyond the threshold, so only the time-out with VCTRL still there is a failure.
           PLL: begin
             if (held) begin
               state          <= SWITCH;
@@ -190,9 +191,12 @@ module wavrix_sequencer #(
             end else if (walk) begin
               timer <= '0;
               band  <= vc_hi ? band + 10'd16 : band - 10'd16;
-            end else if (rail_held) begin
+            end else if (timer == TIMER_BITS'(TIMEOUT_PERIODS - 1)) begin
               timer <= '0;
-              if (attempt == 2'(ATTEMPTS - 1)) begin
+              if (!rail_held) begin
+                state   <= PRECHARGE;
+                attempt <= '0;
+              end else if (attempt == 2'(ATTEMPTS - 1)) begin
                 state              <= FAILED;
                 calibration_failed <= 1'b1;
                 attempt            <= '0;
@@ -200,10 +204,6 @@ module wavrix_sequencer #(
                 state   <= PRECHARGE;
                 attempt <= attempt + 1'b1;
               end
-            end else if (timer == TIMER_BITS'(TIMEOUT_PERIODS - 1)) begin
-              timer   <= '0;
-              state   <= PRECHARGE;
-              attempt <= '0;
             end else begin
               timer <= timer + 1'b1;
             end

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -93,3 +94,38 @@ def test_reset_without_count_fails():
 def test_reset_count_twice_fails():
     with pytest.raises(logic.BenchError):
         logic.reset_unknowns("reset_unknowns = 0\nreset_unknowns = 0\n")
+
+
+# read_parameters and band_end_reference
+
+def test_parameters_are_read_as_numbers():
+    values = logic.read_parameters((CASES / "logic_parameters.svh").read_text())
+    assert values == {"FREF_HZ": 250e6, "OFFSET_PS": 1.46, "INWIN_PS": 12.0}
+
+
+def test_garbled_parameter_fails():
+    with pytest.raises(logic.BenchError, match="OFFSET_PS"):
+        logic.read_parameters("localparam real OFFSET_PS = 1.4.6;\n")
+
+
+BAND_END_SET = {"F_MID_HZ": 4.0e9, "BAND_MID": 452.0, "BAND_STEP": 0.0, "KV_HZ_PER_V": 0.8e9,
+                "VMID_V": 0.35, "VC_HIGH_V": 0.45, "VCTRL_MAX_V": 0.55}
+
+
+def test_band_end_reference_known_answer():
+    # ring current 1 + 0.2 * 0.15 at VCTRL 0.5 V, over 16
+    frequency = float(logic.band_end_reference(BAND_END_SET)["FREF_HZ"])
+    assert frequency == pytest.approx(4.0e9 * 1.03 / 16.0, rel=1e-6)
+
+
+def test_band_end_reference_follows_the_code_step():
+    parameters = dict(BAND_END_SET, BAND_STEP=math.log(2.0) / (1015 - 452), KV_HZ_PER_V=0.0)
+    frequency = float(logic.band_end_reference(parameters)["FREF_HZ"])
+    assert frequency == pytest.approx(2.0 * 4.0e9 / 16.0, rel=1e-6)
+
+
+def test_band_end_reference_missing_parameter_fails():
+    parameters = dict(BAND_END_SET)
+    del parameters["VC_HIGH_V"]
+    with pytest.raises(logic.BenchError, match="VC_HIGH_V"):
+        logic.band_end_reference(parameters)
