@@ -38,10 +38,13 @@ module logic_reset;
     unknowns += found;
   endtask
 
-  // in reset with the inputs floating, then every register address after release
+  // every register address in reset with the inputs floating, then again after release
   initial begin
     repeat (4) @(posedge ref_clock);
-    #1 check_outputs("in reset");
+    for (int address = 0; address < 4; address++) begin
+      register_address = 2'(address);
+      #1 check_outputs($sformatf("in reset, address %0d", address));
+    end
     {el, inwin, vc_hi, vc_lo} = 4'b0000;
     reset_n = 1'b1;
     repeat (8) @(posedge ref_clock);
