@@ -309,16 +309,17 @@ must. The case is run and printed but not counted in the failures.
 
 The reset test (``bench/logic_reset.sv``, Icarus Verilog with ``-g2012``) holds the reset with the
 analog inputs floating, then releases it with the inputs low, and counts the output bits that are unknown
-in reset and at each register address afterwards.
+at each register address, in reset and after it.
 
 The fault ``tests/faults/logic_repl_rising_edge.patch`` takes REPL_EN straight from the sequencer, so that
-it rises on the rising REF edge. The patched copy gave 13 failures in one run of ``bench/logic.py``.
+it rises on the rising REF edge. In the faults check of ``signoff run --only faults``, run on a scratch
+copy of the project whose configuration held this fault alone, the patched copy gave 14 failures.
 
 Results
 -------
 
-From ``signoff sim signoff/wavrix.toml logic --corner tt_0v70_25c`` on this release, RTL with the
-real-number model (not transistors):
+From ``signoff sim signoff/wavrix.toml logic --corner tt_0v70_25c`` on the sources of commit b2fb491,
+RTL with the real-number model (not transistors):
 
 .. list-table::
    :header-rows: 1
