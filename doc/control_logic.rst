@@ -192,14 +192,15 @@ After reset the loop enable is set, so the sequence starts without a register wr
 each coarse bit from BAND[9] down with BAND[3:0] at zero. Each trial holds the divider for 8 periods while
 the bias settles, restarts it on a reference edge, and keeps the bit when EL reads the first comparison as
 late. That comparison is read four periods after the restart: one for the comparison, two in the
-synchroniser and one into the sequencer. The result is placed at BAND[3:0] = 8, so the residual of a correct search is
-within half a coarse band.
+synchroniser and one into the sequencer. The result is placed at BAND[3:0] = 8, so the residual of a
+correct search is within half a coarse band.
 
 The first comparison after a restart counts sixteen ring cycles from the first ring edge after the
 restart, so it reads the ring's frequency only to one ring period in sixteen (6.25 %). A late reading is
 always right, but an early one can come from a ring up to 6.25 % slow, so the search can end several
 coarse bands low. In PLL mode the sequencer therefore moves the band one coarse step (16 codes) whenever
 VC_HI or VC_LO alone has held for N periods, in the direction that brings VCTRL back inside the window.
+These moves count against the PLL time-out, so a walk that cannot settle ends in a new search.
 
 The switch to MDLL mode raises REPL_EN on a falling edge once INWIN has held for N periods, and lock is
 declared after N more. The loss count goes up by one for each period without INWIN and down by one for

@@ -189,7 +189,7 @@ module wavrix_sequencer #(
               timer          <= '0;
               window_restart <= 1'b1;
             end else if (walk) begin
-              timer <= '0;
+              timer <= timer + 1'b1;
               band  <= vc_hi ? band + 10'd16 : band - 10'd16;
             end else if (timer == TIMER_BITS'(TIMEOUT_PERIODS - 1)) begin
               timer <= '0;
