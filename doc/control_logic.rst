@@ -319,7 +319,7 @@ copy of the project whose configuration held this fault alone, the patched copy 
 Results
 -------
 
-From ``signoff sim signoff/wavrix.toml logic --corner tt_0v70_25c`` on the sources of commit b2fb491,
+From ``signoff sim signoff/wavrix.toml logic --corner tt_0v70_25c`` on the sources of commit d112f0a,
 RTL with the real-number model (not transistors):
 
 .. list-table::
