@@ -314,7 +314,7 @@ at each register address, in reset and after it.
 
 The fault ``tests/faults/logic_repl_rising_edge.patch`` takes REPL_EN straight from the sequencer, so that
 it rises on the rising REF edge. In the faults check of ``signoff run --only faults``, run on a scratch
-copy of the project whose configuration held this fault alone, the patched copy gave 14 failures.
+copy of commit 6b597ff whose configuration held this fault alone, the patched copy gave 14 failures.
 
 Results
 -------
