@@ -10,10 +10,8 @@ module logic_bench;
   localparam logic [1:0] BAND    = 2'd3;
 
   localparam logic [3:0] IDLE      = 4'd0;
-  localparam logic [3:0] PRECHARGE = 4'd1;
   localparam logic [3:0] SEARCH    = 4'd2;
   localparam logic [3:0] PLL       = 4'd3;
-  localparam logic [3:0] SWITCH    = 4'd4;
   localparam logic [3:0] LOCKED    = 4'd5;
   localparam logic [3:0] FAILED    = 4'd6;
 
@@ -399,7 +397,6 @@ module logic_bench;
   task automatic case_track;
     bit locked;
     logic [9:0] band_locked;
-    int loss_before;
     start();
     wait_lock(LOCK_PERIODS, locked);
     check(locked, "lock reached");
