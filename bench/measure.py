@@ -434,3 +434,28 @@ def path_delay(inputs, outputs):
         raise ValueError("no output edge follows an input edge")
     latest = inputs[np.searchsorted(inputs, outputs, side="left") - 1]
     return float(np.mean(outputs - latest))
+
+
+def phase_spacing(edge_lists, start):
+    """Worst |gap - T/n| between the n phases' sorted edges in the cycle from start, and the period T.
+
+    Each list holds one phase's edges of one kind. A phase takes part with its first edge at or after
+    start, and T is the mean over the phases of the time from that edge to the phase's next one.
+    """
+    count = len(edge_lists)
+    if count < 2:
+        raise ValueError(f"{count} phases given, at least 2 needed")
+    firsts, periods = [], []
+    for k, edges in enumerate(edge_lists):
+        edges = _edges(edges, f"phase {k} edges", minimum=2)
+        index = int(np.searchsorted(edges, start, side="left"))
+        if index + 1 >= edges.size:
+            raise ValueError(f"phase {k} has no whole cycle after {start:.6e} s")
+        firsts.append(edges[index])
+        periods.append(edges[index + 1] - edges[index])
+    period = float(np.mean(periods))
+    firsts = np.sort(firsts)
+    if firsts[-1] - firsts[0] >= period:
+        raise ValueError("the phases' edges span more than one period")
+    gaps = np.diff(np.append(firsts, firsts[0] + period))
+    return float(np.max(np.abs(gaps - period / count))), period

@@ -438,3 +438,75 @@ def test_new_edge_measures_reject_garbled_input(edges):
                  lambda: measure.frequency(edges, 0, 1), lambda: measure.path_delay(edges, [5e-9])):
         with pytest.raises(ValueError):
             call()
+
+
+# phase_spacing
+
+RING = 250e-12
+
+
+def phases(offsets=None, cycles=4, start=1e-9, period=RING, count=30):
+    """Edge lists of count phases spread evenly over the period, each moved by its offset."""
+    offsets = np.zeros(count) if offsets is None else np.asarray(offsets)
+    return [start + k * period / count + offsets[k] + period * np.arange(cycles) for k in range(count)]
+
+
+def test_phase_spacing_even_grid():
+    error, period = measure.phase_spacing(phases(), 1e-9)
+    assert error == pytest.approx(0, abs=1e-18)
+    assert period == pytest.approx(RING)
+
+
+def test_phase_spacing_one_late_edge():
+    offsets = np.zeros(30)
+    offsets[7] = 1 * PS
+    error, _ = measure.phase_spacing(phases(offsets), 1e-9 - 1 * PS)
+    assert error == pytest.approx(1 * PS, rel=1e-6)
+
+
+def test_phase_spacing_order_of_lists_does_not_matter():
+    offsets = np.zeros(30)
+    offsets[3] = -0.6 * PS
+    edges = phases(offsets)
+    forward, _ = measure.phase_spacing(edges, 0.9e-9)
+    backward, _ = measure.phase_spacing(edges[::-1], 0.9e-9)
+    assert forward == backward == pytest.approx(0.6 * PS, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.5, -1.2), (-1.2, 0.5)])
+def test_phase_spacing_picks_worst(first, second):
+    offsets = np.zeros(30)
+    offsets[5] = first * PS
+    offsets[20] = second * PS
+    error, _ = measure.phase_spacing(phases(offsets), 0.9e-9)
+    assert error == pytest.approx(1.2 * PS, rel=1e-6)
+
+
+def test_phase_spacing_wrap_gap():
+    offsets = np.zeros(30)
+    offsets[29] = 2 * PS
+    error, _ = measure.phase_spacing(phases(offsets), 0.9e-9)
+    assert error == pytest.approx(2 * PS, rel=1e-6)
+
+
+def test_phase_spacing_period_follows_the_edges():
+    _, period = measure.phase_spacing(phases(period=2 * RING), 0.9e-9)
+    assert period == pytest.approx(2 * RING)
+
+
+def test_phase_spacing_rejects():
+    with pytest.raises(ValueError, match="at least 2"):
+        measure.phase_spacing(phases()[:1], 0.9e-9)
+    with pytest.raises(ValueError, match="no whole cycle"):
+        measure.phase_spacing(phases(cycles=2), 1.1e-9)
+    garbled = phases()
+    garbled[4] = garbled[4].copy()
+    garbled[4][1] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        measure.phase_spacing(garbled, 0.9e-9)
+    backwards = phases()
+    backwards[2] = backwards[2][::-1]
+    with pytest.raises(ValueError, match="increasing"):
+        measure.phase_spacing(backwards, 0.9e-9)
+    with pytest.raises(ValueError, match="span more than one period"):
+        measure.phase_spacing(phases() + [phases(start=1.4e-9)[0]], 0.9e-9)
