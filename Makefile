@@ -3,7 +3,7 @@ CORNER := tt_0v70_25c
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test measure-test signoff settle cell step-check behavioural tuning plots results clean
+.PHONY: all netlists test measure-test signoff settle cell ccro-mc views step-check behavioural tuning plots results clean
 
 all: netlists
 
@@ -28,6 +28,13 @@ settle: netlists
 
 cell: netlists
 	signoff sim $(CONFIG) cell --corner $(CORNER)
+
+ccro-mc: netlists
+	signoff sim $(CONFIG) ccro_mc --corner ss_0v665_125c
+
+# the unit and merged views of the ring at every corner, recorded once in doc/
+views: netlists
+	for corner in tt_0v70_25c ss_0v665_125c ff_0v735_m40c; do signoff sim $(CONFIG) views --corner $$corner || exit 1; done
 
 # the settle testbench with its largest time step halved, recorded once in doc/
 step-check: netlists

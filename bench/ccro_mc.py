@@ -23,6 +23,7 @@ TOLERANCE = 0.01
 # cells whose every device takes its own offset: the array, the tap buffers and the PH loads
 MATCHED = ("dcell", "repmux", "restorer", "tapbuf", "phload")
 PARENTS = ("ccro", "mdll")
+UNITS = ("dcell", "repmux")
 
 # the band pick and the nominal run start from the bias operating point and wait for VR to settle;
 # the seeds start from the nominal run's last state, so only the offsets' own transient is left
@@ -59,8 +60,8 @@ def blocks(text):
 
 
 def mismatched(cells, levels, rng):
-    """Copies of the matched cells, one an instance, each device with its own drawn delvtrand, and
-    the parent levels pointing at them."""
+    """A copy of a matched cell for each of its instances, every device with its own drawn delvtrand,
+    and the parent levels pointing at the copies."""
     definitions = blocks(cells)
     missing = [name for name in MATCHED if name not in definitions]
     if missing:
@@ -86,6 +87,32 @@ def mismatched(cells, levels, rng):
             lines.append(line)
         rewritten[parent] = "\n".join(lines)
     return "\n\n".join(copies), rewritten, drawn
+
+
+def sizes():
+    """The global parameters of spice/sizes.spice."""
+    text = (ROOT / "spice" / "sizes.spice").read_text()
+    return {name.lower(): value for line in text.splitlines() if line.lower().startswith(".param")
+            for name, value in re.findall(r"(\w+)=(\S+)", line)}
+
+
+def unit_view(cells, names, parameters):
+    """The cells with every device of the named ones repeated as one-fin devices of the same total fins."""
+    definitions = blocks(cells)
+    for name in names:
+        merged = definitions[name]
+        lines = []
+        for line in merged.splitlines():
+            match = re.search(r"\bnfin=(\{(\w+)\}|\d+)", line)
+            if line[:1].lower() != "n" or not match:
+                lines.append(line)
+                continue
+            fins = int(parameters[match.group(2).lower()] if match.group(2) else match.group(1))
+            words = line.split()
+            for unit in range(fins):
+                lines.append(" ".join([f"{words[0]}_{unit}"] + words[1:]).replace(match.group(0), "nfin=1"))
+        cells = cells.replace(merged, "\n".join(lines))
+    return cells
 
 
 def level_texts():
@@ -244,13 +271,17 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--seeds", type=int, default=len(SEEDS))
+    parser.add_argument("--view", choices=("unit", "merged"), default="merged")
     arguments = parser.parse_args()
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         env = deck.environment()
         runner = Runner(env, arguments.jobs)
         levels = level_texts()
+        finfets = measure.count_finfets(deck.netlist(env), "mdll")
         code, ring, slope = pick_band(env, runner, levels)
+        if arguments.view == "unit":
+            env = {**env, "cells": unit_view(env["cells"], UNITS, sizes())}
         error, period, start = nominal(env, runner, levels, code, ring)
         if abs(1 / (period * TARGET) - 1) > TOLERANCE:
             code = round(code + (TARGET - 1 / period) / slope)
@@ -273,7 +304,9 @@ def main():
     print(f"spacing_err_median_tq = {numpy.median(errors):.4f}")
     print(f"spacing_err_tq = {numpy.max(errors):.4f}")
     print(f"spacing_err_ps = {numpy.max(errors) * tq * 1e12:.3f}")
-    print(f"finfet_count = {measure.count_finfets(deck.netlist(env), 'mdll')}")
+    print(f"finfet_count = {finfets}")
+    bench_netlist = "\n".join([env["cells"], *levels.values()])
+    print(f"bench_devices = {measure.count_finfets(bench_netlist, 'mdll')}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(cpu.ru_utime - usage.ru_utime) / 60:.2f}")
 
