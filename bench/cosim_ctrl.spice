@@ -1,4 +1,3 @@
-* wavrix_ctrl through d_cosim, for the loop decks
 .subckt wavrix_ctrl VDD VSS REF RESET_N EL INWIN VC_HI VC_LO
 + BAND9 BAND8 BAND7 BAND6 BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CP_EN VC_PRE DIV_EN REPL_EN LOCK
 
@@ -42,25 +41,24 @@ rrepl_en repl_en_s REPL_EN {ctrl_drive_ohm}
 rlock lock_s LOCK {ctrl_drive_ohm}
 
 * wires from the logic to the blocks
-cband9 BAND9 VSS {2f*wire}
-cband8 BAND8 VSS {2f*wire}
-cband7 BAND7 VSS {2f*wire}
-cband6 BAND6 VSS {2f*wire}
-cband5 BAND5 VSS {2f*wire}
-cband4 BAND4 VSS {2f*wire}
-cband3 BAND3 VSS {2f*wire}
-cband2 BAND2 VSS {2f*wire}
-cband1 BAND1 VSS {2f*wire}
-cband0 BAND0 VSS {2f*wire}
-ccp_en CP_EN VSS {2f*wire}
-cvc_pre VC_PRE VSS {2f*wire}
-cdiv_en DIV_EN VSS {2f*wire}
-crepl_en REPL_EN VSS {2f*wire}
-clock LOCK VSS {2f*wire}
+cwband9 BAND9 VSS {2f*wire}
+cwband8 BAND8 VSS {2f*wire}
+cwband7 BAND7 VSS {2f*wire}
+cwband6 BAND6 VSS {2f*wire}
+cwband5 BAND5 VSS {2f*wire}
+cwband4 BAND4 VSS {2f*wire}
+cwband3 BAND3 VSS {2f*wire}
+cwband2 BAND2 VSS {2f*wire}
+cwband1 BAND1 VSS {2f*wire}
+cwband0 BAND0 VSS {2f*wire}
+cwcp_en CP_EN VSS {2f*wire}
+cwvc_pre VC_PRE VSS {2f*wire}
+cwdiv_en DIV_EN VSS {2f*wire}
+cwrepl_en REPL_EN VSS {2f*wire}
+cwlock LOCK VSS {2f*wire}
 
-* thresholds and edges at this corner's supply
-* d_cosim's delay is the kit DFFHQNx1's clock to QN at tt (47 to 52 ps in its Liberty) and the
-* bridges add 1 ps, because XSPICE would put 1 ns on each of them
+* XSPICE puts 1 ns on every delay left unset. The 50 ps of d_cosim is DFFHQNx1's clock to QN
+* in the kit's typical Liberty.
 .model ctrl_logic d_cosim simulation="./wavrix_ctrl_cosim.so" delay=50p
 .model ctrl_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model ctrl_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=0.5f t_rise=20p t_fall=20p

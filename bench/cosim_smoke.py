@@ -19,13 +19,17 @@ CORNERS = {
     "ff_0v735_m40c": ("FF", 0.735, -40),
 }
 BAND_BITS = 10
-VECTORS = (["v(ref)"] + [f"v(band{bit})" for bit in reversed(range(BAND_BITS))]
+VECTORS = (["v(ref)", "v(inwin)"] + [f"v(band{bit})" for bit in reversed(range(BAND_BITS))]
            + ["v(cp_en)", "v(vc_pre)", "v(div_en)", "v(repl_en)", "v(lock)"])
 
 # the search as the deck's EL steers it: each bit's trial band, then the result
 EXPECTED_BANDS = [512, 768, 640, 704, 736, 720, 728]
 DECIDE_PERIODS = 4
 SETTLE_PERIODS = 8
+
+# INWIN must hold for 64 periods before the switch; the synchroniser and the output stage add up to 4
+HELD_PERIODS = 64
+SWITCH_LATENCY_PERIODS = 4
 TOLERANCE_PERIODS = 0.05
 
 
@@ -76,6 +80,12 @@ def judge(data, vdd):
     if div_falls[0] < div_rises[0] or not len(low):
         raise ValueError("DIV_EN does not start low and pulse")
 
+    # the switch to MDLL mode, once INWIN has held
+    inwin_rises = edges(data, "inwin", vdd, "rise")
+    repl_rises = edges(data, "repl_en", vdd, "rise")
+    if not len(inwin_rises) or not len(repl_rises):
+        raise ValueError("INWIN or REPL_EN never rose")
+
     band_phase = phases(band_edges, rises[0], period)
     div_phase = phases(np.concatenate([div_rises, div_falls]), rises[0], period)
     return {
@@ -95,11 +105,14 @@ def judge(data, vdd):
         "div_en_low_periods_min": float(low.min()),
         "div_en_low_periods_max": float(low.max()),
         "div_en_edge_phase_max": float(div_phase.max()),
+        "repl_en_rises": len(repl_rises),
+        "repl_en_periods_after_inwin": float((repl_rises[0] - inwin_rises[0]) / period),
+        "repl_en_phase": float(phases(repl_rises[:1], rises[0], period)[0]),
     }
 
 
 def misses(figures):
-    """What differs from the sequencer's first states: precharge, a six-bit search, then PLL mode."""
+    """What differs from the sequencer's first states: precharge, a six-bit search, PLL mode, the switch."""
     bits = len(EXPECTED_BANDS) - 1
     found = []
     if figures["band_sequence"] != EXPECTED_BANDS:
@@ -120,6 +133,10 @@ def misses(figures):
                 found.append(f"DIV_EN {name} for {figures[f'div_en_{name}_periods_{end}']:.2f} periods, {periods} expected")
     if figures["div_en_edge_phase_max"] >= 0.5:
         found.append("a DIV_EN edge left the high half of REF")
+    if figures["repl_en_rises"] != 1 or not 0.5 < figures["repl_en_phase"] < 1:
+        found.append("REPL_EN did not rise once, in the low half of REF")
+    if not HELD_PERIODS <= figures["repl_en_periods_after_inwin"] <= HELD_PERIODS + SWITCH_LATENCY_PERIODS:
+        found.append(f"REPL_EN rose {figures['repl_en_periods_after_inwin']:.2f} periods after INWIN")
     return found
 
 

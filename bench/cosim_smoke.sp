@@ -12,7 +12,11 @@ vreset reset_n_source 0 pwl(0 0 21n 0 21.02n {vdd})
 * coarse code 45 (band 728). With the reset released at 21 ns the bits are decided at 334 ns and
 * every 48 ns after, and EL moves 10 ns after each decision.
 vel el_source 0 pwl(0 {vdd} 344n {vdd} 344.02n 0 392n 0 392.02n {vdd} 488n {vdd} 488.02n 0 536n 0 536.02n {vdd})
-vinwin inwin_source 0 0
+
+* INWIN is asserted after the search, so that REPL_EN rises once it has held
+vinwin inwin_source 0 pwl(0 0 600n 0 600.02n {vdd})
+
+* window comparator idle
 vvchi vc_hi_source 0 0
 vvclo vc_lo_source 0 0
 
@@ -52,11 +56,13 @@ xloadlock lock vdd 0 ctrl_data_pin
 
 .control
 set norefvalue
-save v(ref) v(band9) v(band8) v(band7) v(band6) v(band5) v(band4) v(band3) v(band2) v(band1) v(band0) v(cp_en) v(vc_pre) v(div_en) v(repl_en) v(lock)
-tran 1p 600n 0 10p
+save v(ref) v(inwin) v(band9) v(band8) v(band7) v(band6) v(band5) v(band4) v(band3) v(band2) v(band1) v(band0) v(cp_en) v(vc_pre) v(div_en) v(repl_en) v(lock)
+* KLU, because the default solver stopped on the reset edge at ff and -40 C (time step too small)
+option klu
+tran 1p 900n 0 10p
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata cosim_smoke.txt v(ref) v(band9) v(band8) v(band7) v(band6) v(band5) v(band4) v(band3) v(band2) v(band1) v(band0) v(cp_en) v(vc_pre) v(div_en) v(repl_en) v(lock)
+wrdata cosim_smoke.txt v(ref) v(inwin) v(band9) v(band8) v(band7) v(band6) v(band5) v(band4) v(band3) v(band2) v(band1) v(band0) v(cp_en) v(vc_pre) v(div_en) v(repl_en) v(lock)
 .endc
 .end

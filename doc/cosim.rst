@@ -148,8 +148,10 @@ Smoke test
 ``make cosim-smoke`` builds the library into ``build/cosim_smoke`` and runs ``bench/cosim_smoke.sp``
 there at one corner (``CORNER``, typical by default). The deck holds no IP block. REF runs at 250 MHz,
 the reset is released at 21 ns, and EL, INWIN, VC_HI and VC_LO come from sources, each through 1 kΩ and
-2 fF of wire. EL is steered so that the six search bits read late, early, late, late, early, late. Every
-output is loaded by a flip-flop input replica. The run lasts 600 ns with a largest step of 10 ps.
+2 fF of wire. EL is steered so that the six search bits read late, early, late, late, early, late, and
+INWIN is asserted at 600 ns, after the search. VC_HI and VC_LO stay low. Every output is loaded by a
+flip-flop input replica. The run lasts 900 ns with a largest step of 10 ps. It uses KLU, because the
+default solver stopped on the reset edge at ff and −40 °C with a time step too small.
 ``bench/cosim_smoke.py`` reads the waveform and fails on a failed build or run, on any missing figure, and
 on any of these differences from the sequencer's first states:
 
@@ -169,6 +171,8 @@ on any of these differences from the sequencer's first states:
    * - DIV_EN
      - six rises and five falls, high for 4 periods per bit and low for 8 between bits, each edge in
        the high half of REF
+   * - REPL_EN
+     - rises once, in the low half of REF, 64 to 68 periods after INWIN
 
 The measurement code has its tests in ``tests/test_cosim.py``.
 

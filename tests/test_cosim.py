@@ -31,11 +31,12 @@ def wave(time, changes, start=0):
     return values
 
 
-def sequence(bands=cosim_smoke.EXPECTED_BANDS, high=4, low=8, band_phase=0.5, bit_order=range(10)):
-    """A start-up as the sequencer runs it: reset, precharge, one restart per search bit, PLL mode."""
-    stop = FIRST_RISE + 220 * PERIOD
+def sequence(bands=cosim_smoke.EXPECTED_BANDS, high=4, low=8, band_phase=0.5, bit_order=range(10), switch=66,
+             switch_phase=0.5):
+    """A start-up as the sequencer runs it: reset, precharge, one restart per search bit, PLL mode, the switch."""
+    stop = FIRST_RISE + 300 * PERIOD
     time = np.arange(0, stop, STEP)
-    rises = FIRST_RISE + PERIOD * np.arange(220)
+    rises = FIRST_RISE + PERIOD * np.arange(300)
     reference = [(t, 1) for t in rises] + [(t + PERIOD / 2, 0) for t in rises]
     data = {"time": time, "v(ref)": wave(time, sorted(reference))}
 
@@ -65,7 +66,9 @@ def sequence(bands=cosim_smoke.EXPECTED_BANDS, high=4, low=8, band_phase=0.5, bi
     data["v(vc_pre)"] = wave(time, [(reset, 1), (pll, 0)])
     data["v(cp_en)"] = wave(time, [(pll, 1)])
     data["v(div_en)"] = wave(time, div)
-    data["v(repl_en)"] = wave(time, [])
+    inwin = pll + 6 * PERIOD
+    data["v(inwin)"] = wave(time, [(inwin, 1)])
+    data["v(repl_en)"] = wave(time, [(inwin + (switch + switch_phase - 0.5) * PERIOD, 1)])
     data["v(lock)"] = wave(time, [])
     return data
 
@@ -78,6 +81,8 @@ def test_known_start_up():
     assert figures["div_en_low_periods_max"] == pytest.approx(8, abs=0.01)
     assert figures["band_edge_phase_min"] == pytest.approx(0.5 + (DELAY + EDGE / 2) / PERIOD, abs=0.005)
     assert figures["vc_pre_fall_ns"] == pytest.approx(figures["last_band_edge_ns"], abs=0.01)
+    assert figures["repl_en_periods_after_inwin"] == pytest.approx(66, abs=0.01)
+    assert figures["repl_en_phase"] == pytest.approx(figures["band_edge_phase_min"], abs=0.005)
     assert cosim_smoke.misses(figures) == []
 
 
@@ -111,6 +116,12 @@ def test_one_short_pulse_fails_in_either_place(position):
     assert figures["div_en_high_periods_min"] == pytest.approx(3, abs=0.01)
     assert figures["div_en_high_periods_max"] == pytest.approx(4, abs=0.01)
     assert cosim_smoke.misses(figures)
+
+
+@pytest.mark.parametrize("switch, switch_phase", [(33, 0.5), (132, 0.5), (66, 0)])
+def test_early_late_or_rising_switch_fails(switch, switch_phase):
+    figures = cosim_smoke.judge(sequence(switch=switch, switch_phase=switch_phase), VDD)
+    assert any("REPL_EN" in message for message in cosim_smoke.misses(figures))
 
 
 def test_vc_pre_that_never_falls_raises():
