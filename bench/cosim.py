@@ -6,9 +6,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "bench" / "wavrix_ctrl_cosim.sv"
 LIBRARY = "wavrix_ctrl_cosim.so"
-SUBCIRCUIT = ROOT / "bench" / "cosim_ctrl.spice"
 
-# Verilator options; vlnggen adds -fpic and its own shim
+# Verilator options, to which vlnggen adds -fpic and its own shim
 OPTIONS = ["--timescale", "1ps/1ps", "--top-module", "wavrix_ctrl_cosim", "--build-jobs", "1", "-y", str(ROOT / "rtl")]
 
 # ngspice and d_cosim can report these and still exit 0

@@ -27,7 +27,7 @@ EXPECTED_BANDS = [512, 768, 640, 704, 736, 720, 728]
 DECIDE_PERIODS = 4
 SETTLE_PERIODS = 8
 
-# INWIN must hold for 64 periods before the switch; the synchroniser and the output stage add up to 4
+# the switch waits for 64 periods of INWIN, and the synchroniser and the output stage add up to 4 more
 HELD_PERIODS = 64
 SWITCH_LATENCY_PERIODS = 4
 TOLERANCE_PERIODS = 0.05
@@ -75,9 +75,10 @@ def judge(data, vdd):
 
     # each search bit holds the divider, restarts it and reads EL; the last restart runs on into PLL mode
     pulses = min(len(div_rises), len(div_falls))
+    gaps = min(len(div_falls), len(div_rises) - 1)
     high = (div_falls[:pulses] - div_rises[:pulses]) / period
-    low = (div_rises[1:pulses + 1] - div_falls[:len(div_rises) - 1][:pulses]) / period
-    if div_falls[0] < div_rises[0] or not len(low):
+    low = (div_rises[1:gaps + 1] - div_falls[:gaps]) / period
+    if div_falls[0] < div_rises[0] or not gaps:
         raise ValueError("DIV_EN does not start low and pulse")
 
     # the switch to MDLL mode, once INWIN has held

@@ -105,8 +105,8 @@ set.
      - no element here has a load-dependent delay, so these values change nothing
 
 An ``adc_bridge`` sees a crossing only at a time point, so a sensed edge can be late by up to one time
-step (1 ps in the loop decks). Outputs change 70 ps after the REF edge that clocks them at the typical
-corner. The 50 ps delay is the typical one and is not scaled at the slow and fast corners.
+step (1 ps in the loop decks). Outputs change about 70 ps after the REF edge that clocks them. The
+same typical delays serve at every corner, although the kit's flip-flop is slower at ss and faster at ff.
 
 Build
 -----
@@ -150,8 +150,14 @@ there at one corner (``CORNER``, typical by default). The deck holds no IP block
 the reset is released at 21 ns, and EL, INWIN, VC_HI and VC_LO come from sources, each through 1 kΩ and
 2 fF of wire. EL is steered so that the six search bits read late, early, late, late, early, late, and
 INWIN is asserted at 600 ns, after the search. VC_HI and VC_LO stay low. Every output is loaded by a
-flip-flop input replica. The run lasts 900 ns with a largest step of 10 ps. It uses KLU, because the
-default solver stopped on the reset edge at ff and −40 °C with a time step too small.
+flip-flop input replica. The run lasts 900 ns with a largest step of 2 ps.
+
+At ff and −40 °C, runs with a largest step of 10 ps stopped with a time step too small at an edge of a
+kit-transistor pin: the reset edge with the default solver, a band edge with KLU, and a DIV_EN edge with
+KLU and a 1 TΩ shunt on every node (``rshunt``). ngspice reported a singular matrix at a FinFET's
+thermal node. The deck keeps KLU and the shunt, which draws under 1 pA, and takes a largest step of
+2 ps, with which all three corners complete. Which of the three is needed was not separated. The loop
+decks already take 1 ps.
 ``bench/cosim_smoke.py`` reads the waveform and fails on a failed build or run, on any missing figure, and
 on any of these differences from the sequencer's first states:
 

@@ -146,3 +146,12 @@ def test_failed_runs_are_caught(line):
     with pytest.raises(cosim.CosimError):
         cosim.check_log(f"Circuit: smoke\n{line}\nngspice-45 done\n", "smoke")
     cosim.check_log("Circuit: smoke\nngspice-45 done\n", "smoke")
+
+
+def test_failed_build_raises(tmp_path, monkeypatch):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module wavrix_ctrl_cosim (input logic [24:0] inputs, output logic [30:0] outputs);\n  assign outputs = ;\nendmodule\n")
+    monkeypatch.setattr(cosim, "TOP", broken)
+    with pytest.raises(cosim.CosimError):
+        cosim.build(tmp_path / "run")
+    assert not (tmp_path / "run" / cosim.LIBRARY).exists()
