@@ -58,8 +58,8 @@ xloadlock lock vdd 0 ctrl_data_pin
 set norefvalue
 save v(ref) v(inwin) v(band9) v(band8) v(band7) v(band6) v(band5) v(band4) v(band3) v(band2) v(band1) v(band0) v(cp_en) v(vc_pre) v(div_en) v(repl_en) v(lock)
 * At ff and -40 C runs with a largest step of 10 ps stopped on a time step too small at an edge of
-* a kit-transistor pin, and the solver reported a singular matrix at a FinFET's thermal node. With
-* KLU, a 1 Tohm shunt on every node (under 1 pA) and a largest step of 2 ps the run completes.
+* a kit-transistor pin, once with a singular matrix at a FinFET's thermal node. With KLU, a 1 Tohm
+* shunt on every node (under 1 pA) and a largest step of 2 ps the run completes.
 option klu
 option rshunt=1e12
 tran 1p 900n 0 2p

@@ -4,7 +4,7 @@ Control logic in the loop decks
 Design
 ------
 
-The loop decks run ``wavrix_ctrl`` inside ngspice through the XSPICE code model ``d_cosim``. Verilator
+``wavrix_ctrl`` enters the loop decks inside ngspice through the XSPICE code model ``d_cosim``. Verilator
 compiles the RTL, with a thin wrapper as its top, into a shared library that ``d_cosim`` loads and steps
 along with the transient. The logic is the RTL itself, not a model of it. Its pins reach the analog nets
 through XSPICE bridges, and every net that the IP's blocks drive or read sees a real load or a real source
@@ -152,12 +152,6 @@ the reset is released at 21 ns, and EL, INWIN, VC_HI and VC_LO come from sources
 INWIN is asserted at 600 ns, after the search. VC_HI and VC_LO stay low. Every output is loaded by a
 flip-flop input replica. The run lasts 900 ns with a largest step of 2 ps.
 
-At ff and −40 °C, runs with a largest step of 10 ps stopped with a time step too small at an edge of a
-kit-transistor pin: the reset edge with the default solver, a band edge with KLU, and a DIV_EN edge with
-KLU and a 1 TΩ shunt on every node (``rshunt``). ngspice reported a singular matrix at a FinFET's
-thermal node. The deck keeps KLU and the shunt, which draws under 1 pA, and takes a largest step of
-2 ps, with which all three corners complete. Which of the three is needed was not separated. The loop
-decks already take 1 ps.
 ``bench/cosim_smoke.py`` reads the waveform and fails on a failed build or run, on any missing figure, and
 on any of these differences from the sequencer's first states:
 
@@ -182,26 +176,51 @@ on any of these differences from the sequencer's first states:
 
 The measurement code has its tests in ``tests/test_cosim.py``.
 
+At ff and −40 °C, runs with a largest step of 10 ps stopped with a time step too small at an edge of a
+kit-transistor pin (the reset edge with the default solver, a band edge with KLU, and a DIV_EN edge with
+KLU and a 1 TΩ shunt on every node). In the run with the default solver, ngspice reported a singular
+matrix at a FinFET's thermal node. The deck therefore keeps KLU and the shunt (``rshunt``, under 1 pA)
+and takes a largest step of 2 ps, with which all three corners complete. Which of the three is needed was
+not separated. The loop decks already take 1 ps.
+
 Results
 -------
 
-From ``make cosim-smoke`` on this release, RTL in ``d_cosim`` with kit-transistor pin loads and no IP
-block:
+From ``make cosim-smoke CORNER=...`` on this release, one run at each corner, RTL in ``d_cosim`` with
+kit-transistor pin loads and no IP block. Every check passed at all three corners.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
    * - band sequence
      - 512, 768, 640, 704, 736, 720, 728
-   * - VC_PRE falls (and CP_EN rises)
-     - once, at 576.09 ns
-   * - DIV_EN pulses
-     - 6, high for 4.00 periods, low for 8.00
-   * - band edges after the falling REF edge
-     - 0.517 to 0.519 of a period (70 ps)
-   * - DIV_EN edges after the rising REF edge
-     - at most 0.017 of a period
+     - 512, 768, 640, 704, 736, 720, 728
+     - 512, 768, 640, 704, 736, 720, 728
+   * - VC_PRE falls and CP_EN rises, once
+     - 576.080 ns
+     - 576.080 ns
+     - 576.080 ns
+   * - DIV_EN pulses, periods high and low
+     - 6, 4.00 and 8.00
+     - 6, 4.00 and 8.00
+     - 6, 4.00 and 8.00
+   * - REPL_EN after INWIN
+     - 67.02 periods
+     - 67.02 periods
+     - 67.02 periods
+   * - band and REPL_EN edges, share of a period after the rising REF edge
+     - 0.517
+     - 0.517
+     - 0.517
+   * - DIV_EN edges, share of a period after the rising REF edge
+     - 0.017
+     - 6, 4.00 and 8.00PHASE
+     - 0.017
    * - CPU time, build included
-     - 1.3 min
+     - 8.0 min
+     - 7.3 min
+     - 8.1 min
