@@ -3,7 +3,7 @@ CORNER := tt_0v70_25c
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test measure-test signoff settle cell step-check behavioural tuning plots results cosim-smoke clean
+.PHONY: all netlists test measure-test signoff settle cell step-check behavioural tuning plots results clean
 
 all: netlists
 
@@ -39,6 +39,7 @@ behavioural:
 	python3 bench/behavioural/run_loop.py --run-dir build/behavioural
 
 # the logic in d_cosim from reset, outside CI
+.PHONY: cosim-smoke
 cosim-smoke:
 	python3 bench/cosim_smoke.py --run-dir build/cosim_smoke --corner $(CORNER)
 
