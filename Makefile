@@ -45,6 +45,11 @@ behavioural:
 	mkdir -p build/behavioural
 	python3 bench/behavioural/run_loop.py --run-dir build/behavioural
 
+# the logic in d_cosim from reset, outside CI
+.PHONY: cosim-smoke
+cosim-smoke:
+	python3 bench/cosim_smoke.py --run-dir build/cosim_smoke --corner $(CORNER)
+
 tuning: netlists
 	signoff sim $(CONFIG) tuning --corner $(CORNER)
 	python3 bench/plots.py tuning
