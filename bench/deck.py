@@ -24,6 +24,7 @@ FEEDBACK = "xmdll.div"
 SELECT = "xmdll.sel"
 CONTROL = "xmdll.vctrl"
 FILTER_ZERO = "xmdll.xfilter.zero"
+FILTER_GEAR = "xmdll.xfilter.gear"
 RING_SUPPLY = "xmdll.vr"
 REFERENCE_SOURCE = "ref_source"
 
@@ -185,20 +186,22 @@ set numdgt=15
 wrdata {name}.txt {vectors}"""
 
 
-def bias_start(env, code, control, ring):
+def bias_start(env, code, control, ring, gear=False):
     """Operating point of the bias, pump and window at the given code and control voltage, as initial conditions.
 
     The whole loop has no operating point that ngspice can find (the ring's is metastable), and from rest
     the bias's decoupling takes tens of ns to charge, so the loop starts from this point with uic. The
     pump is enabled here, with both currents steered to its dump node, because with CP_EN low the
     nodes between its switches have no DC path and the solver falls through every stepping method.
+    The pump's gear follows REPL_EN at the start of the run, because the trim loop settles to a different
+    point with the gear on.
     """
-    name = f"start_{code}_{round(control * 1000)}_{round(ring * 1000)}"
+    name = f"start_{code}_{round(control * 1000)}_{round(ring * 1000)}_{int(gear)}"
     band = " ".join(f"band{bit}" for bit in reversed(range(BAND_BITS)))
     lines = ["vdd vdd 0 {vdd}", "iref vdd iref 10u", f"vring vr 0 {ring:.4f}", f"vcontrol vctrl 0 {control:.5f}",
              f"xbias iref vctrl {band} vr ibp ibn vmid vdd 0 bias",
              "xrail vr ibn vref vdd 0 refrail",
-             "xpump 0 vdd 0 vdd vdd 0 vmid ibp ibn vctrl vdd 0 cp",
+             f"xpump 0 vdd 0 vdd vdd 0 vmid ibp ibn {'vdd' if gear else '0'} vctrl repl_enb vdd 0 cp",
              "xwindow vctrl 0 vc_hi vc_lo vdd 0 vcwin"]
     lines += [f"vband{bit} band{bit} 0 {env['vdd'] * ((code >> bit) & 1):.4f}" for bit in range(BAND_BITS)]
     output = run(env, deck(env, "\n".join(lines), "option itl1=1000\nop\nprint all", "bias operating point"), name,
@@ -243,5 +246,7 @@ def ring_frequency(env, code, control, ring):
 def loop_deck(env, code, preset, ring, reference, controls, stop, saves, name, title):
     """The whole loop from a preset control voltage, with the filter's zero at the same voltage."""
     body = top(env, code, reference, controls)
-    body += f"\n.ic v({CONTROL})={preset:.5f} v({FILTER_ZERO})={preset:.5f} {ring_start(ring)} {bias_start(env, code, preset, ring)}"
+    gear = any(time <= 0 and level for time, level in controls.get("repl_en", []))
+    filter_start = f"v({CONTROL})={preset:.5f} v({FILTER_ZERO})={preset:.5f} v({FILTER_GEAR})={preset:.5f}"
+    body += f"\n.ic {filter_start} {ring_start(ring)} {bias_start(env, code, preset, ring, gear)}"
     return deck(env, body, transient(stop, env["step"], " ".join(saves), name), title)

@@ -51,8 +51,8 @@ xselect NATURAL TAPE TAPL DIV_EN REPL_EN SEL SELB DIV VDD VSS selcnt
 xdetector REFR DIV UP UPB DN DNB EL INWIN VDD VSS pfd
 
 * pump, filter and bias
-xpump UP UPB DN DNB CP_EN VC_PRE VMID IBP IBN VCTRL VDD VSS cp
-xfilter VCTRL VSS lf
+xpump UP UPB DN DNB CP_EN VC_PRE VMID IBP IBN REPL_EN VCTRL REPL_ENB VDD VSS cp
+xfilter VCTRL REPL_EN REPL_ENB VDD VSS lf
 xbias IREF VCTRL BAND7 BAND6 BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 VR IBP IBN VMID VDD VSS bias
 
 * control window, sampled on the reference
@@ -77,6 +77,7 @@ cvr VR VSS {2f*wire}
 cibp IBP VSS {2f*wire}
 cibn IBN VSS {2f*wire}
 cvmid VMID VSS {2f*wire}
+creplenb REPL_ENB VSS {2f*wire}
 cel EL VSS {2f*wire}
 cinwin INWIN VSS {2f*wire}
 cvchi VC_HI VSS {2f*wire}

@@ -6,7 +6,7 @@ template="name=x1"}
 V {}
 S {}
 E {}
-B 4 -60 -20 60 240 {}
+B 4 -60 -20 60 280 {}
 T {@symname} -50 -40 0 0 0.25 0.25 {}
 T {@name} -50 -60 0 0 0.2 0.2 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=UP dir=in}
@@ -36,12 +36,18 @@ T {IBP} -55 134 0 0 0.15 0.15 {}
 B 5 -82.5 157.5 -77.5 162.5 {name=IBN dir=in}
 L 4 -80 160 -60 160 {}
 T {IBN} -55 154 0 0 0.15 0.15 {}
-B 5 -82.5 177.5 -77.5 182.5 {name=VCTRL dir=inout}
+B 5 -82.5 177.5 -77.5 182.5 {name=REPL_EN dir=in}
 L 4 -80 180 -60 180 {}
-T {VCTRL} -55 174 0 0 0.15 0.15 {}
-B 5 -82.5 197.5 -77.5 202.5 {name=VDD dir=inout}
+T {REPL_EN} -55 174 0 0 0.15 0.15 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=VCTRL dir=inout}
 L 4 -80 200 -60 200 {}
-T {VDD} -55 194 0 0 0.15 0.15 {}
-B 5 -82.5 217.5 -77.5 222.5 {name=VSS dir=inout}
+T {VCTRL} -55 194 0 0 0.15 0.15 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=REPL_ENB dir=out}
 L 4 -80 220 -60 220 {}
-T {VSS} -55 214 0 0 0.15 0.15 {}
+T {REPL_ENB} -55 214 0 0 0.15 0.15 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=VDD dir=inout}
+L 4 -80 240 -60 240 {}
+T {VDD} -55 234 0 0 0.15 0.15 {}
+B 5 -82.5 257.5 -77.5 262.5 {name=VSS dir=inout}
+L 4 -80 260 -60 260 {}
+T {VSS} -55 254 0 0 0.15 0.15 {}
