@@ -157,3 +157,49 @@ times its tt value, which stands for the band and the corners until Kv is measur
 The slow tail exceeds 25 periods where g is lowest, with C at +20 %, Icp·Kv at 0.7 times and a
 300 MHz reference, and at tt with β = 0.34 (26 periods). The 10 ps error still settles within 1 ps in
 25 periods there, because the slow mode carries little of it.
+
+Settle with the gear
+--------------------
+
+The settle testbench was started once at tt, 0.70 V, 25 °C, 250 MHz on the schematic with this filter
+and gear (``signoff sim signoff/wavrix.toml settle --corner tt_0v70_25c``). It picked band 113, read
+the PLL-mode lock point at 0.3487 V with Kv = 0.628 GHz/V and a detector-input skew of −1.34 ps, and
+then reached signoff's 45-minute limit inside the loop run, because the machine was shared and every
+deck ran at about 15 CPU seconds a simulated ns instead of about 6 (the loop deck before this change
+ran at the same rate in a side-by-side run of 8 ns). The loop deck that the testbench wrote was then
+run directly in ngspice, cut at 28 periods (the testbench's earlier 12 settling and 16 held periods)
+and in full, and its figures were computed with the testbench's own measurement functions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 28 periods
+   * - phase error at the first comparison
+     - −11.75 ps
+   * - e(k), periods 1 to 12
+     - −4.90, −2.85, −1.35, −0.26, 0.50, 1.02, 1.36, 1.56, 1.65, 1.67, 1.63, 1.54 ps
+   * - e(k), last held period
+     - −0.16 ps
+   * - lock reached and held
+     - 1
+   * - settling time to within 1 ps
+     - 64.05 ns
+   * - mean phase error over the held periods
+     - 0.535 ps
+   * - static offset at the mux output
+     - 1.475 ps
+   * - static offset from the replaced period
+     - 2.023 ps
+   * - reference spur from ring 1's edges
+     - −41.73 dBc
+   * - supply power over the last 16 periods
+     - 0.3043 mW
+   * - ring 1 output edges per period, least and most
+     - 32 and 32
+   * - worst half-cycle error outside the replaced cycle
+     - 3.573 ps
+
+The error crosses zero after four periods, overshoots to 1.67 ps and returns on the slow tail, which
+the held periods of the 28-period run still contain. The testbench therefore settles for 20 periods
+before its 16 held ones.

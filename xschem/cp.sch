@@ -77,7 +77,7 @@ C {lab_pin.sym} 420 290 0 0 {name=l_N10_d lab=PMIDDLE}
 C {lab_pin.sym} 380 320 0 1 {name=l_N10_g lab=UPB}
 C {lab_pin.sym} 420 350 0 0 {name=l_N10_s lab=VCTRL}
 C {lab_pin.sym} 420 320 0 0 {name=l_N10_b lab=VDD}
-T {up to VCTRL, 16 fins as a compromise between the gear's drop and the load on UPB} 460 280 0 0 0.2 0.2 {}
+T {up to VCTRL, 24 fins as a compromise between the gear's drop and the load on UPB} 460 280 0 0 0.2 0.2 {}
 C {pfet.sym} 800 320 0 0 {name=N11 model=pmos_lvt nfin=24 l=20n}
 C {lab_pin.sym} 820 290 0 0 {name=l_N11_d lab=PSOURCE}
 C {lab_pin.sym} 780 320 0 1 {name=l_N11_g lab=UP}
