@@ -175,31 +175,47 @@ and in full, and its figures were computed with the testbench's own measurement 
 
    * - figure
      - 28 periods
+     - 36 periods
    * - phase error at the first comparison
+     - −11.75 ps
      - −11.75 ps
    * - e(k), periods 1 to 12
      - −4.90, −2.85, −1.35, −0.26, 0.50, 1.02, 1.36, 1.56, 1.65, 1.67, 1.63, 1.54 ps
+     - the same
    * - e(k), last held period
      - −0.16 ps
+     - −0.46 ps
    * - lock reached and held
+     - 1
      - 1
    * - settling time to within 1 ps
      - 64.05 ns
+     - 76.05 ns
    * - mean phase error over the held periods
      - 0.535 ps
+     - −0.126 ps
    * - static offset at the mux output
      - 1.475 ps
+     - 0.820 ps
    * - static offset from the replaced period
      - 2.023 ps
+     - 1.335 ps
    * - reference spur from ring 1's edges
      - −41.73 dBc
+     - −40.87 dBc
    * - supply power over the last 16 periods
+     - 0.3043 mW
      - 0.3043 mW
    * - ring 1 output edges per period, least and most
      - 32 and 32
+     - 32 and 32
    * - worst half-cycle error outside the replaced cycle
      - 3.573 ps
+     - 3.585 ps
 
 The error crosses zero after four periods, overshoots to 1.67 ps and returns on the slow tail, which
-the held periods of the 28-period run still contain. The testbench therefore settles for 20 periods
-before its 16 held ones.
+the held periods of the 28-period run still contain, so their mean error and offsets read the tail
+rather than the equilibrium. The testbench therefore settles for 20 periods before its 16 held ones.
+The error still drifts by 0.3 ps over the last eight periods of the full run. Its CPU time at the
+usual rate is estimated at about 26 minutes from the earlier 22.8 minutes for 28 periods, and was not
+measured, because the direct runs shared the machine.
