@@ -3,7 +3,7 @@ CORNER := tt_0v70_25c
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test measure-test signoff settle cell step-check behavioural tuning plots results clean
+.PHONY: all netlists test measure-test signoff settle cell step-check behavioural tuning window plots results clean
 
 all: netlists
 
@@ -28,6 +28,10 @@ settle: netlists
 
 cell: netlists
 	signoff sim $(CONFIG) cell --corner $(CORNER)
+
+# the select window at the mux, at each corner's process and supply and both ends of the temperature range
+window: netlists
+	for corner in tt_0v70_25c ss_0v665_125c ff_0v735_m40c; do signoff sim $(CONFIG) window --corner $$corner || exit 1; done
 
 # the settle testbench with its largest time step halved, recorded once in doc/
 step-check: netlists

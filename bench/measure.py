@@ -434,3 +434,30 @@ def path_delay(inputs, outputs):
         raise ValueError("no output edge follows an input edge")
     latest = inputs[np.searchsorted(inputs, outputs, side="left") - 1]
     return float(np.mean(outputs - latest))
+
+
+def window_margins(opened, closed, natural):
+    """Lead and lag of the natural edge inside each complete select window, as two arrays.
+
+    A window runs from an opening edge to the next closing edge, and must hold exactly one natural edge.
+    """
+    opened = _edges(opened, "opening edges", minimum=1)
+    closed = _edges(closed, "closing edges", minimum=1)
+    natural = _edges(natural, "natural edges", minimum=1)
+    leads, lags = [], []
+    for start in opened:
+        later = closed[closed > start]
+        if later.size == 0:
+            break
+        stop = later[0]
+        following = opened[opened > start]
+        if following.size and following[0] < stop:
+            raise ValueError(f"window opened at {start:.6e} s opens again before it closes")
+        inside = natural[(natural > start) & (natural < stop)]
+        if inside.size != 1:
+            raise ValueError(f"window from {start:.6e} to {stop:.6e} s holds {inside.size} natural edges")
+        leads.append(inside[0] - start)
+        lags.append(stop - inside[0])
+    if not leads:
+        raise ValueError("no complete window")
+    return np.array(leads), np.array(lags)

@@ -41,10 +41,11 @@ xload13 PH13 VDD VSS phload
 xload14 PH14 VDD VSS phload
 
 * counter taps, apart from the PH outputs so that their loads do not move a phase
-* N0 rises 0.4*T0 before the natural edge at N4 and N9 T0/15 after it, because the window logic
-* takes 45 ps at tt to open and 41 ps to close
-xtapearly N0 TAPE VR VDD VSS tapbuf
-xtaplate N9 TAPL VR VDD VSS tapbuf
+* The window opens as N14 falls, 11/30 of T0 before the natural edge at N4, and closes as N13
+* falls, T0/30 after it, because the tap buffer and the gate delay both edges by about 40 ps at tt.
+* N13 is coupled from N4 itself, so the close never waits for the mux output.
+xtapearly N14 TAPE VR VDD VSS tapbuf
+xtaplate N13 TAPL VR VDD VSS tapbuf
 
 * select counter and detector
 xselect NATURAL TAPE TAPL DIV_EN REPL_EN SEL SELB DIV VDD VSS selcnt

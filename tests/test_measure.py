@@ -438,3 +438,53 @@ def test_new_edge_measures_reject_garbled_input(edges):
                  lambda: measure.frequency(edges, 0, 1), lambda: measure.path_delay(edges, [5e-9])):
         with pytest.raises(ValueError):
             call()
+
+
+# window_margins
+
+def test_window_margins_known_lead_and_lag():
+    natural = 1e-9 + 250 * PS * np.arange(40)
+    opened = natural[[4, 20]] - 55 * PS
+    closed = natural[[4, 20]] + 48 * PS
+    leads, lags = measure.window_margins(opened, closed, natural)
+    assert leads == pytest.approx([55 * PS, 55 * PS], abs=1e-15)
+    assert lags == pytest.approx([48 * PS, 48 * PS], abs=1e-15)
+
+
+def test_window_margins_keeps_each_window_in_order():
+    natural = 1e-9 + 250 * PS * np.arange(40)
+    opened = np.array([natural[4] - 20 * PS, natural[20] - 60 * PS])
+    closed = np.array([natural[4] + 70 * PS, natural[20] + 10 * PS])
+    leads, lags = measure.window_margins(opened, closed, natural)
+    assert leads == pytest.approx([20 * PS, 60 * PS], abs=1e-15)
+    assert lags == pytest.approx([70 * PS, 10 * PS], abs=1e-15)
+    assert leads.min() == pytest.approx(20 * PS, abs=1e-15) and lags.min() == pytest.approx(10 * PS, abs=1e-15)
+
+
+def test_window_margins_skips_a_closing_edge_before_the_first_opening():
+    natural = np.array([1.0e-9, 1.25e-9])
+    leads, lags = measure.window_margins([1.2e-9], [0.9e-9, 1.3e-9], natural)
+    assert leads == pytest.approx([50 * PS], abs=1e-15)
+    assert lags == pytest.approx([50 * PS], abs=1e-15)
+
+
+def test_window_margins_fails_without_a_natural_edge_inside():
+    with pytest.raises(ValueError, match="0 natural edges"):
+        measure.window_margins([1.0e-9], [1.1e-9], [1.2e-9])
+
+
+def test_window_margins_fails_on_two_natural_edges_inside():
+    with pytest.raises(ValueError, match="2 natural edges"):
+        measure.window_margins([1.0e-9], [1.5e-9], [1.1e-9, 1.35e-9])
+
+
+def test_window_margins_fails_without_a_complete_window():
+    with pytest.raises(ValueError, match="no complete window"):
+        measure.window_margins([2.0e-9], [1.0e-9], [1.5e-9])
+
+
+def test_window_margins_fails_on_missing_or_garbled_edges():
+    with pytest.raises(ValueError):
+        measure.window_margins([], [1.1e-9], [1.05e-9])
+    with pytest.raises(ValueError):
+        measure.window_margins([1.0e-9], [float("nan")], [1.05e-9])
