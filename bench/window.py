@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import re
 import resource
 import sys
@@ -14,7 +15,9 @@ TEMPERATURES = (-40, 125)
 RELEASE = 2e-9
 RUN_CYCLES = 44
 RING_STEP = 0.02
-RING_FIRST = 0.47
+# first guess of the ring supply for 16 * fref at -40 C, and its rise with temperature
+RING_FIRST = {"tt": 0.445, "ss": 0.47, "ff": 0.42}
+RING_SLOPE = 0.3e-3
 ATTEMPTS = 3
 
 # the ring, its taps and the select counter, copied from the top so that the bench follows it
@@ -106,9 +109,11 @@ def main():
         env = deck.environment()
         corner = int(float(re.search(r"(?m)^\.temp (\S+)", env["header"]).group(1)))
         temperatures = sorted({corner, *TEMPERATURES})
-        ring, rows = RING_FIRST, {}
+        ring = RING_FIRST.get(os.environ.get("SIGNOFF_PROCESS", "").lower(), RING_FIRST["tt"]) + RING_SLOPE * (temperatures[0] + 40)
+        rows, previous = {}, temperatures[0]
         for temperature in temperatures:
-            rows[temperature], ring = at_target(env, temperature, ring)
+            rows[temperature], ring = at_target(env, temperature, ring + RING_SLOPE * (temperature - previous))
+            previous = temperature
     except (deck.BenchError, ValueError, AttributeError) as error:
         deck.fail("window", str(error))
     for temperature, row in rows.items():
