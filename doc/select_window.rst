@@ -124,14 +124,14 @@ was run in the same testbench.
      - 46.3
    * - ff, 0.735 V
      - −40 °C
-     - 55.0
-     - 55.7
+     - 54.7
+     - 56.0
      - 68.5
      - 25.9
    * - ff, 0.735 V
      - 125 °C
-     - not run
-     - not run
+     - 45.4
+     - 62.5
      - 64.7
      - 29.7
 
@@ -143,7 +143,8 @@ that held no natural edge before reaching 4.0 GHz, so that row gives the 4.78 GH
 −40 °C figures are interpolated by the same rule from the two runs made before it stopped.
 
 The lead now falls by 23 ps from ff cold to ss hot while the lag grows by 20 ps, because a slower
-gate moves both edges later. The window sits about 11 ps early at tt and 21 ps early at ff cold, and
+gate moves both edges later. The earlier design kept more lag at ff (56 to 62 ps), where its window
+sat late. The window sits about 11 ps early at tt and 21 ps early at ff cold, and
 is centred within 1 ps at ss hot. The smallest margin is the lag at ff cold, 25.9 ps.
 
 The runs of the present design cost 18 CPU minutes at tt (three temperatures) and about 12 at ss and
