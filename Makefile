@@ -3,7 +3,7 @@ CORNER := tt_0v70_25c
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test measure-test signoff settle cell ccro-mc views step-check behavioural tuning plots results clean
+.PHONY: all netlists test measure-test signoff settle cell ccro-mc views window step-check behavioural tuning plots results cosim-smoke clean
 
 all: netlists
 
@@ -36,6 +36,10 @@ ccro-mc: netlists
 views: netlists
 	for corner in tt_0v70_25c ss_0v665_125c ff_0v735_m40c; do signoff sim $(CONFIG) views --corner $$corner || exit 1; done
 
+# the select window at the mux, at each corner's process and supply and both ends of the temperature range
+window: netlists
+	for corner in tt_0v70_25c ss_0v665_125c ff_0v735_m40c; do signoff sim $(CONFIG) window --corner $$corner || exit 1; done
+
 # the settle testbench with its largest time step halved, recorded once in doc/
 step-check: netlists
 	signoff sim $(CONFIG) settle --corner $(CORNER) -D step=0.5
@@ -46,7 +50,6 @@ behavioural:
 	python3 bench/behavioural/run_loop.py --run-dir build/behavioural
 
 # the logic in d_cosim from reset, outside CI
-.PHONY: cosim-smoke
 cosim-smoke:
 	python3 bench/cosim_smoke.py --run-dir build/cosim_smoke --corner $(CORNER)
 

@@ -8,7 +8,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import deck  # noqa: E402
 import measure  # noqa: E402
-from deck import CONTROL, CYCLES, FEEDBACK, NATURAL, OUT, REFERENCE_SOURCE, REPLACING, RING_SUPPLY, SELECT, START  # noqa: E402
+from deck import CONTROL, CYCLES, FEEDBACK, NATURAL, OUT, REFERENCE_SOURCE, REPLACING, RING_SUPPLY, SELECT, SELECT_BAR, START  # noqa: E402
 
 SETTLE_PERIODS = 20
 HELD_PERIODS = 16
@@ -101,15 +101,20 @@ def window(env, code, preset, ring):
     """The first select window at the preset, REF idle: the natural edge at A inside it, and its lead and lag."""
     vdd = env["vdd"]
     stop = START + (CYCLES + 3) / (CYCLES * env["fref"])
-    saves = [f"v({NATURAL})", f"v({SELECT})", f"v({RING_SUPPLY})"]
+    saves = [f"v({NATURAL})", f"v({SELECT})", f"v({SELECT_BAR})", f"v({RING_SUPPLY})"]
     text = deck.loop_deck(env, code, preset, ring, "0", CONTROLS, stop, saves, "window", "select window")
     deck.run(env, text, "window")
     data = deck.table(env, "window", saves)
+
+    # the mux takes REF as SEL rises and returns to A as SELB rises; the other two edges fall where A and B agree
     opened = measure.crossings(data["time"], data[f"v({SELECT})"], vdd / 2, "rise")
-    closed = measure.crossings(data["time"], data[f"v({SELECT})"], vdd / 2, "fall")
+    closed = measure.crossings(data["time"], data[f"v({SELECT_BAR})"], vdd / 2, "rise")
     natural = measure.crossings(data["time"], data[f"v({NATURAL})"], middle(data, data["time"] > START), "rise")
-    if not len(opened) or not len(closed):
-        raise deck.BenchError("the select counter opened and closed no window")
+    if not len(opened):
+        raise deck.BenchError("the select counter opened no window")
+    closed = closed[closed > opened[0]]
+    if not len(closed):
+        raise deck.BenchError("the select counter closed no window")
     inside = natural[(natural > opened[0]) & (natural < closed[0])]
     if not len(inside):
         raise deck.BenchError("no natural edge inside the first window")
