@@ -42,6 +42,11 @@ FAILURES = (r"Timestep too small", r"aborted", r"(?m)^\s*Error", r"error:", r"Un
 OPERATING_POINT_FAILURES = (r"Timestep too small", r"aborted", r"(?m)^\s*Error", r"error:", r"Undefined parameter",
                             r"source stepping failed", r"DC solution failed", r"(?i)\bnan\b")
 
+# a transient that starts from its own operating point may pass through failed gmin steps in the same way
+HELD_FAILURES = OPERATING_POINT_FAILURES + (r"IC on non-existent node",)
+
+TEMPERATURE_LOG = r"Doing analysis at TEMP = (\S+)"
+
 # transistors of the kit's INVx2 cell, without its layout parasitics
 DRIVER = """.subckt refdriver A Y VDD VSS
 N1 Y A VSS VSS nmos_rvt l=20n nfin=3
@@ -73,8 +78,81 @@ def environment():
         "folder": folder,
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "fref": float(os.environ.get("SIGNOFF_FREF", "250e6")),
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "rspread": float(os.environ.get("SIGNOFF_RSPREAD", "1")),
+        "cspread": float(os.environ.get("SIGNOFF_CSPREAD", "1")),
         "step": 1e-12,
     }
+
+
+def at_temperature(env, celsius):
+    """The environment with the header's .temp set to celsius, and a prefix that keeps its run names apart."""
+    header, count = re.subn(r"(?mi)^\.temp\s+\S+\s*$", f".temp {celsius:g}", env["header"])
+    if count != 1:
+        raise BenchError(f"the corner's header holds {count} .temp lines, not one")
+    return {**env, "header": header, "temperature": celsius, "prefix": f"{temperature_label(celsius)}_"}
+
+
+def temperature_label(celsius):
+    return f"m{-celsius:g}c" if celsius < 0 else f"{celsius:g}c"
+
+
+def check_temperature(log, celsius, name):
+    found = re.findall(TEMPERATURE_LOG, log)
+    if not found:
+        raise BenchError(f"{name}: the log names no analysis temperature")
+    wrong = [value for value in found if abs(float(value) - celsius) > 1e-6]
+    if wrong:
+        raise BenchError(f"{name}: ran at {wrong[0]} C, not {celsius:g} C")
+
+
+def coarse_width():
+    """Codes in one coarse band: the top six bits of the band code select the band."""
+    if BAND_BITS < 6:
+        raise BenchError(f"a band code of {BAND_BITS} bits has no six coarse bits")
+    return 2 ** (BAND_BITS - 6)
+
+
+def subcircuit_ports(text, name):
+    match = re.search(rf"(?mi)^\.subckt\s+{re.escape(name)}\s+(.*(?:\n\+.*)*)", text)
+    if not match:
+        raise BenchError(f"subcircuit {name} not found")
+    words = match.group(1).replace("\n+", " ").split()
+    return [word for word in words if "=" not in word and word.lower() != "params:"]
+
+
+def instance(text, subcircuit, name, nets):
+    """An instance line of subcircuit whose ports are taken, by name, from nets (a port BANDk takes band{k})."""
+    connections = []
+    for port in subcircuit_ports(text, subcircuit):
+        key = port.lower()
+        if key not in nets and re.fullmatch(r"band\d+", key):
+            connections.append(key)
+        elif key in nets:
+            connections.append(nets[key])
+        else:
+            raise BenchError(f"the bench has no net for port {port} of {subcircuit}")
+    return f"{name} {' '.join(connections)} {subcircuit}"
+
+
+def element_value(text, subcircuit, element, scales):
+    """Value of one element of a subcircuit, with its {...} expression of rspread, cspread and wire worked out."""
+    body = re.search(rf"(?msi)^\.subckt\s+{re.escape(subcircuit)}\b(.*?)^\.ends", text)
+    if not body:
+        raise BenchError(f"subcircuit {subcircuit} not found")
+    line = re.search(rf"(?mi)^{re.escape(element)}\s+\S+\s+\S+\s+(\S+)", body.group(1))
+    if not line:
+        raise BenchError(f"{subcircuit} holds no element {element}")
+    expression = line.group(1).strip("{}'")
+    expression = re.sub(r"(\d+(?:\.\d*)?)(meg|[fpnumk])\b",
+                        lambda match: f"({match.group(1)}*{SUFFIXES[match.group(2).lower()]})", expression, flags=re.I)
+    try:
+        return float(eval(expression, {"__builtins__": {}}, dict(scales)))
+    except Exception as error:
+        raise BenchError(f"{subcircuit} {element}: cannot read {line.group(1)!r} ({error})") from None
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
 def levels():
@@ -175,10 +253,10 @@ def table(env, name, vectors):
         raise BenchError(f"{name}: {error}") from None
 
 
-def transient(stop, step, vectors, name):
+def transient(stop, step, vectors, name, uic=True, options="klu"):
     return f"""save {vectors}
-option klu
-tran 0.5p {stop:.6e} 0 {step:.3e} uic
+option {options}
+tran 0.5p {stop:.6e} 0 {step:.3e}{" uic" if uic else ""}
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
@@ -193,7 +271,7 @@ def bias_start(env, code, control, ring):
     pump is enabled here, with both currents steered to its dump node, because with CP_EN low the
     nodes between its switches have no DC path and the solver falls through every stepping method.
     """
-    name = f"start_{code}_{round(control * 1000)}_{round(ring * 1000)}"
+    name = f"{env.get('prefix', '')}start_{code}_{round(control * 1000)}_{round(ring * 1000)}"
     band = " ".join(f"band{bit}" for bit in reversed(range(BAND_BITS)))
     lines = ["vdd vdd 0 {vdd}", "iref vdd iref 10u", f"vring vr 0 {ring:.4f}", f"vcontrol vctrl 0 {control:.5f}",
              f"xbias iref vctrl {band} vr ibp ibn vmid vdd 0 bias",

@@ -434,3 +434,154 @@ def path_delay(inputs, outputs):
         raise ValueError("no output edge follows an input edge")
     latest = inputs[np.searchsorted(inputs, outputs, side="left") - 1]
     return float(np.mean(outputs - latest))
+
+
+def band_overlap(lows, highs, range_low, range_high):
+    """Worst overlap of adjacent bands, as a share of the lower band's span, over the pairs that touch the range.
+
+    lows and highs are each band's frequency at the bottom and top of the control window, bands in code order.
+    Returns (share, index of the lower band of the worst pair).
+    """
+    lows, highs = np.asarray(lows, dtype=float), np.asarray(highs, dtype=float)
+    if lows.shape != highs.shape or lows.ndim != 1 or lows.size < 2:
+        raise ValueError("band edges must be two one-dimensional arrays of equal length, two bands at least")
+    if not (np.all(np.isfinite(lows)) and np.all(np.isfinite(highs))):
+        raise ValueError("band edges contain a non-finite value")
+    if np.any(highs <= lows):
+        raise ValueError(f"band {int(np.argmax(highs <= lows))} does not rise across the control window")
+    if not range_low < range_high:
+        raise ValueError(f"range {range_low}..{range_high} is empty")
+    if np.any(np.diff(lows) <= 0):
+        raise ValueError(f"band {int(np.argmax(np.diff(lows) <= 0)) + 1} starts at or below the band before it")
+
+    shares = (highs[:-1] - lows[1:]) / (highs[:-1] - lows[:-1])
+    touching = (highs[1:] >= range_low) & (lows[:-1] <= range_high)
+    if not np.any(touching):
+        raise ValueError("no pair of adjacent bands reaches into the range")
+    candidates = np.flatnonzero(touching)
+    worst = candidates[np.argmin(shares[candidates])]
+    return float(shares[worst]), int(worst)
+
+
+def pair_overlap(lows, highs, lower):
+    """Overlap of bands lower and lower + 1 as a share of the lower band's span."""
+    lows, highs = np.asarray(lows, dtype=float), np.asarray(highs, dtype=float)
+    if not 0 <= lower < lows.size - 1:
+        raise ValueError(f"band {lower} has no band above it")
+    span = highs[lower] - lows[lower]
+    if span <= 0:
+        raise ValueError(f"band {lower} does not rise across the control window")
+    return float((highs[lower] - lows[lower + 1]) / span)
+
+
+def injection_fit(errors, shifts):
+    """beta and the offset o from the ring's phase shift after single replacements at detector errors e.
+
+    The shift follows -beta * (e - o), positive when the ring's edges come later.
+    """
+    errors, shifts = np.asarray(errors, dtype=float), np.asarray(shifts, dtype=float)
+    if errors.shape != shifts.shape or errors.size < 2:
+        raise ValueError("at least two replacements, each with an error and a shift, are needed")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(shifts))):
+        raise ValueError("errors or shifts contain a non-finite value")
+    if np.ptp(errors) < 1e-12:
+        raise ValueError("the replacements' errors are less than 1 ps apart")
+    slope, intercept = np.polyfit(errors, shifts, 1)
+    if slope >= 0:
+        raise ValueError(f"the ring moves the wrong way after a replacement (slope {slope:.3f})")
+    return float(-slope), float(-intercept / slope)
+
+
+def common_shift(reference_edges, shifted_edges, after):
+    """Mean and spread of the shift of each node's first edge after `after`, from the reference run to the other.
+
+    Both are lists with one array of edge times per node.
+    """
+    if len(reference_edges) != len(shifted_edges) or not reference_edges:
+        raise ValueError("both runs must give edges for the same nodes")
+    shifts = []
+    for node, (reference, shifted) in enumerate(zip(reference_edges, shifted_edges)):
+        reference = _edges(reference, f"reference edges of node {node}")
+        shifted = _edges(shifted, f"shifted edges of node {node}", minimum=1)
+        later = reference[reference > after]
+        if later.size < 2:
+            raise ValueError(f"node {node} has no full cycle after {after:.6e} s in the reference run")
+        nearest = shifted[np.argmin(np.abs(shifted - later[0]))]
+        if abs(nearest - later[0]) >= (later[1] - later[0]) / 2:
+            raise ValueError(f"node {node} has no edge within half a cycle of the reference run's")
+        shifts.append(nearest - later[0])
+    shifts = np.array(shifts)
+    return float(shifts.mean()), float(np.ptp(shifts))
+
+
+def trip_level(levels, decisions):
+    """Input level at which a clocked comparator's decision first changes, midway between the two samples.
+
+    levels are the sampled inputs in time order, decisions the comparator's output after each sample.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if levels.shape != decisions.shape or levels.size < 2:
+        raise ValueError("levels and decisions must be equal arrays of two samples at least")
+    if not np.all(np.isfinite(levels)):
+        raise ValueError("levels contain a non-finite value")
+    changes = np.flatnonzero(decisions[1:] != decisions[:-1])
+    if changes.size == 0:
+        raise ValueError("the decision never changes")
+    if changes.size > 1:
+        raise ValueError(f"the decision changes {changes.size} times")
+    k = changes[0]
+    return float((levels[k] + levels[k + 1]) / 2)
+
+
+def pulse_widths(time, values, level):
+    """Widths of the complete high pulses of values about level."""
+    rises = crossings(time, values, level, "rise")
+    falls = crossings(time, values, level, "fall")
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    return np.array(widths)
+
+
+def read_sweeps(path, name):
+    """The sweeps of an ngspice wrdata table of a DC analysis: a list of (swept values, vector) pairs.
+
+    A nested sweep is written as one column of the inner sweep's values, which start again for every outer value.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+    header = lines[0].split()
+    if len(header) < 2 or header[0].lower() != "v-sweep":
+        raise ValueError(f"{path}: first column is not v-sweep (header {lines[0].strip()!r})")
+    keys = [_vector_key(word) for word in header]
+    if _vector_key(name) not in keys:
+        raise ValueError(f"{path}: vector {name!r} not in header {header}")
+    column = keys.index(_vector_key(name))
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        cells = line.split()
+        if len(cells) != len(header):
+            raise ValueError(f"{path}:{number}: {len(cells)} columns, header has {len(header)}")
+        try:
+            rows.append([float(cell) for cell in cells])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: non-numeric cell in {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise ValueError(f"{path}: fewer than two data rows")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: NaN or infinite value")
+
+    swept, values = table[:, 0], table[:, column]
+    starts = np.concatenate([[0], np.flatnonzero(np.diff(swept) <= 0) + 1, [swept.size]])
+    sweeps = [(swept[a:b], values[a:b]) for a, b in zip(starts[:-1], starts[1:])]
+    if any(part[0].size != sweeps[0][0].size or not np.allclose(part[0], sweeps[0][0]) for part in sweeps):
+        raise ValueError(f"{path}: the inner sweeps do not share their points")
+    return sweeps

@@ -1,0 +1,660 @@
+#!/usr/bin/env python3
+import math
+import re
+import resource
+import subprocess
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import deck  # noqa: E402
+import measure  # noqa: E402
+from deck import CONTROL, CYCLES, FEEDBACK, NATURAL, OUT, REFERENCE_SOURCE, REPLACING, RING_SUPPLY, SELECT  # noqa: E402
+
+TEMPERATURES = (-40, 25, 125)
+TYPICAL = 25
+RANGE_LOW = 4.0e9
+RANGE_HIGH = 4.8e9
+SIMULATORS = threading.Semaphore(3)
+
+# ring runs start from an operating point with the ring nodes and VR held, so they settle within a few cycles
+FIRST_RUN = 8e-9
+PREROLL = 12e-9
+RING_CYCLES = 14
+RING_RUN = 3e-9
+SETTLED = 1e-3
+# Slow rings keep the step of a 4.8 GHz ring, because at 9 ps the kit models stalled the time step at code 0.
+FREQUENCY_STEPS = 50
+TIMING_STEPS = 200
+KV_STEP = 0.02
+VR_EXPONENT = 0.3
+
+# timing runs: divider released just after the start, one replacement read 15 cycles later
+RELEASE = 0.2e-9
+COMMON_CYCLES = 15
+BETA_ERRORS = (10e-12, -10e-12)
+REFERENCE_START = 0.3e-9
+DETECTOR_INPUT = "xmdll.xdetector.refd"
+PUMP_UP = "xmdll.up"
+PUMP_DOWN = "xmdll.dn"
+
+# bias and pump sweeps
+VR_SWEEP = (0.20, 0.05, 0.0025)
+CONTROL_SWEEP = 0.01
+SUPERPOSITION = 0.02
+COMPLIANCE = 0.1
+
+# window comparator ladder taps
+THRESHOLD_LOW = "xwindow.thresholdlow"
+THRESHOLD_HIGH = "xwindow.thresholdhigh"
+
+
+class Bench:
+    def __init__(self, env):
+        self.env = env
+        self.vdd = env["vdd"]
+        self.fref = env["fref"]
+        self.target = CYCLES * self.fref
+        self.bits = deck.BAND_BITS
+        self.width = deck.coarse_width()
+        self.top_code = 2 ** self.bits - 1
+        self.typical_code = None
+        self.typical_ready = threading.Event()
+        self.results = {}
+
+    def simulate(self, env, text, name, failures=deck.HELD_FAILURES):
+        with SIMULATORS:
+            log = deck.run(env, text, name, failures)
+        deck.check_temperature(log, env["temperature"], name)
+        return log
+
+    def start(self, env, code, control, ring):
+        with SIMULATORS:
+            return deck.bias_start(env, code, control, ring)
+
+    # bias currents into a held VR
+    def bias_table(self, env):
+        vdd = self.vdd
+        name = env["prefix"] + "bias"
+        low, high, step = VR_SWEEP[0], vdd - VR_SWEEP[1], VR_SWEEP[2]
+        nets = {"iref": "iref", "vctrl": "vctrl", "vr": "vr", "ibp": "ibp", "ibn": "ibn", "vmid": "vmid", "vdd": "vdd", "vss": "0"}
+        lines = ["vdd vdd 0 {vdd}", "iref vdd iref 10u", f"vring vr 0 {low:.4f}", f"vcontrol vctrl 0 {vdd / 2:.4f}",
+                 deck.instance(deck.netlist(env), "bias", "xbias", nets)]
+        lines += [f"vband{bit} band{bit} 0 0" for bit in range(self.bits)]
+        sweep = f"dc vring {low:.4f} {high:.4f} {step:.4f}"
+        control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=15", "op", "print v(vmid)",
+                   f"{sweep} vcontrol 0 {vdd:.4f} {CONTROL_SWEEP}", f"wrdata {name}_base.txt i(vring)",
+                   f"alter vcontrol dc = {vdd / 2:.5f}", sweep, f"wrdata {name}_middle.txt i(vring)"]
+        for bit in range(self.bits):
+            control += [f"alter vband{bit} dc = {vdd:.4f}", sweep, f"wrdata {name}_bit{bit}.txt i(vring)",
+                        f"alter vband{bit} dc = 0"]
+        control += [f"alter vband{bit} dc = {vdd:.4f}" for bit in range(self.bits)]
+        control += [sweep, f"wrdata {name}_ones.txt i(vring)"]
+        log = self.simulate(env, deck.deck(env, "\n".join(lines), "\n".join(control), "bias currents"), name,
+                            deck.OPERATING_POINT_FAILURES)
+        vmid = read_value(log, "v(vmid)", name)
+
+        sweeps = read_sweeps(env, f"{name}_base", "i(vring)")
+        ring_levels = sweeps[0][0]
+        controls = CONTROL_SWEEP * numpy.arange(len(sweeps))
+        if controls[-1] > vdd + 1e-9 or controls[-1] < vdd - CONTROL_SWEEP - 1e-9:
+            raise deck.BenchError(f"{name}: {len(sweeps)} control steps do not reach VDD")
+        base = numpy.array([current for _, current in sweeps]).T
+        middle = single_sweep(env, f"{name}_middle", ring_levels)
+        fingers = [single_sweep(env, f"{name}_bit{bit}", ring_levels) - middle for bit in range(self.bits)]
+        ones = single_sweep(env, f"{name}_ones", ring_levels)
+        if numpy.any(base <= 0) or numpy.any(numpy.array(fingers) <= 0):
+            raise deck.BenchError(f"{name}: a bias current runs out of VR")
+        table = BiasTable(ring_levels, controls, base, fingers, vmid)
+        error = numpy.max(numpy.abs(table.curve(self.top_code, vmid) / ones - 1))
+        if error > SUPERPOSITION:
+            raise deck.BenchError(f"{name}: the fingers do not add up ({error * 100:.1f} % off with every bit set)")
+        return table
+
+    # window comparator thresholds
+    def thresholds(self, env):
+        """The two threshold taps of the window comparator's ladder, from its operating point with CK low.
+
+        A transient ramp through the clocked comparator stopped with a collapsing time step at its latch, so
+        the comparator's own offset is not part of these figures.
+        """
+        name = env["prefix"] + "vcwin"
+        nets = {"vctrl": "vctrl", "ck": "0", "vc_hi": "vc_hi", "vc_lo": "vc_lo", "vdd": "vdd", "vss": "0"}
+        lines = ["vdd vdd 0 {vdd}", f"vcontrol vctrl 0 {self.vdd / 2:.4f}", "chigh vc_hi 0 {2f*wire}", "clow vc_lo 0 {2f*wire}",
+                 deck.instance(deck.netlist(env), "vcwin", "xwindow", nets)]
+        control = f"op\nprint v({THRESHOLD_LOW}) v({THRESHOLD_HIGH})"
+        log = self.simulate(env, deck.deck(env, "\n".join(lines), control, "window comparator thresholds"), name,
+                            deck.OPERATING_POINT_FAILURES)
+        low, high = read_value(log, f"v({THRESHOLD_LOW})", name), read_value(log, f"v({THRESHOLD_HIGH})", name)
+        if not 0 < low < high < self.vdd:
+            raise deck.BenchError(f"{name}: thresholds {low:.4f} and {high:.4f} V are not a window")
+        return low, high
+
+    # free-running ring at a held VCTRL
+    def ring_point(self, env, code, control, ring, frequency, stop=None):
+        stop = stop or max(RING_RUN, RING_CYCLES / frequency)
+        for attempt in range(2):
+            name = f"{env['prefix']}ring_{code}_{round(control * 1e4)}_{attempt}"
+            data = self.held(env, code, control, ring, [], {}, stop, 1 / (FREQUENCY_STEPS * max(frequency, RANGE_HIGH)),
+                             [f"v({OUT})", f"v({RING_SUPPLY})"], name, "ring frequency")
+            time = data["time"]
+            edges = measure.crossings(time, data[f"v({OUT})"], self.vdd / 4, "rise")
+            if len(edges) < 12:
+                raise deck.BenchError(f"{name}: the ring gave {len(edges)} rising edges")
+            periods = numpy.diff(edges[-9:])
+            moving = abs(numpy.mean(periods[4:]) / numpy.mean(periods[:4]) - 1)
+            inside = time >= edges[-9]
+            level = float(numpy.mean(data[f"v({RING_SUPPLY})"][inside]))
+            if moving <= SETTLED:
+                return 1 / numpy.mean(periods), level
+            ring, frequency = level, 1 / numpy.mean(periods)
+            stop = max(RING_RUN, RING_CYCLES / frequency)
+        raise deck.BenchError(f"{name}: the ring's period still moves by {moving * 100:.2f} % over its last eight cycles")
+
+    def held(self, env, code, control, ring, references, controls, stop, step, saves, name, title):
+        """A run of the top at a held VCTRL, with REF rising at the given times and the controls' (time, level) changes.
+
+        The run starts from its operating point with the ring nodes and VR held. Where no operating point is
+        found (at -40 C the solver stalls on the bias's IREF node), it starts from rest with uic instead, and
+        every stimulus and the returned time axis are moved by PREROLL while the ring and VR settle.
+        """
+        starts = [("klu gminsteps=0", 0.0), ("klu", 0.0), ("klu", PREROLL)]
+        for options, offset in starts:
+            body = deck.top(env, code, self.reference(references, offset), shifted({"cp_en": [(0, 1)], **controls}, offset))
+            body += f"\nvhold {CONTROL} 0 {control:.5f}\n.ic {deck.ring_start(ring)} {self.start(env, code, control, ring)}"
+            text = deck.deck(env, body, deck.transient(stop + offset, step, " ".join(saves), name, uic=offset > 0, options=options), title)
+            try:
+                self.simulate(env, text, name)
+                break
+            except deck.BenchError:
+                if offset > 0 or "Transient op failed" not in (env["folder"] / f"{name}.log").read_text():
+                    raise
+        data = deck.table(env, name, saves)
+        data["time"] = data["time"] - offset
+        return data
+
+    def reference(self, references, offset):
+        if not references:
+            return "0"
+        return deck.ramp([(time + offset, level) for rise in references for time, level in ((rise, 1), (rise + 0.5 / self.fref, 0))],
+                         self.vdd)
+
+    # tuning at one temperature
+    def tuning(self, env):
+        try:
+            return self.tuning_at(env)
+        finally:
+            if env["temperature"] == TYPICAL:
+                self.typical_ready.set()
+
+    def tuning_at(self, env):
+        celsius = env["temperature"]
+        vdd = self.vdd
+        with ThreadPoolExecutor(2) as pool:
+            bias_job = pool.submit(self.bias_table, env)
+            window_job = pool.submit(self.thresholds, env)
+            bias, (v_low, v_high) = bias_job.result(), window_job.result()
+        vmid = bias.vmid
+        curve = Curve(bias)
+
+        first_code = 2 ** (self.bits - 1)
+        frequency, ring = self.ring_point(env, first_code, vmid, deck.RING_GUESS, self.target, FIRST_RUN)
+        curve.add(first_code, vmid, frequency, ring)
+
+        ends = [(0, v_low), (self.top_code, v_high)]
+        with ThreadPoolExecutor(2) as pool:
+            jobs = [pool.submit(self.ring_point, env, code, control, curve.ring(code, control), curve.frequency(code, control))
+                    for code, control in ends]
+            measured = [job.result() for job in jobs]
+        for (code, control), (frequency, ring) in zip(ends, measured):
+            curve.add(code, control, frequency, ring)
+        low, high = measured[0][0], measured[1][0]
+
+        result = {"v_low": v_low, "v_high": v_high, "vmid": vmid, "low": low, "high": high, "curve": curve}
+        if celsius == TYPICAL:
+            code = curve.code_for(self.target, vmid, self.top_code)
+            self.typical_code = code
+            self.typical_ready.set()
+            controls = [vmid - KV_STEP, vmid + KV_STEP]
+            predicted = [curve.frequency(code, control) for control in controls]
+            with ThreadPoolExecutor(2) as pool:
+                jobs = [pool.submit(self.ring_point, env, code, control, curve.ring(code, control), frequency)
+                        for control, frequency in zip(controls, predicted)]
+                pair = [job.result() for job in jobs]
+            for control, (frequency, ring) in zip(controls, pair):
+                curve.add(code, control, frequency, ring)
+            result["fit_error"] = max(abs(p / m[0] - 1) for p, m in zip(predicted, pair))
+            result["kv"] = (pair[1][0] - pair[0][0]) / (controls[1] - controls[0])
+            result["f_mid"] = (pair[0][0] + pair[1][0]) / 2
+            result["code"] = code
+        else:
+            if not self.typical_ready.wait(timeout=3600) or self.typical_code is None:
+                raise deck.BenchError(f"{celsius:g} C: no band code from the typical temperature")
+            code = self.typical_code
+            frequency, ring = self.ring_point(env, code, vmid, curve.ring(code, vmid), curve.frequency(code, vmid))
+            curve.add(code, vmid, frequency, ring)
+            result["f_fixed"] = frequency
+        result["bands"] = self.bands(curve, v_low, v_high)
+        return result
+
+    def bands(self, curve, v_low, v_high):
+        codes = numpy.arange(0, 2 ** self.bits, self.width)
+        lows = numpy.array([curve.frequency(code, v_low) for code in codes])
+        highs = numpy.array([curve.frequency(code, v_high) for code in codes])
+        return lows, highs
+
+    # timing at one temperature, ring at 16 * fref
+    def operating_point(self, env, result):
+        curve = result["curve"]
+        code = curve.code_for(self.target, result["vmid"], self.top_code)
+        if "kv" in result:
+            slope = result["kv"]
+        else:
+            slope = (curve.frequency(code, result["vmid"] + KV_STEP) - curve.frequency(code, result["vmid"] - KV_STEP)) / (2 * KV_STEP)
+        control = result["vmid"] + (self.target - curve.frequency(code, result["vmid"])) / slope
+        if not 0 < control < self.vdd:
+            raise deck.BenchError(f"{env['temperature']:g} C: no VCTRL puts code {code} at {self.target / 1e9:.3f} GHz")
+        return code, control, curve.ring(code, control)
+
+    def timing_saves(self):
+        nodes = [f"v(xmdll.n{k})" for k in range(15)]
+        return nodes + [f"v({SELECT})", f"v({RING_SUPPLY})", f"v({FEEDBACK})", f"v({DETECTOR_INPUT})", f"v({REPLACING})",
+                        f"v({REFERENCE_SOURCE})", f"v({PUMP_UP})", f"v({PUMP_DOWN})"]
+
+    def window_run(self, env, point, reference, cycles, name):
+        code, control, ring = point
+        period = 1 / self.target
+        stop = RELEASE + (CYCLES + 2 + cycles) * period
+        controls = {"div_en": [(RELEASE, 1)], "repl_en": [(0, 1)]}
+        step = period / TIMING_STEPS
+        return self.held(env, code, control, ring, reference, controls, stop, step, self.timing_saves(), name, "select window")
+
+    def window(self, env, point, cycles=0):
+        name = env["prefix"] + "window"
+        data = self.window_run(env, point, [], cycles, name)
+        time, vdd = data["time"], self.vdd
+        level = float(numpy.mean(data[f"v({RING_SUPPLY})"])) / 2
+        opened = measure.crossings(time, data[f"v({SELECT})"], vdd / 2, "rise")
+        closed = measure.crossings(time, data[f"v({SELECT})"], vdd / 2, "fall")
+        natural = measure.crossings(time, data[f"v({NATURAL})"], level, "rise")
+        if not len(opened) or not len(closed) or closed[-1] < opened[0]:
+            raise deck.BenchError(f"{name}: the select counter opened and closed no window")
+        closing = closed[closed > opened[0]][0]
+        inside = natural[(natural > opened[0]) & (natural < closing)]
+        if not len(inside):
+            raise deck.BenchError(f"{name}: no natural edge inside the first window")
+        return {"natural": inside[0], "lead": inside[0] - opened[0], "lag": closing - inside[0], "data": data, "level": level}
+
+    def stretch(self, env, point):
+        code, control, ring = point
+        name = env["prefix"] + "stretch"
+        period = 1 / self.fref
+        stop = REFERENCE_START + 1.5 * period
+        references = [REFERENCE_START, REFERENCE_START + period]
+        data = self.held(env, code, control, ring, references, {"div_en": [(RELEASE, 1)]}, stop, 1 / (self.target * TIMING_STEPS),
+                         [f"v({OUT})", f"v({REPLACING})", f"v({REFERENCE_SOURCE})", f"v({RING_SUPPLY})"], name, "ring with REF running")
+        time = data["time"]
+        level = float(numpy.mean(data[f"v({RING_SUPPLY})"])) / 2
+        out = measure.crossings(time, data[f"v({OUT})"], level, "rise")
+        out = out[out > REFERENCE_START + 0.5 * period]
+        source = measure.crossings(time, data[f"v({REFERENCE_SOURCE})"], self.vdd / 2, "rise")
+        replacing = measure.crossings(time, data[f"v({REPLACING})"], level, "rise")
+        return {"stretch": measure.cycle_stretch(out), "wander": measure.edge_wander(out),
+                "delay": measure.path_delay(source, replacing)}
+
+    def replacement(self, env, point, window, delay, error):
+        name = f"{env['prefix']}replace_{'late' if error > 0 else 'early'}"
+        first = window["natural"] - error - delay - deck.EDGE / 2
+        data = self.window_run(env, point, [first], COMMON_CYCLES + 2, name)
+        time, vdd, level = data["time"], self.vdd, window["level"]
+        natural = nearest(measure.crossings(time, data[f"v({NATURAL})"], level, "rise"), window["natural"], name, "A")
+        replacing = nearest(measure.crossings(time, data[f"v({REPLACING})"], level, "rise"), window["natural"] - error, name, "B")
+        feedback = nearest(measure.crossings(time, data[f"v({FEEDBACK})"], vdd / 2, "rise"), natural, name, "DIV")
+        detector = nearest(measure.crossings(time, data[f"v({DETECTOR_INPUT})"], vdd / 2, "rise"), replacing, name, "REFD")
+        after = window["natural"] + COMMON_CYCLES / self.target
+        reference_edges = [measure.crossings(window["data"]["time"], window["data"][f"v(xmdll.n{k})"], level, "rise") for k in range(15)]
+        shifted_edges = [measure.crossings(time, data[f"v(xmdll.n{k})"], level, "rise") for k in range(15)]
+        shift, spread = measure.common_shift(reference_edges, shifted_edges, after)
+        pulses = numpy.concatenate([measure.pulse_widths(time, data[f"v({net})"], vdd / 2) for net in (PUMP_UP, PUMP_DOWN)])
+        return {"error": feedback - detector, "mux_error": natural - replacing, "shift": shift, "spread": spread,
+                "skew": (feedback - natural) - (detector - replacing), "pulse": float(pulses.min()) if pulses.size else math.nan}
+
+    # charge pump currents into a held VCTRL
+    def pump(self, env, code, ring, window):
+        vdd = self.vdd
+        name = env["prefix"] + "pump"
+        text = deck.netlist(env)
+        ports = [port.lower() for port in deck.subcircuit_ports(text, "cp")]
+        geared = "repl_en" in ports
+        nets = {key: key for key in ("up", "upb", "dn", "dnb", "cp_en", "vc_pre", "vmid", "ibp", "ibn", "vctrl", "vdd", "repl_en")}
+        nets.update({"iref": "iref", "vr": "vr", "vss": "0"})
+        lines = ["vdd vdd 0 {vdd}", "iref vdd iref 10u", f"vring vr 0 {ring:.4f}", f"vcontrol vctrl 0 {vdd / 2:.4f}",
+                 deck.instance(text, "bias", "xbias", nets), deck.instance(text, "cp", "xpump", nets),
+                 f"vcp_en cp_en 0 {vdd:.4f}", "vvc_pre vc_pre 0 0", "vrepl_en repl_en 0 0"]
+        lines += [f"vband{bit} band{bit} 0 {vdd * ((code >> bit) & 1):.4f}" for bit in range(self.bits)]
+        lines += ["vup up 0 0", f"vupb upb 0 {vdd:.4f}", "vdn dn 0 0", f"vdnb dnb 0 {vdd:.4f}"]
+        states = {"up": (1, 0), "down": (0, 1), "both": (1, 1)}
+        control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
+        gears = (0, 1) if geared else (0,)
+        for gear in gears:
+            control.append(f"alter vrepl_en dc = {gear * vdd:.4f}")
+            for state, (up, down) in states.items():
+                control += [f"alter vup dc = {up * vdd:.4f}", f"alter vupb dc = {(1 - up) * vdd:.4f}",
+                            f"alter vdn dc = {down * vdd:.4f}", f"alter vdnb dc = {(1 - down) * vdd:.4f}",
+                            f"dc vcontrol 0 {vdd:.4f} 0.005", f"wrdata {name}_{gear}_{state}.txt i(vcontrol)"]
+        self.simulate(env, deck.deck(env, "\n".join(lines), "\n".join(control), "charge pump currents"), name,
+                      deck.OPERATING_POINT_FAILURES)
+        controls = read_sweeps(env, f"{name}_0_up", "i(vcontrol)")[0][0]
+        v_low, v_high = window
+        result = {"geared": geared}
+        for gear in gears:
+            up = single_sweep(env, f"{name}_{gear}_up", controls, "i(vcontrol)")
+            down = -single_sweep(env, f"{name}_{gear}_down", controls, "i(vcontrol)")
+            both = single_sweep(env, f"{name}_{gear}_both", controls, "i(vcontrol)")
+            middle = int(numpy.argmin(numpy.abs(controls - vdd / 2)))
+            if up[middle] <= 0 or down[middle] <= 0:
+                raise deck.BenchError(f"{name}: the pump does not source and sink at VMID (gear {gear})")
+            current = (up[middle] + down[middle]) / 2
+            inside = (controls >= v_low) & (controls <= v_high)
+            keep = (numpy.abs(up / up[middle] - 1) <= COMPLIANCE) & (numpy.abs(down / down[middle] - 1) <= COMPLIANCE)
+            low_end, high_end = middle, middle
+            while low_end > 0 and keep[low_end - 1]:
+                low_end -= 1
+            while high_end < controls.size - 1 and keep[high_end + 1]:
+                high_end += 1
+            result[gear] = {"current": current, "mismatch": float(numpy.max(numpy.abs(both[inside]))) / current,
+                            "minimum": controls[low_end], "maximum": controls[high_end]}
+        return result
+
+
+class BiasTable:
+    """Bias current into VR from DC sweeps, with the fingers added one by one."""
+
+    def __init__(self, ring_levels, controls, base, fingers, vmid):
+        self.ring_levels, self.controls, self.base = ring_levels, controls, base
+        self.fingers, self.vmid = fingers, vmid
+        self.columns = {}
+
+    def curve(self, code, control):
+        """Current against the ring levels at one code and control voltage."""
+        key = round(control, 9)
+        if key not in self.columns:
+            self.columns[key] = numpy.array([numpy.interp(control, self.controls, row) for row in self.base])
+        total = self.columns[key].copy()
+        for bit, finger in enumerate(self.fingers):
+            if (code >> bit) & 1:
+                total += finger
+        return total
+
+    def current(self, code, control, ring):
+        return float(numpy.interp(ring, self.ring_levels, self.curve(code, control)))
+
+
+class Curve:
+    """The ring's measured frequency and VR against its bias current, and the band edges that follow from them."""
+
+    def __init__(self, bias):
+        self.bias, self.points, self.cache = bias, [], None
+
+    def add(self, code, control, frequency, ring):
+        current = self.bias.current(code, control, ring)
+        self.points.append((math.log(current), math.log(frequency), ring))
+        self.cache = None
+
+    def fits(self):
+        if self.cache is None:
+            x = numpy.array([p[0] for p in self.points])
+            degree = min(2, len(self.points) - 1)
+            if degree == 0:
+                x0, f0, r0 = self.points[0]
+                self.cache = (numpy.array([1.0, f0 - x0]), None, (x0, r0))
+            else:
+                self.cache = (numpy.polyfit(x, [p[1] for p in self.points], degree),
+                              numpy.polyfit(x, [p[2] for p in self.points], degree), None)
+        return self.cache
+
+    def solve(self, code, control):
+        """Frequency and VR where the bias current meets the ring's own VR against current."""
+        frequency, ring, single = self.fits()
+        levels = self.bias.ring_levels
+        currents = self.bias.curve(code, control)
+        logs = numpy.log(currents)
+        wanted = single[1] * numpy.exp(VR_EXPONENT * (logs - single[0])) if single else numpy.polyval(ring, logs)
+        difference = wanted - levels
+        change = numpy.flatnonzero((difference[:-1] > 0) & (difference[1:] <= 0))
+        if change.size == 0:
+            raise deck.BenchError(f"code {code} at {control:.4f} V: no VR within {levels[0]:.3f} to {levels[-1]:.3f} V meets the ring")
+        k = change[0]
+        share = difference[k] / (difference[k] - difference[k + 1])
+        level = levels[k] + share * (levels[k + 1] - levels[k])
+        log_current = logs[k] + share * (logs[k + 1] - logs[k])
+        return math.exp(numpy.polyval(frequency, log_current)), float(level)
+
+    def frequency(self, code, control):
+        return self.solve(code, control)[0]
+
+    def ring(self, code, control):
+        return self.solve(code, control)[1]
+
+    def code_for(self, target, control, top):
+        frequencies = numpy.array([self.frequency(code, control) for code in range(top + 1)])
+        return int(numpy.argmin(numpy.abs(frequencies - target)))
+
+
+def shifted(controls, offset):
+    return {name: [(time + offset if time > 0 else time, level) for time, level in changes] for name, changes in controls.items()}
+
+
+def read_sweeps(env, name, vector="i(vring)"):
+    try:
+        return measure.read_sweeps(env["folder"] / f"{name}.txt", vector)
+    except ValueError as error:
+        raise deck.BenchError(f"{name}: {error}") from None
+
+
+def single_sweep(env, name, points, vector="i(vring)"):
+    sweeps = read_sweeps(env, name, vector)
+    if len(sweeps) != 1 or sweeps[0][0].size != len(points) or not numpy.allclose(sweeps[0][0], points):
+        raise deck.BenchError(f"{name}: the sweep does not match the first one")
+    return sweeps[0][1]
+
+
+def read_value(log, vector, name):
+    match = re.search(rf"(?m)^{re.escape(vector)}\s*=\s*(\S+)", log)
+    if not match:
+        raise deck.BenchError(f"{name}: {vector} not printed")
+    return float(match.group(1))
+
+
+def nearest(edges, time, name, what):
+    if not len(edges):
+        raise deck.BenchError(f"{name}: no edge at {what}")
+    found = edges[numpy.argmin(numpy.abs(edges - time))]
+    if abs(found - time) > 100e-12:
+        raise deck.BenchError(f"{name}: no edge at {what} within 100 ps of {time * 1e9:.4f} ns")
+    return float(found)
+
+
+def loop_figures(folder, parameters):
+    """Loop and ramp figures from the model's own scripts, once they are part of the project."""
+    scripts = [deck.ROOT / "model" / "loop.py", deck.ROOT / "model" / "ramp.py"]
+    present = [script.is_file() for script in scripts]
+    if not any(present):
+        return {}
+    if not all(present):
+        raise deck.BenchError("model/loop.py and model/ramp.py must come together")
+    figures = {}
+    for script in scripts:
+        result = subprocess.run([sys.executable, str(script), str(parameters)], cwd=folder, capture_output=True, text=True)
+        if result.returncode:
+            raise deck.BenchError(f"{script.name} exited with {result.returncode}: {result.stderr.strip()[-400:]}")
+        for line in result.stdout.splitlines():
+            if " = " in line:
+                key, value = line.split(" = ", 1)
+                figures[key.strip()] = float(value)
+    for key in ("loop_bw_mhz", "loop_pm_deg", "ramp_cycle_slips", "ramp_band_steps"):
+        if key not in figures:
+            raise deck.BenchError(f"the model printed no {key}")
+    return figures
+
+
+def parameters_file(rows):
+    return "".join(f"localparam real {name} = {value:.6g};  // {note}\n" for name, value, note in rows)
+
+
+def main():
+    if len(sys.argv) != 1:
+        deck.fail("blocks", "usage: blocks.py")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        env = deck.environment()
+        figures, parameters = run(env)
+        path = env["folder"] / "wavrix_parameters.svh"
+        path.write_text(parameters)
+        figures.update({key: f"{value:g}" for key, value in loop_figures(env["folder"], path).items()})
+    except (deck.BenchError, ValueError) as error:
+        deck.fail("blocks", str(error))
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime - usage.ru_utime - usage.ru_stime) / 60:.2f}")
+
+
+def run(env):
+    bench = Bench(env)
+    envs = {celsius: deck.at_temperature(env, celsius) for celsius in TEMPERATURES}
+
+    # tuning at the three temperatures
+    with ThreadPoolExecutor(len(TEMPERATURES)) as pool:
+        jobs = {celsius: pool.submit(bench.tuning, envs[celsius]) for celsius in TEMPERATURES}
+        tuning = {celsius: job.result() for celsius, job in jobs.items()}
+    return finish(env, bench, envs, tuning)
+
+
+def finish(env, bench, envs, tuning):
+    typical = tuning[TYPICAL]
+
+    # band overlap, the worst coarse carry at every temperature included
+    carry = 2 ** 5 - 1
+    overlaps, carries = {}, {}
+    for celsius, result in tuning.items():
+        lows, highs = result["bands"]
+        overlaps[celsius] = measure.band_overlap(lows, highs, RANGE_LOW, RANGE_HIGH)
+        carries[celsius] = measure.pair_overlap(lows, highs, carry)
+
+    # timing at the three temperatures, beta and the offset at the typical one
+    points = {celsius: bench.operating_point(envs[celsius], tuning[celsius]) for celsius in TEMPERATURES}
+    with ThreadPoolExecutor(len(TEMPERATURES)) as pool:
+        windows = {celsius: pool.submit(bench.window, envs[celsius], points[celsius], COMMON_CYCLES + 2 if celsius == TYPICAL else 0)
+                   for celsius in TEMPERATURES}
+        stretch_job = pool.submit(bench.stretch, envs[TYPICAL], points[TYPICAL])
+        windows = {celsius: job.result() for celsius, job in windows.items()}
+        stretch = stretch_job.result()
+    with ThreadPoolExecutor(len(BETA_ERRORS) + 1) as pool:
+        jobs = [pool.submit(bench.replacement, envs[TYPICAL], points[TYPICAL], windows[TYPICAL], stretch["delay"], error)
+                for error in BETA_ERRORS]
+        pump_job = pool.submit(bench.pump, envs[TYPICAL], typical["code"], points[TYPICAL][2], (typical["v_low"], typical["v_high"]))
+        replacements = [job.result() for job in jobs]
+        pump = pump_job.result()
+    beta, offset = measure.injection_fit([r["error"] for r in replacements], [r["shift"] for r in replacements])
+    mux_errors = [r["mux_error"] for r in replacements]
+    skew = float(numpy.interp(0, sorted(mux_errors), [r["skew"] for r in sorted(replacements, key=lambda r: r["mux_error"])]))
+
+    figures = {
+        "ccro_low_ghz": f"{max(r['low'] for r in tuning.values()) / 1e9:.4f}",
+        "ccro_high_ghz": f"{min(r['high'] for r in tuning.values()) / 1e9:.4f}",
+        "ccro_overlap_pct": f"{min(min(s for s, _ in overlaps.values()), min(carries.values())) * 100:.2f}",
+        "ccro_carry_overlap_pct": f"{min(carries.values()) * 100:.2f}",
+    }
+    for celsius in TEMPERATURES:
+        tag = deck.temperature_label(celsius)
+        share, band = overlaps[celsius]
+        figures.update({
+            f"low_ghz_{tag}": f"{tuning[celsius]['low'] / 1e9:.4f}",
+            f"high_ghz_{tag}": f"{tuning[celsius]['high'] / 1e9:.4f}",
+            f"overlap_pct_{tag}": f"{share * 100:.2f}",
+            f"overlap_band_{tag}": f"{band}",
+            f"carry_overlap_pct_{tag}": f"{carries[celsius] * 100:.2f}",
+            f"vc_low_v_{tag}": f"{tuning[celsius]['v_low']:.4f}",
+            f"vc_high_v_{tag}": f"{tuning[celsius]['v_high']:.4f}",
+            f"window_lead_ps_{tag}": f"{windows[celsius]['lead'] * 1e12:.2f}",
+            f"window_lag_ps_{tag}": f"{windows[celsius]['lag'] * 1e12:.2f}",
+            f"window_code_{tag}": f"{points[celsius][0]}",
+            f"window_vctrl_v_{tag}": f"{points[celsius][1]:.4f}",
+        })
+    f_mid = typical["f_mid"]
+    curve = typical["curve"]
+    step = (curve.frequency(typical["code"] + bench.width, typical["vmid"]) / curve.frequency(typical["code"], typical["vmid"]) - 1) / bench.width
+    scale = 2 ** (10 - bench.bits)
+    cold, hot = tuning[-40]["f_fixed"] / f_mid, tuning[125]["f_fixed"] / f_mid
+    lead = min(w["lead"] for w in windows.values())
+    lag = min(w["lag"] for w in windows.values())
+    low_gear = pump[0]
+    mismatch = max(pump[gear]["mismatch"] for gear in pump if gear != "geared")
+    gear = pump[1]["current"] / low_gear["current"] if pump["geared"] else 1.0
+    pulse = min(r["pulse"] for r in replacements)
+    figures.update({
+        "band_code": f"{typical['code']}",
+        "f_mid_ghz": f"{f_mid / 1e9:.4f}",
+        "kv_ghz_per_v": f"{typical['kv'] / 1e9:.4f}",
+        "band_step_pct": f"{step * 100:.3f}",
+        "tuning_fit_err_pct": f"{typical['fit_error'] * 100:.3f}",
+        "f_cold_ratio": f"{cold:.4f}",
+        "f_hot_ratio": f"{hot:.4f}",
+        "beta": f"{beta:.4f}",
+        "offset_ps": f"{offset * 1e12:.3f}",
+        "common_spread_ps": f"{max(r['spread'] for r in replacements) * 1e12:.3f}",
+        "cycle_stretch_ps": f"{stretch['stretch'] * 1e12:.3f}",
+        "edge_wander_ps": f"{stretch['wander'] * 1e12:.3f}",
+        "detector_skew_ps": f"{skew * 1e12:.3f}",
+        "reset_pulse_ps": f"{pulse * 1e12:.2f}",
+        "icp_ua": f"{low_gear['current'] * 1e6:.3f}",
+        "icp_mismatch_pct": f"{mismatch * 100:.2f}",
+        "pump_gear": f"{gear:.3f}",
+        "vctrl_min_v": f"{low_gear['minimum']:.3f}",
+        "vctrl_max_v": f"{low_gear['maximum']:.3f}",
+    })
+
+    # model parameters
+    scales = {"rspread": env["rspread"], "cspread": env["cspread"], "wire": 1.0}
+    filter_text = deck.netlist(env)
+    resistance = deck.element_value(filter_text, "lf", "R1", scales)
+    c1 = deck.element_value(filter_text, "lf", "C1", scales)
+    c2 = deck.element_value(filter_text, "lf", "C2", scales)
+    where = f"blocks bench, {env['corner']}"
+    rows = [
+        ("FREF_HZ", env["fref"], f"{where}, reference of the run"),
+        ("VDD_V", env["vdd"], f"{where}, corner supply"),
+        ("VMID_V", typical["vmid"], f"{where}, bias ladder at 25 C"),
+        ("F_MID_HZ", f_mid, f"{where}, ring runs at VMID +-{KV_STEP * 1e3:.0f} mV, 25 C"),
+        ("BAND_MID", typical["code"] * scale, f"{where}, code nearest 16*fref at VMID, 25 C"),
+        ("BAND_STEP", step / scale, f"{where}, DC finger currents through the ring's measured f(I), 25 C"),
+        ("KV_HZ_PER_V", typical["kv"], f"{where}, ring runs at VMID +-{KV_STEP * 1e3:.0f} mV, 25 C"),
+        ("F_COLD_RATIO", cold, f"{where}, ring runs at BAND_MID and VMID, -40 C over 25 C"),
+        ("F_HOT_RATIO", hot, f"{where}, ring runs at BAND_MID and VMID, 125 C over 25 C"),
+        ("BETA", beta, f"{where}, single replacements at +-10 ps, 25 C"),
+        ("OFFSET_PS", offset * 1e12, f"{where}, the same replacements at zero detector error, 25 C"),
+        ("WINDOW_LEAD_PS", lead * 1e12, f"{where}, least over -40, 25 and 125 C"),
+        ("WINDOW_LAG_PS", lag * 1e12, f"{where}, least over -40, 25 and 125 C"),
+        ("ICP_A", low_gear["current"], f"{where}, pump DC sweep at VMID, 25 C"),
+        ("ICP_MISMATCH", mismatch, f"{where}, pump DC sweep, worst across the vcwin window, 25 C"),
+        ("GEAR", gear, f"{where}, pump DC sweep" + ("" if pump["geared"] else ", the pump has no gear yet")),
+        ("R_OHM", resistance, f"{where}, lf R1 with rspread"),
+        ("C1_F", c1, f"{where}, lf C1 with cspread"),
+        ("C2_F", c2, f"{where}, lf C2 with cspread"),
+        ("RESET_PULSE_PS", pulse * 1e12, f"{where}, shortest UP or DN pulse in the replacement runs, 25 C"),
+        ("INWIN_PS", 12.0, "plan value, not measured"),
+        ("VC_HIGH_V", typical["v_high"], f"{where}, vcwin ramp, 25 C"),
+        ("VC_LOW_V", typical["v_low"], f"{where}, vcwin ramp, 25 C"),
+        ("VCTRL_MIN_V", low_gear["minimum"], f"{where}, pump currents within 10 % of VMID's, 25 C"),
+        ("VCTRL_MAX_V", low_gear["maximum"], f"{where}, pump currents within 10 % of VMID's, 25 C"),
+    ]
+    return figures, parameters_file(rows)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,218 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "bench"))
+
+import deck  # noqa: E402
+import measure  # noqa: E402
+
+GHZ = 1e9
+PS = 1e-12
+
+
+# band overlap
+
+def bands(step=0.02, span=0.04, count=40, start=3.0 * GHZ):
+    lows = start * (1 + step) ** np.arange(count)
+    return lows, lows * (1 + span)
+
+
+def test_band_overlap_known_share():
+    lows, highs = bands()
+    share, _ = measure.band_overlap(lows, highs, 4.0 * GHZ, 4.8 * GHZ)
+    assert share == pytest.approx(0.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("gap", [3, 30])
+def test_band_overlap_picks_the_worst_pair_in_range(gap):
+    lows, highs = bands()
+    lows[gap + 1:] *= 1.02
+    highs[gap + 1:] *= 1.02
+    share, band = measure.band_overlap(lows, highs, 4.0 * GHZ, 4.8 * GHZ)
+    inside = lows[gap] <= 4.8 * GHZ and highs[gap + 1] >= 4.0 * GHZ
+    if inside:
+        assert band == gap
+        assert share == pytest.approx((highs[gap] - lows[gap + 1]) / (highs[gap] - lows[gap]))
+    else:
+        assert share == pytest.approx(0.5, abs=1e-9)
+
+
+def test_band_overlap_gap_is_negative():
+    lows, highs = bands()
+    k = int(np.argmin(np.abs(lows - 4.4 * GHZ)))
+    lows[k + 1:] *= 1.06
+    highs[k + 1:] *= 1.06
+    share, band = measure.band_overlap(lows, highs, 4.0 * GHZ, 4.8 * GHZ)
+    assert band == k
+    assert share < 0
+
+
+def test_band_overlap_rejects():
+    lows, highs = bands()
+    with pytest.raises(ValueError, match="does not rise"):
+        measure.band_overlap(lows, lows, 4.0 * GHZ, 4.8 * GHZ)
+    backwards = lows.copy()
+    backwards[10] = backwards[8]
+    with pytest.raises(ValueError, match="starts at or below"):
+        measure.band_overlap(backwards, backwards * 1.04, 4.0 * GHZ, 4.8 * GHZ)
+    with pytest.raises(ValueError, match="reaches into the range"):
+        measure.band_overlap(lows, highs, 40 * GHZ, 48 * GHZ)
+    with pytest.raises(ValueError, match="non-finite"):
+        measure.band_overlap(np.append(lows[:-1], np.nan), highs, 4.0 * GHZ, 4.8 * GHZ)
+
+
+def test_pair_overlap():
+    lows, highs = bands()
+    assert measure.pair_overlap(lows, highs, 31) == pytest.approx(0.5, abs=1e-9)
+    with pytest.raises(ValueError, match="no band above"):
+        measure.pair_overlap(lows, highs, lows.size - 1)
+
+
+# beta and offset
+
+def test_injection_fit_known_beta_and_offset():
+    beta, offset = 0.33, 1.5 * PS
+    errors = np.array([10 * PS, -10 * PS])
+    shifts = -beta * (errors - offset)
+    fitted_beta, fitted_offset = measure.injection_fit(errors, shifts)
+    assert fitted_beta == pytest.approx(beta, rel=1e-9)
+    assert fitted_offset == pytest.approx(offset, rel=1e-9)
+
+
+def test_injection_fit_order_does_not_matter():
+    errors = np.array([-10 * PS, 10 * PS])
+    shifts = -0.25 * (errors + 2 * PS)
+    assert measure.injection_fit(errors, shifts) == pytest.approx(measure.injection_fit(errors[::-1], shifts[::-1]))
+    assert measure.injection_fit(errors, shifts)[1] == pytest.approx(-2 * PS)
+
+
+def test_injection_fit_rejects():
+    with pytest.raises(ValueError, match="wrong way"):
+        measure.injection_fit([10 * PS, -10 * PS], [3 * PS, -3 * PS])
+    with pytest.raises(ValueError, match="1 ps apart"):
+        measure.injection_fit([10 * PS, 10 * PS], [-3 * PS, -3 * PS])
+    with pytest.raises(ValueError, match="at least two"):
+        measure.injection_fit([10 * PS], [-3 * PS])
+
+
+def test_common_shift_mean_and_spread():
+    period = 250 * PS
+    reference = [np.arange(40) * period + k * period / 15 for k in range(15)]
+    shifted = [edges + (-3 * PS if k % 2 else -3.2 * PS) for k, edges in enumerate(reference)]
+    mean, spread = measure.common_shift(reference, shifted, 20 * period)
+    assert mean == pytest.approx(np.mean([-3 * PS if k % 2 else -3.2 * PS for k in range(15)]))
+    assert spread == pytest.approx(0.2 * PS)
+
+
+def test_common_shift_rejects():
+    period = 250 * PS
+    reference = [np.arange(40) * period]
+    with pytest.raises(ValueError, match="no full cycle"):
+        measure.common_shift(reference, reference, 39 * period)
+    with pytest.raises(ValueError, match="same nodes"):
+        measure.common_shift(reference, reference * 2, period)
+    with pytest.raises(ValueError, match="half a cycle"):
+        measure.common_shift(reference, [np.array([0.0, 1e-6])], 20 * period)
+
+
+# comparator trip level
+
+def test_trip_level_both_directions():
+    levels = np.linspace(0.20, 0.30, 11)
+    assert measure.trip_level(levels, levels > 0.245) == pytest.approx(0.245)
+    assert measure.trip_level(levels[::-1], levels[::-1] < 0.255) == pytest.approx(0.255)
+
+
+def test_trip_level_rejects():
+    levels = np.linspace(0.20, 0.30, 11)
+    with pytest.raises(ValueError, match="never changes"):
+        measure.trip_level(levels, levels > 1)
+    with pytest.raises(ValueError, match="changes 3 times"):
+        measure.trip_level(levels, [0, 0, 1, 0, 1, 1, 1, 1, 1, 1, 1])
+
+
+def test_pulse_widths():
+    time = np.linspace(0, 100 * PS, 1001)
+    values = ((time > 20 * PS) & (time < 35 * PS)) | (time > 90 * PS)
+    widths = measure.pulse_widths(time, values.astype(float), 0.5)
+    assert widths == pytest.approx([15 * PS], abs=0.2 * PS)
+
+
+# DC sweeps
+
+def test_read_sweeps_nested():
+    sweeps = measure.read_sweeps(CASES / "sweep_nested.txt", "i(vring)")
+    assert len(sweeps) == 2
+    assert np.allclose(sweeps[1][0], [0.3, 0.4, 0.5])
+    assert np.allclose(sweeps[1][1], [1.5e-5, 2.5e-5, 3.5e-5])
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing.txt", "no such file"),
+    ("table_empty.txt", "empty"),
+    ("table_ok.txt", "not v-sweep"),
+    ("sweep_ragged.txt", "share their points"),
+    ("sweep_text_cell.txt", "non-numeric"),
+])
+def test_read_sweeps_rejects(name, message):
+    with pytest.raises(ValueError, match=message):
+        measure.read_sweeps(CASES / name, "i(vring)")
+
+
+def test_read_sweeps_missing_vector():
+    with pytest.raises(ValueError, match="i\\(vcontrol\\)"):
+        measure.read_sweeps(CASES / "sweep_nested.txt", "i(vcontrol)")
+
+
+# netlist reading
+
+FILTER = """.subckt lf VCTRL VSS
+R1 VCTRL ZERO {10k*rspread}
+C1 ZERO VSS {200f*cspread}
+C2 VCTRL VSS {20f*cspread}
+.ends
+"""
+
+
+def test_element_value_scales():
+    scales = {"rspread": 1.2, "cspread": 0.8, "wire": 1}
+    assert deck.element_value(FILTER, "lf", "R1", scales) == pytest.approx(12e3)
+    assert deck.element_value(FILTER, "lf", "C1", scales) == pytest.approx(160e-15)
+    assert deck.element_value(FILTER, "lf", "C2", scales) == pytest.approx(16e-15)
+
+
+def test_element_value_rejects():
+    scales = {"rspread": 1, "cspread": 1, "wire": 1}
+    with pytest.raises(deck.BenchError, match="no element R2"):
+        deck.element_value(FILTER, "lf", "R2", scales)
+    with pytest.raises(deck.BenchError, match="not found"):
+        deck.element_value(FILTER, "nokit", "R1", scales)
+    with pytest.raises(deck.BenchError, match="cannot read"):
+        deck.element_value(FILTER.replace("rspread", "unknown"), "lf", "R1", scales)
+
+
+def test_instance_maps_ports_by_name():
+    text = ".subckt cp UP DN VCTRL VDD VSS\n.ends\n.subckt bias IREF BAND1 BAND0 VR VSS\n.ends\n"
+    assert deck.instance(text, "cp", "xpump", {"up": "u", "dn": "d", "vctrl": "v", "vdd": "vdd", "vss": "0"}) == "xpump u d v vdd 0 cp"
+    assert deck.instance(text, "bias", "xbias", {"iref": "i", "vr": "vr", "vss": "0"}) == "xbias i band1 band0 vr 0 bias"
+    with pytest.raises(deck.BenchError, match="no net for port VR"):
+        deck.instance(text, "bias", "xbias", {"iref": "i", "vss": "0"})
+
+
+def test_temperature_in_header_and_log():
+    env = {"header": "* tt\n.temp 125\n.param vdd=0.7\n"}
+    cold = deck.at_temperature(env, -40)
+    assert ".temp -40" in cold["header"] and ".temp 125" not in cold["header"]
+    assert cold["prefix"] == "m40c_"
+    deck.check_temperature("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000", -40, "run")
+    with pytest.raises(deck.BenchError, match="not -40 C"):
+        deck.check_temperature("Doing analysis at TEMP = 125.000000 and TNOM = 27.000000", -40, "run")
+    with pytest.raises(deck.BenchError, match="no analysis temperature"):
+        deck.check_temperature("no such line", -40, "run")
+    with pytest.raises(deck.BenchError, match="not one"):
+        deck.at_temperature({"header": "* tt\n"}, 25)
