@@ -43,6 +43,9 @@ PUMP_UP = "xmdll.up"
 PUMP_DOWN = "xmdll.dn"
 
 # bias and pump sweeps
+# The pump's first point is found by ngspice's transient fallback after source stepping fails, and the
+# sweeps then run, so only a sweep that stops or a short table counts as a failure.
+SWEEP_FAILURES = tuple(pattern for pattern in deck.OPERATING_POINT_FAILURES if pattern != r"source stepping failed")
 VR_SWEEP = (0.20, 0.05, 0.0025)
 CONTROL_SWEEP = 0.01
 SUPERPOSITION = 0.02
@@ -64,6 +67,7 @@ class Bench:
         self.top_code = 2 ** self.bits - 1
         self.typical_code = None
         self.typical_ready = threading.Event()
+        self.at_rest = set()
         self.results = {}
 
     def simulate(self, env, text, name, failures=deck.HELD_FAILURES):
@@ -163,6 +167,8 @@ class Bench:
         every stimulus and the returned time axis are moved by PREROLL while the ring and VR settle.
         """
         starts = [("klu gminsteps=0", 0.0), ("klu", 0.0), ("klu", PREROLL)]
+        if env["temperature"] in self.at_rest:
+            starts = starts[-1:]
         for options, offset in starts:
             body = deck.top(env, code, self.reference(references, offset), shifted({"cp_en": [(0, 1)], **controls}, offset))
             body += f"\nvhold {CONTROL} 0 {control:.5f}\n.ic {deck.ring_start(ring)} {self.start(env, code, control, ring)}"
@@ -173,6 +179,8 @@ class Bench:
             except deck.BenchError:
                 if offset > 0 or "Transient op failed" not in (env["folder"] / f"{name}.log").read_text():
                     raise
+                if options == "klu":
+                    self.at_rest.add(env["temperature"])
         data = deck.table(env, name, saves)
         data["time"] = data["time"] - offset
         return data
@@ -265,17 +273,27 @@ class Bench:
         return nodes + [f"v({SELECT})", f"v({RING_SUPPLY})", f"v({FEEDBACK})", f"v({DETECTOR_INPUT})", f"v({REPLACING})",
                         f"v({REFERENCE_SOURCE})", f"v({PUMP_UP})", f"v({PUMP_DOWN})"]
 
-    def window_run(self, env, point, reference, cycles, name):
+    def window_run(self, env, point, reference, cycles, name, replacing=True):
         code, control, ring = point
         period = 1 / self.target
         stop = RELEASE + (CYCLES + 2 + cycles) * period
-        controls = {"div_en": [(RELEASE, 1)], "repl_en": [(0, 1)]}
+        controls = {"div_en": [(RELEASE, 1)], "repl_en": [(0, 1 if replacing else 0)]}
         step = period / TIMING_STEPS
         return self.held(env, code, control, ring, reference, controls, stop, step, self.timing_saves(), name, "select window")
 
-    def window(self, env, point, cycles=0):
+    def free(self, env, point):
+        """The ring with the counter running and the replacement off, the reference for the replacement runs.
+
+        With REF idle and REPL_EN high the open window passes B's static level, which moves the ring's edge
+        to the window's opening, so that run cannot serve as the free ring.
+        """
+        name = env["prefix"] + "free"
+        data = self.window_run(env, point, [], COMMON_CYCLES + 2, name, replacing=False)
+        return {"data": data, "level": float(numpy.mean(data[f"v({RING_SUPPLY})"])) / 2}
+
+    def window(self, env, point):
         name = env["prefix"] + "window"
-        data = self.window_run(env, point, [], cycles, name)
+        data = self.window_run(env, point, [], 0, name)
         time, vdd = data["time"], self.vdd
         level = float(numpy.mean(data[f"v({RING_SUPPLY})"])) / 2
         opened = measure.crossings(time, data[f"v({SELECT})"], vdd / 2, "rise")
@@ -287,7 +305,7 @@ class Bench:
         inside = natural[(natural > opened[0]) & (natural < closing)]
         if not len(inside):
             raise deck.BenchError(f"{name}: no natural edge inside the first window")
-        return {"natural": inside[0], "lead": inside[0] - opened[0], "lag": closing - inside[0], "data": data, "level": level}
+        return {"natural": inside[0], "lead": inside[0] - opened[0], "lag": closing - inside[0], "level": level}
 
     def stretch(self, env, point):
         code, control, ring = point
@@ -306,17 +324,17 @@ class Bench:
         return {"stretch": measure.cycle_stretch(out), "wander": measure.edge_wander(out),
                 "delay": measure.path_delay(source, replacing)}
 
-    def replacement(self, env, point, window, delay, error):
+    def replacement(self, env, point, window, free, delay, error):
         name = f"{env['prefix']}replace_{'late' if error > 0 else 'early'}"
         first = window["natural"] - error - delay - deck.EDGE / 2
         data = self.window_run(env, point, [first], COMMON_CYCLES + 2, name)
-        time, vdd, level = data["time"], self.vdd, window["level"]
+        time, vdd, level = data["time"], self.vdd, free["level"]
         natural = nearest(measure.crossings(time, data[f"v({NATURAL})"], level, "rise"), window["natural"], name, "A")
         replacing = nearest(measure.crossings(time, data[f"v({REPLACING})"], level, "rise"), window["natural"] - error, name, "B")
         feedback = nearest(measure.crossings(time, data[f"v({FEEDBACK})"], vdd / 2, "rise"), natural, name, "DIV")
         detector = nearest(measure.crossings(time, data[f"v({DETECTOR_INPUT})"], vdd / 2, "rise"), replacing, name, "REFD")
         after = window["natural"] + COMMON_CYCLES / self.target
-        reference_edges = [measure.crossings(window["data"]["time"], window["data"][f"v(xmdll.n{k})"], level, "rise") for k in range(15)]
+        reference_edges = [measure.crossings(free["data"]["time"], free["data"][f"v(xmdll.n{k})"], level, "rise") for k in range(15)]
         shifted_edges = [measure.crossings(time, data[f"v(xmdll.n{k})"], level, "rise") for k in range(15)]
         shift, spread = measure.common_shift(reference_edges, shifted_edges, after)
         pulses = numpy.concatenate([measure.pulse_widths(time, data[f"v({net})"], vdd / 2) for net in (PUMP_UP, PUMP_DOWN)])
@@ -346,8 +364,7 @@ class Bench:
                 control += [f"alter vup dc = {up * vdd:.4f}", f"alter vupb dc = {(1 - up) * vdd:.4f}",
                             f"alter vdn dc = {down * vdd:.4f}", f"alter vdnb dc = {(1 - down) * vdd:.4f}",
                             f"dc vcontrol 0 {vdd:.4f} 0.005", f"wrdata {name}_{gear}_{state}.txt i(vcontrol)"]
-        self.simulate(env, deck.deck(env, "\n".join(lines), "\n".join(control), "charge pump currents"), name,
-                      deck.OPERATING_POINT_FAILURES)
+        self.simulate(env, deck.deck(env, "\n".join(lines), "\n".join(control), "charge pump currents"), name, SWEEP_FAILURES)
         controls = read_sweeps(env, f"{name}_0_up", "i(vcontrol)")[0][0]
         v_low, v_high = window
         result = {"geared": geared}
@@ -488,8 +505,10 @@ def loop_figures(folder, parameters):
     if not all(present):
         raise deck.BenchError("model/loop.py and model/ramp.py must come together")
     figures = {}
-    for script in scripts:
-        result = subprocess.run([sys.executable, str(script), str(parameters)], cwd=folder, capture_output=True, text=True)
+    ramp_folder = folder / "ramp"
+    ramp_folder.mkdir(exist_ok=True)
+    for script, extra in zip(scripts, ([], [str(ramp_folder)])):
+        result = subprocess.run([sys.executable, str(script), str(parameters), *extra], cwd=deck.ROOT, capture_output=True, text=True)
         if result.returncode:
             raise deck.BenchError(f"{script.name} exited with {result.returncode}: {result.stderr.strip()[-400:]}")
         for line in result.stdout.splitlines():
@@ -548,14 +567,14 @@ def finish(env, bench, envs, tuning):
 
     # timing at the three temperatures, beta and the offset at the typical one
     points = {celsius: bench.operating_point(envs[celsius], tuning[celsius]) for celsius in TEMPERATURES}
-    with ThreadPoolExecutor(len(TEMPERATURES)) as pool:
-        windows = {celsius: pool.submit(bench.window, envs[celsius], points[celsius], COMMON_CYCLES + 2 if celsius == TYPICAL else 0)
-                   for celsius in TEMPERATURES}
+    with ThreadPoolExecutor(len(TEMPERATURES) + 2) as pool:
+        windows = {celsius: pool.submit(bench.window, envs[celsius], points[celsius]) for celsius in TEMPERATURES}
         stretch_job = pool.submit(bench.stretch, envs[TYPICAL], points[TYPICAL])
+        free_job = pool.submit(bench.free, envs[TYPICAL], points[TYPICAL])
         windows = {celsius: job.result() for celsius, job in windows.items()}
-        stretch = stretch_job.result()
+        stretch, free = stretch_job.result(), free_job.result()
     with ThreadPoolExecutor(len(BETA_ERRORS) + 1) as pool:
-        jobs = [pool.submit(bench.replacement, envs[TYPICAL], points[TYPICAL], windows[TYPICAL], stretch["delay"], error)
+        jobs = [pool.submit(bench.replacement, envs[TYPICAL], points[TYPICAL], windows[TYPICAL], free, stretch["delay"], error)
                 for error in BETA_ERRORS]
         pump_job = pool.submit(bench.pump, envs[TYPICAL], typical["code"], points[TYPICAL][2], (typical["v_low"], typical["v_high"]))
         replacements = [job.result() for job in jobs]
@@ -648,8 +667,8 @@ def finish(env, bench, envs, tuning):
         ("C2_F", c2, f"{where}, lf C2 with cspread"),
         ("RESET_PULSE_PS", pulse * 1e12, f"{where}, shortest UP or DN pulse in the replacement runs, 25 C"),
         ("INWIN_PS", 12.0, "plan value, not measured"),
-        ("VC_HIGH_V", typical["v_high"], f"{where}, vcwin ramp, 25 C"),
-        ("VC_LOW_V", typical["v_low"], f"{where}, vcwin ramp, 25 C"),
+        ("VC_HIGH_V", typical["v_high"], f"{where}, vcwin ladder tap at its operating point, 25 C"),
+        ("VC_LOW_V", typical["v_low"], f"{where}, vcwin ladder tap at its operating point, 25 C"),
         ("VCTRL_MIN_V", low_gear["minimum"], f"{where}, pump currents within 10 % of VMID's, 25 C"),
         ("VCTRL_MAX_V", low_gear["maximum"], f"{where}, pump currents within 10 % of VMID's, 25 C"),
     ]

@@ -1,0 +1,107 @@
+Blocks testbench
+================
+
+The ``blocks`` testbench (``bench/blocks.py``) measures the loop's blocks in transistors at the corner's
+process and supply, at −40, 25 and 125 °C, and writes the parameters that the real-number model reads.
+It sets the temperature by replacing the ``.temp`` line of the corner's header in each of its decks, and
+fails a run whose log reports another analysis temperature. Every figure below is from the schematic
+(xschem leaf cells and the SPICE levels above them, with estimated wire loads).
+
+Ring runs
+---------
+
+Oscillator figures come from the whole top (``mdll``) with its own bias, VCTRL held by a source and REF
+idle, so the ring sees its real loads and its rail VR is fed by the band fingers and the V-to-I stage.
+A run starts from the operating point with the 15 ring nodes and VR held at a starting pattern, which
+settles the ring within a few cycles. The frequency is read over the last eight cycles, and the run is
+repeated from its final VR if the last four cycles differ from the four before by more than 0.1 %.
+Frequency runs take 50 steps a cycle of at least 4.8 GHz. Timing runs take 200 steps a cycle at
+16·fref (1.25 ps at 250 MHz).
+
+At −40 °C with tt models the operating point of the whole top is not found, because the solver stalls on
+the bias's IREF node. Those runs start from rest with ``uic`` and a 12 ns preroll in which the ring and
+VR settle, with every stimulus moved by the preroll. This costs CPU time, not accuracy.
+
+Tuning curves
+-------------
+
+The band code reaches VR only as current, so the tuning curves are built from two kinds of run at each
+temperature:
+
+- DC sweeps of the bias block alone give its current into a held VR, for code 0 over the whole VCTRL
+  range and for each finger on its own. The fingers share a gate bias and add exactly, and the bench
+  fails if the sum differs from the sweep with every bit set by more than 2 %.
+- Ring runs at code ``2**(bits−1)`` at VMID, at code 0 at the low window threshold and at the top code
+  at the high threshold give the ring's frequency and VR against that current. At 25 °C two more runs
+  give Kv, and at −40 and 125 °C one more run at the 25 °C code and VMID gives the temperature ratios.
+
+A quadratic in log current through these points gives each coarse band's frequency at both window
+thresholds, VR being solved where the bias current meets the ring's own VR against current. A coarse
+band is ``2**(bits−6)`` codes, so the top six bits select it. The fit's prediction of the two Kv runs
+is printed as ``tuning_fit_err_pct``.
+
+The lowest frequency (``ccro_low_ghz``) and the highest (``ccro_high_ghz``) are the ring runs at the two
+ends, taken over the three temperatures. The overlap of adjacent bands is
+(top of band k − bottom of band k+1) / (span of band k), and ``ccro_overlap_pct`` is its smallest value
+over every pair that reaches into 4.0 to 4.8 GHz at any temperature and over the carry of the top
+coarse bit (band 31 to 32) at every temperature. A band whose bottom lies at or below the one before it
+stops the testbench.
+
+Oscillator gain and injection
+-----------------------------
+
+Kv is the slope between two ring runs 40 mV apart about VMID, at the code nearest 16·fref there (25 °C).
+
+β and the offset o come from single replacements at 25 °C. The ring runs at 16·fref, and the select
+counter is released 0.2 ns after the start. The window run (REF idle, REPL_EN high) gives the natural
+edge at A inside the first window, and a free run with REPL_EN low gives the ring's phase without a
+replacement. The window run cannot serve as that reference, because with REF idle B sits high and the
+open window passes it, which moves the ring's edge to the window's opening. Two runs with REPL_EN high
+add one reference period placed so that B rises 10 ps before and 10 ps after the natural edge. The
+error e is read at the detector as the rise of DIV less the rise of REFD, and the ring's shift is the
+mean shift of the first rising edge of each of the 15 nodes 15 ring cycles after the natural edge,
+against the free run. A line through the two points, shift = −β·(e − o), gives β and o, the error at
+which a replacement leaves the ring's phase where it was.
+
+The detector-input skew is (DIV − A) less (REFD − B) in the same two runs, interpolated to equal edges
+at A and B. The reset pulse is the shorter of the UP and DN pulses in them.
+
+Reference path and window
+-------------------------
+
+With REPL_EN low and REF running at fref, ring 1's output edges over the reference period around the
+second REF edge give the largest cycle stretch (longest cycle less the mean) and the peak edge wander
+(largest distance from the least-squares uniform grid). The window's lead and lag are the natural edge
+at A less the rise of SEL, and the fall of SEL less the natural edge, in the first window, at the code
+and VCTRL that put the ring at 16·fref at each temperature.
+
+Charge pump and window comparator
+---------------------------------
+
+DC sweeps of VCTRL over the pump with its real bias give the UP and DN currents and the net current
+with both on. Icp is the mean of the two at VMID, the mismatch is the largest net current inside the
+comparator's window over Icp, and VCTRL_MIN_V and VCTRL_MAX_V bound the range where both currents stay
+within 10 % of their value at VMID. A pump with a REPL_EN port is swept in both gears, and GEAR is the
+ratio of their currents. The comparator's thresholds are the two taps of its ladder at its operating
+point. A transient ramp through the clocked comparator stopped with a collapsing time step at its
+latch, so the comparator's own offset is not in these figures.
+
+Model parameters
+----------------
+
+The testbench writes ``wavrix_parameters.svh`` into its run folder, one line a parameter with the run
+that gave it. INWIN_PS is the plan value and says so. When ``model/loop.py`` and ``model/ramp.py`` are
+present, the testbench runs them on that file and prints ``loop_bw_mhz``, ``loop_pm_deg``,
+``ramp_cycle_slips`` and ``ramp_band_steps`` beside its own figures.
+
+Results
+-------
+
+RESULTS
+
+Fault
+-----
+
+``tests/faults/band_finger_weight.patch`` gives the finger of the top band bit 140 fins instead of 128,
+which leaves a gap of about three band steps at the carry from code 127 to 128. The ``[[fault]]`` entry
+expects the ``band_overlap`` row to fail.
