@@ -296,7 +296,10 @@ class Bench:
         data = self.window_run(env, point, [], 0, name)
         time, vdd = data["time"], self.vdd
         level = float(numpy.mean(data[f"v({RING_SUPPLY})"])) / 2
+
+        # a start from rest can leave a short SEL glitch before the counter is released, which is no window
         opened = measure.crossings(time, data[f"v({SELECT})"], vdd / 2, "rise")
+        opened = opened[opened > RELEASE]
         closed = measure.crossings(time, data[f"v({SELECT})"], vdd / 2, "fall")
         natural = measure.crossings(time, data[f"v({NATURAL})"], level, "rise")
         if not len(opened) or not len(closed) or closed[-1] < opened[0]:

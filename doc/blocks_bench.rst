@@ -18,9 +18,10 @@ repeated from its final VR if the last four cycles differ from the four before b
 Frequency runs take 50 steps a cycle of at least 4.8 GHz. Timing runs take 200 steps a cycle at
 16·fref (1.25 ps at 250 MHz).
 
-At −40 °C with tt models the operating point of the whole top is not found, because the solver stalls on
-the bias's IREF node. Those runs start from rest with ``uic`` and a 12 ns preroll in which the ring and
-VR settle, with every stimulus moved by the preroll. This costs CPU time, not accuracy.
+At −40 °C with tt models the operating point of the whole top was not found (the solver stalls on the
+bias's IREF node), while ss at −40 °C and tt at 25 and 125 °C found it. Where it fails, the runs of that
+temperature start from rest with ``uic`` and a 12 ns preroll in which the ring and VR settle, and every
+stimulus is moved by the preroll. This costs CPU time, not accuracy.
 
 Tuning curves
 -------------
@@ -97,7 +98,174 @@ present, the testbench runs them on that file and prints ``loop_bw_mhz``, ``loop
 Results
 -------
 
-RESULTS
+Each column is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME`` on the schematic, at
+250 MHz. Tuning and window figures cover −40, 25 and 125 °C, and the rest are at 25 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - lowest frequency of the bands, worst temperature
+     - GHz
+     - 2.7184
+     - 2.6299
+     - not run
+   * - highest frequency of the bands, worst temperature
+     - GHz
+     - 5.3030
+     - 4.9151
+     - not run
+   * - worst adjacent-band overlap, 4.0 to 4.8 GHz and the top carry
+     - %
+     - 68.29
+     - 65.25
+     - not run
+   * - band code nearest 16·fref at VMID, 25 °C
+     - 
+     - 114
+     - 131
+     - not run
+   * - ring frequency at that code and VMID, 25 °C
+     - GHz
+     - 4.0049
+     - 3.9985
+     - not run
+   * - Kv at that code, 25 °C
+     - GHz/V
+     - 0.6226
+     - 0.5202
+     - not run
+   * - frequency step per code LSB, 25 °C
+     - %
+     - 0.259
+     - 0.226
+     - not run
+   * - tuning fit against the two Kv runs
+     - %
+     - 0.023
+     - 0.062
+     - not run
+   * - frequency at −40 °C over 25 °C, fixed code and VCTRL
+     - 
+     - 0.9813
+     - 0.9953
+     - not run
+   * - frequency at 125 °C over 25 °C, fixed code and VCTRL
+     - 
+     - 1.0276
+     - 1.0090
+     - not run
+   * - β, share of a replacement kept by the array
+     - 
+     - 0.1717
+     - 0.1459
+     - not run
+   * - offset o
+     - ps
+     - 2.621
+     - 13.379
+     - not run
+   * - spread of the 15 nodes' shift
+     - ps
+     - 0.374
+     - 0.292
+     - not run
+   * - largest cycle stretch, REF running, replacement off
+     - ps
+     - 0.115
+     - 0.066
+     - not run
+   * - peak edge wander, REF running, replacement off
+     - ps
+     - 0.355
+     - 0.226
+     - not run
+   * - detector-input skew, (DIV − A) less (REFD − B)
+     - ps
+     - -1.983
+     - -2.215
+     - not run
+   * - window lead at the mux, −40 °C
+     - ps
+     - 40.13
+     - 20.57
+     - not run
+   * - window lead at the mux, 25 °C
+     - ps
+     - 35.19
+     - 14.11
+     - not run
+   * - window lead at the mux, 125 °C
+     - ps
+     - 29.30
+     - 7.73
+     - not run
+   * - window lag at the mux, −40 °C
+     - ps
+     - 69.93
+     - 85.86
+     - not run
+   * - window lag at the mux, 25 °C
+     - ps
+     - 73.34
+     - 90.04
+     - not run
+   * - window lag at the mux, 125 °C
+     - ps
+     - 76.97
+     - 93.81
+     - not run
+   * - shortest UP or DN pulse (reset pulse)
+     - ps
+     - 26.31
+     - 35.22
+     - not run
+   * - Icp at VMID
+     - µA
+     - 11.325
+     - 10.925
+     - not run
+   * - largest net pump current inside the window, over Icp
+     - %
+     - 23.33
+     - 20.02
+     - not run
+   * - VCTRL range with both pump currents within 10 %
+     - V
+     - 0.215 to 0.535
+     - 0.230 to 0.490
+     - not run
+   * - vcwin ladder taps, low and high
+     - V
+     - 0.2303 and 0.4697
+     - 0.2188 and 0.4463
+     - not run
+   * - CPU time of the testbench
+     - min
+     - 24.25
+     - 24.84
+     - not run
+
+Open points
+-----------
+
+The testbench takes about 24 CPU minutes a corner, against 10 in the plan's verification table. Most of it
+is the timing runs at 1.25 ps on the whole top and the ring runs, each about 14 CPU seconds a simulated
+nanosecond on a loaded machine.
+
+β is about 0.15 to 0.17, half of the plan's 1/3, and the loop design must take the measured figure.
+
+At ss the window opens only 8 to 21 ps before the natural edge, so a reference edge 10 ps early is
+partly clipped by SEL's rise and the line through the two replacements is no longer the injection's
+small-signal line. The offset of 13 ps there is read from that line and is not a static offset of the
+loop.
+
+The comparator's own offset, the PFD, divider and mux delays, ``.noise`` at the cycle's bias points and the
+ISF are not measured yet.
 
 Fault
 -----
