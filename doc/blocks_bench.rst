@@ -272,4 +272,7 @@ Fault
 
 ``tests/faults/band_finger_weight.patch`` gives the finger of the top band bit 140 fins instead of 128,
 which leaves a gap of about three band steps at the carry from code 127 to 128. The ``[[fault]]`` entry
-expects the ``band_overlap`` row to fail.
+expects the ``band_overlap`` row to fail. In a copy of the project with the patch applied and its netlists
+rebuilt, the testbench's tuning stage at tt and 25 °C alone gave a worst overlap of −10.56 % at the carry
+from band 31 to 32, against 68.29 % for the product in its tt run. The fault run of ``signoff run`` itself
+has not been run.
