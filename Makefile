@@ -3,7 +3,7 @@ CORNER := tt_0v70_25c
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test measure-test signoff settle cell step-check behavioural tuning plots results clean
+.PHONY: all netlists test measure-test signoff settle cell blocks step-check behavioural tuning plots results clean
 
 all: netlists
 
@@ -28,6 +28,9 @@ settle: netlists
 
 cell: netlists
 	signoff sim $(CONFIG) cell --corner $(CORNER)
+
+blocks: netlists
+	signoff sim $(CONFIG) blocks --corner $(CORNER)
 
 # the settle testbench with its largest time step halved, recorded once in doc/
 step-check: netlists
