@@ -58,7 +58,6 @@ THRESHOLD_HIGH = "xwindow.thresholdhigh"
 
 class Bench:
     def __init__(self, env):
-        self.env = env
         self.vdd = env["vdd"]
         self.fref = env["fref"]
         self.target = CYCLES * self.fref
@@ -68,7 +67,6 @@ class Bench:
         self.typical_code = None
         self.typical_ready = threading.Event()
         self.at_rest = set()
-        self.results = {}
 
     def simulate(self, env, text, name, failures=deck.HELD_FAILURES):
         with SIMULATORS:
