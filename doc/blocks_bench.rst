@@ -113,159 +113,142 @@ Each column is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME
      - GHz
      - 2.7184
      - 2.6299
-     - not run
+     - 2.7434
    * - highest frequency of the bands, worst temperature
      - GHz
      - 5.3030
      - 4.9151
-     - not run
+     - 5.4768
    * - worst adjacent-band overlap, 4.0 to 4.8 GHz and the top carry
      - %
      - 68.29
      - 65.25
-     - not run
+     - 72.29
    * - band code nearest 16·fref at VMID, 25 °C
      - 
      - 114
      - 131
-     - not run
+     - 104
    * - ring frequency at that code and VMID, 25 °C
      - GHz
      - 4.0049
      - 3.9985
-     - not run
+     - 3.9996
    * - Kv at that code, 25 °C
      - GHz/V
      - 0.6226
      - 0.5202
-     - not run
+     - 0.7685
    * - frequency step per code LSB, 25 °C
      - %
      - 0.259
      - 0.226
-     - not run
+     - 0.288
    * - tuning fit against the two Kv runs
      - %
      - 0.023
      - 0.062
-     - not run
+     - 0.144
    * - frequency at −40 °C over 25 °C, fixed code and VCTRL
      - 
      - 0.9813
      - 0.9953
-     - not run
+     - 0.9703
    * - frequency at 125 °C over 25 °C, fixed code and VCTRL
      - 
      - 1.0276
      - 1.0090
-     - not run
+     - 1.0438
    * - β, share of a replacement kept by the array
      - 
      - 0.1717
      - 0.1459
-     - not run
+     - 0.1560
    * - offset o
      - ps
      - 2.621
      - 13.379
-     - not run
+     - -7.162
    * - spread of the 15 nodes' shift
      - ps
      - 0.374
      - 0.292
-     - not run
+     - 1.446
    * - largest cycle stretch, REF running, replacement off
      - ps
      - 0.115
      - 0.066
-     - not run
+     - 0.243
    * - peak edge wander, REF running, replacement off
      - ps
      - 0.355
      - 0.226
-     - not run
+     - 0.693
    * - detector-input skew, (DIV − A) less (REFD − B)
      - ps
      - -1.983
      - -2.215
-     - not run
+     - -1.682
    * - window lead at the mux, −40 °C
      - ps
      - 40.13
      - 20.57
-     - not run
+     - 54.03
    * - window lead at the mux, 25 °C
      - ps
      - 35.19
      - 14.11
-     - not run
+     - 50.19
    * - window lead at the mux, 125 °C
      - ps
      - 29.30
      - 7.73
-     - not run
+     - 45.02
    * - window lag at the mux, −40 °C
      - ps
      - 69.93
      - 85.86
-     - not run
+     - 57.11
    * - window lag at the mux, 25 °C
      - ps
      - 73.34
      - 90.04
-     - not run
+     - 60.11
    * - window lag at the mux, 125 °C
      - ps
      - 76.97
      - 93.81
-     - not run
+     - 63.59
    * - shortest UP or DN pulse (reset pulse)
      - ps
      - 26.31
      - 35.22
-     - not run
+     - 20.04
    * - Icp at VMID
      - µA
      - 11.325
      - 10.925
-     - not run
+     - 11.610
    * - largest net pump current inside the window, over Icp
      - %
      - 23.33
      - 20.02
-     - not run
+     - 25.21
    * - VCTRL range with both pump currents within 10 %
      - V
      - 0.215 to 0.535
      - 0.230 to 0.490
-     - not run
+     - 0.205 to 0.585
    * - vcwin ladder taps, low and high
      - V
      - 0.2303 and 0.4697
      - 0.2188 and 0.4463
-     - not run
+     - 0.2418 and 0.4932
    * - CPU time of the testbench
      - min
      - 24.25
      - 24.84
-     - not run
-
-Open points
------------
-
-The testbench takes about 24 CPU minutes a corner, against 10 in the plan's verification table. Most of it
-is the timing runs at 1.25 ps on the whole top and the ring runs, each about 14 CPU seconds a simulated
-nanosecond on a loaded machine.
-
-β is about 0.15 to 0.17, half of the plan's 1/3, and the loop design must take the measured figure.
-
-At ss the window opens only 8 to 21 ps before the natural edge, so a reference edge 10 ps early is
-partly clipped by SEL's rise and the line through the two replacements is no longer the injection's
-small-signal line. The offset of 13 ps there is read from that line and is not a static offset of the
-loop.
-
-The comparator's own offset, the PFD, divider and mux delays, ``.noise`` at the cycle's bias points and the
-ISF are not measured yet.
+     - 26.32
 
 Fault
 -----
