@@ -18,8 +18,8 @@ repeated from its final VR if the last four cycles differ from the four before b
 Frequency runs take 50 steps a cycle of at least 4.8 GHz. Timing runs take 200 steps a cycle at
 16·fref (1.25 ps at 250 MHz).
 
-At −40 °C with tt models the operating point of the whole top was not found (the solver stalls on the
-bias's IREF node), while ss at −40 °C and tt at 25 and 125 °C found it. Where it fails, the runs of that
+At −40 °C with tt models, and for the timing runs at −40 °C with ff models, the operating point of the
+whole top was not found (the solver stalls on the bias's IREF node), while the other runs found it. Where it fails, the runs of that
 temperature start from rest with ``uic`` and a 12 ns preroll in which the ring and VR settle, and every
 stimulus is moved by the preroll. This costs CPU time, not accuracy.
 
@@ -249,6 +249,25 @@ Each column is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME
      - 24.25
      - 24.84
      - 26.32
+
+Open points
+-----------
+
+The testbench takes 24 to 26 CPU minutes a corner, against 10 in the plan's verification table. Most of it
+is the timing runs at 1.25 ps on the whole top and the ring runs, each about 14 CPU seconds a simulated
+nanosecond on a loaded machine.
+
+β is 0.15 to 0.17 at the three corners, half of the plan's 1/3, and the loop design must take the
+measured figure. The offset o moves from 2.6 ps at tt to −7.2 ps at ff, which follows the mux's REF path
+against its A path.
+
+At ss the window opens only 8 to 21 ps before the natural edge, so a reference edge 10 ps early is
+partly clipped by SEL's rise and the line through the two replacements is no longer the injection's
+small-signal line. The offset of 13 ps there is read from that line and is not a static offset of the
+loop.
+
+The comparator's own offset, the PFD, divider and mux delays, ``.noise`` at the cycle's bias points and the
+ISF are not measured yet.
 
 Fault
 -----
