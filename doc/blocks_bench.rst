@@ -19,9 +19,9 @@ Frequency runs take 50 steps a cycle of at least 4.8 GHz. Timing runs take 200 s
 16·fref (1.25 ps at 250 MHz).
 
 At −40 °C with tt models, and for the timing runs at −40 °C with ff models, the operating point of the
-whole top was not found (the solver stalls on the bias's IREF node), while the other runs found it. Where it fails, the runs of that
-temperature start from rest with ``uic`` and a 12 ns preroll in which the ring and VR settle, and every
-stimulus is moved by the preroll. This costs CPU time, not accuracy.
+whole top was not found (the solver stalls on the bias's IREF node), while the other runs found it.
+Where it fails, the runs of that temperature start from rest with ``uic`` and a 12 ns preroll in which
+the ring and VR settle, and every stimulus is moved by the preroll. This costs CPU time, not accuracy.
 
 Tuning curves
 -------------
