@@ -13,7 +13,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import deck  # noqa: E402
 import measure  # noqa: E402
-from deck import CONTROL, CYCLES, FEEDBACK, NATURAL, OUT, REFERENCE_SOURCE, REPLACING, RING_SUPPLY, SELECT  # noqa: E402
+from deck import CONTROL, CYCLES, FEEDBACK, NATURAL, OUT, REFERENCE_SOURCE, REPLACING, RING_SUPPLY, SELECT, SELECT_BAR  # noqa: E402
 
 TEMPERATURES = (-40, 25, 125)
 TYPICAL = 25
@@ -268,7 +268,7 @@ class Bench:
 
     def timing_saves(self):
         nodes = [f"v(xmdll.n{k})" for k in range(15)]
-        return nodes + [f"v({SELECT})", f"v({RING_SUPPLY})", f"v({FEEDBACK})", f"v({DETECTOR_INPUT})", f"v({REPLACING})",
+        return nodes + [f"v({SELECT})", f"v({SELECT_BAR})", f"v({RING_SUPPLY})", f"v({FEEDBACK})", f"v({DETECTOR_INPUT})", f"v({REPLACING})",
                         f"v({REFERENCE_SOURCE})", f"v({PUMP_UP})", f"v({PUMP_DOWN})"]
 
     def window_run(self, env, point, reference, cycles, name, replacing=True):
@@ -298,7 +298,8 @@ class Bench:
         # a start from rest can leave a short SEL glitch before the counter is released, which is no window
         opened = measure.crossings(time, data[f"v({SELECT})"], vdd / 2, "rise")
         opened = opened[opened > RELEASE]
-        closed = measure.crossings(time, data[f"v({SELECT})"], vdd / 2, "fall")
+        # the mux returns to A as SELB rises; SEL's fall comes later, where A and B agree
+        closed = measure.crossings(time, data[f"v({SELECT_BAR})"], vdd / 2, "rise")
         natural = measure.crossings(time, data[f"v({NATURAL})"], level, "rise")
         if not len(opened) or not len(closed) or closed[-1] < opened[0]:
             raise deck.BenchError(f"{name}: the select counter opened and closed no window")
@@ -640,7 +641,8 @@ def finish(env, bench, envs, tuning):
     })
 
     # model parameters
-    scales = {"rspread": env["rspread"], "cspread": env["cspread"], "wire": 1.0}
+    # nominal R and C, with the corner's spread as its own parameters, because the loop analysis spreads them again
+    scales = {"rspread": 1.0, "cspread": 1.0, "wire": 1.0}
     filter_text = deck.netlist(env)
     resistance = deck.element_value(filter_text, "lf", "R1", scales)
     c1 = deck.element_value(filter_text, "lf", "C1", scales)
@@ -663,9 +665,11 @@ def finish(env, bench, envs, tuning):
         ("ICP_A", low_gear["current"], f"{where}, pump DC sweep at VMID, 25 C"),
         ("ICP_MISMATCH", mismatch, f"{where}, pump DC sweep, worst across the vcwin window, 25 C"),
         ("GEAR", gear, f"{where}, pump DC sweep" + ("" if pump["geared"] else ", the pump has no gear yet")),
-        ("R_OHM", resistance, f"{where}, lf R1 with rspread"),
-        ("C1_F", c1, f"{where}, lf C1 with cspread"),
-        ("C2_F", c2, f"{where}, lf C2 with cspread"),
+        ("R_OHM", resistance, f"{where}, lf R1, nominal"),
+        ("C1_F", c1, f"{where}, lf C1, nominal"),
+        ("C2_F", c2, f"{where}, lf C2, nominal"),
+        ("RSPREAD", env["rspread"], f"{where}, the corner's rspread"),
+        ("CSPREAD", env["cspread"], f"{where}, the corner's cspread"),
         ("RESET_PULSE_PS", pulse * 1e12, f"{where}, shortest UP or DN pulse in the replacement runs, 25 C"),
         ("INWIN_PS", 12.0, "plan value, not measured"),
         ("VC_HIGH_V", typical["v_high"], f"{where}, vcwin ladder tap at its operating point, 25 C"),
