@@ -1,9 +1,10 @@
 CONFIG := signoff/wavrix.toml
 CORNER := tt_0v70_25c
+CORNERS := tt_0v70_25c ss_0v665_125c ff_0v735_m40c
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test measure-test signoff settle cell step-check behavioural tuning plots results clean
+.PHONY: all netlists test measure-test signoff settle cell step-check behavioural tuning bias-mc plots results clean
 
 all: netlists
 
@@ -39,8 +40,12 @@ behavioural:
 	python3 bench/behavioural/run_loop.py --run-dir build/behavioural
 
 tuning: netlists
-	signoff sim $(CONFIG) tuning --corner $(CORNER)
+	for corner in $(CORNERS); do signoff sim $(CONFIG) tuning --corner $$corner || exit 1; done
 	python3 bench/plots.py tuning
+
+# 30 seeds of threshold mismatch on the bias at each corner, recorded in doc/
+bias-mc: netlists
+	for corner in $(CORNERS); do signoff sim $(CONFIG) bias_mc --corner $$corner || exit 1; done
 
 # the settle plot from the last sign-off run
 plots:

@@ -10,7 +10,7 @@ import measure
 
 ROOT = Path.cwd()
 LEVELS = ["ccro", "selcnt", "pfd", "bias", "lf", "mdll"]
-BAND_BITS = 8
+BAND_BITS = 10
 CYCLES = 16
 EDGE = 20e-12
 START = 6e-9
@@ -75,6 +75,14 @@ def environment():
         "fref": float(os.environ.get("SIGNOFF_FREF", "250e6")),
         "step": 1e-12,
     }
+
+
+def at_temperature(env, temperature):
+    """A copy of the environment whose header sets another temperature, with its own file names."""
+    header, count = re.subn(r"(?mi)^\.temp\s+\S+", f".temp {temperature:g}", env["header"])
+    if count != 1:
+        raise BenchError(f"the header sets the temperature {count} times, not once")
+    return {**env, "header": header, "tag": f"_t{round(temperature)}"}
 
 
 def levels():
@@ -193,7 +201,7 @@ def bias_start(env, code, control, ring):
     pump is enabled here, with both currents steered to its dump node, because with CP_EN low the
     nodes between its switches have no DC path and the solver falls through every stepping method.
     """
-    name = f"start_{code}_{round(control * 1000)}_{round(ring * 1000)}"
+    name = f"start_{code}_{round(control * 1000)}_{round(ring * 1000)}{env.get('tag', '')}"
     band = " ".join(f"band{bit}" for bit in reversed(range(BAND_BITS)))
     lines = ["vdd vdd 0 {vdd}", "iref vdd iref 10u", f"vring vr 0 {ring:.4f}", f"vcontrol vctrl 0 {control:.5f}",
              f"xbias iref vctrl {band} vr ibp ibn vmid vdd 0 bias",
@@ -220,24 +228,28 @@ def bias_start(env, code, control, ring):
     return " ".join(points + [f"v(vdd)={env['vdd']}"])
 
 
-def ring_frequency(env, code, control, ring):
+def ring_frequency(env, code, control, ring, attempts=2):
     """The free-running ring at a held control voltage: frequency of its last eight cycles, and VR at the end.
 
-    VR starts from a guess and settles with a time constant of about 1.5 ns, so the run lasts 14 ns.
+    VR starts from a guess and settles with a time constant of about 1.5 ns, so the run lasts 14 ns. A run
+    whose period still moves is repeated once from the VR it ended at.
     """
-    name = f"band_{code}_{round(control * 1000)}"
-    body = top(env, code, "0", {}) + f"\nvhold {CONTROL} 0 {control:.4f}\n.ic {ring_start(ring)} {bias_start(env, code, control, ring)}"
-    vectors = f"v({OUT}) v({RING_SUPPLY})"
-    run(env, deck(env, body, transient(RING_RUN, env["step"], vectors, name), "ring frequency"), name)
-    data = table(env, name, [f"v({OUT})", f"v({RING_SUPPLY})"])
-    edges = measure.crossings(data["time"], data[f"v({OUT})"], env["vdd"] / 4, "rise")
-    if len(edges) < 24:
-        raise BenchError(f"{name}: the ring gave {len(edges)} rising edges in {RING_RUN * 1e9:.0f} ns")
-    periods = numpy.diff(edges[-9:])
-    early, late = numpy.mean(periods[:4]), numpy.mean(periods[4:])
-    if abs(late / early - 1) > 1e-3:
-        raise BenchError(f"{name}: the ring's period still moves by {abs(late / early - 1) * 100:.2f} % over its last eight cycles")
-    return 1 / numpy.mean(periods), float(data[f"v({RING_SUPPLY})"][-1])
+    name = f"band_{code}_{round(control * 1000)}{env.get('tag', '')}"
+    for attempt in range(attempts):
+        body = top(env, code, "0", {}) + f"\nvhold {CONTROL} 0 {control:.4f}\n.ic {ring_start(ring)} {bias_start(env, code, control, ring)}"
+        vectors = f"v({OUT}) v({RING_SUPPLY})"
+        run(env, deck(env, body, transient(RING_RUN, env["step"], vectors, name), "ring frequency"), name)
+        data = table(env, name, [f"v({OUT})", f"v({RING_SUPPLY})"])
+        edges = measure.crossings(data["time"], data[f"v({OUT})"], env["vdd"] / 4, "rise")
+        if len(edges) < 24:
+            raise BenchError(f"{name}: the ring gave {len(edges)} rising edges in {RING_RUN * 1e9:.0f} ns")
+        periods = numpy.diff(edges[-9:])
+        early, late = numpy.mean(periods[:4]), numpy.mean(periods[4:])
+        ring = float(data[f"v({RING_SUPPLY})"][-1])
+        if abs(late / early - 1) <= 1e-3:
+            return 1 / numpy.mean(periods), ring
+        name += "_again"
+    raise BenchError(f"{name}: the ring's period still moves by {abs(late / early - 1) * 100:.2f} % over its last eight cycles")
 
 
 def loop_deck(env, code, preset, ring, reference, controls, stop, saves, name, title):

@@ -24,16 +24,18 @@ def need(path):
 
 
 def tuning():
-    rows = numpy.genfromtxt(need(TUNING / "tuning.csv"), delimiter=",", names=True)
+    rows = numpy.genfromtxt(need(TUNING / "tuning.csv"), delimiter=",", names=True, dtype=None, encoding="utf-8")
     figure, axis = plt.subplots(figsize=(5.5, 3.6))
-    for code in numpy.unique(rows["code"]):
-        chosen = rows[rows["code"] == code]
-        axis.plot(chosen["vctrl_v"], chosen["frequency_ghz"], marker="o", label=f"code {int(code)}")
+    names = {"corner": "25 C", "tm40": "-40 C", "t125": "125 C"}
+    for label, name in names.items():
+        chosen = rows[rows["label"] == label]
+        if chosen.size:
+            axis.plot(chosen["code"], chosen["frequency_ghz"], marker="o", label=name)
     axis.axhspan(4.0, 4.8, color="0.9", zorder=0)
-    axis.set_xlabel("VCTRL (V)")
+    axis.set_xlabel("band code, VCTRL at VMID")
     axis.set_ylabel("ring frequency (GHz)")
-    axis.set_title("CCRO tuning, schematic, tt 0.70 V 25 C (make tuning)", fontsize=9)
-    axis.legend(fontsize=6, ncol=3)
+    axis.set_title("CCRO tuning, schematic, tt 0.70 V (make tuning)", fontsize=9)
+    axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(DOC / "ccro_tuning.png", dpi=110)
 

@@ -15,8 +15,8 @@ HELD_PERIODS = 16
 LOCK_LIMIT = 10e-12
 START_ERROR = -10e-12
 SETTLE_TOLERANCE = 1e-12
-FIRST_CODE = 128
-SECOND_CODE_STEP = 32
+FIRST_CODE = 256
+SECOND_CODE_STEP = 128
 
 # PLL mode: the ring's rail settles within 6 ns of the divider's release, then four reference periods are read
 PRESET_STEP = 0.02

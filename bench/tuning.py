@@ -1,31 +1,60 @@
 #!/usr/bin/env python3
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import deck  # noqa: E402
 
-CODES = [72, 88, 104, 120, 136]
-CONTROLS = [0.20, 0.35, 0.50]
+# codes at the range's ends, all at VMID; Kv at 25 C near the typical corner's 4 GHz band
+END_CODES = [0, 2 ** deck.BAND_BITS - 1]
+KV_CODE = 224
+KV_STEP = 0.1
+TEMPERATURES = [-40.0, 25.0, 125.0]
+
+# two ngspice runs at a time
+WORKERS = 2
+
+
+def ring_guess(code):
+    """VR rises from about 0.40 V at code 0 to 0.54 V at the top code at ss, 125 C."""
+    return 0.40 + 0.14 * code / (2 ** deck.BAND_BITS - 1)
+
+
+def points(env):
+    """(label, environment, code, control) for every run at this corner."""
+    corner = float(os.environ.get("SIGNOFF_TEMP", "25"))
+    vmid = env["vdd"] / 2
+    chosen = [("", env, code, vmid) for code in END_CODES]
+    for temperature in (TEMPERATURES[0], TEMPERATURES[-1]):
+        if temperature != corner:
+            other = deck.at_temperature(env, temperature)
+            chosen += [(f"_t{round(temperature)}".replace("-", "m"), other, code, vmid) for code in END_CODES]
+    if corner == 25.0:
+        chosen += [("_kv", env, KV_CODE, vmid - KV_STEP), ("_kv", env, KV_CODE, vmid + KV_STEP)]
+    return chosen
 
 
 def main():
-    rows = []
     try:
         env = deck.environment()
-        ring = deck.RING_GUESS
-        for code in CODES:
-            for control in CONTROLS:
-                frequency, ring = deck.ring_frequency(env, code, control, ring)
-                rows.append((code, control, frequency))
+        chosen = points(env)
+        with ThreadPoolExecutor(WORKERS) as pool:
+            runs = [pool.submit(deck.ring_frequency, other, code, control, ring_guess(code)) for _, other, code, control in chosen]
+            results = [run.result() for run in runs]
     except deck.BenchError as error:
         deck.fail("tuning", str(error))
-    for code, control, frequency in rows:
-        print(f"f_{code}_{round(control * 1000)}_ghz = {frequency / 1e9:.4f}")
-    lines = ["code,vctrl_v,frequency_ghz"] + [f"{code},{control:.3f},{frequency / 1e9:.5f}" for code, control, frequency in rows]
+    rows = [(label, code, control, frequency, ring) for (label, _, code, control), (frequency, ring) in zip(chosen, results)]
+    for label, code, control, frequency, ring in rows:
+        print(f"f_{code}_{round(control * 1000)}{label}_ghz = {frequency / 1e9:.4f}")
+        print(f"vr_{code}_{round(control * 1000)}{label}_v = {ring:.4f}")
+    kv = [frequency for label, _, _, frequency, _ in rows if label == "_kv"]
+    if kv:
+        print(f"kv_ghz_per_v = {(kv[1] - kv[0]) / (2 * KV_STEP) / 1e9:.4f}")
+    lines = ["label,code,vctrl_v,frequency_ghz,vr_v"]
+    lines += [f"{label.lstrip('_') or 'corner'},{code},{control:.3f},{frequency / 1e9:.5f},{ring:.4f}" for label, code, control, frequency, ring in rows]
     (env["folder"] / "tuning.csv").write_text("\n".join(lines) + "\n")
-    print(f"tuning_low_ghz = {min(f for _, _, f in rows) / 1e9:.4f}")
-    print(f"tuning_high_ghz = {max(f for _, _, f in rows) / 1e9:.4f}")
 
 
 if __name__ == "__main__":
