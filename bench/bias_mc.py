@@ -23,6 +23,10 @@ CODES = [CODE, 240, 496, 512, CODE + 7, CODE + 8]
 TRANSITIONS = {"coarse_15_16": (1, 0), "coarse_31_32": (2, 3), "fine_7_8": (4, 5)}
 WORKERS = 2
 
+# the spread is a ratio of two runs that slow alike after VR's start-up bump, so the ring runs may still
+# move by this much over their last eight cycles
+TOLERANCE = 0.015
+
 
 def offsets(seed):
     generator = numpy.random.default_rng(seed)
@@ -75,9 +79,10 @@ def main():
         vmid = env["vdd"] / 2
 
         # nominal frequency and its slope against the bias current, two codes apart
+        drifts = []
         with ThreadPoolExecutor(WORKERS) as pool:
-            low = pool.submit(deck.ring_frequency, env, CODE, vmid, deck.RING_GUESS)
-            high = pool.submit(deck.ring_frequency, env, CODE + SLOPE_STEP, vmid, deck.RING_GUESS)
+            low = pool.submit(deck.ring_frequency, env, CODE, vmid, deck.RING_GUESS, TOLERANCE, drifts)
+            high = pool.submit(deck.ring_frequency, env, CODE + SLOPE_STEP, vmid, deck.RING_GUESS, TOLERANCE, drifts)
             (f_low, ring_low), (f_high, ring_high) = low.result(), high.result()
 
         unit_view = {**env, "cells": units.split_units(env["cells"], CELLS)}
@@ -100,6 +105,7 @@ def main():
     print(f"code = {CODE}")
     print(f"f_nominal_ghz = {f_low / 1e9:.4f}")
     print(f"vr_nominal_v = {ring_low:.4f}")
+    print(f"drift_pct = {max(drifts) * 100:.3f}")
     print(f"current_nominal_ua = {nominal[0] * 1e6:.3f}")
     print(f"coarse_step_ua = {coarse * 1e6:.4f}")
     print(f"unit_view_error_pct = {abs(nominal[0] / merged - 1) * 100:.4f}")

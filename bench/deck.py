@@ -213,7 +213,12 @@ def bias_start(env, code, control, ring):
                  OPERATING_POINT_FAILURES)
     points = []
     for node, value in re.findall(r"(?m)^([\w.#]+) = (\S+)$", output):
-        if "#" in node or node in ("vdd", "vr", "vctrl", "iref") or node.startswith("band") or node.startswith("vc_"):
+        if "#" in node or node in ("vdd", "vr", "vctrl") or node.startswith("band") or node.startswith("vc_"):
+            continue
+
+        # IREF is a node of the top, and the reference diode's gate filter takes tens of ns to settle from rest
+        if node == "iref":
+            points.append(f"v(iref)={float(value):.5f}")
             continue
         if "." in node:
             block, rest = node.split(".", 1)
@@ -228,28 +233,29 @@ def bias_start(env, code, control, ring):
     return " ".join(points + [f"v(vdd)={env['vdd']}"])
 
 
-def ring_frequency(env, code, control, ring, attempts=2):
+def ring_frequency(env, code, control, ring, tolerance=1e-3, drift=None):
     """The free-running ring at a held control voltage: frequency of its last eight cycles, and VR at the end.
 
-    VR starts from a guess and settles with a time constant of about 1.5 ns, so the run lasts 14 ns. A run
-    whose period still moves is repeated once from the VR it ended at.
+    VR starts from a guess and settles with a time constant of about 1.5 ns, so the run lasts 14 ns. The
+    period may still move by tolerance between the first and last four of those cycles; drift, a list,
+    receives how much it moved.
     """
     name = f"band_{code}_{round(control * 1000)}{env.get('tag', '')}"
-    for attempt in range(attempts):
-        body = top(env, code, "0", {}) + f"\nvhold {CONTROL} 0 {control:.4f}\n.ic {ring_start(ring)} {bias_start(env, code, control, ring)}"
-        vectors = f"v({OUT}) v({RING_SUPPLY})"
-        run(env, deck(env, body, transient(RING_RUN, env["step"], vectors, name), "ring frequency"), name)
-        data = table(env, name, [f"v({OUT})", f"v({RING_SUPPLY})"])
-        edges = measure.crossings(data["time"], data[f"v({OUT})"], env["vdd"] / 4, "rise")
-        if len(edges) < 24:
-            raise BenchError(f"{name}: the ring gave {len(edges)} rising edges in {RING_RUN * 1e9:.0f} ns")
-        periods = numpy.diff(edges[-9:])
-        early, late = numpy.mean(periods[:4]), numpy.mean(periods[4:])
-        ring = float(data[f"v({RING_SUPPLY})"][-1])
-        if abs(late / early - 1) <= 1e-3:
-            return 1 / numpy.mean(periods), ring
-        name += "_again"
-    raise BenchError(f"{name}: the ring's period still moves by {abs(late / early - 1) * 100:.2f} % over its last eight cycles")
+    body = top(env, code, "0", {}) + f"\nvhold {CONTROL} 0 {control:.4f}\n.ic {ring_start(ring)} {bias_start(env, code, control, ring)}"
+    vectors = f"v({OUT}) v({RING_SUPPLY})"
+    run(env, deck(env, body, transient(RING_RUN, env["step"], vectors, name), "ring frequency"), name)
+    data = table(env, name, [f"v({OUT})", f"v({RING_SUPPLY})"])
+    edges = measure.crossings(data["time"], data[f"v({OUT})"], env["vdd"] / 4, "rise")
+    if len(edges) < 24:
+        raise BenchError(f"{name}: the ring gave {len(edges)} rising edges in {RING_RUN * 1e9:.0f} ns")
+    periods = numpy.diff(edges[-9:])
+    early, late = numpy.mean(periods[:4]), numpy.mean(periods[4:])
+    moved = abs(late / early - 1)
+    if moved > tolerance:
+        raise BenchError(f"{name}: the ring's period still moves by {moved * 100:.2f} % over its last eight cycles")
+    if drift is not None:
+        drift.append(moved)
+    return 1 / numpy.mean(periods), float(data[f"v({RING_SUPPLY})"][-1])
 
 
 def loop_deck(env, code, preset, ring, reference, controls, stop, saves, name, title):

@@ -16,6 +16,10 @@ TEMPERATURES = [-40.0, 25.0, 125.0]
 # two ngspice runs at a time
 WORKERS = 2
 
+# After VR's start-up bump the ring with this bias still slows by up to about 1 % over the last eight cycles
+# of the 14 ns run, so the movement of every point is printed beside it.
+TOLERANCE = 0.015
+
 
 def ring_guess(code):
     """VR rises from about 0.40 V at code 0 to 0.54 V at the top code at ss, 125 C."""
@@ -27,8 +31,9 @@ def points(env):
     corner = float(os.environ.get("SIGNOFF_TEMP", "25"))
     vmid = env["vdd"] / 2
     chosen = [("", env, code, vmid) for code in END_CODES]
+    # the range's ends are set by the slow and fast corners, so only they visit the other temperature end
     for temperature in (TEMPERATURES[0], TEMPERATURES[-1]):
-        if temperature != corner:
+        if corner != 25.0 and temperature != corner:
             other = deck.at_temperature(env, temperature)
             chosen += [(f"_t{round(temperature)}".replace("-", "m"), other, code, vmid) for code in END_CODES]
     if corner == 25.0:
@@ -41,14 +46,17 @@ def main():
         env = deck.environment()
         chosen = points(env)
         with ThreadPoolExecutor(WORKERS) as pool:
-            runs = [pool.submit(deck.ring_frequency, other, code, control, ring_guess(code)) for _, other, code, control in chosen]
+            drifts = [[] for _ in chosen]
+            runs = [pool.submit(deck.ring_frequency, other, code, control, ring_guess(code), TOLERANCE, drift)
+                    for (_, other, code, control), drift in zip(chosen, drifts)]
             results = [run.result() for run in runs]
     except deck.BenchError as error:
         deck.fail("tuning", str(error))
     rows = [(label, code, control, frequency, ring) for (label, _, code, control), (frequency, ring) in zip(chosen, results)]
-    for label, code, control, frequency, ring in rows:
+    for (label, code, control, frequency, ring), [drift] in zip(rows, drifts):
         print(f"f_{code}_{round(control * 1000)}{label}_ghz = {frequency / 1e9:.4f}")
         print(f"vr_{code}_{round(control * 1000)}{label}_v = {ring:.4f}")
+        print(f"drift_{code}_{round(control * 1000)}{label}_pct = {drift * 100:.3f}")
     kv = [frequency for label, _, _, frequency, _ in rows if label == "_kv"]
     if kv:
         print(f"kv_ghz_per_v = {(kv[1] - kv[0]) / (2 * KV_STEP) / 1e9:.4f}")
