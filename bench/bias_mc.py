@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import math
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -74,6 +75,7 @@ def currents(env, decks):
 
 
 def main():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         env = deck.environment()
         vmid = env["vdd"] / 2
@@ -125,6 +127,8 @@ def main():
     rows = ["seed,current_ua,frequency_ghz"] + [f"{seed},{die[0] * 1e6:.4f},{f_low * (1 + change) / 1e9:.5f}"
                                                  for seed, die, change in zip(SEEDS, dies, spread)]
     (env["folder"] / "bias_mc.csv").write_text("\n".join(rows) + "\n")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(cpu.ru_utime - usage.ru_utime) / 60:.2f}")
 
 
 if __name__ == "__main__":

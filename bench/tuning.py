@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -27,21 +28,30 @@ def ring_guess(code):
 
 
 def points(env):
-    """(label, environment, code, control) for every run at this corner."""
+    """(label, environment, code, control) for every run at this corner.
+
+    The slow corner sets the range's high end and the fast corner its low end, so each visits both
+    temperature ends at its own end of the code, and the slow corner also reads code 0. The typical
+    corner gives Kv.
+    """
+    process = os.environ.get("SIGNOFF_PROCESS", "")
     corner = float(os.environ.get("SIGNOFF_TEMP", "25"))
     vmid = env["vdd"] / 2
-    chosen = [("", env, code, vmid) for code in END_CODES]
-    # the range's ends are set by the slow and fast corners, so only they visit the other temperature end
+    codes = {"ss": END_CODES, "ff": END_CODES[:1]}.get(process, [])
+    chosen = []
     for temperature in (TEMPERATURES[0], TEMPERATURES[-1]):
-        if corner != 25.0 and temperature != corner:
-            other = deck.at_temperature(env, temperature)
-            chosen += [(f"_t{round(temperature)}".replace("-", "m"), other, code, vmid) for code in END_CODES]
-    if corner == 25.0:
+        other = env if temperature == corner else deck.at_temperature(env, temperature)
+        label = "" if temperature == corner else f"_t{round(temperature)}".replace("-", "m")
+        chosen += [(label, other, code, vmid) for code in codes]
+    if process == "tt":
         chosen += [("_kv", env, KV_CODE, vmid - KV_STEP), ("_kv", env, KV_CODE, vmid + KV_STEP)]
+    if not chosen:
+        raise deck.BenchError(f"no tuning points for process {process!r}")
     return chosen
 
 
 def main():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         env = deck.environment()
         chosen = points(env)
@@ -63,6 +73,8 @@ def main():
     lines = ["label,code,vctrl_v,frequency_ghz,vr_v"]
     lines += [f"{label.lstrip('_') or 'corner'},{code},{control:.3f},{frequency / 1e9:.5f},{ring:.4f}" for label, code, control, frequency, ring in rows]
     (env["folder"] / "tuning.csv").write_text("\n".join(lines) + "\n")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(cpu.ru_utime - usage.ru_utime) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -84,3 +84,92 @@ Ports
    * - VDD, VSS
      - supply
      -
+
+Tuning
+------
+
+``make tuning`` runs the ``tuning`` testbench at each corner: the free-running ring in the whole loop
+deck with REF idle, VCTRL held and the code applied through 1 kΩ. The slow corner sets the range's high
+end and the fast corner its low end, so the slow corner reads codes 0 and 1023 and the fast corner code
+0, each at −40 and 125 °C. The typical corner gives Kv at code 224. All figures are from the schematic,
+VCTRL at VMID unless stated.
+
+The ring with this bias is still slowing when the 14 ns run ends (design note: Ring runs still settling
+after 14 ns). The last column gives how much the period moved between the first and last four of the
+last eight cycles, so each frequency is a little high by an amount of that order or more.
+
+.. list-table:: Ring frequency at the range's ends
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - code
+     - frequency
+     - VR
+     - period still moving
+   * - ss, 0.665 V
+     - 125 °C
+     - 0
+     - 3.141 GHz
+     - 0.410 V
+     - 0.78 %
+   * - ss, 0.665 V
+     - 125 °C
+     - 1023
+     - 5.075 GHz
+     - 0.541 V
+     - 0.16 %
+   * - ss, 0.665 V
+     - −40 °C
+     - 0
+     - 3.279 GHz
+     - 0.440 V
+     - 0.87 %
+   * - ss, 0.665 V
+     - −40 °C
+     - 1023
+     - 5.857 GHz
+     - 0.560 V
+     - 0.16 %
+
+Mismatch
+--------
+
+``make bias-mc`` runs the ``bias_mc`` testbench at each corner. It is kept out of CI. The testbench
+draws ``delvtrand`` with σ = 20 mV for every 1-fin unit of ``biasref``, ``bandfingers`` and ``vtoi``
+from 30 fixed seeds (numpy's default generator, seeds 0 to 29) and holds VR at the level that the
+free-running ring reached at code 256 and VCTRL = VMID. For every seed it reads the bias current into VR
+at code 256 and at both sides of the two largest coarse transitions and of the largest fine transition.
+The instances of one seed share their subcircuits, so every code of a seed sees the same offsets, as
+the codes of one die do. The frequency of a seed is the nominal frequency scaled by its current ratio to
+the power measured between two ring runs at codes 256 and 320. All figures are from the schematic.
+
+.. list-table:: Bias mismatch at code 256, 30 seeds
+   :header-rows: 1
+
+   * - figure
+     - tt, 0.70 V, 25 °C
+   * - nominal frequency
+     - 4.496 GHz (VR 0.460 V)
+   * - nominal current into VR
+     - 68.9 µA
+   * - unit view against merged view, no offsets
+     - 0.0001 %
+   * - frequency against current, d ln f / d ln I
+     - 0.68
+   * - σ of the current
+     - 6.7 %
+   * - σ of the frequency
+     - 4.6 %
+   * - lowest and highest seed
+     - −10.3 % and +7.7 %
+   * - seeds whose coarse step 15 to 16 goes backwards
+     - 5 of 30 (worst −0.83 steps)
+   * - seeds whose coarse step 31 to 32 goes backwards
+     - 7 of 30 (worst −2.3 steps)
+   * - seeds whose fine step 7 to 8 goes backwards
+     - 2 of 30 (nominal 1.08 sixteenths)
+
+The spread at a fixed code is far smaller than with the eight-bit bias, but it is not yet a small
+fraction of the range margin (design note: Bias mismatch against the range margin), and the binary
+code does not stay monotonic at its major transitions.
