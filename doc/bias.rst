@@ -37,8 +37,8 @@ carries the finger's current or takes headroom from VR.
      - 8/16, 4/16, 2/16, 1/16
      - pmos_lvt, l = 2.4 µm, 8 to 1 fins
 
-A fine fin has the gate voltage of a coarse fin and 16 times its length, so it carries a sixteenth of a
-coarse fin's current at the same inversion level. The code is plain binary, so one LSB of BAND[9:0] is a
+A fine fin has the gate voltage of a coarse fin and 16 times its length, so it carries about a
+sixteenth of a coarse fin's current at the same inversion level (1.08 sixteenths at tt, below). The code is plain binary, so one LSB of BAND[9:0] is a
 sixteenth of a coarse band and the current rises linearly with the code.
 
 ``vtoi`` adds a current that rises with VCTRL above VMID through a degenerated pair, about 3 µA at VMID.
@@ -47,7 +47,7 @@ It sets Kv and is unchanged from the eight-bit bias.
 Units and views
 ---------------
 
-Every mirror device of ``biasref``, ``bandfingers`` and ``vtoi`` is built of separate 1-fin devices, so
+Every device of ``biasref``, ``bandfingers`` and ``vtoi`` is built of separate 1-fin devices, so
 that each unit has its own threshold offset and the offsets average. The schematics, and with them the
 loop decks, hold the merged view, in which each position is one device of the same total fins. This
 keeps the bias at 44 devices and the loop deck at 448 FinFETs. The mismatch bench makes the unit view
@@ -131,6 +131,25 @@ last eight cycles, so each frequency is a little high by an amount of that order
      - 5.857 GHz
      - 0.560 V
      - 0.16 %
+   * - ff, 0.735 V
+     - −40 °C
+     - 0
+     - 3.427 GHz
+     - 0.402 V
+     - 1.07 %
+   * - ff, 0.735 V
+     - 125 °C
+     - 0
+     - 3.666 GHz
+     - 0.372 V
+     - 1.21 %
+
+Code 0 stays below 4.0 GHz at every corner and temperature read, by 9 % at ff, 125 °C, and code 1023
+stays above 4.8 GHz, by 5.7 % at ss, 125 °C. The high end is the narrow one. The steps between codes and
+the number of bands that fall inside 4.0 to 4.8 GHz were not read band by band.
+
+At tt, 0.70 V, 25 °C and code 224, the ring ran at 4.317 GHz with VCTRL = 0.25 V and 4.436 GHz with
+VCTRL = 0.45 V, so Kv is 0.595 GHz/V there (both runs still moving by 0.7 %).
 
 Mismatch
 --------
