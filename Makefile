@@ -39,8 +39,13 @@ behavioural:
 	mkdir -p build/behavioural
 	python3 bench/behavioural/run_loop.py --run-dir build/behavioural
 
+# every sign-off run empties its folder, so each corner's table is kept for the plot
 tuning: netlists
-	for corner in $(CORNERS); do signoff sim $(CONFIG) tuning --corner $$corner || exit 1; done
+	mkdir -p build/tuning
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) tuning --corner $$corner || exit 1; \
+	  cp build/signoff/wavrix.sim.tuning/spec/tuning/$$corner/tuning.csv build/tuning/$$corner.csv || exit 1; \
+	done
 	python3 bench/plots.py tuning
 
 # 30 seeds of threshold mismatch on the bias at each corner, recorded in doc/

@@ -13,7 +13,8 @@ import measure  # noqa: E402
 
 RUNS = Path("build/signoff")
 SETTLE = RUNS / "wavrix/spec/settle/tt_0v70_25c_fref_250000000.0"
-TUNING = RUNS / "wavrix.sim.tuning/spec/tuning/tt_0v70_25c"
+TUNING = Path("build/tuning")
+CORNERS = ["tt_0v70_25c", "ss_0v665_125c", "ff_0v735_m40c"]
 DOC = Path("doc")
 
 
@@ -24,18 +25,18 @@ def need(path):
 
 
 def tuning():
-    rows = numpy.genfromtxt(need(TUNING / "tuning.csv"), delimiter=",", names=True, dtype=None, encoding="utf-8")
     figure, axis = plt.subplots(figsize=(5.5, 3.6))
-    names = {"corner": "25 C", "tm40": "-40 C", "t125": "125 C"}
-    for label, name in names.items():
-        chosen = rows[rows["label"] == label]
-        if chosen.size:
-            axis.plot(chosen["code"], chosen["frequency_ghz"], marker="o", label=name)
+    for corner in CORNERS:
+        rows = numpy.genfromtxt(need(TUNING / f"{corner}.csv"), delimiter=",", names=True, dtype=None, encoding="utf-8")
+        for label in numpy.unique(rows["label"]):
+            chosen = rows[rows["label"] == label]
+            name = {"corner": "", "tm40": ", -40 C", "t125": ", 125 C", "kv": ", Kv points"}[str(label)]
+            axis.plot(chosen["code"], chosen["frequency_ghz"], marker="o", linestyle="none", label=corner.split("_")[0] + name)
     axis.axhspan(4.0, 4.8, color="0.9", zorder=0)
-    axis.set_xlabel("band code, VCTRL at VMID")
+    axis.set_xlabel("band code, VCTRL at VMID except the Kv points")
     axis.set_ylabel("ring frequency (GHz)")
-    axis.set_title("CCRO tuning, schematic, tt 0.70 V (make tuning)", fontsize=9)
-    axis.legend(fontsize=7)
+    axis.set_title("CCRO range ends, schematic (make tuning)", fontsize=9)
+    axis.legend(fontsize=6)
     figure.tight_layout()
     figure.savefig(DOC / "ccro_tuning.png", dpi=110)
 

@@ -144,8 +144,8 @@ last eight cycles, so each frequency is a little high by an amount of that order
      - 0.372 V
      - 1.21 %
 
-Code 0 stays below 4.0 GHz at every corner and temperature read, by 9 % at ff, 125 °C, and code 1023
-stays above 4.8 GHz, by 5.7 % at ss, 125 °C. The high end is the narrow one. The steps between codes and
+Code 0 runs below 4.0 GHz at every corner and temperature read, 8 % below it at ff, 125 °C, and code
+1023 runs above 4.8 GHz, 5.7 % above it at ss, 125 °C. The high end is the narrow one. The steps between codes and
 the number of bands that fall inside 4.0 to 4.8 GHz were not read band by band.
 
 At tt, 0.70 V, 25 °C and code 224, the ring ran at 4.317 GHz with VCTRL = 0.25 V and 4.436 GHz with
