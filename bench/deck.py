@@ -236,9 +236,8 @@ def bias_start(env, code, control, ring):
 def ring_frequency(env, code, control, ring, tolerance=1e-3, drift=None):
     """The free-running ring at a held control voltage: frequency of its last eight cycles, and VR at the end.
 
-    VR starts from a guess and settles with a time constant of about 1.5 ns, so the run lasts 14 ns. The
-    period may still move by tolerance between the first and last four of those cycles; drift, a list,
-    receives how much it moved.
+    VR starts from a guess and the run lasts 14 ns. The period may still move by tolerance between the
+    first and last four of those cycles, and drift, a list, receives how much it moved.
     """
     name = f"band_{code}_{round(control * 1000)}{env.get('tag', '')}"
     body = top(env, code, "0", {}) + f"\nvhold {CONTROL} 0 {control:.4f}\n.ic {ring_start(ring)} {bias_start(env, code, control, ring)}"
