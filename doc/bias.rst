@@ -169,44 +169,58 @@ the power measured between two ring runs at codes 256 and 320. All figures are f
    * - figure
      - tt, 0.70 V, 25 °C
      - ss, 0.665 V, 125 °C
+     - ff, 0.735 V, −40 °C
    * - nominal frequency
      - 4.496 GHz (VR 0.460 V)
      - 3.896 GHz (VR 0.460 V)
+     - 4.633 GHz (VR 0.440 V)
    * - ring runs still moving
      - 0.64 %
      - 0.46 %
+     - 0.63 %
    * - nominal current into VR
      - 68.9 µA
      - 58.9 µA
+     - 72.3 µA
    * - unit view against merged view, no offsets
      - 0.0001 %
      - 0.0004 %
+     - 0.0001 %
    * - frequency against current, d ln f / d ln I
      - 0.68
      - 0.63
+     - 0.77
    * - σ of the current
      - 6.7 %
      - 4.1 %
+     - 9.7 %
    * - σ of the frequency
      - 4.6 %
      - 2.6 %
+     - 7.4 %
    * - lowest and highest seed
      - −10.3 % and +7.7 %
      - −5.4 % and +3.9 %
+     - −16.0 % and +13.4 %
    * - seeds whose coarse step 15 to 16 goes backwards
      - 5 of 30 (worst −0.83 steps)
      - 2 of 30 (worst −0.20 steps)
+     - 7 of 30 (worst −1.7 steps)
    * - seeds whose coarse step 31 to 32 goes backwards
      - 7 of 30 (worst −2.3 steps)
      - 6 of 30 (worst −1.3 steps)
+     - 9 of 30 (worst −3.6 steps)
    * - seeds whose fine step 7 to 8 goes backwards
      - 2 of 30 (nominal 1.08 sixteenths)
      - 0 of 30 (nominal 1.10 sixteenths)
+     - 7 of 30 (nominal 1.07 sixteenths)
    * - CPU time of the run
      - not recorded
      - 15.7 min
+     - 14.7 min
 
 The spread at a fixed code is far smaller than with the eight-bit bias, but it is not yet a small
 fraction of the range margin. At ss, 125 °C, 3σ of the frequency (7.8 %) exceeds the 5.7 % by which the
 top code clears 4.8 GHz (design note: Bias mismatch against the range margin), and the binary code does
-not stay monotonic at its major coarse transitions. The run at ff, −40 °C was not made.
+not stay monotonic at its major coarse transitions. At ff, −40 °C, 3σ (22 %) exceeds the 17 % by
+which code 0 clears 4.0 GHz there.

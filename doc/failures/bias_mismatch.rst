@@ -2,7 +2,7 @@ Bias mismatch against the range margin
 ======================================
 
 The ten-bit bias is built of long-gate 1-fin units, and 20 mV of threshold mismatch on every unit
-moves the ring's frequency at a fixed code with σ = 4.6 % at tt and 2.6 % at ss, 125 °C (``make
+moves the ring's frequency at a fixed code with σ = 4.6 % at tt, 2.6 % at ss, 125 °C and 7.4 % at ff, −40 °C (``make
 bias-mc``, schematic, code 256, 30 seeds). The eight-bit bias, whose mirrors ran in weak inversion on
 single devices, moved the ring's period from 250 ps to 148 ps and to 1540 ps on two seeds. The range
 must cover 3σ, 7.8 % at ss, 125 °C, and the top code there runs only 5.7 % above 4.8 GHz, so the spread
