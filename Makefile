@@ -1,9 +1,10 @@
 CONFIG := signoff/wavrix.toml
 CORNER := tt_0v70_25c
+CORNERS := tt_0v70_25c ss_0v665_125c ff_0v735_m40c
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test measure-test signoff settle cell blocks ccro-mc views window step-check behavioural tuning plots results cosim-smoke clean
+.PHONY: all netlists test measure-test signoff settle cell blocks ccro-mc views window step-check behavioural tuning bias-mc plots results cosim-smoke clean
 
 all: netlists
 
@@ -56,9 +57,18 @@ behavioural:
 cosim-smoke:
 	python3 bench/cosim_smoke.py --run-dir build/cosim_smoke --corner $(CORNER)
 
+# every sign-off run empties its folder, so each corner's table is kept for the plot
 tuning: netlists
-	signoff sim $(CONFIG) tuning --corner $(CORNER)
+	mkdir -p build/tuning
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) tuning --corner $$corner || exit 1; \
+	  cp build/signoff/wavrix.sim.tuning/spec/tuning/$$corner/tuning.csv build/tuning/$$corner.csv || exit 1; \
+	done
 	python3 bench/plots.py tuning
+
+# 30 seeds of threshold mismatch on the bias at each corner, recorded in doc/
+bias-mc: netlists
+	for corner in $(CORNERS); do signoff sim $(CONFIG) bias_mc --corner $$corner || exit 1; done
 
 # the settle plot from the last sign-off run
 plots:
