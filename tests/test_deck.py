@@ -17,10 +17,10 @@ def test_other_temperature_replaces_the_corner_temperature():
 
 
 def test_a_header_without_temperature_fails():
-    with pytest.raises(deck.BenchError, match="0 times"):
+    with pytest.raises(deck.BenchError, match="holds 0 .temp lines"):
         deck.at_temperature({"header": "* tt\n.param vdd=0.7\n"}, 125.0)
 
 
 def test_a_header_with_two_temperatures_fails():
-    with pytest.raises(deck.BenchError, match="2 times"):
+    with pytest.raises(deck.BenchError, match="holds 2 .temp lines"):
         deck.at_temperature({"header": HEADER + ".temp 125\n"}, 125.0)
