@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who worked concrete cases through it and reported
-only the faults they could show. A second reading of the plan added the cases R2-1 to R2-4, and a review
-of the first transistor loop, which lost lock at the typical corner, added DR-12 to DR-25. Each fault
-below is stated with its failing case, its severity and its fix, and the last column names the test or
+only the faults they could show. A second reading of the plan added the cases R2-1 to R2-4, a review of
+the first transistor loop, which lost lock at the typical corner, added DR-12 to DR-25, and building the
+control logic against the model added DR-26. Each fault below is stated with its failing case, its severity and its fix, and the last column names the test or
 run that covers it. Where that test belongs to a later step, the step is named and the item stands in
 ``signoff/pending``.
 
@@ -24,8 +24,9 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - high
      - β is measured at every corner, the loop is written as
        e(k+1) = (1 − β)·e(k) + 16·T0 − Tref − p·e(k), and g ≤ 0.06 sets a damping of 0.6.
-     - the ``blocks`` bench and the model step row (next step); the ``settle`` bench shows the
-       transistor loop's settling now
+     - β at every corner on its own runs in ``blocks`` (0.15 to 0.17 at 25 °C); the model's known-
+       answer tests of the sampled loop (poles 0.83 ± 0.41j at g = 0.2, β = 1/3); model_step waits
+       for the ``loop`` bench
    * - DR-2
      - A SEL window of one whole ring period holds REF's level into the next half-cycle, so the
        replaced half-cycle is 65 ps instead of 125 ps at 4 GHz while the PFD still nulls.
@@ -40,29 +41,31 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - high
      - REF enters the mux through a VR stage matched to a ring stage, and the taps leave through
        level-restoring buffers with matched rise and fall.
-     - ``settle`` (offset at the mux output); ``ccro_mc`` at PH (next step)
+     - ``settle`` (offset at the mux output); ``ccro_mc`` reads its edges at PH
    * - DR-4
      - In a noiseless lock e(k) sits on one side of zero, so lock judged on EL's sign reads a
        locked loop as lost and restarts the search over and over.
      - high
      - Lock is judged by magnitude: INWIN, asserted when REF falls within ±12 ps of FB, counted
        over N periods; EL serves the band search only.
-     - logic bench case with a held one-sided offset (next step)
+     - the logic testbench's offset case: a 2.5 ps one-sided offset for 10^5 periods with no loss
    * - DR-5
      - 32 bands of 2.2 % give 1.96× where a voltage-fed ring needs 2.09×, and the plan called an
        end band a calibration failure.
      - high
      - The band code has at least 40 monotonic bands of at most 2.2 % with spare bands at both
        ends, and an end band only saturates tracking. The ring is current-fed, which narrows its
-       spread, and the code has eight bits (see R2-1).
-     - range rows of the ``blocks`` bench (next step)
+       spread, and the code has ten bits (see R2-1).
+     - range rows of ``blocks`` at −40, 25 and 125 °C at each corner, the top coarse carry included;
+       the logic testbench's out-of-range and band-end cases
    * - DR-6
      - An uncompensated 2.2 % band step adds 16·Δf/f·T0 in every period and, with β ≈ 1/3, peaks
        past half a ring period and slips.
      - high
      - Each tracking step is taken as four fine steps of the two low band bits, one loop time
        constant apart.
-     - drift_no_slip in the model and a band step on transistors at ss hot (next step)
+     - drift_no_slip in the model's ramp (``blocks``); the band step on transistors at ss hot is not
+       run
    * - DR-7
      - The full transistor loop takes 30 to 60 CPU minutes a settle, and seven of them cannot fit
        in CI.
@@ -76,20 +79,21 @@ run that covers it. Where that test belongs to a later step, the step is named a
        spread pushes the worst spacing past 0.3 tq in 13 % of seed sets.
      - medium
      - repmux within 0.4 ps of a dcell, rise against fall within 0.3 ps, σ ≤ 0.45 ps per spacing.
-     - ``cell`` prints the repmux-to-dcell delay difference; ``ccro_mc`` (next step)
+     - ``cell`` prints the repmux-to-dcell delay difference; ``ccro_mc`` prints the spacing without
+       mismatch beside the worst over 30 seeds (the row is not met)
    * - DR-9
      - Two clocked comparators with 28 mV σ each leave one band of window margin short of 3σ, so
        the band steps back and forth.
      - medium
      - Size the window for two band spans plus 3σ of the thresholds' difference and 3σ of a finger
        step, from a fixed-seed mismatch run.
-     - mismatch run of vcwin and the fingers (make target, next step)
+     - the mismatch run of vcwin and the fingers (make target), not run
    * - DR-10
      - The static offset's sawtooth and the VCTRL ripple are coherent, so 3 ps at 4.8 GHz with
        −45 dBc of ripple gives −34.0 dBc.
      - medium
      - Budget the offset at 2.5 ps at 4.8 GHz and the ripple at −49.5 dBc or below.
-     - ref_spur of the ``loop`` bench (next step); ``settle`` prints the spur at typical
+     - ref_spur of the ``loop`` bench, not built; ``settle`` prints the spur at typical
    * - DR-11
      - cspread applied to the 0.5 fF ring-node wire loads would cost several bands at ss.
      - low
@@ -100,11 +104,11 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - A one-band tracking step of 2.2 % at 4.8 GHz adds 0.35·T0 of error a period and slips, and
        six band bits cannot express the four finer steps that would avoid it.
      - high
-     - The bias takes eight band bits, BAND[7:2] coarse and BAND[1:0] quarter steps, and tracking
-       takes each band step as four fine steps. A band step on transistors at ss hot is a required
+     - The bias takes ten band bits, BAND[9:4] coarse and BAND[3:0] sixteenth steps, and tracking
+       takes each band step as sixteen fine steps. A band step on transistors at ss hot is a required
        run.
-     - the bias's code sweep (``blocks``, next step) and the transistor band step (make target,
-       next step)
+     - the ten-bit code of the bias (tuning and bias mismatch runs); the transistor band step is not
+       run
    * - R2-2
      - Charge-pump sources with 20 mV threshold offsets differ by about 28 % one-sigma, which with a
        30 ps reset pulse gives 8.5 ps of static offset against 0.8 ps budgeted.
@@ -123,7 +127,7 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - The divider restarts on a REF edge before each bit and the first comparison decides it. If
        lock is not declared within a set time after the loop closes, the search runs again and
        repeated failure raises a flag.
-     - the logic bench (next step)
+     - the logic testbench: one divider restart per search bit, the PLL-mode time-out and its retry
    * - R2-4
      - The replaced cycle's period at ring 1 reads only part of the offset, because the coupling
        pulls the replaced edge back towards rings 2 and 3 within a few stages.
@@ -141,8 +145,8 @@ run that covers it. Where that test belongs to a later step, the step is named a
        and switches on a falling REF edge once INWIN has held. The settle testbench presets VCTRL at
        the PLL-mode lock point, read in the loop deck with REF and the divider running and the
        replacement and pump off.
-     - ``settle`` (PLL-mode preset, lock from the switch); the logic bench's 1.1 % and 100 ps cases
-       (next step)
+     - ``settle`` (PLL-mode preset, lock from the switch); the logic testbench's 1.1 % residual and
+       100 ps initial-error cases, with no lost count
    * - DR-13
      - With the replacement on, K = β + p sets a reference-to-output bandwidth of about 21 MHz
        whatever the filter, and the first-cut filter (zero at 80 MHz) leaves the pump loop with a
@@ -150,21 +154,23 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - high
      - The bandwidth and margin rows are those of the charge-pump loop in PLL mode, sampling delay
        included, with the MDLL-mode figures printed beside them.
-     - loop_bandwidth and phase_margin in ``blocks`` (next step); the filter is still the first cut
+     - loop_bandwidth and phase_margin, computed by the model's loop analysis from the pump and Kv
+       that ``blocks`` measures at each corner
    * - DR-14
      - SEL passes through the counter's window logic, so the window opens about 45 ps after its
        early tap at tt and its lead shrinks to a few ps at ss.
      - medium
-     - The counter prepares an enable half a ring cycle ahead and one gate forms SEL from it and
-       the two taps.
-     - ``settle`` prints the lead and lag at tt; ``blocks`` at every corner (next step)
+     - The counter prepares an enable half a ring cycle ahead. One gate forms SEL from it and the
+       early tap, and one forms SELB from it and the late tap.
+     - the ``window`` testbench (lead and lag at the mux at each corner and both temperature ends,
+       at least 25.9 ps); ``blocks`` and ``settle`` print them too, and the model clips at them
    * - DR-15
      - The first loop was closed four times before β, the offset o and the reference path's effect on
        the ring were measured.
      - high
      - Measure them on short runs first and design the loop from the measured figures.
-     - ``settle`` reads the ring with REF running and the detector-input skew in its PLL-mode runs
-       before it closes the loop; β and o in ``blocks`` (next step)
+     - ``blocks`` measures β and o on single replacements at ±10 ps, and the ring with REF running,
+       at each corner
    * - DR-16
      - Each rising reference edge pulled VR down by 4.2 mV and stretched the next ring cycles by up
        to 4.9 ps, 13 ps a period, which a preset read with REF idle missed.
@@ -172,61 +178,77 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - Nothing that switches at fref draws from or couples into VR: the REF stage and the mux's B
        stack run on the REF rail, which follows VR in level, SEL switches no device whose source is
        VR, and the window comparator sees VCTRL through an RC (design note: Reference edges on the ring's rail).
-     - ``settle`` prints the largest cycle stretch and the peak edge wander with REF running and the
-       replacement off; ref_spur (next step)
+     - ``blocks`` and ``settle`` print the largest cycle stretch and the peak edge wander with REF
+       running and the replacement off (over 0.2 ps with the new filter, listed); ref_spur waits for
+       ``loop``
    * - DR-17
      - The detector's inputs left through different cells, and DIV − REFR exceeded N4 − B by 15.6 ps
        in every period.
      - high
      - Both detector inputs leave B and A through two instances of one DC-coupled restorer on the REF
        rail, each followed by the same hold gate, enabled by the window or tied high.
-     - ``settle`` prints the detector-input skew; lock_offset (next step)
+     - ``blocks`` prints the detector-input skew at each corner, ``settle`` at tt; lock_offset waits
+       for ``loop``
    * - DR-18
      - N0, N4 and N9 carried more load than the other nodes and the idle muxes were 2.6 to 5 ps fast,
        so the worst spacing at PH was 0.48 tq at tt with no mismatch.
      - high
      - Every ring node carries the same loads, with dummy tap buffers, and the repmux comes within
        0.4 ps of a dcell.
-     - ``ccro_mc`` (next step); not built yet
+     - ``ccro_mc`` prints the spacing without mismatch (0.345 tq at ss); the dummy loads are not
+       placed (over the loop deck's device budget)
    * - DR-19
      - A filter that gives PLL mode its margin leaves MDLL mode with g ≈ 0.001 and a slow tail of 290
        to 640 periods.
      - high
      - REPL_EN also raises Icp and lowers R by the same factor, about 25, through real switches.
-     - MDLL-mode poles in ``blocks`` and ``settle`` (next step); not built yet
+     - the gear is built; ``settle`` holds lock with it at tt, and ``blocks`` feeds the measured
+       gear to the model's MDLL-mode poles
    * - DR-20
      - Twin detector cells on VR draw from it again at fref, and on a follower rail they differ by the
        follower's offset.
      - high
      - Both twins are DC-coupled on the REF rail, which is not VR, so that its level and droop are
        common to both edges.
-     - ``settle`` prints the detector-input skew; the mismatch run (next step)
+     - ``blocks`` prints the detector-input skew; the mismatch run of the detector paths is not run
    * - DR-21
      - With g ≈ 0.001 the temperature ramp holds e at 12 to 14 ps, outside INWIN.
      - high
      - The MDLL-mode gear of DR-19 brings the ramp's lag under 1 ps.
-     - drift_no_slip (next step)
+     - drift_no_slip and the ramp's peak error, from the model's ramp in ``blocks``
    * - DR-22
      - A band step taken as a charge packet or as four quarter steps leaves 0.32 to 0.46·T0 of error,
        past the window's lead.
      - high
      - BAND[9:0], with BAND[3:0] as sixteenth steps one MDLL-mode time constant apart, with the gear.
-     - drift_no_slip and the transistor band step at ss hot (next step); the bias still takes eight
-       bits
+     - drift_no_slip in the model's ramp; the ten-bit code is in the bias and the logic; the
+       transistor band step at ss hot is not run
    * - DR-23
      - The example filter sits at its peak margin and falls to 59.4° over the R, C and gain spread.
      - medium
      - C1/C2 near 100 with the zero lower, for example R ≈ 50 kΩ, C1 ≈ 10 pF, C2 ≈ 100 fF at 10 µA.
-     - loop_bandwidth and phase_margin (next step)
+     - loop_bandwidth and phase_margin (the filter is 100 kΩ, 5 pF and 50 fF at 5 µA, the example
+       scaled by two)
    * - DR-24
      - With 20 mV on each ring device the worst spacing at PH is 0.66 to 0.95 tq.
      - high
      - Repeated separate devices for each switching position, a lightly starved ring and strong
        coupling, with a merged view for the loop decks held to the unit view by a test.
-     - ``ccro_mc`` on the unit view (next step)
+     - ``ccro_mc`` at ss with 30 seeds (1.42 tq, three recorded attempts), the ``views`` testbench
+       holding the unit and merged views within 0.05 ps
    * - DR-25
      - The bias mirrors run in weak inversion, and 20 mV on them moved the ring period from 250 ps to
        148 ps or 1540 ps.
      - high
      - Strong-inversion mirrors, long or stacked, with finger weights built from repeated units.
-     - the bias's fixed-seed mismatch run (next step)
+     - the bias mismatch run (``make bias-mc``): 3σ of frequency still exceeds the range margin at
+       ss and ff
+   * - DR-26
+     - The band search's first comparison after a divider restart counts from the first ring edge
+       after it, so it reads the ring's frequency only to one ring period in sixteen (6.25 %), about
+       five coarse bands. At tt and 250 MHz the model's search ended at band 424 where lock needed 440.
+     - medium
+     - In PLL mode, VC_HI or VC_LO held alone for N periods moves the band one coarse step, and an
+       end band keeps the full time-out.
+     - the logic testbench, whose every lock case passes through the band walk, with a check that
+       each search bit follows the sign of the model's first comparison
