@@ -1,10 +1,9 @@
 CONFIG := signoff/wavrix.toml
 CORNER := tt_0v70_25c
-CORNERS := tt_0v70_25c ss_0v665_125c ff_0v735_m40c
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test measure-test signoff settle cell blocks ccro-mc views window step-check behavioural tuning bias-mc plots results cosim-smoke clean
+.PHONY: all netlists test measure-test signoff settle cell blocks ccro-mc views step-check behavioural tuning plots results cosim-smoke clean
 
 all: netlists
 
@@ -37,10 +36,6 @@ ccro-mc: netlists
 views: netlists
 	for corner in tt_0v70_25c ss_0v665_125c ff_0v735_m40c; do signoff sim $(CONFIG) views --corner $$corner || exit 1; done
 
-# the select window at the mux, at each corner's process and supply and both ends of the temperature range
-window: netlists
-	for corner in tt_0v70_25c ss_0v665_125c ff_0v735_m40c; do signoff sim $(CONFIG) window --corner $$corner || exit 1; done
-
 blocks: netlists
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
 
@@ -57,18 +52,9 @@ behavioural:
 cosim-smoke:
 	python3 bench/cosim_smoke.py --run-dir build/cosim_smoke --corner $(CORNER)
 
-# every sign-off run empties its folder, so each corner's table is kept for the plot
 tuning: netlists
-	mkdir -p build/tuning
-	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) tuning --corner $$corner || exit 1; \
-	  cp build/signoff/wavrix.sim.tuning/spec/tuning/$$corner/tuning.csv build/tuning/$$corner.csv || exit 1; \
-	done
+	signoff sim $(CONFIG) tuning --corner $(CORNER)
 	python3 bench/plots.py tuning
-
-# 30 seeds of threshold mismatch on the bias at each corner, recorded in doc/
-bias-mc: netlists
-	for corner in $(CORNERS); do signoff sim $(CONFIG) bias_mc --corner $$corner || exit 1; done
 
 # the settle plot from the last sign-off run
 plots:

@@ -10,7 +10,7 @@ import measure
 
 ROOT = Path.cwd()
 LEVELS = ["ccro", "selcnt", "pfd", "bias", "lf", "mdll"]
-BAND_BITS = 10
+BAND_BITS = 8
 CYCLES = 16
 EDGE = 20e-12
 START = 6e-9
@@ -92,7 +92,7 @@ def at_temperature(env, celsius):
     header, count = re.subn(r"(?mi)^\.temp\s+\S+\s*$", f".temp {celsius:g}", env["header"])
     if count != 1:
         raise BenchError(f"the corner's header holds {count} .temp lines, not one")
-    return {**env, "header": header, "temperature": celsius, "prefix": f"{temperature_label(celsius)}_", "tag": f"_t{round(celsius)}"}
+    return {**env, "header": header, "temperature": celsius, "prefix": f"{temperature_label(celsius)}_"}
 
 
 def temperature_label(celsius):
@@ -287,12 +287,7 @@ def bias_start(env, code, control, ring, gear=False):
                  OPERATING_POINT_FAILURES)
     points = []
     for node, value in re.findall(r"(?m)^([\w.#]+) = (\S+)$", output):
-        if "#" in node or node in ("vdd", "vr", "vctrl") or node.startswith("band") or node.startswith("vc_"):
-            continue
-
-        # IREF is a node of the top, and the reference diode's gate filter takes tens of ns to settle from rest
-        if node == "iref":
-            points.append(f"v(iref)={float(value):.5f}")
+        if "#" in node or node in ("vdd", "vr", "vctrl", "iref") or node.startswith("band") or node.startswith("vc_"):
             continue
         if "." in node:
             block, rest = node.split(".", 1)
@@ -307,13 +302,12 @@ def bias_start(env, code, control, ring, gear=False):
     return " ".join(points + [f"v(vdd)={env['vdd']}"])
 
 
-def ring_frequency(env, code, control, ring, tolerance=1e-3, drift=None):
+def ring_frequency(env, code, control, ring):
     """The free-running ring at a held control voltage: frequency of its last eight cycles, and VR at the end.
 
-    VR starts from a guess and the run lasts 14 ns. The period may still move by tolerance between the
-    first and last four of those cycles, and drift, a list, receives how much it moved.
+    VR starts from a guess and settles with a time constant of about 1.5 ns, so the run lasts 14 ns.
     """
-    name = f"band_{code}_{round(control * 1000)}{env.get('tag', '')}"
+    name = f"band_{code}_{round(control * 1000)}"
     body = top(env, code, "0", {}) + f"\nvhold {CONTROL} 0 {control:.4f}\n.ic {ring_start(ring)} {bias_start(env, code, control, ring)}"
     vectors = f"v({OUT}) v({RING_SUPPLY})"
     run(env, deck(env, body, transient(RING_RUN, env["step"], vectors, name), "ring frequency"), name)
@@ -323,11 +317,8 @@ def ring_frequency(env, code, control, ring, tolerance=1e-3, drift=None):
         raise BenchError(f"{name}: the ring gave {len(edges)} rising edges in {RING_RUN * 1e9:.0f} ns")
     periods = numpy.diff(edges[-9:])
     early, late = numpy.mean(periods[:4]), numpy.mean(periods[4:])
-    moved = abs(late / early - 1)
-    if moved > tolerance:
-        raise BenchError(f"{name}: the ring's period still moves by {moved * 100:.2f} % over its last eight cycles")
-    if drift is not None:
-        drift.append(moved)
+    if abs(late / early - 1) > 1e-3:
+        raise BenchError(f"{name}: the ring's period still moves by {abs(late / early - 1) * 100:.2f} % over its last eight cycles")
     return 1 / numpy.mean(periods), float(data[f"v({RING_SUPPLY})"][-1])
 
 

@@ -13,8 +13,7 @@ import measure  # noqa: E402
 
 RUNS = Path("build/signoff")
 SETTLE = RUNS / "wavrix/spec/settle/tt_0v70_25c_fref_250000000.0"
-TUNING = Path("build/tuning")
-CORNERS = ["tt_0v70_25c", "ss_0v665_125c", "ff_0v735_m40c"]
+TUNING = RUNS / "wavrix.sim.tuning/spec/tuning/tt_0v70_25c"
 DOC = Path("doc")
 
 
@@ -25,18 +24,16 @@ def need(path):
 
 
 def tuning():
+    rows = numpy.genfromtxt(need(TUNING / "tuning.csv"), delimiter=",", names=True)
     figure, axis = plt.subplots(figsize=(5.5, 3.6))
-    for corner in CORNERS:
-        rows = numpy.genfromtxt(need(TUNING / f"{corner}.csv"), delimiter=",", names=True, dtype=None, encoding="utf-8")
-        for label in numpy.unique(rows["label"]):
-            chosen = rows[rows["label"] == label]
-            name = {"corner": "", "tm40": ", -40 C", "t125": ", 125 C", "kv": ", Kv points"}[str(label)]
-            axis.plot(chosen["code"], chosen["frequency_ghz"], marker="o", linestyle="none", label=corner.split("_")[0] + name)
+    for code in numpy.unique(rows["code"]):
+        chosen = rows[rows["code"] == code]
+        axis.plot(chosen["vctrl_v"], chosen["frequency_ghz"], marker="o", label=f"code {int(code)}")
     axis.axhspan(4.0, 4.8, color="0.9", zorder=0)
-    axis.set_xlabel("band code, VCTRL at VMID except the Kv points")
+    axis.set_xlabel("VCTRL (V)")
     axis.set_ylabel("ring frequency (GHz)")
-    axis.set_title("CCRO range ends, schematic (make tuning)", fontsize=9)
-    axis.legend(fontsize=6)
+    axis.set_title("CCRO tuning, schematic, tt 0.70 V 25 C (make tuning)", fontsize=9)
+    axis.legend(fontsize=6, ncol=3)
     figure.tight_layout()
     figure.savefig(DOC / "ccro_tuning.png", dpi=110)
 

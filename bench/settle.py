@@ -15,12 +15,8 @@ HELD_PERIODS = 16
 LOCK_LIMIT = 10e-12
 START_ERROR = -10e-12
 SETTLE_TOLERANCE = 1e-12
-FIRST_CODE = 256
-SECOND_CODE_STEP = 128
-
-# The free-running ring still slows by about 0.6 % over the last cycles of its 14 ns run at tt. The pick
-# needs only the nearest code, because the preset is then measured in the loop deck itself.
-PICK_TOLERANCE = 0.015
+FIRST_CODE = 128
+SECOND_CODE_STEP = 32
 
 # PLL mode: the ring's rail settles within 6 ns of the divider's release, then four reference periods are read
 PRESET_STEP = 0.02
@@ -38,9 +34,9 @@ def pick_band(env):
     """The band code that puts the ring alone at 16 * fref with VCTRL at VMID, from two codes, and VR there."""
     target = CYCLES * env["fref"]
     vmid = env["vdd"] / 2
-    f_first, ring_first = deck.ring_frequency(env, FIRST_CODE, vmid, deck.RING_GUESS, PICK_TOLERANCE)
+    f_first, ring_first = deck.ring_frequency(env, FIRST_CODE, vmid, deck.RING_GUESS)
     second = FIRST_CODE + (SECOND_CODE_STEP if f_first < target else -SECOND_CODE_STEP)
-    f_second, ring_second = deck.ring_frequency(env, second, vmid, ring_first, PICK_TOLERANCE)
+    f_second, ring_second = deck.ring_frequency(env, second, vmid, ring_first)
     slope = (f_second - f_first) / (second - FIRST_CODE)
     if slope <= 0:
         raise deck.BenchError("the band code has no positive gain")

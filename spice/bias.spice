@@ -1,7 +1,7 @@
-.subckt bias IREF VCTRL BAND9 BAND8 BAND7 BAND6 BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 VR IBP IBN VMID VDD VSS
+.subckt bias IREF VCTRL BAND7 BAND6 BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 VR IBP IBN VMID VDD VSS
 xreference IREF IBN IBP VBP VDD VSS biasref
 xvtoi VCTRL VMID IBN VR VDD VSS vtoi
-xfingers BAND9 BAND8 BAND7 BAND6 BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 VBP VR VDD VSS bandfingers
+xfingers BAND7 BAND6 BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 VBP VR VDD VSS bandfingers
 
 * vmid ladder
 R1 VDD VMID {50k*rspread}

@@ -1,5 +1,5 @@
 .subckt mdll VDD VSS REF_IN IREF PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 PH9 PH10 PH11 PH12 PH13 PH14
-+ BAND9 BAND8 BAND7 BAND6 BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CP_EN VC_PRE DIV_EN REPL_EN EL INWIN VC_HI VC_LO
++ BAND7 BAND6 BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CP_EN VC_PRE DIV_EN REPL_EN EL INWIN VC_HI VC_LO
 
 * reference in, and its rail that follows VR
 xreference REF_IN REF VDD VSS refbuf
@@ -41,11 +41,10 @@ xload13 PH13 VDD VSS phload
 xload14 PH14 VDD VSS phload
 
 * counter taps, apart from the PH outputs so that their loads do not move a phase
-* The window opens as N14 falls, 11/30 of T0 before the natural edge at N4, and closes as N13
-* falls, T0/30 after it, because the tap buffer and the gate delay both edges by about 40 ps at tt.
-* N13 is coupled from N4 itself, so the close never waits for the mux output.
-xtapearly N14 TAPE VR VDD VSS tapbuf
-xtaplate N13 TAPL VR VDD VSS tapbuf
+* N0 rises 0.4*T0 before the natural edge at N4 and N9 T0/15 after it, because the window logic
+* takes 45 ps at tt to open and 41 ps to close
+xtapearly N0 TAPE VR VDD VSS tapbuf
+xtaplate N9 TAPL VR VDD VSS tapbuf
 
 * select counter and detector
 xselect NATURAL TAPE TAPL DIV_EN REPL_EN SEL SELB DIV VDD VSS selcnt
@@ -54,7 +53,7 @@ xdetector REFR DIV UP UPB DN DNB EL INWIN VDD VSS pfd
 * pump, filter and bias
 xpump UP UPB DN DNB CP_EN VC_PRE VMID IBP IBN REPL_EN VCTRL REPL_ENB VDD VSS cp
 xfilter VCTRL REPL_EN REPL_ENB VDD VSS lf
-xbias IREF VCTRL BAND9 BAND8 BAND7 BAND6 BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 VR IBP IBN VMID VDD VSS bias
+xbias IREF VCTRL BAND7 BAND6 BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 VR IBP IBN VMID VDD VSS bias
 
 * control window, sampled on the reference
 xwindow VCTRL REF VC_HI VC_LO VDD VSS vcwin

@@ -6,48 +6,42 @@ template="name=x1"}
 V {}
 S {}
 E {}
-B 4 -60 -20 60 280 {}
+B 4 -60 -20 60 240 {}
 T {@symname} -50 -40 0 0 0.25 0.25 {}
 T {@name} -50 -60 0 0 0.2 0.2 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=BAND9 dir=in}
+B 5 -82.5 -2.5 -77.5 2.5 {name=BAND7 dir=in}
 L 4 -80 0 -60 0 {}
-T {BAND9} -55 -6 0 0 0.15 0.15 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=BAND8 dir=in}
+T {BAND7} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=BAND6 dir=in}
 L 4 -80 20 -60 20 {}
-T {BAND8} -55 14 0 0 0.15 0.15 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=BAND7 dir=in}
+T {BAND6} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=BAND5 dir=in}
 L 4 -80 40 -60 40 {}
-T {BAND7} -55 34 0 0 0.15 0.15 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=BAND6 dir=in}
+T {BAND5} -55 34 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=BAND4 dir=in}
 L 4 -80 60 -60 60 {}
-T {BAND6} -55 54 0 0 0.15 0.15 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=BAND5 dir=in}
+T {BAND4} -55 54 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=BAND3 dir=in}
 L 4 -80 80 -60 80 {}
-T {BAND5} -55 74 0 0 0.15 0.15 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=BAND4 dir=in}
+T {BAND3} -55 74 0 0 0.15 0.15 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=BAND2 dir=in}
 L 4 -80 100 -60 100 {}
-T {BAND4} -55 94 0 0 0.15 0.15 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=BAND3 dir=in}
+T {BAND2} -55 94 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=BAND1 dir=in}
 L 4 -80 120 -60 120 {}
-T {BAND3} -55 114 0 0 0.15 0.15 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=BAND2 dir=in}
+T {BAND1} -55 114 0 0 0.15 0.15 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=BAND0 dir=in}
 L 4 -80 140 -60 140 {}
-T {BAND2} -55 134 0 0 0.15 0.15 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=BAND1 dir=in}
+T {BAND0} -55 134 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=VBP dir=in}
 L 4 -80 160 -60 160 {}
-T {BAND1} -55 154 0 0 0.15 0.15 {}
-B 5 -82.5 177.5 -77.5 182.5 {name=BAND0 dir=in}
+T {VBP} -55 154 0 0 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=VR dir=out}
 L 4 -80 180 -60 180 {}
-T {BAND0} -55 174 0 0 0.15 0.15 {}
-B 5 -82.5 197.5 -77.5 202.5 {name=VBP dir=in}
+T {VR} -55 174 0 0 0.15 0.15 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=VDD dir=inout}
 L 4 -80 200 -60 200 {}
-T {VBP} -55 194 0 0 0.15 0.15 {}
-B 5 -82.5 217.5 -77.5 222.5 {name=VR dir=out}
+T {VDD} -55 194 0 0 0.15 0.15 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=VSS dir=inout}
 L 4 -80 220 -60 220 {}
-T {VR} -55 214 0 0 0.15 0.15 {}
-B 5 -82.5 237.5 -77.5 242.5 {name=VDD dir=inout}
-L 4 -80 240 -60 240 {}
-T {VDD} -55 234 0 0 0.15 0.15 {}
-B 5 -82.5 257.5 -77.5 262.5 {name=VSS dir=inout}
-L 4 -80 260 -60 260 {}
-T {VSS} -55 254 0 0 0.15 0.15 {}
+T {VSS} -55 214 0 0 0.15 0.15 {}

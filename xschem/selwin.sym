@@ -12,12 +12,12 @@ T {@name} -50 -60 0 0 0.2 0.2 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=TAPE dir=in}
 L 4 -80 0 -60 0 {}
 T {TAPE} -55 -6 0 0 0.15 0.15 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=TAPL dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=QB0 dir=in}
 L 4 -80 20 -60 20 {}
-T {TAPL} -55 14 0 0 0.15 0.15 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=QB0 dir=in}
+T {QB0} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=Y0 dir=in}
 L 4 -80 40 -60 40 {}
-T {QB0} -55 34 0 0 0.15 0.15 {}
+T {Y0} -55 34 0 0 0.15 0.15 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=QB1 dir=in}
 L 4 -80 60 -60 60 {}
 T {QB1} -55 54 0 0 0.15 0.15 {}

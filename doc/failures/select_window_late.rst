@@ -16,6 +16,3 @@ The early tap is now N0, which rises 0.4·T0 before N4, so SEL opens about 40 ps
 edge at tt. N9 falls only about 8 ps before N0 rises, against about 10 ps that the counter's release
 wants, so the window may open a few ps later than that. At ss the window logic is slower still, and
 the corners need a faster window stack (pending with the loop bench).
-
-The window logic has since been replaced by one gate on each edge, driven by taps on N14 and N13
-(Select window, section Taps and gates), and its testbench gives the lead and lag at every corner.
