@@ -55,7 +55,7 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - high
      - The band code has at least 40 monotonic bands of at most 2.2 % with spare bands at both
        ends, and an end band only saturates tracking. The ring is current-fed, which narrows its
-       spread, and the code has ten bits (see R2-1).
+       spread, and the code has eight bits (see R2-1).
      - range rows of ``blocks`` at −40, 25 and 125 °C at each corner, the top coarse carry included;
        the logic testbench's out-of-range and band-end cases
    * - DR-6
@@ -104,11 +104,10 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - A one-band tracking step of 2.2 % at 4.8 GHz adds 0.35·T0 of error a period and slips, and
        six band bits cannot express the four finer steps that would avoid it.
      - high
-     - The bias takes ten band bits, BAND[9:4] coarse and BAND[3:0] sixteenth steps, and tracking
-       takes each band step as sixteen fine steps. A band step on transistors at ss hot is a required
+     - The bias is to take ten band bits, BAND[9:4] coarse and BAND[3:0] sixteenth steps, and
+       tracking takes each band step as sixteen fine steps. The bias still takes eight. A band step on transistors at ss hot is a required
        run.
-     - the ten-bit code of the bias (tuning and bias mismatch runs); the transistor band step is not
-       run
+     - the logic takes ten bits; the bias still takes eight, and the transistor band step is not run
    * - R2-2
      - Charge-pump sources with 20 mV threshold offsets differ by about 28 % one-sigma, which with a
        30 ps reset pulse gives 8.5 ps of static offset against 0.8 ps budgeted.
@@ -160,10 +159,10 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - SEL passes through the counter's window logic, so the window opens about 45 ps after its
        early tap at tt and its lead shrinks to a few ps at ss.
      - medium
-     - The counter prepares an enable half a ring cycle ahead. One gate forms SEL from it and the
-       early tap, and one forms SELB from it and the late tap.
-     - the ``window`` testbench (lead and lag at the mux at each corner and both temperature ends,
-       at least 25.9 ps); ``blocks`` and ``settle`` print them too, and the model clips at them
+     - The counter prepares an enable half a ring cycle ahead and one gate forms each select edge.
+       Not in this release: with it the settle at tt lost lock.
+     - ``blocks`` and ``settle`` print the lead and lag (7.7 ps at ss hot), and the model clips at
+       them; the one-gate window is not in this release
    * - DR-15
      - The first loop was closed four times before β, the offset o and the reference path's effect on
        the ring were measured.
@@ -221,8 +220,8 @@ run that covers it. Where that test belongs to a later step, the step is named a
        past the window's lead.
      - high
      - BAND[9:0], with BAND[3:0] as sixteenth steps one MDLL-mode time constant apart, with the gear.
-     - drift_no_slip in the model's ramp; the ten-bit code is in the bias and the logic; the
-       transistor band step at ss hot is not run
+     - drift_no_slip in the model's ramp; the ten-bit code is in the logic and the model, not yet in
+       the bias
    * - DR-23
      - The example filter sits at its peak margin and falls to 59.4° over the R, C and gain spread.
      - medium
@@ -241,8 +240,7 @@ run that covers it. Where that test belongs to a later step, the step is named a
        148 ps or 1540 ps.
      - high
      - Strong-inversion mirrors, long or stacked, with finger weights built from repeated units.
-     - the bias mismatch run (``make bias-mc``): 3σ of frequency still exceeds the range margin at
-       ss and ff
+     - not covered: the bias still runs in weak inversion
    * - DR-26
      - The band search's first comparison after a divider restart counts from the first ring edge
        after it, so it reads the ring's frequency only to one ring period in sixteen (6.25 %), about
