@@ -74,9 +74,9 @@ class Bench:
         deck.check_temperature(log, env["temperature"], name)
         return log
 
-    def start(self, env, code, control, ring):
+    def start(self, env, code, control, ring, gear=False):
         with SIMULATORS:
-            return deck.bias_start(env, code, control, ring)
+            return deck.bias_start(env, code, control, ring, gear)
 
     # bias currents into a held VR
     def bias_table(self, env):
@@ -160,16 +160,18 @@ class Bench:
     def held(self, env, code, control, ring, references, controls, stop, step, saves, name, title):
         """A run of the top at a held VCTRL, with REF rising at the given times and the controls' (time, level) changes.
 
-        The run starts from its operating point with the ring nodes and VR held. Where no operating point is
-        found (at -40 C the solver stalls on the bias's IREF node), it starts from rest with uic instead, and
-        every stimulus and the returned time axis are moved by PREROLL while the ring and VR settle.
+        The run starts from its operating point with the ring nodes and VR held, taken with the pump's gear on
+        when REPL_EN is high from the start. Where no operating point is found (at -40 C the solver stalls
+        on the bias's IREF node), it starts from rest with uic instead, and every stimulus and the returned
+        time axis are moved by PREROLL while the ring and VR settle.
         """
         starts = [("klu gminsteps=0", 0.0), ("klu", 0.0), ("klu", PREROLL)]
+        gear = any(time <= 0 and level for time, level in controls.get("repl_en", []))
         if env["temperature"] in self.at_rest:
             starts = starts[-1:]
         for options, offset in starts:
             body = deck.top(env, code, self.reference(references, offset), shifted({"cp_en": [(0, 1)], **controls}, offset))
-            body += f"\nvhold {CONTROL} 0 {control:.5f}\n.ic {deck.ring_start(ring)} {self.start(env, code, control, ring)}"
+            body += f"\nvhold {CONTROL} 0 {control:.5f}\n.ic {deck.ring_start(ring)} {self.start(env, code, control, ring, gear)}"
             text = deck.deck(env, body, deck.transient(stop + offset, step, " ".join(saves), name, uic=offset > 0, options=options), title)
             try:
                 self.simulate(env, text, name)
@@ -350,7 +352,7 @@ class Bench:
         text = deck.netlist(env)
         ports = [port.lower() for port in deck.subcircuit_ports(text, "cp")]
         geared = "repl_en" in ports
-        nets = {key: key for key in ("up", "upb", "dn", "dnb", "cp_en", "vc_pre", "vmid", "ibp", "ibn", "vctrl", "vdd", "repl_en")}
+        nets = {key: key for key in ("up", "upb", "dn", "dnb", "cp_en", "vc_pre", "vmid", "ibp", "ibn", "vctrl", "vdd", "repl_en", "repl_enb")}
         nets.update({"iref": "iref", "vr": "vr", "vss": "0"})
         lines = ["vdd vdd 0 {vdd}", "iref vdd iref 10u", f"vring vr 0 {ring:.4f}", f"vcontrol vctrl 0 {vdd / 2:.4f}",
                  deck.instance(text, "bias", "xbias", nets), deck.instance(text, "cp", "xpump", nets),
@@ -517,7 +519,11 @@ def loop_figures(folder, parameters):
             if " = " in line:
                 key, value = line.split(" = ", 1)
                 figures[key.strip()] = float(value)
-    for key in ("loop_bw_mhz", "loop_pm_deg", "ramp_cycle_slips", "ramp_band_steps"):
+    # a ramp that never locked prints no slips or band steps, so the rows that read them stay unmeasured
+    needed = ["loop_bw_mhz", "loop_pm_deg", "ramp_start_locked"]
+    if figures.get("ramp_start_locked"):
+        needed += ["ramp_cycle_slips", "ramp_band_steps"]
+    for key in needed:
         if key not in figures:
             raise deck.BenchError(f"the model printed no {key}")
     return figures

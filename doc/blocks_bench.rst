@@ -13,7 +13,9 @@ Ring runs
 Oscillator figures come from the whole top (``mdll``) with its own bias, VCTRL held by a source and REF
 idle, so the ring sees its real loads and its rail VR is fed by the band fingers and the V-to-I stage.
 A run starts from the operating point with the 15 ring nodes and VR held at a starting pattern, which
-settles the ring within a few cycles. The frequency is read over the last eight cycles, and the run is
+settles the ring within a few cycles. A run with REPL_EN high takes that operating point with the pump's
+gear on: started from the low gear's point, the ring ran 0.9 % fast over the whole 9 ns run at tt while
+the pump's bias nodes settled, and the offset o read −202 ps. The frequency is read over the last eight cycles, and the run is
 repeated from its final VR if the last four cycles differ from the four before by more than 0.1 %.
 Frequency runs take 50 steps a cycle of at least 4.8 GHz. Timing runs take 200 steps a cycle at
 16·fref (1.25 ps at 250 MHz).
@@ -73,7 +75,8 @@ Reference path and window
 With REPL_EN low and REF running at fref, ring 1's output edges over the reference period around the
 second REF edge give the largest cycle stretch (longest cycle less the mean) and the peak edge wander
 (largest distance from the least-squares uniform grid). The window's lead and lag are the natural edge
-at A less the rise of SEL, and the fall of SEL less the natural edge, in the first window, at the code
+at A less the rise of SEL, and the rise of SELB less the natural edge, in the first window (the mux
+returns to A as SELB rises; SEL falls later, where A and B agree), at the code
 and VCTRL that put the ring at 16·fref at each temperature.
 
 Charge pump and window comparator
@@ -111,9 +114,9 @@ Each column is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME
      - ff_0v735_m40c
    * - lowest frequency of the bands, worst temperature
      - GHz
-     - 2.7184
-     - 2.6299
-     - 2.7434
+     - 2.7529
+     - 2.6607
+     - 2.7852
    * - highest frequency of the bands, worst temperature
      - GHz
      - 5.3030
@@ -121,9 +124,9 @@ Each column is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME
      - 5.4768
    * - worst adjacent-band overlap, 4.0 to 4.8 GHz and the top carry
      - %
-     - 68.29
-     - 65.25
-     - 72.29
+     - 61.08
+     - 56.56
+     - 66.41
    * - band code nearest 16·fref at VMID, 25 °C
      - 
      - 114
@@ -143,17 +146,17 @@ Each column is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME
      - %
      - 0.259
      - 0.226
-     - 0.288
+     - 0.287
    * - tuning fit against the two Kv runs
      - %
-     - 0.023
+     - 0.021
      - 0.062
-     - 0.144
+     - 0.137
    * - frequency at −40 °C over 25 °C, fixed code and VCTRL
      - 
      - 0.9813
      - 0.9953
-     - 0.9703
+     - 0.9702
    * - frequency at 125 °C over 25 °C, fixed code and VCTRL
      - 
      - 1.0276
@@ -161,110 +164,117 @@ Each column is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME
      - 1.0438
    * - β, share of a replacement kept by the array
      - 
-     - 0.1717
-     - 0.1459
-     - 0.1560
+     - 0.1697
+     - 0.1449
+     - 0.1543
    * - offset o
      - ps
-     - 2.621
-     - 13.379
-     - -7.162
+     - 2.790
+     - 14.559
+     - -7.821
    * - spread of the 15 nodes' shift
      - ps
-     - 0.374
-     - 0.292
-     - 1.446
+     - 0.378
+     - 0.288
+     - 1.453
    * - largest cycle stretch, REF running, replacement off
      - ps
-     - 0.115
-     - 0.066
-     - 0.243
+     - 0.015
+     - 0.074
+     - 0.004
    * - peak edge wander, REF running, replacement off
      - ps
-     - 0.355
-     - 0.226
-     - 0.693
+     - 0.022
+     - 0.138
+     - 0.007
    * - detector-input skew, (DIV − A) less (REFD − B)
      - ps
-     - -1.983
-     - -2.215
-     - -1.682
+     - -1.984
+     - -2.216
+     - -1.683
    * - window lead at the mux, −40 °C
      - ps
      - 40.13
-     - 20.57
-     - 54.03
+     - 20.58
+     - 54.04
    * - window lead at the mux, 25 °C
      - ps
-     - 35.19
-     - 14.11
-     - 50.19
+     - 35.20
+     - 14.12
+     - 50.20
    * - window lead at the mux, 125 °C
      - ps
      - 29.30
-     - 7.73
-     - 45.02
+     - 7.74
+     - 45.03
    * - window lag at the mux, −40 °C
      - ps
-     - 69.93
-     - 85.86
-     - 57.11
+     - 68.53
+     - 84.12
+     - 56.09
    * - window lag at the mux, 25 °C
      - ps
-     - 73.34
-     - 90.04
-     - 60.11
+     - 71.99
+     - 88.60
+     - 59.04
    * - window lag at the mux, 125 °C
      - ps
-     - 76.97
-     - 93.81
-     - 63.59
+     - 75.79
+     - 92.95
+     - 62.49
    * - shortest UP or DN pulse (reset pulse)
      - ps
-     - 26.31
-     - 35.22
-     - 20.04
-   * - Icp at VMID
+     - 22.24
+     - 30.22
+     - 16.24
+   * - Icp at VMID, PLL mode
      - µA
-     - 11.325
-     - 10.925
-     - 11.610
+     - 6.000
+     - 5.853
+     - 6.113
+   * - MDLL-mode pump current over PLL-mode
+     - 
+     - 23.400
+     - 22.027
+     - 24.049
    * - largest net pump current inside the window, over Icp
      - %
-     - 23.33
-     - 20.02
-     - 25.21
+     - 30.65
+     - 28.48
+     - 32.38
    * - VCTRL range with both pump currents within 10 %
      - V
-     - 0.215 to 0.535
-     - 0.230 to 0.490
-     - 0.205 to 0.585
-   * - vcwin ladder taps, low and high
+     - 0.225 to 0.580
+     - 0.240 to 0.540
+     - 0.210 to 0.620
+   * - vcwin ladder taps, low and high, 25 °C
      - V
-     - 0.2303 and 0.4697
-     - 0.2188 and 0.4463
-     - 0.2418 and 0.4932
+     - 0.2740 and 0.4697
+     - 0.2603 and 0.4463
+     - 0.2877 and 0.4932
    * - CPU time of the testbench
      - min
-     - 24.25
-     - 24.84
-     - 26.32
+     - 10.36
+     - 9.85
+     - 10.20
 
 Open points
 -----------
 
-The testbench takes 24 to 26 CPU minutes a corner, against 10 in the plan's verification table. Most of it
-is the timing runs at 1.25 ps on the whole top and the ring runs, each about 14 CPU seconds a simulated
-nanosecond on a loaded machine.
+The testbench takes 9.9 to 10.4 CPU minutes a corner, against 10 in the plan's verification table. Most of
+it is the timing runs at 1.25 ps on the whole top and the ring runs.
 
-β is 0.15 to 0.17 at the three corners, half of the plan's 1/3, and the loop design must take the
-measured figure. The offset o moves from 2.6 ps at tt to −7.2 ps at ff, which follows the mux's REF path
-against its A path.
+β is 0.14 to 0.17 at the three corners, half of the plan's 1/3, and the loop design takes the measured
+figure. The offset o moves from 2.8 ps at tt to −7.8 ps at ff, which follows the mux's REF path against
+its A path.
 
 At ss the window opens only 8 to 21 ps before the natural edge, so a reference edge 10 ps early is
 partly clipped by SEL's rise and the line through the two replacements is no longer the injection's
-small-signal line. The offset of 13 ps there is read from that line and is not a static offset of the
+small-signal line. The offset of 14.6 ps there is read from that line and is not a static offset of the
 loop.
+
+The net pump current with UP and DN both on reaches 28 to 32 % of Icp inside the comparator's window,
+at its ends, where one of the two currents leaves its 10 % range.
 
 The comparator's own offset, the PFD, divider and mux delays, ``.noise`` at the cycle's bias points and the
 ISF are not measured yet.
@@ -272,9 +282,12 @@ ISF are not measured yet.
 Fault
 -----
 
-``tests/faults/band_finger_weight.patch`` gives the finger of the top band bit 140 fins instead of 128,
-which leaves a gap of about three band steps at the carry from code 127 to 128. The ``[[fault]]`` entry
-expects the ``band_overlap`` row to fail. In a copy of the project with the patch applied and its netlists
-rebuilt, the testbench's tuning stage at tt and 25 °C alone gave a worst overlap of −10.56 % at the carry
-from band 31 to 32, against 68.29 % for the product in its tt run. The fault run of ``signoff run`` itself
-has not been run.
+``tests/faults/gear_switch_phase.patch`` wires the gate of the pump's gear sink switch to REPL_ENB, so
+that the 120-fin gear sink is on in PLL mode and off in MDLL mode. The ``[[fault]]`` entry expects the
+``loop_bandwidth`` row to fail. In a copy of the project with the patch applied and its netlists rebuilt,
+``signoff sim signoff/wavrix.toml blocks --corner tt_0v70_25c`` measured a PLL-mode Icp of 64.2 µA and a
+gear of 1.28. In that run the model's ramp found no lock at −40 °C in 20000 periods and stopped the
+testbench, which then printed no figure, and the faults check of a sign-off run counted the fault as
+not caught, because the row was not measured rather than failed. The ramp now reports a missing lock
+as ``ramp_start_locked = 0`` and leaves its own figures out. The testbench's loop analysis, run on the
+fault's parameter file with the present code, gives 65.5 MHz and 19.3°.

@@ -10,6 +10,7 @@ import verilate  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "model" / "benches" / "ramp.sv"
 FIGURES = ("ramp_cycle_slips", "ramp_band_steps", "ramp_peak_error_ps")
+START = "ramp_start_locked"
 LINE = re.compile(r"^(ramp_[a-z_]+) = (-?[0-9.]+)$")
 
 
@@ -19,6 +20,10 @@ def parse(output):
         match = LINE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
+    if START not in figures:
+        raise ValueError(f"ramp printed no {START}")
+    if not figures[START]:
+        return figures
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise ValueError("ramp printed no " + ", ".join(missing))

@@ -12,6 +12,7 @@ import ramp  # noqa: E402
 import verilate  # noqa: E402
 
 PRINTED = """ramp_lock_periods = 334
+ramp_start_locked = 1
 ramp_cycle_slips = 2
 ramp_band_steps = 23
 ramp_peak_error_ps = 9.606
@@ -33,6 +34,17 @@ def test_parse_reads_the_figures():
 def test_parse_rejects_missing_figures(text):
     with pytest.raises(ValueError, match="printed no"):
         ramp.parse(text)
+
+
+def test_parse_without_lock_reads_no_ramp():
+    figures = ramp.parse("ramp_lock_periods = 20000\nramp_start_locked = 0\n")
+    assert figures["ramp_start_locked"] == 0
+    assert not set(ramp.FIGURES) & set(figures)
+
+
+def test_parse_needs_the_lock_line():
+    with pytest.raises(ValueError, match="printed no ramp_start_locked"):
+        ramp.parse(PRINTED.replace("ramp_start_locked = 1\n", ""))
 
 
 def test_garbled_parameters_fail(tmp_path):
