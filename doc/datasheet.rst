@@ -42,9 +42,13 @@ The detector's two inputs leave B and A (N4) of the live mux through two instanc
 restorer, whose input inverter runs on VREF and trips at the middle of a ring swing, so that the two
 paths match by construction and the detector nulls where the mux does. The natural edge then passes a hold gate enabled by
 the window, which keeps DIV high until N4 falls, and the reference passes an identical gate with its
-enable tied high. The charge pump steers its currents between VCTRL and a dump node that a replica loop
-holds at VCTRL, and the loop filter is R in series with C1, in parallel with C2. The window comparator
-sees VCTRL through 200 kΩ and 100 fF, so that its kickback at each reference edge stays off VCTRL.
+enable tied high. The charge pump steers its currents between VCTRL and a dump node that a trim loop
+holds at VCTRL, and the loop filter is R1 in series with C1, in parallel with C2. REPL_EN also shifts a
+gear: it multiplies the pump current by about 24 and, through a transmission gate that puts R2 in
+parallel with R1, divides R by 25, so that the filter keeps a useful integral gain once the injection
+gives the loop its proportional path (Loop filter and MDLL-mode gear). The window comparator sees VCTRL through
+200 kΩ and 100 fF, so that its kickback at each reference edge stays off VCTRL. Its thresholds, 0.391
+and 0.671·VDD from a resistor ladder, lie inside the range where the pump's currents hold.
 
 Ports
 -----
@@ -81,7 +85,8 @@ Ports
      - releases the select counter; low holds it in reset with SEL low
    * - REPL_EN
      - input
-     - high for MDLL mode, in which SEL opens in each counted window; low for PLL mode
+     - high for MDLL mode, in which SEL opens in each counted window and the pump and filter take their
+       high gear; low for PLL mode
    * - EL
      - output
      - high when the reference edge led the ring's, held for the period
@@ -90,7 +95,7 @@ Ports
      - high when the reference edge fell within about ±12 ps of the ring's at tt, held for the period
    * - VC_HI, VC_LO
      - output
-     - VCTRL above 0.671·VDD or below 0.329·VDD, sampled on the reference
+     - VCTRL above 0.671·VDD or below 0.391·VDD, sampled on the reference
 
 Blocks
 ------
@@ -144,12 +149,13 @@ Blocks
      - tristate detector with EL and INWIN, and the reference's hold gate
    * - cp
      - xschem
-     - 19
-     - current-steering charge pump with precharge
+     - 26
+     - current-steering charge pump with precharge, trim loop and REPL_EN gear
    * - lf
      - SPICE
-     - 0
-     - R = 10 kΩ, C1 = 200 fF, C2 = 20 fF, each times its spread
+     - 2
+     - R1 = 72 kΩ, C1 = 6.5 pF, C2 = 50 fF, each times its spread; R2 = 2.66 kΩ through a
+       transmission gate in MDLL mode
    * - bias
      - SPICE over leaves
      - 36
@@ -162,8 +168,10 @@ Blocks
 Operation
 ---------
 
-In this release the testbench stands in for the control logic. The control logic acquires in PLL mode
-(REPL_EN low) and switches to MDLL mode once INWIN has held. The settle testbench reproduces the switch:
+The top's control inputs are pins. In the settle testbench they come from sources; the control logic
+``wavrix_ctrl`` drives them in the RTL testbench around the real-number model and in a short d_cosim deck.
+The loop acquires in PLL mode (REPL_EN low) and switches to MDLL mode once INWIN has held. The settle
+testbench reproduces the switch:
 it picks the band from two short runs of the ring alone, finds the PLL-mode lock point from two runs of
 the loop deck with REF and the divider running and the replacement and pump off, and then starts the
 loop at that VCTRL in MDLL mode with the first reference edge 10 ps after the natural edge at the mux.
@@ -174,20 +182,19 @@ the reference and the natural edge coincide at the detector.
 Control logic
 -------------
 
-The control logic, which replaces the testbench's sources in the next release, must keep to these
-rules. The band search decides each of the band bits on the first comparison after the divider has
-been restarted on a reference edge, so that no bit is decided on phase left by an earlier trial. If lock
-is not declared within a set time after the loop closes, the search runs again, and repeated failure
-sets a flag. The loop acquires in PLL mode with REPL_EN low, and REPL_EN rises on a falling reference
-edge once INWIN has held. Lock is declared from INWIN, never from EL. Drift tracking takes each band step
-as sixteen fine steps, one MDLL-mode time constant apart, changing the code on the falling edge of the
-reference while the mux is idle. That needs a ten-bit band code, BAND[9:4] coarse and BAND[3:0] fine,
-where the bias of this release takes eight bits.
+``wavrix_ctrl`` (``rtl/``; Control logic, Design) runs the start-up sequence: reset,
+precharge, a band search that restarts the divider on a reference edge before each bit, PLL mode, the
+switch to MDLL mode on a falling reference edge once INWIN has held, lock and loss from INWIN counts, a
+time-out with a search retry, and the calibration-failed flag. Drift tracking takes a band step as
+sixteen fine steps of BAND[3:0] on falling reference edges. The logic's band code is BAND[9:0]; the
+bias of this release takes eight bits, so on transistors a band step is four quarter steps, and the
+sixteenth steps are exercised only in the model.
 
 Results
 -------
 
 The results table is in the README, generated from the sign-off run. Each figure there names its
-testbench, and all are from the schematic. ``ccro_tuning.png`` shows the ring frequency against VCTRL
+testbench and corner; all are from the schematic, and the loop and ramp rows are the real-number
+model's on the blocks testbench's measurements. ``ccro_tuning.png`` shows the ring frequency against VCTRL
 for five band codes (``make tuning``). ``settle.png`` shows VCTRL and e(k) of the sign-off run's settle
 testbench.

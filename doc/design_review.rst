@@ -87,7 +87,9 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - medium
      - Size the window for two band spans plus 3σ of the thresholds' difference and 3σ of a finger
        step, from a fixed-seed mismatch run.
-     - the mismatch run of vcwin and the fingers (make target), not run
+     - the mismatch run of vcwin and the fingers (make target), not run; the window is now 0.391 to
+       0.671·VDD so that its low end lies inside the pump's range (design note: Window comparator
+       below the pump's range)
    * - DR-10
      - The static offset's sawtooth and the VCTRL ripple are coherent, so 3 ps at 4.8 GHz with
        −45 dBc of ripple gives −34.0 dBc.
@@ -154,7 +156,8 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - The bandwidth and margin rows are those of the charge-pump loop in PLL mode, sampling delay
        included, with the MDLL-mode figures printed beside them.
      - loop_bandwidth and phase_margin, computed by the model's loop analysis from the pump and Kv
-       that ``blocks`` measures at each corner
+       that ``blocks`` measures at each corner (met at the three corners: 1.6 to 7.8 MHz, at least
+       65.9°), with the MDLL-mode p, g, poles and 10 ps step beside them
    * - DR-14
      - SEL passes through the counter's window logic, so the window opens about 45 ps after its
        early tap at tt and its lead shrinks to a few ps at ss.
@@ -177,9 +180,9 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - Nothing that switches at fref draws from or couples into VR: the REF stage and the mux's B
        stack run on the REF rail, which follows VR in level, SEL switches no device whose source is
        VR, and the window comparator sees VCTRL through an RC (design note: Reference edges on the ring's rail).
-     - ``blocks`` and ``settle`` print the largest cycle stretch and the peak edge wander with REF
-       running and the replacement off (over 0.2 ps with the new filter, listed); ref_spur waits for
-       ``loop``
+     - ``blocks`` prints the largest cycle stretch and the peak edge wander with REF running, the
+       replacement off and VCTRL held (at most 0.07 and 0.14 ps, at ss), ``settle`` in the closed PLL-mode
+       loop at tt (0.035 and 0.185 ps); ref_spur waits for ``loop``
    * - DR-17
      - The detector's inputs left through different cells, and DIV − REFR exceeded N4 − B by 15.6 ps
        in every period.
@@ -202,7 +205,7 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - high
      - REPL_EN also raises Icp and lowers R by the same factor, about 25, through real switches.
      - the gear is built; ``settle`` holds lock with it at tt, and ``blocks`` feeds the measured
-       gear to the model's MDLL-mode poles
+       gear to the model's MDLL-mode poles (slowest 0.87 to 0.92) at each corner
    * - DR-20
      - Twin detector cells on VR draw from it again at fref, and on a follower rail they differ by the
        follower's offset.
@@ -214,7 +217,8 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - With g ≈ 0.001 the temperature ramp holds e at 12 to 14 ps, outside INWIN.
      - high
      - The MDLL-mode gear of DR-19 brings the ramp's lag under 1 ps.
-     - drift_no_slip and the ramp's peak error, from the model's ramp in ``blocks``
+     - drift_no_slip, drift_tracked and the ramp's peak error, from the model's ramp in ``blocks``
+       (no slip, 1 to 8 band steps, peak error 10 to 18 ps at the three corners)
    * - DR-22
      - A band step taken as a charge packet or as four quarter steps leaves 0.32 to 0.46·T0 of error,
        past the window's lead.
@@ -226,8 +230,8 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - The example filter sits at its peak margin and falls to 59.4° over the R, C and gain spread.
      - medium
      - C1/C2 near 100 with the zero lower, for example R ≈ 50 kΩ, C1 ≈ 10 pF, C2 ≈ 100 fF at 10 µA.
-     - loop_bandwidth and phase_margin (the filter is 100 kΩ, 5 pF and 50 fF at 5 µA, the example
-       scaled by two)
+     - loop_bandwidth and phase_margin (the filter is 72 kΩ, 6.5 pF and 50 fF at 6 µA; 100 kΩ and
+       5 pF gave 12.3 MHz at ff, design note: Loop bandwidth at the fast corner)
    * - DR-24
      - With 20 mV on each ring device the worst spacing at PH is 0.66 to 0.95 tq.
      - high

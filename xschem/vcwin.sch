@@ -236,13 +236,13 @@ C {res.sym} 0 1700 0 0 {name=R1 value=\{100k*rspread\} m=1}
 C {lab_pin.sym} 0 1670 0 0 {name=l_R1_p lab=VDD}
 C {lab_pin.sym} 0 1730 0 0 {name=l_R1_m lab=THRESHOLDHIGH}
 T {ratio ladder, 0.671 VDD} 20 1740 0 0 0.2 0.2 {}
-C {res.sym} 160 1700 0 0 {name=R2 value=\{104k*rspread\} m=1}
+C {res.sym} 160 1700 0 0 {name=R2 value=\{85k*rspread\} m=1}
 C {lab_pin.sym} 160 1670 0 0 {name=l_R2_p lab=THRESHOLDHIGH}
 C {lab_pin.sym} 160 1730 0 0 {name=l_R2_m lab=THRESHOLDLOW}
-C {res.sym} 320 1700 0 0 {name=R3 value=\{100k*rspread\} m=1}
+C {res.sym} 320 1700 0 0 {name=R3 value=\{119k*rspread\} m=1}
 C {lab_pin.sym} 320 1670 0 0 {name=l_R3_p lab=THRESHOLDLOW}
 C {lab_pin.sym} 320 1730 0 0 {name=l_R3_m lab=VSS}
-T {0.329 VDD} 340 1740 0 0 0.2 0.2 {}
+T {0.391 VDD, above the pump's compliance at ss (0.36 VDD)} 340 1740 0 0 0.2 0.2 {}
 C {capa.sym} 480 1700 0 0 {name=C50 value=\{50f*cspread\} m=1}
 C {lab_pin.sym} 480 1670 0 0 {name=l_C50_p lab=THRESHOLDHIGH}
 C {lab_pin.sym} 480 1730 0 0 {name=l_C50_m lab=VSS}
