@@ -22,10 +22,7 @@ BUILD_OPTIONS = ["--timescale", "1ps/1fs", "-Wno-fatal",
 
 
 # cases that fail for a reason outside the logic: run and printed, not counted
-LISTED_MISSES = {
-    ("ss_300", "lock"): "the slow corner's parameter set reaches about 4.5 GHz at the top code and 125 C, "
-                        "short of 4.8 GHz, and calibration fails as it must",
-}
+LISTED_MISSES = {}
 
 
 class BenchError(RuntimeError):

@@ -297,16 +297,17 @@ the switch to MDLL mode on, because a PFD pulls in frequency with slips in PLL m
        parked, and disabling and enabling the loop clears the flag and starts the search again
    * - band end
      - tt, the reference that code 1015 reaches with VCTRL halfway from VC_HI to the pump's top
-       (380 MHz with the present parameter set)
+       (366 MHz with the present parameter set)
      - lock on the manual band 1015, the band end bit set with the band held, no calibration failure,
        no loss and no slip
    * - offset
      - tt, 250 MHz, pump mismatch −6.25 % of a 40 ps reset pulse
      - mean error 2 to 3 ps with EL on one side for 1e5 periods in lock, no loss and no slip
 
-Lock at 300 MHz at the slow corner is a listed miss. That parameter set reaches about 4.5 GHz at code
-1023, 125 °C and the top of VCTRL, short of 4.8 GHz, and the controller declares calibration failed as it
-must. The case is run and printed but not counted in the failures.
+The three parameter sets in ``tests/cases`` are the files that the blocks testbench wrote at each corner
+(``make blocks CORNER=...``, schematic), with INWIN_PS still the plan's value. With the slow corner's
+measured tuning (4.92 GHz at the top code and the worst temperature) lock at 300 MHz at ss passes, and
+the testbench lists no miss.
 
 The reset test (``bench/logic_reset.sv``, Icarus Verilog with ``-g2012``) holds the reset with the
 analog inputs floating, then releases it with the inputs low, and counts the output bits that are unknown
@@ -319,8 +320,8 @@ copy of commit 6b597ff whose configuration held this fault alone, the patched co
 Results
 -------
 
-From ``signoff sim signoff/wavrix.toml logic --corner tt_0v70_25c`` on the sources of commit d112f0a,
-RTL with the real-number model (not transistors):
+From ``python3 bench/logic.py`` on the parameter sets above, RTL with the real-number model (not
+transistors):
 
 .. list-table::
    :header-rows: 1
@@ -331,7 +332,7 @@ RTL with the real-number model (not transistors):
      - 0
    * - output bits unknown after reset
      - 0
-   * - listed misses failing
-     - 1 (lock at 300 MHz, ss)
+   * - listed misses
+     - none
    * - CPU time
-     - about 1.1 min
+     - about 0.5 min

@@ -122,9 +122,8 @@ Parameters
 ----------
 
 The parameter sets are ``tests/cases/model_<corner>.svh``, one ``localparam real`` a line, each with
-the run that gave it. The typical set takes what the schematic benches have measured so far, and the
-slow and fast sets scale it by the kit's inverter ring. Every value that no run has given is marked
-as a plan value in its comment.
+the run that gave it. Each is the file that the ``blocks`` testbench wrote in its run at that corner on
+the schematic (``make blocks CORNER=...``); INWIN_PS is still the plan value and says so.
 
 .. list-table::
    :header-rows: 1
@@ -133,77 +132,77 @@ as a plan value in its comment.
      - unit
      - meaning
      - tt
-     - source at tt
+     - source in the blocks testbench
    * - FREF_HZ
      - Hz
      - reference frequency
      - 250e6
-     - settle testbench
+     - the run's reference
    * - VDD_V, VMID_V
      - V
      - supply and the precharge level
      - 0.70, 0.35
-     - corner, bias ladder (schematic)
+     - corner, bias ladder
    * - F_MID_HZ
      - Hz
      - ring at VMID, BAND_MID and 25 °C
-     - 4.0008e9
-     - settle testbench lock point moved to VMID with Kv
+     - 4.00494e9
+     - ring runs at VMID ± 20 mV
    * - BAND_MID
      -
      - code at F_MID_HZ
-     - 452
-     - settle testbench, code 113 of today's 8-bit code times 4
+     - 456
+     - code nearest 16·fref at VMID, the 8-bit code 114 times 4
    * - BAND_STEP
      -
      - fractional frequency step per LSB of the 10-bit code
-     - 0.000716
-     - tuning testbench, 0.286 % per 8-bit code
+     - 0.000646
+     - finger currents through the ring's measured f(I)
    * - KV_HZ_PER_V
      - Hz/V
      - ∂f/∂VCTRL
-     - 0.6277e9
-     - settle testbench
+     - 0.6226e9
+     - ring runs at VMID ± 20 mV
    * - F_COLD_RATIO, F_HOT_RATIO
      -
      - f at −40 °C and 125 °C over f at 25 °C
-     - 1.063, 0.917
-     - plan value (kit inverter ring)
+     - 0.9813, 1.0276
+     - ring runs at BAND_MID and VMID
    * - BETA
      -
      - share of a replacement that the array keeps
-     - 0.19
-     - scratch run outside the project's benches
+     - 0.1697
+     - single replacements at ±10 ps
    * - OFFSET_PS
      - ps
-     - o, the replaced edge against the natural one
-     - 1.46
-     - settle testbench
+     - o, the detector error at which a replacement leaves the ring's phase
+     - 2.79
+     - the same replacements
    * - WINDOW_LEAD_PS, WINDOW_LAG_PS
      - ps
-     - SEL rise before and fall after the natural edge
-     - 35.4, 73.4
-     - settle testbench
+     - SEL rise before, and SELB rise after, the natural edge
+     - 29.3, 68.5
+     - least over −40, 25 and 125 °C
    * - RESET_PULSE_PS, INWIN_PS
      - ps
      - detector reset pulse and lock window
-     - 40, 12
-     - plan value
+     - 22.2, 12
+     - shortest UP or DN pulse; INWIN a plan value
    * - ICP_A, ICP_MISMATCH
      - A
      - pump current and its up-down mismatch
-     - 10e-6, 0.02
-     - schematic, plan value
+     - 6.00e-6, 0.307
+     - pump DC sweep at VMID, and worst across the vcwin window
    * - GEAR
      -
      - Icp factor and R divisor with REPL_EN high
-     - 25
-     - plan value
+     - 23.4
+     - pump DC sweep in both gears
    * - R_OHM, C1_F, C2_F
      - Ω, F
      - filter, nominal
-     - 50e3, 10e-12, 100e-15
-     - plan value (the schematic's filter is 10 kΩ, 200 fF, 20 fF)
+     - 72e3, 6.5e-12, 50e-15
+     - the lf netlist
    * - RSPREAD, CSPREAD
      -
      - the corner's spread of R and of C
@@ -212,25 +211,22 @@ as a plan value in its comment.
    * - VC_HIGH_V, VC_LOW_V
      - V
      - window comparator thresholds
-     - 0.4697, 0.2303
-     - vcwin ladder (schematic), offsets not included
+     - 0.4697, 0.2740
+     - vcwin ladder taps at its operating point, offsets not included
    * - VCTRL_MIN_V, VCTRL_MAX_V
      - V
      - pump compliance
-     - 0.15, 0.55
-     - plan value
+     - 0.225, 0.58
+     - pump currents within 10 % of their value at VMID
 
 Fitting
 -------
 
-Each parameter is meant to come from the ``blocks`` testbench at the same corner, which writes a
-parameter set of this form. The tuning curves at −40, 25 and 125 °C give F_MID_HZ, BAND_STEP,
-KV_HZ_PER_V and the two temperature ratios, by a least-squares fit of the bias and ring equations
-above. A single replacement shifted by ±10 ps gives BETA, and replacements at zero detector error give
-OFFSET_PS. The window lead and lag, the detector's reset pulse and window, the pump's current and
-mismatch across the VCTRL window and the comparator thresholds are read from their own measurements.
-Until that testbench exists, only the typical values named in the table come from runs, and every
-other value is a plan value.
+The tuning curves at −40, 25 and 125 °C give F_MID_HZ, BAND_STEP, KV_HZ_PER_V and the two temperature
+ratios (Blocks testbench, Tuning curves). Single replacements shifted by ±10 ps give BETA and OFFSET_PS. The window
+lead and lag, the detector's reset pulse, the pump's current and mismatch across the VCTRL window and
+the comparator thresholds are read from their own runs. The model takes GEAR as the factor on both Icp
+and R; the filter's R2 is sized for 25, so the model's MDLL-mode R is 7 % above the circuit's at tt.
 
 Loop analysis
 -------------
@@ -254,48 +250,8 @@ their damping, the periods for a 10 ps error to settle within 1 ps and the peak 
 ring's own period are printed. The ramp moves 16·T0 by the whole temperature swing of F_COLD_RATIO and
 F_HOT_RATIO in 200 µs.
 
-The figures below are from ``python3 model/loop.py tests/cases/model_<corner>.svh`` on this release.
-They are model figures on the parameter sets above, so at ss and ff they rest on plan values only.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt_0v70_25c
-     - ss_0v665_125c
-     - ff_0v735_m40c
-   * - PLL-mode closed-loop bandwidth, highest over the spread
-     - 7.50 MHz
-     - 5.79 MHz
-     - 9.62 MHz
-   * - PLL-mode closed-loop bandwidth, lowest over the spread
-     - 2.22 MHz
-     - 1.83 MHz
-     - 2.68 MHz
-   * - PLL-mode phase margin, worst over the spread
-     - 71.1°
-     - 68.7°
-     - 68.2°
-   * - MDLL-mode p and g
-     - 0.092, 0.0155
-     - 0.075, 0.0126
-     - 0.113, 0.0190
-   * - MDLL-mode slowest pole
-     - 0.925
-     - 0.938
-     - 0.912
-   * - MDLL-mode damping
-     - 1
-     - 1
-     - 1
-   * - 10 ps step settled within 1 ps
-     - 21 periods
-     - 22 periods
-     - 20 periods
-   * - ramp lag
-     - 0.77 ps
-     - 0.96 ps
-     - 0.62 ps
+The figures are printed by the blocks testbench at each corner, and the same figures come from
+``python3 model/loop.py tests/cases/model_<corner>.svh`` (Loop filter and MDLL-mode gear, Loop figures, tabulates them).
 
 Temperature ramp
 ----------------
@@ -305,12 +261,13 @@ the code that puts the ring at −40 °C on 16·fref at VMID, so that the search
 drift tracking with fine steps 32 periods apart. Once LOCK is high it waits 200 periods, then ramps
 the die from −40 to 125 °C in 200 µs and back in 200 µs, moving the temperature once a period. It
 prints the slips counted during the ramp, the band steps (changes of BAND[9:4]), the peak \|e\|, the
-losses of LOCK and LOCK at the end. A run that does not lock within 20 000 periods stops with an error.
+losses of LOCK and LOCK at the end. A run that does not lock within 20 000 periods prints
+``ramp_start_locked = 0`` and none of the ramp's figures, so the rows that read them are not measured.
 ``python3 model/ramp.py PARAMETERS FOLDER`` builds and runs it, prints the figures and fails on any
 build or run error or a missing figure.
 
-The figures below are from ``python3 model/ramp.py tests/cases/model_<corner>.svh FOLDER`` on this
-release, with the logic as committed beside it (model, plan values as above).
+The figures below are from the blocks testbench's run at each corner (model on the measured parameter
+sets above).
 
 .. list-table::
    :header-rows: 1
@@ -324,17 +281,20 @@ release, with the logic as committed beside it (model, plan values as above).
      - 0
      - 0
    * - ramp_band_steps
-     - 23
-     - 23
-     - 20
+     - 7
+     - 1
+     - 8
    * - ramp_peak_error_ps
-     - 9.84
-     - 12.22
-     - 8.33
+     - 18.27
+     - 10.20
+     - 15.28
    * - losses of LOCK during the ramp
      - 0
      - 0
      - 0
+
+Before the window comparator's ladder moved, the ramp at ss lost lock once: VCTRL stopped at the pump's
+limit above the low threshold (design note: Window comparator below the pump's range).
 
 Limits of the model
 -------------------

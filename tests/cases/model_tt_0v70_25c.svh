@@ -1,39 +1,28 @@
-// reference and supply
-localparam real FREF_HZ = 250e6;          // settle bench, tt 0.70 V 25 C, clean-clone CI run of commit 208e973
-localparam real VDD_V = 0.70;             // corner supply
-localparam real VMID_V = 0.35;            // schematic: bias ladder of 50 kohm and 50 kohm, not measured
-
-// ring and band code
-// BAND_MID is code 113 of the bias's 8-bit code with two fine bits placed below it, which the bias does not take yet
-localparam real BAND_MID = 452.0;         // settle bench, same run: band code 113 picked from the ring alone
-localparam real F_MID_HZ = 4.0008e9;      // settle bench, same run: 4.000 GHz at the PLL-mode lock point (0.3487 V), moved to VMID with KV
-localparam real BAND_STEP = 0.000716;     // tuning bench at tt: 3.44 GHz at code 72 and 0.2 V, 4.32 GHz at code 136 and 0.5 V, 0.286 % a code with KV taken out, a quarter of it a fine LSB
-localparam real KV_HZ_PER_V = 0.6277e9;   // settle bench, same run: Kv at the PLL-mode lock point
-localparam real F_COLD_RATIO = 1.063;     // plan value, not measured: kit inverter ring at ss and ff, -40 C over 25 C
-localparam real F_HOT_RATIO = 0.917;      // plan value, not measured: kit inverter ring at ss and ff, 125 C over 25 C
-
-// replacement
-localparam real BETA = 0.19;              // a scratch run outside the project's benches, not measured by a project bench yet
-localparam real OFFSET_PS = 1.46;         // settle bench, same run: static offset of the replaced edge against the natural one at the mux
-localparam real WINDOW_LEAD_PS = 35.4;    // settle bench, same run: SEL rise before the natural edge at A
-localparam real WINDOW_LAG_PS = 73.4;     // settle bench, same run: SEL fall after the natural edge at A
-
-// detector and pump
-localparam real RESET_PULSE_PS = 40.0;    // plan value, not measured
-localparam real INWIN_PS = 12.0;          // plan value, not measured
-localparam real ICP_A = 10e-6;            // schematic: pump current from IREF, not measured on its own bench
-localparam real ICP_MISMATCH = 0.02;      // plan value, not measured
-localparam real GEAR = 25.0;              // plan value: the schematic has no gear yet
-
-// loop filter, plan values: the schematic's lf is still 10 kohm, 200 fF and 20 fF
-localparam real R_OHM = 50e3;
-localparam real C1_F = 10e-12;
-localparam real C2_F = 100e-15;
-localparam real RSPREAD = 1.0;           // the corner's rspread
-localparam real CSPREAD = 1.0;           // the corner's cspread
-
-// vcwin and VCTRL range
-localparam real VC_HIGH_V = 0.4697;       // schematic: vcwin ladder at 0.671 VDD, comparator offset not included
-localparam real VC_LOW_V = 0.2303;        // schematic: vcwin ladder at 0.329 VDD, comparator offset not included
-localparam real VCTRL_MIN_V = 0.15;       // plan value, not measured: the pump's compliance
-localparam real VCTRL_MAX_V = 0.55;       // plan value, not measured: the pump's compliance
+// written by bench/blocks.py in its run at tt_0v70_25c on the schematic (make blocks CORNER=tt_0v70_25c), copied for the logic testbench
+localparam real FREF_HZ = 2.5e+08;  // blocks bench, tt_0v70_25c, reference of the run
+localparam real VDD_V = 0.7;  // blocks bench, tt_0v70_25c, corner supply
+localparam real VMID_V = 0.35;  // blocks bench, tt_0v70_25c, bias ladder at 25 C
+localparam real F_MID_HZ = 4.00494e+09;  // blocks bench, tt_0v70_25c, ring runs at VMID +-20 mV, 25 C
+localparam real BAND_MID = 456;  // blocks bench, tt_0v70_25c, code nearest 16*fref at VMID, 25 C
+localparam real BAND_STEP = 0.000646455;  // blocks bench, tt_0v70_25c, DC finger currents through the ring's measured f(I), 25 C
+localparam real KV_HZ_PER_V = 6.22619e+08;  // blocks bench, tt_0v70_25c, ring runs at VMID +-20 mV, 25 C
+localparam real F_COLD_RATIO = 0.981266;  // blocks bench, tt_0v70_25c, ring runs at BAND_MID and VMID, -40 C over 25 C
+localparam real F_HOT_RATIO = 1.02755;  // blocks bench, tt_0v70_25c, ring runs at BAND_MID and VMID, 125 C over 25 C
+localparam real BETA = 0.169732;  // blocks bench, tt_0v70_25c, single replacements at +-10 ps, 25 C
+localparam real OFFSET_PS = 2.79019;  // blocks bench, tt_0v70_25c, the same replacements at zero detector error, 25 C
+localparam real WINDOW_LEAD_PS = 29.3032;  // blocks bench, tt_0v70_25c, least over -40, 25 and 125 C
+localparam real WINDOW_LAG_PS = 68.53;  // blocks bench, tt_0v70_25c, least over -40, 25 and 125 C
+localparam real ICP_A = 6.00039e-06;  // blocks bench, tt_0v70_25c, pump DC sweep at VMID, 25 C
+localparam real ICP_MISMATCH = 0.306538;  // blocks bench, tt_0v70_25c, pump DC sweep, worst across the vcwin window, 25 C
+localparam real GEAR = 23.3999;  // blocks bench, tt_0v70_25c, pump DC sweep
+localparam real R_OHM = 72000;  // blocks bench, tt_0v70_25c, lf R1, nominal
+localparam real C1_F = 6.5e-12;  // blocks bench, tt_0v70_25c, lf C1, nominal
+localparam real C2_F = 5e-14;  // blocks bench, tt_0v70_25c, lf C2, nominal
+localparam real RSPREAD = 1;  // blocks bench, tt_0v70_25c, the corner's rspread
+localparam real CSPREAD = 1;  // blocks bench, tt_0v70_25c, the corner's cspread
+localparam real RESET_PULSE_PS = 22.2391;  // blocks bench, tt_0v70_25c, shortest UP or DN pulse in the replacement runs, 25 C
+localparam real INWIN_PS = 12;  // plan value, not measured
+localparam real VC_HIGH_V = 0.469737;  // blocks bench, tt_0v70_25c, vcwin ladder tap at its operating point, 25 C
+localparam real VC_LOW_V = 0.274013;  // blocks bench, tt_0v70_25c, vcwin ladder tap at its operating point, 25 C
+localparam real VCTRL_MIN_V = 0.225;  // blocks bench, tt_0v70_25c, pump currents within 10 % of VMID's, 25 C
+localparam real VCTRL_MAX_V = 0.58;  // blocks bench, tt_0v70_25c, pump currents within 10 % of VMID's, 25 C
