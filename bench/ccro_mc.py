@@ -155,9 +155,21 @@ wrdata {name}.txt {vectors}"""
 
 
 def bias_point(env, code, control, ring):
-    """The bias operating point without the idle blocks' nodes."""
-    points = deck.bias_start(env, code, control, ring).split()
-    return " ".join(point for point in points if not re.match(r"v\(xmdll\.x(pump|window)\.", point))
+    """The bias operating point without the idle blocks' nodes, inner or top-level (such as REPL_ENB)."""
+    nets = set()
+    for line in level_texts()["mdll"].replace("\n+", " ").splitlines():
+        words = line.split()
+        if words and (words[0][0].lower() in "xc" or words[0].lower() == ".subckt"):
+            nets.update(word.lower() for word in words[1:])
+    kept = []
+    for point in deck.bias_start(env, code, control, ring).split():
+        if re.match(r"v\(xmdll\.x(pump|window)\.", point):
+            continue
+        top = re.match(r"v\(xmdll\.([^.)]+)\)", point)
+        if top and top.group(1).lower() not in nets:
+            continue
+        kept.append(point)
+    return " ".join(kept)
 
 
 def free_running(env, code, control, start):
