@@ -38,6 +38,26 @@ CELL = [
     ("mux_delay_diff_ps", "repmux against dcell delay", "ps"),
 ]
 
+BLOCKS = [
+    ("ccro_low_ghz", "lowest band frequency, worst of −40, 25 and 125 °C", "GHz"),
+    ("ccro_high_ghz", "highest band frequency, worst of −40, 25 and 125 °C", "GHz"),
+    ("ccro_overlap_pct", "worst adjacent-band overlap", "%"),
+    ("kv_ghz_per_v", "Kv at 16·fref, 25 °C", "GHz/V"),
+    ("beta", "β, share of a replacement kept by the array", ""),
+    ("offset_ps", "offset o of a single replacement", "ps"),
+    ("detector_skew_ps", "detector-input skew, (DIV − A) less (REFD − B)", "ps"),
+    ("cycle_stretch_ps", "largest ring cycle stretch, REF running, replacement off", "ps"),
+    ("icp_ua", "Icp at VMID, PLL mode", "µA"),
+    ("pump_gear", "pump current, MDLL mode over PLL mode", ""),
+    ("loop_bw_low_mhz", "PLL-mode closed-loop bandwidth, least over the spread (model)", "MHz"),
+    ("loop_bw_mhz", "PLL-mode closed-loop bandwidth, most over the spread (model)", "MHz"),
+    ("loop_pm_deg", "PLL-mode phase margin, least over the spread (model)", "°"),
+    ("mdll_step_periods", "MDLL-mode periods for 10 ps to settle within 1 ps (model)", ""),
+    ("ramp_cycle_slips", "cycle slips in the temperature ramp (model)", ""),
+    ("ramp_band_steps", "band steps in the temperature ramp (model)", ""),
+    ("cpu_minutes", "CPU time of the testbench", "min"),
+]
+
 
 def printed(path):
     if not path.exists():
@@ -64,13 +84,19 @@ def main():
             if name not in cell:
                 sys.exit(f"results: the cell run at {corner} printed no {name}")
             rows.append(f"| {text} | {float(cell[name]):.3g} | {unit} | cell, {corner} |")
+    for corner in CORNERS:
+        blocks = printed(find("blocks", corner) / "command.log")
+        for name, text, unit in BLOCKS:
+            if name not in blocks:
+                sys.exit(f"results: the blocks run at {corner} printed no {name}")
+            rows.append(f"| {text} | {blocks[name]} | {unit} | blocks, {corner} |")
     table = "\n".join(rows)
     text = README.read_text()
     if BEGIN not in text or END not in text:
         sys.exit("results: the README has no results markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    README.write_text(f"{head}{BEGIN}\n\nAll from the schematic, in the sign-off run of `make test`.\n\n{table}\n\n{END}{tail}")
+    README.write_text(f"{head}{BEGIN}\n\nAll from the schematic, in the sign-off run of `make test`; rows marked (model) are the real-number model's, fitted to the blocks testbench's measurements at that corner.\n\n{table}\n\n{END}{tail}")
 
 
 if __name__ == "__main__":

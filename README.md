@@ -14,7 +14,7 @@ N4 (repmux A input) ─► restorer ─► hold gate, enabled by the window W �
 N0, N9 ─► tapbuf ─► TAPE, TAPL ─► selcnt ÷16 ─► W, and SEL gated by REPL_EN ─► repmux         │ UP, DN
                                                                                               ▼
                       VC_HI, VC_LO ◄── vcwin ◄── VCTRL, with lf (R, C1, C2) ◄──────────────── cp
-                                                   │
+                                                   │        REPL_EN gear: Icp ×24, R ÷25 ─┘
 IREF ─► bias (V-to-I, 8-bit band fingers) ◄────────┘
           └─► VR ─► ccro 3×5 (ring 1 through repmux, rings 2 and 3 through idle muxes) ─► tapbuf ×15 ─► PH[14:0]
                └─► refrail ─► VREF (REF stage, repmux B stack, restorers)
@@ -25,8 +25,11 @@ Nothing that switches at the reference frequency draws from VR: the REF stage, t
 detector's two restorers run on VREF, which the regulator `refrail` holds at VR's level. Level-restoring
 tap buffers bring the ring's swing to VDD for the phase outputs and the select counter. With REPL_EN low
 the mux stays on A and the loop is a charge-pump PLL, which is how it acquires; with REPL_EN high each
-counted window passes a reference edge. The band code, CP_EN, VC_PRE, DIV_EN and REPL_EN come from the
-testbench in this release; the control logic (`wavrix_ctrl`) follows.
+counted window passes a reference edge, and the pump and filter shift to a gear of 24 times the current
+and a 25th of the resistance. The control logic `wavrix_ctrl` (`rtl/`) sequences the band search, the
+switch to MDLL mode, lock and drift tracking; it is simulated around a real-number model of the loop
+(`model/`) and in a short mixed-signal deck, while the transistor testbenches drive the top's control
+pins from sources.
 
 ## Results
 
@@ -69,22 +72,25 @@ All from the schematic, in the sign-off run of `make test`.
 
 <!-- end of results -->
 
-The settle testbench holds lock at the typical corner, the row of the specification for lock at tt. It
-starts at the switch to MDLL mode from the PLL-mode lock point, which it measures in the loop deck itself,
-with the first reference edge 10 ps after the natural one. Its runs so far are in
-`doc/failures/settle_attempts.rst`. The same loop on behavioural blocks (`make behavioural`) locks in 15
-periods.
+The settle testbench is the specification's lock row at the typical corner. It starts at the switch to
+MDLL mode from the PLL-mode lock point, which it measures in the loop deck itself, with the first
+reference edge 10 ps after the natural one. The blocks testbench measures the ring, the pump, the
+window and the injection in transistors at each corner and at −40, 25 and 125 °C, fits the model to
+them and runs the model's loop analysis and temperature ramp. The same loop on behavioural blocks
+(`make behavioural`) locks in 15 periods.
 
 Every figure is from the schematic (xschem leaf cells and hand-written SPICE above them, with estimated
-wire loads), not from an extracted layout. Rows of the specification that are not met yet stand in
-`signoff/pending` with their reasons. The datasheet is `doc/datasheet.rst`, and the design review's table
-is `doc/design_review.rst`.
+wire loads), not from an extracted layout. Rows of the specification that are not met yet, and parts
+not built yet, stand in `signoff/pending` with their reasons. The datasheet is `doc/datasheet.rst`, the
+design review's table is `doc/design_review.rst`, and `doc/failures/` keeps a note on each design
+failure.
 
 ## Use
 
-The project needs ngspice 45, xschem, the ASAP7 kit under `$PDK_ROOT`, make, patch, Python 3 with numpy,
-matplotlib and pytest, and `signoff`, the sign-off command of this workplace. `.ci/setup` installs make and
-patch with apt, which needs root, and the Python packages with pip. Only a `signoff run` whose last line is
+The project needs ngspice 45 (with d_cosim), xschem, Verilator 5, Icarus Verilog, the ASAP7 kit under
+`$PDK_ROOT`, make, patch, Python 3 with numpy, matplotlib and pytest, and `signoff`, the sign-off command
+of this workplace. `.ci/setup` installs make and patch with apt, which needs root, and the Python
+packages with pip, and stops if one of the others is missing. Only a `signoff run` whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 The main job, the whole transistor loop settling into lock at the typical corner at 250 MHz:
@@ -101,11 +107,18 @@ The tests (measurement code, then the whole sign-off run, then the pending list)
 |---|---|
 | `make settle` | the settle testbench at the typical corner |
 | `make cell` | the delay cell testbench at the typical corner |
+| `make blocks` | the blocks testbench, with the model's loop analysis and ramp, at the typical corner |
+| `make ccro-mc` | the ring's phase spacing over 30 mismatch seeds at the slow corner |
+| `make views` | the ring's unit and merged views at every corner (recorded in `doc/failures/phase_spacing.rst`) |
+| `make cosim-smoke` | the control logic in d_cosim from reset, at the typical corner |
 | `make step-check` | the settle testbench with its time step halved |
 | `make tuning` | the CCRO tuning curves at the typical corner, and their plot |
 | `make behavioural` | the loop on behavioural blocks at 250 MHz |
 | `make plots` | the settle plot in `doc/` from the last sign-off run |
 | `make results` | the results table above from the last sign-off run |
+
+The settle, cell, blocks and tuning targets take another corner as, for example,
+`make blocks CORNER=ss_0v665_125c`, with the corner names of `signoff/wavrix.limits.toml`.
 
 ## Layout of the repository
 
@@ -113,7 +126,9 @@ The tests (measurement code, then the whole sign-off run, then the pending list)
 |---|---|
 | `xschem/` | leaf cells, their symbols and `xschemrc` |
 | `spice/` | the hand-written levels, one block a file, and behavioural views of the oscillator and divider |
-| `bench/` | the cell deck, the settle script, the measurement code and the behavioural loop |
+| `rtl/` | the control logic in synthesisable SystemVerilog |
+| `model/` | the real-number model of the loop, its loop analysis and its temperature ramp |
+| `bench/` | the testbench scripts and decks, the measurement code, the logic testbench and the d_cosim decks |
 | `signoff/` | the locked limits, the configuration, the pending list and the wire-load files |
 | `doc/` | datasheet, design review, notes on design failures and plots |
 | `tests/` | tests of the measurement code, their inputs, and deliberate test bugs |
