@@ -21,7 +21,7 @@ and starts at the switch to MDLL mode, and the reference path no longer touches 
      - 16 cycles in every period, but the replacement clipped at −21 ps and e(k) rang with a period
        of about 40 reference cycles, reaching 56 ps
    * - 3
-     - early tap N0 (window lead 34 ps), band pick on a settled ring, loop released after 6 ns
+     - early tap N0 (window lead 31.92 ps), band pick on a settled ring, loop released after 6 ns
      - 16 cycles in every period, e(k) from −10 ps to +66 ps and back to −40 ps, still ringing after
        40 periods, lock_held = 0
    * - 4
