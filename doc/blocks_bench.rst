@@ -261,7 +261,7 @@ Each column is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME
 Open points
 -----------
 
-The testbench takes 9.6 to 10.4 CPU minutes a corner in the runs above and 11.1 to 12.8 in the sign-off
+The testbench takes 9.9 to 10.4 CPU minutes a corner in the runs above and 11.1 to 12.8 in the sign-off
 run of ``make test`` on a clean clone, against 10 in the plan's verification table. Most of it is the
 timing runs at 1.25 ps on the whole top and the ring runs.
 
