@@ -110,6 +110,9 @@ def window(env, code, preset, ring):
     opened = measure.crossings(data["time"], data[f"v({SELECT})"], vdd / 2, "rise")
     closed = measure.crossings(data["time"], data[f"v({SELECT_BAR})"], vdd / 2, "rise")
     natural = measure.crossings(data["time"], data[f"v({NATURAL})"], middle(data, data["time"] > START), "rise")
+
+    # a start from rest can leave a short SEL glitch before the counter is released, which is no window
+    opened = opened[opened > START]
     if not len(opened):
         raise deck.BenchError("the select counter opened no window")
     closed = closed[closed > opened[0]]
