@@ -261,8 +261,8 @@ Each column is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME
 Open points
 -----------
 
-The testbench takes 9.9 to 10.4 CPU minutes a corner in the runs above and 11.1 to 12.8 in the sign-off
-run of ``make test`` on a clean clone, against 10 in the plan's verification table. Most of it is the
+The testbench takes 9.9 to 10.4 CPU minutes a corner in the runs above and 9.5 to 12.8 in the two sign-off
+runs of ``make test`` on a clean clone, against 10 in the plan's verification table. Most of it is the
 timing runs at 1.25 ps on the whole top and the ring runs.
 
 β is 0.14 to 0.17 at the three corners, half of the plan's 1/3, and the loop design takes the measured

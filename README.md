@@ -59,7 +59,7 @@ All from the schematic, in the sign-off run of `make test`; rows marked (model) 
 | ring 1 output edges per reference period, most (32 expected) | 32 |  | settle, tt 0.70 V 25 °C, 250 MHz |
 | worst half-cycle error outside the replaced cycle | 3.579 | ps | settle, tt 0.70 V 25 °C, 250 MHz |
 | FinFETs in the loop deck | 449 |  | settle, tt 0.70 V 25 °C, 250 MHz |
-| CPU time of the testbench | 26.20 | min | settle, tt 0.70 V 25 °C, 250 MHz |
+| CPU time of the testbench | 27.57 | min | settle, tt 0.70 V 25 °C, 250 MHz |
 | worst error of η against 1 + Wc·Lm/(2·Wm·Lc) | 10.3 | % | cell, tt_0v70_25c |
 | width ratios measured | 4 |  | cell, tt_0v70_25c |
 | repmux against dcell delay | 2.62 | ps | cell, tt_0v70_25c |
@@ -85,7 +85,7 @@ All from the schematic, in the sign-off run of `make test`; rows marked (model) 
 | MDLL-mode periods for 10 ps to settle within 1 ps (model) | 24 |  | blocks, tt_0v70_25c |
 | cycle slips in the temperature ramp (model) | 0 |  | blocks, tt_0v70_25c |
 | band steps in the temperature ramp (model) | 7 |  | blocks, tt_0v70_25c |
-| CPU time of the testbench | 11.45 | min | blocks, tt_0v70_25c |
+| CPU time of the testbench | 9.48 | min | blocks, tt_0v70_25c |
 | lowest band frequency, worst of −40, 25 and 125 °C | 2.6607 | GHz | blocks, ss_0v665_125c |
 | highest band frequency, worst of −40, 25 and 125 °C | 4.9151 | GHz | blocks, ss_0v665_125c |
 | worst adjacent-band overlap | 56.56 | % | blocks, ss_0v665_125c |
@@ -102,7 +102,7 @@ All from the schematic, in the sign-off run of `make test`; rows marked (model) 
 | MDLL-mode periods for 10 ps to settle within 1 ps (model) | 29 |  | blocks, ss_0v665_125c |
 | cycle slips in the temperature ramp (model) | 0 |  | blocks, ss_0v665_125c |
 | band steps in the temperature ramp (model) | 1 |  | blocks, ss_0v665_125c |
-| CPU time of the testbench | 11.06 | min | blocks, ss_0v665_125c |
+| CPU time of the testbench | 9.48 | min | blocks, ss_0v665_125c |
 | lowest band frequency, worst of −40, 25 and 125 °C | 2.7852 | GHz | blocks, ff_0v735_m40c |
 | highest band frequency, worst of −40, 25 and 125 °C | 5.4768 | GHz | blocks, ff_0v735_m40c |
 | worst adjacent-band overlap | 66.41 | % | blocks, ff_0v735_m40c |
@@ -119,13 +119,14 @@ All from the schematic, in the sign-off run of `make test`; rows marked (model) 
 | MDLL-mode periods for 10 ps to settle within 1 ps (model) | 24 |  | blocks, ff_0v735_m40c |
 | cycle slips in the temperature ramp (model) | 0 |  | blocks, ff_0v735_m40c |
 | band steps in the temperature ramp (model) | 8 |  | blocks, ff_0v735_m40c |
-| CPU time of the testbench | 12.75 | min | blocks, ff_0v735_m40c |
+| CPU time of the testbench | 10.50 | min | blocks, ff_0v735_m40c |
 
 <!-- end of results -->
 
 The settle testbench is the specification's lock row at the typical corner. It starts at the switch to
 MDLL mode from the PLL-mode lock point, which it measures in the loop deck itself, with the first
-reference edge 10 ps after the natural one. The blocks testbench measures the ring, the pump, the
+reference edge 10 ps after the natural one; its runs at the slow and fast corners are recorded in
+`doc/settle_corners.rst`. The blocks testbench measures the ring, the pump, the
 window and the injection in transistors at each corner and at −40, 25 and 125 °C, fits the model to
 them and runs the model's loop analysis and temperature ramp. The same loop on behavioural blocks
 (`make behavioural`) locks in 15 periods.
