@@ -166,7 +166,7 @@ class Bench:
         time axis are moved by PREROLL while the ring and VR settle.
         """
         starts = [("klu gminsteps=0", 0.0), ("klu", 0.0), ("klu", PREROLL)]
-        gear = any(time <= 0 and level for time, level in controls.get("repl_en", []))
+        gear = deck.geared_from_start(controls)
         if env["temperature"] in self.at_rest:
             starts = starts[-1:]
         for options, offset in starts:

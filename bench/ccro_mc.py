@@ -121,20 +121,27 @@ def level_texts():
     return levels
 
 
-def without_idle(text):
-    """The mdll without its idle blocks and without the wire loads of nets that only they touched."""
-    kept, dropped, nets = [], set(), set()
+def idle_nets(text):
+    """Nets of the mdll that only its idle blocks touch."""
+    dropped, nets = set(), set()
     for line in text.splitlines():
         words = line.split()
         if words and words[0][0].lower() == "x":
-            if words[-1].lower() in IDLE:
-                dropped.update(word.lower() for word in words[1:-1])
-                continue
-            nets.update(word.lower() for word in words[1:-1])
-        kept.append(line)
-    alone = dropped - nets
-    lines = [line for line in kept
-             if not (line[:1].lower() == "c" and len(line.split()) > 2 and line.split()[1].lower() in alone)]
+            (dropped if words[-1].lower() in IDLE else nets).update(word.lower() for word in words[1:-1])
+    return dropped - nets
+
+
+def without_idle(text):
+    """The mdll without its idle blocks and without the wire loads of nets that only they touched."""
+    alone = idle_nets(text)
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0].lower() == "x" and words[-1].lower() in IDLE:
+            continue
+        if words[:1] and words[0][0].lower() == "c" and len(words) > 2 and words[1].lower() in alone:
+            continue
+        lines.append(line)
     return "\n".join(lines)
 
 
@@ -156,17 +163,11 @@ wrdata {name}.txt {vectors}"""
 
 def bias_point(env, code, control, ring):
     """The bias operating point without the idle blocks' nodes, inner or top-level (such as REPL_ENB)."""
-    nets = set()
-    for line in level_texts()["mdll"].replace("\n+", " ").splitlines():
-        words = line.split()
-        if words and (words[0][0].lower() in "xc" or words[0].lower() == ".subckt"):
-            nets.update(word.lower() for word in words[1:])
+    alone = idle_nets((ROOT / "spice" / "mdll.spice").read_text())
     kept = []
     for point in deck.bias_start(env, code, control, ring).split():
-        if re.match(r"v\(xmdll\.x(pump|window)\.", point):
-            continue
         top = re.match(r"v\(xmdll\.([^.)]+)\)", point)
-        if top and top.group(1).lower() not in nets:
+        if re.match(r"v\(xmdll\.x(pump|window)\.", point) or (top and top.group(1).lower() in alone):
             continue
         kept.append(point)
     return " ".join(kept)

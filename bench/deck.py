@@ -322,10 +322,15 @@ def ring_frequency(env, code, control, ring):
     return 1 / numpy.mean(periods), float(data[f"v({RING_SUPPLY})"][-1])
 
 
+def geared_from_start(controls):
+    """True when REPL_EN is high from the start, so that the pump's gear is on in the starting point."""
+    return any(time <= 0 and level for time, level in controls.get("repl_en", []))
+
+
 def loop_deck(env, code, preset, ring, reference, controls, stop, saves, name, title):
     """The whole loop from a preset control voltage, with the filter's zero at the same voltage."""
     body = top(env, code, reference, controls)
-    gear = any(time <= 0 and level for time, level in controls.get("repl_en", []))
+    gear = geared_from_start(controls)
     filter_start = f"v({CONTROL})={preset:.5f} v({FILTER_ZERO})={preset:.5f} v({FILTER_GEAR})={preset:.5f}"
     body += f"\n.ic {filter_start} {ring_start(ring)} {bias_start(env, code, preset, ring, gear)}"
     return deck(env, body, transient(stop, env["step"], " ".join(saves), name), title)

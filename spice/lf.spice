@@ -9,7 +9,7 @@ C2 VCTRL VSS {50f*cspread}
 
 * mdll gear, 72k in parallel with 3.0k gives R/25 to match the pump's 25-fold current
 * The switch is sized for about 340 ohm at tt and mid VCTRL (0.23 to 0.69 kohm over the corners and
-* the VCTRL window), so its spread moves the gear's R by less than 12 %. R2 is 3.0k less that 340 ohm.
+* the VCTRL window), so its spread moves the gear's R by less than 12 %. R2 is 3.0k less the switch's 340 ohm.
 N1 VCTRL REPL_EN GEAR VSS nmos_slvt l=20n nfin=16
 N2 VCTRL REPL_ENB GEAR VDD pmos_slvt l=20n nfin=16
 R2 GEAR ZERO {2.66k*rspread}
