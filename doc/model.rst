@@ -296,6 +296,133 @@ sets above).
 Before the window comparator's ladder moved, the ramp at ss lost lock once: VCTRL stopped at the pump's
 limit above the low threshold (design note: Window comparator below the pump's range).
 
+Reference step
+--------------
+
+``model/benches/step.sv`` locks ``wavrix_ctrl`` with the model as the ramp does, on the manual band
+that puts the ring on 16·fref at VMID at the die temperature, with drift tracking on. The temperature
+stays at the value of ``+temperature_c`` (25 °C by default; each corner is run at its own). Once LOCK is
+high it waits 400 periods, so that e(k) has settled, reads e(k) for four periods, and in the first half
+of the last of them sets ``reference_shift_ps`` to ``+step_ps`` (10 ps by default), so that the next
+reference edge is the first one moved. It then reads e(k) for ``+periods`` periods (40 by default),
+each 1 ps after the rising edge, once the ring has written it, and fails with an error if the edge of
+period 0 is not Tref + step after the one before. It prints one line a period, ``step_error_ps_<k>``
+with k = 0 the first period whose reference edge has moved and ``step_error_ps_m1`` to
+``step_error_ps_m4`` the four before, then the changes of BAND, the slips and the losses of LOCK over
+those periods and LOCK at the end. A run that has no LOCK at the step prints ``step_start_locked = 0``
+and no e(k).
+
+``python3 model/step.py PARAMETERS FOLDER [--temperature C] [--step-ps 10] [--periods 40]`` builds
+and runs it, and fails on any build or run error and on a missing, repeated or garbled line. From Python,
+``step.step(parameter_file, folder, temperature, step_ps, periods)`` returns the errors as
+{k: e(k)} and the lock flag, and ``step.build`` with ``step.run`` runs one build at several
+temperatures or steps. ``step.loop_step`` gives ``loop.py``'s ``mdll_response`` to the same step with the
+gains that the model has at that temperature and error.
+
+A later reference (positive step) makes the ring early by the whole step in period 0. After that,
+replacement and the geared pump bring e back at the rate of the MDLL-mode poles, with an overshoot of
+about 1 to 2 ps for a 10 ps step, and the slow pole returns it to its value before the step. The error
+before the step is not zero: with the pump's up current ICP_MISMATCH above its down current, the reset
+pulse leaves net charge that only a longer DN pulse cancels, so e settles at
+−RESET_PULSE_PS·ICP_MISMATCH/(1 − ICP_MISMATCH/2). A change of e then moves only the DN pulse, so the
+pump current that closes the loop is ICP_A·GEAR·(1 − ICP_MISMATCH/2), while Kv is KV_HZ_PER_V times the
+ring's temperature scale and R and C carry the corner's spread. ``loop.py``'s ``mdll_response`` with
+those gains (``step.loop_step``) gives e(k) − e(−1) to within 0.003 ps of the model over the 40 periods
+at every corner. With the gains that ``loop.py`` takes from the parameter file (ICP_A, KV_HZ_PER_V and
+the nominal R and C) the recovery is 0.3 to 0.5 ps faster: 0.30 ps at most at tt, 0.41 ps at ss and
+0.48 ps at ff. On the known-answer set, with no mismatch and no offset, e sits at zero before the step and
+the model is ``mdll_response`` as ``loop.py`` computes it, to 0.001 ps. A step that takes e through
+zero changes the pump's side, and the response is then no longer one linear recursion: −10 ps at tt
+returns 7.58 ps a period after the step, where +10 ps returns 7.63 ps.
+
+The figures below are from the model on the parameter files named, each at its corner's temperature,
+with a 10 ps step (``python3 model/step.py tests/cases/model_<corner>.svh FOLDER --temperature C``).
+The rows of k give e(k) − e(−1) in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_0v70_25c, 25 °C
+     - ss_0v665_125c, 125 °C
+     - ff_0v735_m40c, −40 °C
+   * - periods to LOCK
+     - 227
+     - 240
+     - 195
+   * - e(−1), ps
+     - −8.051
+     - −10.035
+     - −6.272
+   * - k = 0
+     - −10.000
+     - −10.000
+     - −10.000
+   * - k = 1
+     - −7.629
+     - −7.917
+     - −7.740
+   * - k = 2
+     - −5.708
+     - −6.195
+     - −5.816
+   * - k = 3
+     - −4.156
+     - −4.773
+     - −4.190
+   * - k = 5
+     - −1.907
+     - −2.638
+     - −1.704
+   * - k = 10
+     - 0.680
+     - 0.082
+     - 1.349
+   * - k = 15
+     - 1.280
+     - 0.958
+     - 1.921
+   * - k = 20
+     - 1.221
+     - 1.127
+     - 1.563
+   * - k = 30
+     - 0.751
+     - 0.891
+     - 0.563
+   * - k = 39
+     - 0.427
+     - 0.618
+     - 0.123
+   * - first k with e(k) ≥ e(−1)
+     - 8
+     - 10
+     - 8
+   * - overshoot, ps (at k)
+     - 1.298 (16)
+     - 1.127 (20)
+     - 1.921 (15)
+   * - periods until within 1 ps of e(−1)
+     - 25
+     - 27
+     - 26
+   * - largest difference from ``step.loop_step``, ps
+     - 0.0012
+     - 0.0021
+     - 0.0005
+   * - largest difference from ``mdll_response`` with the file's gains, ps (at k)
+     - 0.30 (5)
+     - 0.41 (13)
+     - 0.48 (3)
+   * - band changes, slips, losses of LOCK
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+
+At ss the error before the step is already 10 ps, and the step takes it to 20 ps, outside INWIN for
+six periods (four at tt, three at ff); the loss count rises and falls again well short of M, and LOCK
+holds.
+
 Limits of the model
 -------------------
 

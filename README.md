@@ -179,7 +179,7 @@ The settle, cell, blocks and tuning targets take another corner as, for example,
 | `xschem/` | leaf cells, their symbols and `xschemrc` |
 | `spice/` | the hand-written levels, one block a file, and behavioural views of the oscillator and divider |
 | `rtl/` | the control logic in synthesisable SystemVerilog |
-| `model/` | the real-number model of the loop, its loop analysis and its temperature ramp |
+| `model/` | the real-number model of the loop, its loop analysis, its temperature ramp and its reference step |
 | `bench/` | the testbench scripts and decks, the measurement code, the logic testbench and the d_cosim decks |
 | `signoff/` | the locked limits, the configuration, the pending list and the wire-load files |
 | `doc/` | datasheet, design review, notes on design failures and plots |
