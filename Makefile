@@ -3,7 +3,7 @@ CORNER := tt_0v70_25c
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test measure-test signoff settle cell blocks ccro-mc views step-check behavioural tuning plots results cosim-smoke clean
+.PHONY: all netlists test measure-test signoff settle cell blocks ccro-mc views step-check behavioural tuning plots results cosim-smoke crossings clean
 
 all: netlists
 
@@ -62,6 +62,12 @@ plots:
 
 results:
 	python3 bench/results.py
+
+# cell and blocks at the crossings outside the sign-off corners, one run at a time, recorded in doc/
+# a failed run goes into the table with its reason, and the target fails once the table is written
+crossings: netlists
+	python3 bench/crossings.py run
+	python3 bench/crossings.py table
 
 clean:
 	rm -rf build
