@@ -3,6 +3,7 @@ import argparse
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -44,6 +45,9 @@ ROWS = {
                "drift_tracked"],
 }
 
+# rows whose figure is the real-number model's loop analysis on the measured blocks
+MODEL = {"loop_bandwidth", "phase_margin", "drift_no_slip", "drift_tracked"}
+
 # figures that no row reads but that show where the margins go
 EXTRA = {
     "cell": [("mux_delay_diff_ps", "repmux against dcell delay", "ps")],
@@ -56,8 +60,8 @@ EXTRA = {
         ("offset_ps", "offset o", "ps"),
         ("window_lead_ps_125c", "window lead, 125 °C", "ps"),
         ("window_lead_ps_m40c", "window lead, −40 °C", "ps"),
-        ("loop_bw_low_mhz", "bandwidth, least over the spread (model)", "MHz"),
-        ("mdll_step_periods", "MDLL-mode periods to settle 10 ps within 1 ps (model)", ""),
+        ("loop_bw_low_mhz", "PLL-mode bandwidth, least over the spread (model)", "MHz"),
+        ("mdll_step_periods", "MDLL-mode periods for 10 ps to settle within 1 ps (model)", ""),
         ("cpu_minutes", "CPU time of the testbench", "min"),
     ],
 }
@@ -162,7 +166,14 @@ def outcome(bench, crossing, limits):
         if missing:
             reason = f"no figure for {', '.join(missing)}: {reason}"
         return {"state": "failed", "reason": reason, "rows": rows, "figures": figures, "status": status}
-    return {"state": "ran", "reason": "", "rows": rows, "figures": figures, "status": status}
+
+    # rows of the same bench that stay unmeasured, such as a figure that is still pending
+    others = [f"{name} {row['status']}" for name, row in sorted(rows.items())
+              if name not in ROWS[bench] and not row["status"].startswith("met")]
+    reason = f"signoff exit {status}" if status else ""
+    if others:
+        reason += ", with " + " and ".join(others)
+    return {"state": "ran", "reason": reason, "rows": rows, "figures": figures, "status": status}
 
 
 def describe(crossing):
@@ -170,11 +181,8 @@ def describe(crossing):
     return f"{crossing.corner} with {settings}"
 
 
-def list_table(header, body, widths=None):
-    lines = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
-    lines.append("")
+def list_table(header, body):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + body:
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}" for cell in row[1:]]
@@ -182,11 +190,9 @@ def list_table(header, body, widths=None):
 
 
 def entry(result, name):
-    if result is None:
-        return "not run"
-    row = result["rows"].get(name)
     if result["state"] == "not run":
         return "not run"
+    row = result["rows"].get(name)
     if row is None or not re.match(r"^-?[\d.]", row["worst"]):
         return "failed"
     status = row["status"]
@@ -207,22 +213,22 @@ def generate(limits):
             if bench in crossing.benches:
                 result = results[(bench, crossing.name)]
                 state = result["state"] if result["state"] != "failed" else f"failed: {result['reason']}"
-                cpu = result["figures"].get("cpu_minutes")
-                if result["state"] == "ran" and cpu:
-                    state += f", {cpu} CPU min"
+                if result["state"] == "ran" and result["reason"]:
+                    state += f" ({result['reason']})"
                 runs.append([f"{bench}, {crossing.name}", describe(crossing), f"``{folder(bench, crossing)}``", state])
             elif bench in crossing.skipped:
                 runs.append([f"{bench}, {crossing.name}", describe(crossing), "none", f"not run: {crossing.skipped[bench]}"])
 
     # rows against their limits
-    header = ["row", "limit"] + [crossing.name for crossing in CROSSINGS]
+    header = ["row", "testbench", "limit"] + [crossing.name for crossing in CROSSINGS]
     body = []
     for bench in BENCH_ORDER:
         for name in ROWS[bench]:
             spec = specs[name]
             bound = " and ".join(part for part in (
                 f"≥ {spec['min']:g}" if "min" in spec else "", f"≤ {spec['max']:g}" if "max" in spec else "") if part)
-            line = [f"{name} ({bench})", f"{bound} {spec.get('unit', '')}".strip()]
+            source = f"{bench} (model)" if name in MODEL else bench
+            line = [name, source, f"{bound} {spec.get('unit', '')}".strip()]
             for crossing in CROSSINGS:
                 if bench not in crossing.benches:
                     line.append("not run")
@@ -234,7 +240,7 @@ def generate(limits):
     extra = []
     for bench in BENCH_ORDER:
         for name, text, unit in EXTRA[bench]:
-            line = [f"{text} ({bench})"]
+            line = [text, bench]
             for crossing in CROSSINGS:
                 result = results.get((bench, crossing.name))
                 value = result["figures"].get(name) if result else None
@@ -244,10 +250,11 @@ def generate(limits):
     failed = [f"{bench} at {name}" for (bench, name), result in results.items() if result["state"] != "ran"]
     text = [
         BEGIN, "",
-        f"The tables below are generated by ``bench/crossings.py`` from the runs of ``make crossings`` "
-        f"on commit {commit}. Every figure is from the schematic, and rows marked (model) are the "
-        f"real-number model's loop analysis on the blocks measured in the same run. The status in "
-        f"parentheses is signoff's own judgement of the row.",
+        textwrap.fill(
+            f"The tables below are generated by ``bench/crossings.py`` from the runs of ``make crossings`` "
+            f"on commit {commit}. Every figure is from the schematic, and rows marked (model) are the "
+            f"real-number model's loop analysis on the blocks measured in the same run. The status in "
+            f"parentheses is signoff's own judgement of the row.", 105),
         "",
         list_table(["run", "setting", "folder", "outcome"], runs),
         "",
@@ -255,7 +262,7 @@ def generate(limits):
         "",
         "Figures that no row reads:",
         "",
-        list_table(["figure"] + [crossing.name for crossing in CROSSINGS], extra),
+        list_table(["figure", "testbench"] + [crossing.name for crossing in CROSSINGS], extra),
         "",
         END,
     ]

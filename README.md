@@ -168,6 +168,7 @@ The tests (measurement code, then the whole sign-off run, then the pending list)
 | `make behavioural` | the loop on behavioural blocks at 250 MHz |
 | `make plots` | the settle plot in `doc/` from the last sign-off run |
 | `make results` | the results table above from the last sign-off run |
+| `make crossings` | cell and blocks at the crossings outside the corners (recorded in `doc/crossings.rst`) |
 
 The settle, cell, blocks and tuning targets take another corner as, for example,
 `make blocks CORNER=ss_0v665_125c`, with the corner names of `signoff/wavrix.limits.toml`.
