@@ -3,7 +3,7 @@ CORNER := tt_0v70_25c
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test measure-test signoff settle cell blocks ccro-mc views step-check behavioural tuning plots results cosim-smoke crossings clean
+.PHONY: all netlists test measure-test signoff settle loop cell blocks ccro-mc views step-check behavioural tuning plots results cosim-smoke crossings clean
 
 all: netlists
 
@@ -25,6 +25,10 @@ signoff: netlists
 
 settle: netlists
 	signoff sim $(CONFIG) settle --corner $(CORNER)
+
+# the loop testbench at every reference that a row asks for at the corner
+loop: netlists
+	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 cell: netlists
 	signoff sim $(CONFIG) cell --corner $(CORNER)

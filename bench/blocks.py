@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import math
+import os
 import re
 import resource
 import subprocess
@@ -11,8 +12,13 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(1, str(Path(__file__).resolve().parents[1] / "model"))
+import cosim  # noqa: E402
 import deck  # noqa: E402
+import fitted  # noqa: E402
 import measure  # noqa: E402
+import step as model_steps  # noqa: E402
+import verilate  # noqa: E402
 from deck import CONTROL, CYCLES, FEEDBACK, NATURAL, OUT, REFERENCE_SOURCE, REPLACING, RING_SUPPLY, SELECT, SELECT_BAR  # noqa: E402
 
 TEMPERATURES = (-40, 25, 125)
@@ -51,14 +57,24 @@ CONTROL_SWEEP = 0.01
 SUPERPOSITION = 0.02
 COMPLIANCE = 0.1
 
+# loop runs: ten reference periods in transistors, started in lock, the reference moved 10 ps from the sixth edge on
+LOOP_PERIODS = 10
+STEP_EDGE = 6
+REFERENCE_STEP = 10e-12
+LOCK_LIMIT = 10e-12
+STEP_REFERENCE_HZ = 250e6
+FREE_CYCLES = 8
+
+
 # window comparator ladder taps
 THRESHOLD_LOW = "xwindow.thresholdlow"
 THRESHOLD_HIGH = "xwindow.thresholdhigh"
 
 
 class Bench:
-    def __init__(self, env):
+    def __init__(self, env, typical=TYPICAL):
         self.vdd = env["vdd"]
+        self.typical = typical
         self.fref = env["fref"]
         self.target = CYCLES * self.fref
         self.bits = deck.BAND_BITS
@@ -157,27 +173,38 @@ class Bench:
             stop = max(RING_RUN, RING_CYCLES / frequency)
         raise deck.BenchError(f"{name}: the ring's period still moves by {moving * 100:.2f} % over its last eight cycles")
 
-    def held(self, env, code, control, ring, references, controls, stop, step, saves, name, title):
+    def held(self, env, code, control, ring, references, controls, stop, step, saves, name, title, free=False, logic=False):
         """A run of the top at a held VCTRL, with REF rising at the given times and the controls' (time, level) changes.
 
         The run starts from its operating point with the ring nodes and VR held, taken with the pump's gear on
-        when REPL_EN is high from the start. Where no operating point is found (at -40 C the solver stalls
+        when REPL_EN is high from the start. With free set, VCTRL and the filter's nodes only start at control
+        and the pump moves them. With logic, wavrix_ctrl in d_cosim, built into the run's folder, drives the
+        band and the controls. Where no operating point is found (at -40 C the solver stalls
         on the bias's IREF node), it starts from rest with uic instead, and every stimulus and the returned
         time axis are moved by PREROLL while the ring and VR settle.
+
+        No operating point of the top with the logic converges (the output bridges run away), and from
+        rest the logic's DIV_EN would let DN run through the whole preroll, so a run with the logic takes
+        uic from the bias's operating point and the held ring nodes, as the settle testbench does.
         """
-        starts = [("klu gminsteps=0", 0.0), ("klu", 0.0), ("klu", PREROLL)]
+        starts = [("klu gminsteps=0", 0.0, False), ("klu", 0.0, False), ("klu", PREROLL, True)]
         gear = deck.geared_from_start(controls)
-        if env["temperature"] in self.at_rest:
+        if logic:
+            starts = [("klu", 0.0, True)]
+        elif env["temperature"] in self.at_rest:
             starts = starts[-1:]
-        for options, offset in starts:
-            body = deck.top(env, code, self.reference(references, offset), shifted({"cp_en": [(0, 1)], **controls}, offset))
-            body += f"\nvhold {CONTROL} 0 {control:.5f}\n.ic {deck.ring_start(ring)} {self.start(env, code, control, ring, gear)}"
-            text = deck.deck(env, body, deck.transient(stop + offset, step, " ".join(saves), name, uic=offset > 0, options=options), title)
+        for options, offset, rest in starts:
+            body = deck.top(env, code, self.reference(references, offset), shifted({"cp_en": [(0, 1)], **controls}, offset), logic)
+            if free:
+                body += f"\n.ic {deck.filter_start(control)} {deck.ring_start(ring)} {self.start(env, code, control, ring, gear)}"
+            else:
+                body += f"\nvhold {CONTROL} 0 {control:.5f}\n.ic {deck.ring_start(ring)} {self.start(env, code, control, ring, gear)}"
+            text = deck.deck(env, body, deck.transient(stop + offset, step, " ".join(saves), name, uic=rest, options=options), title)
             try:
-                self.simulate(env, text, name)
+                self.simulate(env, text, name, deck.HELD_FAILURES + (cosim.FAILURES if logic else ()))
                 break
             except deck.BenchError:
-                if offset > 0 or "Transient op failed" not in (env["folder"] / f"{name}.log").read_text():
+                if rest or "Transient op failed" not in (env["folder"] / f"{name}.log").read_text():
                     raise
                 if options == "klu":
                     self.at_rest.add(env["temperature"])
@@ -196,7 +223,7 @@ class Bench:
         try:
             return self.tuning_at(env)
         finally:
-            if env["temperature"] == TYPICAL:
+            if env["temperature"] == self.typical:
                 self.typical_ready.set()
 
     def tuning_at(self, env):
@@ -223,7 +250,7 @@ class Bench:
         low, high = measured[0][0], measured[1][0]
 
         result = {"v_low": v_low, "v_high": v_high, "vmid": vmid, "low": low, "high": high, "curve": curve}
-        if celsius == TYPICAL:
+        if celsius == self.typical:
             code = curve.code_for(self.target, vmid, self.top_code)
             self.typical_code = code
             self.typical_ready.set()
@@ -273,13 +300,14 @@ class Bench:
         return nodes + [f"v({SELECT})", f"v({SELECT_BAR})", f"v({RING_SUPPLY})", f"v({FEEDBACK})", f"v({DETECTOR_INPUT})", f"v({REPLACING})",
                         f"v({REFERENCE_SOURCE})", f"v({PUMP_UP})", f"v({PUMP_DOWN})"]
 
-    def window_run(self, env, point, reference, cycles, name, replacing=True):
+    def window_run(self, env, point, reference, cycles, name, replacing=True, logic=False):
         code, control, ring = point
         period = 1 / self.target
-        stop = RELEASE + (CYCLES + 2 + cycles) * period
+        stop = release(logic) + (CYCLES + 2 + cycles) * period
         controls = {"div_en": [(RELEASE, 1)], "repl_en": [(0, 1 if replacing else 0)]}
         step = period / TIMING_STEPS
-        return self.held(env, code, control, ring, reference, controls, stop, step, self.timing_saves(), name, "select window")
+        return self.held(env, code, control, ring, reference, controls, stop, step, self.timing_saves(), name, "select window",
+                         logic=logic)
 
     def free(self, env, point):
         """The ring with the counter running and the replacement off, the reference for the replacement runs.
@@ -291,15 +319,15 @@ class Bench:
         data = self.window_run(env, point, [], COMMON_CYCLES + 2, name, replacing=False)
         return {"data": data, "level": float(numpy.mean(data[f"v({RING_SUPPLY})"])) / 2}
 
-    def window(self, env, point):
-        name = env["prefix"] + "window"
-        data = self.window_run(env, point, [], 0, name)
+    def window(self, env, point, label="window", logic=False):
+        name = env["prefix"] + label
+        data = self.window_run(env, point, [], 0, name, logic=logic)
         time, vdd = data["time"], self.vdd
         level = float(numpy.mean(data[f"v({RING_SUPPLY})"])) / 2
 
         # a start from rest can leave a short SEL glitch before the counter is released, which is no window
         opened = measure.crossings(time, data[f"v({SELECT})"], vdd / 2, "rise")
-        opened = opened[opened > RELEASE]
+        opened = opened[opened > release(logic)]
         # the mux returns to A as SELB rises; SEL's fall comes later, where A and B agree
         closed = measure.crossings(time, data[f"v({SELECT_BAR})"], vdd / 2, "rise")
         natural = measure.crossings(time, data[f"v({NATURAL})"], level, "rise")
@@ -344,6 +372,25 @@ class Bench:
         pulses = numpy.concatenate([measure.pulse_widths(time, data[f"v({net})"], vdd / 2) for net in (PUMP_UP, PUMP_DOWN)])
         return {"error": feedback - detector, "mux_error": natural - replacing, "shift": shift, "spread": spread,
                 "skew": (feedback - natural) - (detector - replacing), "pulse": float(pulses.min()) if pulses.size else math.nan}
+
+    def cycles(self, env, point, window, delay, logic=False):
+        """The whole loop over LOOP_PERIODS reference periods, from the first window on, VCTRL and the pump free.
+
+        The first reference edge reaches B with the natural edge at A, and REF moves later by REFERENCE_STEP
+        from edge STEP_EDGE on.
+        """
+        code, control, ring = point
+        period = 1 / self.fref
+        first = window["natural"] - delay - deck.EDGE / 2
+        sources = [first + k * period + (REFERENCE_STEP if k >= STEP_EDGE else 0.0) for k in range(LOOP_PERIODS + 1)]
+        stop = sources[-1] + 0.5 * period
+        saves = ([f"v({net})" for net in (OUT, NATURAL, REPLACING, CONTROL, RING_SUPPLY)]
+                 + [f"v(ph{k})" for k in range(15)] + ["i(vdd)"])
+        controls = {"div_en": [(RELEASE, 1)], "repl_en": [(0, 1)]}
+        name = env["prefix"] + "cycles"
+        data = self.held(env, code, control, ring, sources, controls, stop, 1 / (self.target * TIMING_STEPS), saves, name,
+                         "reference cycles in lock", free=True, logic=logic)
+        return cycle_figures(data, sources, self.vdd, self.fref, name)
 
     # charge pump currents into a held VCTRL
     def pump(self, env, code, ring, window):
@@ -466,6 +513,11 @@ class Curve:
         return int(numpy.argmin(numpy.abs(frequencies - target)))
 
 
+def release(logic):
+    """When the select counter starts: at RELEASE from the bench's DIV_EN, at LOGIC_RELEASE with the logic."""
+    return deck.LOGIC_RELEASE if logic else RELEASE
+
+
 def shifted(controls, offset):
     return {name: [(time + offset if time > 0 else time, level) for time, level in changes] for name, changes in controls.items()}
 
@@ -534,17 +586,21 @@ def parameters_file(rows):
 
 
 def main():
-    if len(sys.argv) != 1:
-        deck.fail("blocks", "usage: blocks.py")
+    if sys.argv[1:] not in ([], ["--loop"]):
+        deck.fail("blocks", "usage: blocks.py [--loop]")
+    bench = "loop" if sys.argv[1:] else "blocks"
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         env = deck.environment()
-        figures, parameters = run(env)
-        path = env["folder"] / "wavrix_parameters.svh"
-        path.write_text(parameters)
-        figures.update({key: f"{value:g}" for key, value in loop_figures(env["folder"], path).items()})
-    except (deck.BenchError, ValueError) as error:
-        deck.fail("blocks", str(error))
+        if bench == "loop":
+            figures = loop(env)
+        else:
+            figures, parameters = run(env)
+            path = env["folder"] / "wavrix_parameters.svh"
+            path.write_text(parameters)
+            figures.update({key: f"{value:g}" for key, value in loop_figures(env["folder"], path).items()})
+    except (deck.BenchError, cosim.CosimError, ValueError) as error:
+        deck.fail(bench, str(error))
     for name, value in figures.items():
         print(f"{name} = {value}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -620,9 +676,7 @@ def finish(env, bench, envs, tuning):
     cold, hot = tuning[-40]["f_fixed"] / f_mid, tuning[125]["f_fixed"] / f_mid
     lead = min(w["lead"] for w in windows.values())
     lag = min(w["lag"] for w in windows.values())
-    low_gear = pump[0]
-    mismatch = max(pump[gear]["mismatch"] for gear in pump if gear != "geared")
-    gear = pump[1]["current"] / low_gear["current"] if pump["geared"] else 1.0
+    low_gear, mismatch, gear = pump_summary(pump)
     pulse = min(r["pulse"] for r in replacements)
     figures.update({
         "band_code": f"{typical['code']}",
@@ -647,43 +701,213 @@ def finish(env, bench, envs, tuning):
     })
 
     # model parameters
-    # nominal R and C, with the corner's spread as its own parameters, because the loop analysis spreads them again
+    where = f"blocks bench, {env['corner']}"
+    measured = {"typical": typical, "band_step": step / scale, "beta": beta, "offset": offset, "pump": pump, "pulse": pulse,
+                "lead": lead, "lag": lag, "window_note": "least over -40, 25 and 125 C",
+                "cold": cold, "cold_note": "ring runs at BAND_MID and VMID, -40 C over 25 C",
+                "hot": hot, "hot_note": "ring runs at BAND_MID and VMID, 125 C over 25 C"}
+    rows = model_rows(env, measured, where, "25 C")
+    return figures, parameters_file(rows)
+
+
+def cycle_figures(data, sources, vdd, fref, name):
+    """Lock, offset, spur, power and spacing before the step, and the error at every reference edge."""
+    time = data["time"]
+    period = 1 / fref
+    level = float(numpy.mean(data[f"v({RING_SUPPLY})"][time > sources[0]])) / 2
+    reference = measure.crossings(time, data[f"v({REPLACING})"], level, "rise")
+    reference = reference[reference > sources[0]]
+    if len(reference) != len(sources):
+        raise deck.BenchError(f"{name}: {len(reference)} reference edges at B for {len(sources)} at the source")
+    natural = measure.crossings(time, data[f"v({NATURAL})"], level, "rise")
+    out_fall = measure.crossings(time, data[f"v({OUT})"], level, "fall")
+    errors = measure.phase_errors(reference, natural)
+    counts = measure.edges_per_period(reference, out_fall, period / CYCLES / 2)
+
+    # lock: sixteen cycles in every period, the error inside the limit before the step and at the end,
+    # and the step's error corrected in its own direction
+    steady = reference[:STEP_EDGE]
+    before = errors[:STEP_EDGE]
+    after = errors[STEP_EDGE:]
+    corrected = (after[-1] - after[0]) * REFERENCE_STEP > 0
+    held = (numpy.all(counts == CYCLES) and numpy.all(numpy.abs(before) < LOCK_LIMIT)
+            and abs(after[-1]) < LOCK_LIMIT and corrected)
+
+    phases = [measure.crossings(time, data[f"v(ph{k})"], vdd / 2, kind) for k in range(15) for kind in ("rise", "fall")]
+    ring_period = period / CYCLES
+
+    # these need 16 cycles a period and whole phases, so an unlocked run reports them as not measured
+    measured = {
+        "offset_ps": lambda: f"{abs(float(numpy.mean(measure.direct_offset(out_fall, natural, steady, CYCLES)))) * 1e12:.3f}",
+        "spur_dbc": lambda: f"{measure.spur_dbc(out_fall[out_fall > steady[0]], steady, CYCLES, CYCLES * fref):.2f}",
+        "power_mw": lambda: f"{measure.average_power(time, data['i(vdd)'], vdd, steady[0], steady[-1]) * 1e3:.4f}",
+        "spacing_err_tq": lambda: f"{max(measure.phase_spacing(phases, steady[-2] + (cycle + 0.2) * ring_period)[0] for cycle in range(CYCLES)) / (ring_period / 30):.4f}",
+    }
+    return {
+        "errors": errors,
+        "held": int(held),
+        "corrected": int(corrected),
+        "counts": counts,
+        "measured": measured,
+        "control": float(numpy.interp(steady[-1], time, data[f"v({CONTROL})"])),
+    }
+
+
+def model_step(folder, parameters, periods):
+    """The model's error at each reference edge around a REFERENCE_STEP step, by edge index, in seconds."""
+    step_folder = folder / "step"
+    step_folder.mkdir(exist_ok=True)
+    try:
+        errors, locked = model_steps.step(parameters, step_folder, TYPICAL, REFERENCE_STEP * 1e12, periods)
+    except (verilate.VerilateError, OSError) as error:
+        raise deck.BenchError(f"model step: {error}") from None
+    if not locked:
+        raise deck.BenchError("model step: the model did not lock before the step")
+    return {k: value * 1e-12 for k, value in errors.items()}
+
+
+def loop(env):
+    """The loop bench: the blocks it needs measured again at the corner's own temperature, then the cycles."""
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise deck.BenchError("missing SIGNOFF_TEMP")
+    celsius = float(os.environ["SIGNOFF_TEMP"])
+    corner = deck.at_temperature(env, celsius)
+    bench = Bench(env, typical=celsius)
+    typical = bench.tuning(corner)
+    point = bench.operating_point(corner, typical)
+    with ThreadPoolExecutor(3) as pool:
+        window_job = pool.submit(bench.window, corner, point)
+        stretch_job = pool.submit(bench.stretch, corner, point)
+        free_job = pool.submit(bench.free, corner, point)
+        window, stretch, free = window_job.result(), stretch_job.result(), free_job.result()
+
+    # the preset moved onto 16 fref as the ring ran with the counter's loads, since the held runs at
+    # VMID +-20 mV put it 0.08 % fast at tt and 300 MHz and the pump takes tens of periods to mend that
+    code, control, ring = point
+    edges = measure.crossings(free["data"]["time"], free["data"]["v(xmdll.n0)"], free["level"], "rise")
+    running = measure.frequency(edges, edges[-FREE_CYCLES - 1], FREE_CYCLES)
+    locked = (code, control + (bench.target - running) / typical["kv"], ring)
+    # the logic joins the locked runs in LOCKED on this band, the IP taking its top eight bits
+    cosim.build(env["folder"], code << (deck.LOGIC_BAND_BITS - deck.BAND_BITS))
+    with ThreadPoolExecutor(len(BETA_ERRORS) + 2) as pool:
+        jobs = [pool.submit(bench.replacement, corner, point, window, free, stretch["delay"], error) for error in BETA_ERRORS]
+        pump_job = pool.submit(bench.pump, corner, code, ring, (typical["v_low"], typical["v_high"]))
+        locked_window_job = pool.submit(bench.window, corner, locked, "locked_window", True)
+        replacements, pump, locked_window = [job.result() for job in jobs], pump_job.result(), locked_window_job.result()
+    beta, offset = measure.injection_fit([r["error"] for r in replacements], [r["shift"] for r in replacements])
+
+    # the settle on the ring and counter fitted here, from the fitted ring's own lock point with the ring's
+    # load on VR, beside the cycles in transistors
+    # From VMID, the 0.12 % left by the band code at tt holds the PLL-mode error near 70 ps, and the
+    # filter's zero at 0.34 MHz takes about 120 periods to remove it, past this run's budget.
+    curve = typical["curve"]
+    step = (curve.frequency(code + bench.width, typical["vmid"]) / curve.frequency(code, typical["vmid"]) - 1) / bench.width
+    preset = typical["vmid"] + (bench.target - typical["f_mid"]) / typical["kv"]
+    start = curve.ring(code, preset)
+    fit = {"code": code, "vmid": typical["vmid"], "preset": preset, "frequency": typical["f_mid"],
+           "kv": typical["kv"], "band_step": step, "beta": beta, "ring": start,
+           "ring_load": start / curve.bias.current(code, preset, start)}
+    with ThreadPoolExecutor(2) as pool:
+        cycles_job = pool.submit(bench.cycles, corner, locked, locked_window, stretch["delay"], True)
+        settled_job = pool.submit(fitted.settle, corner, fit)
+        cycles, settled = cycles_job.result(), settled_job.result()
+
+    errors = cycles["errors"]
+    figures = {f"{name}": f"{value:.3f}" if isinstance(value, float) else f"{value}" for name, value in settled.items()}
+    figures.update({
+        "band_code": f"{typical['code']}",
+        "kv_ghz_per_v": f"{typical['kv'] / 1e9:.4f}",
+        "beta": f"{beta:.4f}",
+        "injection_offset_ps": f"{offset * 1e12:.3f}",
+        "window_lead_ps": f"{window['lead'] * 1e12:.2f}",
+        "window_lag_ps": f"{window['lag'] * 1e12:.2f}",
+        "cycles_lock_held": f"{cycles['held']}",
+        "lock_held": f"{int(cycles['held'] and settled['fitted_lock_held'])}",
+        "step_corrected": f"{cycles['corrected']}",
+        "ring_cycles_min": f"{int(cycles['counts'].min())}",
+        "ring_cycles_max": f"{int(cycles['counts'].max())}",
+        "initial_error_ps": f"{errors[0] * 1e12:.3f}",
+        "steady_error_ps": f"{numpy.mean(errors[STEP_EDGE - 2:STEP_EDGE]) * 1e12:.3f}",
+        "vctrl_preset_v": f"{locked[1]:.4f}",
+        "vctrl_v": f"{cycles['control']:.4f}",
+    })
+    for name, figure in cycles["measured"].items():
+        try:
+            figures[name] = figure()
+        except ValueError as error:
+            print(f"loop: {name} not measured: {error}", file=sys.stderr)
+    for k, error in enumerate(errors):
+        figures[f"cycle_error_ps_{k}"] = f"{error * 1e12:.3f}"
+
+    # the model on this run's own measurements, the temperature ratios being one at the corner's temperature
+    if abs(env["fref"] - STEP_REFERENCE_HZ) < 1:
+        measured = {"typical": typical, "band_step": step / 2 ** (10 - bench.bits), "beta": beta, "offset": offset,
+                    "pump": pump, "pulse": min(r["pulse"] for r in replacements), "lead": window["lead"], "lag": window["lag"],
+                    "window_note": f"window run at {celsius:g} C",
+                    "cold": 1.0, "cold_note": "one: the loop bench measures at the corner's temperature only",
+                    "hot": 1.0, "hot_note": "one: the loop bench measures at the corner's temperature only"}
+        path = env["folder"] / "wavrix_parameters.svh"
+        path.write_text(parameters_file(model_rows(env, measured, f"loop bench, {env['corner']}", f"{celsius:g} C")))
+        periods = len(errors) - STEP_EDGE
+        model = model_step(env["folder"], path, periods)
+        schematic = errors[STEP_EDGE:] - numpy.mean(errors[STEP_EDGE - 2:STEP_EDGE])
+        predicted = numpy.array([model[k] for k in range(periods)]) - model[-1]
+        for k, value in enumerate(predicted):
+            figures[f"model_step_error_ps_{k}"] = f"{value * 1e12:.3f}"
+        figures["model_step_err_pct"] = f"{numpy.max(numpy.abs(schematic - predicted)) / REFERENCE_STEP * 100:.2f}"
+    return figures
+
+def pump_summary(pump):
+    """The low gear's figures, the worst mismatch of either gear, and the gear's current ratio."""
+    low_gear = pump[0]
+    mismatch = max(pump[gear]["mismatch"] for gear in pump if gear != "geared")
+    gear = pump[1]["current"] / low_gear["current"] if pump["geared"] else 1.0
+    return low_gear, mismatch, gear
+
+
+def model_rows(env, measured, where, temperature):
+    """The model's parameter rows, each with the run it comes from.
+
+    R and C are nominal, with the corner's spread as parameters of their own, because the loop analysis
+    spreads them again.
+    """
     scales = {"rspread": 1.0, "cspread": 1.0, "wire": 1.0}
     filter_text = deck.netlist(env)
     resistance = deck.element_value(filter_text, "lf", "R1", scales)
     c1 = deck.element_value(filter_text, "lf", "C1", scales)
     c2 = deck.element_value(filter_text, "lf", "C2", scales)
-    where = f"blocks bench, {env['corner']}"
-    rows = [
+    scale = 2 ** (10 - deck.BAND_BITS)
+    typical, pump = measured["typical"], measured["pump"]
+    low_gear, mismatch, gear = pump_summary(pump)
+    return [
         ("FREF_HZ", env["fref"], f"{where}, reference of the run"),
         ("VDD_V", env["vdd"], f"{where}, corner supply"),
-        ("VMID_V", typical["vmid"], f"{where}, bias ladder at 25 C"),
-        ("F_MID_HZ", f_mid, f"{where}, ring runs at VMID +-{KV_STEP * 1e3:.0f} mV, 25 C"),
-        ("BAND_MID", typical["code"] * scale, f"{where}, code nearest 16*fref at VMID, 25 C"),
-        ("BAND_STEP", step / scale, f"{where}, DC finger currents through the ring's measured f(I), 25 C"),
-        ("KV_HZ_PER_V", typical["kv"], f"{where}, ring runs at VMID +-{KV_STEP * 1e3:.0f} mV, 25 C"),
-        ("F_COLD_RATIO", cold, f"{where}, ring runs at BAND_MID and VMID, -40 C over 25 C"),
-        ("F_HOT_RATIO", hot, f"{where}, ring runs at BAND_MID and VMID, 125 C over 25 C"),
-        ("BETA", beta, f"{where}, single replacements at +-10 ps, 25 C"),
-        ("OFFSET_PS", offset * 1e12, f"{where}, the same replacements at zero detector error, 25 C"),
-        ("WINDOW_LEAD_PS", lead * 1e12, f"{where}, least over -40, 25 and 125 C"),
-        ("WINDOW_LAG_PS", lag * 1e12, f"{where}, least over -40, 25 and 125 C"),
-        ("ICP_A", low_gear["current"], f"{where}, pump DC sweep at VMID, 25 C"),
-        ("ICP_MISMATCH", mismatch, f"{where}, pump DC sweep, worst across the vcwin window, 25 C"),
+        ("VMID_V", typical["vmid"], f"{where}, bias ladder at {temperature}"),
+        ("F_MID_HZ", typical["f_mid"], f"{where}, ring runs at VMID +-{KV_STEP * 1e3:.0f} mV, {temperature}"),
+        ("BAND_MID", typical["code"] * scale, f"{where}, code nearest 16*fref at VMID, {temperature}"),
+        ("BAND_STEP", measured["band_step"], f"{where}, DC finger currents through the ring's measured f(I), {temperature}"),
+        ("KV_HZ_PER_V", typical["kv"], f"{where}, ring runs at VMID +-{KV_STEP * 1e3:.0f} mV, {temperature}"),
+        ("F_COLD_RATIO", measured["cold"], f"{where}, {measured['cold_note']}"),
+        ("F_HOT_RATIO", measured["hot"], f"{where}, {measured['hot_note']}"),
+        ("BETA", measured["beta"], f"{where}, single replacements at +-10 ps, {temperature}"),
+        ("OFFSET_PS", measured["offset"] * 1e12, f"{where}, the same replacements at zero detector error, {temperature}"),
+        ("WINDOW_LEAD_PS", measured["lead"] * 1e12, f"{where}, {measured['window_note']}"),
+        ("WINDOW_LAG_PS", measured["lag"] * 1e12, f"{where}, {measured['window_note']}"),
+        ("ICP_A", low_gear["current"], f"{where}, pump DC sweep at VMID, {temperature}"),
+        ("ICP_MISMATCH", mismatch, f"{where}, pump DC sweep, worst across the vcwin window, {temperature}"),
         ("GEAR", gear, f"{where}, pump DC sweep" + ("" if pump["geared"] else ", the pump has no gear yet")),
         ("R_OHM", resistance, f"{where}, lf R1, nominal"),
         ("C1_F", c1, f"{where}, lf C1, nominal"),
         ("C2_F", c2, f"{where}, lf C2, nominal"),
         ("RSPREAD", env["rspread"], f"{where}, the corner's rspread"),
         ("CSPREAD", env["cspread"], f"{where}, the corner's cspread"),
-        ("RESET_PULSE_PS", pulse * 1e12, f"{where}, shortest UP or DN pulse in the replacement runs, 25 C"),
+        ("RESET_PULSE_PS", measured["pulse"] * 1e12, f"{where}, shortest UP or DN pulse in the replacement runs, {temperature}"),
         ("INWIN_PS", 12.0, "plan value, not measured"),
-        ("VC_HIGH_V", typical["v_high"], f"{where}, vcwin ladder tap at its operating point, 25 C"),
-        ("VC_LOW_V", typical["v_low"], f"{where}, vcwin ladder tap at its operating point, 25 C"),
-        ("VCTRL_MIN_V", low_gear["minimum"], f"{where}, pump currents within 10 % of VMID's, 25 C"),
-        ("VCTRL_MAX_V", low_gear["maximum"], f"{where}, pump currents within 10 % of VMID's, 25 C"),
+        ("VC_HIGH_V", typical["v_high"], f"{where}, vcwin ladder tap at its operating point, {temperature}"),
+        ("VC_LOW_V", typical["v_low"], f"{where}, vcwin ladder tap at its operating point, {temperature}"),
+        ("VCTRL_MIN_V", low_gear["minimum"], f"{where}, pump currents within 10 % of VMID's, {temperature}"),
+        ("VCTRL_MAX_V", low_gear["maximum"], f"{where}, pump currents within 10 % of VMID's, {temperature}"),
     ]
-    return figures, parameters_file(rows)
 
 
 if __name__ == "__main__":

@@ -20,8 +20,11 @@ class CosimError(RuntimeError):
     pass
 
 
-def build(folder):
-    """The logic as a d_cosim library in folder, where the decks that load it must run."""
+def build(folder, preset_band=None):
+    """The logic as a d_cosim library in folder, where the decks that load it must run.
+
+    With preset_band, the logic starts in LOCKED on that ten-bit band instead of from reset.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     library = folder / LIBRARY
@@ -31,7 +34,8 @@ def build(folder):
     # vlnggen names the library after the first .v file and runs Verilator in the current folder
     source = folder / "wavrix_ctrl_cosim.v"
     shutil.copyfile(TOP, source)
-    command = ["ngspice", "vlnggen", "--", *OPTIONS, source.name]
+    defines = [] if preset_band is None else [f"-DPRESET_BAND={int(preset_band)}"]
+    command = ["ngspice", "vlnggen", "--", *OPTIONS, *defines, source.name]
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     except FileNotFoundError as error:

@@ -26,6 +26,8 @@ class Crossing:
     skipped: dict = field(default_factory=dict)
 
 
+PASSIVES_ONLY = "the cell deck holds no resistor or capacitor of the design, and signoff refuses a spread that a deck never uses"
+
 # each crossing starts from a sign-off corner and moves its supply, temperature or spreads with --at
 CROSSINGS = [
     Crossing("ss_cold", "slow and cold", "ss_0v665_125c", {"temp": "-40"}, ("cell",),
@@ -33,9 +35,9 @@ CROSSINGS = [
     Crossing("ff_hot_low", "fast and hot at low supply", "ff_0v735_m40c", {"vdd": "0.665", "temp": "125"},
              ("cell", "blocks")),
     Crossing("ss_passives_low", "slow transistors, low R and C", "ss_0v665_125c",
-             {"rspread": "0.8", "cspread": "0.8"}, ("cell", "blocks")),
+             {"rspread": "0.8", "cspread": "0.8"}, ("blocks",), {"cell": PASSIVES_ONLY}),
     Crossing("ff_passives_high", "fast transistors, high R and C", "ff_0v735_m40c",
-             {"rspread": "1.2", "cspread": "1.2"}, ("cell", "blocks")),
+             {"rspread": "1.2", "cspread": "1.2"}, ("blocks",), {"cell": PASSIVES_ONLY}),
 ]
 
 BENCH_ORDER = ("cell", "blocks")

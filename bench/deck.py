@@ -11,9 +11,12 @@ import measure
 ROOT = Path.cwd()
 LEVELS = ["ccro", "selcnt", "pfd", "bias", "lf", "mdll"]
 BAND_BITS = 8
+LOGIC_BAND_BITS = 10
 CYCLES = 16
 EDGE = 20e-12
 START = 6e-9
+LOGIC_HOLD = 150e-12
+LOGIC_RELEASE = START
 
 # probed nets of the top
 OUT = "xmdll.n0"
@@ -190,10 +193,12 @@ def reference_wave(first, period, count, vdd):
     return ramp(points, vdd)
 
 
-def top(env, code, reference, controls):
+def top(env, code, reference, controls, logic=False):
     """The top with the kit driver on REF_IN and the bench's controls, each through 1 kohm.
 
-    controls maps div_en, vc_pre, cp_en and repl_en to (time, level) pairs.
+    controls maps div_en, vc_pre, cp_en and repl_en to (time, level) pairs. With logic, wavrix_ctrl in
+    d_cosim drives the band and the controls instead, from a library built with the band preset, and the
+    IP's eight band bits take the logic's top eight.
     """
     vdd = env["vdd"]
     ports = " ".join(f"ph{k}" for k in range(15))
@@ -207,6 +212,26 @@ def top(env, code, reference, controls):
         "xdrive2 ref_mid ref_in vdd 0 refdriver",
         "cref ref_in 0 {2f*wire}",
     ]
+    if logic:
+        fine = " ".join(f"fine{bit}" for bit in reversed(range(LOGIC_BAND_BITS - BAND_BITS)))
+        lines += [f".include {ROOT / 'bench' / 'cosim_ctrl.spice'}",
+                  f"vreset reset_source 0 {vdd:.4f}",
+                  "rreset reset_source reset_n 1k",
+                  f"xctrl vdd 0 ref_in reset_n el inwin vc_hi vc_lo {band} {fine} cp_en vc_pre div_en repl_en lock wavrix_ctrl"]
+
+        # Hold the band and the pump's pins at the preset until the logic's first outputs arrive, because
+        # they stand at zero until then and the fingers switched off for 90 ps let VR sag. Hold DIV_EN low
+        # against the logic until LOGIC_RELEASE, so that the ring and VR settle from uic before the first
+        # window, as in the settle testbench.
+        held = {f"band{bit}": (code >> bit) & 1 for bit in range(BAND_BITS)}
+        held.update({"cp_en": 1, "vc_pre": 0, "repl_en": 1})
+        lines += [f"vstart start 0 pwl(0 {vdd:.4f} {LOGIC_HOLD:.3e} {vdd:.4f} {LOGIC_HOLD + EDGE:.3e} 0)",
+                  f"vrelease release 0 pwl(0 {vdd:.4f} {LOGIC_RELEASE:.3e} {vdd:.4f} {LOGIC_RELEASE + EDGE:.3e} 0)",
+                  f".model start_switch sw vt={vdd / 2:.4f} vh=0 ron=1k roff=1e12",
+                  "vhold_div_en div_en_hold 0 0", "shold_div_en div_en_hold div_en release 0 start_switch"]
+        for name, level in held.items():
+            lines += [f"vhold_{name} {name}_hold 0 {level * vdd:.4f}", f"shold_{name} {name}_hold {name} start 0 start_switch"]
+        return "\n".join(lines)
     for bit in range(BAND_BITS):
         lines.append(f"vband{bit} band{bit}_source 0 {vdd * ((code >> bit) & 1):.4f}")
         lines.append(f"rband{bit} band{bit}_source band{bit} 1k")
@@ -327,10 +352,13 @@ def geared_from_start(controls):
     return any(time <= 0 and level for time, level in controls.get("repl_en", []))
 
 
+def filter_start(preset):
+    return f"v({CONTROL})={preset:.5f} v({FILTER_ZERO})={preset:.5f} v({FILTER_GEAR})={preset:.5f}"
+
+
 def loop_deck(env, code, preset, ring, reference, controls, stop, saves, name, title):
     """The whole loop from a preset control voltage, with the filter's zero at the same voltage."""
     body = top(env, code, reference, controls)
     gear = geared_from_start(controls)
-    filter_start = f"v({CONTROL})={preset:.5f} v({FILTER_ZERO})={preset:.5f} v({FILTER_GEAR})={preset:.5f}"
-    body += f"\n.ic {filter_start} {ring_start(ring)} {bias_start(env, code, preset, ring, gear)}"
+    body += f"\n.ic {filter_start(preset)} {ring_start(ring)} {bias_start(env, code, preset, ring, gear)}"
     return deck(env, body, transient(stop, env["step"], " ".join(saves), name), title)

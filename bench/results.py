@@ -58,6 +58,19 @@ BLOCKS = [
     ("cpu_minutes", "CPU time of the testbench", "min"),
 ]
 
+LOOP = [
+    ("lock_held", "lock held, fitted settle and transistor periods (1 = yes)", ""),
+    ("fitted_lock_held", "fitted settle through PLL mode and the switch held lock", ""),
+    ("cycles_lock_held", "ten transistor periods with the logic held lock", ""),
+    ("offset_ps", "static offset at the mux output before the step", "ps"),
+    ("spur_dbc", "reference spur before the step", "dBc"),
+    ("power_mw", "supply power before the step", "mW"),
+    ("spacing_err_tq", "worst adjacent-phase spacing error in lock", "tq"),
+    ("model_step_err_pct", "largest error of the model's 10 ps step response", "%"),
+    ("cpu_minutes", "CPU time of the testbench", "min"),
+]
+LOOP_RUNS = [(corner, fref) for corner in CORNERS for fref in (250e6, 300e6)] + [(CORNERS[0], 312.5e6)]
+
 
 def printed(path):
     if not path.exists():
@@ -65,8 +78,8 @@ def printed(path):
     return dict(re.findall(r"(?m)^(\w+) = (\S+)$", path.read_text()))
 
 
-def find(bench, corner):
-    found = sorted((RUN / bench).glob(f"{corner}*/"))
+def find(bench, corner, fref=None):
+    found = sorted((RUN / bench).glob(f"{corner}*/" if fref is None else f"{corner}_fref_{fref:.1f}/"))
     if not found:
         sys.exit(f"results: no run of {bench} at {corner} under {RUN}")
     return found[0]
@@ -90,6 +103,11 @@ def main():
             if name not in blocks:
                 sys.exit(f"results: the blocks run at {corner} printed no {name}")
             rows.append(f"| {text} | {blocks[name]} | {unit} | blocks, {corner} |")
+    for corner, fref in LOOP_RUNS:
+        loop = printed(find("loop", corner, fref) / "command.log")
+        for name, text, unit in LOOP:
+            value = loop.get(name, "not measured (see the run's log)")
+            rows.append(f"| {text} | {value} | {unit} | loop, {corner}, {fref / 1e6:g} MHz |")
     table = "\n".join(rows)
     text = README.read_text()
     if BEGIN not in text or END not in text:

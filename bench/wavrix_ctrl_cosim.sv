@@ -46,4 +46,34 @@ module wavrix_ctrl_cosim (
     .lock                (lock)
   );
 
+`ifdef PRESET_BAND
+  // Start in LOCKED on PRESET_BAND, as the logic stands just after it has locked, for loop runs that
+  // start in lock. RESET_N must then be high from the start, since a reset would undo it.
+  initial begin
+    ctrl.reset_sync.first = 1'b1;
+    ctrl.reset_sync.reset_n_sync = 1'b1;
+    ctrl.input_sync.first = 4'b0100;
+    ctrl.input_sync.data_out = 4'b0100;
+    ctrl.registers.loop_enable = 1'b1;
+    ctrl.registers.drift_enable = 1'b1;
+    ctrl.registers.manual_enable = 1'b0;
+    ctrl.registers.step_periods = ctrl.registers.STEP_PERIODS_RESET;
+    ctrl.registers.manual_band = 10'd512;
+    ctrl.window_count.held_count = $bits(ctrl.window_count.held_count)'(ctrl.window_count.HELD_PERIODS);
+    ctrl.window_count.missing_count = '0;
+    ctrl.sequencer.state = 4'd5;
+    ctrl.sequencer.band = 10'(`PRESET_BAND);
+    ctrl.sequencer.cp_en = 1'b1;
+    ctrl.sequencer.vc_pre = 1'b0;
+    ctrl.sequencer.div_en = 1'b1;
+    ctrl.sequencer.repl_en = 1'b1;
+    ctrl.sequencer.lock = 1'b1;
+    ctrl.sequencer.window_restart = 1'b0;
+    ctrl.band = 10'(`PRESET_BAND);
+    ctrl.cp_en = 1'b1;
+    ctrl.vc_pre = 1'b0;
+    ctrl.repl_en = 1'b1;
+  end
+`endif
+
 endmodule

@@ -134,13 +134,19 @@ Use in the loop decks
 
 The logic replaces the bench's sources for the band, CP_EN, VC_PRE, DIV_EN and REPL_EN. ``REF`` goes on
 the reference at the IP's input (``REF_IN``), ``RESET_N`` on a bench source through 1 kΩ, and
-``EL``, ``INWIN``, ``VC_HI`` and ``VC_LO`` on the nets of the same names. The ``mdll`` subcircuit must
-take the ten-bit band code (``BAND9`` to ``BAND0``) before the logic can drive it.
+``EL``, ``INWIN``, ``VC_HI`` and ``VC_LO`` on the nets of the same names. The ``mdll`` subcircuit takes
+eight band bits, so the deck connects the logic's ``BAND9`` to ``BAND2`` to them, and ``BAND1`` and
+``BAND0``, the finest sixteenths, end on their wires.
 
-The logic always starts from reset, with VC_PRE high, the pump off and band 512, and it precharges and
-searches before the loop closes. It has no preset state, so it cannot yet join a run that starts in
-lock, such as the ten transistor cycles of the loop bench. Those runs keep the bench's sources until a
-preset exists.
+From reset the logic precharges and searches before the loop closes. For runs that start in lock, such
+as the loop testbench's reference cycles, ``cosim.build(folder, preset_band)`` defines ``PRESET_BAND``
+for Verilator, and an initial block of the wrapper puts the logic in LOCKED on that ten-bit band: the
+reset synchroniser released, the registers at their reset values, the window counter at held, INWIN
+synchronised high, CP_EN, DIV_EN, REPL_EN and LOCK high and VC_PRE low. RESET_N must then stay high from
+the start, because a reset would undo the preset. The outputs are low until the first ``d_cosim`` step
+(50 ps, then the bridge's 20 ps edge), and no operating point of a deck with the logic converges, so the
+loop testbench starts such runs with uic and holds the logic's pins at the preset for their first
+150 ps (loop testbench document).
 
 Smoke test
 ----------
@@ -187,7 +193,9 @@ Results
 -------
 
 From ``make cosim-smoke CORNER=...`` on this release, one run at each corner, RTL in ``d_cosim`` with
-kit-transistor pin loads and no IP block. Every check passed at all three corners.
+kit-transistor pin loads and no IP block. Every check passed at all three corners. The ss column is from
+a second run, made after the logic gained its preset (which is not built into this deck), because the
+table of the first had lost its DIV_EN cell; it repeated every other figure of the first run.
 
 .. list-table::
    :header-rows: 1
@@ -218,9 +226,9 @@ kit-transistor pin loads and no IP block. Every check passed at all three corner
      - 0.517
    * - DIV_EN edges, share of a period after the rising REF edge
      - 0.017
-     - 6, 4.00 and 8.00PHASE
+     - 0.017
      - 0.017
    * - CPU time, build included
      - 8.0 min
-     - 7.3 min
+     - 3.1 min
      - 8.1 min

@@ -420,8 +420,8 @@ The rows of k give e(k) − e(−1) in ps.
      - 0, 0, 0
 
 At ss the error before the step is already 10 ps, and the step takes it to 20 ps, outside INWIN for
-six periods (four at tt, three at ff); the loss count rises and falls again well short of M, and LOCK
-holds.
+six periods (four at tt, three at ff), short of the 32 periods without INWIN that declare a loss, and
+LOCK holds.
 
 Limits of the model
 -------------------

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -155,3 +156,18 @@ def test_failed_build_raises(tmp_path, monkeypatch):
     with pytest.raises(cosim.CosimError):
         cosim.build(tmp_path / "run")
     assert not (tmp_path / "run" / cosim.LIBRARY).exists()
+
+
+def test_preset_band_reaches_verilator(tmp_path, monkeypatch):
+    commands = []
+
+    def fake_run(command, cwd, capture_output, text):
+        commands.append(command)
+        (Path(cwd) / cosim.LIBRARY).write_text("")
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(cosim.subprocess, "run", fake_run)
+    cosim.build(tmp_path / "preset", 456)
+    cosim.build(tmp_path / "reset")
+    assert "-DPRESET_BAND=456" in commands[0]
+    assert not any(word.startswith("-DPRESET_BAND") for word in commands[1])

@@ -32,7 +32,7 @@ Vband0 band0 0 {vdd*(band - 2*floor(band/2))}
 Xosc vctrl band7 band6 band5 band4 band3 band2 band1 band0 ref sel a out tape tapl vdd 0
 + osc_behavioural f0={f0} code0={code0} kband={kband} kv={kv} vmid={vdd/2} beta={beta}
 + fnom={16*fref} phase0={first - finitial*(tref0 + error0)}
-Xdiv a tape tapl div_en sel selb div vdd 0 divider_behavioural first={first} threshold={vdd/2}
+Xdiv a tape tapl div_en vdd sel selb div vdd 0 divider_behavioural first={first} threshold={vdd/2}
 
 * feedback edge of the replaced cycle
 Bfb fb 0 v = v(a)*0.5*(1 + tanh((v(sel) - 0.5*vdd)/0.03))

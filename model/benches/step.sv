@@ -1,7 +1,5 @@
 `timescale 1ps / 1fs
 
-// a reference phase step in lock, for comparison with the transistor loop
-// plusargs: +temperature_c=<C> (25), +step_ps=<ps> (10), +periods=<count after the step> (40)
 module step;
   `include "wavrix_parameters.svh"
 

@@ -1,0 +1,120 @@
+import numpy
+
+import deck
+import measure
+from deck import CYCLES
+
+# PLL mode from a preset VCTRL and a phase error at the detector, the switch on a falling REF edge once
+# INWIN has held, then MDLL mode
+FIRST_REFERENCE = 1e-9
+START_ERROR = 100e-12
+PLL_PERIODS = 64
+INWIN_PERIODS = 16
+MDLL_PERIODS = 28
+HELD_PERIODS = 16
+LOCK_LIMIT = 10e-12
+# A run that stops with a time step too small is run again with the next largest step. Such stops came
+# at random places (135 ns in one run, none in another with a preset 0.1 mV away) with a step of 4e-24 s,
+# where an event of the divider's digital parts met the analog step.
+MAX_STEPS = (3e-12, 2.7e-12)
+
+# The reference is a smooth source, squared by the kit drivers, because a PWL source's corners stopped the
+# run with a time step too small where they met the divider's events.
+REFERENCE_SHARPNESS = 12
+WINDOW_CYCLES = 0.2
+MUX_DELAY = 4e-12
+VECTORS = ["v(ref)", "v(a)", "v(out)", "v(vctrl)", "v(inwin)"]
+
+
+def deck_text(env, fit, start, stop, step=MAX_STEPS[0]):
+    """The loop with the ring and the select counter behavioural, fitted at the corner, and every other block in transistors.
+
+    fit holds the band code, VMID, the ring's frequency there, Kv, the band step per code, beta and the
+    resistance that stands for the ring on VR.
+    """
+    vdd, period = env["vdd"], 1 / env["fref"]
+    code = fit["code"]
+    target = CYCLES * env["fref"]
+
+    # natural edge number "first" falls START_ERROR after the first rising REF edge, which follows the
+    # source's falling edge because the reference buffer inverts
+    initial = fit["frequency"] + fit["kv"] * (fit["preset"] - fit["vmid"])
+    rise = FIRST_REFERENCE + period / 2
+    first = int(numpy.floor(initial * (rise + START_ERROR) + 0.5))
+    phase = first - initial * (rise + START_ERROR)
+
+    band = " ".join(f"band{bit}" for bit in reversed(range(deck.BAND_BITS)))
+    switch = rise + PLL_PERIODS * period + period / 2
+    controls = {"div_en": [(0, 1)], "cp_en": [(0, 1)], "vc_pre": [], "repl_en": [(switch, 1)]}
+    lines = [
+        f".include {deck.ROOT / 'spice' / 'osc_behavioural.spice'}",
+        f".include {deck.ROOT / 'spice' / 'divider_behavioural.spice'}",
+        "vdd vdd 0 {vdd}",
+        "iref vdd iref 10u",
+        f"bref ref_source 0 v = {vdd / 2:.4f}*(1 + tanh({REFERENCE_SHARPNESS}*sin(2*pi*{env['fref']:.6e}*(time - {FIRST_REFERENCE:.3e}))))",
+        "xdrive1 ref_source ref_mid vdd 0 refdriver",
+        "xdrive2 ref_mid ref_in vdd 0 refdriver",
+        "cref ref_in 0 {2f*wire}",
+        "xreference ref_in ref vdd 0 refbuf",
+        f"xosc vctrl {band} ref sel a out tape tapl vdd 0 osc_behavioural f0={fit['frequency']:.6e} code0={code}"
+        f" kband={fit['band_step']:.6e} kv={fit['kv']:.6e} vmid={fit['vmid']:.5f} beta={fit['beta']:.4f}"
+        f" fnom={target:.6e} phase0={phase:.6f} window={WINDOW_CYCLES} mux_delay={MUX_DELAY:.3e}",
+        f"xselect a tape tapl div_en repl_en sel selb divided vdd 0 divider_behavioural first={first} threshold={vdd / 2:.4f}",
+        "xdivider divided vdd div vdd 0 holdgate",
+        "xdetector ref div up upb dn dnb el inwin vdd 0 pfd",
+        "xpump up upb dn dnb cp_en vc_pre vmid ibp ibn repl_en vctrl repl_enb vdd 0 cp",
+        "xfilter vctrl repl_en repl_enb vdd 0 lf",
+        f"xbias iref vctrl {band} vr ibp ibn vmid vdd 0 bias",
+        "xrail vr ibn vref vdd 0 refrail",
+        f"rring vr 0 {fit['ring_load']:.1f}",
+        "xwindow vctrl ref vc_hi vc_lo vdd 0 vcwin",
+    ]
+    for bit in range(deck.BAND_BITS):
+        lines.append(f"vband{bit} band{bit}_source 0 {vdd * ((code >> bit) & 1):.4f}")
+        lines.append(f"rband{bit} band{bit}_source band{bit} 1k")
+    for name, changes in controls.items():
+        lines.append(f"v{name} {name}_source 0 {deck.ramp(changes, vdd)}")
+        lines.append(f"r{name} {name}_source {name} 1k")
+
+    # the transistors start from the bias's operating point, the filter at the preset
+    preset = fit["preset"]
+    start = start.replace("xmdll.", "")
+    lines.append(f".ic v(vctrl)={preset:.5f} v(xfilter.zero)={preset:.5f} v(xfilter.gear)={preset:.5f} v(vr)={fit['ring']:.4f} {start}")
+    return deck.deck(env, "\n".join(lines), deck.transient(stop, step, " ".join(VECTORS), "fitted"), "fitted settle"), switch
+
+
+def settle(env, fit):
+    """Settle on the fitted ring and counter, and the figures of PLL mode, the switch and MDLL mode."""
+    vdd, period = env["vdd"], 1 / env["fref"]
+    start = deck.bias_start(env, fit["code"], fit["preset"], fit["ring"])
+    stop = FIRST_REFERENCE + (PLL_PERIODS + MDLL_PERIODS + 1) * period
+    for step in MAX_STEPS:
+        text, switch = deck_text(env, fit, start, stop, step)
+        try:
+            deck.run(env, text, "fitted")
+            break
+        except deck.BenchError as error:
+            if "Timestep too small" not in str(error) or step == MAX_STEPS[-1]:
+                raise
+    data = deck.table(env, "fitted", VECTORS)
+    time = data["time"]
+
+    reference = measure.crossings(time, data["v(ref)"], vdd / 2, "rise")
+    reference = reference[reference > FIRST_REFERENCE]
+    natural = measure.crossings(time, data["v(a)"], vdd / 2, "rise")
+    out_rise = measure.crossings(time, data["v(out)"], vdd / 2, "rise")
+    errors = measure.phase_errors(reference, natural)
+
+    # INWIN read late in each period, for the periods before the switch
+    before = reference[reference < switch][-INWIN_PERIODS:]
+    inwin = numpy.interp(before + 0.9 * period, time, data["v(inwin)"]) > vdd / 2
+    after = reference > switch
+    counts = measure.edges_per_period(reference[after], out_rise, period / CYCLES / 2)
+    lock = measure.lock_judgement(errors[after][:-1], counts, CYCLES, LOCK_LIMIT, HELD_PERIODS)
+    return {
+        "fitted_start_error_ps": errors[0] * 1e12,
+        "fitted_switch_error_ps": errors[reference < switch][-1] * 1e12,
+        "fitted_inwin_held": int(numpy.all(inwin)),
+        "fitted_final_error_ps": float(numpy.mean(errors[after][-HELD_PERIODS:])) * 1e12,
+        "fitted_lock_held": int(lock and numpy.all(inwin)),
+    }

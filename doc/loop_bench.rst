@@ -1,0 +1,96 @@
+Loop testbench
+==============
+
+The ``loop`` testbench is the blocks testbench's script run with ``--loop`` (``bench/blocks.py``). It
+judges the rows lock, lock_offset, ref_spur, power and model_step, and the stretch rows lock_spacing and
+lock_5g0. Signoff runs it once for each corner and reference that a row asks for: 250 and 300 MHz at
+every corner, and 312.5 MHz at tt. Benches share no results, so each run measures again, at the
+corner's own temperature, the blocks that it needs. Every figure is from the schematic (xschem leaf cells
+and the SPICE levels above them, with estimated wire loads), except where a figure is named as the
+model's.
+
+Measurements
+------------
+
+Each run repeats the blocks testbench's runs at one temperature (see the blocks testbench document):
+the bias and pump DC sweeps, the window comparator's taps, the ring at the code nearest 16·fref at VMID
+and at VMID ± 20 mV (Kv), the select window, the ring with REF running (the path delay from the
+reference source to B), the free ring with the counter running, and two single replacements at ±10 ps
+(β and o). The free ring's frequency at the held VCTRL then moves the preset onto 16·fref, because the
+held ring runs put it 0.08 % fast at tt and 300 MHz, which the pump takes tens of periods to mend.
+
+Fitted settle
+-------------
+
+The first part settles the loop on the behavioural oscillator and divider (``spice/osc_behavioural.spice``,
+``spice/divider_behavioural.spice``) fitted at the corner, with every other block in transistors: the
+reference buffer and its kit drivers, the PFD, the pump, the filter, the bias with its rail regulator,
+and the window comparator. The fitted ring takes the measured frequency at the code and VMID, Kv, the
+band step per code and β. A resistor stands for the ring on VR, with the ring's VR over its bias current
+at the preset. The divider's DIV is the counted natural edge, and it reaches the PFD through a
+transistor hold gate, the twin of the one on the PFD's reference input, so the two detector inputs are
+matched as in the top.
+
+The run starts in PLL mode at the band code and at the fitted ring's own lock point, with the first
+rising REF edge about 74 ps ahead of the counted natural edge. The bench raises REPL_EN on the falling
+REF edge after 64 periods, then runs 28 periods in MDLL mode. The settle holds lock when INWIN was high
+late in each of the 16 periods before the switch, and each of the last 16 periods has 16 ring cycles
+with the error at the mux inside ±10 ps. The largest time step is 3 ps, and a run that stops with a time
+step too small, as one did at random with a step of 4e-24 s where the divider's digital events met the
+analog step, is run again with 2.7 ps. The reference is a smooth
+source squared by the kit drivers, because a PWL source stopped the run with a time step too small where
+its corners met the divider's events.
+
+From VMID instead of the lock point, the 0.12 % left by the band code at tt held the PLL-mode error near
+70 ps, and the filter's zero at 0.34 MHz removes that in about 120 periods, so that start does not fit
+the testbench's time.
+
+Reference cycles in transistors
+-------------------------------
+
+The second part is the whole top in transistors, with ``wavrix_ctrl`` in ``d_cosim`` started in LOCKED
+on the band code (control logic in the loop decks). No operating point of the top with the logic
+converges, so the run starts with uic from the bias's operating point, with the ring nodes and the
+filter held at the preset, as the settle testbench does. The logic's outputs are low until its first
+step, so the bench holds the band, CP_EN, VC_PRE and REPL_EN at the preset through 1 kΩ switches for the
+first 150 ps, and holds DIV_EN low against the logic until 6 ns, so that the ring and VR settle before
+the counter starts. Started at once, the ring lost 19 ps over the first reference period at tt. A window
+run with the same logic and start, VCTRL held, gives the natural edge at A in the first window, and the
+first reference edge reaches B with it.
+
+Ten reference periods follow. From the sixth reference edge on, REF is 10 ps later. The figures are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - read from
+   * - ``cycles_lock_held``
+     - 16 ring cycles in every period, the error at the mux inside ±10 ps before the step and at the
+       last edge, and the error after the step moving back toward its value before it
+   * - ``lock_held``
+     - ``cycles_lock_held`` and ``fitted_lock_held`` both 1 (row lock)
+   * - ``offset_ps``
+     - magnitude of the mean replaced edge at the mux output against the natural one predicted from A,
+       over the five periods before the step (row lock_offset)
+   * - ``spur_dbc``
+     - reference spur of the mux output's falling edges over the same periods (row ref_spur)
+   * - ``power_mw``
+     - supply current of the top over the same periods, times VDD (row power at 300 MHz, tt); it
+       includes the 10 µA reference current and the two kit drivers on REF_IN
+   * - ``spacing_err_tq``
+     - worst adjacent spacing of the 30 PH edges over the reference period before the step, in
+       tq = T0/30 (stretch row lock_spacing)
+   * - ``model_step_err_pct``
+     - at 250 MHz only: the largest difference, over the five edges from the step on, between the
+       schematic's e(k) − e(before) and the model's, as a share of the 10 ps step (row model_step)
+
+e(before) is the mean of the two errors before the step. The model's response comes from the model's
+step testbench (the model document, Reference step) on a parameter file written in the run's folder
+from the run's own measurements, with the temperature ratios at one because the run measures at one
+temperature only.
+
+Results
+-------
+
+See the README's results table, generated from the sign-off run, and the closing notes of each run.
