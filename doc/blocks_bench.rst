@@ -5,7 +5,9 @@ The ``blocks`` testbench (``bench/blocks.py``) measures the loop's blocks in tra
 process and supply, at −40, 25 and 125 °C, and writes the parameters that the real-number model reads.
 It sets the temperature by replacing the ``.temp`` line of the corner's header in each of its decks, and
 fails a run whose log reports another analysis temperature. Every figure below is from the schematic
-(xschem leaf cells and the SPICE levels above them, with estimated wire loads).
+(xschem leaf cells and the SPICE levels above them, with estimated wire loads). With ``--loop`` the same
+script is the loop testbench, which repeats these runs at the corner's own temperature only (loop
+testbench document).
 
 Ring runs
 ---------

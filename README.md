@@ -28,8 +28,8 @@ the mux stays on A and the loop is a charge-pump PLL, which is how it acquires; 
 counted window passes a reference edge, and the pump and filter shift to a gear of 24 times the current
 and a 25th of the resistance. The control logic `wavrix_ctrl` (`rtl/`) sequences the band search, the
 switch to MDLL mode, lock and drift tracking; it is simulated around a real-number model of the loop
-(`model/`) and in a short mixed-signal deck, while the transistor testbenches drive the top's control
-pins from sources.
+(`model/`), and in `d_cosim` it drives the top in the loop testbench's transistor periods, while the
+other transistor testbenches drive the top's control pins from sources.
 
 ## Results
 
@@ -128,8 +128,11 @@ MDLL mode from the PLL-mode lock point, which it measures in the loop deck itsel
 reference edge 10 ps after the natural one; its runs at the slow and fast corners are recorded in
 `doc/settle_corners.rst`. The blocks testbench measures the ring, the pump, the
 window and the injection in transistors at each corner and at −40, 25 and 125 °C, fits the model to
-them and runs the model's loop analysis and temperature ramp. The same loop on behavioural blocks
-(`make behavioural`) locks in 15 periods.
+them and runs the model's loop analysis and temperature ramp. The loop testbench, the same script, measures
+those blocks again at the corner's own temperature, settles the loop on a ring and counter fitted to them
+with every other block in transistors, and then runs ten reference periods of the whole top in
+transistors, with the logic in `d_cosim`, through a 10 ps reference step that it compares with the model
+(`doc/loop_bench.rst`). The same loop on behavioural blocks (`make behavioural`) locks in 15 periods.
 
 Every figure is from the schematic (xschem leaf cells and hand-written SPICE above them, with estimated
 wire loads), not from an extracted layout. Rows of the specification that are not met yet, and parts
@@ -158,6 +161,7 @@ The tests (measurement code, then the whole sign-off run, then the pending list)
 | target | runs |
 |---|---|
 | `make settle` | the settle testbench at the typical corner |
+| `make loop` | the loop testbench at the typical corner, at 250, 300 and 312.5 MHz |
 | `make cell` | the delay cell testbench at the typical corner |
 | `make blocks` | the blocks testbench, with the model's loop analysis and ramp, at the typical corner |
 | `make ccro-mc` | the ring's phase spacing over 30 mismatch seeds at the slow corner |
@@ -170,7 +174,7 @@ The tests (measurement code, then the whole sign-off run, then the pending list)
 | `make results` | the results table above from the last sign-off run |
 | `make crossings` | cell and blocks at the crossings outside the corners (recorded in `doc/crossings.rst`) |
 
-The settle, cell, blocks and tuning targets take another corner as, for example,
+The settle, loop, cell, blocks and tuning targets take another corner as, for example,
 `make blocks CORNER=ss_0v665_125c`, with the corner names of `signoff/wavrix.limits.toml`.
 
 ## Layout of the repository
