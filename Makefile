@@ -3,7 +3,7 @@ CORNER := tt_0v70_25c
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test measure-test signoff settle loop cell blocks ccro-mc views step-check behavioural tuning plots results cosim-smoke crossings clean
+.PHONY: all netlists test measure-test signoff settle loop cell blocks ccro-mc vcwin-mc views step-check behavioural tuning plots results cosim-smoke crossings clean
 
 all: netlists
 
@@ -35,6 +35,12 @@ cell: netlists
 
 ccro-mc: netlists
 	signoff sim $(CONFIG) ccro_mc --corner ss_0v665_125c
+
+# the window comparator's trips and the band fingers over 30 seeds, recorded once in doc/
+vcwin-mc: CORNER := ss_0v665_125c
+vcwin-mc: VIEW := merged
+vcwin-mc: netlists
+	signoff sim $(CONFIG) vcwin_mc --corner $(CORNER) -D view=$(VIEW)
 
 # the unit and merged views of the ring at every corner, recorded once in doc/
 views: netlists
