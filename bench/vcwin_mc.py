@@ -31,6 +31,10 @@ DECISION_RUN = 1.0e-9
 CLOCKED_CYCLES = 10
 CLOCKED_OFFSET = 0.002
 
+# At -40 C in the unit view the output keepers' operating point is found only by ngspice's transient
+# fallback after source stepping fails, which is a valid start; a fallback that fails too stops the run.
+WINDOW_FAILURES = tuple(pattern for pattern in deck.HELD_FAILURES if pattern != r"source stepping failed") + (r"Transient op failed",)
+
 IREF = 10e-6
 SUPERPOSITION = 0.02
 
@@ -271,7 +275,7 @@ def window_trips(log):
 def clocked_check(env, runner, cells, trips, step):
     name = f"{env['prefix']}clocked"
     text, outputs = clocked_deck(env, cells, trips, step, name)
-    runner.run([(name, text)], deck.HELD_FAILURES)
+    runner.run([(name, text)], WINDOW_FAILURES)
     data = deck.table(env, name, outputs)
     period = 1 / env["fref"]
     times = CLOCK_RISE + period / 2 - 50e-12 + period * numpy.arange(CLOCKED_CYCLES)
@@ -312,7 +316,7 @@ def main():
             samples[f"seed{seed}"], drawn = with_offsets(env["cells"], numpy.random.default_rng(seed), arguments.view)
         window_decks = [(f"window_{name}", window_deck(env, cells, point["taps"], step, f"vcwin trips, {name}")) for name, cells in samples.items()]
         finger_decks = [(f"fingers_{name}", fingers_deck(env, cells, vmid, vr, bits, f"band fingers, {name}")) for name, cells in samples.items()]
-        logs = runner.run(window_decks, deck.HELD_FAILURES)
+        logs = runner.run(window_decks, WINDOW_FAILURES)
         logs.update(runner.run(finger_decks, deck.OPERATING_POINT_FAILURES))
 
         trips, steps = {}, {}

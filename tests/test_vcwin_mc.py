@@ -131,3 +131,10 @@ def test_offsets_per_fin_in_unit_view():
 def test_offsets_reject_missing_cell():
     with pytest.raises(deck.BenchError, match="bandfingers"):
         vcwin_mc.with_offsets(CELLS.split(".subckt bandfingers")[0], np.random.default_rng(1), "merged")
+
+
+def test_window_failures_take_the_transient_fallback():
+    fallback = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    assert not any(re.search(pattern, fallback) for pattern in vcwin_mc.WINDOW_FAILURES)
+    assert any(re.search(pattern, "Warning: Transient op failed\n") for pattern in vcwin_mc.WINDOW_FAILURES)
+    assert any(re.search(pattern, "Error: Timestep too small\n") for pattern in vcwin_mc.WINDOW_FAILURES)
