@@ -279,8 +279,10 @@ loop.
 The net pump current with UP and DN both on reaches 28 to 32 % of Icp inside the comparator's window,
 at its ends, where one of the two currents leaves its 10 % range.
 
-The comparator's own offset, the PFD, divider and mux delays, ``.noise`` at the cycle's bias points and the
-ISF are not measured yet.
+The PFD, divider and mux delays, ``.noise`` at the cycle's bias points and the ISF are not measured yet.
+The comparator's trips with its own offset, found by bisection of single clocked decisions, are in
+the mismatch run (Window comparator and band finger mismatch), but VC_HIGH_V and VC_LOW_V here are
+still the ladder taps. Without mismatch the trips lie within 0.5 mV of the taps at the three corners.
 
 Fault
 -----

@@ -87,9 +87,11 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - medium
      - Size the window for two band spans plus 3σ of the thresholds' difference and 3σ of a finger
        step, from a fixed-seed mismatch run.
-     - the mismatch run of vcwin and the fingers (make target), not run; the window is now 0.391 to
-       0.671·VDD so that its low end lies inside the pump's range (design note: Window comparator
-       below the pump's range)
+     - the mismatch run of vcwin and the fingers (``make vcwin-mc``), recorded at three corners
+       (Window comparator and band finger mismatch): the margin is negative at every corner, from the
+       comparators' 38 mV σ of threshold difference and more from the weak-inversion fingers; the
+       window is 0.391 to 0.671·VDD so that its low end lies inside the pump's range (design note:
+       Window comparator below the pump's range)
    * - DR-10
      - The static offset's sawtooth and the VCTRL ripple are coherent, so 3 ps at 4.8 GHz with
        −45 dBc of ripple gives −34.0 dBc.
