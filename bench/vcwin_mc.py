@@ -31,8 +31,8 @@ DECISION_RUN = 1.0e-9
 CLOCKED_CYCLES = 10
 CLOCKED_OFFSET = 0.002
 
-# At -40 C in the unit view the output keepers' operating point is found only by ngspice's transient
-# fallback after source stepping fails, which is a valid start; a fallback that fails too stops the run.
+# At -40 C in the unit view some operating points are found only by ngspice's transient fallback
+# after source stepping fails, which is a valid start; a fallback that fails too stops the run.
 WINDOW_FAILURES = tuple(pattern for pattern in deck.HELD_FAILURES if pattern != r"source stepping failed") + (r"Transient op failed",)
 
 IREF = 10e-6

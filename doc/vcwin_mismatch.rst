@@ -71,7 +71,7 @@ Margin
 The testbench fails on any ngspice failure message or exit code, a log at another temperature, a
 decision or current that is not printed, and a missing figure. One exception is accepted: for the
 window decks, ngspice may reach the operating point through its transient fallback after source
-stepping fails, which the unit view needed at −40 °C, where the output keepers start balanced.
+stepping fails, which the unit view needed at −40 °C.
 
 Results
 -------
