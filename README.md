@@ -165,6 +165,7 @@ The tests (measurement code, then the whole sign-off run, then the pending list)
 | `make cell` | the delay cell testbench at the typical corner |
 | `make blocks` | the blocks testbench, with the model's loop analysis and ramp, at the typical corner |
 | `make ccro-mc` | the ring's phase spacing over 30 mismatch seeds at the slow corner |
+| `make vcwin-mc` | the window comparator's trips and the band fingers over 30 mismatch seeds at the slow corner (recorded in `doc/vcwin_mismatch.rst`) |
 | `make views` | the ring's unit and merged views at every corner (recorded in `doc/failures/phase_spacing.rst`) |
 | `make cosim-smoke` | the control logic in d_cosim from reset, at the typical corner |
 | `make step-check` | the settle testbench with its time step halved |
