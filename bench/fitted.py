@@ -7,16 +7,17 @@ from deck import CYCLES
 # PLL mode from a preset VCTRL and a phase error at the detector, the switch on a falling REF edge once
 # INWIN has held, then MDLL mode
 FIRST_REFERENCE = 1e-9
-START_ERROR = 100e-12
+START_ERROR = 30e-12
 PLL_PERIODS = 64
 INWIN_PERIODS = 16
 MDLL_PERIODS = 28
 HELD_PERIODS = 16
 LOCK_LIMIT = 10e-12
-# A run that stops with a time step too small is run again with the next largest step. Such stops came
-# at random places (135 ns in one run, none in another with a preset 0.1 mV away) with a step of 4e-24 s,
-# where an event of the divider's digital parts met the analog step.
-MAX_STEPS = (3e-12, 2.7e-12)
+# A run that stops with a time step too small is run again with the next of these. Such stops came at tt
+# at random places (135 ns in one run, none in another with a preset 0.1 mV away), and at ff and -40 C
+# within 16 ns with trapezoidal steps of 2 to 3 ps, each with a step of about 4e-24 s and, without KLU,
+# at the bias's IREF node. Gear integration ran through there.
+ATTEMPTS = ((3e-12, "trap"), (3e-12, "gear"), (2e-12, "gear"), (1e-12, "gear"))
 
 # The reference is a smooth source, squared by the kit drivers, because a PWL source's corners stopped the
 # run with a time step too small where they met the divider's events.
@@ -26,7 +27,7 @@ MUX_DELAY = 4e-12
 VECTORS = ["v(ref)", "v(a)", "v(out)", "v(vctrl)", "v(inwin)"]
 
 
-def deck_text(env, fit, start, stop, step=MAX_STEPS[0]):
+def deck_text(env, fit, start, stop, step=ATTEMPTS[0][0], method=ATTEMPTS[0][1]):
     """The loop with the ring and the select counter behavioural, fitted at the corner, and every other block in transistors.
 
     fit holds the band code, VMID, the ring's frequency there, Kv, the band step per code, beta and the
@@ -80,7 +81,7 @@ def deck_text(env, fit, start, stop, step=MAX_STEPS[0]):
     preset = fit["preset"]
     start = start.replace("xmdll.", "")
     lines.append(f".ic v(vctrl)={preset:.5f} v(xfilter.zero)={preset:.5f} v(xfilter.gear)={preset:.5f} v(vr)={fit['ring']:.4f} {start}")
-    return deck.deck(env, "\n".join(lines), deck.transient(stop, step, " ".join(VECTORS), "fitted"), "fitted settle"), switch
+    return deck.deck(env, "\n".join(lines), deck.transient(stop, step, " ".join(VECTORS), "fitted", options=f"klu rshunt=1e12 method={method}"), "fitted settle"), switch
 
 
 def settle(env, fit):
@@ -88,13 +89,13 @@ def settle(env, fit):
     vdd, period = env["vdd"], 1 / env["fref"]
     start = deck.bias_start(env, fit["code"], fit["preset"], fit["ring"])
     stop = FIRST_REFERENCE + (PLL_PERIODS + MDLL_PERIODS + 1) * period
-    for step in MAX_STEPS:
-        text, switch = deck_text(env, fit, start, stop, step)
+    for attempt, (step, method) in enumerate(ATTEMPTS):
+        text, switch = deck_text(env, fit, start, stop, step, method)
         try:
             deck.run(env, text, "fitted")
             break
         except deck.BenchError as error:
-            if "Timestep too small" not in str(error) or step == MAX_STEPS[-1]:
+            if "Timestep too small" not in str(error) or attempt == len(ATTEMPTS) - 1:
                 raise
     data = deck.table(env, "fitted", VECTORS)
     time = data["time"]

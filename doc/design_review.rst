@@ -25,8 +25,8 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - β is measured at every corner, the loop is written as
        e(k+1) = (1 − β)·e(k) + 16·T0 − Tref − p·e(k), and g ≤ 0.06 sets a damping of 0.6.
      - β at every corner on its own runs in ``blocks`` (0.15 to 0.17 at 25 °C); the model's known-
-       answer tests of the sampled loop (poles 0.83 ± 0.41j at g = 0.2, β = 1/3); model_step waits
-       for the ``loop`` bench
+       answer tests of the sampled loop (poles 0.83 ± 0.41j at g = 0.2, β = 1/3); model_step in the
+       ``loop`` bench, the model's 10 ps step against ten transistor periods at 250 MHz
    * - DR-2
      - A SEL window of one whole ring period holds REF's level into the next half-cycle, so the
        replaced half-cycle is 65 ps instead of 125 ps at 4 GHz while the PFD still nulls.
@@ -73,7 +73,9 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - One full transistor settle at typical in CI, the other corners split into a fitted
        behavioural settle and ten transistor cycles, PH loads as clock-input replicas, at most
        450 FinFETs.
-     - ``settle`` prints its FinFET count and CPU time
+     - ``settle`` prints its FinFET count and CPU time; the ``loop`` bench settles on the fitted
+       ring and counter and runs ten transistor periods with the logic in ``d_cosim`` at every
+       corner and reference, each in 15 to 18 CPU minutes under load against the 12 planned
    * - DR-8
      - A mux 1 ps slower than a dcell in every ring lands 0.93 ps on two spacings, and the random
        spread pushes the worst spacing past 0.3 tq in 13 % of seed sets.
@@ -97,7 +99,7 @@ run that covers it. Where that test belongs to a later step, the step is named a
        −45 dBc of ripple gives −34.0 dBc.
      - medium
      - Budget the offset at 2.5 ps at 4.8 GHz and the ripple at −49.5 dBc or below.
-     - ref_spur of the ``loop`` bench, not built; ``settle`` prints the spur at typical
+     - ref_spur of the ``loop`` bench at every corner and reference
    * - DR-11
      - cspread applied to the 0.5 fF ring-node wire loads would cost several bands at ss.
      - low

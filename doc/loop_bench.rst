@@ -31,13 +31,17 @@ at the preset. The divider's DIV is the counted natural edge, and it reaches the
 transistor hold gate, the twin of the one on the PFD's reference input, so the two detector inputs are
 matched as in the top.
 
-The run starts in PLL mode at the band code and at the fitted ring's own lock point, with the first
-rising REF edge about 74 ps ahead of the counted natural edge. The bench raises REPL_EN on the falling
+The run starts in PLL mode at the band code and at the fitted ring's own lock point, with the counted
+natural edge aimed 30 ps after the first rising REF edge. A phase step in PLL mode leaves a tail that
+the filter's zero (R1·C1 = 468 ns) takes well over a hundred periods to remove: at tt and 300 MHz an
+error aimed at 100 ps was still 23 ps after 60 periods, so INWIN had not held before the switch. The bench raises REPL_EN on the falling
 REF edge after 64 periods, then runs 28 periods in MDLL mode. The settle holds lock when INWIN was high
 late in each of the 16 periods before the switch, and each of the last 16 periods has 16 ring cycles
-with the error at the mux inside ±10 ps. The largest time step is 3 ps, and a run that stops with a time
-step too small, as one did at random with a step of 4e-24 s where the divider's digital events met the
-analog step, is run again with 2.7 ps. The reference is a smooth
+with the error at the mux inside ±10 ps. The largest time step is 3 ps, with a 1 TΩ shunt on every
+node. A run that stops with a time step too small is run again with Gear integration at 3, 2 and
+1 ps in turn. Such stops came at random at tt, and at ff and −40 °C within the first 16 ns with
+trapezoidal steps of 2 and 3 ps, each with a step of about 4e-24 s and, without KLU, at the bias's IREF
+node. The reference is a smooth
 source squared by the kit drivers, because a PWL source stopped the run with a time step too small where
 its corners met the divider's events.
 

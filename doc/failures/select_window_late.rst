@@ -16,3 +16,9 @@ The early tap is now N0, which rises 0.4·T0 before N4, so SEL opens about 40 ps
 edge at tt. N9 falls only about 8 ps before N0 rises, against about 10 ps that the counter's release
 wants, so the window may open a few ps later than that. At ss the window logic is slower still, and
 the corners need a faster window stack (pending with the loop bench).
+
+The loop testbench's window run at ss, 125 °C and 300 MHz (ring at 4.65 GHz with VCTRL held at its
+operating point) opened SEL 10.4 ps after the natural edge at N4, so that run stopped before its
+reference cycles. The early tap's 0.4·T0 is 17 ps shorter at 4.8 GHz than at 4.0 GHz, where the blocks
+testbench read a lead of 7.7 ps at 125 °C. An earlier tap, or a window stack that opens faster at ss,
+is needed, and must still open after A's previous falling edge at ff.
