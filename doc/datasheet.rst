@@ -169,7 +169,8 @@ Operation
 ---------
 
 The top's control inputs are pins. In the settle testbench they come from sources; the control logic
-``wavrix_ctrl`` drives them in the RTL testbench around the real-number model and in a short d_cosim deck.
+``wavrix_ctrl`` drives them in the RTL testbench around the real-number model, in a short d_cosim deck,
+and in d_cosim in the loop testbench's ten transistor periods, started in LOCKED (Loop testbench).
 The loop acquires in PLL mode (REPL_EN low) and switches to MDLL mode once INWIN has held. The settle
 testbench reproduces the switch:
 it picks the band from two short runs of the ring alone, finds the PLL-mode lock point from two runs of
@@ -195,6 +196,8 @@ Results
 
 The results table is in the README, generated from the sign-off run. Each figure there names its
 testbench and corner; all are from the schematic, and the loop and ramp rows are the real-number
-model's on the blocks testbench's measurements. ``ccro_tuning.png`` shows the ring frequency against VCTRL
+model's on the blocks testbench's measurements. The loop testbench's rows give lock, offset, spur, power
+and the model's step error at each corner and reference; at ss and 300 MHz that testbench stops,
+because the select window opens after the natural edge there. ``ccro_tuning.png`` shows the ring frequency against VCTRL
 for five band codes (``make tuning``). ``settle.png`` shows VCTRL and e(k) of the sign-off run's settle
 testbench.

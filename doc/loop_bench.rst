@@ -32,7 +32,9 @@ transistor hold gate, the twin of the one on the PFD's reference input, so the t
 matched as in the top.
 
 The run starts in PLL mode at the band code and at the fitted ring's own lock point, with the counted
-natural edge aimed 30 ps after the first rising REF edge. A phase step in PLL mode leaves a tail that
+natural edge aimed 30 ps after the source's first falling edge, which reaches REF through the kit
+drivers and the inverting reference buffer about 26 ps later, so the error at the start reads 4 to
+5 ps at tt. A phase step in PLL mode leaves a tail that
 the filter's zero (R1·C1 = 468 ns) takes well over a hundred periods to remove: at tt and 300 MHz an
 error aimed at 100 ps was still 23 ps after 60 periods, so INWIN had not held before the switch. The bench raises REPL_EN on the falling
 REF edge after 64 periods, then runs 28 periods in MDLL mode. The settle holds lock when INWIN was high
@@ -97,4 +99,68 @@ temperature only.
 Results
 -------
 
-See the README's results table, generated from the sign-off run, and the closing notes of each run.
+The sign-off run's figures are in the README's results table. The transistor periods below are from
+``make loop`` on commit 50894e4, whose reference cycles are those of this release (later commits
+changed only the fitted settle). All are schematic figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, 250 MHz
+     - tt, 300 MHz
+     - tt, 312.5 MHz
+     - ss, 250 MHz
+   * - ``cycles_lock_held``
+     - 1
+     - 1
+     - 1
+     - 1
+   * - error before the step, ps
+     - 1.89
+     - 4.59
+     - 5.40
+     - 9.33
+   * - ``offset_ps``
+     - 2.61
+     - 4.18
+     - 4.08
+     - 2.50
+   * - ``spur_dbc``
+     - −46.72
+     - −45.67
+     - −45.55
+     - −44.69
+   * - ``power_mw``
+     - 0.304
+     - 0.339
+     - 0.349
+     - 0.279
+   * - ``spacing_err_tq``
+     - 0.762
+     - 0.739
+     - 0.770
+     - 0.973
+   * - ``model_step_err_pct``
+     - 5.40
+     - not compared
+     - not compared
+     - 17.01
+   * - β, o (ps)
+     - 0.170, 2.79
+     - 0.175, 9.70
+     - 0.170, 11.59
+     - 0.151, 21.02
+
+At ss and 300 MHz the window run opened SEL 10.4 ps after the natural edge, and the run stopped there
+(design note: Select window opening after the natural edge). At tt and 300 MHz the error was still
+rising by 0.4 ps a period when the step came, so the offset read there is not yet the static one. The
+runs took 15 to 18 CPU minutes each, with nine runs sharing 8 cores.
+
+On commit aa7c8b8, ``make loop`` at tt held lock at 250, 300 and 312.5 MHz, with the fitted settle's
+error at the switch 24 ps and 0.8 to 0.9 ps at the end. At ff and −40 °C the fitted settle ran only with
+Gear integration at 1 ps, after three attempts stopped with a time step too small, and each run took
+32 CPU minutes. There the PLL-mode error stayed near 23 ps, outside INWIN's ±6 ps, so INWIN never held
+before the switch, although MDLL mode then settled to −2.5 ps. The transistor periods at ff and
+300 MHz held lock with an offset of 1.71 ps, a spur of −47.52 dBc and 0.380 mW. At ff and 250 MHz the
+model's step testbench on that run's parameters did not lock before the step, and the run stopped.
