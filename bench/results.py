@@ -69,6 +69,7 @@ LOOP = [
     ("model_step_err_pct", "largest error of the model's 10 ps step response", "%"),
     ("cpu_minutes", "CPU time of the testbench", "min"),
 ]
+STEP_REFERENCE = 250e6
 LOOP_RUNS = [(corner, fref) for corner in CORNERS for fref in (250e6, 300e6)] + [(CORNERS[0], 312.5e6)]
 
 
@@ -106,6 +107,8 @@ def main():
     for corner, fref in LOOP_RUNS:
         loop = printed(find("loop", corner, fref) / "command.log")
         for name, text, unit in LOOP:
+            if name == "model_step_err_pct" and fref != STEP_REFERENCE:
+                continue
             value = loop.get(name, "not measured (see the run's log)")
             rows.append(f"| {text} | {value} | {unit} | loop, {corner}, {fref / 1e6:g} MHz |")
     table = "\n".join(rows)

@@ -59,7 +59,7 @@ All from the schematic, in the sign-off run of `make test`; rows marked (model) 
 | ring 1 output edges per reference period, most (32 expected) | 32 |  | settle, tt 0.70 V 25 °C, 250 MHz |
 | worst half-cycle error outside the replaced cycle | 3.579 | ps | settle, tt 0.70 V 25 °C, 250 MHz |
 | FinFETs in the loop deck | 449 |  | settle, tt 0.70 V 25 °C, 250 MHz |
-| CPU time of the testbench | 27.57 | min | settle, tt 0.70 V 25 °C, 250 MHz |
+| CPU time of the testbench | 26.83 | min | settle, tt 0.70 V 25 °C, 250 MHz |
 | worst error of η against 1 + Wc·Lm/(2·Wm·Lc) | 10.3 | % | cell, tt_0v70_25c |
 | width ratios measured | 4 |  | cell, tt_0v70_25c |
 | repmux against dcell delay | 2.62 | ps | cell, tt_0v70_25c |
@@ -85,7 +85,7 @@ All from the schematic, in the sign-off run of `make test`; rows marked (model) 
 | MDLL-mode periods for 10 ps to settle within 1 ps (model) | 24 |  | blocks, tt_0v70_25c |
 | cycle slips in the temperature ramp (model) | 0 |  | blocks, tt_0v70_25c |
 | band steps in the temperature ramp (model) | 7 |  | blocks, tt_0v70_25c |
-| CPU time of the testbench | 9.48 | min | blocks, tt_0v70_25c |
+| CPU time of the testbench | 10.75 | min | blocks, tt_0v70_25c |
 | lowest band frequency, worst of −40, 25 and 125 °C | 2.6607 | GHz | blocks, ss_0v665_125c |
 | highest band frequency, worst of −40, 25 and 125 °C | 4.9151 | GHz | blocks, ss_0v665_125c |
 | worst adjacent-band overlap | 56.56 | % | blocks, ss_0v665_125c |
@@ -102,7 +102,7 @@ All from the schematic, in the sign-off run of `make test`; rows marked (model) 
 | MDLL-mode periods for 10 ps to settle within 1 ps (model) | 29 |  | blocks, ss_0v665_125c |
 | cycle slips in the temperature ramp (model) | 0 |  | blocks, ss_0v665_125c |
 | band steps in the temperature ramp (model) | 1 |  | blocks, ss_0v665_125c |
-| CPU time of the testbench | 9.48 | min | blocks, ss_0v665_125c |
+| CPU time of the testbench | 10.68 | min | blocks, ss_0v665_125c |
 | lowest band frequency, worst of −40, 25 and 125 °C | 2.7852 | GHz | blocks, ff_0v735_m40c |
 | highest band frequency, worst of −40, 25 and 125 °C | 5.4768 | GHz | blocks, ff_0v735_m40c |
 | worst adjacent-band overlap | 66.41 | % | blocks, ff_0v735_m40c |
@@ -119,7 +119,66 @@ All from the schematic, in the sign-off run of `make test`; rows marked (model) 
 | MDLL-mode periods for 10 ps to settle within 1 ps (model) | 24 |  | blocks, ff_0v735_m40c |
 | cycle slips in the temperature ramp (model) | 0 |  | blocks, ff_0v735_m40c |
 | band steps in the temperature ramp (model) | 8 |  | blocks, ff_0v735_m40c |
-| CPU time of the testbench | 10.50 | min | blocks, ff_0v735_m40c |
+| CPU time of the testbench | 11.91 | min | blocks, ff_0v735_m40c |
+| lock held, fitted settle and transistor periods (1 = yes) | 1 |  | loop, tt_0v70_25c, 250 MHz |
+| fitted settle through PLL mode and the switch held lock | 1 |  | loop, tt_0v70_25c, 250 MHz |
+| ten transistor periods with the logic held lock | 1 |  | loop, tt_0v70_25c, 250 MHz |
+| static offset at the mux output before the step | 2.608 | ps | loop, tt_0v70_25c, 250 MHz |
+| reference spur before the step | -46.72 | dBc | loop, tt_0v70_25c, 250 MHz |
+| supply power before the step | 0.3040 | mW | loop, tt_0v70_25c, 250 MHz |
+| worst adjacent-phase spacing error in lock | 0.7618 | tq | loop, tt_0v70_25c, 250 MHz |
+| largest error of the model's 10 ps step response | 5.40 | % | loop, tt_0v70_25c, 250 MHz |
+| CPU time of the testbench | 14.78 | min | loop, tt_0v70_25c, 250 MHz |
+| lock held, fitted settle and transistor periods (1 = yes) | 1 |  | loop, tt_0v70_25c, 300 MHz |
+| fitted settle through PLL mode and the switch held lock | 1 |  | loop, tt_0v70_25c, 300 MHz |
+| ten transistor periods with the logic held lock | 1 |  | loop, tt_0v70_25c, 300 MHz |
+| static offset at the mux output before the step | 4.182 | ps | loop, tt_0v70_25c, 300 MHz |
+| reference spur before the step | -45.67 | dBc | loop, tt_0v70_25c, 300 MHz |
+| supply power before the step | 0.3390 | mW | loop, tt_0v70_25c, 300 MHz |
+| worst adjacent-phase spacing error in lock | 0.7388 | tq | loop, tt_0v70_25c, 300 MHz |
+| CPU time of the testbench | 18.28 | min | loop, tt_0v70_25c, 300 MHz |
+| lock held, fitted settle and transistor periods (1 = yes) | 1 |  | loop, ss_0v665_125c, 250 MHz |
+| fitted settle through PLL mode and the switch held lock | 1 |  | loop, ss_0v665_125c, 250 MHz |
+| ten transistor periods with the logic held lock | 1 |  | loop, ss_0v665_125c, 250 MHz |
+| static offset at the mux output before the step | 2.499 | ps | loop, ss_0v665_125c, 250 MHz |
+| reference spur before the step | -44.69 | dBc | loop, ss_0v665_125c, 250 MHz |
+| supply power before the step | 0.2786 | mW | loop, ss_0v665_125c, 250 MHz |
+| worst adjacent-phase spacing error in lock | 0.9731 | tq | loop, ss_0v665_125c, 250 MHz |
+| largest error of the model's 10 ps step response | 17.01 | % | loop, ss_0v665_125c, 250 MHz |
+| CPU time of the testbench | 14.55 | min | loop, ss_0v665_125c, 250 MHz |
+| lock held, fitted settle and transistor periods (1 = yes) | not measured (see the run's log) |  | loop, ss_0v665_125c, 300 MHz |
+| fitted settle through PLL mode and the switch held lock | not measured (see the run's log) |  | loop, ss_0v665_125c, 300 MHz |
+| ten transistor periods with the logic held lock | not measured (see the run's log) |  | loop, ss_0v665_125c, 300 MHz |
+| static offset at the mux output before the step | not measured (see the run's log) | ps | loop, ss_0v665_125c, 300 MHz |
+| reference spur before the step | not measured (see the run's log) | dBc | loop, ss_0v665_125c, 300 MHz |
+| supply power before the step | not measured (see the run's log) | mW | loop, ss_0v665_125c, 300 MHz |
+| worst adjacent-phase spacing error in lock | not measured (see the run's log) | tq | loop, ss_0v665_125c, 300 MHz |
+| CPU time of the testbench | not measured (see the run's log) | min | loop, ss_0v665_125c, 300 MHz |
+| lock held, fitted settle and transistor periods (1 = yes) | not measured (see the run's log) |  | loop, ff_0v735_m40c, 250 MHz |
+| fitted settle through PLL mode and the switch held lock | not measured (see the run's log) |  | loop, ff_0v735_m40c, 250 MHz |
+| ten transistor periods with the logic held lock | not measured (see the run's log) |  | loop, ff_0v735_m40c, 250 MHz |
+| static offset at the mux output before the step | not measured (see the run's log) | ps | loop, ff_0v735_m40c, 250 MHz |
+| reference spur before the step | not measured (see the run's log) | dBc | loop, ff_0v735_m40c, 250 MHz |
+| supply power before the step | not measured (see the run's log) | mW | loop, ff_0v735_m40c, 250 MHz |
+| worst adjacent-phase spacing error in lock | not measured (see the run's log) | tq | loop, ff_0v735_m40c, 250 MHz |
+| largest error of the model's 10 ps step response | not measured (see the run's log) | % | loop, ff_0v735_m40c, 250 MHz |
+| CPU time of the testbench | not measured (see the run's log) | min | loop, ff_0v735_m40c, 250 MHz |
+| lock held, fitted settle and transistor periods (1 = yes) | 0 |  | loop, ff_0v735_m40c, 300 MHz |
+| fitted settle through PLL mode and the switch held lock | 0 |  | loop, ff_0v735_m40c, 300 MHz |
+| ten transistor periods with the logic held lock | 1 |  | loop, ff_0v735_m40c, 300 MHz |
+| static offset at the mux output before the step | 1.712 | ps | loop, ff_0v735_m40c, 300 MHz |
+| reference spur before the step | -47.52 | dBc | loop, ff_0v735_m40c, 300 MHz |
+| supply power before the step | 0.3797 | mW | loop, ff_0v735_m40c, 300 MHz |
+| worst adjacent-phase spacing error in lock | 0.8135 | tq | loop, ff_0v735_m40c, 300 MHz |
+| CPU time of the testbench | 30.15 | min | loop, ff_0v735_m40c, 300 MHz |
+| lock held, fitted settle and transistor periods (1 = yes) | 1 |  | loop, tt_0v70_25c, 312.5 MHz |
+| fitted settle through PLL mode and the switch held lock | 1 |  | loop, tt_0v70_25c, 312.5 MHz |
+| ten transistor periods with the logic held lock | 1 |  | loop, tt_0v70_25c, 312.5 MHz |
+| static offset at the mux output before the step | 4.083 | ps | loop, tt_0v70_25c, 312.5 MHz |
+| reference spur before the step | -45.55 | dBc | loop, tt_0v70_25c, 312.5 MHz |
+| supply power before the step | 0.3485 | mW | loop, tt_0v70_25c, 312.5 MHz |
+| worst adjacent-phase spacing error in lock | 0.7700 | tq | loop, tt_0v70_25c, 312.5 MHz |
+| CPU time of the testbench | 15.32 | min | loop, tt_0v70_25c, 312.5 MHz |
 
 <!-- end of results -->
 
