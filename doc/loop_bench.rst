@@ -163,4 +163,7 @@ Gear integration at 1 ps, after three attempts stopped with a time step too smal
 32 CPU minutes. There the PLL-mode error stayed near 23 ps, outside INWIN's ±6 ps, so INWIN never held
 before the switch, although MDLL mode then settled to −2.5 ps. The transistor periods at ff and
 300 MHz held lock with an offset of 1.71 ps, a spur of −47.52 dBc and 0.380 mW. At ff and 250 MHz the
-model's step testbench on that run's parameters did not lock before the step, and the run stopped.
+model's step testbench on that run's parameters did not lock before the step, and the run stopped. The
+parameters there are not sound: at −40 °C the replacement runs start from rest (blocks testbench, Ring
+runs), and the fit gave o = −288 ps with β = 0.163 in the ff run at 300 MHz of the clean-clone CI run of
+e3eaeda, where the blocks testbench reads −7.8 ps at 25 °C.
