@@ -276,6 +276,10 @@ class Bench:
         result["bands"] = self.bands(curve, v_low, v_high)
         return result
 
+    def band_step(self, curve, code, control):
+        """Relative frequency step of one code, from the coarse band above code."""
+        return (curve.frequency(code + self.width, control) / curve.frequency(code, control) - 1) / self.width
+
     def bands(self, curve, v_low, v_high):
         codes = numpy.arange(0, 2 ** self.bits, self.width)
         lows = numpy.array([curve.frequency(code, v_low) for code in codes])
@@ -671,7 +675,7 @@ def finish(env, bench, envs, tuning):
         })
     f_mid = typical["f_mid"]
     curve = typical["curve"]
-    step = (curve.frequency(typical["code"] + bench.width, typical["vmid"]) / curve.frequency(typical["code"], typical["vmid"]) - 1) / bench.width
+    step = bench.band_step(curve, typical["code"], typical["vmid"])
     scale = 2 ** (10 - bench.bits)
     cold, hot = tuning[-40]["f_fixed"] / f_mid, tuning[125]["f_fixed"] / f_mid
     lead = min(w["lead"] for w in windows.values())
@@ -801,7 +805,7 @@ def loop(env):
     # From VMID, the 0.12 % left by the band code at tt holds the PLL-mode error near 70 ps, and the
     # filter's zero at 0.34 MHz takes about 120 periods to remove it, past this run's budget.
     curve = typical["curve"]
-    step = (curve.frequency(code + bench.width, typical["vmid"]) / curve.frequency(code, typical["vmid"]) - 1) / bench.width
+    step = bench.band_step(curve, code, typical["vmid"])
     preset = typical["vmid"] + (bench.target - typical["f_mid"]) / typical["kv"]
     start = curve.ring(code, preset)
     fit = {"code": code, "vmid": typical["vmid"], "preset": preset, "frequency": typical["f_mid"],

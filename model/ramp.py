@@ -31,13 +31,7 @@ def parse(output):
 
 
 def ramp(parameter_file, folder):
-    folder = Path(folder)
-    include = verilate.stage_parameters(parameter_file, folder)
-    rtl = sorted((ROOT / "rtl").glob("*.sv"))
-    if not rtl:
-        raise verilate.VerilateError(f"no RTL in {ROOT / 'rtl'}")
-    verilate.build(verilate.MODEL_SOURCES + rtl + [BENCH], "ramp", folder / "build", [include])
-    return parse(verilate.run(folder / "build"))
+    return parse(verilate.run(verilate.build_model_bench(parameter_file, folder, BENCH, "ramp")))
 
 
 def main():

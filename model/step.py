@@ -65,13 +65,7 @@ def parse(output, periods=None):
 
 
 def build(parameter_file, folder):
-    folder = Path(folder)
-    include = verilate.stage_parameters(parameter_file, folder)
-    rtl = sorted((ROOT / "rtl").glob("*.sv"))
-    if not rtl:
-        raise verilate.VerilateError(f"no RTL in {ROOT / 'rtl'}")
-    verilate.build(verilate.MODEL_SOURCES + rtl + [BENCH], "step", folder / "build", [include])
-    return folder / "build"
+    return verilate.build_model_bench(parameter_file, folder, BENCH, "step")
 
 
 def run(build_folder, temperature=25.0, step_ps=10.0, periods=40):

@@ -103,3 +103,14 @@ def stage_parameters(parameter_file, folder):
     include.mkdir(parents=True, exist_ok=True)
     (include / "wavrix_parameters.svh").write_text(source.read_text())
     return include
+
+
+def build_model_bench(parameter_file, folder, bench, top):
+    """A testbench around the model and the control logic, on one parameter file, built into folder/build."""
+    folder = Path(folder)
+    include = stage_parameters(parameter_file, folder)
+    rtl = sorted((Path(__file__).resolve().parents[1] / "rtl").glob("*.sv"))
+    if not rtl:
+        raise VerilateError("no RTL in rtl/")
+    build(MODEL_SOURCES + rtl + [bench], top, folder / "build", [include])
+    return folder / "build"
