@@ -37,8 +37,8 @@ def deck_text(env, fit, start, stop, step=ATTEMPTS[0][0], method=ATTEMPTS[0][1])
     code = fit["code"]
     target = CYCLES * env["fref"]
 
-    # natural edge number "first" falls START_ERROR after the first rising REF edge, which follows the
-    # source's falling edge because the reference buffer inverts
+    # natural edge number "first" falls START_ERROR after the source's first falling edge, which reaches
+    # REF as its first rising edge about 26 ps later, through the drivers and the inverting buffer
     initial = fit["frequency"] + fit["kv"] * (fit["preset"] - fit["vmid"])
     rise = FIRST_REFERENCE + period / 2
     first = int(numpy.floor(initial * (rise + START_ERROR) + 0.5))
