@@ -29,7 +29,7 @@ SIMULATORS = threading.Semaphore(3)
 
 # ring runs start from an operating point with the ring nodes and VR held, so they settle within a few cycles
 FIRST_RUN = 8e-9
-PREROLL = 12e-9
+PREROLL = 4e-9
 RING_CYCLES = 14
 RING_RUN = 3e-9
 SETTLED = 1e-3
@@ -63,6 +63,8 @@ STEP_EDGE = 6
 REFERENCE_STEP = 10e-12
 LOCK_LIMIT = 10e-12
 STEP_REFERENCE_HZ = 250e6
+SETTLED_CORRECTION = 0.3e-12
+SLOPE_PERIODS = 4
 FREE_CYCLES = 8
 
 
@@ -82,7 +84,7 @@ class Bench:
         self.top_code = 2 ** self.bits - 1
         self.typical_code = None
         self.typical_ready = threading.Event()
-        self.at_rest = set()
+        self.without_point = set()
 
     def simulate(self, env, text, name, failures=deck.HELD_FAILURES):
         with SIMULATORS:
@@ -179,35 +181,45 @@ class Bench:
         The run starts from its operating point with the ring nodes and VR held, taken with the pump's gear on
         when REPL_EN is high from the start. With free set, VCTRL and the filter's nodes only start at control
         and the pump moves them. With logic, wavrix_ctrl in d_cosim, built into the run's folder, drives the
-        band and the controls. Where no operating point is found (at -40 C the solver stalls
-        on the bias's IREF node), it starts from rest with uic instead, and every stimulus and the returned
-        time axis are moved by PREROLL while the ring and VR settle.
+        band and the controls.
 
-        No operating point of the top with the logic converges (the output bridges run away), and from
-        rest the logic's DIV_EN would let DN run through the whole preroll, so a run with the logic takes
-        uic from the bias's operating point and the held ring nodes, as the settle testbench does.
+        Where no operating point of the top is found (at -40 C the solver stalls on the bias's IREF node),
+        the run takes uic from the bias's operating point and the held ring nodes, and every stimulus and
+        the returned time axis are moved by PREROLL while VR recovers from charging the nodes that uic
+        leaves at zero. A start from rest instead would leave the ring to start up from its metastable
+        point, whose phase then differs from run to run with the reference's breakpoints.
+
+        No operating point of the top with the logic converges (the output bridges run away), so a run
+        with the logic takes uic in the same way, without the preroll, which the logic's own release of
+        the counter covers.
         """
         starts = [("klu gminsteps=0", 0.0, False), ("klu", 0.0, False), ("klu", PREROLL, True)]
         gear = deck.geared_from_start(controls)
         if logic:
             starts = [("klu", 0.0, True)]
-        elif env["temperature"] in self.at_rest:
+        elif env["temperature"] in self.without_point:
             starts = starts[-1:]
-        for options, offset, rest in starts:
+        for options, offset, uic in starts:
             body = deck.top(env, code, self.reference(references, offset), shifted({"cp_en": [(0, 1)], **controls}, offset), logic)
             if free:
                 body += f"\n.ic {deck.filter_start(control)} {deck.ring_start(ring)} {self.start(env, code, control, ring, gear)}"
+                if logic:
+                    # Hold VCTRL until the counter's release, because the detector's state from uic gives the geared
+                    # pump one pulse at the start, which moved VCTRL 3 mV at tt before the first window. The switch
+                    # is 10 ohm so that the pulse's charge reaches the hold and not C1.
+                    body += (f"\nvhold_vctrl vctrl_hold 0 {control:.5f}\nshold_vctrl vctrl_hold {CONTROL} release 0 control_switch"
+                             f"\n.model control_switch sw vt={self.vdd / 2:.4f} vh=0 ron=10 roff=1e12")
             else:
                 body += f"\nvhold {CONTROL} 0 {control:.5f}\n.ic {deck.ring_start(ring)} {self.start(env, code, control, ring, gear)}"
-            text = deck.deck(env, body, deck.transient(stop + offset, step, " ".join(saves), name, uic=rest, options=options), title)
+            text = deck.deck(env, body, deck.transient(stop + offset, step, " ".join(saves), name, uic=uic, options=options), title)
             try:
                 self.simulate(env, text, name, deck.HELD_FAILURES + (cosim.FAILURES if logic else ()))
                 break
             except deck.BenchError:
-                if rest or "Transient op failed" not in (env["folder"] / f"{name}.log").read_text():
+                if uic or "Transient op failed" not in (env["folder"] / f"{name}.log").read_text():
                     raise
                 if options == "klu":
-                    self.at_rest.add(env["temperature"])
+                    self.without_point.add(env["temperature"])
         data = deck.table(env, name, saves)
         data["time"] = data["time"] - offset
         return data
@@ -317,10 +329,20 @@ class Bench:
         """The ring with the counter running and the replacement off, the reference for the replacement runs.
 
         With REF idle and REPL_EN high the open window passes B's static level, which moves the ring's edge
-        to the window's opening, so that run cannot serve as the free ring.
+        to the window's opening, so that run cannot serve as the free ring. Where the runs start with uic,
+        the nodes that uic leaves at zero kick the bias through the pump's gear, so a run with the gear off
+        drifts tens of ps from the replacement runs before any window. There the free ring takes REPL_EN
+        high with the counter held in reset instead, which at tt and 25 C moved o by 1 ps.
         """
         name = env["prefix"] + "free"
-        data = self.window_run(env, point, [], COMMON_CYCLES + 2, name, replacing=False)
+        if env["temperature"] in self.without_point:
+            code, control, ring = point
+            period = 1 / self.target
+            stop = RELEASE + (CYCLES + 2 + COMMON_CYCLES + 2) * period
+            data = self.held(env, code, control, ring, [], {"repl_en": [(0, 1)]}, stop, period / TIMING_STEPS, self.timing_saves(),
+                             name, "free ring, counter held")
+        else:
+            data = self.window_run(env, point, [], COMMON_CYCLES + 2, name, replacing=False)
         return {"data": data, "level": float(numpy.mean(data[f"v({RING_SUPPLY})"])) / 2}
 
     def window(self, env, point, label="window", logic=False):
@@ -377,15 +399,15 @@ class Bench:
         return {"error": feedback - detector, "mux_error": natural - replacing, "shift": shift, "spread": spread,
                 "skew": (feedback - natural) - (detector - replacing), "pulse": float(pulses.min()) if pulses.size else math.nan}
 
-    def cycles(self, env, point, window, delay, logic=False):
+    def cycles(self, env, point, window, delay, logic=False, error=0.0, pole=None):
         """The whole loop over LOOP_PERIODS reference periods, from the first window on, VCTRL and the pump free.
 
-        The first reference edge reaches B with the natural edge at A, and REF moves later by REFERENCE_STEP
-        from edge STEP_EDGE on.
+        The first reference edge reaches B the given error ahead of the natural edge at A, and REF moves
+        later by REFERENCE_STEP from edge STEP_EDGE on.
         """
         code, control, ring = point
         period = 1 / self.fref
-        first = window["natural"] - delay - deck.EDGE / 2
+        first = window["natural"] - error - delay - deck.EDGE / 2
         sources = [first + k * period + (REFERENCE_STEP if k >= STEP_EDGE else 0.0) for k in range(LOOP_PERIODS + 1)]
         stop = sources[-1] + 0.5 * period
         saves = ([f"v({net})" for net in (OUT, NATURAL, REPLACING, CONTROL, RING_SUPPLY)]
@@ -394,7 +416,7 @@ class Bench:
         name = env["prefix"] + "cycles"
         data = self.held(env, code, control, ring, sources, controls, stop, 1 / (self.target * TIMING_STEPS), saves, name,
                          "reference cycles in lock", free=True, logic=logic)
-        return cycle_figures(data, sources, self.vdd, self.fref, name)
+        return cycle_figures(data, sources, self.vdd, self.fref, name, pole)
 
     # charge pump currents into a held VCTRL
     def pump(self, env, code, ring, window):
@@ -714,7 +736,27 @@ def finish(env, bench, envs, tuning):
     return figures, parameters_file(rows)
 
 
-def cycle_figures(data, sources, vdd, fref, name):
+def settled_offset(offsets, pole):
+    """The offset extrapolated along the MDLL-mode slow pole, accepted only where that moves it by SETTLED_CORRECTION or less.
+
+    The change per period is the slope of a line through the last SLOPE_PERIODS offsets, because with
+    z near 0.96 the correction is 24 times that change, and the change between two single periods carries
+    the crossings' interpolation error 24 times too.
+    """
+    if pole is None:
+        raise ValueError("no slow pole from the fitted settle, so the offset cannot be shown settled")
+    offsets = numpy.asarray(offsets, dtype=float)[-SLOPE_PERIODS:]
+    if offsets.size < SLOPE_PERIODS:
+        raise ValueError(f"{offsets.size} periods of offset, {SLOPE_PERIODS} needed")
+    slope, last = numpy.polyfit(numpy.arange(offsets.size) - (offsets.size - 1), offsets, 1)
+    settled, correction = measure.settled_value([last - slope, last], pole)
+    if abs(correction) > SETTLED_CORRECTION:
+        raise ValueError(f"not settled: the offset still moves {slope * 1e12:.3f} ps a period, "
+                         f"which extrapolates to {correction * 1e12:.2f} ps more along z = {pole:.4f}")
+    return settled
+
+
+def cycle_figures(data, sources, vdd, fref, name, pole=None):
     """Lock, offset, spur, power and spacing before the step, and the error at every reference edge."""
     time = data["time"]
     period = 1 / fref
@@ -742,7 +784,7 @@ def cycle_figures(data, sources, vdd, fref, name):
 
     # these need 16 cycles a period and whole phases, so an unlocked run reports them as not measured
     measured = {
-        "offset_ps": lambda: f"{abs(float(numpy.mean(measure.direct_offset(out_fall, natural, steady, CYCLES)))) * 1e12:.3f}",
+        "offset_ps": lambda: f"{abs(settled_offset(measure.direct_offset(out_fall, natural, steady, CYCLES), pole)) * 1e12:.3f}",
         "spur_dbc": lambda: f"{measure.spur_dbc(out_fall[out_fall > steady[0]], steady, CYCLES, CYCLES * fref):.2f}",
         "power_mw": lambda: f"{measure.average_power(time, data['i(vdd)'], vdd, steady[0], steady[-1]) * 1e3:.4f}",
         "spacing_err_tq": lambda: f"{max(measure.phase_spacing(phases, steady[-2] + (cycle + 0.2) * ring_period)[0] for cycle in range(CYCLES)) / (ring_period / 30):.4f}",
@@ -811,13 +853,21 @@ def loop(env):
     fit = {"code": code, "vmid": typical["vmid"], "preset": preset, "frequency": typical["f_mid"],
            "kv": typical["kv"], "band_step": step, "beta": beta, "ring": start,
            "ring_load": start / curve.bias.current(code, preset, start)}
-    with ThreadPoolExecutor(2) as pool:
-        cycles_job = pool.submit(bench.cycles, corner, locked, locked_window, stretch["delay"], True)
-        settled_job = pool.submit(fitted.settle, corner, fit)
-        cycles, settled = cycles_job.result(), settled_job.result()
+    settled = fitted.settle(corner, fit)
+
+    # The transistor periods start where MDLL mode settles: the detector's error at the fitted settle's
+    # settled value, which is where the PFD and pump's net charge is zero, and the ring running slow by
+    # what the replacement takes back each period, beta times that error less o.
+    mux_errors = [r["mux_error"] for r in replacements]
+    skew = float(numpy.interp(0, sorted(mux_errors), [r["skew"] for r in sorted(replacements, key=lambda r: r["mux_error"])]))
+    zero = settled.get("fitted_settled_detector_error_ps", settled["fitted_final_detector_error_ps"]) * 1e-12
+    seeded_frequency = CYCLES / (1 / env["fref"] + beta * (zero - offset))
+    seeded = (code, locked[1] + (seeded_frequency - bench.target) / typical["kv"], ring)
+    cycles = bench.cycles(corner, seeded, locked_window, stretch["delay"], True, zero - skew, settled.get("fitted_slow_pole"))
 
     errors = cycles["errors"]
-    figures = {f"{name}": f"{value:.3f}" if isinstance(value, float) else f"{value}" for name, value in settled.items()}
+    figures = {f"{name}": f"{value:.4f}" if name == "fitted_slow_pole" else f"{value:.3f}" if isinstance(value, float) else f"{value}"
+               for name, value in settled.items()}
     figures.update({
         "band_code": f"{typical['code']}",
         "kv_ghz_per_v": f"{typical['kv'] / 1e9:.4f}",
@@ -835,6 +885,11 @@ def loop(env):
         "vctrl_preset_v": f"{locked[1]:.4f}",
         "vctrl_v": f"{cycles['control']:.4f}",
     })
+    # the transistor periods' own settling before the step, which their start leaves to the array
+    try:
+        figures["cycles_pole"] = f"{measure.slow_pole(errors[1:STEP_EDGE]):.4f}"
+    except ValueError as error:
+        print(f"loop: cycles_pole not measured: {error}", file=sys.stderr)
     for name, figure in cycles["measured"].items():
         try:
             figures[name] = figure()

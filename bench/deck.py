@@ -255,9 +255,12 @@ def runs(env, decks, failures=FAILURES):
         started.append((name, process))
     outputs, problems = {}, []
     for name, process in started:
-        output, _ = process.communicate()
+        output = process.stdout.read()
+        process.stdout.close()
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
         log = folder / f"{name}.log"
-        log.write_text(output)
+        log.write_text(f"{output}\nngspice cpu seconds: {usage.ru_utime + usage.ru_stime:.1f}\n")
         failed = [pattern for pattern in failures if re.search(pattern, output)]
         if failed:
             problems.append(f"ngspice run {name} failed ({failed[0]}); see {log}")

@@ -1,3 +1,5 @@
+import sys
+
 import numpy
 
 import deck
@@ -10,8 +12,10 @@ FIRST_REFERENCE = 1e-9
 START_ERROR = 30e-12
 PLL_PERIODS = 64
 INWIN_PERIODS = 16
-MDLL_PERIODS = 28
+MDLL_PERIODS = 56
 HELD_PERIODS = 16
+# the slow pole is fitted from this MDLL-mode period on, where the fast one has died away
+TAIL_START = 20
 LOCK_LIMIT = 10e-12
 # A run that stops with a time step too small is run again with the next of these. Such stops came at tt
 # at random places (135 ns in one run, none in another with a preset 0.1 mV away), and at ff and -40 C
@@ -24,7 +28,7 @@ ATTEMPTS = ((3e-12, "trap"), (3e-12, "gear"), (2e-12, "gear"), (1e-12, "gear"))
 REFERENCE_SHARPNESS = 12
 WINDOW_CYCLES = 0.2
 MUX_DELAY = 4e-12
-VECTORS = ["v(ref)", "v(a)", "v(out)", "v(vctrl)", "v(inwin)"]
+VECTORS = ["v(ref)", "v(a)", "v(out)", "v(vctrl)", "v(inwin)", "v(div)", "v(xdetector.refd)"]
 
 
 def deck_text(env, fit, start, stop, step=ATTEMPTS[0][0], method=ATTEMPTS[0][1]):
@@ -106,16 +110,37 @@ def settle(env, fit):
     out_rise = measure.crossings(time, data["v(out)"], vdd / 2, "rise")
     errors = measure.phase_errors(reference, natural)
 
+    # the detector's own error, DIV against the reference through its twin hold gate
+    detector_reference = measure.crossings(time, data["v(xdetector.refd)"], vdd / 2, "rise")
+    detector_reference = detector_reference[detector_reference > FIRST_REFERENCE]
+    detector = measure.phase_errors(detector_reference, measure.crossings(time, data["v(div)"], vdd / 2, "rise"))
+
     # INWIN read late in each period, for the periods before the switch
     before = reference[reference < switch][-INWIN_PERIODS:]
     inwin = numpy.interp(before + 0.9 * period, time, data["v(inwin)"]) > vdd / 2
     after = reference > switch
     counts = measure.edges_per_period(reference[after], out_rise, period / CYCLES / 2)
     lock = measure.lock_judgement(errors[after][:-1], counts, CYCLES, LOCK_LIMIT, HELD_PERIODS)
-    return {
+    figures = {
         "fitted_start_error_ps": errors[0] * 1e12,
         "fitted_switch_error_ps": errors[reference < switch][-1] * 1e12,
+        "fitted_switch_detector_error_ps": detector[detector_reference < switch][-1] * 1e12,
         "fitted_inwin_held": int(numpy.all(inwin)),
         "fitted_final_error_ps": float(numpy.mean(errors[after][-HELD_PERIODS:])) * 1e12,
+        "fitted_final_detector_error_ps": float(numpy.mean(detector[detector_reference > switch][-HELD_PERIODS - 1:-1])) * 1e12,
         "fitted_lock_held": int(lock and numpy.all(inwin)),
     }
+
+    # The MDLL-mode slow pole, which the loop testbench needs to read a settled offset, is fitted on the
+    # behavioural ring's clean edges. The detector's own edges wander by 0.3 ps from period to period at
+    # this time step, so its settled error is the mux's less their mean difference.
+    tail = errors[after][:-1][TAIL_START:]
+    try:
+        pole = measure.slow_pole(tail)
+    except ValueError as error:
+        print(f"fitted settle: no slow pole: {error}", file=sys.stderr)
+    else:
+        skew = numpy.mean(detector[detector_reference > switch][-HELD_PERIODS - 1:-1] - errors[after][-HELD_PERIODS - 1:-1])
+        figures["fitted_slow_pole"] = pole
+        figures["fitted_settled_detector_error_ps"] = (measure.settled_value(tail, pole)[0] + skew) * 1e12
+    return figures

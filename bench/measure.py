@@ -6,6 +6,12 @@ import numpy as np
 
 DIRECTIONS = ("rise", "fall")
 
+# settling tails
+POLE_LOW = 0.05
+POLE_HIGH = 0.995
+POLE_STEP = 0.0005
+POLE_EXPLAINED = 0.9
+
 
 def _vector_key(name):
     key = name.strip().lower()
@@ -635,3 +641,56 @@ def read_sweeps(path, name):
     if any(part[0].size != sweeps[0][0].size or not np.allclose(part[0], sweeps[0][0]) for part in sweeps):
         raise ValueError(f"{path}: the inner sweeps do not share their points")
     return sweeps
+
+
+def _sequence(values, what, minimum):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise ValueError(f"{what} must be a one-dimensional array")
+    if array.size < minimum:
+        raise ValueError(f"{what}: {array.size} values, at least {minimum} needed")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{what} contains a non-finite value")
+    return array
+
+
+def slow_pole(errors):
+    """The pole z of a settling tail e(k) = e_inf + A·z^k, by least squares over z from POLE_LOW to POLE_HIGH.
+
+    The fit is on the errors themselves rather than on their changes, because the changes double the
+    errors' noise and bias a ratio of them toward zero. A tail that the fit does not explain to
+    POLE_EXPLAINED of its variance, or whose best pole lies at an end of the search, is refused.
+    """
+    errors = _sequence(errors, "settling errors", 4)
+    spread = np.sum((errors - errors.mean()) ** 2)
+    if spread == 0:
+        raise ValueError("the settling errors do not change, so they hold no pole")
+    index = np.arange(errors.size)
+
+    def residual(pole):
+        basis = np.column_stack([np.ones(errors.size), pole ** index])
+        fit, *_ = np.linalg.lstsq(basis, errors, rcond=None)
+        return float(np.sum((errors - basis @ fit) ** 2))
+
+    poles = np.arange(POLE_LOW, POLE_HIGH + POLE_STEP / 2, POLE_STEP)
+    residuals = np.array([residual(pole) for pole in poles])
+    best = int(np.argmin(residuals))
+    if best in (0, poles.size - 1):
+        raise ValueError(f"the settling errors fit best at the search's end, z = {poles[best]:.4f}, so they are no decaying tail")
+    if 1 - residuals[best] / spread < POLE_EXPLAINED:
+        raise ValueError(f"a decaying tail explains only {(1 - residuals[best] / spread) * 100:.0f} % of the settling errors")
+
+    # parabola through the best grid point and its neighbours
+    left, middle, right = residuals[best - 1:best + 2]
+    curvature = left - 2 * middle + right
+    shift = 0.5 * (left - right) / curvature if curvature > 0 else 0.0
+    return float(poles[best] + shift * POLE_STEP)
+
+
+def settled_value(values, pole):
+    """The settled value e_n + (e_n − e_(n−1))·z/(1 − z) of a tail with pole z, and that correction."""
+    values = _sequence(values, "values", 2)
+    if not 0 <= pole < 1:
+        raise ValueError(f"a pole of {pole} is not a decaying tail")
+    correction = float((values[-1] - values[-2]) * pole / (1 - pole))
+    return float(values[-1]) + correction, correction

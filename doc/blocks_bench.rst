@@ -24,8 +24,12 @@ Frequency runs take 50 steps a cycle of at least 4.8 GHz. Timing runs take 200 s
 
 At −40 °C with tt models, and for the timing runs at −40 °C with ff models, the operating point of the
 whole top was not found (the solver stalls on the bias's IREF node), while the other runs found it.
-Where it fails, the runs of that temperature start from rest with ``uic`` and a 12 ns preroll in which
-the ring and VR settle, and every stimulus is moved by the preroll. This costs CPU time, not accuracy.
+Where it fails, the runs of that temperature take ``uic`` from the bias's own operating point and the
+held ring nodes, and a 4 ns preroll lets VR recover from charging the nodes that ``uic`` leaves at zero,
+with every stimulus moved by the preroll. An earlier start from rest, with a 12 ns preroll, left the ring
+to start from its metastable point. Its phase then differed between runs with the reference's
+breakpoints, so the common shift of a replacement run against the free run was not the replacement's,
+and the loop testbench at ff and −40 °C read o = −288 ps.
 
 Tuning curves
 -------------
@@ -67,6 +71,15 @@ error e is read at the detector as the rise of DIV less the rise of REFD, and th
 mean shift of the first rising edge of each of the 15 nodes 15 ring cycles after the natural edge,
 against the free run. A line through the two points, shift = −β·(e − o), gives β and o, the error at
 which a replacement leaves the ring's phase where it was.
+
+At a temperature where the runs start with ``uic`` (see above), a free run with REPL_EN low drifts from
+the replacement runs before any window, because the nodes that ``uic`` leaves at zero kick the bias
+through the pump's gear, which REPL_EN switches. There the free run takes REPL_EN high with the counter
+held in reset, so that it shares the replacement runs' start. At ff, −40 °C and 300 MHz the free run
+with REPL_EN low gave β = 0.163 and o = −290 ps, and the one with the counter held β = 0.164 and
+o = 0.73 ps. At tt and 25 °C, where both start from the operating point, the two give the same β to four
+digits and o of 2.79 and 1.81 ps, so holding the counter moves o by 1 ps. These runs were scratch runs
+of the bench's own functions on the working tree, not a recorded target.
 
 The detector-input skew is (DIV − A) less (REFD − B) in the same two runs, interpolated to equal edges
 at A and B. The reset pulse is the shorter of the UP and DN pulses in them.

@@ -2,6 +2,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,3 +51,25 @@ def test_model_step_in_seconds(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks.model_steps, "step", lambda *arguments: (errors, True))
     result = blocks.model_step(tmp_path, tmp_path / "parameters.svh", 5)
     assert result[3] == pytest.approx(3e-12)
+
+
+def test_settled_offset_extrapolates_a_slow_tail():
+    pole, final = 0.96, 2.0e-12
+    offsets = final + 0.3e-12 * pole ** numpy.arange(20, 25)
+    settled = blocks.settled_offset(offsets, pole)
+    assert offsets[-1] - final > 0.1e-12
+    assert settled == pytest.approx(final, abs=0.005e-12)
+
+
+@pytest.mark.parametrize("step", [0.02e-12, -0.02e-12])
+def test_settled_offset_refuses_a_moving_offset(step):
+    offsets = 2.0e-12 + step * numpy.arange(5)
+    with pytest.raises(ValueError, match="not settled"):
+        blocks.settled_offset(offsets, 0.96)
+
+
+def test_settled_offset_needs_a_pole_and_enough_periods():
+    with pytest.raises(ValueError):
+        blocks.settled_offset([1e-12] * 5, None)
+    with pytest.raises(ValueError):
+        blocks.settled_offset([1e-12] * 3, 0.96)

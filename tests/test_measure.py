@@ -559,3 +559,37 @@ def test_window_margins_fails_on_missing_or_garbled_edges():
         measure.window_margins([], [1.1e-9], [1.05e-9])
     with pytest.raises(ValueError):
         measure.window_margins([1.0e-9], [float("nan")], [1.05e-9])
+
+
+# settling tail
+
+@pytest.mark.parametrize("pole, final, amplitude", [(0.96, 2.5 * PS, 4 * PS), (0.8, -1.5 * PS, -3 * PS)])
+def test_slow_pole_and_settled_value_of_a_geometric_tail(pole, final, amplitude):
+    errors = final + amplitude * pole ** np.arange(12)
+    assert measure.slow_pole(errors) == pytest.approx(pole, abs=1e-4)
+    settled, correction = measure.settled_value(errors, pole)
+    assert settled == pytest.approx(final, abs=1e-20)
+    assert correction == pytest.approx(final - errors[-1], rel=1e-9)
+
+
+def test_slow_pole_through_noise():
+    generator = np.random.default_rng(7)
+    errors = 1 * PS + 3 * PS * 0.93 ** np.arange(36) + generator.normal(0, 0.03 * PS, 36)
+    assert measure.slow_pole(errors) == pytest.approx(0.93, abs=0.01)
+
+
+def test_settled_value_of_a_still_tail_needs_no_correction():
+    assert measure.settled_value([1 * PS, 2 * PS, 2 * PS], 0.96) == (2 * PS, 0.0)
+
+
+@pytest.mark.parametrize("errors", [[1.0, 2.0, 4.0, 8.0, 16.0], [1.0, -0.5, 0.25, -0.125, 0.0625], [3.0, 3.0, 3.0, 3.0],
+                                    [1.0, 2.0, 1.5], [1.0, float("nan"), 2.0, 2.5], [[1.0, 2.0], [3.0, 4.0]]])
+def test_slow_pole_rejects_what_is_not_a_decaying_tail(errors):
+    with pytest.raises(ValueError):
+        measure.slow_pole(errors)
+
+
+@pytest.mark.parametrize("values, pole", [([1.0], 0.5), ([1.0, 2.0], 1.0), ([1.0, 2.0], -0.1), ([1.0, float("inf")], 0.5)])
+def test_settled_value_rejects(values, pole):
+    with pytest.raises(ValueError):
+        measure.settled_value(values, pole)
