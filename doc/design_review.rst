@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who worked concrete cases through it and reported
 only the faults they could show. A second reading of the plan added the cases R2-1 to R2-4, a review of
-the first transistor loop, which lost lock at the typical corner, added DR-12 to DR-25, and building the
-control logic against the model added DR-26. Each fault below is stated with its failing case, its severity and its fix, and the last column names the test or
+the first transistor loop, which lost lock at the typical corner, added DR-12 to DR-25, building the
+control logic against the model added DR-26, and a review of the loop at the corners, which held lock
+at only part of its corners and references, added DR-27 to DR-37. Each fault below is stated with its failing case, its severity and its fix, and the last column names the test or
 run that covers it. Where that test belongs to a later step, the step is named and the item stands in
 ``signoff/pending``.
 
@@ -258,3 +259,62 @@ run that covers it. Where that test belongs to a later step, the step is named a
        end band keeps the full time-out.
      - the logic testbench, whose every lock case passes through the band walk, with a check that
        each search bit follows the sign of the model's first comparison
+   * - DR-29
+     - A PLL-mode time-out with VCTRL away from the rails returns to precharge and clears the attempt
+       count, and SWITCH has no time-out. On the logic testbench with the ff parameter set and INWIN at
+       ±6 ps the search ran three times in 6000 periods and, after 120,000 periods, had raised no flag.
+     - high
+     - Every time-out counts an attempt, SWITCH times out to precharge, and repeated failure raises the
+       calibration-failed flag without halting the retries. The count clears on lock.
+     - not yet built (pending: review_sequencer_time_outs)
+   * - DR-30
+     - The PFD's reference hold gate is enabled from VDD, so while DIV_EN holds the divider REF still
+       latches UP, and the first comparison after a restart decides the bit on the wrong pair of edges.
+       That comparison also carries the ring's free phase at the release, up to T0.
+     - high
+     - The reference gate follows the divider's restart and changes only while REF is low, the model's
+       PFD holds UP as the circuit does, and each bit is decided from a count over 16 periods or left to
+       the PLL-mode band walk.
+     - not yet built (pending: review_search_fresh_edges, review_search_resolution)
+   * - DR-31
+     - A tracking interval of 0 or 1 in the register steps a whole band in 16 periods with no blanking.
+     - medium
+     - The interval saturates at three MDLL-mode time constants.
+     - not yet built (pending: review_tracking_interval)
+   * - DR-32
+     - drift_no_slip reads the slip count only, so a loss of lock and relock in the ramp passes, and the
+       ramp's parameters other than the frequency's temperature ratios are taken at 25 °C.
+     - high
+     - The ramp counts a loss of lock as a failure, and its parameters follow the blocks testbench's
+       −40, 25 and 125 °C measurements.
+     - not yet built (pending: review_ramp_temperature)
+   * - DR-34
+     - In lock without mismatch the phase grid at PH errs 0.34 tq in every cycle and 0.76 tq in the
+       replaced one at tt and 250 MHz.
+     - high
+     - Equal loads on every ring node from dummies of the tap buffer's input stage, the mux's B path
+       matched to its A path, and the loop testbench printing the spacing of the replaced cycle and of
+       the others.
+     - lock_spacing prints the worst spacing over a period (0.76 tq at tt and 250 MHz); the dummies and
+       the B-path match are not built (pending: review_equal_loads, mux_delay_match)
+   * - DR-35
+     - ccro_mc reads each seed one cycle after the fourth, before the array settles, and the readings
+       differ by −0.34 to +0.16 tq from those at the twelfth cycle.
+     - medium
+     - Read after at least twelve cycles, with the reading's change over the last four printed.
+     - not yet built (pending: review_ccro_mc_settling)
+   * - DR-36
+     - The loss test counts periods outside INWIN up and down, so an excursion that returns within the
+       count is never a loss. A scratch disturbance on the logic testbench at tt clipped the replacement
+       and slipped 24 cycles with LOCK high.
+     - high
+     - A loss is also declared when INWIN stays low for a few consecutive periods or a replacement is
+       clipped.
+     - not yet built (pending: review_loss_fast_excursion)
+   * - DR-37
+     - Every flop is clocked by REF, so with REF stopped LOCK, REPL_EN and CP_EN stay high and the ring
+       runs free.
+     - medium
+     - A reference-loss detector clocked from the ring drops LOCK and REPL_EN within a few periods of a
+       missing edge and sets a status bit, and the model counts the ring's cycles over a long gap.
+     - not yet built (pending: review_reference_loss)

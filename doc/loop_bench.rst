@@ -37,9 +37,18 @@ drivers and the inverting reference buffer about 26 ps later, so the error at th
 5 ps at tt. A phase step in PLL mode leaves a tail that
 the filter's zero (R1·C1 = 468 ns) takes well over a hundred periods to remove: at tt and 300 MHz an
 error aimed at 100 ps was still 23 ps after 60 periods, so INWIN had not held before the switch. The bench raises REPL_EN on the falling
-REF edge after 64 periods, then runs 28 periods in MDLL mode. The settle holds lock when INWIN was high
+REF edge after 64 periods, then runs 56 periods in MDLL mode. The settle holds lock when INWIN was high
 late in each of the 16 periods before the switch, and each of the last 16 periods has 16 ring cycles
-with the error at the mux inside ±10 ps. The largest time step is 3 ps, with a 1 TΩ shunt on every
+with the error at the mux inside ±10 ps.
+
+The run prints the error at the switch twice: at the mux (``fitted_switch_error_ps``, the natural edge at
+A against REF) and at the detector (``fitted_switch_detector_error_ps``, DIV against REFD behind its twin
+hold gate). The MDLL-mode slow pole z (``fitted_slow_pole``) is fitted to the mux errors from the 20th
+MDLL-mode period on, as e(k) = e∞ + A·z^k by least squares over z, because by then the fast pole has died
+away. The behavioural ring's edges are clean, while the detector's wander by about 0.3 ps from period to
+period at the 3 ps step, so the settled detector error (``fitted_settled_detector_error_ps``) is the
+mux's e∞ less the mean difference of the two over the last 16 periods. That is where the PFD and pump's
+net charge is zero in MDLL mode. The largest time step is 3 ps, with a 1 TΩ shunt on every
 node. A run that stops with a time step too small is run again with Gear integration at 3, 2 and
 1 ps in turn. Such stops came at random at tt, and at ff and −40 °C within the first 16 ns with
 trapezoidal steps of 2 and 3 ps, each with a step of about 4e-24 s and, without KLU, at the bias's IREF
@@ -64,6 +73,13 @@ the counter starts. Started at once, the ring lost 19 ps over the first referenc
 run with the same logic and start, VCTRL held, gives the natural edge at A in the first window, and the
 first reference edge reaches B with it.
 
+The periods start where the fitted settle's MDLL mode settles. The first reference edge reaches B so that
+the detector's error is the settled detector error, the detector-input skew of the replacement runs
+taken off, and VCTRL starts where the free ring runs slow by what the replacement takes back each
+period, β·(e − o) with this run's β and o. The bench holds VCTRL through a 10 Ω switch until the
+counter's release, because the detector's state from ``uic`` gives the geared pump one pulse at the
+start, which moved VCTRL 3 mV at tt before the first window.
+
 Ten reference periods follow. From the sixth reference edge on, REF is 10 ps later. The figures are:
 
 .. list-table::
@@ -77,8 +93,13 @@ Ten reference periods follow. From the sixth reference edge on, REF is 10 ps lat
    * - ``lock_held``
      - ``cycles_lock_held`` and ``fitted_lock_held`` both 1 (row lock)
    * - ``offset_ps``
-     - magnitude of the mean replaced edge at the mux output against the natural one predicted from A,
-       over the five periods before the step (row lock_offset)
+     - magnitude of the replaced edge at the mux output against the natural one predicted from A,
+       extrapolated to its settled value as o∞ = o_n + Δ·z/(1 − z), with z the fitted settle's slow pole
+       and Δ the slope of a line through the last four periods before the step; printed only where
+       the correction is 0.3 ps or less, and otherwise reported as not settled (row lock_offset)
+   * - ``cycles_pole``
+     - the pole fitted to the errors of the five periods before the step, which shows how far the
+       periods' start is from the settled state
    * - ``spur_dbc``
      - reference spur of the mux output's falling edges over the same periods (row ref_spur)
    * - ``power_mw``
