@@ -19,9 +19,9 @@ TAIL_START = 20
 LOCK_LIMIT = 10e-12
 # A run that stops with a time step too small is run again with the next of these. Such stops came at tt
 # at random places (135 ns in one run, none in another with a preset 0.1 mV away), and at ff and -40 C
-# within 16 ns with trapezoidal steps of 2 to 3 ps, each with a step of about 4e-24 s and, without KLU,
-# at the bias's IREF node. Gear integration ran through there.
-ATTEMPTS = ((3e-12, "trap"), (3e-12, "gear"), (2e-12, "gear"), (1e-12, "gear"))
+# within 16 ns, just after a REF edge, with steps of 2 and 3 ps, trapezoidal or Gear, each with a step
+# of about 4e-24 s. Steps of 1.5 ps ran through there.
+ATTEMPTS = ((3e-12, "trap"), (1.5e-12, "trap"), (1.5e-12, "gear"), (1e-12, "gear"))
 
 # The reference is a smooth source, squared by the kit drivers, because a PWL source's corners stopped the
 # run with a time step too small where they met the divider's events.

@@ -77,9 +77,9 @@ the replacement runs before any window, because the nodes that ``uic`` leaves at
 through the pump's gear, which REPL_EN switches. There the free run takes REPL_EN high with the counter
 held in reset, so that it shares the replacement runs' start. At ff, −40 °C and 300 MHz the free run
 with REPL_EN low gave β = 0.163 and o = −290 ps, and the one with the counter held β = 0.164 and
-o = 0.73 ps. At tt and 25 °C, where both start from the operating point, the two give the same β to four
-digits and o of 2.79 and 1.81 ps, so holding the counter moves o by 1 ps. These runs were scratch runs
-of the bench's own functions on the working tree, not a recorded target.
+o = 0.73 ps. At tt and 25 °C, where both start from the operating point, the two gave the same β to four
+digits and o of 2.79 and 1.81 ps, so holding the counter moves o by about 1 ps. These four figures are
+from scratch runs of the bench's own functions on the working tree, which no make target records.
 
 The detector-input skew is (DIV − A) less (REFD − B) in the same two runs, interpolated to equal edges
 at A and B. The reset pulse is the shorter of the UP and DN pulses in them.

@@ -49,10 +49,12 @@ away. The behavioural ring's edges are clean, while the detector's wander by abo
 period at the 3 ps step, so the settled detector error (``fitted_settled_detector_error_ps``) is the
 mux's e∞ less the mean difference of the two over the last 16 periods. That is where the PFD and pump's
 net charge is zero in MDLL mode. The largest time step is 3 ps, with a 1 TΩ shunt on every
-node. A run that stops with a time step too small is run again with Gear integration at 3, 2 and
-1 ps in turn. Such stops came at random at tt, and at ff and −40 °C within the first 16 ns with
-trapezoidal steps of 2 and 3 ps, each with a step of about 4e-24 s and, without KLU, at the bias's IREF
-node. The reference is a smooth
+node. A run that stops with a time step too small is run again at 1.5 ps, trapezoidal and then Gear,
+and last with Gear at 1 ps. Such stops came at random at tt, and at ff and −40 °C within the first
+16 ns, just after a REF edge, with steps of 2 and 3 ps, trapezoidal or Gear, each with a step of about
+4e-24 s. In scratch runs of the fitted deck at ff and 300 MHz, on the working tree and not recorded,
+neither a capacitor on IREF, softer input thresholds in the behavioural ring and counter, nor a slower
+reference source moved them, and steps of 1.5 ps ran further than Gear at 2 ps. The reference is a smooth
 source squared by the kit drivers, because a PWL source stopped the run with a time step too small where
 its corners met the divider's events.
 
