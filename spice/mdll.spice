@@ -41,10 +41,10 @@ xload13 PH13 VDD VSS phload
 xload14 PH14 VDD VSS phload
 
 * counter taps, apart from the PH outputs so that their loads do not move a phase
-* N0 rises 0.4*T0 before the natural edge at N4 and N9 T0/15 after it, because the window logic
-* takes 45 ps at tt to open and 41 ps to close
-xtapearly N0 TAPE VR VDD VSS tapbuf
-xtaplate N9 TAPL VR VDD VSS tapbuf
+* N9 falls 13/30 of T0 before the natural edge at N4 and opens SEL, and rises 2/30 after it. N5
+* rises 10/30 before it and closes SELB, and falls 5/30 after it, which returns the mux to A.
+xtapearly N9 TAPE VR VDD VSS tapbuf
+xtaplate N5 TAPL VR VDD VSS tapbuf
 
 * select counter and detector
 xselect NATURAL TAPE TAPL DIV_EN REPL_EN SEL SELB DIV VDD VSS selcnt

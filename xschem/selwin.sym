@@ -6,18 +6,18 @@ template="name=x1"}
 V {}
 S {}
 E {}
-B 4 -60 -20 60 240 {}
+B 4 -60 -20 60 260 {}
 T {@symname} -50 -40 0 0 0.25 0.25 {}
 T {@name} -50 -60 0 0 0.2 0.2 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=TAPE dir=in}
 L 4 -80 0 -60 0 {}
 T {TAPE} -55 -6 0 0 0.15 0.15 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=QB0 dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=TAPL dir=in}
 L 4 -80 20 -60 20 {}
-T {QB0} -55 14 0 0 0.15 0.15 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=Y0 dir=in}
+T {TAPL} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=QB0 dir=in}
 L 4 -80 40 -60 40 {}
-T {Y0} -55 34 0 0 0.15 0.15 {}
+T {QB0} -55 34 0 0 0.15 0.15 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=QB1 dir=in}
 L 4 -80 60 -60 60 {}
 T {QB1} -55 54 0 0 0.15 0.15 {}
@@ -30,18 +30,21 @@ T {QB3} -55 94 0 0 0.15 0.15 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=REPL_EN dir=in}
 L 4 -80 120 -60 120 {}
 T {REPL_EN} -55 114 0 0 0.15 0.15 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=W dir=out}
+B 5 -82.5 137.5 -77.5 142.5 {name=CKC dir=out}
 L 4 -80 140 -60 140 {}
-T {W} -55 134 0 0 0.15 0.15 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=SEL dir=out}
+T {CKC} -55 134 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=W dir=out}
 L 4 -80 160 -60 160 {}
-T {SEL} -55 154 0 0 0.15 0.15 {}
-B 5 -82.5 177.5 -77.5 182.5 {name=SELB dir=out}
+T {W} -55 154 0 0 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=SEL dir=out}
 L 4 -80 180 -60 180 {}
-T {SELB} -55 174 0 0 0.15 0.15 {}
-B 5 -82.5 197.5 -77.5 202.5 {name=VDD dir=inout}
+T {SEL} -55 174 0 0 0.15 0.15 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=SELB dir=out}
 L 4 -80 200 -60 200 {}
-T {VDD} -55 194 0 0 0.15 0.15 {}
-B 5 -82.5 217.5 -77.5 222.5 {name=VSS dir=inout}
+T {SELB} -55 194 0 0 0.15 0.15 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=VDD dir=inout}
 L 4 -80 220 -60 220 {}
-T {VSS} -55 214 0 0 0.15 0.15 {}
+T {VDD} -55 214 0 0 0.15 0.15 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=VSS dir=inout}
+L 4 -80 240 -60 240 {}
+T {VSS} -55 234 0 0 0.15 0.15 {}
