@@ -486,6 +486,15 @@ def window_margins(opened, closed, natural):
         raise ValueError("no complete window")
     return np.array(leads), np.array(lags)
 
+def opening_margins(openings, falls):
+    """Time from the latest falling edge before each opening edge to that opening, as an array."""
+    openings = _edges(openings, "opening edges", minimum=1)
+    falls = _edges(falls, "falling edges", minimum=1)
+    before = np.searchsorted(falls, openings, side="left") - 1
+    if np.any(before < 0):
+        raise ValueError(f"no falling edge before the opening at {openings[before < 0][0]:.6e} s")
+    return openings - falls[before]
+
 def band_overlap(lows, highs, range_low, range_high):
     """Worst overlap of adjacent bands, as a share of the lower band's span, over the pairs that touch the range.
 

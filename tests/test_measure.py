@@ -559,3 +559,35 @@ def test_window_margins_fails_on_missing_or_garbled_edges():
         measure.window_margins([], [1.1e-9], [1.05e-9])
     with pytest.raises(ValueError):
         measure.window_margins([1.0e-9], [float("nan")], [1.05e-9])
+
+# opening_margins
+
+def test_opening_margins_known_answer():
+    falls = 1e-9 + 125 * PS + 250 * PS * np.arange(10)
+    openings = 1e-9 + 250 * PS * np.array([4, 7]) - 55 * PS
+    assert measure.opening_margins(openings, falls) == pytest.approx([70 * PS, 70 * PS], abs=1e-15)
+
+
+def test_opening_margins_takes_the_latest_fall_and_keeps_order():
+    falls = np.array([1.0e-9, 1.2e-9, 1.5e-9, 1.7e-9])
+    margins = measure.opening_margins([1.23e-9, 1.78e-9], falls)
+    assert margins == pytest.approx([30 * PS, 80 * PS], abs=1e-15)
+    margins = measure.opening_margins([1.28e-9, 1.71e-9], falls)
+    assert margins == pytest.approx([80 * PS, 10 * PS], abs=1e-15)
+    assert margins.min() == pytest.approx(10 * PS, abs=1e-15)
+
+
+def test_opening_margins_fails_without_a_fall_before():
+    with pytest.raises(ValueError, match="no falling edge before"):
+        measure.opening_margins([0.9e-9], [1.0e-9, 1.2e-9])
+
+
+def test_opening_margins_fails_on_missing_or_garbled_edges():
+    with pytest.raises(ValueError):
+        measure.opening_margins([], [1.0e-9])
+    with pytest.raises(ValueError):
+        measure.opening_margins([1.1e-9], [])
+    with pytest.raises(ValueError, match="non-finite"):
+        measure.opening_margins([1.1e-9], [1.0e-9, np.nan])
+    with pytest.raises(ValueError, match="increasing"):
+        measure.opening_margins([1.3e-9], [1.2e-9, 1.0e-9])
