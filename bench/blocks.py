@@ -23,6 +23,7 @@ from deck import CONTROL, CYCLES, FEEDBACK, NATURAL, OUT, REFERENCE_SOURCE, REPL
 
 TEMPERATURES = (-40, 25, 125)
 TYPICAL = 25
+WINDOW_REFERENCES = (250e6, 300e6)
 RANGE_LOW = 4.0e9
 RANGE_HIGH = 4.8e9
 SIMULATORS = threading.Semaphore(3)
@@ -304,11 +305,12 @@ class Bench:
         return nodes + [f"v({SELECT})", f"v({SELECT_BAR})", f"v({RING_SUPPLY})", f"v({FEEDBACK})", f"v({DETECTOR_INPUT})", f"v({REPLACING})",
                         f"v({REFERENCE_SOURCE})", f"v({PUMP_UP})", f"v({PUMP_DOWN})"]
 
-    def window_run(self, env, point, reference, cycles, name, replacing=True, logic=False):
+    def window_run(self, env, point, reference, cycles, name, replacing=True, logic=False, plain_from=None):
         code, control, ring = point
         period = 1 / self.target
         stop = release(logic) + (CYCLES + 2 + cycles) * period
-        controls = {"div_en": [(RELEASE, 1)], "repl_en": [(0, 1 if replacing else 0)]}
+        repl_en = [(0, 1 if replacing else 0)] + ([(plain_from, 0)] if plain_from is not None else [])
+        controls = {"div_en": [(RELEASE, 1)], "repl_en": repl_en}
         step = period / TIMING_STEPS
         return self.held(env, code, control, ring, reference, controls, stop, step, self.timing_saves(), name, "select window",
                          logic=logic)
@@ -324,24 +326,67 @@ class Bench:
         return {"data": data, "level": float(numpy.mean(data[f"v({RING_SUPPLY})"])) / 2}
 
     def window(self, env, point, label="window", logic=False):
+        """The first select window with REF idle, and without the logic a second one in PLL mode.
+
+        The lead and lag are read at A. The opening margin runs from A's falling edge before the window to
+        SEL's rise or SELB's fall, whichever comes first, since either one lets B take the mux while A is
+        still high. The window closes at SELB's rise, or at SEL's fall if that comes first. Without the
+        logic, REPL_EN falls between the two windows, SEL must stay low in the second, and DIV must rise
+        once in each, exactly CYCLES natural edges apart.
+        """
         name = env["prefix"] + label
-        data = self.window_run(env, point, [], 0, name, logic=logic)
+        period = 1 / self.target
+        start = release(logic)
+        plain = None if logic else start + (CYCLES + CYCLES // 2) * period
+        data = self.window_run(env, point, [], 0 if logic else CYCLES, name, logic=logic, plain_from=plain)
         time, vdd = data["time"], self.vdd
         level = float(numpy.mean(data[f"v({RING_SUPPLY})"])) / 2
 
         # a start from rest can leave a short SEL glitch before the counter is released, which is no window
         opened = measure.crossings(time, data[f"v({SELECT})"], vdd / 2, "rise")
-        opened = opened[opened > release(logic)]
-        # the mux returns to A as SELB rises; SEL's fall comes later, where A and B agree
-        closed = measure.crossings(time, data[f"v({SELECT_BAR})"], vdd / 2, "rise")
+        opened = opened[opened > start]
+        if not len(opened):
+            raise deck.BenchError(f"{name}: the select counter opened no window")
+        first = opened[0]
+        returned = measure.crossings(time, data[f"v({SELECT_BAR})"], vdd / 2, "rise")
+        fell = measure.crossings(time, data[f"v({SELECT})"], vdd / 2, "fall")
+        later = [edges[edges > first] for edges in (returned, fell)]
+        if not all(len(edges) for edges in later):
+            raise deck.BenchError(f"{name}: the select counter closed no window")
+        closing = min(edges[0] for edges in later)
         natural = measure.crossings(time, data[f"v({NATURAL})"], level, "rise")
-        if not len(opened) or not len(closed) or closed[-1] < opened[0]:
-            raise deck.BenchError(f"{name}: the select counter opened and closed no window")
-        closing = closed[closed > opened[0]][0]
-        inside = natural[(natural > opened[0]) & (natural < closing)]
-        if not len(inside):
-            raise deck.BenchError(f"{name}: no natural edge inside the first window")
-        return {"natural": inside[0], "lead": inside[0] - opened[0], "lag": closing - inside[0], "level": level}
+        try:
+            (lead,), (lag,) = measure.window_margins([first], [closing], natural)
+        except ValueError as error:
+            raise deck.BenchError(f"{name}: {error}") from None
+        edge = first + lead
+
+        # SELB must be low at the natural edge, or a late reference is clipped there
+        selb_fell = measure.crossings(time, data[f"v({SELECT_BAR})"], vdd / 2, "fall")
+        selb_fell = selb_fell[(selb_fell > first - period / 2) & (selb_fell < edge)]
+        if not len(selb_fell):
+            raise deck.BenchError(f"{name}: SELB is still high at the natural edge")
+        opening = min(first, selb_fell[-1])
+        try:
+            (margin,) = measure.opening_margins([opening], measure.crossings(time, data[f"v({NATURAL})"], level, "fall"))
+        except ValueError as error:
+            raise deck.BenchError(f"{name}: {error}") from None
+        result = {"natural": edge, "lead": lead, "lag": lag, "margin": margin, "level": level,
+                  "frequency": 1 / float(numpy.mean(numpy.diff(natural[natural < first])[-4:]))}
+        if logic:
+            return result
+
+        # PLL mode after the first window: no SEL, and one natural edge through DIV every CYCLES
+        if numpy.any(opened > plain):
+            raise deck.BenchError(f"{name}: SEL opened with REPL_EN low")
+        divided = measure.crossings(time, data[f"v({FEEDBACK})"], vdd / 2, "rise")
+        divided = divided[divided > start]
+        if len(divided) != 2 or not edge < divided[0] < edge + period / 2:
+            raise deck.BenchError(f"{name}: DIV rose {len(divided)} times, not once in each of two windows")
+        counts = measure.edges_per_period(divided, natural, -period / 2)
+        if counts[0] != CYCLES:
+            raise deck.BenchError(f"{name}: DIV passed one natural edge in {counts[0]}, not in {CYCLES}")
+        return result
 
     def stretch(self, env, point):
         code, control, ring = point
@@ -635,12 +680,24 @@ def finish(env, bench, envs, tuning):
 
     # timing at the three temperatures, beta and the offset at the typical one
     points = {celsius: bench.operating_point(envs[celsius], tuning[celsius]) for celsius in TEMPERATURES}
-    with ThreadPoolExecutor(len(TEMPERATURES) + 2) as pool:
-        windows = {celsius: pool.submit(bench.window, envs[celsius], points[celsius]) for celsius in TEMPERATURES}
+
+    # select window at both ends of the reference range and at the bench's own reference, from the same tuning
+    references = sorted({*WINDOW_REFERENCES, bench.fref})
+    window_benches = {fref: bench if fref == bench.fref else Bench({**env, "fref": fref}) for fref in references}
+    for other in window_benches.values():
+        other.at_rest = bench.at_rest
+    window_points = {(fref, celsius): points[celsius] if fref == bench.fref else
+                     window_benches[fref].operating_point(envs[celsius], tuning[celsius])
+                     for fref in references for celsius in TEMPERATURES}
+    with ThreadPoolExecutor(len(window_points) + 2) as pool:
+        jobs = {(fref, celsius): pool.submit(window_benches[fref].window, envs[celsius], point,
+                                             "window" if fref == bench.fref else f"window_{reference_label(fref)}")
+                for (fref, celsius), point in window_points.items()}
         stretch_job = pool.submit(bench.stretch, envs[TYPICAL], points[TYPICAL])
         free_job = pool.submit(bench.free, envs[TYPICAL], points[TYPICAL])
-        windows = {celsius: job.result() for celsius, job in windows.items()}
+        all_windows = {key: job.result() for key, job in jobs.items()}
         stretch, free = stretch_job.result(), free_job.result()
+    windows = {celsius: all_windows[(bench.fref, celsius)] for celsius in TEMPERATURES}
     with ThreadPoolExecutor(len(BETA_ERRORS) + 1) as pool:
         jobs = [pool.submit(bench.replacement, envs[TYPICAL], points[TYPICAL], windows[TYPICAL], free, stretch["delay"], error)
                 for error in BETA_ERRORS]
@@ -668,11 +725,8 @@ def finish(env, bench, envs, tuning):
             f"carry_overlap_pct_{tag}": f"{carries[celsius] * 100:.2f}",
             f"vc_low_v_{tag}": f"{tuning[celsius]['v_low']:.4f}",
             f"vc_high_v_{tag}": f"{tuning[celsius]['v_high']:.4f}",
-            f"window_lead_ps_{tag}": f"{windows[celsius]['lead'] * 1e12:.2f}",
-            f"window_lag_ps_{tag}": f"{windows[celsius]['lag'] * 1e12:.2f}",
-            f"window_code_{tag}": f"{points[celsius][0]}",
-            f"window_vctrl_v_{tag}": f"{points[celsius][1]:.4f}",
         })
+    figures.update(window_figures(windows, all_windows, window_points, references))
     f_mid = typical["f_mid"]
     curve = typical["curve"]
     step = bench.band_step(curve, typical["code"], typical["vmid"])
@@ -712,6 +766,40 @@ def finish(env, bench, envs, tuning):
                 "hot": hot, "hot_note": "ring runs at BAND_MID and VMID, 125 C over 25 C"}
     rows = model_rows(env, measured, where, "25 C")
     return figures, parameters_file(rows)
+
+
+def reference_label(fref):
+    """The ring's frequency at 16 * fref in GHz, as in 4g8."""
+    return f"{CYCLES * fref / 1e9:.1f}".replace(".", "g")
+
+
+def window_figures(windows, all_windows, points, references):
+    """Lead, lag and opening margin at each temperature, and the least of each over temperature.
+
+    The unlabelled figures are at the bench's own reference, the labelled ones at 16 * fref.
+    """
+    figures = {}
+    for celsius, window in windows.items():
+        tag = deck.temperature_label(celsius)
+        figures.update({f"window_lead_ps_{tag}": f"{window['lead'] * 1e12:.2f}",
+                        f"window_lag_ps_{tag}": f"{window['lag'] * 1e12:.2f}",
+                        f"window_open_margin_ps_{tag}": f"{window['margin'] * 1e12:.2f}"})
+    for fref in references:
+        label = reference_label(fref)
+        chosen = {celsius: window for (frequency, celsius), window in all_windows.items() if frequency == fref}
+        for celsius, window in chosen.items():
+            tag = deck.temperature_label(celsius)
+            code, control, _ = points[(fref, celsius)]
+            figures.update({f"window_lead_ps_{label}_{tag}": f"{window['lead'] * 1e12:.2f}",
+                            f"window_lag_ps_{label}_{tag}": f"{window['lag'] * 1e12:.2f}",
+                            f"window_open_margin_ps_{label}_{tag}": f"{window['margin'] * 1e12:.2f}",
+                            f"window_ring_ghz_{label}_{tag}": f"{window['frequency'] / 1e9:.4f}",
+                            f"window_code_{label}_{tag}": f"{code}",
+                            f"window_vctrl_v_{label}_{tag}": f"{control:.4f}"})
+        figures.update({f"window_lead_ps_{label}": f"{min(w['lead'] for w in chosen.values()) * 1e12:.2f}",
+                        f"window_open_margin_ps_{label}": f"{min(w['margin'] for w in chosen.values()) * 1e12:.2f}",
+                        f"window_lag_ps_{label}": f"{min(w['lag'] for w in chosen.values()) * 1e12:.2f}"})
+    return figures
 
 
 def cycle_figures(data, sources, vdd, fref, name):
