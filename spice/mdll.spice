@@ -41,9 +41,10 @@ xload13 PH13 VDD VSS phload
 xload14 PH14 VDD VSS phload
 
 * counter taps, apart from the PH outputs so that their loads do not move a phase
-* N9 falls 13/30 of T0 before the natural edge at N4 and opens SEL, and rises 2/30 after it. N5
-* rises 10/30 before it and closes SELB, and falls 5/30 after it, which returns the mux to A.
-xtapearly N9 TAPE VR VDD VSS tapbuf
+* N14 falls 11/30 of T0 before the natural edge at N4 and opens SEL, once the mux output has
+* finished its rise from VR. N5 rises 10/30 before the edge and lowers SELB, and falls 5/30 after
+* it, which returns the mux to A.
+xtapearly N14 TAPE VR VDD VSS tapbuf
 xtaplate N5 TAPL VR VDD VSS tapbuf
 
 * select counter and detector

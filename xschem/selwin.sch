@@ -17,7 +17,7 @@ C {opin.sym} -400 360 0 0 {name=p10 lab=SEL}
 C {opin.sym} -400 400 0 0 {name=p11 lab=SELB}
 C {iopin.sym} -400 440 0 0 {name=p12 lab=VDD}
 C {iopin.sym} -400 480 0 0 {name=p13 lab=VSS}
-C {pfet.sym} 0 0 0 0 {name=N1 model=pmos_lvt nfin=4 l=20n}
+C {pfet.sym} 0 0 0 0 {name=N1 model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 20 -30 0 0 {name=l_N1_d lab=CKC}
 C {lab_pin.sym} -20 0 0 1 {name=l_N1_g lab=TAPL}
 C {lab_pin.sym} 20 30 0 0 {name=l_N1_s lab=VDD}
@@ -167,13 +167,13 @@ C {lab_pin.sym} 20 1090 0 0 {name=l_N29_d lab=ENR}
 C {lab_pin.sym} -20 1120 0 1 {name=l_N29_g lab=ENRB}
 C {lab_pin.sym} 20 1150 0 0 {name=l_N29_s lab=VSS}
 C {lab_pin.sym} 20 1120 0 0 {name=l_N29_b lab=VSS}
-C {pfet.sym} 400 1120 0 0 {name=N30 model=pmos_lvt nfin=6 l=20n}
+C {pfet.sym} 400 1120 0 0 {name=N30 model=pmos_lvt nfin=12 l=20n}
 C {lab_pin.sym} 420 1090 0 0 {name=l_N30_d lab=SP}
 C {lab_pin.sym} 380 1120 0 1 {name=l_N30_g lab=ENRB}
 C {lab_pin.sym} 420 1150 0 0 {name=l_N30_s lab=VDD}
 C {lab_pin.sym} 420 1120 0 0 {name=l_N30_b lab=VDD}
-T {SEL opens as TAPE falls, through this device and the next} 460 1080 0 0 0.2 0.2 {}
-C {pfet.sym} 800 1120 0 0 {name=N31 model=pmos_lvt nfin=6 l=20n}
+T {SEL opens as TAPE falls through this device and the next, wide for the lead at ss and 4.8 GHz} 460 1080 0 0 0.2 0.2 {}
+C {pfet.sym} 800 1120 0 0 {name=N31 model=pmos_lvt nfin=12 l=20n}
 C {lab_pin.sym} 820 1090 0 0 {name=l_N31_d lab=SEL}
 C {lab_pin.sym} 780 1120 0 1 {name=l_N31_g lab=TAPE}
 C {lab_pin.sym} 820 1150 0 0 {name=l_N31_s lab=SP}
