@@ -76,10 +76,21 @@ Reference path and window
 
 With REPL_EN low and REF running at fref, ring 1's output edges over the reference period around the
 second REF edge give the largest cycle stretch (longest cycle less the mean) and the peak edge wander
-(largest distance from the least-squares uniform grid). The window's lead and lag are the natural edge
-at A less the rise of SEL, and the rise of SELB less the natural edge, in the first window (the mux
-returns to A as SELB rises; SEL falls later, where A and B agree), at the code
-and VCTRL that put the ring at 16·fref at each temperature.
+(largest distance from the least-squares uniform grid).
+
+The select window is run at 16·250 MHz and 16·300 MHz (4.0 and 4.8 GHz) at each temperature, at the
+code and VCTRL that the temperature's tuning curve gives for either ring frequency, and at the
+testbench's own reference where that is neither. REF is idle and REPL_EN is high from the start, the
+counter is released at 0.2 ns, and REPL_EN falls half a count after the first window. In the first
+window the lead is the natural edge at A (N4 at VR/2) less the rise of SEL, and the lag is the rise of
+SELB less the natural edge, or the fall of SEL if that comes first. The opening margin is the rise of
+SEL or the fall of SELB, whichever comes first, less A's falling edge before it, because either edge
+lets B take the mux. SELB must be low at the natural edge. In the second window, in PLL mode, SEL must
+stay low, and DIV must rise once in each window with exactly 16 natural edges between the two rises.
+Any of these that fails stops the testbench. The least lead, opening margin and lag over the three
+temperatures are printed for each reference (``window_lead_ps_4g8`` and the like) beside the figures
+at each temperature, and WINDOW_LEAD_PS and WINDOW_LAG_PS are the least over temperature at the
+testbench's own reference.
 
 Charge pump and window comparator
 ---------------------------------
@@ -103,8 +114,9 @@ present, the testbench runs them on that file and prints ``loop_bw_mhz``, ``loop
 Results
 -------
 
-Each column is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME`` on the schematic, at
-250 MHz. Tuning and window figures cover −40, 25 and 125 °C, and the rest are at 25 °C.
+Each column is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME`` on the schematic,
+on 4bc710d, at 250 MHz. Tuning figures cover −40, 25 and 125 °C, window figures cover the three
+temperatures at 4.0 and 4.8 GHz, and the rest are at 25 °C.
 
 .. list-table::
    :header-rows: 1
@@ -116,14 +128,14 @@ Each column is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME
      - ff_0v735_m40c
    * - lowest frequency of the bands, worst temperature
      - GHz
-     - 2.7529
-     - 2.6607
-     - 2.7852
+     - 2.7515
+     - 2.6585
+     - 2.7833
    * - highest frequency of the bands, worst temperature
      - GHz
-     - 5.3030
-     - 4.9151
-     - 5.4768
+     - 5.2999
+     - 4.9136
+     - 5.4740
    * - worst adjacent-band overlap, 4.0 to 4.8 GHz and the top carry
      - %
      - 61.08
@@ -133,102 +145,162 @@ Each column is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME
      - 
      - 114
      - 131
-     - 104
+     - 105
    * - ring frequency at that code and VMID, 25 °C
      - GHz
-     - 4.0049
-     - 3.9985
-     - 3.9996
+     - 4.0048
+     - 4.0002
+     - 4.0095
    * - Kv at that code, 25 °C
      - GHz/V
-     - 0.6226
-     - 0.5202
-     - 0.7685
+     - 0.6240
+     - 0.5203
+     - 0.7642
    * - frequency step per code LSB, 25 °C
      - %
      - 0.259
      - 0.226
-     - 0.287
+     - 0.286
    * - tuning fit against the two Kv runs
      - %
-     - 0.021
-     - 0.062
-     - 0.137
+     - 0.061
+     - 0.023
+     - 0.144
    * - frequency at −40 °C over 25 °C, fixed code and VCTRL
      - 
-     - 0.9813
-     - 0.9953
-     - 0.9702
+     - 0.9810
+     - 0.9946
+     - 0.9705
    * - frequency at 125 °C over 25 °C, fixed code and VCTRL
      - 
-     - 1.0276
-     - 1.0090
-     - 1.0438
+     - 1.0273
+     - 1.0086
+     - 1.0432
    * - β, share of a replacement kept by the array
      - 
-     - 0.1697
-     - 0.1449
-     - 0.1543
+     - 0.1922
+     - 0.2072
+     - 0.1824
    * - offset o
      - ps
-     - 2.790
-     - 14.559
-     - -7.821
+     - 1.040
+     - 5.570
+     - -5.379
    * - spread of the 15 nodes' shift
      - ps
-     - 0.378
-     - 0.288
-     - 1.453
+     - 1.088
+     - 0.396
+     - 1.968
    * - largest cycle stretch, REF running, replacement off
      - ps
-     - 0.015
-     - 0.074
-     - 0.004
+     - 0.006
+     - 0.007
+     - 0.006
    * - peak edge wander, REF running, replacement off
      - ps
-     - 0.022
-     - 0.138
-     - 0.007
+     - 0.034
+     - 0.029
+     - 0.016
    * - detector-input skew, (DIV − A) less (REFD − B)
      - ps
-     - -1.984
-     - -2.216
-     - -1.683
-   * - window lead at the mux, −40 °C
+     - -1.931
+     - -2.319
+     - -1.594
+   * - window lead, 4.0 GHz, −40 °C
      - ps
-     - 40.13
-     - 20.58
-     - 54.04
-   * - window lead at the mux, 25 °C
+     - 66.03
+     - 58.10
+     - 72.71
+   * - window lead, 4.0 GHz, 25 °C
      - ps
-     - 35.20
-     - 14.12
-     - 50.20
-   * - window lead at the mux, 125 °C
+     - 64.52
+     - 56.30
+     - 71.35
+   * - window lead, 4.0 GHz, 125 °C
      - ps
-     - 29.30
-     - 7.74
-     - 45.03
-   * - window lag at the mux, −40 °C
+     - 62.64
+     - 54.57
+     - 69.44
+   * - window opening margin, 4.0 GHz, −40 °C
      - ps
-     - 68.53
-     - 84.12
-     - 56.09
-   * - window lag at the mux, 25 °C
+     - 59.02
+     - 66.99
+     - 52.09
+   * - window opening margin, 4.0 GHz, 25 °C
      - ps
-     - 71.99
-     - 88.60
-     - 59.04
-   * - window lag at the mux, 125 °C
+     - 60.29
+     - 68.54
+     - 53.16
+   * - window opening margin, 4.0 GHz, 125 °C
      - ps
-     - 75.79
-     - 92.95
+     - 61.68
+     - 69.85
+     - 54.40
+   * - window lag, 4.0 GHz, −40 °C
+     - ps
+     - 68.77
+     - 78.48
+     - 60.15
+   * - window lag, 4.0 GHz, 25 °C
+     - ps
+     - 70.74
+     - 80.64
+     - 62.04
+   * - window lag, 4.0 GHz, 125 °C
+     - ps
+     - 73.26
+     - 82.92
+     - 64.56
+   * - window lead, 4.8 GHz, −40 °C
+     - ps
+     - 50.64
+     - 43.06
+     - 56.74
+   * - window lead, 4.8 GHz, 25 °C
+     - ps
+     - 49.21
+     - 41.34
+     - 55.51
+   * - window lead, 4.8 GHz, 125 °C
+     - ps
+     - 47.49
+     - 39.81
+     - 53.79
+   * - window opening margin, 4.8 GHz, −40 °C
+     - ps
+     - 53.52
+     - 60.96
+     - 47.39
+   * - window opening margin, 4.8 GHz, 25 °C
+     - ps
+     - 54.85
      - 62.49
+     - 48.48
+   * - window opening margin, 4.8 GHz, 125 °C
+     - ps
+     - 56.18
+     - 63.79
+     - 49.74
+   * - window lag, 4.8 GHz, −40 °C
+     - ps
+     - 62.71
+     - 71.60
+     - 55.21
+   * - window lag, 4.8 GHz, 25 °C
+     - ps
+     - 64.51
+     - 73.68
+     - 56.86
+   * - window lag, 4.8 GHz, 125 °C
+     - ps
+     - 66.72
+     - 75.70
+     - 59.12
    * - shortest UP or DN pulse (reset pulse)
      - ps
-     - 22.24
-     - 30.22
-     - 16.24
+     - 22.22
+     - 30.20
+     - 16.20
    * - Icp at VMID, PLL mode
      - µA
      - 6.000
@@ -241,7 +313,7 @@ Each column is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME
      - 24.049
    * - largest net pump current inside the window, over Icp
      - %
-     - 30.65
+     - 30.66
      - 28.48
      - 32.38
    * - VCTRL range with both pump currents within 10 %
@@ -256,25 +328,30 @@ Each column is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME
      - 0.2877 and 0.4932
    * - CPU time of the testbench
      - min
-     - 10.36
-     - 9.85
-     - 10.20
+     - 16.13
+     - 15.39
+     - 16.91
 
 Open points
 -----------
 
-The testbench takes 9.9 to 10.4 CPU minutes a corner in the runs above and 9.5 to 12.8 in the two sign-off
-runs of ``make test`` on a clean clone, against 10 in the plan's verification table. Most of it is the
-timing runs at 1.25 ps on the whole top and the ring runs.
+The testbench takes 15.4 to 16.9 CPU minutes a corner in the runs above, against 10 in the plan's
+verification table. Most of it is the timing runs at 1.25 ps on the whole top, of which the six window
+runs of 34 ring cycles each are a third, and the ring runs.
 
-β is 0.14 to 0.17 at the three corners, half of the plan's 1/3, and the loop design takes the measured
-figure. The offset o moves from 2.8 ps at tt to −7.8 ps at ff, which follows the mux's REF path against
-its A path.
+β is 0.18 to 0.21 at the three corners, below the plan's 1/3, and the loop design takes the measured
+figure. The offset o moves from 5.6 ps at ss to −5.4 ps at ff, which follows the mux's REF path
+against its A path. It also depends on when the window opens. With SEL rising before the mux output
+has finished its rise from VR, B's pull-up on the REF rail finishes it, VR keeps that charge and the
+ring runs fast after every window, which moved o to −12.2 ps at tt in an earlier version (design
+note: Select window opening after the natural edge).
 
-At ss the window opens only 8 to 21 ps before the natural edge, so a reference edge 10 ps early is
-partly clipped by SEL's rise and the line through the two replacements is no longer the injection's
-small-signal line. The offset of 14.6 ps there is read from that line and is not a static offset of the
-loop.
+The window's least lead is 39.8 ps at 4.8 GHz and 54.6 ps at 4.0 GHz, both at ss and 125 °C, its
+least opening margin 47.4 ps and its least lag 55.2 ps, both at ff, −40 °C and 4.8 GHz. SEL falls,
+returning the mux to A, 21.4 ps before A's next falling edge at ss, 125 °C and 4.8 GHz, taken as half
+a ring period after the natural edge in the window run of the ss column, and 41 to 46 ps before it at
+ff. The window runs hold REF idle, so ring 1 is stretched after each window and its next falling
+edge at A comes later in those runs than in lock.
 
 The net pump current with UP and DN both on reaches 28 to 32 % of Icp inside the comparator's window,
 at its ends, where one of the two currents leaves its 10 % range.
