@@ -726,7 +726,7 @@ def finish(env, bench, envs, tuning):
             f"vc_low_v_{tag}": f"{tuning[celsius]['v_low']:.4f}",
             f"vc_high_v_{tag}": f"{tuning[celsius]['v_high']:.4f}",
         })
-    figures.update(window_figures(windows, all_windows, window_points, references))
+    figures.update(window_figures(windows, all_windows, window_points, references, bench.fref))
     f_mid = typical["f_mid"]
     curve = typical["curve"]
     step = bench.band_step(curve, typical["code"], typical["vmid"])
@@ -773,7 +773,7 @@ def reference_label(fref):
     return f"{CYCLES * fref / 1e9:.1f}".replace(".", "g")
 
 
-def window_figures(windows, all_windows, points, references):
+def window_figures(windows, all_windows, points, references, own):
     """Lead, lag and opening margin at each temperature, and the least of each over temperature.
 
     The unlabelled figures are at the bench's own reference, the labelled ones at 16 * fref.
@@ -781,9 +781,12 @@ def window_figures(windows, all_windows, points, references):
     figures = {}
     for celsius, window in windows.items():
         tag = deck.temperature_label(celsius)
+        code, control, _ = points[(own, celsius)]
         figures.update({f"window_lead_ps_{tag}": f"{window['lead'] * 1e12:.2f}",
                         f"window_lag_ps_{tag}": f"{window['lag'] * 1e12:.2f}",
-                        f"window_open_margin_ps_{tag}": f"{window['margin'] * 1e12:.2f}"})
+                        f"window_open_margin_ps_{tag}": f"{window['margin'] * 1e12:.2f}",
+                        f"window_code_{tag}": f"{code}",
+                        f"window_vctrl_v_{tag}": f"{control:.4f}"})
     for fref in references:
         label = reference_label(fref)
         chosen = {celsius: window for (frequency, celsius), window in all_windows.items() if frequency == fref}
