@@ -153,7 +153,11 @@ changed only the fitted settle). All are schematic figures.
      - 0.151, 21.02
 
 At ss and 300 MHz the window run opened SEL 10.4 ps after the natural edge, and the run stopped there
-(design note: Select window opening after the natural edge). At tt and 300 MHz the error was still
+(design note: Select window opening after the natural edge). With the select window from one gate per
+edge, ``signoff sim signoff/wavrix.toml loop --corner ss_0v665_125c`` on 4bc710d held lock at 250 and
+300 MHz, with a window lead of 54.57 and 39.81 ps, offsets of 2.464 and 4.814 ps and spurs of −44.99
+and −43.95 dBc. Its run at 312.5 MHz stopped because no VCTRL puts the top code at 5.0 GHz at ss and
+125 °C. At tt and 300 MHz the error was still
 rising by 0.4 ps a period when the step came, so the offset read there is not yet the static one. The
 runs took 15 to 18 CPU minutes each, with nine runs sharing 8 cores.
 

@@ -186,7 +186,7 @@ The settle testbench is the specification's lock row at the typical corner. It s
 MDLL mode from the PLL-mode lock point, which it measures in the loop deck itself, with the first
 reference edge 10 ps after the natural one; its runs at the slow and fast corners are recorded in
 `doc/settle_corners.rst`. The blocks testbench measures the ring, the pump, the
-window and the injection in transistors at each corner and at −40, 25 and 125 °C, fits the model to
+window (at 4.0 and 4.8 GHz) and the injection in transistors at each corner and at −40, 25 and 125 °C, fits the model to
 them and runs the model's loop analysis and temperature ramp. The loop testbench, the same script, measures
 those blocks again at the corner's own temperature, settles the loop on a ring and counter fitted to them
 with every other block in transistors, and then runs ten reference periods of the whole top in
