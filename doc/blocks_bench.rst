@@ -115,8 +115,10 @@ Results
 -------
 
 Each column is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME`` on the schematic,
-on 4bc710d, at 250 MHz. Tuning figures cover −40, 25 and 125 °C, window figures cover the three
-temperatures at 4.0 and 4.8 GHz, and the rest are at 25 °C.
+at 250 MHz, on 282654a at tt and on 4bc710d at ss and ff. The two commits differ only in documents
+and in the window's code and VCTRL being printed at the testbench's own reference as well. Tuning
+figures cover −40, 25 and 125 °C, window figures cover the three temperatures at 4.0 and 4.8 GHz, and
+the rest are at 25 °C.
 
 .. list-table::
    :header-rows: 1
@@ -328,7 +330,7 @@ temperatures at 4.0 and 4.8 GHz, and the rest are at 25 °C.
      - 0.2877 and 0.4932
    * - CPU time of the testbench
      - min
-     - 16.13
+     - 16.31
      - 15.39
      - 16.91
 
