@@ -62,7 +62,7 @@ def deck_text(env, fit, start, stop, step=ATTEMPTS[0][0], method=ATTEMPTS[0][1])
         f" fnom={target:.6e} phase0={phase:.6f} window={WINDOW_CYCLES} mux_delay={MUX_DELAY:.3e}",
         f"xselect a tape tapl div_en repl_en sel selb divided vdd 0 divider_behavioural first={first} threshold={vdd / 2:.4f}",
         "xdivider divided vdd div vdd 0 holdgate",
-        "xdetector ref div up upb dn dnb el inwin vdd 0 pfd",
+        "xdetector ref div vref up upb dn dnb el inwin vdd 0 pfd",
         "xpump up upb dn dnb cp_en vc_pre vmid ibp ibn repl_en vctrl repl_enb vdd 0 cp",
         "xfilter vctrl repl_en repl_enb vdd 0 lf",
         f"xbias iref vctrl {band} vr ibp ibn vmid vdd 0 bias",

@@ -48,7 +48,7 @@ xtaplate N9 TAPL VR VDD VSS tapbuf
 
 * select counter and detector
 xselect NATURAL TAPE TAPL DIV_EN REPL_EN SEL SELB DIV VDD VSS selcnt
-xdetector REFR DIV UP UPB DN DNB EL INWIN VDD VSS pfd
+xdetector REFR DIV VREF UP UPB DN DNB EL INWIN VDD VSS pfd
 
 * pump, filter and bias
 xpump UP UPB DN DNB CP_EN VC_PRE VMID IBP IBN REPL_EN VCTRL REPL_ENB VDD VSS cp

@@ -1,4 +1,4 @@
-.subckt pfd REF FB UP UPB DN DNB EL INWIN VDD VSS
+.subckt pfd REF FB VREF UP UPB DN DNB EL INWIN VDD VSS
 
 * replica of the divider gate so REF and FB see the same delay
 Xreplica REF VDD REFD VDD VSS holdgate
@@ -8,10 +8,18 @@ Xup REFD RST XU YU UPA UP UPB VDD VSS tspcr
 Xdn FB RST XD YD DNA DN DNB VDD VSS tspcr
 Xreset YU YD RST VDD VSS nor2
 
-* early-late bit and lock window
+* early-late bit
 * EL is DNA sampled as UPA rises, high when REF led and the ring is late.
 Xsign UPA DNA EL VDD VSS sampler
-Xwindow RST XU UPA DNA INWIN VDD VSS windet
+
+* lock window
+* Each input's late tap samples the other input's early tap. LATE is high when FB came after REF's
+* window and EARLY when REF came after FB's. The twins give every tap one clock and one data load.
+Xwindow REFD FB LATE EARLY VREF RE RL FE FL INWIN VDD VSS windet
+Xlate RL FE LATE VDD VSS sampler
+Xearly FL RE EARLY VDD VSS sampler
+Xlatetwin RE RL LATETWIN VDD VSS sampler
+Xearlytwin FE FL EARLYTWIN VDD VSS sampler
 
 * wire loads
 C1 REFD VSS {2f*wire}
@@ -22,10 +30,17 @@ C5 YU VSS {0.5f*wire}
 C6 YD VSS {0.5f*wire}
 C7 UPA VSS {0.5f*wire}
 C8 DNA VSS {0.5f*wire}
+C11 RE VSS {0.5f*wire}
+C12 RL VSS {0.5f*wire}
+C13 FE VSS {0.5f*wire}
+C14 FL VSS {0.5f*wire}
+C15 LATE VSS {0.5f*wire}
+C16 EARLY VSS {0.5f*wire}
+C17 LATETWIN VSS {0.5f*wire}
+C18 EARLYTWIN VSS {0.5f*wire}
 
 * load matching
-* REFD carries the same 2 fF as DIV between blocks (C1). XD and DNA get the
-* gate load that the window detector and the sampler clock put on XU and UPA.
-C9 XD VSS {0.1f*cspread}
+* REFD carries the same 2 fF as DIV between blocks (C1). DNA gets the gate load that the sampler's
+* clock puts on UPA beyond its data input.
 C10 DNA VSS {0.25f*cspread}
 .ends
