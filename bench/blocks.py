@@ -19,6 +19,7 @@ import fitted  # noqa: E402
 import measure  # noqa: E402
 import step as model_steps  # noqa: E402
 import verilate  # noqa: E402
+import window_detector  # noqa: E402
 from deck import CONTROL, CYCLES, FEEDBACK, NATURAL, OUT, REFERENCE_SOURCE, REPLACING, RING_SUPPLY, SELECT, SELECT_BAR  # noqa: E402
 
 TEMPERATURES = (-40, 25, 125)
@@ -647,6 +648,7 @@ def finish(env, bench, envs, tuning):
         pump_job = pool.submit(bench.pump, envs[TYPICAL], typical["code"], points[TYPICAL][2], (typical["v_low"], typical["v_high"]))
         replacements = [job.result() for job in jobs]
         pump = pump_job.result()
+    inwin = window_detector.measure_windows(bench, envs, points)
     beta, offset = measure.injection_fit([r["error"] for r in replacements], [r["shift"] for r in replacements])
     mux_errors = [r["mux_error"] for r in replacements]
     skew = float(numpy.interp(0, sorted(mux_errors), [r["skew"] for r in sorted(replacements, key=lambda r: r["mux_error"])]))
@@ -703,13 +705,16 @@ def finish(env, bench, envs, tuning):
         "vctrl_min_v": f"{low_gear['minimum']:.3f}",
         "vctrl_max_v": f"{low_gear['maximum']:.3f}",
     })
+    figures.update(window_detector.figures(inwin))
 
     # model parameters
     where = f"blocks bench, {env['corner']}"
     measured = {"typical": typical, "band_step": step / scale, "beta": beta, "offset": offset, "pump": pump, "pulse": pulse,
                 "lead": lead, "lag": lag, "window_note": "least over -40, 25 and 125 C",
                 "cold": cold, "cold_note": "ring runs at BAND_MID and VMID, -40 C over 25 C",
-                "hot": hot, "hot_note": "ring runs at BAND_MID and VMID, 125 C over 25 C"}
+                "hot": hot, "hot_note": "ring runs at BAND_MID and VMID, 125 C over 25 C",
+                "inwin": min(min(pair) for pair in inwin.values()),
+                "inwin_note": "1 ps skew steps read at the flip-flops, least of either sign over -40, 25 and 125 C"}
     rows = model_rows(env, measured, where, "25 C")
     return figures, parameters_file(rows)
 
@@ -906,12 +911,19 @@ def model_rows(env, measured, where, temperature):
         ("RSPREAD", env["rspread"], f"{where}, the corner's rspread"),
         ("CSPREAD", env["cspread"], f"{where}, the corner's cspread"),
         ("RESET_PULSE_PS", measured["pulse"] * 1e12, f"{where}, shortest UP or DN pulse in the replacement runs, {temperature}"),
-        ("INWIN_PS", 12.0, "plan value, not measured"),
+        ("INWIN_PS", *inwin_row(measured, where)),
         ("VC_HIGH_V", typical["v_high"], f"{where}, vcwin ladder tap at its operating point, {temperature}"),
         ("VC_LOW_V", typical["v_low"], f"{where}, vcwin ladder tap at its operating point, {temperature}"),
         ("VCTRL_MIN_V", low_gear["minimum"], f"{where}, pump currents within 10 % of VMID's, {temperature}"),
         ("VCTRL_MAX_V", low_gear["maximum"], f"{where}, pump currents within 10 % of VMID's, {temperature}"),
     ]
+
+
+def inwin_row(measured, where):
+    """INWIN_PS and its note; the loop bench does not run the window detector and keeps the plan value."""
+    if "inwin" not in measured:
+        return 12.0, "plan value, not measured in this bench"
+    return measured["inwin"] * 1e12, f"{where}, {measured['inwin_note']}"
 
 
 if __name__ == "__main__":
