@@ -14,12 +14,10 @@ Xsign UPA DNA EL VDD VSS sampler
 
 * lock window
 * Each input's late tap samples the other input's early tap. LATE is high when FB came after REF's
-* window and EARLY when REF came after FB's. The twins give every tap one clock and one data load.
+* window and EARLY when REF came after FB's.
 Xwindow REFD FB LATE EARLY VREF RE RL FE FL INWIN VDD VSS windet
 Xlate RL FE LATE VDD VSS sampler
 Xearly FL RE EARLY VDD VSS sampler
-Xlatetwin RE RL LATETWIN VDD VSS sampler
-Xearlytwin FE FL EARLYTWIN VDD VSS sampler
 
 * wire loads
 C1 REFD VSS {2f*wire}
@@ -36,8 +34,6 @@ C13 FE VSS {0.5f*wire}
 C14 FL VSS {0.5f*wire}
 C15 LATE VSS {0.5f*wire}
 C16 EARLY VSS {0.5f*wire}
-C17 LATETWIN VSS {0.5f*wire}
-C18 EARLYTWIN VSS {0.5f*wire}
 
 * load matching
 * REFD carries the same 2 fF as DIV between blocks (C1). DNA gets the gate load that the sampler's

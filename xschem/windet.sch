@@ -184,91 +184,145 @@ C {lab_pin.sym} 1180 1120 0 1 {name=l_N32_g lab=FE3}
 C {lab_pin.sym} 1220 1150 0 0 {name=l_N32_s lab=VSS}
 C {lab_pin.sym} 1220 1120 0 0 {name=l_N32_b lab=VSS}
 C {pfet.sym} 0 1280 0 0 {name=N33 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 20 1250 0 0 {name=l_N33_d lab=OA}
-C {lab_pin.sym} -20 1280 0 1 {name=l_N33_g lab=LATE}
+C {lab_pin.sym} 20 1250 0 0 {name=l_N33_d lab=REC}
+C {lab_pin.sym} -20 1280 0 1 {name=l_N33_g lab=RE}
 C {lab_pin.sym} 20 1310 0 0 {name=l_N33_s lab=VDD}
 C {lab_pin.sym} 20 1280 0 0 {name=l_N33_b lab=VDD}
-T {high unless a sampler saw an edge after the window} 60 1240 0 0 0.2 0.2 {}
-C {pfet.sym} 400 1280 0 0 {name=N34 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 420 1250 0 0 {name=l_N34_d lab=WIN}
-C {lab_pin.sym} 380 1280 0 1 {name=l_N34_g lab=EARLY}
-C {lab_pin.sym} 420 1310 0 0 {name=l_N34_s lab=OA}
-C {lab_pin.sym} 420 1280 0 0 {name=l_N34_b lab=VDD}
-C {nfet.sym} 800 1280 0 0 {name=N35 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 820 1250 0 0 {name=l_N35_d lab=WIN}
-C {lab_pin.sym} 780 1280 0 1 {name=l_N35_g lab=LATE}
-C {lab_pin.sym} 820 1310 0 0 {name=l_N35_s lab=VSS}
-C {lab_pin.sym} 820 1280 0 0 {name=l_N35_b lab=VSS}
+T {replica of a sampler's clock input, so that each tap carries one clock and one data load} 60 1240 0 0 0.2 0.2 {}
+C {nfet.sym} 400 1280 0 0 {name=N34 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 420 1250 0 0 {name=l_N34_d lab=REC}
+C {lab_pin.sym} 380 1280 0 1 {name=l_N34_g lab=RE}
+C {lab_pin.sym} 420 1310 0 0 {name=l_N34_s lab=VSS}
+C {lab_pin.sym} 420 1280 0 0 {name=l_N34_b lab=VSS}
+C {pfet.sym} 800 1280 0 0 {name=N35 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 820 1250 0 0 {name=l_N35_d lab=RLD}
+C {lab_pin.sym} 780 1280 0 1 {name=l_N35_g lab=RL}
+C {lab_pin.sym} 820 1310 0 0 {name=l_N35_s lab=VDD}
+C {lab_pin.sym} 820 1280 0 0 {name=l_N35_b lab=VDD}
+T {replica of a sampler's data input} 860 1240 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 1280 0 0 {name=N36 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 1220 1250 0 0 {name=l_N36_d lab=WIN}
-C {lab_pin.sym} 1180 1280 0 1 {name=l_N36_g lab=EARLY}
+C {lab_pin.sym} 1220 1250 0 0 {name=l_N36_d lab=RLD}
+C {lab_pin.sym} 1180 1280 0 1 {name=l_N36_g lab=RL}
 C {lab_pin.sym} 1220 1310 0 0 {name=l_N36_s lab=VSS}
 C {lab_pin.sym} 1220 1280 0 0 {name=l_N36_b lab=VSS}
-C {pfet.sym} 0 1440 0 0 {name=N37 model=pmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 20 1410 0 0 {name=l_N37_d lab=WINB}
-C {lab_pin.sym} -20 1440 0 1 {name=l_N37_g lab=WIN}
+C {pfet.sym} 0 1440 0 0 {name=N37 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 20 1410 0 0 {name=l_N37_d lab=FEC}
+C {lab_pin.sym} -20 1440 0 1 {name=l_N37_g lab=FE}
 C {lab_pin.sym} 20 1470 0 0 {name=l_N37_s lab=VDD}
 C {lab_pin.sym} 20 1440 0 0 {name=l_N37_b lab=VDD}
-T {two inverters after the NOR, because a marginal sample leaves its output between the rails for a few hundred ps} 60 1400 0 0 0.2 0.2 {}
-C {nfet.sym} 400 1440 0 0 {name=N38 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 420 1410 0 0 {name=l_N38_d lab=WINB}
-C {lab_pin.sym} 380 1440 0 1 {name=l_N38_g lab=WIN}
+C {nfet.sym} 400 1440 0 0 {name=N38 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 420 1410 0 0 {name=l_N38_d lab=FEC}
+C {lab_pin.sym} 380 1440 0 1 {name=l_N38_g lab=FE}
 C {lab_pin.sym} 420 1470 0 0 {name=l_N38_s lab=VSS}
 C {lab_pin.sym} 420 1440 0 0 {name=l_N38_b lab=VSS}
-C {pfet.sym} 800 1440 0 0 {name=N39 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 820 1410 0 0 {name=l_N39_d lab=INWIN}
-C {lab_pin.sym} 780 1440 0 1 {name=l_N39_g lab=WINB}
+C {pfet.sym} 800 1440 0 0 {name=N39 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 820 1410 0 0 {name=l_N39_d lab=FLD}
+C {lab_pin.sym} 780 1440 0 1 {name=l_N39_g lab=FL}
 C {lab_pin.sym} 820 1470 0 0 {name=l_N39_s lab=VDD}
 C {lab_pin.sym} 820 1440 0 0 {name=l_N39_b lab=VDD}
-T {output for 2 fF and a logic input} 860 1400 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 1440 0 0 {name=N40 model=nmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 1220 1410 0 0 {name=l_N40_d lab=INWIN}
-C {lab_pin.sym} 1180 1440 0 1 {name=l_N40_g lab=WINB}
+C {nfet.sym} 1200 1440 0 0 {name=N40 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1220 1410 0 0 {name=l_N40_d lab=FLD}
+C {lab_pin.sym} 1180 1440 0 1 {name=l_N40_g lab=FL}
 C {lab_pin.sym} 1220 1470 0 0 {name=l_N40_s lab=VSS}
 C {lab_pin.sym} 1220 1440 0 0 {name=l_N40_b lab=VSS}
-C {wirecap.sym} 0 1700 0 0 {name=C1 value=\{0.15f*wire\}}
-C {lab_pin.sym} 0 1670 0 0 {name=l_C1_p lab=R1}
-C {lab_pin.sym} 0 1730 0 0 {name=l_C1_m lab=VSS}
-C {wirecap.sym} 120 1700 0 0 {name=C2 value=\{0.15f*wire\}}
-C {lab_pin.sym} 120 1670 0 0 {name=l_C2_p lab=RL2}
-C {lab_pin.sym} 120 1730 0 0 {name=l_C2_m lab=VSS}
-C {wirecap.sym} 240 1700 0 0 {name=C3 value=\{0.15f*wire\}}
-C {lab_pin.sym} 240 1670 0 0 {name=l_C3_p lab=RL3}
-C {lab_pin.sym} 240 1730 0 0 {name=l_C3_m lab=VSS}
-C {wirecap.sym} 360 1700 0 0 {name=C4 value=\{0.15f*wire\}}
-C {lab_pin.sym} 360 1670 0 0 {name=l_C4_p lab=RLX}
-C {lab_pin.sym} 360 1730 0 0 {name=l_C4_m lab=VSS}
-C {wirecap.sym} 480 1700 0 0 {name=C5 value=\{0.15f*wire\}}
-C {lab_pin.sym} 480 1670 0 0 {name=l_C5_p lab=RE2}
-C {lab_pin.sym} 480 1730 0 0 {name=l_C5_m lab=VSS}
-C {wirecap.sym} 600 1700 0 0 {name=C6 value=\{0.15f*wire\}}
-C {lab_pin.sym} 600 1670 0 0 {name=l_C6_p lab=RE3}
-C {lab_pin.sym} 600 1730 0 0 {name=l_C6_m lab=VSS}
-C {wirecap.sym} 720 1700 0 0 {name=C7 value=\{0.15f*wire\}}
-C {lab_pin.sym} 720 1670 0 0 {name=l_C7_p lab=F1}
-C {lab_pin.sym} 720 1730 0 0 {name=l_C7_m lab=VSS}
-C {wirecap.sym} 840 1700 0 0 {name=C8 value=\{0.15f*wire\}}
-C {lab_pin.sym} 840 1670 0 0 {name=l_C8_p lab=FL2}
-C {lab_pin.sym} 840 1730 0 0 {name=l_C8_m lab=VSS}
-C {wirecap.sym} 960 1700 0 0 {name=C9 value=\{0.15f*wire\}}
-C {lab_pin.sym} 960 1670 0 0 {name=l_C9_p lab=FL3}
-C {lab_pin.sym} 960 1730 0 0 {name=l_C9_m lab=VSS}
-C {wirecap.sym} 1080 1700 0 0 {name=C10 value=\{0.15f*wire\}}
-C {lab_pin.sym} 1080 1670 0 0 {name=l_C10_p lab=FLX}
-C {lab_pin.sym} 1080 1730 0 0 {name=l_C10_m lab=VSS}
-C {wirecap.sym} 1200 1700 0 0 {name=C11 value=\{0.15f*wire\}}
-C {lab_pin.sym} 1200 1670 0 0 {name=l_C11_p lab=FE2}
-C {lab_pin.sym} 1200 1730 0 0 {name=l_C11_m lab=VSS}
-C {wirecap.sym} 1320 1700 0 0 {name=C12 value=\{0.15f*wire\}}
-C {lab_pin.sym} 1320 1670 0 0 {name=l_C12_p lab=FE3}
-C {lab_pin.sym} 1320 1730 0 0 {name=l_C12_m lab=VSS}
-C {wirecap.sym} 1440 1700 0 0 {name=C13 value=\{0.15f*wire\}}
-C {lab_pin.sym} 1440 1670 0 0 {name=l_C13_p lab=OA}
-C {lab_pin.sym} 1440 1730 0 0 {name=l_C13_m lab=VSS}
-C {wirecap.sym} 1560 1700 0 0 {name=C14 value=\{0.15f*wire\}}
-C {lab_pin.sym} 1560 1670 0 0 {name=l_C14_p lab=WIN}
-C {lab_pin.sym} 1560 1730 0 0 {name=l_C14_m lab=VSS}
-C {wirecap.sym} 1680 1700 0 0 {name=C15 value=\{0.15f*wire\}}
-C {lab_pin.sym} 1680 1670 0 0 {name=l_C15_p lab=WINB}
-C {lab_pin.sym} 1680 1730 0 0 {name=l_C15_m lab=VSS}
-T {INWIN is asserted when each input's edge reaches its early tap before the other's late tap} 0 1820 0 0 0.3 0.3 {}
+C {pfet.sym} 0 1600 0 0 {name=N41 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 20 1570 0 0 {name=l_N41_d lab=OA}
+C {lab_pin.sym} -20 1600 0 1 {name=l_N41_g lab=LATE}
+C {lab_pin.sym} 20 1630 0 0 {name=l_N41_s lab=VDD}
+C {lab_pin.sym} 20 1600 0 0 {name=l_N41_b lab=VDD}
+T {high unless a sampler saw an edge after the window} 60 1560 0 0 0.2 0.2 {}
+C {pfet.sym} 400 1600 0 0 {name=N42 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 420 1570 0 0 {name=l_N42_d lab=WIN}
+C {lab_pin.sym} 380 1600 0 1 {name=l_N42_g lab=EARLY}
+C {lab_pin.sym} 420 1630 0 0 {name=l_N42_s lab=OA}
+C {lab_pin.sym} 420 1600 0 0 {name=l_N42_b lab=VDD}
+C {nfet.sym} 800 1600 0 0 {name=N43 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 820 1570 0 0 {name=l_N43_d lab=WIN}
+C {lab_pin.sym} 780 1600 0 1 {name=l_N43_g lab=LATE}
+C {lab_pin.sym} 820 1630 0 0 {name=l_N43_s lab=VSS}
+C {lab_pin.sym} 820 1600 0 0 {name=l_N43_b lab=VSS}
+C {nfet.sym} 1200 1600 0 0 {name=N44 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1220 1570 0 0 {name=l_N44_d lab=WIN}
+C {lab_pin.sym} 1180 1600 0 1 {name=l_N44_g lab=EARLY}
+C {lab_pin.sym} 1220 1630 0 0 {name=l_N44_s lab=VSS}
+C {lab_pin.sym} 1220 1600 0 0 {name=l_N44_b lab=VSS}
+C {pfet.sym} 0 1760 0 0 {name=N45 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 20 1730 0 0 {name=l_N45_d lab=WINB}
+C {lab_pin.sym} -20 1760 0 1 {name=l_N45_g lab=WIN}
+C {lab_pin.sym} 20 1790 0 0 {name=l_N45_s lab=VDD}
+C {lab_pin.sym} 20 1760 0 0 {name=l_N45_b lab=VDD}
+T {two inverters after the NOR, because a marginal sample leaves its output between the rails for a few hundred ps} 60 1720 0 0 0.2 0.2 {}
+C {nfet.sym} 400 1760 0 0 {name=N46 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 420 1730 0 0 {name=l_N46_d lab=WINB}
+C {lab_pin.sym} 380 1760 0 1 {name=l_N46_g lab=WIN}
+C {lab_pin.sym} 420 1790 0 0 {name=l_N46_s lab=VSS}
+C {lab_pin.sym} 420 1760 0 0 {name=l_N46_b lab=VSS}
+C {pfet.sym} 800 1760 0 0 {name=N47 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 820 1730 0 0 {name=l_N47_d lab=INWIN}
+C {lab_pin.sym} 780 1760 0 1 {name=l_N47_g lab=WINB}
+C {lab_pin.sym} 820 1790 0 0 {name=l_N47_s lab=VDD}
+C {lab_pin.sym} 820 1760 0 0 {name=l_N47_b lab=VDD}
+T {output for 2 fF and a logic input} 860 1720 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 1760 0 0 {name=N48 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 1220 1730 0 0 {name=l_N48_d lab=INWIN}
+C {lab_pin.sym} 1180 1760 0 1 {name=l_N48_g lab=WINB}
+C {lab_pin.sym} 1220 1790 0 0 {name=l_N48_s lab=VSS}
+C {lab_pin.sym} 1220 1760 0 0 {name=l_N48_b lab=VSS}
+C {wirecap.sym} 0 2020 0 0 {name=C1 value=\{0.15f*wire\}}
+C {lab_pin.sym} 0 1990 0 0 {name=l_C1_p lab=R1}
+C {lab_pin.sym} 0 2050 0 0 {name=l_C1_m lab=VSS}
+C {wirecap.sym} 120 2020 0 0 {name=C2 value=\{0.15f*wire\}}
+C {lab_pin.sym} 120 1990 0 0 {name=l_C2_p lab=RL2}
+C {lab_pin.sym} 120 2050 0 0 {name=l_C2_m lab=VSS}
+C {wirecap.sym} 240 2020 0 0 {name=C3 value=\{0.15f*wire\}}
+C {lab_pin.sym} 240 1990 0 0 {name=l_C3_p lab=RL3}
+C {lab_pin.sym} 240 2050 0 0 {name=l_C3_m lab=VSS}
+C {wirecap.sym} 360 2020 0 0 {name=C4 value=\{0.15f*wire\}}
+C {lab_pin.sym} 360 1990 0 0 {name=l_C4_p lab=RLX}
+C {lab_pin.sym} 360 2050 0 0 {name=l_C4_m lab=VSS}
+C {wirecap.sym} 480 2020 0 0 {name=C5 value=\{0.15f*wire\}}
+C {lab_pin.sym} 480 1990 0 0 {name=l_C5_p lab=RE2}
+C {lab_pin.sym} 480 2050 0 0 {name=l_C5_m lab=VSS}
+C {wirecap.sym} 600 2020 0 0 {name=C6 value=\{0.15f*wire\}}
+C {lab_pin.sym} 600 1990 0 0 {name=l_C6_p lab=RE3}
+C {lab_pin.sym} 600 2050 0 0 {name=l_C6_m lab=VSS}
+C {wirecap.sym} 720 2020 0 0 {name=C7 value=\{0.15f*wire\}}
+C {lab_pin.sym} 720 1990 0 0 {name=l_C7_p lab=F1}
+C {lab_pin.sym} 720 2050 0 0 {name=l_C7_m lab=VSS}
+C {wirecap.sym} 840 2020 0 0 {name=C8 value=\{0.15f*wire\}}
+C {lab_pin.sym} 840 1990 0 0 {name=l_C8_p lab=FL2}
+C {lab_pin.sym} 840 2050 0 0 {name=l_C8_m lab=VSS}
+C {wirecap.sym} 960 2020 0 0 {name=C9 value=\{0.15f*wire\}}
+C {lab_pin.sym} 960 1990 0 0 {name=l_C9_p lab=FL3}
+C {lab_pin.sym} 960 2050 0 0 {name=l_C9_m lab=VSS}
+C {wirecap.sym} 1080 2020 0 0 {name=C10 value=\{0.15f*wire\}}
+C {lab_pin.sym} 1080 1990 0 0 {name=l_C10_p lab=FLX}
+C {lab_pin.sym} 1080 2050 0 0 {name=l_C10_m lab=VSS}
+C {wirecap.sym} 1200 2020 0 0 {name=C11 value=\{0.15f*wire\}}
+C {lab_pin.sym} 1200 1990 0 0 {name=l_C11_p lab=FE2}
+C {lab_pin.sym} 1200 2050 0 0 {name=l_C11_m lab=VSS}
+C {wirecap.sym} 1320 2020 0 0 {name=C12 value=\{0.15f*wire\}}
+C {lab_pin.sym} 1320 1990 0 0 {name=l_C12_p lab=FE3}
+C {lab_pin.sym} 1320 2050 0 0 {name=l_C12_m lab=VSS}
+C {wirecap.sym} 1440 2020 0 0 {name=C13 value=\{0.15f*wire\}}
+C {lab_pin.sym} 1440 1990 0 0 {name=l_C13_p lab=REC}
+C {lab_pin.sym} 1440 2050 0 0 {name=l_C13_m lab=VSS}
+C {wirecap.sym} 1560 2020 0 0 {name=C14 value=\{0.15f*wire\}}
+C {lab_pin.sym} 1560 1990 0 0 {name=l_C14_p lab=RLD}
+C {lab_pin.sym} 1560 2050 0 0 {name=l_C14_m lab=VSS}
+C {wirecap.sym} 1680 2020 0 0 {name=C15 value=\{0.15f*wire\}}
+C {lab_pin.sym} 1680 1990 0 0 {name=l_C15_p lab=FEC}
+C {lab_pin.sym} 1680 2050 0 0 {name=l_C15_m lab=VSS}
+C {wirecap.sym} 1800 2020 0 0 {name=C16 value=\{0.15f*wire\}}
+C {lab_pin.sym} 1800 1990 0 0 {name=l_C16_p lab=FLD}
+C {lab_pin.sym} 1800 2050 0 0 {name=l_C16_m lab=VSS}
+C {wirecap.sym} 1920 2020 0 0 {name=C17 value=\{0.15f*wire\}}
+C {lab_pin.sym} 1920 1990 0 0 {name=l_C17_p lab=OA}
+C {lab_pin.sym} 1920 2050 0 0 {name=l_C17_m lab=VSS}
+C {wirecap.sym} 2040 2020 0 0 {name=C18 value=\{0.15f*wire\}}
+C {lab_pin.sym} 2040 1990 0 0 {name=l_C18_p lab=WIN}
+C {lab_pin.sym} 2040 2050 0 0 {name=l_C18_m lab=VSS}
+C {wirecap.sym} 2160 2020 0 0 {name=C19 value=\{0.15f*wire\}}
+C {lab_pin.sym} 2160 1990 0 0 {name=l_C19_p lab=WINB}
+C {lab_pin.sym} 2160 2050 0 0 {name=l_C19_m lab=VSS}
+T {INWIN is asserted when each input's edge reaches its early tap before the other's late tap} 0 2140 0 0 0.3 0.3 {}
