@@ -92,11 +92,76 @@ ratio of their currents. The comparator's thresholds are the two taps of its lad
 point. A transient ramp through the clocked comparator stopped with a collapsing time step at its
 latch, so the comparator's own offset is not in these figures.
 
+Lock window
+-----------
+
+INWIN comes from the detector's window circuit. REFD and FB each run into an inverter on the REF rail
+VREF, which follows VR in level, and from there into two branches of two such inverters. The late branch
+carries a load stage of twice its fins on its middle node, the early branch does not, and each branch
+ends in an rvt inverter to VDD. REF's late tap clocks a sampler whose data is FB's early tap, and FB's
+late tap one whose data is REF's early tap. Either sampler reports an edge that arrived after the other
+input's window, and INWIN, the NOR of the two through two inverters, is asserted when neither did.
+Replicas of a sampler's clock and data inputs give every tap one clock and one data load. Because the
+loop sets VR so that a ring stage has the same delay at every corner and temperature, the delay of the
+load stage on the REF rail, and so most of the half-width, follows the ring rather than the kit's
+corner. The samplers' aperture on VDD is the part that does not track.
+
+The testbench drives the detector (``pfd``) from two PWL sources, each through two kit INVx2 drivers,
+FB through a hold gate as DIV is driven, with 2 fF on each input. UP and DN load the charge pump in PLL
+mode, INWIN carries 2 fF and a kit inverter, and the bias and the REF rail run at the operating point
+that puts the ring at 16·fref at each temperature (band code, VCTRL and VR held), starting from the
+bias's operating point. After a first pair at zero skew, 61 pairs of edges 0.5 ns apart move FB from
+30 ps before REF to 30 ps after it in 1 ps steps. The error is the rise of FB less the rise of REFD at
+the flip-flops, and INWIN is read 0.15 ns before the next pair. The half-width for each sign lies
+halfway between the last error inside and the first outside, and the run stops if INWIN is not at a
+logic level, if the errors inside do not form one run about zero, or if INWIN still holds at an end of
+the sweep. Where trap integration stops on a time step too small at the bias's IREF node, the run is
+repeated with Gear. ``inwin_ps_m40c``, ``inwin_ps_25c`` and ``inwin_ps_125c`` are the smaller sign at
+each temperature, ``inwin_min_ps`` and ``inwin_max_ps`` the least and largest of either sign, and
+INWIN_PS in the model is ``inwin_min_ps``.
+
+Each column below is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME`` on commit
+67e160d, on the schematic at 250 MHz. Over the three corners and temperatures the half-width lies
+between 9.51 and 12.50 ps, and the model's INWIN_PS is 10.51, 11.50 and 9.51 ps at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - INWIN half-width, smaller sign
+     - unit
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - −40 °C
+     - ps
+     - 10.52
+     - 11.50
+     - 9.53
+   * - 25 °C
+     - ps
+     - 10.52
+     - 11.50
+     - 9.51
+   * - 125 °C
+     - ps
+     - 10.51
+     - 11.50
+     - 10.50
+   * - least and largest of either sign over the three temperatures
+     - ps
+     - 10.51 and 11.53
+     - 11.50 and 12.50
+     - 9.51 and 10.53
+
+The window is wider by about 1 ps for FB late than for FB early. The sweep's 1 ps step sets the
+resolution of each figure to ±0.5 ps. The earlier detector, whose window was set by the reset pulse and
+a discharge rate, gave about ±13 ps at tt, ±6 ps at ff and ±18 to ±30 ps at ss (Design review, DR-28).
+
 Model parameters
 ----------------
 
 The testbench writes ``wavrix_parameters.svh`` into its run folder, one line a parameter with the run
-that gave it. INWIN_PS is the plan value and says so. When ``model/loop.py`` and ``model/ramp.py`` are
+that gave it. When ``model/loop.py`` and ``model/ramp.py`` are
 present, the testbench runs them on that file and prints ``loop_bw_mhz``, ``loop_pm_deg``,
 ``ramp_cycle_slips`` and ``ramp_band_steps`` beside its own figures.
 
@@ -265,7 +330,10 @@ Open points
 
 The testbench takes 9.9 to 10.4 CPU minutes a corner in the runs above and 9.5 to 12.8 in the two sign-off
 runs of ``make test`` on a clean clone, against 10 in the plan's verification table. Most of it is the
-timing runs at 1.25 ps on the whole top and the ring runs.
+timing runs at 1.25 ps on the whole top and the ring runs. With the window detector (runs on 67e160d)
+it took 13.87, 13.80 and 16.01 CPU minutes at tt, ss and ff. The detector's three runs take about a
+minute of wall time each, and at ff the window run at 125 °C and the ring runs at −40 °C no longer found the top's
+operating point and started from rest.
 
 β is 0.14 to 0.17 at the three corners, half of the plan's 1/3, and the loop design takes the measured
 figure. The offset o moves from 2.8 ps at tt to −7.8 ps at ff, which follows the mux's REF path against

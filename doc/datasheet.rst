@@ -92,7 +92,8 @@ Ports
      - high when the reference edge led the ring's, held for the period
    * - INWIN
      - output
-     - high when the reference edge fell within about ±12 ps of the ring's at tt, held for the period
+     - high when the reference edge fell within a half-width of 9.5 to 12.5 ps of the ring's at every
+       corner and temperature (blocks testbench on 67e160d, schematic), held for the period
    * - VC_HI, VC_LO
      - output
      - VCTRL above 0.671·VDD or below 0.391·VDD, sampled on the reference
@@ -145,8 +146,8 @@ Blocks
      - divide-by-16, the select window and the DIV hold gate
    * - pfd
      - SPICE over leaves
-     - 53
-     - tristate detector with EL and INWIN, and the reference's hold gate
+     - 111
+     - tristate detector with EL, the INWIN window on the REF rail, and the reference's hold gate
    * - cp
      - xschem
      - 26
