@@ -1,0 +1,189 @@
+import re
+import threading
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy
+
+import deck
+import measure
+
+# skews of FB against REF, one a reference period after a first period at zero that sets the detector's state
+SKEWS = (-20e-12, -10e-12, -5e-12, -2e-12, 0.0, 2e-12, 5e-12, 10e-12, 20e-12)
+FIRST_EDGE = 1e-9
+# 1 ps moved the zero by 0.06 ps at tt and VMID against 2 ps, at twice the CPU time
+STEP = 2e-12
+GEARS = {"pll": 0, "mdll": 1}
+HOLD = "vhold"
+FAILURES = deck.OPERATING_POINT_FAILURES
+
+# The testbench's operating point is found or missed erratically with the solver's options (at ff and
+# -40 C, and at tt with VCTRL at the window's low end), so a run whose start fails is repeated with the
+# next options. Node sets from the bias and pump alone are used throughout. The 10 Gohm shunt draws
+# 0.05 nA at VCTRL.
+SOLVERS = ("klu", "klu rshunt=1e10", "rshunt=1e10")
+START_FAILURE = "initial timepoint"
+
+
+def zero_crossing(skews, charges):
+    """The skew at which the net charge crosses zero, interpolated between the two points around it.
+
+    The curve must cross zero exactly once; a curve that stays on one side, or crosses more than once,
+    has no static offset to give.
+    """
+    skews, charges = numpy.asarray(skews, dtype=float), numpy.asarray(charges, dtype=float)
+    if skews.ndim != 1 or skews.shape != charges.shape:
+        raise ValueError(f"{skews.size} skews and {charges.size} charges do not pair up")
+    if skews.size < 2:
+        raise ValueError("a charge curve needs at least two points")
+    if not (numpy.all(numpy.isfinite(skews)) and numpy.all(numpy.isfinite(charges))):
+        raise ValueError("the charge curve holds a non-finite value")
+    if numpy.any(numpy.diff(skews) <= 0):
+        raise ValueError("the skews are not strictly increasing")
+    signs = numpy.sign(charges)
+    zeros = [float(skews[k]) for k in range(skews.size) if signs[k] == 0]
+    zeros += [float(skews[k] - charges[k] * (skews[k + 1] - skews[k]) / (charges[k + 1] - charges[k]))
+              for k in range(skews.size - 1) if signs[k] * signs[k + 1] < 0]
+    if len(zeros) != 1:
+        raise ValueError(f"the charge curve crosses zero {len(zeros)} times, not once")
+    return zeros[0]
+
+
+def period_charges(time, current, centres, period):
+    """Charge of current over one period centred on each of centres, by the trapezoid rule on the run's own points."""
+    time, current = numpy.asarray(time, dtype=float), numpy.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise ValueError("time and current must be equal one-dimensional arrays")
+    if numpy.any(numpy.diff(time) <= 0):
+        raise ValueError("time is not strictly increasing")
+    charges = []
+    for centre in centres:
+        start, stop = centre - period / 2, centre + period / 2
+        if start < time[0] or stop > time[-1]:
+            raise ValueError(f"the period around {centre:.4e} s lies outside the run")
+        inside = (time > start) & (time < stop)
+        grid = numpy.concatenate(([start], time[inside], [stop]))
+        values = numpy.interp(grid, time, current)
+        charges.append(float(numpy.sum((values[1:] + values[:-1]) * numpy.diff(grid)) / 2))
+    return numpy.array(charges)
+
+
+def curve_from_table(path, vector, centres, period, skews):
+    """Charges of one period around each centre, read from a wrdata table, and their zero against skews."""
+    if len(centres) != len(skews):
+        raise ValueError(f"{len(centres)} periods for {len(skews)} skews")
+    data = measure.read_table(path, [vector])
+    charges = period_charges(data["time"], data[vector], centres, period)
+    return charges, zero_crossing(skews, charges)
+
+
+def edges(first, period, skews, shift):
+    """Rising edges one a period, each moved by shift(skew), with a first edge at zero skew."""
+    return [first + period * k + shift(skew) for k, skew in enumerate((0.0,) + tuple(skews))]
+
+
+def source(name, node, rises, period, vdd):
+    points = []
+    for rise in rises:
+        points += [(rise, 1), (rise + period / 2, 0)]
+    return f"v{name} {node}_source 0 {deck.ramp(points, vdd)}"
+
+
+def testbench(env, code, ring, control, gear):
+    """PFD and pump with the kit driver on each input, the pump into VCTRL held by a source that reads its current.
+
+    FB passes through the divider's output gate with its enable held high, as DIV does in the loop,
+    because the PFD delays REF through a replica of that gate.
+    """
+    vdd, period = env["vdd"], 1 / env["fref"]
+    text = deck.netlist(env)
+    nets = {key: key for key in ("up", "upb", "dn", "dnb", "cp_en", "vc_pre", "vmid", "ibp", "ibn", "vctrl", "vdd", "repl_en", "repl_enb")}
+    nets.update({"iref": "iref", "vr": "vr", "vss": "0", "ref": "ref", "fb": "fb", "el": "el", "inwin": "inwin"})
+    references = edges(FIRST_EDGE, period, SKEWS, lambda skew: 0.0)
+    feedbacks = edges(FIRST_EDGE, period, SKEWS, lambda skew: skew)
+    lines = ["vdd vdd 0 {vdd}", "iref vdd iref 10u", f"vring vr 0 {ring:.4f}", f"{HOLD} vctrl 0 {control:.5f}",
+             deck.instance(text, "bias", "xbias", nets), deck.instance(text, "pfd", "xdetector", nets),
+             deck.instance(text, "cp", "xpump", nets),
+             f"vcp_en cp_en_source 0 {vdd:.4f}", "rcp_en cp_en_source cp_en 1k",
+             "vvc_pre vc_pre_source 0 0", "rvc_pre vc_pre_source vc_pre 1k",
+             f"vrepl_en repl_en_source 0 {gear * vdd:.4f}", "rrepl_en repl_en_source repl_en 1k",
+             source("ref", "ref", references, period, vdd), source("fb", "fb", feedbacks, period, vdd),
+             "xref1 ref_source ref_mid vdd 0 refdriver", "xref2 ref_mid ref vdd 0 refdriver",
+             "xfb1 fb_source fb_mid vdd 0 refdriver", "xfb2 fb_mid fb_gate vdd 0 refdriver",
+             "xdivider fb_gate vdd fb vdd 0 holdgate"]
+    lines += [f"vband{bit} band{bit} 0 {vdd * ((code >> bit) & 1):.4f}" for bit in range(deck.BAND_BITS)]
+
+    # wires between blocks
+    lines += [f"c{net} {net} 0 {{2f*wire}}" for net in ("ref", "fb", "fb_gate", "up", "upb", "dn", "dnb", "el", "inwin", "repl_enb", "vmid")]
+    stop = references[-1] + period / 2
+    return "\n".join(lines), references, stop
+
+
+def start_point(env, code, ring, control, gear, name, simulators):
+    """Operating point of the bias and the idle pump, as node sets for the charge run's own."""
+    vdd = env["vdd"]
+    text = deck.netlist(env)
+    nets = {key: key for key in ("ibp", "ibn", "vmid", "vctrl", "vdd", "repl_en", "repl_enb", "iref", "vr")}
+    nets.update({"up": "0", "upb": "vdd", "dn": "0", "dnb": "vdd", "cp_en": "vdd", "vc_pre": "0", "vss": "0"})
+    lines = ["vdd vdd 0 {vdd}", "iref vdd iref 10u", f"vring vr 0 {ring:.4f}", f"{HOLD} vctrl 0 {control:.5f}",
+             f"vrepl_en repl_en 0 {gear * vdd:.4f}", deck.instance(text, "bias", "xbias", nets), deck.instance(text, "cp", "xpump", nets)]
+    lines += [f"vband{bit} band{bit} 0 {vdd * ((code >> bit) & 1):.4f}" for bit in range(deck.BAND_BITS)]
+    with simulators:
+        log = deck.run(env, deck.deck(env, "\n".join(lines), "option itl1=1000\nop\nprint all", "bias and pump operating point"),
+                       name, deck.OPERATING_POINT_FAILURES)
+    points = [f"v({node})={float(value):.5f}" for node, value in re.findall(r"(?m)^([\w.]+) = (\S+)$", log)
+              if node.startswith(("xbias.", "xpump.")) or node in ("ibp", "ibn", "vmid", "iref")]
+    if not points:
+        raise deck.BenchError(f"{name}: no operating point")
+    points += [f"v({node})={level * vdd:.4f}" for node, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1))]
+    return " ".join(points)
+
+
+def charge_curve(env, code, ring, control, gear, label, simulators):
+    period = 1 / env["fref"]
+    name = f"{env.get('prefix', '')}charge_{label}"
+    body, references, stop = testbench(env, code, ring, control, gear)
+    body += "\n.nodeset " + start_point(env, code, ring, control, gear, name + "_start", simulators)
+    vectors = f"i({HOLD})"
+    for attempt, options in enumerate(SOLVERS):
+        run = f"{name}_{attempt}"
+        control_text = f"""save {vectors}
+option {options}
+tran 0.5p {stop:.6e} 0 {STEP:.3e}
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata {run}.txt {vectors}"""
+        try:
+            with simulators:
+                log = deck.run(env, deck.deck(env, body, control_text, "detector and pump charge against input skew"), run, FAILURES)
+            break
+        except deck.BenchError:
+            log_path = env["folder"] / f"{run}.log"
+            if attempt == len(SOLVERS) - 1 or not log_path.is_file() or START_FAILURE not in log_path.read_text():
+                raise
+    if "temperature" in env:
+        deck.check_temperature(log, env["temperature"], run)
+    try:
+        charges, zero = curve_from_table(env["folder"] / f"{run}.txt", vectors, references[1:], period, SKEWS)
+    except ValueError as error:
+        raise deck.BenchError(f"{run}: {error}") from None
+    return {"skews": list(SKEWS), "charges": charges.tolist(), "zero": zero, "run": run}
+
+
+def static_offsets(env, code, ring, window, simulators=None):
+    """Zero of the net charge against input skew, in each gear at VMID and at the window's two ends."""
+    simulators = simulators or threading.Semaphore(2)
+    low, high = window
+    controls = {"low": low, "mid": env["vdd"] / 2, "high": high}
+    points = [(gear, place) for gear in GEARS for place in controls]
+    with ThreadPoolExecutor(len(points)) as pool:
+        jobs = {(gear, place): pool.submit(charge_curve, env, code, ring, controls[place], GEARS[gear], f"{gear}_{place}", simulators)
+                for gear, place in points}
+        return {key: job.result() for key, job in jobs.items()}
+
+
+def figures(offsets):
+    """Each point's zero in ps, signed, and the largest magnitude among them."""
+    result = {f"charge_zero_ps_{gear}_{place}": f"{curve['zero'] * 1e12:.3f}" for (gear, place), curve in offsets.items()}
+    result["charge_zero_ps_worst"] = f"{max(abs(curve['zero']) for curve in offsets.values()) * 1e12:.3f}"
+    return result

@@ -1,0 +1,80 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "bench"))
+
+import charge  # noqa: E402
+import measure  # noqa: E402
+
+PS = 1e-12
+PERIOD = 4e-9
+SKEWS = (-20 * PS, -10 * PS, -5 * PS, -2 * PS, 0.0, 2 * PS, 5 * PS, 10 * PS, 20 * PS)
+
+
+def centres(count):
+    return [1e-9 + k * PERIOD for k in range(1, count + 1)]
+
+
+# one period's charge
+
+def test_period_charges_known_pulses():
+    data = measure.read_table(CASES / "charge_pulses.txt", ["i(vhold)"])
+    result = charge.period_charges(data["time"], data["i(vhold)"], centres(2), PERIOD)
+    assert result == pytest.approx([60e-18, -30e-18], rel=1e-3)
+
+
+def test_period_charges_outside_the_run():
+    time = np.array([0.0, 1e-9, 2e-9])
+    with pytest.raises(ValueError, match="outside"):
+        charge.period_charges(time, np.zeros(3), [1.9e-9], 1e-9)
+
+
+# zero of the charge curve
+
+@pytest.mark.parametrize("name, zero", [("charge_rising.txt", 3.2 * PS), ("charge_falling.txt", -6.5 * PS)])
+def test_zero_of_known_lines(name, zero):
+    charges, found = charge.curve_from_table(CASES / name, "i(vhold)", centres(len(SKEWS)), PERIOD, SKEWS)
+    assert found == pytest.approx(zero, abs=0.01 * PS)
+    assert np.all(np.diff(charges) > 0) == (name == "charge_rising.txt")
+
+
+def test_zero_between_unequal_steps():
+    assert charge.zero_crossing([-10 * PS, 0.0, 30 * PS], [-2.0, -1.0, 2.0]) == pytest.approx(10 * PS)
+    assert charge.zero_crossing([-10 * PS, 0.0, 30 * PS], [2.0, 1.0, -2.0]) == pytest.approx(10 * PS)
+
+
+def test_no_zero_crossing_fails():
+    with pytest.raises(ValueError, match="0 times"):
+        charge.curve_from_table(CASES / "charge_no_zero.txt", "i(vhold)", centres(len(SKEWS)), PERIOD, SKEWS)
+
+
+def test_two_zero_crossings_fail():
+    with pytest.raises(ValueError, match="2 times"):
+        charge.zero_crossing([-10 * PS, 0.0, 10 * PS], [-1.0, 1.0, -1.0])
+
+
+@pytest.mark.parametrize("skews, charges", [
+    ([0.0, 1 * PS], [1.0]),
+    ([0.0, 1 * PS], [-1.0, float("nan")]),
+    ([1 * PS, 0.0], [-1.0, 1.0]),
+    ([0.0], [0.0]),
+])
+def test_bad_curves_fail(skews, charges):
+    with pytest.raises(ValueError):
+        charge.zero_crossing(skews, charges)
+
+
+@pytest.mark.parametrize("name", ["charge_garbled.txt", "charge_missing.txt"])
+def test_garbled_or_missing_table_fails(name):
+    with pytest.raises(ValueError):
+        charge.curve_from_table(CASES / name, "i(vhold)", centres(len(SKEWS)), PERIOD, SKEWS)
+
+
+def test_periods_must_pair_with_skews():
+    with pytest.raises(ValueError, match="periods"):
+        charge.curve_from_table(CASES / "charge_rising.txt", "i(vhold)", centres(3), PERIOD, SKEWS)
