@@ -13,6 +13,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(1, str(Path(__file__).resolve().parents[1] / "model"))
+import charge  # noqa: E402
 import cosim  # noqa: E402
 import deck  # noqa: E402
 import fitted  # noqa: E402
@@ -432,14 +433,17 @@ class Bench:
                 raise deck.BenchError(f"{name}: the pump does not source and sink at VMID (gear {gear})")
             current = (up[middle] + down[middle]) / 2
             inside = (controls >= v_low) & (controls <= v_high)
+            if not numpy.any(inside) or numpy.any(up[inside] <= 0) or numpy.any(down[inside] <= 0):
+                raise deck.BenchError(f"{name}: the pump does not source and sink over the window (gear {gear})")
             keep = (numpy.abs(up / up[middle] - 1) <= COMPLIANCE) & (numpy.abs(down / down[middle] - 1) <= COMPLIANCE)
             low_end, high_end = middle, middle
             while low_end > 0 and keep[low_end - 1]:
                 low_end -= 1
             while high_end < controls.size - 1 and keep[high_end + 1]:
                 high_end += 1
+            match = numpy.abs(up - down) / ((up + down) / 2)
             result[gear] = {"current": current, "mismatch": float(numpy.max(numpy.abs(both[inside]))) / current,
-                            "minimum": controls[low_end], "maximum": controls[high_end]}
+                            "match": float(numpy.max(match[inside])), "minimum": controls[low_end], "maximum": controls[high_end]}
         return result
 
 
@@ -641,12 +645,18 @@ def finish(env, bench, envs, tuning):
         free_job = pool.submit(bench.free, envs[TYPICAL], points[TYPICAL])
         windows = {celsius: job.result() for celsius, job in windows.items()}
         stretch, free = stretch_job.result(), free_job.result()
-    with ThreadPoolExecutor(len(BETA_ERRORS) + 1) as pool:
+    own = corner_temperature(env)
+    with ThreadPoolExecutor(len(BETA_ERRORS) + len(TEMPERATURES) + 1) as pool:
         jobs = [pool.submit(bench.replacement, envs[TYPICAL], points[TYPICAL], windows[TYPICAL], free, stretch["delay"], error)
                 for error in BETA_ERRORS]
-        pump_job = pool.submit(bench.pump, envs[TYPICAL], typical["code"], points[TYPICAL][2], (typical["v_low"], typical["v_high"]))
+        pump_jobs = {celsius: pool.submit(bench.pump, envs[celsius], points[celsius][0], points[celsius][2],
+                                          (tuning[celsius]["v_low"], tuning[celsius]["v_high"])) for celsius in TEMPERATURES}
+        charge_job = pool.submit(charge.static_offsets, envs[own], points[own][0], points[own][2],
+                                 (tuning[own]["v_low"], tuning[own]["v_high"]), SIMULATORS)
         replacements = [job.result() for job in jobs]
-        pump = pump_job.result()
+        pumps = {celsius: job.result() for celsius, job in pump_jobs.items()}
+        offsets = charge_job.result()
+    pump = pumps[TYPICAL]
     beta, offset = measure.injection_fit([r["error"] for r in replacements], [r["shift"] for r in replacements])
     mux_errors = [r["mux_error"] for r in replacements]
     skew = float(numpy.interp(0, sorted(mux_errors), [r["skew"] for r in sorted(replacements, key=lambda r: r["mux_error"])]))
@@ -672,7 +682,11 @@ def finish(env, bench, envs, tuning):
             f"window_lag_ps_{tag}": f"{windows[celsius]['lag'] * 1e12:.2f}",
             f"window_code_{tag}": f"{points[celsius][0]}",
             f"window_vctrl_v_{tag}": f"{points[celsius][1]:.4f}",
+            f"vctrl_window_margin_mv_{tag}": f"{min(points[celsius][1] - tuning[celsius]['v_low'], tuning[celsius]['v_high'] - points[celsius][1]) * 1e3:.1f}",
+            f"pump_match_pct_pll_{tag}": f"{pumps[celsius][0]['match'] * 100:.2f}",
         })
+        if pumps[celsius]["geared"]:
+            figures[f"pump_match_pct_mdll_{tag}"] = f"{pumps[celsius][1]['match'] * 100:.2f}"
     f_mid = typical["f_mid"]
     curve = typical["curve"]
     step = bench.band_step(curve, typical["code"], typical["vmid"])
@@ -702,7 +716,11 @@ def finish(env, bench, envs, tuning):
         "pump_gear": f"{gear:.3f}",
         "vctrl_min_v": f"{low_gear['minimum']:.3f}",
         "vctrl_max_v": f"{low_gear['maximum']:.3f}",
+        "pump_match_pct_pll": f"{max(p[0]['match'] for p in pumps.values()) * 100:.2f}",
     })
+    if pump["geared"]:
+        figures["pump_match_pct_mdll"] = f"{max(p[1]['match'] for p in pumps.values()) * 100:.2f}"
+    figures.update(charge.figures(offsets))
 
     # model parameters
     where = f"blocks bench, {env['corner']}"
@@ -860,6 +878,13 @@ def loop(env):
             figures[f"model_step_error_ps_{k}"] = f"{value * 1e12:.3f}"
         figures["model_step_err_pct"] = f"{numpy.max(numpy.abs(schematic - predicted)) / REFERENCE_STEP * 100:.2f}"
     return figures
+
+def corner_temperature(env):
+    found = re.findall(r"(?mi)^\.temp\s+(\S+)\s*$", env["header"])
+    if len(found) != 1 or float(found[0]) not in TEMPERATURES:
+        raise deck.BenchError(f"the corner's header gives no temperature among {TEMPERATURES}")
+    return float(found[0])
+
 
 def pump_summary(pump):
     """The low gear's figures, the worst mismatch of either gear, and the gear's current ratio."""
