@@ -8,6 +8,8 @@ import deck
 import measure
 
 # skews of FB against REF, one a reference period after a first period at zero that sets the detector's state
+# Each period's charge is read from a quarter period before its rising edges, so that it holds the
+# falling edges half a period later whole.
 SKEWS = (-20e-12, -10e-12, -5e-12, -2e-12, 0.0, 2e-12, 5e-12, 10e-12, 20e-12)
 FIRST_EDGE = 1e-9
 # 1 ps moved the zero by 0.06 ps at tt and VMID against 2 ps, at twice the CPU time
@@ -48,18 +50,18 @@ def zero_crossing(skews, charges):
     return zeros[0]
 
 
-def period_charges(time, current, centres, period):
-    """Charge of current over one period centred on each of centres, by the trapezoid rule on the run's own points."""
+def period_charges(time, current, starts, period):
+    """Charge of current over one period from each of starts, by the trapezoid rule on the run's own points."""
     time, current = numpy.asarray(time, dtype=float), numpy.asarray(current, dtype=float)
     if time.ndim != 1 or time.shape != current.shape or time.size < 2:
         raise ValueError("time and current must be equal one-dimensional arrays")
     if numpy.any(numpy.diff(time) <= 0):
         raise ValueError("time is not strictly increasing")
     charges = []
-    for centre in centres:
-        start, stop = centre - period / 2, centre + period / 2
+    for start in starts:
+        stop = start + period
         if start < time[0] or stop > time[-1]:
-            raise ValueError(f"the period around {centre:.4e} s lies outside the run")
+            raise ValueError(f"the period from {start:.4e} s lies outside the run")
         inside = (time > start) & (time < stop)
         grid = numpy.concatenate(([start], time[inside], [stop]))
         values = numpy.interp(grid, time, current)
@@ -67,12 +69,12 @@ def period_charges(time, current, centres, period):
     return numpy.array(charges)
 
 
-def curve_from_table(path, vector, centres, period, skews):
-    """Charges of one period around each centre, read from a wrdata table, and their zero against skews."""
-    if len(centres) != len(skews):
-        raise ValueError(f"{len(centres)} periods for {len(skews)} skews")
+def curve_from_table(path, vector, starts, period, skews):
+    """Charges of one period from each start, read from a wrdata table, and their zero against skews."""
+    if len(starts) != len(skews):
+        raise ValueError(f"{len(starts)} periods for {len(skews)} skews")
     data = measure.read_table(path, [vector])
-    charges = period_charges(data["time"], data[vector], centres, period)
+    charges = period_charges(data["time"], data[vector], starts, period)
     return charges, zero_crossing(skews, charges)
 
 
@@ -114,7 +116,7 @@ def testbench(env, code, ring, control, gear):
 
     # wires between blocks
     lines += [f"c{net} {net} 0 {{2f*wire}}" for net in ("ref", "fb", "fb_gate", "up", "upb", "dn", "dnb", "el", "inwin", "repl_enb", "vmid")]
-    stop = references[-1] + period / 2
+    stop = references[-1] + period
     return "\n".join(lines), references, stop
 
 
@@ -164,7 +166,8 @@ wrdata {run}.txt {vectors}"""
     if "temperature" in env:
         deck.check_temperature(log, env["temperature"], run)
     try:
-        charges, zero = curve_from_table(env["folder"] / f"{run}.txt", vectors, references[1:], period, SKEWS)
+        starts = [edge - period / 4 for edge in references[1:]]
+        charges, zero = curve_from_table(env["folder"] / f"{run}.txt", vectors, starts, period, SKEWS)
     except ValueError as error:
         raise deck.BenchError(f"{run}: {error}") from None
     return {"skews": list(SKEWS), "charges": charges.tolist(), "zero": zero, "run": run}

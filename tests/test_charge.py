@@ -16,29 +16,29 @@ PERIOD = 4e-9
 SKEWS = (-20 * PS, -10 * PS, -5 * PS, -2 * PS, 0.0, 2 * PS, 5 * PS, 10 * PS, 20 * PS)
 
 
-def centres(count):
-    return [1e-9 + k * PERIOD for k in range(1, count + 1)]
+def starts(count):
+    return [1e-9 + k * PERIOD - PERIOD / 4 for k in range(1, count + 1)]
 
 
 # one period's charge
 
 def test_period_charges_known_pulses():
     data = measure.read_table(CASES / "charge_pulses.txt", ["i(vhold)"])
-    result = charge.period_charges(data["time"], data["i(vhold)"], centres(2), PERIOD)
+    result = charge.period_charges(data["time"], data["i(vhold)"], starts(2), PERIOD)
     assert result == pytest.approx([60e-18, -30e-18], rel=1e-3)
 
 
 def test_period_charges_outside_the_run():
     time = np.array([0.0, 1e-9, 2e-9])
     with pytest.raises(ValueError, match="outside"):
-        charge.period_charges(time, np.zeros(3), [1.9e-9], 1e-9)
+        charge.period_charges(time, np.zeros(3), [1.5e-9], 1e-9)
 
 
 # zero of the charge curve
 
 @pytest.mark.parametrize("name, zero", [("charge_rising.txt", 3.2 * PS), ("charge_falling.txt", -6.5 * PS)])
 def test_zero_of_known_lines(name, zero):
-    charges, found = charge.curve_from_table(CASES / name, "i(vhold)", centres(len(SKEWS)), PERIOD, SKEWS)
+    charges, found = charge.curve_from_table(CASES / name, "i(vhold)", starts(len(SKEWS)), PERIOD, SKEWS)
     assert found == pytest.approx(zero, abs=0.01 * PS)
     assert np.all(np.diff(charges) > 0) == (name == "charge_rising.txt")
 
@@ -50,7 +50,7 @@ def test_zero_between_unequal_steps():
 
 def test_no_zero_crossing_fails():
     with pytest.raises(ValueError, match="0 times"):
-        charge.curve_from_table(CASES / "charge_no_zero.txt", "i(vhold)", centres(len(SKEWS)), PERIOD, SKEWS)
+        charge.curve_from_table(CASES / "charge_no_zero.txt", "i(vhold)", starts(len(SKEWS)), PERIOD, SKEWS)
 
 
 def test_two_zero_crossings_fail():
@@ -72,9 +72,16 @@ def test_bad_curves_fail(skews, charges):
 @pytest.mark.parametrize("name", ["charge_garbled.txt", "charge_missing.txt"])
 def test_garbled_or_missing_table_fails(name):
     with pytest.raises(ValueError):
-        charge.curve_from_table(CASES / name, "i(vhold)", centres(len(SKEWS)), PERIOD, SKEWS)
+        charge.curve_from_table(CASES / name, "i(vhold)", starts(len(SKEWS)), PERIOD, SKEWS)
 
 
 def test_periods_must_pair_with_skews():
     with pytest.raises(ValueError, match="periods"):
-        charge.curve_from_table(CASES / "charge_rising.txt", "i(vhold)", centres(3), PERIOD, SKEWS)
+        charge.curve_from_table(CASES / "charge_rising.txt", "i(vhold)", starts(3), PERIOD, SKEWS)
+
+
+def test_falling_edge_charge_stays_in_its_period():
+    time = np.array([0.0, 2.999999e-9, 3e-9, 3.01e-9, 3.010001e-9, 10e-9])
+    current = np.array([0.0, 0.0, 1e-6, 1e-6, 0.0, 0.0])
+    result = charge.period_charges(time, current, [1e-9 - PERIOD / 4, 1e-9 + 3 * PERIOD / 4], PERIOD)
+    assert result == pytest.approx([10e-18, 0.0], abs=1e-20)

@@ -78,25 +78,25 @@ C {lab_pin.sym} 1980 160 0 1 {name=l_N24_g lab=REPL_ENB}
 C {lab_pin.sym} 2020 190 0 0 {name=l_N24_s lab=PGEAR}
 C {lab_pin.sym} 2020 160 0 0 {name=l_N24_b lab=VDD}
 T {gear switch} 2060 120 0 0 0.2 0.2 {}
-C {pfet.sym} 0 320 0 0 {name=N10 model=pmos_lvt nfin=40 l=20n}
+C {pfet.sym} 0 320 0 0 {name=N10 model=pmos_lvt nfin=48 l=20n}
 C {lab_pin.sym} 20 290 0 0 {name=l_N10_d lab=VCTRL}
 C {lab_pin.sym} -20 320 0 1 {name=l_N10_g lab=UPB}
 C {lab_pin.sym} 20 350 0 0 {name=l_N10_s lab=PSOURCE}
 C {lab_pin.sym} 20 320 0 0 {name=l_N10_b lab=VDD}
-T {up to VCTRL} 60 280 0 0 0.2 0.2 {}
-C {pfet.sym} 400 320 0 0 {name=N11 model=pmos_lvt nfin=40 l=20n}
+T {up to VCTRL, 48 fins for the gear's headroom at 0.665 V; wider or narrower moves the charge zero between the gears} 60 280 0 0 0.2 0.2 {}
+C {pfet.sym} 400 320 0 0 {name=N11 model=pmos_lvt nfin=48 l=20n}
 C {lab_pin.sym} 420 290 0 0 {name=l_N11_d lab=DUMP}
 C {lab_pin.sym} 380 320 0 1 {name=l_N11_g lab=UP}
 C {lab_pin.sym} 420 350 0 0 {name=l_N11_s lab=PSOURCE}
 C {lab_pin.sym} 420 320 0 0 {name=l_N11_b lab=VDD}
 T {up to dump, matches N10} 460 280 0 0 0.2 0.2 {}
-C {nfet.sym} 800 320 0 0 {name=N14 model=nmos_lvt nfin=56 l=20n}
+C {nfet.sym} 800 320 0 0 {name=N14 model=nmos_lvt nfin=48 l=20n}
 C {lab_pin.sym} 820 290 0 0 {name=l_N14_d lab=VCTRL}
 C {lab_pin.sym} 780 320 0 1 {name=l_N14_g lab=DN}
 C {lab_pin.sym} 820 350 0 0 {name=l_N14_s lab=NSOURCE}
 C {lab_pin.sym} 820 320 0 0 {name=l_N14_b lab=VSS}
-T {down from VCTRL, wider than N10 so that the two switches' charge cancels near VMID in PLL mode} 860 280 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 320 0 0 {name=N15 model=nmos_lvt nfin=56 l=20n}
+T {down from VCTRL} 860 280 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 320 0 0 {name=N15 model=nmos_lvt nfin=48 l=20n}
 C {lab_pin.sym} 1220 290 0 0 {name=l_N15_d lab=DUMP}
 C {lab_pin.sym} 1180 320 0 1 {name=l_N15_g lab=DNB}
 C {lab_pin.sym} 1220 350 0 0 {name=l_N15_s lab=NSOURCE}
@@ -162,13 +162,13 @@ C {lab_pin.sym} 3580 480 0 1 {name=l_N40_g lab=REPL_ENB}
 C {lab_pin.sym} 3620 510 0 0 {name=l_N40_s lab=RPGEAR}
 C {lab_pin.sym} 3620 480 0 0 {name=l_N40_b lab=VDD}
 T {copy of N24} 3660 440 0 0 0.2 0.2 {}
-C {pfet.sym} 4000 480 0 0 {name=N41 model=pmos_lvt nfin=40 l=20n}
+C {pfet.sym} 4000 480 0 0 {name=N41 model=pmos_lvt nfin=48 l=20n}
 C {lab_pin.sym} 4020 450 0 0 {name=l_N41_d lab=REPLICA}
 C {lab_pin.sym} 3980 480 0 1 {name=l_N41_g lab=VSS}
 C {lab_pin.sym} 4020 510 0 0 {name=l_N41_s lab=RPSOURCE}
 C {lab_pin.sym} 4020 480 0 0 {name=l_N41_b lab=VDD}
 T {copy of N10, held on} 4060 440 0 0 0.2 0.2 {}
-C {nfet.sym} 4400 480 0 0 {name=N42 model=nmos_lvt nfin=56 l=20n}
+C {nfet.sym} 4400 480 0 0 {name=N42 model=nmos_lvt nfin=48 l=20n}
 C {lab_pin.sym} 4420 450 0 0 {name=l_N42_d lab=REPLICA}
 C {lab_pin.sym} 4380 480 0 1 {name=l_N42_g lab=VDD}
 C {lab_pin.sym} 4420 510 0 0 {name=l_N42_s lab=RNSOURCE}
