@@ -42,8 +42,10 @@ The detector's two inputs leave B and A (N4) of the live mux through two instanc
 restorer, whose input inverter runs on VREF and trips at the middle of a ring swing, so that the two
 paths match by construction and the detector nulls where the mux does. The natural edge then passes a hold gate enabled by
 the window, which keeps DIV high until N4 falls, and the reference passes an identical gate with its
-enable tied high. The charge pump steers its currents between VCTRL and a dump node that a trim loop
-holds at VCTRL, and the loop filter is R1 in series with C1, in parallel with C2. REPL_EN also shifts a
+enable tied high. The charge pump steers its currents between VCTRL and a dump node that a follower
+holds at VCTRL. A replica of the output branch with its switches held on sets the up current, through a
+trim loop that holds the replica's node at VCTRL, so that the up and down currents match at whatever
+level VCTRL takes. The loop filter is R1 in series with C1, in parallel with C2. REPL_EN also shifts a
 gear: it multiplies the pump current by about 24 and, through a transmission gate that puts R2 in
 parallel with R1, divides R by 25, so that the filter keeps a useful integral gain once the injection
 gives the loop its proportional path (Loop filter and MDLL-mode gear). The window comparator sees VCTRL through
@@ -76,7 +78,7 @@ Ports
      - band code, VDD level
    * - CP_EN
      - input
-     - charge pump enable; low steers both pump currents to the dump node
+     - charge pump enable; low opens the switches at the sources' supply ends
    * - VC_PRE
      - input
      - precharges VCTRL to VMID when high

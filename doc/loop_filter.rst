@@ -47,15 +47,17 @@ R1, R2, C1 and C2 are ideal, scaled by rspread and cspread, because the kit has 
 capacitors in its ngspice set. The precharge switch charges C1 through R1, with a time constant of
 0.47 µs.
 
-The trim loop holds the dump node at VCTRL by trimming the PMOS current. Its gain rises 25-fold with
-the gear, so the dump capacitor is 1 pF, which keeps the loop's unity gain near 120 MHz in MDLL mode,
-below the pole of the trim node. The gear adds about 117 µA from VDD at tt, 0.08 mW.
+The trim loop holds the pump's replica node at VCTRL by trimming the PMOS current. Its gain rises
+25-fold with the gear, so the replica node carries 1 pF, which keeps the loop's unity gain below the
+pole of the trim node in MDLL mode. The gear adds about 135 µA to the output branch and as much to its
+replica, about 0.19 mW from VDD at tt.
 
 Pump currents
 -------------
 
-The currents below were measured in a testbench of the pump and the bias reference alone, run outside
-the repository on the schematic. VCTRL is held by a source, each current is the charge of a 200 ps
+The currents below were measured on the earlier pump, whose trim loop held the dump node itself, in a
+testbench of the pump and the bias reference alone, run outside the repository on the schematic. The
+present pump's currents are in the blocks testbench document. VCTRL is held by a source, each current is the charge of a 200 ps
 pulse of UP or DN divided by its width, and the trim loop had settled with both currents on the dump
 node. A figure in µA is up, then down.
 
