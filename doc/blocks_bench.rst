@@ -85,12 +85,46 @@ Charge pump and window comparator
 ---------------------------------
 
 DC sweeps of VCTRL over the pump with its real bias give the UP and DN currents and the net current
-with both on. Icp is the mean of the two at VMID, the mismatch is the largest net current inside the
-comparator's window over Icp, and VCTRL_MIN_V and VCTRL_MAX_V bound the range where both currents stay
-within 10 % of their value at VMID. A pump with a REPL_EN port is swept in both gears, and GEAR is the
-ratio of their currents. The comparator's thresholds are the two taps of its ladder at its operating
-point. A transient ramp through the clocked comparator stopped with a collapsing time step at its
-latch, so the comparator's own offset is not in these figures.
+with both on, in both gears, at −40, 25 and 125 °C, with the band code and VR of each temperature's
+operating point. The pump's trim loop acts on a replica of its output branch, so a static UP or DN
+leaves the trim where a pulse finds it, and the swept currents are the ones that the pulses carry.
+Icp is the mean of the two currents at VMID. The match is |Iup − Idn| over their mean, and
+``pump_match_pct_pll`` and ``pump_match_pct_mdll`` give its worst inside the comparator's window over the
+three temperatures, each temperature's figure carrying its suffix. The mismatch is the largest net
+current with both on inside the window, over Icp, and VCTRL_MIN_V and VCTRL_MAX_V bound the range
+where both currents stay within 10 % of their value at VMID. GEAR is the ratio of the two gears'
+currents. The model takes Icp, the mismatch and GEAR from the 25 °C sweep. The comparator's
+thresholds are the two taps of its ladder at its operating point. A transient ramp through the
+clocked comparator stopped with a collapsing time step at its latch, so the comparator's own offset is
+not in these figures.
+
+The band pick takes the code nearest 16·fref at VMID, and ``window_vctrl_v`` is the VCTRL that puts
+the ring at 16·fref with that code, where the loop settles. ``vctrl_window_margin_mv`` is its distance
+to the nearer threshold, negative outside the window.
+
+Detector and pump charge
+------------------------
+
+The charge testbench (``bench/charge.py``) drives the PFD's REF and FB inputs from two sources with
+20 ps edges, each through two kit-style inverters (the reference driver of the top). FB passes the
+divider's output gate with its enable held high, as DIV does in the loop, because the PFD delays REF
+through a replica of that gate. The pump drives VCTRL held by a source whose current is integrated
+over each reference period, from a quarter period before its rising edges, so that each period holds
+its falling edges whole. The run has ten periods: the first at zero skew sets the detector's state, and
+the next nine move FB against REF by −20, −10, −5, −2, 0, 2, 5, 10 and 20 ps. The skew is FB's edge
+less REF's, the sign of the loop's error. The zero of the charge curve, interpolated between the two
+points around it, is the detector's static offset, and a curve that does not cross zero exactly once
+stops the testbench. It runs at VMID (VDD/2) and at the two ladder taps, in both gears, at the
+corner's own temperature, and prints ``charge_zero_ps_pll_mid``, ``charge_zero_ps_mdll_low`` and so on,
+signed, with ``charge_zero_ps_worst``, the largest magnitude.
+
+The runs take a 2 ps time step. At 1 ps the zeros at tt and VMID moved by 0.06 ps in PLL mode and
+0.04 ps in MDLL mode, in scratch runs of the first replica pump at 300 MHz. The charge does not depend on the
+reference frequency, because the pump is idle for most of the period. The testbench's operating point
+is found or missed erratically with ngspice's options (at ff and −40 °C, and at tt at the window's low
+end), so every run takes node sets from an operating point of the bias and pump alone, and a run whose
+start fails is repeated with a 10 GΩ shunt on every node and then without KLU. The shunt draws
+0.05 nA at VCTRL.
 
 Model parameters
 ----------------
@@ -229,26 +263,6 @@ Each column is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME
      - 22.24
      - 30.22
      - 16.24
-   * - Icp at VMID, PLL mode
-     - µA
-     - 6.000
-     - 5.853
-     - 6.113
-   * - MDLL-mode pump current over PLL-mode
-     - 
-     - 23.400
-     - 22.027
-     - 24.049
-   * - largest net pump current inside the window, over Icp
-     - %
-     - 30.65
-     - 28.48
-     - 32.38
-   * - VCTRL range with both pump currents within 10 %
-     - V
-     - 0.225 to 0.580
-     - 0.240 to 0.540
-     - 0.210 to 0.620
    * - vcwin ladder taps, low and high, 25 °C
      - V
      - 0.2740 and 0.4697
@@ -259,6 +273,127 @@ Each column is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME
      - 10.36
      - 9.85
      - 10.20
+
+Pump results
+------------
+
+Each column is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME`` on the schematic at
+250 MHz, on commit 0dbf5c0 (the ff run on f34dff0, which changes documents only). The charge zeros are
+at the corner's own temperature (25, 125 and −40 °C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - Icp at VMID, PLL mode, 25 °C
+     - µA
+     - 6.031
+     - 5.950
+     - 6.098
+   * - MDLL-mode pump current over PLL-mode, 25 °C
+     - 
+     - 23.380
+     - 23.251
+     - 23.443
+   * - worst match inside the window, PLL mode, −40 °C
+     - %
+     - 0.37
+     - 0.48
+     - 0.29
+   * - worst match inside the window, PLL mode, 25 °C
+     - %
+     - 0.45
+     - 0.73
+     - 0.30
+   * - worst match inside the window, PLL mode, 125 °C
+     - %
+     - 1.89
+     - 1.44
+     - 2.36
+   * - worst match inside the window, MDLL mode, −40 °C
+     - %
+     - 0.24
+     - 0.46
+     - 0.16
+   * - worst match inside the window, MDLL mode, 25 °C
+     - %
+     - 0.39
+     - 0.92
+     - 0.20
+   * - worst match inside the window, MDLL mode, 125 °C
+     - %
+     - 0.69
+     - 2.17
+     - 0.80
+   * - largest net current with both on inside the window, over Icp, 25 °C
+     - %
+     - 0.46
+     - 0.94
+     - 0.30
+   * - VCTRL range with both currents within 10 %, PLL mode, 25 °C
+     - V
+     - 0.160 to 0.610
+     - 0.175 to 0.570
+     - 0.150 to 0.650
+   * - VCTRL at 16·fref with the picked code, −40 °C
+     - V
+     - 0.3434
+     - 0.3338
+     - 0.3720
+   * - VCTRL at 16·fref with the picked code, 25 °C
+     - V
+     - 0.3422
+     - 0.3334
+     - 0.3699
+   * - VCTRL at 16·fref with the picked code, 125 °C
+     - V
+     - 0.3547
+     - 0.3277
+     - 0.3729
+   * - least margin of that VCTRL to the window, over temperature
+     - mV
+     - 68.2
+     - 67.4
+     - 82.2
+   * - charge zero, PLL mode, window low end
+     - ps
+     - 7.769
+     - 6.853
+     - 6.979
+   * - charge zero, PLL mode, VMID
+     - ps
+     - 2.350
+     - 2.758
+     - 3.168
+   * - charge zero, PLL mode, window high end
+     - ps
+     - -7.522
+     - -5.573
+     - -6.183
+   * - charge zero, MDLL mode, window low end
+     - ps
+     - -2.492
+     - -2.432
+     - -1.881
+   * - charge zero, MDLL mode, VMID
+     - ps
+     - -2.518
+     - -1.914
+     - -2.517
+   * - charge zero, MDLL mode, window high end
+     - ps
+     - -1.613
+     - 0.189
+     - -2.755
+   * - CPU time of the testbench
+     - min
+     - 13.70
+     - 13.51
+     - 14.79
 
 Open points
 -----------
@@ -276,8 +411,15 @@ partly clipped by SEL's rise and the line through the two replacements is no lon
 small-signal line. The offset of 14.6 ps there is read from that line and is not a static offset of the
 loop.
 
-The net pump current with UP and DN both on reaches 28 to 32 % of Icp inside the comparator's window,
-at its ends, where one of the two currents leaves its 10 % range.
+The pump's currents match within 2.4 % over the window in both gears at every corner and temperature
+above, and the band pick leaves VCTRL 67 mV or more inside the window. The detector's charge zero is
+2.4 to 3.2 ps at VMID in PLL mode and −1.9 to −2.5 ps in MDLL mode, but in PLL mode it falls by about
+14 ps across the window, to about 7 ps at its low end and −6 to −7.5 ps at its high end, because the
+switches turn at gate levels that follow VCTRL (design note: Charge of the pump's steering switches).
+The model does not take the charge zero yet. At ss the model's ramp now slips 247 times, because its
+pump no longer carries the earlier sweep's 28.5 % mismatch, which had kept the error off the select
+window's short lead there (design note: Ramp slips at the slow corner with the matched pump). With the
+charge runs and the pump at three temperatures the testbench takes 13.5 to 14.8 CPU minutes.
 
 The PFD, divider and mux delays, ``.noise`` at the cycle's bias points and the ISF are not measured yet.
 The comparator's trips with its own offset, found by bisection of single clocked decisions, are in
@@ -287,9 +429,11 @@ still the ladder taps. Without mismatch the trips lie within 0.5 mV of the taps 
 Fault
 -----
 
-``tests/faults/gear_switch_phase.patch`` wires the gate of the pump's gear sink switch to REPL_ENB, so
-that the 120-fin gear sink is on in PLL mode and off in MDLL mode. The ``[[fault]]`` entry expects the
-``loop_bandwidth`` row to fail. In a copy of the project with the patch applied and its netlists rebuilt,
+``tests/faults/gear_switch_phase.patch`` wires the gate of the pump's gear sink switch (N21) to
+REPL_ENB, so that the 135-fin gear sink is on in PLL mode and off in MDLL mode. The ``[[fault]]`` entry
+expects the ``loop_bandwidth`` row to fail. The patch was remade on the replica pump and applies with
+``patch -p1``, but the faulted testbench has not been rerun on it. The runs that follow were made on the
+earlier pump, whose gear sink had 120 fins. In a copy of the project with the patch applied and its netlists rebuilt,
 ``signoff sim signoff/wavrix.toml blocks --corner tt_0v70_25c`` measured a PLL-mode Icp of 64.2 µA and a
 gear of 1.28. In that run the model's ramp found no lock at −40 °C in 20000 periods and stopped the
 testbench, which then printed no figure, and the faults check of a sign-off run counted the fault as
