@@ -433,17 +433,18 @@ class Bench:
                 raise deck.BenchError(f"{name}: the pump does not source and sink at VMID (gear {gear})")
             current = (up[middle] + down[middle]) / 2
             inside = (controls >= v_low) & (controls <= v_high)
-            if not numpy.any(inside) or numpy.any(up[inside] <= 0) or numpy.any(down[inside] <= 0):
-                raise deck.BenchError(f"{name}: the pump does not source and sink over the window (gear {gear})")
+            try:
+                match, _ = measure.pump_match(controls, up, down, v_low, v_high)
+            except ValueError as error:
+                raise deck.BenchError(f"{name}: gear {gear}: {error}") from None
             keep = (numpy.abs(up / up[middle] - 1) <= COMPLIANCE) & (numpy.abs(down / down[middle] - 1) <= COMPLIANCE)
             low_end, high_end = middle, middle
             while low_end > 0 and keep[low_end - 1]:
                 low_end -= 1
             while high_end < controls.size - 1 and keep[high_end + 1]:
                 high_end += 1
-            match = numpy.abs(up - down) / ((up + down) / 2)
             result[gear] = {"current": current, "mismatch": float(numpy.max(numpy.abs(both[inside]))) / current,
-                            "match": float(numpy.max(match[inside])), "minimum": controls[low_end], "maximum": controls[high_end]}
+                            "match": match, "minimum": controls[low_end], "maximum": controls[high_end]}
         return result
 
 

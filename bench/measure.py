@@ -635,3 +635,20 @@ def read_sweeps(path, name):
     if any(part[0].size != sweeps[0][0].size or not np.allclose(part[0], sweeps[0][0]) for part in sweeps):
         raise ValueError(f"{path}: the inner sweeps do not share their points")
     return sweeps
+
+
+def pump_match(controls, up, down, low, high):
+    """Worst |up - down| over their mean inside [low, high], and the control voltage where it falls."""
+    controls, up, down = (np.asarray(values, dtype=float) for values in (controls, up, down))
+    if controls.ndim != 1 or up.shape != controls.shape or down.shape != controls.shape:
+        raise ValueError("controls, up and down must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(controls)) and np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise ValueError("a pump sweep holds a non-finite value")
+    inside = (controls >= low) & (controls <= high)
+    if not np.any(inside):
+        raise ValueError(f"no sweep point lies in the window {low:.4f} to {high:.4f} V")
+    if np.any(up[inside] <= 0) or np.any(down[inside] <= 0):
+        raise ValueError("the pump does not source and sink over the window")
+    match = np.abs(up - down) / ((up + down) / 2)
+    worst = int(np.flatnonzero(inside)[np.argmax(match[inside])])
+    return float(match[worst]), float(controls[worst])
