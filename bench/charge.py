@@ -1,4 +1,5 @@
 import re
+import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 
@@ -69,13 +70,10 @@ def period_charges(time, current, starts, period):
     return numpy.array(charges)
 
 
-def curve_from_table(path, vector, starts, period, skews):
-    """Charges of one period from each start, read from a wrdata table, and their zero against skews."""
-    if len(starts) != len(skews):
-        raise ValueError(f"{len(starts)} periods for {len(skews)} skews")
+def charges_from_table(path, vector, starts, period):
+    """Charges of one period from each start, read from a wrdata table."""
     data = measure.read_table(path, [vector])
-    charges = period_charges(data["time"], data[vector], starts, period)
-    return charges, zero_crossing(skews, charges)
+    return period_charges(data["time"], data[vector], starts, period)
 
 
 def edges(first, period, skews, shift):
@@ -165,11 +163,19 @@ wrdata {run}.txt {vectors}"""
                 raise
     if "temperature" in env:
         deck.check_temperature(log, env["temperature"], run)
+    starts = [edge - period / 4 for edge in references[1:]]
     try:
-        starts = [edge - period / 4 for edge in references[1:]]
-        charges, zero = curve_from_table(env["folder"] / f"{run}.txt", vectors, starts, period, SKEWS)
+        charges = charges_from_table(env["folder"] / f"{run}.txt", vectors, starts, period)
     except ValueError as error:
         raise deck.BenchError(f"{run}: {error}") from None
+
+    # A curve without a single zero leaves its figure out rather than stopping the testbench, so that a
+    # pump fault still lets the other rows be measured.
+    try:
+        zero = zero_crossing(SKEWS, charges)
+    except ValueError as error:
+        print(f"charge: {run}: {error}", file=sys.stderr)
+        zero = None
     return {"skews": list(SKEWS), "charges": charges.tolist(), "zero": zero, "run": run}
 
 
@@ -186,7 +192,11 @@ def static_offsets(env, code, ring, window, simulators=None):
 
 
 def figures(offsets):
-    """Each point's zero in ps, signed, and the largest magnitude among them."""
-    result = {f"charge_zero_ps_{gear}_{place}": f"{curve['zero'] * 1e12:.3f}" for (gear, place), curve in offsets.items()}
-    result["charge_zero_ps_worst"] = f"{max(abs(curve['zero']) for curve in offsets.values()) * 1e12:.3f}"
+    """Each point's zero in ps, signed, the count of points without one, and the largest magnitude when every point has one."""
+    result = {f"charge_zero_ps_{gear}_{place}": f"{curve['zero'] * 1e12:.3f}"
+              for (gear, place), curve in offsets.items() if curve["zero"] is not None}
+    missing = sum(curve["zero"] is None for curve in offsets.values())
+    result["charge_zero_missing"] = f"{missing}"
+    if offsets and not missing:
+        result["charge_zero_ps_worst"] = f"{max(abs(curve['zero']) for curve in offsets.values()) * 1e12:.3f}"
     return result

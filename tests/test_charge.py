@@ -38,7 +38,8 @@ def test_period_charges_outside_the_run():
 
 @pytest.mark.parametrize("name, zero", [("charge_rising.txt", 3.2 * PS), ("charge_falling.txt", -6.5 * PS)])
 def test_zero_of_known_lines(name, zero):
-    charges, found = charge.curve_from_table(CASES / name, "i(vhold)", starts(len(SKEWS)), PERIOD, SKEWS)
+    charges = charge.charges_from_table(CASES / name, "i(vhold)", starts(len(SKEWS)), PERIOD)
+    found = charge.zero_crossing(SKEWS, charges)
     assert found == pytest.approx(zero, abs=0.01 * PS)
     assert np.all(np.diff(charges) > 0) == (name == "charge_rising.txt")
 
@@ -50,7 +51,7 @@ def test_zero_between_unequal_steps():
 
 def test_no_zero_crossing_fails():
     with pytest.raises(ValueError, match="0 times"):
-        charge.curve_from_table(CASES / "charge_no_zero.txt", "i(vhold)", starts(len(SKEWS)), PERIOD, SKEWS)
+        charge.zero_crossing(SKEWS, charge.charges_from_table(CASES / "charge_no_zero.txt", "i(vhold)", starts(len(SKEWS)), PERIOD))
 
 
 def test_two_zero_crossings_fail():
@@ -72,12 +73,13 @@ def test_bad_curves_fail(skews, charges):
 @pytest.mark.parametrize("name", ["charge_garbled.txt", "charge_missing.txt"])
 def test_garbled_or_missing_table_fails(name):
     with pytest.raises(ValueError):
-        charge.curve_from_table(CASES / name, "i(vhold)", starts(len(SKEWS)), PERIOD, SKEWS)
+        charge.charges_from_table(CASES / name, "i(vhold)", starts(len(SKEWS)), PERIOD)
 
 
 def test_periods_must_pair_with_skews():
-    with pytest.raises(ValueError, match="periods"):
-        charge.curve_from_table(CASES / "charge_rising.txt", "i(vhold)", starts(3), PERIOD, SKEWS)
+    charges = charge.charges_from_table(CASES / "charge_rising.txt", "i(vhold)", starts(3), PERIOD)
+    with pytest.raises(ValueError, match="pair"):
+        charge.zero_crossing(SKEWS, charges)
 
 
 def test_falling_edge_charge_stays_in_its_period():
@@ -85,3 +87,22 @@ def test_falling_edge_charge_stays_in_its_period():
     current = np.array([0.0, 0.0, 1e-6, 1e-6, 0.0, 0.0])
     result = charge.period_charges(time, current, [1e-9 - PERIOD / 4, 1e-9 + 3 * PERIOD / 4], PERIOD)
     assert result == pytest.approx([10e-18, 0.0], abs=1e-20)
+
+
+# printed figures
+
+def test_figures_name_each_point_and_the_worst():
+    offsets = {("pll", "mid"): {"zero": 2.5 * PS}, ("mdll", "low"): {"zero": -3.25 * PS}}
+    result = charge.figures(offsets)
+    assert result["charge_zero_ps_pll_mid"] == "2.500"
+    assert result["charge_zero_ps_mdll_low"] == "-3.250"
+    assert result["charge_zero_ps_worst"] == "3.250"
+    assert result["charge_zero_missing"] == "0"
+
+
+def test_figures_leave_out_a_point_without_a_zero_and_the_worst():
+    offsets = {("pll", "mid"): {"zero": 2.5 * PS}, ("pll", "low"): {"zero": None}}
+    result = charge.figures(offsets)
+    assert "charge_zero_ps_pll_low" not in result
+    assert "charge_zero_ps_worst" not in result
+    assert result["charge_zero_missing"] == "1"
