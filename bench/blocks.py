@@ -574,6 +574,12 @@ def loop_figures(folder, parameters):
     ramp_folder.mkdir(exist_ok=True)
     for script, extra in zip(scripts, ([], [str(ramp_folder)])):
         result = subprocess.run([sys.executable, str(script), str(parameters), *extra], cwd=deck.ROOT, capture_output=True, text=True)
+
+        # A ramp that rejects the parameters leaves its figures out, so that the loop analysis of a
+        # broken pump (a gear of 1 or less) is still printed and its rows fail as measured.
+        if result.returncode and script.name == "ramp.py" and "loop_bw_mhz" in figures:
+            print(f"blocks: ramp.py exited with {result.returncode}: {result.stderr.strip()[-400:]}", file=sys.stderr)
+            return figures
         if result.returncode:
             raise deck.BenchError(f"{script.name} exited with {result.returncode}: {result.stderr.strip()[-400:]}")
         for line in result.stdout.splitlines():
