@@ -113,10 +113,12 @@ over each reference period, from a quarter period before its rising edges, so th
 its falling edges whole. The run has ten periods: the first at zero skew sets the detector's state, and
 the next nine move FB against REF by −20, −10, −5, −2, 0, 2, 5, 10 and 20 ps. The skew is FB's edge
 less REF's, the sign of the loop's error. The zero of the charge curve, interpolated between the two
-points around it, is the detector's static offset, and a curve that does not cross zero exactly once
-stops the testbench. It runs at VMID (VDD/2) and at the two ladder taps, in both gears, at the
-corner's own temperature, and prints ``charge_zero_ps_pll_mid``, ``charge_zero_ps_mdll_low`` and so on,
-signed, with ``charge_zero_ps_worst``, the largest magnitude.
+points around it, is the detector's static offset. It runs at VMID (VDD/2) and at the two ladder
+taps, in both gears, at the corner's own temperature, and prints ``charge_zero_ps_pll_mid``,
+``charge_zero_ps_mdll_low`` and so on, signed, with ``charge_zero_ps_worst``, the largest magnitude. A
+curve that does not cross zero exactly once leaves its figure and the worst out, and
+``charge_zero_missing`` counts such points, so that a broken pump still lets the other rows be
+measured. A failed simulation stops the testbench.
 
 The runs take a 2 ps time step. At 1 ps the zeros at tt and VMID moved by 0.06 ps in PLL mode and
 0.04 ps in MDLL mode, in scratch runs of the first replica pump at 300 MHz. The charge does not depend on the
