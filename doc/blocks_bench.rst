@@ -435,8 +435,8 @@ Fault
 REPL_ENB, so that the 135-fin gear sink is on in PLL mode and off in MDLL mode. The ``[[fault]]`` entry
 expects the ``loop_bandwidth`` row to fail. The patch was remade on the replica pump. In a copy of
 commit 518ec11 with the patch applied and its netlists rebuilt, ``signoff sim signoff/wavrix.toml
-blocks --corner tt_0v70_25c`` measured a PLL-mode Icp of 73.5 µA (the mean of about 6 µA up and 141 µA
-down), a gear of 1.000 and no charge zero at any of the six points, and loop_bandwidth missed at
+blocks --corner tt_0v70_25c`` measured a PLL-mode Icp of 73.5 µA (the mean of the up current and of a down current that
+carries the gear sink), a gear of 1.000 and no charge zero at any of the six points, and loop_bandwidth missed at
 70.3 MHz with 14.7° of margin. The model's ramp rejects a gear below 1, so the drift rows stayed
 unmeasured in that run. The runs that follow were made on the earlier pump, whose gear sink had 120
 fins. In a copy of the project with the patch applied and its netlists rebuilt,
