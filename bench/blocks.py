@@ -13,6 +13,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(1, str(Path(__file__).resolve().parents[1] / "model"))
+import charge  # noqa: E402
 import cosim  # noqa: E402
 import deck  # noqa: E402
 import fitted  # noqa: E402
@@ -500,6 +501,10 @@ class Bench:
                 raise deck.BenchError(f"{name}: the pump does not source and sink at VMID (gear {gear})")
             current = (up[middle] + down[middle]) / 2
             inside = (controls >= v_low) & (controls <= v_high)
+            try:
+                match, _ = measure.pump_match(controls, up, down, v_low, v_high)
+            except ValueError as error:
+                raise deck.BenchError(f"{name}: gear {gear}: {error}") from None
             keep = (numpy.abs(up / up[middle] - 1) <= COMPLIANCE) & (numpy.abs(down / down[middle] - 1) <= COMPLIANCE)
             low_end, high_end = middle, middle
             while low_end > 0 and keep[low_end - 1]:
@@ -507,7 +512,7 @@ class Bench:
             while high_end < controls.size - 1 and keep[high_end + 1]:
                 high_end += 1
             result[gear] = {"current": current, "mismatch": float(numpy.max(numpy.abs(both[inside]))) / current,
-                            "minimum": controls[low_end], "maximum": controls[high_end]}
+                            "match": match, "minimum": controls[low_end], "maximum": controls[high_end]}
         return result
 
 
@@ -637,6 +642,12 @@ def loop_figures(folder, parameters):
     ramp_folder.mkdir(exist_ok=True)
     for script, extra in zip(scripts, ([], [str(ramp_folder)])):
         result = subprocess.run([sys.executable, str(script), str(parameters), *extra], cwd=deck.ROOT, capture_output=True, text=True)
+
+        # A ramp that rejects the parameters leaves its figures out, so that the loop analysis of a
+        # broken pump (a gear of 1 or less) is still printed and its rows fail as measured.
+        if result.returncode and script.name == "ramp.py" and "loop_bw_mhz" in figures:
+            print(f"blocks: ramp.py exited with {result.returncode}: {result.stderr.strip()[-400:]}", file=sys.stderr)
+            return figures
         if result.returncode:
             raise deck.BenchError(f"{script.name} exited with {result.returncode}: {result.stderr.strip()[-400:]}")
         for line in result.stdout.splitlines():
@@ -721,12 +732,18 @@ def finish(env, bench, envs, tuning):
         all_windows = {key: job.result() for key, job in jobs.items()}
         stretch, free = stretch_job.result(), free_job.result()
     windows = {celsius: all_windows[(bench.fref, celsius)] for celsius in TEMPERATURES}
-    with ThreadPoolExecutor(len(BETA_ERRORS) + 1) as pool:
+    own = corner_temperature(env)
+    with ThreadPoolExecutor(len(BETA_ERRORS) + len(TEMPERATURES) + 1) as pool:
         jobs = [pool.submit(bench.replacement, envs[TYPICAL], points[TYPICAL], windows[TYPICAL], free, stretch["delay"], error)
                 for error in BETA_ERRORS]
-        pump_job = pool.submit(bench.pump, envs[TYPICAL], typical["code"], points[TYPICAL][2], (typical["v_low"], typical["v_high"]))
+        pump_jobs = {celsius: pool.submit(bench.pump, envs[celsius], points[celsius][0], points[celsius][2],
+                                          (tuning[celsius]["v_low"], tuning[celsius]["v_high"])) for celsius in TEMPERATURES}
+        charge_job = pool.submit(charge.static_offsets, envs[own], points[own][0], points[own][2],
+                                 (tuning[own]["v_low"], tuning[own]["v_high"]), SIMULATORS)
         replacements = [job.result() for job in jobs]
-        pump = pump_job.result()
+        pumps = {celsius: job.result() for celsius, job in pump_jobs.items()}
+        offsets = charge_job.result()
+    pump = pumps[TYPICAL]
     inwin = window_detector.measure_windows(bench, envs, points)
     beta, offset = measure.injection_fit([r["error"] for r in replacements], [r["shift"] for r in replacements])
     mux_errors = [r["mux_error"] for r in replacements]
@@ -749,7 +766,11 @@ def finish(env, bench, envs, tuning):
             f"carry_overlap_pct_{tag}": f"{carries[celsius] * 100:.2f}",
             f"vc_low_v_{tag}": f"{tuning[celsius]['v_low']:.4f}",
             f"vc_high_v_{tag}": f"{tuning[celsius]['v_high']:.4f}",
+            f"vctrl_window_margin_mv_{tag}": f"{min(points[celsius][1] - tuning[celsius]['v_low'], tuning[celsius]['v_high'] - points[celsius][1]) * 1e3:.1f}",
+            f"pump_match_pct_pll_{tag}": f"{pumps[celsius][0]['match'] * 100:.2f}",
         })
+        if pumps[celsius]["geared"]:
+            figures[f"pump_match_pct_mdll_{tag}"] = f"{pumps[celsius][1]['match'] * 100:.2f}"
     figures.update(window_figures(windows, all_windows, window_points, references, bench.fref))
     f_mid = typical["f_mid"]
     curve = typical["curve"]
@@ -780,8 +801,12 @@ def finish(env, bench, envs, tuning):
         "pump_gear": f"{gear:.3f}",
         "vctrl_min_v": f"{low_gear['minimum']:.3f}",
         "vctrl_max_v": f"{low_gear['maximum']:.3f}",
+        "pump_match_pct_pll": f"{max(p[0]['match'] for p in pumps.values()) * 100:.2f}",
     })
     figures.update(window_detector.figures(inwin))
+    if pump["geared"]:
+        figures["pump_match_pct_mdll"] = f"{max(p[1]['match'] for p in pumps.values()) * 100:.2f}"
+    figures.update(charge.figures(offsets))
 
     # model parameters
     where = f"blocks bench, {env['corner']}"
@@ -1011,6 +1036,13 @@ def loop(env):
             figures[f"model_step_error_ps_{k}"] = f"{value * 1e12:.3f}"
         figures["model_step_err_pct"] = f"{numpy.max(numpy.abs(schematic - predicted)) / REFERENCE_STEP * 100:.2f}"
     return figures
+
+def corner_temperature(env):
+    found = re.findall(r"(?mi)^\.temp\s+(\S+)\s*$", env["header"])
+    if len(found) != 1 or float(found[0]) not in TEMPERATURES:
+        raise deck.BenchError(f"the corner's header gives no temperature among {TEMPERATURES}")
+    return float(found[0])
+
 
 def pump_summary(pump):
     """The low gear's figures, the worst mismatch of either gear, and the gear's current ratio."""
