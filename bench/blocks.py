@@ -820,22 +820,22 @@ def finish(env, bench, envs, tuning):
     return figures, parameters_file(rows)
 
 
-def settled_offset(offsets, pole):
-    """The offset extrapolated along the MDLL-mode slow pole, accepted only where that moves it by SETTLED_CORRECTION or less.
+def settled_reading(values, pole):
+    """A per-period reading extrapolated along the MDLL-mode slow pole, accepted only where that moves it by SETTLED_CORRECTION or less.
 
-    The change per period is the slope of a line through the last SLOPE_PERIODS offsets, because with
+    The change per period is the slope of a line through the last SLOPE_PERIODS readings, because with
     z near 0.96 the correction is 24 times that change, and the change between two single periods carries
     the crossings' interpolation error 24 times too.
     """
     if pole is None:
-        raise ValueError("no slow pole from the fitted settle, so the offset cannot be shown settled")
-    offsets = numpy.asarray(offsets, dtype=float)[-SLOPE_PERIODS:]
-    if offsets.size < SLOPE_PERIODS:
-        raise ValueError(f"{offsets.size} periods of offset, {SLOPE_PERIODS} needed")
-    slope, last = numpy.polyfit(numpy.arange(offsets.size) - (offsets.size - 1), offsets, 1)
+        raise ValueError("no slow pole from the fitted settle, so the reading cannot be shown settled")
+    values = numpy.asarray(values, dtype=float)[-SLOPE_PERIODS:]
+    if values.size < SLOPE_PERIODS:
+        raise ValueError(f"{values.size} periods read, {SLOPE_PERIODS} needed")
+    slope, last = numpy.polyfit(numpy.arange(values.size) - (values.size - 1), values, 1)
     settled, correction = measure.settled_value([last - slope, last], pole)
     if abs(correction) > SETTLED_CORRECTION:
-        raise ValueError(f"not settled: the offset still moves {slope * 1e12:.3f} ps a period, "
+        raise ValueError(f"not settled: it still moves {slope * 1e12:.3f} ps a period, "
                          f"which extrapolates to {correction * 1e12:.2f} ps more along z = {pole:.4f}")
     return settled
 
@@ -905,7 +905,7 @@ def cycle_figures(data, sources, vdd, fref, name, pole=None):
 
     # these need 16 cycles a period and whole phases, so an unlocked run reports them as not measured
     measured = {
-        "offset_ps": lambda: f"{abs(settled_offset(measure.direct_offset(out_fall, natural, steady, CYCLES), pole)) * 1e12:.3f}",
+        "offset_ps": lambda: f"{abs(settled_reading(measure.direct_offset(out_fall, natural, steady, CYCLES), pole)) * 1e12:.3f}",
         "spur_dbc": lambda: f"{measure.spur_dbc(out_fall[out_fall > steady[0]], steady, CYCLES, CYCLES * fref):.2f}",
         "power_mw": lambda: f"{measure.average_power(time, data['i(vdd)'], vdd, steady[0], steady[-1]) * 1e3:.4f}",
         "spacing_err_tq": lambda: f"{max(measure.phase_spacing(phases, steady[-2] + (cycle + 0.2) * ring_period)[0] for cycle in range(CYCLES)) / (ring_period / 30):.4f}",
@@ -974,17 +974,23 @@ def loop(env):
     fit = {"code": code, "vmid": typical["vmid"], "preset": preset, "frequency": typical["f_mid"],
            "kv": typical["kv"], "band_step": step, "beta": beta, "ring": start,
            "ring_load": start / curve.bias.current(code, preset, start)}
-    settled = fitted.settle(corner, fit)
+    with ThreadPoolExecutor(2) as pool:
+        settled_job = pool.submit(fitted.settle, corner, fit)
+        charge_job = pool.submit(charge.charge_curve, corner, code, ring, locked[1], charge.GEARS["mdll"], "mdll", SIMULATORS)
+        settled, curve_mdll = settled_job.result(), charge_job.result()
 
-    # The transistor periods start where MDLL mode settles: the detector's error at the fitted settle's
-    # settled value, which is where the PFD and pump's net charge is zero, and the ring running slow by
-    # what the replacement takes back each period, beta times that error less o.
+    # The transistor periods start where MDLL mode settles: the detector's error at the PFD and pump's
+    # charge zero, or where that curve has none at the fitted settle's settled error, and the ring running
+    # slow by what the replacement takes back each period, beta times that error less o.
     mux_errors = [r["mux_error"] for r in replacements]
     skew = float(numpy.interp(0, sorted(mux_errors), [r["skew"] for r in sorted(replacements, key=lambda r: r["mux_error"])]))
-    zero = settled.get("fitted_settled_detector_error_ps", settled["fitted_final_detector_error_ps"]) * 1e-12
+    zero = curve_mdll["zero"]
+    if zero is None:
+        zero = settled.get("fitted_settled_detector_error_ps", settled["fitted_final_detector_error_ps"]) * 1e-12
     seeded_frequency = CYCLES / (1 / env["fref"] + beta * (zero - offset))
     seeded = (code, locked[1] + (seeded_frequency - bench.target) / typical["kv"], ring)
-    cycles = bench.cycles(corner, seeded, locked_window, stretch["delay"], True, zero - skew, settled.get("fitted_slow_pole"))
+    pole = settled.get("fitted_slow_pole")
+    cycles = bench.cycles(corner, seeded, locked_window, stretch["delay"], True, zero - skew, pole)
 
     errors = cycles["errors"]
     figures = {f"{name}": f"{value:.4f}" if name == "fitted_slow_pole" else f"{value:.3f}" if isinstance(value, float) else f"{value}"
@@ -1011,6 +1017,20 @@ def loop(env):
         figures["cycles_pole"] = f"{measure.slow_pole(errors[1:STEP_EDGE]):.4f}"
     except ValueError as error:
         print(f"loop: cycles_pole not measured: {error}", file=sys.stderr)
+
+    # the charge zero referred to the mux, against the periods' own error extrapolated along the slow pole
+    figures["detector_skew_ps"] = f"{skew * 1e12:.3f}"
+    if curve_mdll["zero"] is not None:
+        figures["charge_zero_ps_mdll"] = f"{curve_mdll['zero'] * 1e12:.3f}"
+        figures["charge_zero_mux_ps"] = f"{(curve_mdll['zero'] - skew) * 1e12:.3f}"
+    try:
+        settled_error = settled_reading(errors[1:STEP_EDGE], pole)
+    except ValueError as error:
+        print(f"loop: settled_error_ps not measured: {error}", file=sys.stderr)
+    else:
+        figures["settled_error_ps"] = f"{settled_error * 1e12:.3f}"
+        if curve_mdll["zero"] is not None:
+            figures["zero_agreement_ps"] = f"{abs(settled_error - (curve_mdll['zero'] - skew)) * 1e12:.3f}"
     for name, figure in cycles["measured"].items():
         try:
             figures[name] = figure()

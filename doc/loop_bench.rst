@@ -37,7 +37,9 @@ drivers and the inverting reference buffer about 26 ps later, so the error at th
 5 ps at tt. A phase step in PLL mode leaves a tail that
 the filter's zero (R1·C1 = 468 ns) takes well over a hundred periods to remove: at tt and 300 MHz an
 error aimed at 100 ps was still 23 ps after 60 periods, so INWIN had not held before the switch. The bench raises REPL_EN on the falling
-REF edge after 64 periods, then runs 56 periods in MDLL mode. The settle holds lock when INWIN was high
+REF edge after 32 periods, then runs 56 periods in MDLL mode. With the pump's currents matched across
+the window, the PLL-mode error starts within a few ps of its static value, so 32 periods hold the 16
+that INWIN is read over; with the earlier pump the error climbed from 4 to 24 ps over 64 periods at tt. The settle holds lock when INWIN was high
 late in each of the 16 periods before the switch, and each of the last 16 periods has 16 ring cycles
 with the error at the mux inside ±10 ps.
 
@@ -75,10 +77,12 @@ the counter starts. Started at once, the ring lost 19 ps over the first referenc
 run with the same logic and start, VCTRL held, gives the natural edge at A in the first window, and the
 first reference edge reaches B with it.
 
-The periods start where the fitted settle's MDLL mode settles. The first reference edge reaches B so that
-the detector's error is the settled detector error, the detector-input skew of the replacement runs
-taken off, and VCTRL starts where the free ring runs slow by what the replacement takes back each
-period, β·(e − o) with this run's β and o. The bench holds VCTRL through a 10 Ω switch until the
+The periods start where MDLL mode settles. Beside the fitted settle, the run takes the charge
+testbench's curve (the blocks testbench document, Charge testbench) in MDLL mode at the preset, and its
+zero is the detector's static error. The first reference edge reaches B so that the detector's error is
+that zero (or the fitted settle's settled detector error where the curve has none), the detector-input
+skew of the replacement runs taken off, and VCTRL starts where the free ring runs slow by what the
+replacement takes back each period, β·(e − o) with this run's β and o. The bench holds VCTRL through a 10 Ω switch until the
 counter's release, because the detector's state from ``uic`` gives the geared pump one pulse at the
 start, which moved VCTRL 3 mV at tt before the first window.
 
@@ -102,6 +106,9 @@ Ten reference periods follow. From the sixth reference edge on, REF is 10 ps lat
    * - ``cycles_pole``
      - the pole fitted to the errors of the five periods before the step, which shows how far the
        periods' start is from the settled state
+   * - ``charge_zero_mux_ps``, ``settled_error_ps``, ``zero_agreement_ps``
+     - the charge zero less the detector-input skew, the periods' error at the mux extrapolated along
+       z as the offset is, and the magnitude of their difference
    * - ``spur_dbc``
      - reference spur of the mux output's falling edges over the same periods (row ref_spur)
    * - ``power_mw``

@@ -56,7 +56,7 @@ def test_model_step_in_seconds(tmp_path, monkeypatch):
 def test_settled_offset_extrapolates_a_slow_tail():
     pole, final = 0.96, 2.0e-12
     offsets = final + 0.3e-12 * pole ** numpy.arange(20, 25)
-    settled = blocks.settled_offset(offsets, pole)
+    settled = blocks.settled_reading(offsets, pole)
     assert offsets[-1] - final > 0.1e-12
     assert settled == pytest.approx(final, abs=0.005e-12)
 
@@ -65,11 +65,11 @@ def test_settled_offset_extrapolates_a_slow_tail():
 def test_settled_offset_refuses_a_moving_offset(step):
     offsets = 2.0e-12 + step * numpy.arange(5)
     with pytest.raises(ValueError, match="not settled"):
-        blocks.settled_offset(offsets, 0.96)
+        blocks.settled_reading(offsets, 0.96)
 
 
 def test_settled_offset_needs_a_pole_and_enough_periods():
     with pytest.raises(ValueError):
-        blocks.settled_offset([1e-12] * 5, None)
+        blocks.settled_reading([1e-12] * 5, None)
     with pytest.raises(ValueError):
-        blocks.settled_offset([1e-12] * 3, 0.96)
+        blocks.settled_reading([1e-12] * 3, 0.96)
