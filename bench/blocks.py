@@ -32,7 +32,7 @@ SIMULATORS = threading.Semaphore(3)
 
 # ring runs start from an operating point with the ring nodes and VR held, so they settle within a few cycles
 FIRST_RUN = 8e-9
-PREROLL = 4e-9
+PREROLL = 8e-9
 RING_CYCLES = 14
 RING_RUN = 3e-9
 SETTLED = 1e-3

@@ -25,8 +25,10 @@ Frequency runs take 50 steps a cycle of at least 4.8 GHz. Timing runs take 200 s
 At −40 °C with tt models, and for the timing runs at −40 °C with ff models, the operating point of the
 whole top was not found (the solver stalls on the bias's IREF node), while the other runs found it.
 Where it fails, the runs of that temperature take ``uic`` from the bias's own operating point and the
-held ring nodes, and a 4 ns preroll lets VR recover from charging the nodes that ``uic`` leaves at zero,
-with every stimulus moved by the preroll. An earlier start from rest, with a 12 ns preroll, left the ring
+held ring nodes, and an 8 ns preroll lets VR recover from charging the nodes that ``uic`` leaves at
+zero, the stacks inside the ring's cells among them, with every stimulus moved by the preroll. At ff and
+25 °C VR fell 47 mV within 0.2 ns of such a start and took about 5 ns to return, and with a 4 ns preroll
+the ring's period still moved by 0.3 % over the eight cycles that a ring run reads. An earlier start from rest, with a 12 ns preroll, left the ring
 to start from its metastable point. Its phase then differed between runs with the reference's
 breakpoints, so the common shift of a replacement run against the free run was not the replacement's,
 and the loop testbench at ff and −40 °C read o = −288 ps.
