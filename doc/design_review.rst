@@ -167,10 +167,9 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - SEL passes through the counter's window logic, so the window opens about 45 ps after its
        early tap at tt and its lead shrinks to a few ps at ss.
      - medium
-     - The counter prepares an enable half a ring cycle ahead and one gate forms each select edge.
-       Not in this release: with it the settle at tt lost lock.
-     - ``blocks`` and ``settle`` print the lead and lag (7.7 ps at ss hot), and the model clips at
-       them; the one-gate window is not in this release
+     - The counter prepares an enable half a ring cycle ahead and one gate forms each select edge, on
+       the taps of DR-27.
+     - ``blocks`` and ``settle`` print the lead and lag, and the model clips at them (see DR-27)
    * - DR-15
      - The first loop was closed four times before β, the offset o and the reference path's effect on
        the ring were measured.
@@ -259,6 +258,29 @@ run that covers it. Where that test belongs to a later step, the step is named a
        end band keeps the full time-out.
      - the logic testbench, whose every lock case passes through the band walk, with a check that
        each search bit follows the sign of the model's first comparison
+   * - DR-27
+     - The window opened a fixed tap before the natural edge less the counter's logic delay, which grows
+       at ss while T0 is set by the reference. The lead was 35 ps at tt, 7.7 ps at ss, 125 °C and
+       250 MHz, and −10.4 ps at ss and 300 MHz, where the loop testbench stopped.
+     - high
+     - SEL from one gate per edge on chosen taps: SEL opens as N14 falls (11/30 of T0 before the
+       natural edge), SELB returns the mux to A as N5 falls (5/30 of T0 after it), and the count's
+       enable is sampled half a ring cycle ahead (design note: Select window opening after the natural
+       edge).
+     - ``blocks`` runs the window at 4.0 and 4.8 GHz at −40, 25 and 125 °C and prints the least lead,
+       opening margin and lag over temperature (least lead 39.8 ps at ss, 125 °C, 4.8 GHz; least opening
+       margin 47.4 ps and least lag 55.2 ps at ff, 4.8 GHz); lock at ss and 300 MHz in ``loop``
+   * - DR-28
+     - INWIN's half-width followed the corner (±6 ps at ff to ±18 to ±30 ps at ss) while the PLL-mode
+       error at ff sat near 23 ps, so INWIN never held and the switch never came. The pump's up current
+       at ff fell 53 % below its down current at low VCTRL.
+     - high
+     - A lock window from delay branches on the REF rail, whose half-width tracks the ring (blocks
+       testbench document, Lock window), and a pump trimmed on a replica of its output branch, with
+       the dump node held at VCTRL, so that up and down match across the window in both gears.
+     - ``blocks`` prints INWIN's half-width at each temperature (9.5 to 12.5 ps at the three corners), the
+       pump's worst match over the window in each gear (at most 2.4 %), the VCTRL the band pick leaves
+       and the charge testbench's zeros (2.4 to 3.2 ps in PLL mode at VMID); lock at ff in ``loop``
    * - DR-29
      - A PLL-mode time-out with VCTRL away from the rails returns to precharge and clears the attempt
        count, and SWITCH has no time-out. On the logic testbench with the ff parameter set and INWIN at
@@ -288,6 +310,17 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - The ramp counts a loss of lock as a failure, and its parameters follow the blocks testbench's
        −40, 25 and 125 °C measurements.
      - not yet built (pending: review_ramp_temperature)
+   * - DR-33
+     - At tt and 300 MHz the error was still rising 0.4 ps a period when the offset was read, so 4.18 ps
+       was what the fitted settle left, and the pump's random offset (34 ps σ in a 30-seed run) is seen
+       by no row.
+     - high
+     - The charge testbench gives the PFD and pump's net charge against input skew, whose zero is the
+       detector's static offset. The loop testbench seeds its transistor periods at that zero, fits the
+       slow pole z on the fitted settle's MDLL-mode tail, and accepts the offset only where
+       o∞ = o_n + Δ·z/(1 − z) moves it by 0.3 ps or less.
+     - lock_offset in ``loop`` (not settled is a miss); the charge zeros in ``blocks``; the mismatch run
+       of the PFD, pump and mux paths is not built (pending: run_loop_mismatch, review_pump_mismatch)
    * - DR-34
      - In lock without mismatch the phase grid at PH errs 0.34 tq in every cycle and 0.76 tq in the
        replaced one at tt and 250 MHz.
