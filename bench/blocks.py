@@ -349,8 +349,8 @@ class Bench:
             data = self.window_run(env, point, [], COMMON_CYCLES + 2, name, replacing=False)
         return {"data": data, "level": float(numpy.mean(data[f"v({RING_SUPPLY})"])) / 2}
 
-    def window(self, env, point, label="window", logic=False):
-        """The first select window with REF idle, and without the logic a second one in PLL mode.
+    def window(self, env, point, label="window", logic=False, divider=True):
+        """The first select window with REF idle, and with divider set and without the logic a second one in PLL mode.
 
         The lead and lag are read at A. The opening margin runs from A's falling edge before the window to
         SEL's rise or SELB's fall, whichever comes first, since either one lets B take the mux while A is
@@ -361,8 +361,9 @@ class Bench:
         name = env["prefix"] + label
         period = 1 / self.target
         start = release(logic)
-        plain = None if logic else start + (CYCLES + CYCLES // 2) * period
-        data = self.window_run(env, point, [], 0 if logic else CYCLES, name, logic=logic, plain_from=plain)
+        check = divider and not logic
+        plain = start + (CYCLES + CYCLES // 2) * period if check else None
+        data = self.window_run(env, point, [], CYCLES if check else 0, name, logic=logic, plain_from=plain)
         time, vdd = data["time"], self.vdd
         level = float(numpy.mean(data[f"v({RING_SUPPLY})"])) / 2
 
@@ -397,7 +398,7 @@ class Bench:
             raise deck.BenchError(f"{name}: {error}") from None
         result = {"natural": edge, "lead": lead, "lag": lag, "margin": margin, "level": level,
                   "frequency": 1 / float(numpy.mean(numpy.diff(natural[natural < first])[-4:]))}
-        if logic:
+        if not check:
             return result
 
         # PLL mode after the first window: no SEL, and one natural edge through DIV every CYCLES
@@ -725,7 +726,8 @@ def finish(env, bench, envs, tuning):
                      for fref in references for celsius in TEMPERATURES}
     with ThreadPoolExecutor(len(window_points) + 2) as pool:
         jobs = {(fref, celsius): pool.submit(window_benches[fref].window, envs[celsius], point,
-                                             "window" if fref == bench.fref else f"window_{reference_label(fref)}")
+                                             "window" if fref == bench.fref else f"window_{reference_label(fref)}", False,
+                                             fref == bench.fref)
                 for (fref, celsius), point in window_points.items()}
         stretch_job = pool.submit(bench.stretch, envs[TYPICAL], points[TYPICAL])
         free_job = pool.submit(bench.free, envs[TYPICAL], points[TYPICAL])

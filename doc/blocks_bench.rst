@@ -96,7 +96,9 @@ second REF edge give the largest cycle stretch (longest cycle less the mean) and
 The select window is run at 16·250 MHz and 16·300 MHz (4.0 and 4.8 GHz) at each temperature, at the
 code and VCTRL that the temperature's tuning curve gives for either ring frequency, and at the
 testbench's own reference where that is neither. REF is idle and REPL_EN is high from the start, the
-counter is released at 0.2 ns, and REPL_EN falls half a count after the first window. In the first
+counter is released at 0.2 ns, and at the testbench's own reference REPL_EN falls half a count after
+the first window, so that a second window is read in PLL mode; at the other reference the run ends
+after the first window, to save its 16 ring cycles. In the first
 window the lead is the natural edge at A (N4 at VR/2) less the rise of SEL, and the lag is the rise of
 SELB less the natural edge, or the fall of SEL if that comes first. The opening margin is the rise of
 SEL or the fall of SELB, whichever comes first, less A's falling edge before it, because either edge
@@ -556,7 +558,7 @@ Open points
 
 The testbench takes 15.4 to 16.9 CPU minutes a corner with the one-gate window's runs, and 13.8 to
 16.0 with the window detector's, against 10 in the plan's verification table. Most of it is the timing
-runs at 1.25 ps on the whole top, of which the six window runs of 34 ring cycles each are a third, and
+runs at 1.25 ps on the whole top, of which the six window runs (34 ring cycles at the own reference and 18 at the other) are a third, and
 the ring runs. The detector's three runs take about a minute of wall time each.
 
 β is 0.18 to 0.21 at the three corners, below the plan's 1/3, and the loop design takes the measured
