@@ -56,6 +56,7 @@ def deck_text(env, fit, start, stop, step=ATTEMPTS[0][0], method=ATTEMPTS[0][1])
         f".include {deck.ROOT / 'spice' / 'divider_behavioural.spice'}",
         "vdd vdd 0 {vdd}",
         "iref vdd iref 10u",
+        "ciref iref 0 {2f*wire}",
         f"bref ref_source 0 v = {vdd / 2:.4f}*(1 + tanh({REFERENCE_SHARPNESS}*sin(2*pi*{env['fref']:.6e}*(time - {FIRST_REFERENCE:.3e}))))",
         "xdrive1 ref_source ref_mid vdd 0 refdriver",
         "xdrive2 ref_mid ref_in vdd 0 refdriver",

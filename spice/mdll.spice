@@ -60,6 +60,7 @@ xbias IREF VCTRL BAND7 BAND6 BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 VR IBP IBN VMID
 xwindow VCTRL REF VC_HI VC_LO VDD VSS vcwin
 
 * wires between blocks
+ciref IREF VSS {2f*wire}
 cref REF VSS {2f*wire}
 crefr REFR VSS {2f*wire}
 csel SEL VSS {2f*wire}
