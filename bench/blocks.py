@@ -740,11 +740,11 @@ def finish(env, bench, envs, tuning):
                 for error in BETA_ERRORS]
         pump_jobs = {celsius: pool.submit(bench.pump, envs[celsius], points[celsius][0], points[celsius][2],
                                           (tuning[celsius]["v_low"], tuning[celsius]["v_high"])) for celsius in TEMPERATURES}
-        charge_job = pool.submit(charge.static_offsets, envs[own], points[own][0], points[own][2],
-                                 (tuning[own]["v_low"], tuning[own]["v_high"]), SIMULATORS)
+        charge_job = pool.submit(charge.charge_curve, envs[own], points[own][0], points[own][2], points[own][1],
+                                 charge.GEARS["pll"], "pll", SIMULATORS)
         replacements = [job.result() for job in jobs]
         pumps = {celsius: job.result() for celsius, job in pump_jobs.items()}
-        offsets = charge_job.result()
+        curve_pll = charge_job.result()
     pump = pumps[TYPICAL]
     inwin = window_detector.measure_windows(bench, envs, points)
     beta, offset = measure.injection_fit([r["error"] for r in replacements], [r["shift"] for r in replacements])
@@ -808,7 +808,9 @@ def finish(env, bench, envs, tuning):
     figures.update(window_detector.figures(inwin))
     if pump["geared"]:
         figures["pump_match_pct_mdll"] = f"{max(p[1]['match'] for p in pumps.values()) * 100:.2f}"
-    figures.update(charge.figures(offsets))
+    # the PLL-mode static error at the detector, where the band pick leaves VCTRL at the corner's temperature
+    if curve_pll["zero"] is not None:
+        figures["pll_static_error_ps"] = f"{curve_pll['zero'] * 1e12:.3f}"
 
     # model parameters
     where = f"blocks bench, {env['corner']}"

@@ -1,12 +1,17 @@
+#!/usr/bin/env python3
+import os
 import re
+import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy
 
-import deck
-import measure
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import deck  # noqa: E402
+import measure  # noqa: E402
 
 # skews of FB against REF, one a reference period after a first period at zero that sets the detector's state
 # Each period's charge is read from a quarter period before its rising edges, so that it holds the
@@ -200,3 +205,30 @@ def figures(offsets):
     if offsets and not missing:
         result["charge_zero_ps_worst"] = f"{max(abs(curve['zero']) for curve in offsets.values()) * 1e12:.3f}"
     return result
+
+
+def main():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        env = deck.environment()
+        if "SIGNOFF_TEMP" not in os.environ:
+            raise deck.BenchError("missing SIGNOFF_TEMP")
+        corner = deck.at_temperature(env, float(os.environ["SIGNOFF_TEMP"]))
+
+        # the band the ring alone takes at VMID, and the window comparator's ladder taps
+        import blocks
+        import settle
+        code, ring = settle.pick_band(corner)
+        window = blocks.Bench(env).thresholds(corner)
+        offsets = static_offsets(corner, code, ring, window)
+    except (deck.BenchError, ValueError) as error:
+        deck.fail("charge", str(error))
+    print(f"band_code = {code}")
+    for name, value in figures(offsets).items():
+        print(f"{name} = {value}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime - usage.ru_utime - usage.ru_stime) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    main()

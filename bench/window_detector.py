@@ -6,7 +6,8 @@ import deck
 import measure
 
 # one pair of edges a slot after a first pair at zero skew, FB moved against REF by the skew
-SKEWS = numpy.arange(-30, 30.5, 1.0) * 1e-12
+# the skews between 1 and 3 ps are left out to save their slots, since the window must be wider than 8 ps
+SKEWS = numpy.concatenate([numpy.arange(-22, -3.5, 1.0), [0.0], numpy.arange(4, 22.5, 1.0)]) * 1e-12
 SLOT = 0.5e-9
 FIRST_EDGE = 0.5e-9
 REFERENCE_WIDTH = 0.25e-9

@@ -133,7 +133,7 @@ to the nearer threshold, negative outside the window.
 Detector and pump charge
 ------------------------
 
-The charge testbench (``bench/charge.py``) drives the PFD's REF and FB inputs from two sources with
+The charge testbench (``bench/charge.py``, ``make charge`` at the three corners) drives the PFD's REF and FB inputs from two sources with
 20 ps edges, each through two kit-style inverters (the reference driver of the top). FB passes the
 divider's output gate with its enable held high, as DIV does in the loop, because the PFD delays REF
 through a replica of that gate. The pump drives VCTRL held by a source whose current is integrated
@@ -141,12 +141,16 @@ over each reference period, from a quarter period before its rising edges, so th
 its falling edges whole. The run has ten periods: the first at zero skew sets the detector's state, and
 the next nine move FB against REF by −20, −10, −5, −2, 0, 2, 5, 10 and 20 ps. The skew is FB's edge
 less REF's, the sign of the loop's error. The zero of the charge curve, interpolated between the two
-points around it, is the detector's static offset. It runs at VMID (VDD/2) and at the two ladder
-taps, in both gears, at the corner's own temperature, and prints ``charge_zero_ps_pll_mid``,
+points around it, is the detector's static offset. As its own testbench it runs at VMID (VDD/2) and
+at the two ladder taps, in both gears, at the corner's own temperature, with the band code that the ring
+alone takes at VMID, and prints ``charge_zero_ps_pll_mid``,
 ``charge_zero_ps_mdll_low`` and so on, signed, with ``charge_zero_ps_worst``, the largest magnitude. A
 curve that does not cross zero exactly once leaves its figure and the worst out, and
 ``charge_zero_missing`` counts such points, so that a broken pump still lets the other rows be
-measured. A failed simulation stops the testbench.
+measured. A failed simulation stops the testbench. The six curves take about 4.5 CPU minutes, so the
+blocks testbench runs only one of them, in PLL mode at the VCTRL where the band pick leaves the loop
+at the corner's own temperature, and prints its zero as ``pll_static_error_ps``. The loop testbench
+runs one in MDLL mode at its preset (Loop testbench).
 
 The runs take a 2 ps time step. At 1 ps the zeros at tt and VMID moved by 0.06 ps in PLL mode and
 0.04 ps in MDLL mode, in scratch runs of the first replica pump at 300 MHz. The charge does not depend on the
@@ -174,8 +178,9 @@ The testbench drives the detector (``pfd``) from two PWL sources, each through t
 FB through a hold gate as DIV is driven, with 2 fF on each input. UP and DN load the charge pump in PLL
 mode, INWIN carries 2 fF and a kit inverter, and the bias and the REF rail run at the operating point
 that puts the ring at 16·fref at each temperature (band code, VCTRL and VR held), starting from the
-bias's operating point. After a first pair at zero skew, 61 pairs of edges 0.5 ns apart move FB from
-30 ps before REF to 30 ps after it in 1 ps steps. The error is the rise of FB less the rise of REFD at
+bias's operating point. After a first pair at zero skew, 39 pairs of edges 0.5 ns apart move FB from
+22 ps before REF to 22 ps after it in 1 ps steps, leaving out 1 to 3 ps either side of zero, which no
+window of at least 8 ps needs. The error is the rise of FB less the rise of REFD at
 the flip-flops, and INWIN is read 0.15 ns before the next pair. The half-width for each sign lies
 halfway between the last error inside and the first outside, and the run stops if INWIN is not at a
 logic level, if the errors inside do not form one run about zero, or if INWIN still holds at an end of

@@ -226,6 +226,7 @@ The tests (measurement code, then the whole sign-off run, then the pending list)
 | `make ccro-mc` | the ring's phase spacing over 30 mismatch seeds at the slow corner |
 | `make vcwin-mc` | the window comparator's trips and the band fingers over 30 mismatch seeds at the slow corner (recorded in `doc/vcwin_mismatch.rst`) |
 | `make views` | the ring's unit and merged views at every corner (recorded in `doc/failures/phase_spacing.rst`) |
+| `make charge` | the detector and pump's net charge against input skew, in both gears at VMID and the window's ends, at every corner |
 | `make cosim-smoke` | the control logic in d_cosim from reset, at the typical corner |
 | `make step-check` | the settle testbench with its time step halved |
 | `make tuning` | the CCRO tuning curves at the typical corner, and their plot |
