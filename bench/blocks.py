@@ -196,13 +196,13 @@ class Bench:
         with the logic takes uic in the same way, without the preroll, which the logic's own release of
         the counter covers.
         """
-        starts = [("klu gminsteps=0", 0.0, False), ("klu", 0.0, False), ("klu", PREROLL, True)]
+        starts = [("klu gminsteps=0", 0.0, False), ("klu", 0.0, False), ("klu", PREROLL, True), ("klu method=gear", PREROLL, True)]
         gear = deck.geared_from_start(controls)
         if logic:
             starts = [("klu", 0.0, True)]
         elif env["temperature"] in self.without_point:
-            starts = starts[-1:]
-        for options, offset, uic in starts:
+            starts = starts[-2:]
+        for attempt, (options, offset, uic) in enumerate(starts):
             body = deck.top(env, code, self.reference(references, offset), shifted({"cp_en": [(0, 1)], **controls}, offset), logic)
             if free:
                 body += f"\n.ic {deck.filter_start(control)} {deck.ring_start(ring)} {self.start(env, code, control, ring, gear)}"
@@ -219,9 +219,12 @@ class Bench:
                 self.simulate(env, text, name, deck.HELD_FAILURES + (cosim.FAILURES if logic else ()))
                 break
             except deck.BenchError:
-                if uic or "Transient op failed" not in (env["folder"] / f"{name}.log").read_text():
+                # a uic start can stop at the bias's IREF node as VR dips, which Gear integration runs through
+                log = (env["folder"] / f"{name}.log").read_text()
+                retry = "Timestep too small" in log if uic else "Transient op failed" in log
+                if not retry or attempt == len(starts) - 1:
                     raise
-                if options == "klu":
+                if options == "klu" and not uic:
                     self.without_point.add(env["temperature"])
         data = deck.table(env, name, saves)
         data["time"] = data["time"] - offset
