@@ -3,6 +3,8 @@ Offset not settled in the transistor periods
 
 With the offset extrapolated along the MDLL-mode slow pole and accepted only where that moves it by
 0.3 ps or less, the loop testbench's first runs read no offset at tt and 250 MHz or at ff and 250 MHz.
+These were scratch runs of ``bench/blocks.py --loop`` on the working tree that became 8d24b97, with the
+earlier pump, detector and window.
 At tt the five periods before the step read 3.23, 2.74, 2.31, 1.95 and 1.63 ps at the mux, falling by
 a ratio of about 0.86 a period, and the fitted settle's slow pole was 0.93, so the extrapolation added
 4.7 ps and the bench printed not settled. The same periods had given an offset of 2.18 ps when it was
