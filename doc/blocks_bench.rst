@@ -28,7 +28,8 @@ Where it fails, the runs of that temperature take ``uic`` from the bias's own op
 held ring nodes, and an 8 ns preroll lets VR recover from charging the nodes that ``uic`` leaves at
 zero, the stacks inside the ring's cells among them, with every stimulus moved by the preroll. At ff and
 25 °C VR fell 47 mV within 0.2 ns of such a start and took about 5 ns to return, and with a 4 ns preroll
-the ring's period still moved by 0.3 % over the eight cycles that a ring run reads. An earlier start from rest, with a 12 ns preroll, left the ring
+the ring's period still moved by 0.3 % over the eight cycles that a ring run reads. The dip can stop
+trapezoidal integration at the bias's IREF node, so such a run is repeated with Gear integration. An earlier start from rest, with a 12 ns preroll, left the ring
 to start from its metastable point. Its phase then differed between runs with the reference's
 breakpoints, so the common shift of a replacement run against the free run was not the replacement's,
 and the loop testbench at ff and −40 °C read o = −288 ps.
