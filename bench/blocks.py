@@ -206,12 +206,8 @@ class Bench:
             body = deck.top(env, code, self.reference(references, offset), shifted({"cp_en": [(0, 1)], **controls}, offset), logic)
             if free:
                 body += f"\n.ic {deck.filter_start(control)} {deck.ring_start(ring)} {self.start(env, code, control, ring, gear)}"
-                if logic:
-                    # Hold VCTRL until the counter's release, because the detector's state from uic gives the geared
-                    # pump one pulse at the start, which moved VCTRL 3 mV at tt before the first window. The switch
-                    # is 10 ohm so that the pulse's charge reaches the hold and not C1.
-                    body += (f"\nvhold_vctrl vctrl_hold 0 {control:.5f}\nshold_vctrl vctrl_hold {CONTROL} release 0 control_switch"
-                             f"\n.model control_switch sw vt={self.vdd / 2:.4f} vh=0 ron=10 roff=1e12")
+                if references:
+                    body += "\n" + deck.control_hold(CONTROL, control, references[0] + offset - 0.25 / self.fref, self.vdd)
             else:
                 body += f"\nvhold {CONTROL} 0 {control:.5f}\n.ic {deck.ring_start(ring)} {self.start(env, code, control, ring, gear)}"
             text = deck.deck(env, body, deck.transient(stop + offset, step, " ".join(saves), name, uic=uic, options=options), title)

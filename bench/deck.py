@@ -350,6 +350,19 @@ def ring_frequency(env, code, control, ring):
     return 1 / numpy.mean(periods), float(data[f"v({RING_SUPPLY})"][-1])
 
 
+def control_hold(node, control, release, vdd):
+    """VCTRL held at control through a 10 ohm switch until release, a quarter period before the first reference edge.
+
+    The detector's state from uic gives the pump a pulse before the first comparison, which moved VCTRL
+    3 mV at tt in the transistor periods and 2 mV in the fitted settle, and the ring then ran off its
+    preset for tens of periods. The switch is 10 ohm so that the pulse's charge reaches the hold and not C1.
+    """
+    return "\n".join([f"vhold_control control_hold 0 {control:.5f}",
+                      f"vrelease_control control_release 0 pwl(0 {vdd:.4f} {release:.6e} {vdd:.4f} {release + EDGE:.6e} 0)",
+                      f"shold_control control_hold {node} control_release 0 control_switch",
+                      f".model control_switch sw vt={vdd / 2:.4f} vh=0 ron=10 roff=1e12"])
+
+
 def geared_from_start(controls):
     """True when REPL_EN is high from the start, so that the pump's gear is on in the starting point."""
     return any(time <= 0 and level for time, level in controls.get("repl_en", []))

@@ -82,8 +82,9 @@ def deck_text(env, fit, start, stop, step=ATTEMPTS[0][0], method=ATTEMPTS[0][1])
         lines.append(f"v{name} {name}_source 0 {deck.ramp(changes, vdd)}")
         lines.append(f"r{name} {name}_source {name} 1k")
 
-    # the transistors start from the bias's operating point, the filter at the preset
+    # the transistors start from the bias's operating point, the filter at the preset, held until the first comparison
     preset = fit["preset"]
+    lines.append(deck.control_hold("vctrl", preset, rise - period / 4, vdd))
     start = start.replace("xmdll.", "")
     lines.append(f".ic v(vctrl)={preset:.5f} v(xfilter.zero)={preset:.5f} v(xfilter.gear)={preset:.5f} v(vr)={fit['ring']:.4f} {start}")
     return deck.deck(env, "\n".join(lines), deck.transient(stop, step, " ".join(VECTORS), "fitted", options=f"klu rshunt=1e12 method={method}"), "fitted settle"), switch

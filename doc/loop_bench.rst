@@ -82,9 +82,11 @@ testbench's curve (the blocks testbench document, Charge testbench) in MDLL mode
 zero is the detector's static error. The first reference edge reaches B so that the detector's error is
 that zero (or the fitted settle's settled detector error where the curve has none), the detector-input
 skew of the replacement runs taken off, and VCTRL starts where the free ring runs slow by what the
-replacement takes back each period, β·(e − o) with this run's β and o. The bench holds VCTRL through a 10 Ω switch until the
-counter's release, because the detector's state from ``uic`` gives the geared pump one pulse at the
-start, which moved VCTRL 3 mV at tt before the first window.
+replacement takes back each period, β·(e − o) with this run's β and o. The bench holds VCTRL through a 10 Ω switch until a
+quarter period before the first reference edge, because the detector's state from ``uic`` gives the
+pump a pulse before the first comparison, which moved VCTRL 3 mV at tt before the first window. The
+fitted settle holds its VCTRL in the same way, where the same pulse moved VCTRL 2 mV at tt and
+300 MHz and the PLL-mode error then climbed 1.5 ps a period.
 
 Ten reference periods follow. From the sixth reference edge on, REF is 10 ps later. The figures are:
 
