@@ -315,7 +315,11 @@ def bias_start(env, code, control, ring, gear=False):
                  OPERATING_POINT_FAILURES)
     points = []
     for node, value in re.findall(r"(?m)^([\w.#]+) = (\S+)$", output):
-        if "#" in node or node in ("vdd", "vr", "vctrl", "iref") or node.startswith("band") or node.startswith("vc_"):
+        # IREF is the bench's own node; left at zero under uic it stopped runs at -40 C with a time step too small
+        if node == "iref":
+            points.append(f"v(iref)={float(value):.5f}")
+            continue
+        if "#" in node or node in ("vdd", "vr", "vctrl") or node.startswith("band") or node.startswith("vc_"):
             continue
         if "." in node:
             block, rest = node.split(".", 1)
