@@ -57,3 +57,7 @@ now has twelve fins in each device of its opening stack. The blocks testbench on
 1.0 ps at tt, 5.6 ps at ss and −5.4 ps at ff, and a least lead of 39.8 ps at 4.8 GHz (ss, 125 °C).
 The late edge is N5 falling (5/30 of T0 after the natural edge), which keeps at least 55 ps of lag,
 and SEL returns the mux to A 21.4 ps before A's next falling edge at ss, 125 °C and 4.8 GHz.
+
+With this window, the pump trimmed on its replica and the lock window on the REF rail, the settle
+testbench at tt holds lock (``signoff sim signoff/wavrix.toml settle --corner tt_0v70_25c`` on
+1c07cb7: final error 0.46 ps, offset 0.35 ps, settled within 1 ps in 68 ns, window lead 64.7 ps).
