@@ -315,7 +315,7 @@ def bias_start(env, code, control, ring, gear=False):
                  OPERATING_POINT_FAILURES)
     points = []
     for node, value in re.findall(r"(?m)^([\w.#]+) = (\S+)$", output):
-        # IREF is the bench's own node; left at zero under uic it stopped runs at -40 C with a time step too small
+        # IREF is the bench's own node, which uic left at zero, stopping runs at -40 C with a time step too small
         if node == "iref":
             points.append(f"v(iref)={float(value):.5f}")
             continue
