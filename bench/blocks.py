@@ -743,7 +743,13 @@ def finish(env, bench, envs, tuning):
                                  charge.GEARS["pll"], "pll", SIMULATORS)
         replacements = [job.result() for job in jobs]
         pumps = {celsius: job.result() for celsius, job in pump_jobs.items()}
-        curve_pll = charge_job.result()
+
+        # the PLL-mode charge curve judges no row, so a failed one leaves its figure out
+        try:
+            curve_pll = charge_job.result()
+        except deck.BenchError as error:
+            print(f"blocks: charge curve not measured: {error}", file=sys.stderr)
+            curve_pll = {"zero": None}
     pump = pumps[TYPICAL]
     inwin = window_detector.measure_windows(bench, envs, points)
     beta, offset = measure.injection_fit([r["error"] for r in replacements], [r["shift"] for r in replacements])
@@ -980,7 +986,14 @@ def loop(env):
     with ThreadPoolExecutor(2) as pool:
         settled_job = pool.submit(fitted.settle, corner, fit)
         charge_job = pool.submit(charge.charge_curve, corner, code, ring, locked[1], charge.GEARS["mdll"], "mdll", SIMULATORS)
-        settled, curve_mdll = settled_job.result(), charge_job.result()
+        settled = settled_job.result()
+
+        # the charge curve seeds and checks the periods but judges no row, so a failed one leaves its figures out
+        try:
+            curve_mdll = charge_job.result()
+        except deck.BenchError as error:
+            print(f"loop: charge curve not measured: {error}", file=sys.stderr)
+            curve_mdll = {"zero": None}
 
     # The transistor periods start where MDLL mode settles: the detector's error at the PFD and pump's
     # charge zero, or where that curve has none at the fitted settle's settled error, and the ring running

@@ -30,6 +30,8 @@ FAILURES = deck.OPERATING_POINT_FAILURES
 # 0.05 nA at VCTRL.
 SOLVERS = ("klu", "klu rshunt=1e10", "rshunt=1e10")
 START_FAILURE = "initial timepoint"
+# a run that stops with a time step too small is repeated in the same way
+RETRIED = (START_FAILURE, "Timestep too small")
 
 
 def zero_crossing(skews, charges):
@@ -164,7 +166,8 @@ wrdata {run}.txt {vectors}"""
             break
         except deck.BenchError:
             log_path = env["folder"] / f"{run}.log"
-            if attempt == len(SOLVERS) - 1 or not log_path.is_file() or START_FAILURE not in log_path.read_text():
+            if attempt == len(SOLVERS) - 1 or not log_path.is_file() or not any(
+                    failure in log_path.read_text() for failure in RETRIED):
                 raise
     if "temperature" in env:
         deck.check_temperature(log, env["temperature"], run)
