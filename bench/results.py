@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -55,14 +56,30 @@ BLOCKS = [
     ("mdll_step_periods", "MDLL-mode periods for 10 ps to settle within 1 ps (model)", ""),
     ("ramp_cycle_slips", "cycle slips in the temperature ramp (model)", ""),
     ("ramp_band_steps", "band steps in the temperature ramp (model)", ""),
+    ("window_lead_ps_4g0", "select window lead at 4.0 GHz, least of −40, 25 and 125 °C", "ps"),
+    ("window_lead_ps_4g8", "select window lead at 4.8 GHz, least of −40, 25 and 125 °C", "ps"),
+    ("window_open_margin_ps_4g8", "select window opening after A's falling edge at 4.8 GHz, least", "ps"),
+    ("window_lag_ps_4g8", "select window lag at 4.8 GHz, least", "ps"),
+    ("inwin_min_ps", "INWIN half-width, least of either sign at −40, 25 and 125 °C", "ps"),
+    ("inwin_max_ps", "INWIN half-width, most", "ps"),
+    ("pump_match_pct_pll", "pump up against down over the window, PLL mode, worst", "%"),
+    ("pump_match_pct_mdll", "pump up against down over the window, MDLL mode, worst", "%"),
+    ("pll_static_error_ps", "PLL-mode static error at the detector, charge zero at the band pick's VCTRL", "ps"),
     ("cpu_minutes", "CPU time of the testbench", "min"),
 ]
+# figures added after a release may be missing from an older run's log
+OPTIONAL = {"window_lead_ps_4g0", "window_lead_ps_4g8", "window_open_margin_ps_4g8", "window_lag_ps_4g8", "inwin_min_ps",
+            "inwin_max_ps", "pump_match_pct_pll", "pump_match_pct_mdll", "pll_static_error_ps"}
 
 LOOP = [
     ("lock_held", "lock held, fitted settle and transistor periods (1 = yes)", ""),
     ("fitted_lock_held", "fitted settle through PLL mode and the switch held lock", ""),
     ("cycles_lock_held", "ten transistor periods with the logic held lock", ""),
-    ("offset_ps", "static offset at the mux output before the step", "ps"),
+    ("fitted_switch_detector_error_ps", "PLL-mode error at the detector at the switch, fitted settle", "ps"),
+    ("window_lead_ps", "select window lead at the corner's temperature", "ps"),
+    ("offset_ps", "static offset at the mux output before the step, extrapolated along the slow pole", "ps"),
+    ("charge_zero_mux_ps", "MDLL-mode charge zero referred to the mux", "ps"),
+    ("settled_error_ps", "error at the mux before the step, extrapolated along the slow pole", "ps"),
     ("spur_dbc", "reference spur before the step", "dBc"),
     ("power_mw", "supply power before the step", "mW"),
     ("spacing_err_tq", "worst adjacent-phase spacing error in lock", "tq"),
@@ -101,9 +118,9 @@ def main():
     for corner in CORNERS:
         blocks = printed(find("blocks", corner) / "command.log")
         for name, text, unit in BLOCKS:
-            if name not in blocks:
+            if name not in blocks and name not in OPTIONAL:
                 sys.exit(f"results: the blocks run at {corner} printed no {name}")
-            rows.append(f"| {text} | {blocks[name]} | {unit} | blocks, {corner} |")
+            rows.append(f"| {text} | {blocks.get(name, 'not measured')} | {unit} | blocks, {corner} |")
     for corner, fref in LOOP_RUNS:
         loop = printed(find("loop", corner, fref) / "command.log")
         for name, text, unit in LOOP:
@@ -117,7 +134,8 @@ def main():
         sys.exit("results: the README has no results markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    README.write_text(f"{head}{BEGIN}\n\nAll from the schematic, in the sign-off run of `make test`; rows marked (model) are the real-number model's, fitted to the blocks testbench's measurements at that corner.\n\n{table}\n\n{END}{tail}")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+    README.write_text(f"{head}{BEGIN}\n\nAll from the schematic, in the sign-off run of `make test` on {commit}; rows marked (model) are the real-number model's, fitted to the blocks testbench's measurements at that corner.\n\n{table}\n\n{END}{tail}")
 
 
 if __name__ == "__main__":
