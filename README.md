@@ -11,19 +11,23 @@ rather than by temperature. The design is pre-layout, simulated in ngspice 45 on
 REF_IN ─► refbuf ─► REF stage ─► B ─┬─────────────────────────────────────────► repmux B input
                     (on VREF)       └─► restorer ─► hold gate, enable tied high ─► REFD ─┐
 N4 (repmux A input) ─► restorer ─► hold gate, enabled by the window W ─► DIV ────────────┴─► pfd
-N0, N9 ─► tapbuf ─► TAPE, TAPL ─► selcnt ÷16 ─► W, and SEL gated by REPL_EN ─► repmux         │ UP, DN
+N14, N5 ─► tapbuf ─► TAPE, TAPL ─► selcnt ÷16 ─► W, and SEL gated by REPL_EN ─► repmux        │ UP, DN
                                                                                               ▼
                       VC_HI, VC_LO ◄── vcwin ◄── VCTRL, with lf (R, C1, C2) ◄──────────────── cp
                                                    │        REPL_EN gear: Icp ×24, R ÷25 ─┘
 IREF ─► bias (V-to-I, 8-bit band fingers) ◄────────┘
           └─► VR ─► ccro 3×5 (ring 1 through repmux, rings 2 and 3 through idle muxes) ─► tapbuf ×15 ─► PH[14:0]
-               └─► refrail ─► VREF (REF stage, repmux B stack, restorers)
+               └─► refrail ─► VREF (REF stage, repmux B stack, restorers, the pfd's lock window)
 ```
 
 The ring runs on the rail VR, which the bias block feeds with a current set by the band code and VCTRL.
 Nothing that switches at the reference frequency draws from VR: the REF stage, the mux's B stack and the
 detector's two restorers run on VREF, which the regulator `refrail` holds at VR's level. Level-restoring
-tap buffers bring the ring's swing to VDD for the phase outputs and the select counter. With REPL_EN low
+tap buffers bring the ring's swing to VDD for the phase outputs and the select counter. SEL opens as
+N14 falls and the mux returns to A as N5 falls, each through one gate from a count enable sampled half
+a ring cycle ahead, so the window follows the ring's period rather than the counter's logic delay. The
+detector's lock window INWIN is set by delay stages on VREF, so its half-width tracks the ring too, and
+the pump trims its currents on a replica of its output branch. With REPL_EN low
 the mux stays on A and the loop is a charge-pump PLL, which is how it acquires; with REPL_EN high each
 counted window passes a reference edge, and the pump and filter shift to a gear of 24 times the current
 and a 25th of the resistance. The control logic `wavrix_ctrl` (`rtl/`) sequences the band search, the
