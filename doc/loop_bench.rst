@@ -131,9 +131,88 @@ temperature only.
 Results
 -------
 
-The sign-off run's figures are in the README's results table. The transistor periods below are from
-``make loop`` on commit 50894e4, whose reference cycles are those of this release (later commits
-changed only the fitted settle). All are schematic figures.
+The sign-off run's figures are in the README's results table. The table below is from the clean-clone
+sign-off run of 79f6544, with the one-gate select window, the lock window on the REF rail and the
+replica-trimmed pump. All are schematic figures. At ff the run at 250 MHz stopped in a ring run at
+−40 °C (pending: loop_ff_start).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, 250 MHz
+     - tt, 300 MHz
+     - tt, 312.5 MHz
+     - ss, 250 MHz
+     - ss, 300 MHz
+   * - ``fitted_switch_detector_error_ps``
+     - 47.34
+     - 38.76
+     - 38.31
+     - 32.78
+     - 23.71
+   * - ``fitted_lock_held`` (INWIN held before the switch)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``cycles_lock_held``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 0
+   * - ``window_lead_ps`` at the corner's temperature
+     - 64.47
+     - 49.05
+     - 45.99
+     - 54.55
+     - 39.80
+   * - ``charge_zero_mux_ps``
+     - 1.744
+     - 1.218
+     - not measured (the curve stopped)
+     - 0.253
+     - −0.582
+   * - ``offset_ps``
+     - not settled
+     - not settled
+     - not settled
+     - not settled
+     - not settled
+   * - ``spur_dbc``
+     - −41.87
+     - −36.72
+     - −38.63
+     - −35.69
+     - −32.96
+   * - ``power_mw``
+     - 0.4262
+     - 0.4622
+     - 0.4717
+     - 0.3952
+     - 0.4287
+   * - ``model_step_err_pct``
+     - 9.61
+     - 
+     - 
+     - 20.93
+     - 
+   * - β, o (ps)
+     - 0.187, 1.60
+     - 0.208, 5.82
+     - 0.214, 6.36
+     - 0.231, 5.90
+     - 0.271, 7.70
+
+The fitted settle's PLL-mode error climbs about 1.5 ps a period from its start at every corner, so
+INWIN never holds before the switch (design note: PLL-mode error climbing in the fitted settle), and
+the transistor periods start away from the array's lock pattern, so no offset is read as settled
+(design note: Offset not settled in the transistor periods).
+
+The transistor periods below are from ``make loop`` on commit 50894e4, with the earlier select window,
+detector and pump.
 
 .. list-table::
    :header-rows: 1
