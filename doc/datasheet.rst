@@ -32,11 +32,13 @@ capacitor into a self-biased inverter, so that it switches at the mean of the no
 Fifteen of them drive the PH outputs, and two more drive the select counter, so that the counter's load
 moves no phase.
 
-The select counter counts 16 ring cycles on the late tap and opens SEL from the early tap (N0, 0.4·T0
-before the natural edge at N4) to the late tap (N9, T0/15 after it) in the 16th cycle. The window logic
-takes about 45 ps to open and 41 ps to close at tt, so SEL rises about 35 ps before the natural edge at
-the mux and falls about 73 ps after it (settle testbench, schematic, tt). REPL_EN gates SEL and
-nothing else: with it low the mux stays on A and the loop is a charge-pump PLL that divides by 16.
+The select counter counts 16 ring cycles and samples its enable half a ring cycle ahead of the window.
+SEL then opens through one gate as the early tap N14 falls (11/30 of T0 before the natural edge at N4),
+and the mux returns to A through one gate as the late tap N5 falls (5/30 of T0 after it), so only those
+gates' and the tap buffers' delays move the window with the corner. The least lead over −40, 25 and
+125 °C at 4.8 GHz is 47.5, 39.8 and 53.8 ps at tt, ss and ff (blocks testbench, schematic, clean-clone
+sign-off run of 79f6544). REPL_EN gates SEL and nothing else: with it low the mux stays on A and the
+loop is a charge-pump PLL that divides by 16.
 
 The detector's two inputs leave B and A (N4) of the live mux through two instances of one DC-coupled
 restorer, whose input inverter runs on VREF and trips at the middle of a ring swing, so that the two
