@@ -859,27 +859,24 @@ def window_figures(windows, all_windows, points, references, own):
 
     The unlabelled figures are at the bench's own reference, the labelled ones at 16 * fref.
     """
+    def at(suffix, window, point):
+        code, control, _ = point
+        return {f"window_lead_ps_{suffix}": f"{window['lead'] * 1e12:.2f}",
+                f"window_lag_ps_{suffix}": f"{window['lag'] * 1e12:.2f}",
+                f"window_open_margin_ps_{suffix}": f"{window['margin'] * 1e12:.2f}",
+                f"window_code_{suffix}": f"{code}",
+                f"window_vctrl_v_{suffix}": f"{control:.4f}"}
+
     figures = {}
     for celsius, window in windows.items():
-        tag = deck.temperature_label(celsius)
-        code, control, _ = points[(own, celsius)]
-        figures.update({f"window_lead_ps_{tag}": f"{window['lead'] * 1e12:.2f}",
-                        f"window_lag_ps_{tag}": f"{window['lag'] * 1e12:.2f}",
-                        f"window_open_margin_ps_{tag}": f"{window['margin'] * 1e12:.2f}",
-                        f"window_code_{tag}": f"{code}",
-                        f"window_vctrl_v_{tag}": f"{control:.4f}"})
+        figures.update(at(deck.temperature_label(celsius), window, points[(own, celsius)]))
     for fref in references:
         label = reference_label(fref)
         chosen = {celsius: window for (frequency, celsius), window in all_windows.items() if frequency == fref}
         for celsius, window in chosen.items():
-            tag = deck.temperature_label(celsius)
-            code, control, _ = points[(fref, celsius)]
-            figures.update({f"window_lead_ps_{label}_{tag}": f"{window['lead'] * 1e12:.2f}",
-                            f"window_lag_ps_{label}_{tag}": f"{window['lag'] * 1e12:.2f}",
-                            f"window_open_margin_ps_{label}_{tag}": f"{window['margin'] * 1e12:.2f}",
-                            f"window_ring_ghz_{label}_{tag}": f"{window['frequency'] / 1e9:.4f}",
-                            f"window_code_{label}_{tag}": f"{code}",
-                            f"window_vctrl_v_{label}_{tag}": f"{control:.4f}"})
+            suffix = f"{label}_{deck.temperature_label(celsius)}"
+            figures.update(at(suffix, window, points[(fref, celsius)]))
+            figures[f"window_ring_ghz_{suffix}"] = f"{window['frequency'] / 1e9:.4f}"
         figures.update({f"window_lead_ps_{label}": f"{min(w['lead'] for w in chosen.values()) * 1e12:.2f}",
                         f"window_open_margin_ps_{label}": f"{min(w['margin'] for w in chosen.values()) * 1e12:.2f}",
                         f"window_lag_ps_{label}": f"{min(w['lag'] for w in chosen.values()) * 1e12:.2f}"})
