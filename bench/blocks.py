@@ -38,7 +38,9 @@ RING_RUN = 3e-9
 SETTLED = 1e-3
 # Slow rings keep the step of a 4.8 GHz ring, because at 9 ps the kit models stalled the time step at code 0.
 FREQUENCY_STEPS = 50
-TIMING_STEPS = 200
+# 150 steps a cycle keep a timing run's edges within the ps that its margins need at three quarters of the
+# CPU time of 200
+TIMING_STEPS = 150
 KV_STEP = 0.02
 VR_EXPONENT = 0.3
 
@@ -47,6 +49,9 @@ RELEASE = 0.2e-9
 COMMON_CYCLES = 15
 BETA_ERRORS = (10e-12, -10e-12)
 REFERENCE_START = 0.3e-9
+# the loop bench aims its replacements with this source-to-B delay (37 to 49 ps over the corners) and
+# reads the real one from them
+REFERENCE_DELAY = 45e-12
 DETECTOR_INPUT = "xmdll.xdetector.refd"
 PUMP_UP = "xmdll.up"
 PUMP_DOWN = "xmdll.dn"
@@ -88,6 +93,7 @@ class Bench:
         self.typical_code = None
         self.typical_ready = threading.Event()
         self.without_point = set()
+        self.failed_temperatures = set()
 
     def simulate(self, env, text, name, failures=deck.HELD_FAILURES):
         with SIMULATORS:
@@ -186,8 +192,9 @@ class Bench:
         and the pump moves them. With logic, wavrix_ctrl in d_cosim, built into the run's folder, drives the
         band and the controls.
 
-        Where no operating point of the top is found (at -40 C the solver stalls on the bias's IREF node),
-        the run takes uic from the bias's operating point and the held ring nodes, and every stimulus and
+        Where no operating point of the top is found (at -40 C the solver stalls on the bias's IREF node,
+        and at tt and 25 C at band code 0), the run takes uic from the bias's operating point and the held
+        ring nodes, and every stimulus and
         the returned time axis are moved by PREROLL while VR recovers from charging the nodes that uic
         leaves at zero. A start from rest instead would leave the ring to start up from its metastable
         point, whose phase then differs from run to run with the reference's breakpoints.
@@ -198,10 +205,15 @@ class Bench:
         """
         starts = [("klu gminsteps=0", 0.0, False), ("klu", 0.0, False), ("klu", PREROLL, True), ("klu method=gear", PREROLL, True)]
         gear = deck.geared_from_start(controls)
+        # the operating point is remembered by point, since one that fails at one band code took every run
+        # at that temperature onto the preroll, which doubles a timing run
+        point = (env["temperature"], code, round(control, 5))
         if logic:
             starts = [("klu", 0.0, True)]
-        elif env["temperature"] in self.without_point:
+        elif point in self.without_point:
             starts = starts[-2:]
+        elif env["temperature"] in self.failed_temperatures:
+            starts = starts[:1] + starts[-2:]
         for attempt, (options, offset, uic) in enumerate(starts):
             body = deck.top(env, code, self.reference(references, offset), shifted({"cp_en": [(0, 1)], **controls}, offset), logic)
             if free:
@@ -220,8 +232,10 @@ class Bench:
                 retry = "Timestep too small" in log if uic else "Transient op failed" in log
                 if not retry or attempt == len(starts) - 1:
                     raise
-                if options == "klu" and not uic:
-                    self.without_point.add(env["temperature"])
+                if not uic:
+                    self.failed_temperatures.add(env["temperature"])
+                    if starts[attempt + 1][2]:
+                        self.without_point.add(point)
         data = deck.table(env, name, saves)
         data["time"] = data["time"] - offset
         return data
@@ -318,34 +332,30 @@ class Bench:
         return nodes + [f"v({SELECT})", f"v({SELECT_BAR})", f"v({RING_SUPPLY})", f"v({FEEDBACK})", f"v({DETECTOR_INPUT})", f"v({REPLACING})",
                         f"v({REFERENCE_SOURCE})", f"v({PUMP_UP})", f"v({PUMP_DOWN})"]
 
-    def window_run(self, env, point, reference, cycles, name, replacing=True, logic=False, plain_from=None):
+    def window_run(self, env, point, reference, cycles, name, logic=False, plain_from=None):
         code, control, ring = point
         period = 1 / self.target
         stop = release(logic) + (CYCLES + 2 + cycles) * period
-        repl_en = [(0, 1 if replacing else 0)] + ([(plain_from, 0)] if plain_from is not None else [])
+        repl_en = [(0, 1)] + ([(plain_from, 0)] if plain_from is not None else [])
         controls = {"div_en": [(RELEASE, 1)], "repl_en": repl_en}
         step = period / TIMING_STEPS
         return self.held(env, code, control, ring, reference, controls, stop, step, self.timing_saves(), name, "select window",
                          logic=logic)
 
     def free(self, env, point):
-        """The ring with the counter running and the replacement off, the reference for the replacement runs.
+        """The ring with REPL_EN high and the counter held in reset, the reference for the replacement runs.
 
-        With REF idle and REPL_EN high the open window passes B's static level, which moves the ring's edge
-        to the window's opening, so that run cannot serve as the free ring. Where the runs start with uic,
-        the nodes that uic leaves at zero kick the bias through the pump's gear, so a run with the gear off
-        drifts tens of ps from the replacement runs before any window. There the free ring takes REPL_EN
-        high with the counter held in reset instead, which at tt and 25 C moved o by 1 ps.
+        With REF idle and the counter running the open window passes B's static level, which moves the
+        ring's edge to the window's opening, so that run cannot serve as the free ring. The pump's gear
+        stays on as in the replacement runs: a free run with it off drifted tens of ps from them after a uic
+        start, and 1 ps after a start from the operating point at tt and 25 C.
         """
         name = env["prefix"] + "free"
-        if env["temperature"] in self.without_point:
-            code, control, ring = point
-            period = 1 / self.target
-            stop = RELEASE + (CYCLES + 2 + COMMON_CYCLES + 2) * period
-            data = self.held(env, code, control, ring, [], {"repl_en": [(0, 1)]}, stop, period / TIMING_STEPS, self.timing_saves(),
-                             name, "free ring, counter held")
-        else:
-            data = self.window_run(env, point, [], COMMON_CYCLES + 2, name, replacing=False)
+        code, control, ring = point
+        period = 1 / self.target
+        stop = RELEASE + (CYCLES + 2 + COMMON_CYCLES + 2) * period
+        data = self.held(env, code, control, ring, [], {"repl_en": [(0, 1)]}, stop, period / TIMING_STEPS, self.timing_saves(),
+                         name, "free ring, counter held")
         return {"data": data, "level": float(numpy.mean(data[f"v({RING_SUPPLY})"])) / 2}
 
     def window(self, env, point, label="window", logic=False, divider=True):
@@ -443,7 +453,9 @@ class Bench:
         shifted_edges = [measure.crossings(time, data[f"v(xmdll.n{k})"], level, "rise") for k in range(15)]
         shift, spread = measure.common_shift(reference_edges, shifted_edges, after)
         pulses = numpy.concatenate([measure.pulse_widths(time, data[f"v({net})"], vdd / 2) for net in (PUMP_UP, PUMP_DOWN)])
+        source = measure.crossings(time, data[f"v({REFERENCE_SOURCE})"], vdd / 2, "rise")
         return {"error": feedback - detector, "mux_error": natural - replacing, "shift": shift, "spread": spread,
+                "delay": measure.path_delay(source, [replacing]),
                 "skew": (feedback - natural) - (detector - replacing), "pulse": float(pulses.min()) if pulses.size else math.nan}
 
     def cycles(self, env, point, window, delay, logic=False, error=0.0, pole=None):
@@ -720,6 +732,7 @@ def finish(env, bench, envs, tuning):
     window_benches = {fref: bench if fref == bench.fref else Bench({**env, "fref": fref}) for fref in references}
     for other in window_benches.values():
         other.without_point = bench.without_point
+        other.failed_temperatures = bench.failed_temperatures
     window_points = {(fref, celsius): points[celsius] if fref == bench.fref else
                      window_benches[fref].operating_point(envs[celsius], tuning[celsius])
                      for fref in references for celsius in TEMPERATURES}
@@ -948,11 +961,11 @@ def loop(env):
     bench = Bench(env, typical=celsius)
     typical = bench.tuning(corner)
     point = bench.operating_point(corner, typical)
-    with ThreadPoolExecutor(3) as pool:
-        window_job = pool.submit(bench.window, corner, point)
-        stretch_job = pool.submit(bench.stretch, corner, point)
+    # the blocks bench checks the divider's PLL-mode window, so the window run here stops after the first
+    with ThreadPoolExecutor(2) as pool:
+        window_job = pool.submit(bench.window, corner, point, "window", False, False)
         free_job = pool.submit(bench.free, corner, point)
-        window, stretch, free = window_job.result(), stretch_job.result(), free_job.result()
+        window, free = window_job.result(), free_job.result()
 
     # the preset moved onto 16 fref as the ring ran with the counter's loads, since the held runs at
     # VMID +-20 mV put it 0.08 % fast at tt and 300 MHz and the pump takes tens of periods to mend that
@@ -963,7 +976,7 @@ def loop(env):
     # the logic joins the locked runs in LOCKED on this band, the IP taking its top eight bits
     cosim.build(env["folder"], code << (deck.LOGIC_BAND_BITS - deck.BAND_BITS))
     with ThreadPoolExecutor(len(BETA_ERRORS) + 2) as pool:
-        jobs = [pool.submit(bench.replacement, corner, point, window, free, stretch["delay"], error) for error in BETA_ERRORS]
+        jobs = [pool.submit(bench.replacement, corner, point, window, free, REFERENCE_DELAY, error) for error in BETA_ERRORS]
         pump_job = pool.submit(bench.pump, corner, code, ring, (typical["v_low"], typical["v_high"]))
         locked_window_job = pool.submit(bench.window, corner, locked, "locked_window", True)
         replacements, pump, locked_window = [job.result() for job in jobs], pump_job.result(), locked_window_job.result()
@@ -1003,7 +1016,8 @@ def loop(env):
     seeded_frequency = CYCLES / (1 / env["fref"] + beta * (zero - offset))
     seeded = (code, locked[1] + (seeded_frequency - bench.target) / typical["kv"], ring)
     pole = settled.get("fitted_slow_pole")
-    cycles = bench.cycles(corner, seeded, locked_window, stretch["delay"], True, zero - skew, pole)
+    delay = float(numpy.mean([r["delay"] for r in replacements]))
+    cycles = bench.cycles(corner, seeded, locked_window, delay, True, zero - skew, pole)
 
     errors = cycles["errors"]
     figures = {f"{name}": f"{value:.4f}" if name == "fitted_slow_pole" else f"{value:.3f}" if isinstance(value, float) else f"{value}"

@@ -36,6 +36,8 @@ REFERENCE_SOURCE = "ref_source"
 RING_HIGH = [1, 3, 6, 8, 11, 13, 14]
 RING_GUESS = 0.43
 RING_RUN = 14e-9
+# the blocks testbench's ring runs' step, 50 a cycle at 4.8 GHz
+FREQUENCY_STEP = 1 / (50 * 4.8e9)
 
 # ngspice's own ways of saying that a run went wrong, some of them with exit code 0
 FAILURES = (r"Timestep too small", r"aborted", r"(?m)^\s*Error", r"error:", r"Undefined parameter",
@@ -342,7 +344,7 @@ def ring_frequency(env, code, control, ring):
     name = f"band_{code}_{round(control * 1000)}"
     body = top(env, code, "0", {}) + f"\nvhold {CONTROL} 0 {control:.4f}\n.ic {ring_start(ring)} {bias_start(env, code, control, ring)}"
     vectors = f"v({OUT}) v({RING_SUPPLY})"
-    run(env, deck(env, body, transient(RING_RUN, env["step"], vectors, name), "ring frequency"), name)
+    run(env, deck(env, body, transient(RING_RUN, FREQUENCY_STEP, vectors, name), "ring frequency"), name)
     data = table(env, name, [f"v({OUT})", f"v({RING_SUPPLY})"])
     edges = measure.crossings(data["time"], data[f"v({OUT})"], env["vdd"] / 4, "rise")
     if len(edges) < 24:
@@ -355,7 +357,7 @@ def ring_frequency(env, code, control, ring):
 
 
 def control_hold(node, control, release, vdd):
-    """VCTRL held at control through a 10 ohm switch until release, a quarter period before the first reference edge.
+    """VCTRL held at control through a 10 ohm switch until release.
 
     The detector's state from uic gives the pump a pulse before the first comparison, which moved VCTRL
     3 mV at tt in the transistor periods and 2 mV in the fitted settle, and the ring then ran off its
@@ -365,6 +367,19 @@ def control_hold(node, control, release, vdd):
                       f"vrelease_control control_release 0 pwl(0 {vdd:.4f} {release:.6e} {vdd:.4f} {release + EDGE:.6e} 0)",
                       f"shold_control control_hold {node} control_release 0 control_switch",
                       f".model control_switch sw vt={vdd / 2:.4f} vh=0 ron=10 roff=1e12"])
+
+
+def wire_loads(nets):
+    """The top's wire loads between blocks (spice/mdll.spice) on the given nets, for a deck that builds the loop itself."""
+    loads = {}
+    for line in (ROOT / "spice" / "mdll.spice").read_text().splitlines():
+        match = re.fullmatch(r"c\w+\s+(\w+)\s+VSS\s+(\{[^}]*\})\s*", line)
+        if match:
+            loads[match.group(1).lower()] = match.group(2)
+    missing = [net for net in nets if net.lower() not in loads]
+    if missing:
+        raise BenchError(f"the top has no wire load on {', '.join(missing)}")
+    return [f"cwire_{net} {net} 0 {loads[net.lower()]}" for net in nets]
 
 
 def geared_from_start(controls):

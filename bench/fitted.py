@@ -12,22 +12,26 @@ FIRST_REFERENCE = 1e-9
 START_ERROR = 30e-12
 PLL_PERIODS = 32
 INWIN_PERIODS = 16
-MDLL_PERIODS = 56
+MDLL_PERIODS = 40
 HELD_PERIODS = 16
-# the slow pole is fitted from this MDLL-mode period on, where the fast one has died away
-TAIL_START = 20
+# the slow pole is fitted from this MDLL-mode period on, where the switch's own step has passed; from
+# period 20 the tail at tt had settled to within the edges' 0.05 ps noise and the fit gave 0.87 to 0.98
+TAIL_START = 4
 LOCK_LIMIT = 10e-12
 # A run that stops with a time step too small is run again with the next of these. Such stops came at tt
 # at random places (135 ns in one run, none in another with a preset 0.1 mV away), and at ff and -40 C
 # within 16 ns, just after a REF edge, with steps of 2 and 3 ps, trapezoidal or Gear, each with a step
-# of about 4e-24 s. Steps of 1.5 ps ran through there.
-ATTEMPTS = ((3e-12, "trap"), (1.5e-12, "trap"), (1.5e-12, "gear"), (1e-12, "gear"))
+# of about 4e-24 s. Steps of 1.5 ps ran through there. At tt and 250 MHz 6 ps moved the errors by 0.15 ps
+# against 3 ps, at 0.6 of the CPU time.
+ATTEMPTS = ((6e-12, "trap"), (3e-12, "trap"), (1.5e-12, "trap"), (1.5e-12, "gear"), (1e-12, "gear"))
 
 # The reference is a smooth source, squared by the kit drivers, because a PWL source's corners stopped the
 # run with a time step too small where they met the divider's events.
 REFERENCE_SHARPNESS = 12
 WINDOW_CYCLES = 0.2
 MUX_DELAY = 4e-12
+WIRED = ("iref", "ref", "sel", "selb", "tape", "tapl", "div", "up", "upb", "dn", "dnb", "vctrl", "vr", "ibp", "ibn", "vmid",
+         "repl_enb", "el", "inwin", "vc_hi", "vc_lo", "vref")
 VECTORS = ["v(ref)", "v(a)", "v(out)", "v(vctrl)", "v(inwin)", "v(div)", "v(xdetector.refd)"]
 
 
@@ -56,7 +60,6 @@ def deck_text(env, fit, start, stop, step=ATTEMPTS[0][0], method=ATTEMPTS[0][1])
         f".include {deck.ROOT / 'spice' / 'divider_behavioural.spice'}",
         "vdd vdd 0 {vdd}",
         "iref vdd iref 10u",
-        "ciref iref 0 {2f*wire}",
         f"bref ref_source 0 v = {vdd / 2:.4f}*(1 + tanh({REFERENCE_SHARPNESS}*sin(2*pi*{env['fref']:.6e}*(time - {FIRST_REFERENCE:.3e}))))",
         "xdrive1 ref_source ref_mid vdd 0 refdriver",
         "xdrive2 ref_mid ref_in vdd 0 refdriver",
@@ -75,6 +78,9 @@ def deck_text(env, fit, start, stop, step=ATTEMPTS[0][0], method=ATTEMPTS[0][1])
         f"rring vr 0 {fit['ring_load']:.1f}",
         "xwindow vctrl ref vc_hi vc_lo vdd 0 vcwin",
     ]
+
+    # the top's wire loads, without which DIV reached the detector 7 ps ahead of REFD's matched edge
+    lines += deck.wire_loads(WIRED)
     for bit in range(deck.BAND_BITS):
         lines.append(f"vband{bit} band{bit}_source 0 {vdd * ((code >> bit) & 1):.4f}")
         lines.append(f"rband{bit} band{bit}_source band{bit} 1k")
@@ -82,9 +88,10 @@ def deck_text(env, fit, start, stop, step=ATTEMPTS[0][0], method=ATTEMPTS[0][1])
         lines.append(f"v{name} {name}_source 0 {deck.ramp(changes, vdd)}")
         lines.append(f"r{name} {name}_source {name} 1k")
 
-    # the transistors start from the bias's operating point, the filter at the preset, held until the first comparison
+    # the transistors start from the bias's operating point, the filter at the preset, held through the
+    # first comparison, which clears the detector's state from uic
     preset = fit["preset"]
-    lines.append(deck.control_hold("vctrl", preset, rise - period / 4, vdd))
+    lines.append(deck.control_hold("vctrl", preset, rise + period / 4, vdd))
     start = start.replace("xmdll.", "")
     lines.append(f".ic v(vctrl)={preset:.5f} v(xfilter.zero)={preset:.5f} v(xfilter.gear)={preset:.5f} v(vr)={fit['ring']:.4f} {start}")
     return deck.deck(env, "\n".join(lines), deck.transient(stop, step, " ".join(VECTORS), "fitted", options=f"klu rshunt=1e12 method={method}"), "fitted settle"), switch

@@ -19,13 +19,16 @@ settles the ring within a few cycles. A run with REPL_EN high takes that operati
 gear on: started from the low gear's point, the ring ran 0.9 % fast over the whole 9 ns run at tt while
 the pump's bias nodes settled, and the offset o read −202 ps. The frequency is read over the last eight cycles, and the run is
 repeated from its final VR if the last four cycles differ from the four before by more than 0.1 %.
-Frequency runs take 50 steps a cycle of at least 4.8 GHz. Timing runs take 200 steps a cycle at
-16·fref (1.25 ps at 250 MHz).
+Frequency runs take 50 steps a cycle of at least 4.8 GHz. Timing runs take 150 steps a cycle at
+16·fref (1.67 ps at 250 MHz); 200 steps took a third more CPU time.
 
-At −40 °C with tt models, and for the timing runs at −40 °C with ff models, the operating point of the
-whole top was not found (the solver stalls on the bias's IREF node), while the other runs found it.
-Where it fails, the runs of that temperature take ``uic`` from the bias's own operating point and the
-held ring nodes, and an 8 ns preroll lets VR recover from charging the nodes that ``uic`` leaves at
+At −40 °C the operating point of the whole top was not found (the solver stalls on the bias's IREF
+node), nor at tt and 25 °C at band code 0, while the other runs found it. A failure at one point once
+sent every later run at that temperature onto the preroll, which doubled the timing runs at tt and
+25 °C; now a temperature that has failed tries only the first of the two solver settings at a new
+point.
+Where it fails at a point (band code and VCTRL), the runs at that point take ``uic`` from the bias's own
+operating point and the held ring nodes, and an 8 ns preroll lets VR recover from charging the nodes that ``uic`` leaves at
 zero, the stacks inside the ring's cells among them, with every stimulus moved by the preroll. At ff and
 25 °C VR fell 47 mV within 0.2 ns of such a start and took about 5 ns to return, and with a 4 ns preroll
 the ring's period still moved by 0.3 % over the eight cycles that a ring run reads. The dip can stop
@@ -66,19 +69,19 @@ Kv is the slope between two ring runs 40 mV apart about VMID, at the code neares
 
 β and the offset o come from single replacements at 25 °C. The ring runs at 16·fref, and the select
 counter is released 0.2 ns after the start. The window run (REF idle, REPL_EN high) gives the natural
-edge at A inside the first window, and a free run with REPL_EN low gives the ring's phase without a
-replacement. The window run cannot serve as that reference, because with REF idle B sits high and the
-open window passes it, which moves the ring's edge to the window's opening. Two runs with REPL_EN high
+edge at A inside the first window, and a free run with REPL_EN high and the counter held in reset
+gives the ring's phase without a replacement. The window run cannot serve as that reference, because
+with REF idle B sits high and the open window passes it, which moves the ring's edge to the window's
+opening. Two runs with REPL_EN high
 add one reference period placed so that B rises 10 ps before and 10 ps after the natural edge. The
 error e is read at the detector as the rise of DIV less the rise of REFD, and the ring's shift is the
 mean shift of the first rising edge of each of the 15 nodes 15 ring cycles after the natural edge,
 against the free run. A line through the two points, shift = −β·(e − o), gives β and o, the error at
 which a replacement leaves the ring's phase where it was.
 
-At a temperature where the runs start with ``uic`` (see above), a free run with REPL_EN low drifts from
-the replacement runs before any window, because the nodes that ``uic`` leaves at zero kick the bias
-through the pump's gear, which REPL_EN switches. There the free run takes REPL_EN high with the counter
-held in reset, so that it shares the replacement runs' start. At ff, −40 °C and 300 MHz the free run
+The free run keeps the pump's gear on, as the replacement runs have it. Where the runs start with
+``uic`` (see above), a free run with REPL_EN low drifted from the replacement runs before any window,
+because the nodes that ``uic`` leaves at zero kick the bias through the pump's gear. At ff, −40 °C and 300 MHz the free run
 with REPL_EN low gave β = 0.163 and o = −290 ps, and the one with the counter held β = 0.164 and
 o = 0.73 ps. At tt and 25 °C, where both start from the operating point, the two gave the same β to four
 digits and o of 2.79 and 1.81 ps, so holding the counter moves o by about 1 ps. These four figures are
@@ -562,10 +565,10 @@ at the corner's own temperature (25, 125 and −40 °C).
 Open points
 -----------
 
-The testbench takes 15.4 to 16.9 CPU minutes a corner with the one-gate window's runs, and 13.8 to
-16.0 with the window detector's, against 10 in the plan's verification table. Most of it is the timing
-runs at 1.25 ps on the whole top, of which the six window runs (34 ring cycles at the own reference and 18 at the other) are a third, and
-the ring runs. The detector's three runs take about a minute of wall time each.
+The testbench took 21 to 31 CPU minutes a corner in the clean-clone sign-off run of 79f6544, against 10
+in the plan's verification table. Most of it is the timing runs on the whole top, of which the six
+window runs (34 ring cycles at the own reference and 18 at the other) are a third, and the ring runs.
+The detector's three runs take about a minute of wall time each.
 
 β is 0.18 to 0.21 at the three corners, below the plan's 1/3, and the loop design takes the measured
 figure. The offset o moves from 5.6 ps at ss to −5.4 ps at ff, which follows the mux's REF path
@@ -600,17 +603,11 @@ Fault
 -----
 
 ``tests/faults/gear_switch_phase.patch`` wires the gate of the pump's gear sink switch (N21) to
-REPL_ENB, so that the 135-fin gear sink is on in PLL mode and off in MDLL mode. The ``[[fault]]`` entry
-expects the ``loop_bandwidth`` row to fail. The patch was remade on the replica pump. In a copy of
-commit 518ec11 with the patch applied and its netlists rebuilt, ``signoff sim signoff/wavrix.toml
-blocks --corner tt_0v70_25c`` measured a PLL-mode Icp of 73.5 µA (the mean of the up current and of a down current that
-carries the gear sink), a gear of 1.000 and no charge zero at any of the six points, and loop_bandwidth missed at
-70.3 MHz with 14.7° of margin. The model's ramp rejects a gear below 1, so the drift rows stayed
-unmeasured in that run. The runs that follow were made on the earlier pump, whose gear sink had 120
-fins. In a copy of the project with the patch applied and its netlists rebuilt,
-``signoff sim signoff/wavrix.toml blocks --corner tt_0v70_25c`` measured a PLL-mode Icp of 64.2 µA and a
-gear of 1.28. In that run the model's ramp found no lock at −40 °C in 20000 periods and stopped the
-testbench, which then printed no figure, and the faults check of a sign-off run counted the fault as
-not caught, because the row was not measured rather than failed. The ramp now reports a missing lock
-as ``ramp_start_locked = 0`` and leaves its own figures out. The testbench's loop analysis, run on the
-fault's parameter file with the present code, gives 65.5 MHz and 19.3°.
+REPL_ENB, so that the 135-fin gear sink is on in PLL mode and off in MDLL mode. Its ``[[fault]]`` entry
+expects the project's ``pump_match`` row to fail, which the pump testbench (``bench/pump.py``) reads:
+the pump's DC sweeps of the blocks testbench at mid band and VR at 0.43 V, at −40, 25 and 125 °C, and
+the worst match over the window in either gear. That testbench takes seconds where the blocks
+testbench took 20 to 30 CPU minutes a corner, which the fault ran again at every corner. In a copy of
+the working tree with the patch applied and its netlists rebuilt, ``signoff sim signoff/wavrix.toml
+pump --corner tt_0v70_25c`` gave a match of 183.9 % and a gear of 1.000, against 1.89 % and 23.4
+without the patch.

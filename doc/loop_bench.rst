@@ -14,9 +14,10 @@ Measurements
 
 Each run repeats the blocks testbench's runs at one temperature (see the blocks testbench document):
 the bias and pump DC sweeps, the window comparator's taps, the ring at the code nearest 16·fref at VMID
-and at VMID ± 20 mV (Kv), the select window, the ring with REF running (the path delay from the
-reference source to B), the free ring with the counter running, and two single replacements at ±10 ps
-(β and o). The free ring's frequency at the held VCTRL then moves the preset onto 16·fref, because the
+and at VMID ± 20 mV (Kv), the first select window (the blocks testbench checks the divider's PLL-mode
+window), the free ring, and two single replacements at ±10 ps (β and o). The replacements are aimed
+with a source-to-B delay of 45 ps (37 to 49 ps over the corners) and read the real one, which the
+reference periods then take; the ring run with REF running is left to the blocks testbench. The free ring's frequency at the held VCTRL then moves the preset onto 16·fref, because the
 held ring runs put it 0.08 % fast at tt and 300 MHz, which the pump takes tens of periods to mend.
 
 Fitted settle
@@ -29,7 +30,10 @@ and the window comparator. The fitted ring takes the measured frequency at the c
 band step per code and β. A resistor stands for the ring on VR, with the ring's VR over its bias current
 at the preset. The divider's DIV is the counted natural edge, and it reaches the PFD through a
 transistor hold gate, the twin of the one on the PFD's reference input, so the two detector inputs are
-matched as in the top.
+matched as in the top. Every net that the deck shares with the top carries the top's wire load, read
+from ``spice/mdll.spice``. Without them DIV reached the PFD's down flop 7 ps ahead of REFD's matched
+edge, and the PLL-mode error climbed to 33 to 51 ps (design note: PLL-mode error climbing in the
+fitted settle).
 
 The run starts in PLL mode at the band code and at the fitted ring's own lock point, with the counted
 natural edge aimed 30 ps after the source's first falling edge, which reaches REF through the kit
@@ -37,7 +41,7 @@ drivers and the inverting reference buffer about 26 ps later, so the error at th
 5 ps at tt. A phase step in PLL mode leaves a tail that
 the filter's zero (R1·C1 = 468 ns) takes well over a hundred periods to remove: at tt and 300 MHz an
 error aimed at 100 ps was still 23 ps after 60 periods, so INWIN had not held before the switch. The bench raises REPL_EN on the falling
-REF edge after 32 periods, then runs 56 periods in MDLL mode. With the pump's currents matched across
+REF edge after 32 periods, then runs 40 periods in MDLL mode. With the pump's currents matched across
 the window, the PLL-mode error starts within a few ps of its static value, so 32 periods hold the 16
 that INWIN is read over; with the earlier pump the error climbed from 4 to 24 ps over 64 periods at tt. The settle holds lock when INWIN was high
 late in each of the 16 periods before the switch, and each of the last 16 periods has 16 ring cycles
@@ -46,13 +50,15 @@ with the error at the mux inside ±10 ps.
 The run prints the error at the switch twice: at the mux (``fitted_switch_error_ps``, the natural edge at
 A against REF) and at the detector (``fitted_switch_detector_error_ps``, DIV against REFD behind its twin
 hold gate). The MDLL-mode slow pole z (``fitted_slow_pole``) is fitted to the mux errors from the 20th
-MDLL-mode period on, as e(k) = e∞ + A·z^k by least squares over z, because by then the fast pole has died
-away. The behavioural ring's edges are clean, while the detector's wander by about 0.3 ps from period to
-period at the 3 ps step, so the settled detector error (``fitted_settled_detector_error_ps``) is the
+MDLL-mode period on, as e(k) = e∞ + A·z^k by least squares over z, after the switch's own step. From the
+20th period on, where the tail at tt had settled to within its 0.05 ps noise, the fit gave 0.87 to
+0.98 in three runs of the same deck. The behavioural ring's edges are clean, while the detector's wander by about 0.3 ps from period to
+period, so the settled detector error (``fitted_settled_detector_error_ps``) is the
 mux's e∞ less the mean difference of the two over the last 16 periods. That is where the PFD and pump's
-net charge is zero in MDLL mode. The largest time step is 3 ps, with a 1 TΩ shunt on every
-node. A run that stops with a time step too small is run again at 1.5 ps, trapezoidal and then Gear,
-and last with Gear at 1 ps. Such stops came at random at tt, and at ff and −40 °C within the first
+net charge is zero in MDLL mode. The largest time step is 6 ps, which at tt and 250 MHz moved the
+errors by 0.15 ps against 3 ps at 0.6 of the CPU time, with a 1 TΩ shunt on every node. A run that
+stops with a time step too small is run again at 3 ps, at 1.5 ps, trapezoidal and then Gear, and last
+with Gear at 1 ps. Such stops came at random at tt, and at ff and −40 °C within the first
 16 ns, just after a REF edge, with steps of 2 and 3 ps, trapezoidal or Gear, each with a step of about
 4e-24 s. In scratch runs of the fitted deck at ff and 300 MHz, on the working tree and not recorded,
 neither a capacitor on IREF, softer input thresholds in the behavioural ring and counter, nor a slower
@@ -85,8 +91,9 @@ skew of the replacement runs taken off, and VCTRL starts where the free ring run
 replacement takes back each period, β·(e − o) with this run's β and o. The bench holds VCTRL through a 10 Ω switch until a
 quarter period before the first reference edge, because the detector's state from ``uic`` gives the
 pump a pulse before the first comparison, which moved VCTRL 3 mV at tt before the first window. The
-fitted settle holds its VCTRL in the same way, where the same pulse moved VCTRL 2 mV at tt and
-300 MHz and the PLL-mode error then climbed 1.5 ps a period.
+fitted settle holds its VCTRL until a quarter period after the first comparison, which clears that
+state: with the wire loads on REF, the uic start set UP at once, and a hold released before the first
+comparison let a 1 ns UP pulse move VCTRL 27 mV.
 
 Ten reference periods follow. From the sixth reference edge on, REF is 10 ps later. The figures are:
 

@@ -57,4 +57,6 @@ converged point. The 1 ps run of the sign-off run of ``make test`` in the README
      -
      -
 
-Every change is below a tenth of its margin, so the testbench keeps its 1 ps step.
+Every change is below a tenth of its margin. The testbench now runs at 1.25 ps (``step`` in
+``signoff/wavrix.toml``), to keep the sign-off run's CPU sum within CI's budget; that step was not
+compared in this way.

@@ -15,7 +15,17 @@ near 45 ps against the PLL-mode pump's 6 µA. Removing the window comparator fro
 change the fall, and releasing the hold a quarter period after the first comparison instead of before
 it did not either (scratch runs of the sign-off run's fitted deck, tt, 250 MHz, 30 to 140 ns).
 
-The cause is not isolated. The differences between the charge testbench and the loop are VCTRL
-floating on the filter instead of held by a source, and DIV's pulse of about half a ring period
-instead of the testbench's half reference period. The next runs are the charge testbench with DIV's
-own pulse width, and the fitted deck with UP, DN and the pump's replica and dump nodes saved.
+The cause was the fitted deck itself. Scratch runs of the sign-off run's fitted deck at tt and
+250 MHz, with a 0 V source in series with each block on VCTRL, showed the pump delivering -0.35 fC a
+period at a detector error of 0.8 ps, which the charge testbench gives at -20 ps. DN rose 6.4 ps
+before UP while DIV crossed mid-rail 0.8 ps after REFD: the deck carried none of the top's wire loads,
+so DIV, without the 2 fF that REFD has inside the PFD, reached the down flop with a faster edge. A DIV
+pulse of 125 ps instead of 2 ns in the charge testbench left its charges unchanged, and the window
+comparator's kickback, -0.07 fC a period and decaying, is a small real part.
+
+Fix: the fitted deck takes the top's wire load on every net it shares with the top, read from
+``spice/mdll.spice``, and holds VCTRL until a quarter period after the first comparison, since with
+the loads on REF the ``uic`` start set UP at once. A scratch run of the sign-off run's fitted
+parameters on the mended deck at tt and 250 MHz held INWIN before the switch, with -1.93 ps at the mux
+and 1.43 ps at the detector at the switch. The loop testbench's figures with the fix are in the Loop
+testbench document.
