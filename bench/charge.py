@@ -28,7 +28,9 @@ FAILURES = deck.OPERATING_POINT_FAILURES
 # -40 C, and at tt with VCTRL at the window's low end), so a run whose start fails is repeated with the
 # next options. Node sets from the bias and pump alone are used throughout. The 10 Gohm shunt draws
 # 0.05 nA at VCTRL.
-SOLVERS = ("klu", "klu rshunt=1e10", "rshunt=1e10")
+# The last attempt also takes a 1.5 ps step: at tt and 312.5 MHz every setting at 2 ps stopped at the
+# REF edge that FB follows by 5 ps, where the two sources' corners lie 5 ps apart.
+SOLVERS = (("klu", STEP), ("klu rshunt=1e10", STEP), ("rshunt=1e10", STEP), ("klu", 1.5e-12))
 START_FAILURE = "initial timepoint"
 # a run that stops with a time step too small is repeated in the same way
 RETRIED = (START_FAILURE, "Timestep too small")
@@ -151,11 +153,11 @@ def charge_curve(env, code, ring, control, gear, label, simulators):
     body, references, stop = testbench(env, code, ring, control, gear)
     body += "\n.nodeset " + start_point(env, code, ring, control, gear, name + "_start", simulators)
     vectors = f"i({HOLD})"
-    for attempt, options in enumerate(SOLVERS):
+    for attempt, (options, step) in enumerate(SOLVERS):
         run = f"{name}_{attempt}"
         control_text = f"""save {vectors}
 option {options}
-tran 0.5p {stop:.6e} 0 {STEP:.3e}
+tran 0.5p {stop:.6e} 0 {step:.3e}
 set wr_singlescale
 set wr_vecnames
 set numdgt=15

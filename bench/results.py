@@ -87,6 +87,9 @@ LOOP = [
     ("cpu_minutes", "CPU time of the testbench", "min"),
 ]
 STEP_REFERENCE = 250e6
+PUMP = [
+    ("match_pct", "pump up against down current, worst over the window, both gears, −40 to 125 °C", "%"),
+]
 LOOP_RUNS = [(corner, fref) for corner in CORNERS for fref in (250e6, 300e6)] + [(CORNERS[0], 312.5e6)]
 
 
@@ -121,6 +124,12 @@ def main():
             if name not in blocks and name not in OPTIONAL:
                 sys.exit(f"results: the blocks run at {corner} printed no {name}")
             rows.append(f"| {text} | {blocks.get(name, 'not measured')} | {unit} | blocks, {corner} |")
+    for corner in CORNERS:
+        pump = printed(find("pump", corner) / "command.log")
+        for name, text, unit in PUMP:
+            if name not in pump:
+                sys.exit(f"results: the pump run at {corner} printed no {name}")
+            rows.append(f"| {text} | {pump[name]} | {unit} | pump, {corner} |")
     for corner, fref in LOOP_RUNS:
         loop = printed(find("loop", corner, fref) / "command.log")
         for name, text, unit in LOOP:

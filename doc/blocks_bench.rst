@@ -607,7 +607,7 @@ REPL_ENB, so that the 135-fin gear sink is on in PLL mode and off in MDLL mode. 
 expects the project's ``pump_match`` row to fail, which the pump testbench (``bench/pump.py``) reads:
 the pump's DC sweeps of the blocks testbench at mid band and VR at 0.43 V, at −40, 25 and 125 °C, and
 the worst match over the window in either gear. That testbench takes seconds where the blocks
-testbench took 20 to 30 CPU minutes a corner, which the fault ran again at every corner. In a copy of
-the working tree with the patch applied and its netlists rebuilt, ``signoff sim signoff/wavrix.toml
-pump --corner tt_0v70_25c`` gave a match of 183.9 % and a gear of 1.000, against 1.89 % and 23.4
-without the patch.
+testbench took 20 to 30 CPU minutes a corner, which the fault ran again at every corner. In a clone of
+de8216f with the patch applied and its netlists rebuilt, ``signoff sim signoff/wavrix.toml pump
+--corner tt_0v70_25c`` gave a match of 183.94 % and a gear of 1.000, against 1.89 % and 23.4 without
+the patch.

@@ -280,7 +280,11 @@ run that covers it. Where that test belongs to a later step, the step is named a
        the dump node held at VCTRL, so that up and down match across the window in both gears.
      - ``blocks`` prints INWIN's half-width at each temperature (9.5 to 12.5 ps at the three corners), the
        pump's worst match over the window in each gear (at most 2.4 %), the VCTRL the band pick leaves
-       and the charge testbench's zeros (2.4 to 3.2 ps in PLL mode at VMID); lock at ff in ``loop``
+       and the charge testbench's zeros (2.4 to 3.2 ps in PLL mode at VMID); the project's row
+       pump_match in ``pump`` (at most 5 % over the window, both gears, three temperatures), which the
+       planted gear-switch fault fails; INWIN before the switch and lock at every corner in ``loop``,
+       whose fitted deck now carries the top's wire loads (design note: PLL-mode error climbing in the
+       fitted settle)
    * - DR-29
      - A PLL-mode time-out with VCTRL away from the rails returns to precharge and clears the attempt
        count, and SWITCH has no time-out. On the logic testbench with the ff parameter set and INWIN at

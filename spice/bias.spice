@@ -13,8 +13,6 @@ C2 VR VSS {200f*cspread}
 C3 VBP VDD {400f*cspread}
 C4 IBN VSS {100f*cspread}
 C5 IBP VDD {100f*cspread}
-* filters the reference input, and carries it through uic starts at ff and -40 C, which stalled on IREF
-C7 IREF VSS {20f*cspread}
 
 * wire loads
 C6 VBP VSS {0.5f*wire}
