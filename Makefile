@@ -3,7 +3,7 @@ CORNER := tt_0v70_25c
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test measure-test signoff settle loop cell blocks ccro-mc vcwin-mc views charge step-check behavioural tuning plots results cosim-smoke crossings clean
+.PHONY: all netlists test measure-test signoff settle loop cell blocks pump ccro-mc vcwin-mc views charge step-check behavioural tuning plots results cosim-smoke crossings clean
 
 all: netlists
 
@@ -48,6 +48,9 @@ views: netlists
 
 blocks: netlists
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+pump: netlists
+	signoff sim $(CONFIG) pump --corner $(CORNER)
 
 # the detector and pump's charge zeros at every corner, recorded once in doc/
 charge: netlists

@@ -139,8 +139,7 @@ Results
 -------
 
 The sign-off run's figures are in the README's results table. The table below is from the clean-clone
-sign-off run of 79f6544, with the one-gate select window, the lock window on the REF rail and the
-replica-trimmed pump. All are schematic figures. At ff the run at 250 MHz stopped in a ring run at
+sign-off run of dd25c80. All are schematic figures. At ff the run at 250 MHz stopped in a ring run at
 −40 °C (pending: loop_ff_start).
 
 .. list-table::
@@ -152,71 +151,89 @@ replica-trimmed pump. All are schematic figures. At ff the run at 250 MHz stoppe
      - tt, 312.5 MHz
      - ss, 250 MHz
      - ss, 300 MHz
+     - ff, 300 MHz
    * - ``fitted_switch_detector_error_ps``
-     - 47.34
-     - 38.76
-     - 38.31
-     - 32.78
-     - 23.71
+     - 0.964
+     - −1.131
+     - −0.283
+     - 2.111
+     - 2.036
+     - 0.138
    * - ``fitted_lock_held`` (INWIN held before the switch)
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
    * - ``cycles_lock_held``
      - 1
      - 1
      - 1
      - 1
      - 0
+     - 1
+   * - ``initial_error_ps``
+     - −3.989
+     - −7.273
+     - −8.020
+     - −5.442
+     - −11.308
+     - −0.876
    * - ``window_lead_ps`` at the corner's temperature
-     - 64.47
-     - 49.05
-     - 45.99
-     - 54.55
-     - 39.80
+     - 64.52
+     - 49.15
+     - 46.12
+     - 54.58
+     - 39.82
+     - 56.61
    * - ``charge_zero_mux_ps``
-     - 1.744
-     - 1.218
-     - not measured (the curve stopped)
-     - 0.253
-     - −0.582
+     - −0.043
+     - −0.173
+     - −0.193
+     - 0.266
+     - −0.595
+     - 1.348
    * - ``offset_ps``
      - not settled
      - not settled
      - not settled
      - not settled
      - not settled
+     - not settled
    * - ``spur_dbc``
-     - −41.87
-     - −36.72
-     - −38.63
-     - −35.69
-     - −32.96
+     - −42.73
+     - −37.18
+     - −36.28
+     - −36.17
+     - −33.00
+     - −43.33
    * - ``power_mw``
      - 0.4262
-     - 0.4622
-     - 0.4717
-     - 0.3952
-     - 0.4287
+     - 0.4631
+     - 0.4718
+     - 0.3953
+     - 0.4288
+     - 0.5116
    * - ``model_step_err_pct``
-     - 9.61
-     - 
-     - 
-     - 20.93
-     - 
+     - 13.25
+     -
+     -
+     - 15.08
+     -
+     -
    * - β, o (ps)
-     - 0.187, 1.60
-     - 0.208, 5.82
-     - 0.214, 6.36
-     - 0.231, 5.90
-     - 0.271, 7.70
+     − 0.182, 1.33
+     − 0.190, 6.13
+     − 0.192, 6.83
+     − 0.268, 4.17
+     − 0.301, 6.55
+     − 0.150, 0.94
 
-The fitted settle's PLL-mode error climbs about 1.5 ps a period from its start at every corner, so
-INWIN never holds before the switch (design note: PLL-mode error climbing in the fitted settle), and
-the transistor periods start away from the array's lock pattern, so no offset is read as settled
-(design note: Offset not settled in the transistor periods).
+The fitted settle holds INWIN before the switch and lock wherever it ran. The transistor periods start
+1 to 11 ps from their settled error and move 0.09 to 0.96 ps a period when read, so no offset is read as
+settled (design note: Offset not settled in the transistor periods), and at ss and 300 MHz the first
+error, −11.3 ps, lies outside the lock limit.
 
 The transistor periods below are from ``make loop`` on commit 50894e4, with the earlier select window,
 detector and pump.
