@@ -1017,7 +1017,12 @@ def loop(env):
     seeded = (code, locked[1] + (seeded_frequency - bench.target) / typical["kv"], ring)
     pole = settled.get("fitted_slow_pole")
     delay = float(numpy.mean([r["delay"] for r in replacements]))
-    cycles = bench.cycles(corner, seeded, locked_window, delay, True, zero - skew, pole)
+
+    # the window run's natural edge moved to the seeded VCTRL, where the ring runs off 16 fref from the
+    # start; aimed at the locked run's edge, the first error was -0.9 to -11.3 ps (sign-off run of dd25c80)
+    running = locked_window["frequency"] + seeded_frequency - bench.target
+    aim = {**locked_window, "natural": locked_window["natural"] * locked_window["frequency"] / running}
+    cycles = bench.cycles(corner, seeded, aim, delay, True, zero - skew, pole)
 
     errors = cycles["errors"]
     figures = {f"{name}": f"{value:.4f}" if name == "fitted_slow_pole" else f"{value:.3f}" if isinstance(value, float) else f"{value}"
