@@ -202,9 +202,8 @@ Results
 The results table is in the README, generated from the sign-off run. Each figure there names its
 testbench and corner; all are from the schematic, and the loop and ramp rows are the real-number
 model's on the blocks testbench's measurements. The loop testbench's rows give lock, offset, spur, power
-and the model's step error at each corner and reference. In the sign-off run of dd25c80 it holds lock
-at tt at every reference, at ss at 250 MHz and at ff at 300 MHz; at ss and 300 MHz the transistor
-periods' first error lies outside the lock limit, and at ff and 250 MHz the testbench stops in a ring
-run at −40 °C (Loop testbench). ``ccro_tuning.png`` shows the ring frequency against VCTRL
+and the model's step error at each corner and reference. In the sign-off run of 00e2167 it holds lock
+at tt at every reference, at ss at 250 and 300 MHz and at ff at 300 MHz; at ff and 250 MHz the
+testbench stops in a ring run at −40 °C, and no offset is yet read as settled (Loop testbench). ``ccro_tuning.png`` shows the ring frequency against VCTRL
 for five band codes (``make tuning``). ``settle.png`` shows VCTRL and e(k) of the sign-off run's settle
 testbench.

@@ -80,8 +80,11 @@ filter held at the preset, as the settle testbench does. The logic's outputs are
 step, so the bench holds the band, CP_EN, VC_PRE and REPL_EN at the preset through 1 kΩ switches for the
 first 150 ps, and holds DIV_EN low against the logic until 6 ns, so that the ring and VR settle before
 the counter starts. Started at once, the ring lost 19 ps over the first reference period at tt. A window
-run with the same logic and start, VCTRL held, gives the natural edge at A in the first window, and the
-first reference edge reaches B with it.
+run with the same logic and start, VCTRL held at the locked preset, gives the natural edge at A in the
+first window. The periods start at the seeded VCTRL instead (below), where the ring runs off 16·fref
+from the start, so that edge is moved by the ratio of the two frequencies before the first reference
+edge is aimed at it. Aimed at the window run's own edge, the first error read −0.9 to −11.3 ps, and
+−11.3 ps at ss and 300 MHz lay outside the lock limit (sign-off run of dd25c80).
 
 The periods start where MDLL mode settles. Beside the fitted settle, the run takes the charge
 testbench's curve (the blocks testbench document, Charge testbench) in MDLL mode at the preset, and its
@@ -139,7 +142,7 @@ Results
 -------
 
 The sign-off run's figures are in the README's results table. The table below is from the clean-clone
-sign-off run of dd25c80. All are schematic figures. At ff the run at 250 MHz stopped in a ring run at
+sign-off run of 00e2167. All are schematic figures. At ff the run at 250 MHz stopped in a ring run at
 −40 °C (pending: loop_ff_start).
 
 .. list-table::
@@ -171,15 +174,15 @@ sign-off run of dd25c80. All are schematic figures. At ff the run at 250 MHz sto
      - 1
      - 1
      - 1
-     - 0
+     - 1
      - 1
    * - ``initial_error_ps``
-     - −3.989
-     - −7.273
-     - −8.020
-     - −5.442
-     - −11.308
-     - −0.876
+     - −2.488
+     - −2.981
+     - −3.196
+     - −1.451
+     - −4.059
+     - 0.167
    * - ``window_lead_ps`` at the corner's temperature
      - 64.52
      - 49.15
@@ -202,24 +205,24 @@ sign-off run of dd25c80. All are schematic figures. At ff the run at 250 MHz sto
      - not settled
      - not settled
    * - ``spur_dbc``
-     - −42.73
-     - −37.18
-     - −36.28
-     - −36.17
-     - −33.00
-     - −43.33
+     - −42.75
+     - −37.97
+     - −37.33
+     - −36.65
+     - −34.23
+     - −42.72
    * - ``power_mw``
-     - 0.4262
-     - 0.4631
+     - 0.4263
+     - 0.4624
      - 0.4718
-     - 0.3953
-     - 0.4288
-     - 0.5116
+     - 0.3954
+     - 0.4290
+     - 0.5117
    * - ``model_step_err_pct``
-     - 13.25
+     - 10.32
      -
      -
-     - 15.08
+     - 8.07
      -
      -
    * - β, o (ps)
@@ -230,10 +233,9 @@ sign-off run of dd25c80. All are schematic figures. At ff the run at 250 MHz sto
      − 0.301, 6.55
      − 0.150, 0.94
 
-The fitted settle holds INWIN before the switch and lock wherever it ran. The transistor periods start
-1 to 11 ps from their settled error and move 0.09 to 0.96 ps a period when read, so no offset is read as
-settled (design note: Offset not settled in the transistor periods), and at ss and 300 MHz the first
-error, −11.3 ps, lies outside the lock limit.
+The fitted settle and the transistor periods hold lock wherever they ran. The periods start 0.2 to
+4.1 ps from their settled error and still move 0.03 to 0.56 ps a period when read, so no offset is read
+as settled (design note: Offset not settled in the transistor periods).
 
 The transistor periods below are from ``make loop`` on commit 50894e4, with the earlier select window,
 detector and pump.

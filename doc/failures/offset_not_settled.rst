@@ -22,3 +22,12 @@ The fix is a start that holds the array's lock pattern as well: the periods can 
 nodes' states at a reference edge of an earlier transistor run in lock, or run enough periods in
 lock before the step for the fast pole to die away (0.86 a period takes about 20 periods to fall
 below the 0.3 ps that the acceptance allows). Until then lock_offset stays open as not settled.
+
+In the clean-clone sign-off run of dd25c80 the periods started 0.9 to 11.3 ps from their settled
+error, because their first reference edge was aimed at the natural edge of a window run at the locked
+VCTRL while the periods start at the seeded one, where the ring runs faster or slower by β·(e − o) a
+period. Moving that edge by the ratio of the two frequencies brought the first error at ss to −1.45 ps
+at 250 MHz and −4.06 ps at 300 MHz (from −5.44 and −11.31 ps), in ``signoff sim signoff/wavrix.toml
+loop --corner ss_0v665_125c`` on the working tree that became 00e2167. The periods still moved 0.31
+and 0.18 ps a period when read, so the offset stays not settled; the array's own pattern remains the
+part of the start that is missing.
