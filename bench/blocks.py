@@ -696,10 +696,7 @@ def main():
             figures.update({key: f"{value:g}" for key, value in loop_figures(env["folder"], path).items()})
     except (deck.BenchError, cosim.CosimError, ValueError) as error:
         deck.fail(bench, str(error))
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime - usage.ru_utime - usage.ru_stime) / 60:.2f}")
+    deck.print_figures(figures, usage)
 
 
 def run(env):
@@ -963,7 +960,7 @@ def loop(env):
     point = bench.operating_point(corner, typical)
     # the blocks bench checks the divider's PLL-mode window, so the window run here stops after the first
     with ThreadPoolExecutor(2) as pool:
-        window_job = pool.submit(bench.window, corner, point, "window", False, False)
+        window_job = pool.submit(bench.window, corner, point, divider=False)
         free_job = pool.submit(bench.free, corner, point)
         window, free = window_job.result(), free_job.result()
 

@@ -228,11 +228,7 @@ def main():
         offsets = static_offsets(corner, code, ring, window)
     except (deck.BenchError, ValueError) as error:
         deck.fail("charge", str(error))
-    print(f"band_code = {code}")
-    for name, value in figures(offsets).items():
-        print(f"{name} = {value}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime - usage.ru_utime - usage.ru_stime) / 60:.2f}")
+    deck.print_figures({"band_code": code, **figures(offsets)}, usage)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -70,6 +71,14 @@ class BenchError(Exception):
 def fail(bench, message):
     print(f"{bench}: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+def print_figures(figures, usage):
+    """Each figure as name = value, then the CPU minutes of the simulators started since usage was taken."""
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime - usage.ru_utime - usage.ru_stime) / 60:.2f}")
 
 
 def environment():

@@ -43,10 +43,7 @@ def main():
             worst = max(worst, pump[gear]["match"])
         figures[f"gear_{tag}"] = f"{pump[1]['current'] / pump[0]['current']:.3f}"
     figures["match_pct"] = f"{worst * 100:.2f}"
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime - usage.ru_utime - usage.ru_stime) / 60:.2f}")
+    deck.print_figures(figures, usage)
 
 
 if __name__ == "__main__":

@@ -106,30 +106,28 @@ def find(bench, corner, fref=None):
     return found[0]
 
 
+def corner_rows(bench, log, figures, optional=frozenset(), shown=str):
+    """A row for each figure at each corner; a figure not printed stops the table unless it is optional."""
+    rows = []
+    for corner in CORNERS:
+        values = printed(find(bench, corner) / log)
+        for name, text, unit in figures:
+            if name not in values and name not in optional:
+                sys.exit(f"results: the {bench} run at {corner} printed no {name}")
+            value = shown(values[name]) if name in values else "not measured"
+            rows.append(f"| {text} | {value} | {unit} | {bench}, {corner} |")
+    return rows
+
+
 def main():
     rows = ["| figure | value | unit | testbench, corner |", "|---|---|---|---|"]
     settle = printed(find("settle", CORNERS[0]) / "command.log")
     for name, text, unit in SETTLE:
         value = settle.get(name, "not measured (see the run's log)")
         rows.append(f"| {text} | {value} | {unit} | settle, tt 0.70 V 25 °C, 250 MHz |")
-    for corner in CORNERS:
-        cell = printed(find("cell", corner) / "run.log")
-        for name, text, unit in CELL:
-            if name not in cell:
-                sys.exit(f"results: the cell run at {corner} printed no {name}")
-            rows.append(f"| {text} | {float(cell[name]):.3g} | {unit} | cell, {corner} |")
-    for corner in CORNERS:
-        blocks = printed(find("blocks", corner) / "command.log")
-        for name, text, unit in BLOCKS:
-            if name not in blocks and name not in OPTIONAL:
-                sys.exit(f"results: the blocks run at {corner} printed no {name}")
-            rows.append(f"| {text} | {blocks.get(name, 'not measured')} | {unit} | blocks, {corner} |")
-    for corner in CORNERS:
-        pump = printed(find("pump", corner) / "command.log")
-        for name, text, unit in PUMP:
-            if name not in pump:
-                sys.exit(f"results: the pump run at {corner} printed no {name}")
-            rows.append(f"| {text} | {pump[name]} | {unit} | pump, {corner} |")
+    rows += corner_rows("cell", "run.log", CELL, shown=lambda value: f"{float(value):.3g}")
+    rows += corner_rows("blocks", "command.log", BLOCKS, OPTIONAL)
+    rows += corner_rows("pump", "command.log", PUMP)
     for corner, fref in LOOP_RUNS:
         loop = printed(find("loop", corner, fref) / "command.log")
         for name, text, unit in LOOP:

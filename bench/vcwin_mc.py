@@ -389,10 +389,7 @@ def main():
         "dr9_margin_mv": f"{slack * 1e3:.2f}",
         "dr9_margin_at_code_mv": f"{margin(nominal_width, span, width_sigma, here) * 1e3:.2f}",
     })
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime - usage.ru_utime - usage.ru_stime) / 60:.2f}")
+    deck.print_figures(figures, usage)
 
 
 if __name__ == "__main__":
