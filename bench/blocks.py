@@ -33,14 +33,17 @@ SIMULATORS = threading.Semaphore(3)
 # ring runs start from an operating point with the ring nodes and VR held, so they settle within a few cycles
 FIRST_RUN = 8e-9
 PREROLL = 8e-9
+# the last start takes at most this step: at ff and -40 C a uic ring run stopped at IREF 0.37 ns in at
+# 4.2 ps, trapezoidal and Gear both, and ran through at 1 ps
+FINE_STEP = 1e-12
 RING_CYCLES = 14
 RING_RUN = 3e-9
 SETTLED = 1e-3
 # Slow rings keep the step of a 4.8 GHz ring, because at 9 ps the kit models stalled the time step at code 0.
 FREQUENCY_STEPS = 50
-# 150 steps a cycle keep a timing run's edges within the ps that its margins need at three quarters of the
-# CPU time of 200
-TIMING_STEPS = 150
+# 125 steps a cycle moved the loop testbench's figures at tt and 250 MHz by at most 0.08 ps and 0.16 dB
+# against 150 (Loop testbench, Time steps)
+TIMING_STEPS = 125
 KV_STEP = 0.02
 VR_EXPONENT = 0.3
 
@@ -203,18 +206,19 @@ class Bench:
         with the logic takes uic in the same way, without the preroll, which the logic's own release of
         the counter covers.
         """
-        starts = [("klu gminsteps=0", 0.0, False), ("klu", 0.0, False), ("klu", PREROLL, True), ("klu method=gear", PREROLL, True)]
+        starts = [("klu gminsteps=0", 0.0, False, step), ("klu", 0.0, False, step), ("klu", PREROLL, True, step),
+                  ("klu method=gear", PREROLL, True, step), ("klu method=gear", PREROLL, True, min(step, FINE_STEP))]
         gear = deck.geared_from_start(controls)
         # the operating point is remembered by point, since one that fails at one band code took every run
         # at that temperature onto the preroll, which doubles a timing run
         point = (env["temperature"], code, round(control, 5))
         if logic:
-            starts = [("klu", 0.0, True)]
+            starts = [("klu", 0.0, True, step)]
         elif point in self.without_point:
-            starts = starts[-2:]
+            starts = starts[-3:]
         elif env["temperature"] in self.failed_temperatures:
-            starts = starts[:1] + starts[-2:]
-        for attempt, (options, offset, uic) in enumerate(starts):
+            starts = starts[:1] + starts[-3:]
+        for attempt, (options, offset, uic, largest) in enumerate(starts):
             body = deck.top(env, code, self.reference(references, offset), shifted({"cp_en": [(0, 1)], **controls}, offset), logic)
             if free:
                 body += f"\n.ic {deck.filter_start(control)} {deck.ring_start(ring)} {self.start(env, code, control, ring, gear)}"
@@ -222,7 +226,7 @@ class Bench:
                     body += "\n" + deck.control_hold(CONTROL, control, references[0] + offset - 0.25 / self.fref, self.vdd)
             else:
                 body += f"\nvhold {CONTROL} 0 {control:.5f}\n.ic {deck.ring_start(ring)} {self.start(env, code, control, ring, gear)}"
-            text = deck.deck(env, body, deck.transient(stop + offset, step, " ".join(saves), name, uic=uic, options=options), title)
+            text = deck.deck(env, body, deck.transient(stop + offset, largest, " ".join(saves), name, uic=uic, options=options), title)
             try:
                 self.simulate(env, text, name, deck.HELD_FAILURES + (cosim.FAILURES if logic else ()))
                 break
@@ -452,7 +456,10 @@ class Bench:
         reference_edges = [measure.crossings(free["data"]["time"], free["data"][f"v(xmdll.n{k})"], level, "rise") for k in range(15)]
         shifted_edges = [measure.crossings(time, data[f"v(xmdll.n{k})"], level, "rise") for k in range(15)]
         shift, spread = measure.common_shift(reference_edges, shifted_edges, after)
-        pulses = numpy.concatenate([measure.pulse_widths(time, data[f"v({net})"], vdd / 2) for net in (PUMP_UP, PUMP_DOWN)])
+        # the preroll's pulses left out: a divider edge from a uic start can hold DN until the first reference
+        started = time >= 0
+        pulses = numpy.concatenate([measure.pulse_widths(time[started], data[f"v({net})"][started], vdd / 2)
+                                    for net in (PUMP_UP, PUMP_DOWN)])
         source = measure.crossings(time, data[f"v({REFERENCE_SOURCE})"], vdd / 2, "rise")
         return {"error": feedback - detector, "mux_error": natural - replacing, "shift": shift, "spread": spread,
                 "delay": measure.path_delay(source, [replacing]),
@@ -859,6 +866,12 @@ def settled_reading(values, pole):
     return settled
 
 
+def free_frequency(free):
+    """The free ring's frequency over its last FREE_CYCLES cycles."""
+    edges = measure.crossings(free["data"]["time"], free["data"]["v(xmdll.n0)"], free["level"], "rise")
+    return measure.frequency(edges, edges[-FREE_CYCLES - 1], FREE_CYCLES)
+
+
 def reference_label(fref):
     """The ring's frequency at 16 * fref in GHz, as in 4g8."""
     return f"{CYCLES * fref / 1e9:.1f}".replace(".", "g")
@@ -967,9 +980,7 @@ def loop(env):
     # the preset moved onto 16 fref as the ring ran with the counter's loads, since the held runs at
     # VMID +-20 mV put it 0.08 % fast at tt and 300 MHz and the pump takes tens of periods to mend that
     code, control, ring = point
-    edges = measure.crossings(free["data"]["time"], free["data"]["v(xmdll.n0)"], free["level"], "rise")
-    running = measure.frequency(edges, edges[-FREE_CYCLES - 1], FREE_CYCLES)
-    locked = (code, control + (bench.target - running) / typical["kv"], ring)
+    locked = (code, control + (bench.target - free_frequency(free)) / typical["kv"], ring)
     # the logic joins the locked runs in LOCKED on this band, the IP taking its top eight bits
     cosim.build(env["folder"], code << (deck.LOGIC_BAND_BITS - deck.BAND_BITS))
     with ThreadPoolExecutor(len(BETA_ERRORS) + 2) as pool:
@@ -1039,6 +1050,7 @@ def loop(env):
         "initial_error_ps": f"{errors[0] * 1e12:.3f}",
         "steady_error_ps": f"{numpy.mean(errors[STEP_EDGE - 2:STEP_EDGE]) * 1e12:.3f}",
         "vctrl_preset_v": f"{locked[1]:.4f}",
+        "vctrl_seeded_v": f"{seeded[1]:.5f}",
         "vctrl_v": f"{cycles['control']:.4f}",
     })
     # the transistor periods' own settling before the step, which their start leaves to the array
@@ -1069,16 +1081,24 @@ def loop(env):
         figures[f"cycle_error_ps_{k}"] = f"{error * 1e12:.3f}"
 
     # the model on this run's own measurements, the temperature ratios being one at the corner's temperature
-    if abs(env["fref"] - STEP_REFERENCE_HZ) < 1:
+    pulses = [r["pulse"] for r in replacements if not math.isnan(r["pulse"])]
+    if abs(env["fref"] - STEP_REFERENCE_HZ) < 1 and not pulses:
+        print("loop: model_step_err_pct not measured: no whole UP or DN pulse after the start in the replacement runs",
+              file=sys.stderr)
+    elif abs(env["fref"] - STEP_REFERENCE_HZ) < 1:
         measured = {"typical": typical, "band_step": step / 2 ** (10 - bench.bits), "beta": beta, "offset": offset,
-                    "pump": pump, "pulse": min(r["pulse"] for r in replacements), "lead": window["lead"], "lag": window["lag"],
+                    "pump": pump, "pulse": min(pulses), "lead": window["lead"], "lag": window["lag"],
                     "window_note": f"window run at {celsius:g} C",
                     "cold": 1.0, "cold_note": "one: the loop bench measures at the corner's temperature only",
                     "hot": 1.0, "hot_note": "one: the loop bench measures at the corner's temperature only"}
         path = env["folder"] / "wavrix_parameters.svh"
         path.write_text(parameters_file(model_rows(env, measured, f"loop bench, {env['corner']}", f"{celsius:g} C")))
         periods = len(errors) - STEP_EDGE
-        model = model_step(env["folder"], path, periods)
+        try:
+            model = model_step(env["folder"], path, periods)
+        except deck.BenchError as error:
+            print(f"loop: model_step_err_pct not measured: {error}", file=sys.stderr)
+            return figures
         schematic = errors[STEP_EDGE:] - numpy.mean(errors[STEP_EDGE - 2:STEP_EDGE])
         predicted = numpy.array([model[k] for k in range(periods)]) - model[-1]
         for k, value in enumerate(predicted):

@@ -138,6 +138,16 @@ step testbench (the model document, Reference step) on a parameter file written 
 from the run's own measurements, with the temperature ratios at one because the run measures at one
 temperature only.
 
+Time steps
+----------
+
+The timing runs (window, free ring, replacements and the reference periods) take at most 125 steps a
+ring cycle at 16 fref. Against 150 steps, ``signoff sim signoff/wavrix.toml loop --corner tt_0v70_25c
+--at fref=250e6`` moved the window's lead by 0.03 ps, o by 0.012 ps, the errors at the reference edges
+by at most 0.08 ps, the spur by 0.16 dB and model_step by 0.15 points (the clean-clone sign-off run of
+00e2167 against the same command on the working tree that became the commit that set 125), and
+β, the band code and Kv not at all.
+
 Results
 -------
 
@@ -226,16 +236,24 @@ sign-off run of 00e2167. All are schematic figures. At ff the run at 250 MHz sto
      -
      -
    * - β, o (ps)
-     − 0.182, 1.33
-     − 0.190, 6.13
-     − 0.192, 6.83
-     − 0.268, 4.17
-     − 0.301, 6.55
-     − 0.150, 0.94
+     - 0.182, 1.33
+     - 0.190, 6.13
+     - 0.192, 6.83
+     - 0.268, 4.17
+     - 0.301, 6.55
+     - 0.150, 0.94
 
 The fitted settle and the transistor periods hold lock wherever they ran. The periods start 0.2 to
 4.1 ps from their settled error and still move 0.03 to 0.56 ps a period when read, so no offset is read
 as settled (design note: Offset not settled in the transistor periods).
+
+At ff and 250 MHz the bench stopped in a ring run at −40 °C in that run. With the last start at a 1 ps
+step it runs through (``signoff sim signoff/wavrix.toml loop --corner ff_0v735_m40c --at fref=250e6``
+on the working tree that followed 86d44b8), but its replacement runs read β = 0.164 and o = −60.3 ps,
+because the select window lifts VR for about 3 ns and the ring runs 0.27 % fast after it (design note:
+Select window lifting the ring's rail at ff). Seeded from that o, the transistor periods ran to 24 ps
+and did not hold lock, and the model on those parameters did not lock before the step, so the run
+prints no model_step figure.
 
 The transistor periods below are from ``make loop`` on commit 50894e4, with the earlier select window,
 detector and pump.

@@ -31,3 +31,23 @@ at 250 MHz and −4.06 ps at 300 MHz (from −5.44 and −11.31 ps), in ``signof
 loop --corner ss_0v665_125c`` on the working tree that became 00e2167. The periods still moved 0.31
 and 0.18 ps a period when read, so the offset stays not settled; the array's own pattern remains the
 part of the start that is missing.
+
+A third attempt ran the free ring again at the preset, so that the seed leaned on Kv over a fraction of
+a mV rather than over the 14 mV of the move at tt and 300 MHz. The free ring there ran at
+4.79991 GHz, 2·10⁻⁵ from 16 fref, so Kv had not been the error, and VCTRL still fell by 35 µV a period
+in the periods read, against 28 µV before, with the error moving 0.067 ps a period (``signoff sim
+signoff/wavrix.toml loop --corner tt_0v70_25c --at fref=300e6`` on a scratch tree of 86d44b8 with that
+run added). The run was taken out again, since it cost a CPU minute a loop run for no change.
+
+The limit is out of reach in ten transistor periods. With the slow pole at z = 0.974 (tt, 300 MHz) an
+offset is accepted only where it moves by at most 0.3 ps·(1 − z)/z = 0.008 ps a period. VCTRL then
+has to start within about 0.15 mV of its settled value, because 1 mV moves the settled error by about
+1.9 ps there. The seed takes that value from β and o of two single replacements, and an error of
+0.1 ps in o, or of 2 % in β at o = 6 ps, already moves it by more. o carries whatever the window does
+to the ring besides the injection (design note: Select window lifting the ring's rail at ff), and the
+fast pole of the array (0.55 to 0.76 a period) still leaves 0.1 to 0.3 ps a period at ss and ff when
+the first error is 1.2 to 3.5 ps off. Running the slow mode out instead takes about 3/(1 − z) = 115
+periods at tt and 300 MHz, 53 CPU minutes a run at the 0.46 CPU minutes that a period costs, against
+CI's 180 minutes for the whole sign-off run. lock_offset therefore stays unmet, printed as not settled
+with the remaining move, until a longer run outside CI or a start from a locked array's node states is
+built.

@@ -12,3 +12,7 @@ way at ff, in the blocks testbench and in both loop runs, where it had run throu
 capacitor; a scratch run of that deck without it ran through again. The capacitor moved the stop
 rather than removing it, and was taken out. The stop is a numerical one of the ``uic`` start at −40 °C,
 where the top has no operating point; it stands in ``signoff/pending`` as loop_ff_start.
+
+A last start with Gear at a step of at most 1 ps carried that ring run through (its 4.2 ps step
+stopped 0.37 ns in, trapezoidal and Gear both), so the stop is now met by the step and not by the
+circuit (Blocks testbench, Ring runs).
