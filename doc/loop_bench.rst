@@ -145,7 +145,8 @@ The timing runs (window, free ring, replacements and the reference periods) take
 ring cycle at 16 fref. Against 150 steps, ``signoff sim signoff/wavrix.toml loop --corner tt_0v70_25c
 --at fref=250e6`` moved the window's lead by 0.03 ps, o by 0.012 ps, the errors at the reference edges
 by at most 0.08 ps, the spur by 0.16 dB and model_step by 0.15 points (the clean-clone sign-off run of
-00e2167 against the same command on the working tree that became the commit that set 125), and
+00e2167 against the same command on a tree equal to 23ff4c0 but for its handling of a missing reset
+pulse), and
 β, the band code and Kv not at all.
 
 Results
