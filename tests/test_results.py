@@ -1,0 +1,113 @@
+import hashlib
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+import results  # noqa: E402
+
+SPECS = results.limits([ROOT / path for path in results.LIMITS])
+
+
+def head():
+    return subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                          check=True).stdout.strip()
+
+
+def test_figure_with_no_row_has_no_limit():
+    assert results.judged(SPECS, "settle", "band_code", "tt_0v70_25c", 250e6, "114") == ("", "")
+
+
+def test_met_and_unmet_against_a_max():
+    assert results.judged(SPECS, "loop", "spur_dbc", "tt_0v70_25c", 250e6, "-42.75") == ("at most -35", "met")
+    assert results.judged(SPECS, "loop", "spur_dbc", "ss_0v665_125c", 300e6, "-34.23") == ("at most -35", "unmet")
+
+
+def test_figure_not_printed_is_not_measured():
+    limit, mark = results.judged(SPECS, "loop", "offset_ps", "tt_0v70_25c", 300e6, results.NOT_PRINTED)
+    assert (limit, mark) == ("at most 3", "not measured")
+
+
+def test_row_follows_its_corners_and_references():
+    assert results.judged(SPECS, "loop", "offset_ps", "tt_0v70_25c", 312.5e6, "1.0") == ("", "")
+    assert results.judged(SPECS, "loop", "power_mw", "tt_0v70_25c", 250e6, "0.4") == ("", "")
+    assert results.judged(SPECS, "loop", "power_mw", "ss_0v665_125c", 300e6, "0.4") == ("", "")
+    assert results.judged(SPECS, "loop", "power_mw", "tt_0v70_25c", 300e6, "0.4") == ("at most 12", "met")
+    assert results.judged(SPECS, "ccro_mc", "spacing_err_tq", "ss_0v665_125c", None, "1.3651") == ("at most 0.3", "unmet")
+
+
+def test_stretch_and_own_rows_are_named():
+    assert results.judged(SPECS, "loop", "lock_held", "tt_0v70_25c", 312.5e6, "1") == ("at least 1 (stretch)", "met")
+    assert results.judged(SPECS, "loop", "spacing_err_tq", "tt_0v70_25c", 250e6, "0.7") == ("at most 0.3 (stretch)", "unmet")
+    assert results.judged(SPECS, "pump", "match_pct", "ff_0v735_m40c", None, "2.36") == ("at most 5 (own row)", "met")
+
+
+def test_two_rows_on_one_figure():
+    limit, mark = results.judged(SPECS, "blocks", "jitter_ps", "tt_0v70_25c", None, "2.7")
+    assert limit == "at most 3; at most 2.5 (stretch)"
+    assert mark == "met; unmet (stretch)"
+
+
+def test_changed_input_stops_the_commit():
+    digest = hashlib.sha256((ROOT / "bench" / "cell.sp").read_bytes()).hexdigest()
+    assert results.run_commit(ROOT, {"inputs": {"bench/cell.sp": digest}}) == head()
+    with pytest.raises(SystemExit, match="bench/cell.sp"):
+        results.run_commit(ROOT, {"inputs": {"bench/cell.sp": "0" * 64}})
+
+
+def test_missing_report_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["results.py", "--run", str(tmp_path), "--readme", str(tmp_path / "README.md")])
+    with pytest.raises(SystemExit, match="report.json is missing"):
+        results.main()
+
+
+def write_run(folder, skip=()):
+    """A run folder in which every bench prints every figure of the table as 1."""
+    (folder).mkdir(parents=True, exist_ok=True)
+    (folder / "report.json").write_text(json.dumps({"verdict": "OPEN", "inputs": {}}))
+    spec = folder / "spec"
+    runs = [("settle", f"{results.CORNERS[0]}_fref_250000000.0", "command.log", results.SETTLE)]
+    runs += [("cell", corner, "run.log", results.CELL) for corner in results.CORNERS]
+    runs += [("blocks", corner, "command.log", results.BLOCKS) for corner in results.CORNERS]
+    runs += [("pump", corner, "command.log", results.PUMP) for corner in results.CORNERS]
+    runs += [("ccro_mc", "ss_0v665_125c", "command.log", results.CCRO_MC)]
+    runs += [("logic", results.CORNERS[0], "command.log", results.LOGIC)]
+    runs += [("loop", f"{corner}_fref_{fref:.1f}", "command.log", results.LOOP) for corner, fref in results.LOOP_RUNS]
+    for bench, name, log, figures in runs:
+        (spec / bench / name).mkdir(parents=True)
+        lines = [f"{figure} = 1" for figure, _, _ in figures if (bench, figure) not in skip]
+        (spec / bench / name / log).write_text("\n".join(lines) + "\n")
+
+
+def readme(folder):
+    path = folder / "README.md"
+    path.write_text(f"# Wavrix\n\n{results.BEGIN}\nold\n{results.END}\n\nafter\n")
+    return path
+
+
+def test_whole_table_names_the_commit(tmp_path, monkeypatch):
+    write_run(tmp_path / "run", skip={("loop", "offset_ps")})
+    path = readme(tmp_path)
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(sys, "argv", ["results.py", "--run", str(tmp_path / "run"), "--readme", str(path), "--commit", "HEAD"])
+    results.main()
+    text = path.read_text()
+    assert f"From the sign-off run of commit {head()} (`make test`), whose verdict was SIGNOFF OPEN." in text
+    assert "old" not in text and text.endswith("after\n")
+    assert "| lock held, fitted settle and transistor periods (1 = yes) | 1 |  | at least 1 | met | loop, tt_0v70_25c, 250 MHz |" in text
+    assert f"| {results.NOT_PRINTED} | ps | at most 3 | not measured | loop, ss_0v665_125c, 300 MHz |" in text
+
+
+def test_missing_figure_stops_the_table(tmp_path, monkeypatch):
+    write_run(tmp_path / "run", skip={("cell", "eta_err_pct")})
+    path = readme(tmp_path)
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(sys, "argv", ["results.py", "--run", str(tmp_path / "run"), "--readme", str(path), "--commit", "HEAD"])
+    with pytest.raises(SystemExit, match="printed no eta_err_pct"):
+        results.main()
+    assert "old" in path.read_text()
