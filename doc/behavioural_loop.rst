@@ -4,7 +4,8 @@ Behavioural loop
 The loop was first closed on behavioural blocks: an oscillator with f(VCTRL, band) and β = 1/3, the
 divider and select window, a PFD and a charge pump in SPICE, and the transistor filter's R, C1 and C2.
 It starts at 250 MHz from a preset VCTRL with a 10 ps phase error. The figures below are from one run of
-``make behavioural`` on this release (behavioural model, not transistors).
+``make behavioural`` on 86d44b8, as printed by ``bench/behavioural/run_loop.py`` (behavioural model, not
+transistors).
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +17,12 @@ It starts at 250 MHz from a preset VCTRL with a 10 ps phase error. The figures b
    * - settling to within 1 ps
      - 15 periods (60 ns)
    * - mean phase error over the last periods
-     - −0.08 ps
+     - −0.095 ps
    * - worst phase error over the last periods
      - 0.19 ps
    * - static offset, replaced edge against the natural one
-     - −0.48 ps
+     - −0.47 ps
    * - reference spur
-     - −62.3 dBc
+     - −62.47 dBc
    * - CPU time
      - 22 s

@@ -77,8 +77,12 @@ Results
 -------
 
 Each column is one run of ``make vcwin-mc CORNER=NAME`` (merged view) or
-``make vcwin-mc CORNER=NAME VIEW=unit`` (unit view) on commit d4ff207, on the schematic at 250 MHz.
-Every figure is a schematic figure.
+``make vcwin-mc CORNER=NAME VIEW=unit`` (unit view), on the schematic at 250 MHz. Every figure is a
+schematic figure. The runs were made on d4ff207 and 578dc82, branch commits that are not on main. The
+testbench reached main in fb33061 and its acceptance of the transient fallback in a0244ed, but what the
+two branch commits held can no longer be read, so the figures must be made again on main before they
+are cited by a commit of main. The top's circuits have also changed on main since (the select window,
+the lock window, the pump and the detector), and the band span is measured in that top.
 
 Merged view
 ~~~~~~~~~~~
@@ -285,10 +289,10 @@ Unit view
 
 The unit view at ff_0v735_m40c failed twice. On d4ff207 the window deck without mismatch stopped on
 ``source stepping failed``, although ngspice's transient fallback then found the operating point. On
-578dc82, which accepts that fallback, seed 30 stopped because the fallback failed too ("Timestep too
-small" at the tail node of the high comparator while CK is low, at −40 °C). In a trial of that one
-deck, ``.option rshunt=1e12`` let every step converge and moved its low trip by 0.3 mV. That option
-is not in the testbench, and the unit view at ff has no figures.
+578dc82, which accepts that fallback as a0244ed does on main, seed 30 stopped because the fallback
+failed too ("Timestep too small" at the tail node of the high comparator while CK is low, at −40 °C).
+In a trial of that one deck, ``.option rshunt=1e12`` let every step converge and moved its low trip by
+0.3 mV. That option is not in the testbench, and the unit view at ff has no figures.
 
 Time step
 ~~~~~~~~~
