@@ -93,7 +93,7 @@ at A and B. The reset pulse is the shorter of the UP and DN pulses in them.
 Reference path and window
 -------------------------
 
-With REPL_EN low and REF running at fref, ring 1's output edges over the reference period around the
+With REPL_EN low and REF running at fref, ring 0's output edges over the reference period around the
 second REF edge give the largest cycle stretch (longest cycle less the mean) and the peak edge wander
 (largest distance from the least-squares uniform grid).
 
@@ -581,7 +581,7 @@ The window's least lead is 39.8 ps at 4.8 GHz and 54.6 ps at 4.0 GHz, both at ss
 least opening margin 47.4 ps and its least lag 55.2 ps, both at ff, −40 °C and 4.8 GHz. SEL falls,
 returning the mux to A, 21.4 ps before A's next falling edge at ss, 125 °C and 4.8 GHz, taken as half
 a ring period after the natural edge in the window run of the ss column, and 41 to 46 ps before it at
-ff. The window runs hold REF idle, so ring 1 is stretched after each window and its next falling
+ff. The window runs hold REF idle, so ring 0 is stretched after each window and its next falling
 edge at A comes later in those runs than in lock.
 
 The pump's currents match within 2.4 % over the window in both gears at every corner and temperature

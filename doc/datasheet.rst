@@ -25,7 +25,8 @@ input, and the select signals switch no device whose source is VR.
 The ring runs on the rail VR, fed by the bias block with a current of a base finger, eight binary band
 fingers and a VCTRL-controlled part. The current-fed ring runs at nearly the same frequency for a given
 current at every corner, which narrows the band range that the code must cover. BAND[7:2] selects the
-band and BAND[1:0] takes quarter steps, so that drift tracking can take a band step as four fine steps.
+band and BAND[1:0] takes quarter steps, so a band step of drift tracking reaches the bias as four quarter
+steps (Control logic).
 
 Level-restoring tap buffers bring the ring's swing to VDD. Each couples the ring node through a
 capacitor into a self-biased inverter, so that it switches at the mean of the node wherever VR sits.
@@ -191,10 +192,11 @@ Control logic
 ``wavrix_ctrl`` (``rtl/``; Control logic, Design) runs the start-up sequence: reset,
 precharge, a band search that restarts the divider on a reference edge before each bit, PLL mode, the
 switch to MDLL mode on a falling reference edge once INWIN has held, lock and loss from INWIN counts, a
-time-out with a search retry, and the calibration-failed flag. Drift tracking takes a band step as
-sixteen fine steps of BAND[3:0] on falling reference edges. The logic's band code is BAND[9:0]; the
-bias of this release takes eight bits, so on transistors a band step is four quarter steps, and the
-sixteenth steps are exercised only in the model.
+time-out with a search retry, and the calibration-failed flag. The logic's band code is ten bits wide,
+and drift tracking takes a band step as sixteen fine steps of its four low bits, on falling reference
+edges (``rtl/wavrix_tracker.sv``). The bias takes the code's top eight bits as BAND[7:0], so on
+transistors every fourth fine step moves BAND[1:0] by one quarter step, and the steps in between are
+exercised only in the model.
 
 Results
 -------

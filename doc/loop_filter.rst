@@ -191,11 +191,11 @@ at 0.3487 V with Kv = 0.628 GHz/V.
      - 1.09 ps
    * - static offset from the replaced period
      - 1.62 ps
-   * - reference spur from ring 1's edges
+   * - reference spur from ring 0's edges
      - −41.25 dBc
    * - supply power over the last 16 periods
      - 0.304 mW
-   * - ring 1 output edges per period, least and most
+   * - ring 0 output edges per period, least and most
      - 32 and 32
    * - cycle stretch and edge wander, PLL mode, REF running
      - 0.035 and 0.185 ps

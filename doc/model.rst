@@ -11,7 +11,7 @@ current is piecewise constant, and the filter is solved exactly over it. The mod
 ``--timing`` (``model/verilate.py`` builds it) and reads its parameters from ``wavrix_parameters.svh`` on
 the include path.
 
-The quantity that every block works on is the error at the detector, e(k), the natural edge of ring 1
+The quantity that every block works on is the error at the detector, e(k), the natural edge of ring 0
 less the reference edge in period k. A positive e(k) means that the ring is late. Per period it obeys
 
     e(k+1) = e(k) + 16·T0(V(k)) − Tref − r·β·(e(k) − o) − p·e(k)

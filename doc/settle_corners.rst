@@ -55,13 +55,13 @@ its first attempt stopped on that glitch.
    * - static offset from the replaced period
      - 0.741 ps
      - 1.918 ps
-   * - reference spur from ring 1's edges
+   * - reference spur from ring 0's edges
      - −35.93 dBc
      - −53.74 dBc
    * - supply power over the last 16 periods
      - 0.279 mW
      - 0.343 mW
-   * - ring 1 output edges per period, least and most
+   * - ring 0 output edges per period, least and most
      - 32 and 32
      - 32 and 32
    * - worst half-cycle error outside the replaced cycle

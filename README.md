@@ -3,7 +3,7 @@
 Wavrix is a ×16 multiplying delay-locked loop (MDLL) on the ASAP7 predictive FinFET kit. It multiplies a
 250 to 300 MHz reference to 4.0 to 4.8 GHz and delivers 30 phases, the rising and falling edges of a
 cyclic-coupled ring oscillator (CCRO) of three five-stage rings of tristate delay cells, to clock the time
-quantizer of a time-based ADC. Each reference edge replaces one rising edge of ring 1 through a 2:1 mux, so
+quantizer of a time-based ADC. Each reference edge replaces one rising edge of ring 0 through a 2:1 mux, so
 the quantizer step tq = 1/(30·fout), 8.33 ps at 4.0 GHz and 6.94 ps at 4.8 GHz, is set by the reference
 rather than by temperature. The design is pre-layout, simulated in ngspice 45 on the 0.7 V ASAP7 models.
 
@@ -16,7 +16,7 @@ N14, N5 ─► tapbuf ─► TAPE, TAPL ─► selcnt ÷16 ─► W, and SEL gat
                       VC_HI, VC_LO ◄── vcwin ◄── VCTRL, with lf (R, C1, C2) ◄──────────────── cp
                                                    │        REPL_EN gear: Icp ×24, R ÷25 ─┘
 IREF ─► bias (V-to-I, 8-bit band fingers) ◄────────┘
-          └─► VR ─► ccro 3×5 (ring 1 through repmux, rings 2 and 3 through idle muxes) ─► tapbuf ×15 ─► PH[14:0]
+          └─► VR ─► ccro 3×5 (ring 0 through repmux, rings 1 and 2 through idle muxes) ─► tapbuf ×15 ─► PH[14:0]
                └─► refrail ─► VREF (REF stage, repmux B stack, restorers, the pfd's lock window)
 ```
 
