@@ -278,6 +278,9 @@ The main job, the whole transistor loop settling into lock at the typical corner
 
     bash .ci/setup && make settle
 
+It builds the netlists and runs the settle testbench, which took 22.7 CPU minutes in the clean-clone
+sign-off run of 00e2167.
+
 The tests (measurement code, then the whole sign-off run, then the pending list):
 
     bash .ci/setup && make test
@@ -291,20 +294,26 @@ The tests (measurement code, then the whole sign-off run, then the pending list)
 | `make cell` | the delay cell testbench at the typical corner |
 | `make blocks` | the blocks testbench, with the model's loop analysis and ramp, at the typical corner |
 | `make pump` | the pump's up and down currents over the control window in both gears, at the typical corner |
-| `make ccro-mc` | the ring's phase spacing over 30 mismatch seeds at the slow corner |
+| `make ccro-mc` | the ring's phase spacing over 30 mismatch seeds, at the slow corner |
 | `make vcwin-mc` | the window comparator's trips and the band fingers over 30 mismatch seeds at the slow corner (recorded in `doc/vcwin_mismatch.rst`) |
-| `make views` | the ring's unit and merged views at every corner (recorded in `doc/failures/phase_spacing.rst`) |
+| `make views` | the ring's unit and merged views, at every corner (recorded in `doc/failures/phase_spacing.rst`) |
 | `make charge` | the detector and pump's net charge against input skew, in both gears at VMID and the window's ends, at every corner |
 | `make cosim-smoke` | the control logic in d_cosim from reset, at the typical corner |
-| `make step-check` | the settle testbench with its time step halved |
+| `make step-check` | the settle testbench with its time step halved, at the typical corner |
 | `make tuning` | the CCRO tuning curves at the typical corner, and their plot |
 | `make behavioural` | the loop on behavioural blocks at 250 MHz |
+| `make logic` | the control logic's testbench around the real-number model, and its reset test in Icarus |
 | `make plots` | the settle plot in `doc/` from the last sign-off run |
 | `make results` | the results table above from the last sign-off run |
 | `make crossings` | cell and blocks at the crossings outside the corners (recorded in `doc/crossings.rst`) |
 
-The settle, loop, cell, blocks, pump and tuning targets take another corner as, for example,
-`make blocks CORNER=ss_0v665_125c`, with the corner names of `signoff/wavrix.limits.toml`.
+The transistor targets other than crossings take another corner as, for example,
+`make blocks CORNER=ss_0v665_125c`, with the corner names of `signoff/wavrix.limits.toml`. Without it,
+ccro-mc and vcwin-mc run at the slow corner, which the specification names for mismatch, views and
+charge run at all three corners, and the others run at the typical corner. The behavioural, logic and
+crossings targets take no corner: the behavioural loop has none, the logic testbench builds the model at
+each corner itself, and the crossings are fixed settings on top of the corners. `make results` reads
+`build/signoff/wavrix`, and `python3 bench/results.py --run FOLDER` reads the run in another folder.
 
 ## Layout of the repository
 
