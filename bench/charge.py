@@ -13,26 +13,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import deck  # noqa: E402
 import measure  # noqa: E402
 
-# skews of FB against REF, one a reference period after a first period at zero that sets the detector's state
-# Each period's charge is read from a quarter period before its rising edges, so that it holds the
-# falling edges half a period later whole.
+# FB against REF, after a first period at zero that sets the detector's state
 SKEWS = (-20e-12, -10e-12, -5e-12, -2e-12, 0.0, 2e-12, 5e-12, 10e-12, 20e-12)
 FIRST_EDGE = 1e-9
-# 1 ps moved the zero by 0.06 ps at tt and VMID against 2 ps, at twice the CPU time
+# 1 ps moved the zero by 0.06 ps at twice the CPU time
 STEP = 2e-12
 GEARS = {"pll": 0, "mdll": 1}
 HOLD = "vhold"
 FAILURES = deck.OPERATING_POINT_FAILURES
 
-# The testbench's operating point is found or missed erratically with the solver's options (at ff and
-# -40 C, and at tt with VCTRL at the window's low end), so a run whose start fails is repeated with the
-# next options. Node sets from the bias and pump alone are used throughout. The 10 Gohm shunt draws
-# 0.05 nA at VCTRL.
-# The last attempt also takes a 1.5 ps step: at tt and 312.5 MHz every setting at 2 ps stopped at the
-# REF edge that FB follows by 5 ps, where the two sources' corners lie 5 ps apart.
+# Retry a failed start with the next options, because the operating point comes and goes with them. The
+# last also takes 1.5 ps, since every 2 ps run at tt and 312.5 MHz stopped where FB followed REF by 5 ps.
 SOLVERS = (("klu", STEP), ("klu rshunt=1e10", STEP), ("rshunt=1e10", STEP), ("klu", 1.5e-12))
 START_FAILURE = "initial timepoint"
-# a run that stops with a time step too small is repeated in the same way
+# retried like a failed start
 RETRIED = (START_FAILURE, "Timestep too small")
 
 
@@ -179,8 +173,7 @@ wrdata {run}.txt {vectors}"""
     except ValueError as error:
         raise deck.BenchError(f"{run}: {error}") from None
 
-    # A curve without a single zero leaves its figure out rather than stopping the testbench, so that a
-    # pump fault still lets the other rows be measured.
+    # Leave out a curve without a single zero, so that a pump fault still lets the other rows be measured.
     try:
         zero = zero_crossing(SKEWS, charges)
     except ValueError as error:

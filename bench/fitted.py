@@ -6,27 +6,22 @@ import deck
 import measure
 from deck import CYCLES
 
-# PLL mode from a preset VCTRL and a phase error at the detector, the switch on a falling REF edge once
-# INWIN has held, then MDLL mode
+# PLL mode, switch and MDLL mode
 FIRST_REFERENCE = 1e-9
 START_ERROR = 30e-12
 PLL_PERIODS = 32
 INWIN_PERIODS = 16
 MDLL_PERIODS = 40
 HELD_PERIODS = 16
-# the slow pole is fitted from this MDLL-mode period on, where the switch's own step has passed; from
-# period 20 the tail at tt had settled to within the edges' 0.05 ps noise and the fit gave 0.87 to 0.98
+# first MDLL-mode period of the slow pole fit, after the switch's own step
 TAIL_START = 4
 LOCK_LIMIT = 10e-12
-# A run that stops with a time step too small is run again with the next of these. Such stops came at tt
-# at random places (135 ns in one run, none in another with a preset 0.1 mV away), and at ff and -40 C
-# within 16 ns, just after a REF edge, with steps of 2 and 3 ps, trapezoidal or Gear, each with a step
-# of about 4e-24 s. Steps of 1.5 ps ran through there. At tt and 250 MHz 6 ps moved the errors by 0.15 ps
-# against 3 ps, at 0.6 of the CPU time.
+# Rerun with the next step and method after a time step too small, which struck at random at tt and
+# just after a REF edge at ff and -40 C.
 ATTEMPTS = ((6e-12, "trap"), (3e-12, "trap"), (1.5e-12, "trap"), (1.5e-12, "gear"), (1e-12, "gear"))
 
-# The reference is a smooth source, squared by the kit drivers, because a PWL source's corners stopped the
-# run with a time step too small where they met the divider's events.
+# Use a smooth reference squared by the kit drivers, because a PWL source's corners stopped the run
+# where they met the divider's events.
 REFERENCE_SHARPNESS = 12
 WINDOW_CYCLES = 0.2
 MUX_DELAY = 4e-12
@@ -38,15 +33,14 @@ VECTORS = ["v(ref)", "v(a)", "v(out)", "v(vctrl)", "v(inwin)", "v(div)", "v(xdet
 def deck_text(env, fit, start, stop, step=ATTEMPTS[0][0], method=ATTEMPTS[0][1]):
     """The loop with the ring and the select counter behavioural, fitted at the corner, and every other block in transistors.
 
-    fit holds the band code, VMID, the ring's frequency there, Kv, the band step per code, beta and the
-    resistance that stands for the ring on VR.
+    fit holds the band code, VMID, the ring's frequency there, Kv, the band step per code, beta, the preset
+    and the resistance that stands for the ring on VR.
     """
     vdd, period = env["vdd"], 1 / env["fref"]
     code = fit["code"]
     target = CYCLES * env["fref"]
 
-    # natural edge number "first" falls START_ERROR after the source's first falling edge, which reaches
-    # REF as its first rising edge about 26 ps later, through the drivers and the inverting buffer
+    # aim natural edge "first" START_ERROR after the source's first fall, which reaches REF about 26 ps later
     initial = fit["frequency"] + fit["kv"] * (fit["preset"] - fit["vmid"])
     rise = FIRST_REFERENCE + period / 2
     first = int(numpy.floor(initial * (rise + START_ERROR) + 0.5))
@@ -79,7 +73,7 @@ def deck_text(env, fit, start, stop, step=ATTEMPTS[0][0], method=ATTEMPTS[0][1])
         "xwindow vctrl ref vc_hi vc_lo vdd 0 vcwin",
     ]
 
-    # the top's wire loads, without which DIV reached the detector 7 ps ahead of REFD's matched edge
+    # the top's wire loads, without which DIV led REFD by 7 ps
     lines += deck.wire_loads(WIRED)
     for bit in range(deck.BAND_BITS):
         lines.append(f"vband{bit} band{bit}_source 0 {vdd * ((code >> bit) & 1):.4f}")
@@ -88,8 +82,7 @@ def deck_text(env, fit, start, stop, step=ATTEMPTS[0][0], method=ATTEMPTS[0][1])
         lines.append(f"v{name} {name}_source 0 {deck.ramp(changes, vdd)}")
         lines.append(f"r{name} {name}_source {name} 1k")
 
-    # the transistors start from the bias's operating point, the filter at the preset, held through the
-    # first comparison, which clears the detector's state from uic
+    # Hold VCTRL at the preset through the first comparison, which clears the detector's state from uic.
     preset = fit["preset"]
     lines.append(deck.control_hold("vctrl", preset, rise + period / 4, vdd))
     start = start.replace("xmdll.", "")
@@ -119,12 +112,12 @@ def settle(env, fit):
     out_rise = measure.crossings(time, data["v(out)"], vdd / 2, "rise")
     errors = measure.phase_errors(reference, natural)
 
-    # the detector's own error, DIV against the reference through its twin hold gate
+    # detector error, DIV against REFD
     detector_reference = measure.crossings(time, data["v(xdetector.refd)"], vdd / 2, "rise")
     detector_reference = detector_reference[detector_reference > FIRST_REFERENCE]
     detector = measure.phase_errors(detector_reference, measure.crossings(time, data["v(div)"], vdd / 2, "rise"))
 
-    # INWIN read late in each period, for the periods before the switch
+    # INWIN late in each period before the switch
     before = reference[reference < switch][-INWIN_PERIODS:]
     inwin = numpy.interp(before + 0.9 * period, time, data["v(inwin)"]) > vdd / 2
     after = reference > switch
@@ -140,9 +133,8 @@ def settle(env, fit):
         "fitted_lock_held": int(lock and numpy.all(inwin)),
     }
 
-    # The MDLL-mode slow pole, which the loop testbench needs to read a settled offset, is fitted on the
-    # behavioural ring's clean edges. The detector's own edges wander by 0.3 ps from period to period at
-    # this time step, so its settled error is the mux's less their mean difference.
+    # Fit the slow pole on the behavioural ring's clean edges, because the detector's edges wander by
+    # 0.3 ps at this step. Its settled error is the mux's plus their mean skew.
     tail = errors[after][:-1][TAIL_START:]
     try:
         pole = measure.slow_pole(tail)

@@ -162,7 +162,9 @@ reference frequency, because the pump is idle for most of the period. The testbe
 is found or missed erratically with ngspice's options (at ff and −40 °C, and at tt at the window's low
 end), so every run takes node sets from an operating point of the bias and pump alone, and a run whose
 start fails is repeated with a 10 GΩ shunt on every node and then without KLU. The shunt draws
-0.05 nA at VCTRL.
+0.05 nA at VCTRL. A run that stops with a time step too small is repeated in the same way, and the last
+attempt also takes a 1.5 ps step, because at tt and 312.5 MHz every setting at 2 ps stopped at the REF
+edge that FB follows by 5 ps, where the corners of the two sources lie 5 ps apart.
 
 Lock window
 -----------

@@ -49,9 +49,9 @@ with the error at the mux inside ±10 ps.
 
 The run prints the error at the switch twice: at the mux (``fitted_switch_error_ps``, the natural edge at
 A against REF) and at the detector (``fitted_switch_detector_error_ps``, DIV against REFD behind its twin
-hold gate). The MDLL-mode slow pole z (``fitted_slow_pole``) is fitted to the mux errors from the 20th
-MDLL-mode period on, as e(k) = e∞ + A·z^k by least squares over z, after the switch's own step. From the
-20th period on, where the tail at tt had settled to within its 0.05 ps noise, the fit gave 0.87 to
+hold gate). The MDLL-mode slow pole z (``fitted_slow_pole``) is fitted to the mux errors after the first four
+MDLL-mode periods, which hold the switch's own step, as e(k) = e∞ + A·z^k by least squares over z. Fitted
+from the 20th period on, where the tail at tt had settled to within its 0.05 ps noise, it gave 0.87 to
 0.98 in three runs of the same deck. The behavioural ring's edges are clean, while the detector's wander by about 0.3 ps from period to
 period, so the settled detector error (``fitted_settled_detector_error_ps``) is the
 mux's e∞ less the mean difference of the two over the last 16 periods. That is where the PFD and pump's

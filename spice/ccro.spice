@@ -1,23 +1,23 @@
 .subckt ccro VR VREF VDD VSS REF SEL SELB REFR NATURAL N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14
 
-* reference stage, a dcell on the REF rail so that B swings like a ring node
-* Its coupling gate is held at the rail, so only the main inverter pulls B up and B rises as slowly as
-* N4. With the gate on REF, B rose twice as fast and the mux passed it 8 ps early.
+* reference stage on the REF rail
+* Hold the coupling gate at the rail so that B rises as slowly as N4. With the gate on REF, B rose
+* twice as fast and the mux passed it 8 ps early.
 xreference REF VREF B VREF VSS dcell
 cb B VSS {0.5f*wire}
 
-* detector inputs, the same cell at B and at A of the live mux
+* matched restorers at B and A for the detector
 xrestoreref B REFR VREF VDD VSS restorer
 xrestorenatural N4 NATURAL VREF VDD VSS restorer
 
-* ring 0, coupled from ring 1 one node back, live mux at stage 0
+* ring 0, live mux at stage 0
 xstage00 N4 B SEL SELB N9 N0 VR VREF VSS repmux
 xstage01 N0 N5 N1 VR VSS dcell
 xstage02 N1 N6 N2 VR VSS dcell
 xstage03 N2 N7 N3 VR VSS dcell
 xstage04 N3 N8 N4 VR VSS dcell
 
-* ring 1, coupled from ring 2 one node back, idle mux at stage 0
+* ring 1, idle mux at stage 0
 xstage10 N9 VSS VSS VDD N14 N5 VR VR VSS repmux
 xstage11 N5 N10 N6 VR VSS dcell
 xstage12 N6 N11 N7 VR VSS dcell

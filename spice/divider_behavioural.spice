@@ -21,11 +21,10 @@ Breplace replace VSS v = 0.5*(1 + tanh((v(REPL_EN, VSS) - 0.5*v(VDD, VSS))/0.03)
 Bsel SEL VSS v = v(VDD, VSS)*v(counted)*v(early)*(1 - v(late))*v(enable)*v(replace)
 Bselb SELB VSS v = v(VDD, VSS) - v(SEL, VSS)
 
-* DIV is the counted natural edge, high until CK falls, as the transistor counter's holding gate gives it
+* DIV, the counted natural edge held until CK falls
 Bdiv divided VSS v = v(VDD, VSS)*v(natural)*v(counted)*v(enable)
 
-* a gate that a transistor block reads is driven through an edge of about 5 ps, because the bare
-* source stalled the time step at the detector's input
+* Drive DIV through a 5 ps edge, because the bare source stalled the time step at the detector.
 Rdiv divided DIV 1k
 Cdiv DIV VSS 5f
 .ends divider_behavioural

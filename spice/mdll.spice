@@ -40,7 +40,7 @@ xload12 PH12 VDD VSS phload
 xload13 PH13 VDD VSS phload
 xload14 PH14 VDD VSS phload
 
-* counter taps, apart from the PH outputs so that their loads do not move a phase
+* counter taps, apart from the PH outputs so that their loads move no phase
 * N14 falls 11/30 of T0 before the natural edge at N4 and opens SEL, once the mux output has
 * finished its rise from VR. N5 rises 10/30 before the edge and lowers SELB, and falls 5/30 after
 * it, which returns the mux to A.
