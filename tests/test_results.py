@@ -97,7 +97,7 @@ def test_whole_table_names_the_commit(tmp_path, monkeypatch):
     monkeypatch.setattr(sys, "argv", ["results.py", "--run", str(tmp_path / "run"), "--readme", str(path), "--commit", "HEAD"])
     results.main()
     text = path.read_text()
-    assert f"From the sign-off run of commit {head()} (`make test`), whose verdict was SIGNOFF OPEN." in text
+    assert f"from the sign-off run of commit {head()} (`make test`), whose verdict was SIGNOFF OPEN." in text
     assert "old" not in text and text.endswith("after\n")
     assert "| lock held, fitted settle and transistor periods (1 = yes) | 1 |  | at least 1 | met | loop, tt_0v70_25c, 250 MHz |" in text
     assert f"| {results.NOT_PRINTED} | ps | at most 3 | not measured | loop, ss_0v665_125c, 300 MHz |" in text
