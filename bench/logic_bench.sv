@@ -13,7 +13,6 @@ module logic_bench;
   localparam logic [3:0] SEARCH    = 4'd2;
   localparam logic [3:0] PLL       = 4'd3;
   localparam logic [3:0] LOCKED    = 4'd5;
-  localparam logic [3:0] FAILED    = 4'd6;
 
   // reset, precharge, six bits, the PLL pull-in and two window counts fit well inside this
   localparam int LOCK_PERIODS = 6000;
@@ -27,6 +26,9 @@ module logic_bench;
   logic [9:0]  band;
   logic        cp_en, vc_pre, div_en, repl_en, lock;
   logic        el, inwin, vc_hi, vc_lo;
+  logic        inwin_model;
+  logic        inwin_alternate = 1'b0;
+  bit          alternating = 1'b0;
   real         temperature_c = 25.0;
   real         reference_shift_ps = 0.0;
   real         error_ps;
@@ -43,6 +45,8 @@ module logic_bench;
   logic [9:0]  band_last = 10'd512;
   int          band_change_period = 0;
   logic [3:0]  state;
+  logic [3:0]  state_last = IDLE;
+  int          state_entered = 0;
   logic        checking = 1'b0;
   bit          tracing = 1'b0;
 
@@ -54,7 +58,7 @@ module logic_bench;
     .div_en             (div_en),
     .repl_en            (repl_en),
     .el                 (el),
-    .inwin              (inwin),
+    .inwin              (inwin_model),
     .vc_hi              (vc_hi),
     .vc_lo              (vc_lo),
     .temperature_c      (temperature_c),
@@ -85,6 +89,12 @@ module logic_bench;
 
   assign state = control.state;
 
+  // INWIN toggles every period while REPL_EN is high, in the cases that ask for it
+  assign inwin = (alternating && repl_en) ? inwin_alternate : inwin_model;
+
+  always @(negedge ref_clock)
+    inwin_alternate <= !inwin_alternate;
+
   task automatic check(input bit condition, input string what);
     if (!condition) begin
       failures++;
@@ -95,7 +105,12 @@ module logic_bench;
   // rules that hold in every case
   always @(posedge ref_clock) begin
     periods++;
+    if (state != state_last || state == LOCKED || !control.loop_enable)
+      state_entered = periods;
+    state_last = state;
     if (checking) begin
+      if (periods - state_entered == control.sequencer.TIMEOUT_PERIODS + 8)
+        check(0, $sformatf("state %0d ends", state));
       check(!$isunknown({band, cp_en, vc_pre, div_en, repl_en, lock}), "outputs known");
       check(!(cp_en && vc_pre), "pump off while precharging");
       check(!lock || repl_en, "lock only in MDLL mode");
@@ -111,12 +126,17 @@ module logic_bench;
     slips_at_switch = slips;
   end
 
+  always @(negedge div_en)
+    if (checking)
+      check(!repl_en, "DIV_EN falls only after REPL_EN");
+
   always @(band) begin
     if (checking) begin
       check(!ref_clock, "band changes on a falling REF edge");
       if (repl_en) begin
         check(band == band_last + 10'd1 || band == band_last - 10'd1, "one code a step in MDLL mode");
-        check(periods - band_change_period >= 32, "fine steps at least 32 periods apart");
+        check(periods - band_change_period >= int'(control.registers.STEP_PERIODS_LEAST),
+              $sformatf("fine steps at least %0d periods apart", control.registers.STEP_PERIODS_LEAST));
       end
       if (tracing)
         $display("period %0d: band %0d, state %0d, VCTRL %.3f V", periods, band, state, vctrl_v);
@@ -338,7 +358,7 @@ module logic_bench;
     logic [15:0] value;
     start();
     read_register(CONTROL, value);
-    check(value == 16'h2003, $sformatf("control after reset reads %h", value));
+    check(value == 16'h4003, $sformatf("control after reset reads %h", value));
     read_register(MANUAL, value);
     check(value == 16'd512, $sformatf("manual band after reset reads %h", value));
     write_register(CONTROL, 16'h45fb);
@@ -359,36 +379,41 @@ module logic_bench;
     check(vc_pre && !cp_en && !div_en && !repl_en, "loop disabled parks the outputs");
   endtask
 
-  // a reference beyond the top band: the search ends on an end band with VCTRL at a rail
+  // a reference beyond the top band: every search ends on an end band with VCTRL at a rail
   task automatic case_out_of_range;
     bit reached;
     int lock_seen = 0;
     int repl_seen = 0;
     int count = 0;
+    logic [9:0] band_pll = '0;
     logic [15:0] status;
     start();
     while (!control.calibration_failed && count < 20 * LOCK_PERIODS) begin
       @(posedge ref_clock);
       count++;
+      if (state == PLL)
+        band_pll = band;
       if (lock)
         lock_seen++;
       if (repl_en)
         repl_seen++;
     end
     read_register(STATUS, status);
-    $display("calibration failed after %0d periods, band %0d, VCTRL %.3f V", count, band, vctrl_v);
+    $display("calibration failed after %0d periods, band %0d, VCTRL %.3f V", count, band_pll, vctrl_v);
     check(status[6], "calibration-failed flag set");
-    check(status[3:0] == FAILED, "state reads failed");
     check(lock_seen == 0 && repl_seen == 0, "LOCK and REPL_EN stayed low");
     check(!status[5] && status[15:8] == 0, "no loss counted");
-    check(band[9:4] == 6'd0 || band[9:4] == 6'd63, "search ended on an end band");
-    wait_periods(100);
-    check(vc_pre && !cp_en && !repl_en && !lock, "parked with VCTRL at VMID");
-    write_register(CONTROL, 16'h2002);
+    check(band_pll[9:4] == 6'd0 || band_pll[9:4] == 6'd63, "PLL mode ended on an end band");
+    wait_state(SEARCH, 200, reached);
+    check(reached, "the search runs again with the flag set");
+    wait_periods(200);
+    read_register(STATUS, status);
+    check(status[6] && !lock, "flag still set and LOCK low during the retries");
+    write_register(CONTROL, 16'h4002);
     wait_periods(2);
     read_register(STATUS, status);
     check(!status[6] && status[3:0] == IDLE, "disabling the loop clears the flag");
-    write_register(CONTROL, 16'h2003);
+    write_register(CONTROL, 16'h4003);
     wait_state(SEARCH, 200, reached);
     check(reached, "search runs again once the loop is enabled");
   endtask
@@ -429,6 +454,246 @@ module logic_bench;
     check(slips == slips_at_switch, "no slips in MDLL mode");
   endtask
 
+  // time-outs, calibration failure and the tracking interval
+
+  // the longest attempt: precharge, six search bits, the PLL time-out and the switch time-out
+  function automatic int attempt_periods();
+    return control.sequencer.PRECHARGE_PERIODS
+         + 6 * (control.sequencer.SETTLE_PERIODS + control.sequencer.DECIDE_PERIODS)
+         + 2 * control.sequencer.TIMEOUT_PERIODS + 16;
+  endfunction
+
+  task automatic wait_failed(input int limit, output int count, output int lock_seen);
+    count = 0;
+    lock_seen = 0;
+    while (!control.calibration_failed && count < limit) begin
+      @(posedge ref_clock);
+      count++;
+      if (lock)
+        lock_seen++;
+    end
+  endtask
+
+  // INWIN narrower than the PLL-mode error, so no attempt reaches the switch
+  task automatic case_narrow_window;
+    int count;
+    int lock_seen;
+    int restarts_at_flag;
+    int failed_seen = 0;
+    logic [15:0] status;
+    start();
+    wait_failed(control.sequencer.ATTEMPTS * attempt_periods(), count, lock_seen);
+    read_register(STATUS, status);
+    $display("calibration failed after %0d periods and %0d searches, band %0d, VCTRL %.3f V", count,
+             divider_restarts / 6, band, vctrl_v);
+    check(status[6], "calibration-failed flag set within three attempts");
+    check(lock_seen == 0 && !lock, "LOCK stayed low");
+    restarts_at_flag = divider_restarts;
+    for (int i = 0; i < 2 * attempt_periods(); i++) begin
+      @(posedge ref_clock);
+      if (control.calibration_failed)
+        failed_seen++;
+      if (lock)
+        lock_seen++;
+    end
+    $display("%0d more searches after the flag, VCTRL %.3f V", (divider_restarts - restarts_at_flag) / 6,
+             vctrl_v);
+    check(divider_restarts - restarts_at_flag >= 6, "the search runs again after the flag");
+    check(failed_seen == 2 * attempt_periods(), "the flag stays set while the retries fail");
+    check(lock_seen == 0, "LOCK stayed low through the retries");
+    read_register(STATUS, status);
+    check(!status[5] && status[15:8] == 0, "no loss counted");
+  endtask
+
+  // INWIN toggling every period in MDLL mode, so SWITCH neither locks nor loses
+  task automatic case_switch_stall;
+    int count;
+    int lock_seen;
+    int switch_periods = 0;
+    int longest_switch = 0;
+    bit locked;
+    logic [15:0] status;
+    alternating = 1'b1;
+    start();
+    count = 0;
+    while (!control.calibration_failed && count < control.sequencer.ATTEMPTS * attempt_periods()) begin
+      @(posedge ref_clock);
+      count++;
+      if (lock)
+        lock_seen++;
+      switch_periods = (state == control.sequencer.SWITCH) ? switch_periods + 1 : 0;
+      if (switch_periods > longest_switch)
+        longest_switch = switch_periods;
+    end
+    read_register(STATUS, status);
+    $display("calibration failed after %0d periods and %0d switches, longest switch %0d periods", count,
+             repl_rises, longest_switch);
+    check(status[6], "calibration-failed flag set");
+    check(repl_rises == control.sequencer.ATTEMPTS,
+          $sformatf("one switch in each of %0d attempts, saw %0d", control.sequencer.ATTEMPTS, repl_rises));
+    check(longest_switch <= control.sequencer.TIMEOUT_PERIODS, "SWITCH ends by its time-out");
+    check(lock_seen == 0, "LOCK stayed low");
+    check(!status[5] && status[15:8] == 0, "no loss counted");
+    alternating = 1'b0;
+    wait_lock(attempt_periods() + LOCK_PERIODS, locked);
+    check(locked, "lock reached once INWIN holds");
+    read_register(STATUS, status);
+    check(!status[6], "lock clears the calibration-failed flag");
+    check(control.sequencer.attempt == 0, "lock clears the attempt count");
+    hold_lock(2000, "switch stall");
+    check(slips == slips_at_switch, "no slips in MDLL mode");
+  endtask
+
+  // a half-period reference step halfway through a -40 to 125 C ramp in 200 us
+  task automatic case_relock_ramp;
+    int ramp_periods;
+    int relocked_at = -1;
+    int lost_at = -1;
+    int failures_seen = 0;
+    bit locked;
+    logic [15:0] status;
+    ramp_periods = int'(200e-6 * FREF_HZ);
+    temperature_c = -40.0;
+    start();
+    wait_lock(LOCK_PERIODS, locked);
+    check(locked, "lock reached at -40 C");
+    for (int i = 0; i < ramp_periods; i++) begin
+      @(posedge ref_clock);
+      temperature_c = -40.0 + 165.0 * real'(i) / real'(ramp_periods);
+      if (i == ramp_periods / 2)
+        reference_shift_ps = 0.5e12 / FREF_HZ;
+      if (i > ramp_periods / 2 && lost_at < 0 && !lock)
+        lost_at = i;
+      if (lost_at >= 0 && relocked_at < 0 && lock)
+        relocked_at = i;
+      if (control.calibration_failed)
+        failures_seen++;
+    end
+    $display("lost %0d periods after the step at %.0f C, locked again %0d periods after the step",
+             lost_at - ramp_periods / 2, -40.0 + 82.5, relocked_at - ramp_periods / 2);
+    $display("calibration-failed flag set for %0d periods of the ramp", failures_seen);
+    check(lost_at >= 0, "loss declared after the step");
+    if (relocked_at < 0) begin
+      wait_lock(control.sequencer.ATTEMPTS * attempt_periods(), locked);
+      check(locked, "lock reached again after the ramp");
+    end
+    read_register(STATUS, status);
+    check(status[4], "status reads locked");
+    check(!status[6], "calibration-failed flag clear in lock");
+    check(status[5] && status[15:8] == 8'd1, "lost flag and one loss counted");
+    hold_lock(2000, "relock in the ramp");
+    check(slips == slips_at_switch, "no slips in MDLL mode after the relock");
+  endtask
+
+  // a tracking interval of 0 reads back as the least interval, and a ramp steps no faster
+  task automatic case_interval_floor;
+    bit locked;
+    real lowest_ps = 1e3;
+    real highest_ps = -1e3;
+    int fine_steps = 0;
+    int closest = 0;
+    int last_step = 0;
+    int outside = 0;
+    logic [9:0] band_locked;
+    logic [9:0] band_before;
+    logic [15:0] value;
+    start();
+    write_register(CONTROL, 16'h0003);
+    read_register(CONTROL, value);
+    check(value[15:8] == control.registers.STEP_PERIODS_LEAST,
+          $sformatf("interval 0 reads back as %0d", value[15:8]));
+    write_register(CONTROL, 16'h0103);
+    read_register(CONTROL, value);
+    check(value[15:8] == control.registers.STEP_PERIODS_LEAST,
+          $sformatf("interval 1 reads back as %0d", value[15:8]));
+    wait_lock(LOCK_PERIODS, locked);
+    check(locked, "lock reached");
+    band_locked = band;
+    band_before = band;
+    for (int i = 0; i < 40000 && lock; i++) begin
+      @(posedge ref_clock);
+      temperature_c = 25.0 + 100.0 * real'(i) / 40000.0;
+      if (band != band_before) begin
+        if (fine_steps > 0 && (closest == 0 || periods - last_step < closest))
+          closest = periods - last_step;
+        fine_steps++;
+        last_step = periods;
+        band_before = band;
+      end
+      if (control.tracker.steps_left != 0 || control.tracker.blank) begin
+        lowest_ps = (error_ps < lowest_ps) ? error_ps : lowest_ps;
+        highest_ps = (error_ps > highest_ps) ? error_ps : highest_ps;
+        if (!inwin)
+          outside++;
+      end
+    end
+    $display("band %0d to %0d in %0d fine steps, closest %0d periods apart", band_locked, band, fine_steps,
+             closest);
+    $display("error %.2f to %.2f ps while stepping, %0d periods outside INWIN", lowest_ps, highest_ps, outside);
+    check(lock, "lock held through the ramp");
+    check(fine_steps >= 16, $sformatf("band stepped from %0d to %0d", band_locked, band));
+    check(closest >= control.registers.STEP_PERIODS_LEAST, "fine steps no closer than the least interval");
+    check(control.loss_count == 0, "no loss counted");
+    check(slips == slips_at_switch, "no slips in MDLL mode");
+  endtask
+
+  // disabling the loop in lock drops REPL_EN before DIV_EN
+  task automatic case_disable_in_lock;
+    bit locked;
+    realtime repl_fell;
+    realtime div_fell;
+    logic [15:0] status;
+    start();
+    wait_lock(LOCK_PERIODS, locked);
+    check(locked, "lock reached");
+    fork
+      begin
+        @(negedge repl_en);
+        repl_fell = $realtime;
+      end
+      begin
+        @(negedge div_en);
+        div_fell = $realtime;
+      end
+      write_register(CONTROL, 16'h4002);
+    join
+    $display("REPL_EN fell %.0f ps before DIV_EN", div_fell - repl_fell);
+    check(div_fell > repl_fell, "REPL_EN falls before DIV_EN");
+    wait_periods(4);
+    read_register(STATUS, status);
+    check(status[3:0] == IDLE && !status[4], "loop disabled reads idle");
+    check(vc_pre && !cp_en && !div_en && !repl_en, "loop disabled parks the outputs");
+    write_register(CONTROL, 16'h4003);
+    wait_lock(LOCK_PERIODS, locked);
+    check(locked, "lock reached again once the loop is enabled");
+  endtask
+
+  // a half-period reference step in the middle of a band step must still drop LOCK promptly
+  task automatic case_loss_in_step;
+    bit locked;
+    int count = 0;
+    int bound;
+    start();
+    wait_lock(LOCK_PERIODS, locked);
+    check(locked, "lock reached");
+    // ramp until half the fine steps of a band step are taken
+    for (int i = 0; i < 40000 && lock && (control.tracker.steps_left == 0 || control.tracker.steps_left > 8);
+         i++) begin
+      @(posedge ref_clock);
+      temperature_c = 25.0 + 100.0 * real'(i) / 40000.0;
+    end
+    check(control.tracker.steps_left != 0, "band step under way");
+    reference_shift_ps = 0.5e12 / FREF_HZ;
+    bound = control.step_periods + control.tracker.BLANK_PERIODS + control.window_count.MISSING_PERIODS + 8;
+    while (lock && count < 1000) begin
+      @(posedge ref_clock);
+      count++;
+    end
+    $display("LOCK fell %0d periods after the reference step, %0d fine steps left", count,
+             control.tracker.steps_left);
+    check(!lock && count <= bound, $sformatf("LOCK falls within %0d periods", bound));
+  endtask
+
   initial begin
     string name;
     real start_temperature;
@@ -440,6 +705,12 @@ module logic_bench;
     case (name)
       "lock":          case_lock();
       "offset":        case_offset();
+      "narrow_window":   case_narrow_window();
+      "switch_stall":    case_switch_stall();
+      "relock_ramp":     case_relock_ramp();
+      "interval_floor":  case_interval_floor();
+      "disable_in_lock": case_disable_in_lock();
+      "loss_in_step":    case_loss_in_step();
       "residual_slow": case_residual(-0.011);
       "residual_fast": case_residual(0.011);
       "initial_error": case_initial_error();

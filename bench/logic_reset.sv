@@ -3,7 +3,8 @@
 module logic_reset;
 
   logic        ref_clock = 1'b0;
-  logic        reset_n = 1'b0;
+  logic        ref_running = 1'b0;
+  logic        reset_n = 1'b1;
   logic        register_write = 1'b0;
   logic [1:0]  register_address = 2'd0;
   logic [15:0] register_write_data = 16'd0;
@@ -15,7 +16,7 @@ module logic_reset;
   // the analog inputs float until the blocks are up
   logic el = 1'bz, inwin = 1'bz, vc_hi = 1'bz, vc_lo = 1'bz;
 
-  always #2 ref_clock = ~ref_clock;
+  always #2 if (ref_running) ref_clock = ~ref_clock;
 
   wavrix_ctrl dut (.*);
 
@@ -38,8 +39,16 @@ module logic_reset;
     unknowns += found;
   endtask
 
-  // every register address in reset with the inputs floating, then again after release
+  // every register address in reset with REF stopped and the inputs floating, again with REF
+  // running, then after release
   initial begin
+    #1 reset_n = 1'b0;
+    #20;
+    for (int address = 0; address < 4; address++) begin
+      register_address = 2'(address);
+      #1 check_outputs($sformatf("in reset with REF stopped, address %0d", address));
+    end
+    ref_running = 1'b1;
     repeat (4) @(posedge ref_clock);
     for (int address = 0; address < 4; address++) begin
       register_address = 2'(address);

@@ -104,7 +104,9 @@ module wavrix_ctrl (
     .missing (missing)
   );
 
-  wavrix_tracker tracker (
+  wavrix_tracker #(
+    .REQUEST_PERIODS (HELD_PERIODS)
+  ) tracker (
     .clock        (ref_clock),
     .reset_n      (reset_n_sync),
     .enable       (drift_enable && lock),

@@ -1,5 +1,6 @@
 module wavrix_registers #(
-  parameter logic [7:0] STEP_PERIODS_RESET = 8'd32
+  parameter logic [7:0] STEP_PERIODS_RESET = 8'd64,
+  parameter logic [7:0] STEP_PERIODS_LEAST = 8'd62
 ) (
   input  logic        clock,
   input  logic        reset_n,
@@ -47,7 +48,9 @@ module wavrix_registers #(
           loop_enable   <= register_write_data[0];
           drift_enable  <= register_write_data[1];
           manual_enable <= register_write_data[2];
-          step_periods  <= register_write_data[15:8];
+          // three MDLL-mode time constants at least, so the fine steps cannot pile up to a slip
+          step_periods  <= (register_write_data[15:8] < STEP_PERIODS_LEAST) ? STEP_PERIODS_LEAST
+                                                                            : register_write_data[15:8];
         end
         MANUAL:  manual_band <= register_write_data[9:0];
         default: ;

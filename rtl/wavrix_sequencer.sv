@@ -39,7 +39,6 @@ module wavrix_sequencer #(
   localparam logic [3:0] PLL       = 4'd3;
   localparam logic [3:0] SWITCH    = 4'd4;
   localparam logic [3:0] LOCKED    = 4'd5;
-  localparam logic [3:0] FAILED    = 4'd6;
 
   localparam logic [9:0] BAND_MID = 10'd512;
 
@@ -55,13 +54,15 @@ module wavrix_sequencer #(
   logic                  rail_held;
   logic                  end_band;
   logic                  walk;
+  logic                  attempts_spent;
 
   assign decided   = el ? coarse : (coarse & ~(6'd1 << bit_index));
   assign rail_held = (rail_count == RAIL_BITS'(RAIL_PERIODS));
   assign end_band  = vc_hi ? (band[9:4] == 6'd63) : (band[9:4] == 6'd0);
   assign walk      = (state == PLL) && rail_held && !end_band && !held;
+  assign attempts_spent = (attempt == 2'(ATTEMPTS - 1));
 
-  // consecutive periods with VCTRL past one threshold, counted afresh after each band move
+  // periods with VCTRL past one threshold, afresh after each band move
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n)
       rail_count <= '0;
@@ -105,10 +106,12 @@ module wavrix_sequencer #(
         band           <= BAND_MID;
         cp_en          <= 1'b0;
         vc_pre         <= 1'b1;
-        div_en         <= 1'b0;
         repl_en        <= 1'b0;
         lock           <= 1'b0;
         window_restart <= 1'b1;
+        // REPL_EN falls on the next falling edge, DIV_EN a rising edge after it, so SEL is never cut
+        if (!repl_en)
+          div_en <= 1'b0;
       end else begin
         case (state)
 
@@ -145,10 +148,9 @@ module wavrix_sequencer #(
             end
           end
 
-          // binary search of the coarse bits, each decided by the first comparison
-          // after the divider restarts on a reference edge
-          // EL of that comparison is read four periods after the restart: one for the
-          // comparison, two in the synchroniser and one into this register.
+          // coarse bits from the first comparison after each restart
+          // EL is read four periods after the restart: one for the comparison, two in the synchroniser
+          // and one into this register.
           SEARCH: begin
             if (!div_en) begin
               if (timer == TIMER_BITS'(SETTLE_PERIODS - 1)) begin
@@ -177,11 +179,7 @@ module wavrix_sequencer #(
             end
           end
 
-          // charge-pump loop with the replacement off
-          // The first comparison after a restart reads the ring's frequency only to one ring period
-          // in sixteen, so the search can end several bands low. A band is therefore moved one
-          // coarse step whenever VCTRL holds past a threshold. On an end band the loop may still
-          // lock beyond the threshold, so only the time-out with VCTRL still there is a failure.
+          // charge-pump loop, band walk on a held threshold
           PLL: begin
             if (held) begin
               state          <= SWITCH;
@@ -191,35 +189,36 @@ module wavrix_sequencer #(
             end else if (walk) begin
               timer <= timer + 1'b1;
               band  <= vc_hi ? band + 10'd16 : band - 10'd16;
-            end else if (timer == TIMER_BITS'(TIMEOUT_PERIODS - 1)) begin
+            end else if (timer >= TIMER_BITS'(TIMEOUT_PERIODS - 1)) begin
+              state <= PRECHARGE;
               timer <= '0;
-              if (!rail_held) begin
-                state   <= PRECHARGE;
-                attempt <= '0;
-              end else if (attempt == 2'(ATTEMPTS - 1)) begin
-                state              <= FAILED;
+              if (attempts_spent)
                 calibration_failed <= 1'b1;
-                attempt            <= '0;
-              end else begin
-                state   <= PRECHARGE;
+              else
                 attempt <= attempt + 1'b1;
-              end
             end else begin
               timer <= timer + 1'b1;
             end
           end
 
-          // replacement on, lock declared once the window holds again
+          // replacement on, lock once the window holds again
           SWITCH: begin
             window_restart <= 1'b0;
-            if (!window_restart && missing) begin
+            if (!window_restart && held) begin
+              state              <= LOCKED;
+              lock               <= 1'b1;
+              attempt            <= '0;
+              calibration_failed <= 1'b0;
+            end else if ((!window_restart && missing) || timer >= TIMER_BITS'(TIMEOUT_PERIODS - 1)) begin
               state   <= PRECHARGE;
               timer   <= '0;
               repl_en <= 1'b0;
-            end else if (!window_restart && held) begin
-              state   <= LOCKED;
-              lock    <= 1'b1;
-              attempt <= '0;
+              if (attempts_spent)
+                calibration_failed <= 1'b1;
+              else
+                attempt <= attempt + 1'b1;
+            end else begin
+              timer <= timer + 1'b1;
             end
           end
 
@@ -235,16 +234,6 @@ module wavrix_sequencer #(
             end else if (fine_step) begin
               band <= fine_up ? band + 1'b1 : band - 1'b1;
             end
-          end
-
-          // parked with vctrl at vmid until the loop is disabled
-          FAILED: begin
-            cp_en          <= 1'b0;
-            vc_pre         <= 1'b1;
-            div_en         <= 1'b0;
-            repl_en        <= 1'b0;
-            lock           <= 1'b0;
-            window_restart <= 1'b1;
           end
 
           default: state <= IDLE;

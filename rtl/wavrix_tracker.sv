@@ -1,4 +1,7 @@
-module wavrix_tracker (
+module wavrix_tracker #(
+  parameter int REQUEST_PERIODS = 64,
+  parameter int BLANK_PERIODS   = 16
+) (
   input  logic       clock,
   input  logic       reset_n,
   input  logic       enable,
@@ -13,55 +16,79 @@ module wavrix_tracker (
   output logic       band_end
 );
 
-  logic [4:0]  steps_left;
-  logic [7:0]  step_timer;
-  logic [9:0]  blank_timer;
-  logic        room_up;
-  logic        room_down;
-  logic        step_due;
+  localparam int REQUEST_BITS = $clog2(REQUEST_PERIODS + 1);
+  localparam int BLANK_BITS   = $clog2(BLANK_PERIODS + 1);
+
+  logic [4:0]              steps_left;
+  logic [7:0]              step_timer;
+  logic [9:0]              rest_timer;
+  logic [BLANK_BITS-1:0]   blank_timer;
+  logic [REQUEST_BITS-1:0] request_count;
+  logic                    request;
+  logic                    requested;
+  logic                    idle;
+  logic                    room_up;
+  logic                    room_down;
+  logic                    step_due;
 
   assign room_up   = (band <= 10'd1007);
   assign room_down = (band >= 10'd16);
+  assign idle      = (steps_left == 5'd0) && (rest_timer == 10'd0);
+  assign request   = settled && (vc_hi ^ vc_lo);
+  assign requested = request && (request_count == REQUEST_BITS'(REQUEST_PERIODS));
   assign step_due  = (steps_left != 5'd0) && (step_timer == 8'd0);
   assign fine_step = enable && step_due;
-  assign blank     = (steps_left != 5'd0) || (blank_timer != 10'd0);
+  assign blank     = (blank_timer != '0);
 
+  // a request is taken only after it has held, with INWIN, for REQUEST_PERIODS
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n)
+      request_count <= '0;
+    else if (!enable || !idle || !request || requested)
+      request_count <= '0;
+    else
+      request_count <= request_count + 1'b1;
+  end
+
+  // only the periods that a fine step disturbs are blanked
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n)
+      blank_timer <= '0;
+    else if (!enable)
+      blank_timer <= '0;
+    else if (fine_step)
+      blank_timer <= BLANK_BITS'(BLANK_PERIODS);
+    else if (blank)
+      blank_timer <= blank_timer - 1'b1;
+  end
+
+  // sixteen fine steps one interval apart, then four intervals before the next request
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
-      steps_left  <= '0;
-      step_timer  <= '0;
-      blank_timer <= '0;
-      fine_up     <= 1'b0;
-      band_end    <= 1'b0;
+      steps_left <= '0;
+      step_timer <= '0;
+      rest_timer <= '0;
+      fine_up    <= 1'b0;
+      band_end   <= 1'b0;
     end else if (!enable) begin
-      steps_left  <= '0;
-      step_timer  <= '0;
-      blank_timer <= '0;
-      band_end    <= 1'b0;
+      steps_left <= '0;
+      step_timer <= '0;
+      rest_timer <= '0;
+      band_end   <= 1'b0;
     end else if (steps_left != 5'd0) begin
-      // one fine step every step_periods, loss counter blanked for four of them after each
       if (step_due) begin
-        steps_left  <= steps_left - 1'b1;
-        step_timer  <= (step_periods == 8'd0) ? 8'd0 : step_periods - 1'b1;
-        blank_timer <= {step_periods, 2'b00};
+        steps_left <= steps_left - 1'b1;
+        step_timer <= step_periods - 1'b1;
+        rest_timer <= {step_periods, 2'b00};
       end else begin
         step_timer <= step_timer - 1'b1;
       end
-    end else if (blank_timer != 10'd0) begin
-      blank_timer <= blank_timer - 1'b1;
-    // requests are taken only while INWIN holds, never during a phase transient
-    end else if (settled && vc_hi && !vc_lo) begin
-      if (room_up) begin
+    end else if (rest_timer != 10'd0) begin
+      rest_timer <= rest_timer - 1'b1;
+    end else if (requested) begin
+      if (vc_hi ? room_up : room_down) begin
         steps_left <= 5'd16;
-        fine_up    <= 1'b1;
-        band_end   <= 1'b0;
-      end else begin
-        band_end <= 1'b1;
-      end
-    end else if (settled && vc_lo && !vc_hi) begin
-      if (room_down) begin
-        steps_left <= 5'd16;
-        fine_up    <= 1'b0;
+        fine_up    <= vc_hi;
         band_end   <= 1'b0;
       end else begin
         band_end <= 1'b1;
