@@ -23,7 +23,7 @@ is asserted at once and released two rising edges later. The design has no latch
    * - ``wavrix_window_count``
      - periods with INWIN held and periods without it
    * - ``wavrix_tracker``
-     - drift tracking in sixteen fine steps, blanking, band end
+     - drift tracking in sixteen fine steps, the request count, blanking, band end
    * - ``wavrix_registers``
      - the register block
    * - ``wavrix_sync``, ``wavrix_reset_sync``
@@ -104,8 +104,8 @@ Registers
    * - 0
      - 15:8
      - read, write
-     - 32
-     - periods between fine steps of drift tracking
+     - 64
+     - periods between fine steps of drift tracking; a value below 62 is stored as 62
    * - 1 (manual band)
      - 9:0
      - read, write
@@ -130,7 +130,7 @@ Registers
      - 6
      - read, write 1 to clear
      - 0
-     - calibration failed, sticky
+     - calibration failed, set by the third failed attempt in a row and cleared by lock
    * - 2
      - 7
      - read
@@ -147,7 +147,9 @@ Registers
      - 512
      - band code on the outputs
 
-Unlisted bits read as zero and ignore writes.
+Unlisted bits read as zero and ignore writes. The register port has no synchroniser, so
+``register_write``, ``register_address`` and ``register_write_data`` must be driven from REF's clock
+domain and meet setup and hold at its rising edge.
 
 Sequence
 --------
@@ -174,19 +176,19 @@ Sequence
    * - PLL
      - 3
      - pump on, VC_PRE low, divider running, REPL_EN low
-     - INWIN has held for N periods, or a failure or time-out below
+     - INWIN has held for N periods (switch), or the PLL time-out (failed attempt)
    * - switch
      - 4
      - REPL_EN high
-     - INWIN has held for N more periods (lock), or the window count reaches M (retry)
+     - INWIN has held for N more periods (lock), or the window count reaches M or the switch
+       time-out ends (failed attempt)
    * - locked
      - 5
      - LOCK high
      - the window count reaches M (loss)
-   * - failed
-     - 6
-     - as idle, band left on the end band
-     - the loop is disabled
+
+Codes 6 to 15 are not used. Every state but locked ends within the 2048-period time-out while the loop
+is enabled.
 
 After reset the loop enable is set, so the sequence starts without a register write. The search tries
 each coarse bit from BAND[9] down with BAND[3:0] at zero. Each trial holds the divider for 8 periods while
@@ -200,7 +202,9 @@ restart, so it reads the ring's frequency only to one ring period in sixteen (6.
 always right, but an early one can come from a ring up to 6.25 % slow, so the search can end several
 coarse bands low. In PLL mode the sequencer therefore moves the band one coarse step (16 codes) whenever
 VC_HI or VC_LO alone has held for N periods, in the direction that brings VCTRL back inside the window.
-These moves count against the PLL time-out, so a walk that cannot settle ends in a new search.
+On an end band (coarse 0 with VC_LO, or 63 with VC_HI) the band is not moved, because the loop can still
+lock with VCTRL beyond the threshold. The moves count against the PLL time-out, so a walk that cannot
+settle ends the attempt.
 
 The switch to MDLL mode raises REPL_EN on a falling edge once INWIN has held for N periods, and lock is
 declared after N more. The loss count goes up by one for each period without INWIN and down by one for
@@ -208,7 +212,8 @@ each period with it, and lock is lost when it reaches M. An error that swings th
 disturbance is inside INWIN for single periods, and a plain run count would restart on each of them. Lock
 is judged by INWIN alone, so a static offset that holds EL on one side is never a loss. A loss lowers
 REPL_EN on the next falling edge, sets the lost flag, counts the loss and returns to precharge and the
-search.
+search. DIV_EN falls on the rising edge after REPL_EN, so SEL is never cut during a replacement. Disabling
+the loop keeps the same order.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +227,7 @@ search.
    * - M, loss
      - 32
      - longer than the 10 to 25 period tail of the MDLL mode
-   * - PLL time-out
+   * - PLL and switch time-out
      - 2048
      - over thirty times the 60 periods in which the full 10 µA crosses the 0.24 V comparator window on 10 pF
    * - precharge
@@ -230,24 +235,49 @@ search.
      - VCTRL settles at VMID
    * - failed attempts
      - 3
-     - a reference outside the range fails the same way each time
+     - in a row before the calibration-failed flag is raised
 
-On an end band (coarse 0 with VC_LO, or 63 with VC_HI) the band is not moved, because the loop can
-still lock with VCTRL beyond the threshold. Calibration fails only when the PLL time-out ends with the
-loop on such an end band and VCTRL held past that threshold for the last N periods. Each such attempt runs
-the search again, and the third raises the calibration-failed flag and parks the loop with LOCK low. A
-time-out without that condition also runs the search again but is not counted as a failed attempt.
-Disabling the loop clears the flag, and enabling it starts the sequence afresh.
+Calibration failure
+-------------------
+
+An attempt runs from precharge through the search and PLL mode to lock. It fails when the PLL time-out
+ends it, when the window count reaches M in the switch state, or when the switch state reaches its own
+time-out. Every failed attempt returns to precharge and runs the search again, whatever VCTRL was doing.
+The third failed attempt in a row raises the calibration-failed flag, and the retries go on with the flag
+set. Lock clears the flag and the attempt count. A loss from the locked state is reported by the lost
+flag and is not a failed attempt.
+
+A user therefore sees LOCK low, the flag set and the state stepping through precharge, search, PLL and
+sometimes switch for as long as the loop cannot lock, about 6600 periods after the start for a reference
+outside the range. When a later attempt locks, LOCK rises and the flag clears. The flag can also be
+cleared by writing 1 to STATUS bit 6, and it is then set again by the next failed attempt. Disabling the
+loop clears it and parks the loop.
+
+The retries are not stopped after the flag, because a relock started while the die warms can lag beyond
+INWIN in PLL mode (Design review, DR-29), and a hard stop would then hold the loop unlocked at a
+reference in range.
 
 Drift tracking
 --------------
 
-In lock, with drift enable set and INWIN held for N periods, VC_HI or VC_LO requests one band step up or
-down. The step is taken as sixteen steps of one code, one per control register interval (32 periods by
-default, longer than the MDLL-mode tail), each on a falling edge. The loss count is held at zero from the
-first fine step until four intervals after the last, and no new request is taken in that time. A request
-that would pass code 0 or 1023 is refused and sets the band end bit, which clears with the next step
-taken. A band end is not a failure while the loop is locked.
+In lock, with drift enable set, VC_HI or VC_LO alone held for N periods while INWIN also holds requests
+one band step up or down. The request has to persist as the PLL-mode walk's does, so a single sample of a
+comparator near its threshold starts nothing. The step is taken as sixteen steps of one code, one per
+control register interval, each on a falling edge, and no request is counted until four intervals after
+the last. A request that would pass code 0 or 1023 is refused and sets the band end bit, which clears with
+the next step taken. A band end is not a failure while the loop is locked.
+
+The interval saturates at 62 periods, three times the model's slowest MDLL-mode time constant. That
+constant is 20.5 periods, from the pole of 0.952 at ss and 300 MHz printed by
+``python3 model/loop.py tests/cases/model_ss_0v665_125c.svh --fref 300e6``, and it is 7.4 to 19.3
+periods at the other corners at 250 and 300 MHz. Each fine step has then nearly settled before the next,
+so the sixteen cannot pile up to a slip. In the testbench's interval floor case (tt, 250 MHz, model) the
+error stayed between −8.28 and 0.67 ps over a band step at 62 periods. A write below 62, 0 and 1
+included, is stored as 62. The reset value is 64.
+
+The loss count ignores the 16 periods after each fine step (``blank`` of ``wavrix_window_count``), which
+cover the synchroniser's two periods and the step's peak error, and it runs between steps. A loss in the
+middle of a band step therefore drops LOCK within about one interval and M periods.
 
 Testbench
 ---------
@@ -258,9 +288,12 @@ with the reference frequency, and for the offset case the pump's mismatch, repla
 in a case counts as one failure, as does every assertion of the model that fires. Checks that run in every
 case are: outputs known after reset, no pump while precharging, LOCK only with REPL_EN, REPL_EN only with
 the pump and the divider running, REPL_EN rising and the band changing only while REF is low, and each
-search bit following the sign of the model's first comparison after its restart. In MDLL mode the band
-may move only by one code at a time, at least 32 periods apart. Slips are counted from
-the switch to MDLL mode on, because a PFD pulls in frequency with slips in PLL mode.
+search bit following the sign of the model's first comparison after its restart, DIV_EN falling only
+with REPL_EN low, and every state but locked ending within the time-out and 8 periods while the loop is
+enabled. In MDLL mode the band may move only by one code at a time, at least the least interval (62
+periods) apart. Slips are counted from the switch to MDLL mode on, because a PFD pulls in frequency with
+slips in PLL mode. Where a case needs INWIN to alternate, the testbench toggles it every period while
+REPL_EN is high instead of passing the model's.
 
 .. list-table::
    :header-rows: 1
@@ -293,8 +326,34 @@ the switch to MDLL mode on, because a PFD pulls in frequency with slips in PLL m
      - a ramp from 25 to 125 °C over 40000 periods in lock, at least one band step, no loss and no slip
    * - out of range
      - ss, 400 MHz
-     - calibration fails on an end band, LOCK and REPL_EN stay low, no loss is counted, the loop is
-       parked, and disabling and enabling the loop clears the flag and starts the search again
+     - calibration fails on an end band, LOCK and REPL_EN stay low, no loss is counted, the search runs
+       again with the flag set, and disabling and enabling the loop clears the flag and starts the
+       search again
+   * - narrow window
+     - ff, 250 MHz, INWIN ±6 ps
+     - the flag within three of the longest attempts (precharge, search and both time-outs), LOCK low,
+       and over two more such attempts the search runs again, the flag stays set and no loss is counted
+   * - switch stall
+     - tt, 250 MHz, INWIN alternating while REPL_EN is high
+     - one switch in each attempt, each ended by the switch time-out, the flag after three, LOCK low and
+       no loss; once INWIN is passed again lock returns, clears the flag and the attempt count, and holds
+       2000 periods with no loss and no slip
+   * - relock ramp
+     - tt, 250 MHz, −40 to 125 °C in 200 µs in lock
+     - a half-period reference step halfway through the ramp is a loss, lock returns (within the ramp or
+       after it) with the flag clear and one loss counted, and holds 2000 periods with no slip
+   * - interval floor
+     - tt, 250 MHz
+     - an interval of 0 and of 1 reads back as 62, and a ramp from 25 to 125 °C over 40000 periods takes
+       at least sixteen fine steps no closer than 62 periods, with no loss and no slip
+   * - disable in lock
+     - tt, 250 MHz
+     - disabling the loop in lock lowers REPL_EN before DIV_EN and parks the loop, and enabling it
+       locks again
+   * - loss in step
+     - tt, 250 MHz
+     - a half-period reference step after eight of a band step's sixteen fine steps drops LOCK within
+       one interval, the blanking, M and 8 periods
    * - band end
      - tt, the reference that code 1015 reaches with VCTRL halfway from VC_HI to the pump's top
        (366 MHz with the present parameter set)
@@ -309,13 +368,15 @@ The three parameter sets in ``tests/cases`` are the files that the blocks testbe
 measured tuning (4.92 GHz at the top code and the worst temperature) lock at 300 MHz at ss passes, and
 the testbench lists no miss.
 
-The reset test (``bench/logic_reset.sv``, Icarus Verilog with ``-g2012``) holds the reset with the
-analog inputs floating, then releases it with the inputs low, and counts the output bits that are unknown
-at each register address, in reset and after it.
+The reset test (``bench/logic_reset.sv``, Icarus Verilog with ``-g2012``) asserts the reset with REF
+stopped and the analog inputs floating, starts REF with the reset still held, then releases it with the
+inputs low, and counts the output bits that are unknown at each register address at each of the three
+points. A flop with a synchronous reset stays unknown while REF is stopped. A scratch copy whose register
+block had its reset made synchronous gave 21 unknown bits.
 
 The fault ``tests/faults/logic_repl_rising_edge.patch`` takes REPL_EN straight from the sequencer, so that
-it rises on the rising REF edge. In the faults check of ``signoff run --only faults``, run on a scratch
-copy of commit 6b597ff whose configuration held this fault alone, the patched copy gave 14 failures.
+it rises on the rising REF edge. On a scratch copy of the project with the patch applied,
+``python3 bench/logic.py`` gave 25 failures, at least one in every case that reaches the switch.
 
 Results
 -------
@@ -334,5 +395,19 @@ transistors):
      - 0
    * - listed misses
      - none
+   * - calibration-failed flag at ff with INWIN ±6 ps
+     - after 6553 periods and three searches, VCTRL 0.437 V, and four more searches in the next 8496
+       periods
+   * - calibration-failed flag out of range (ss, 400 MHz)
+     - after 6553 periods, band 1016, VCTRL 0.540 V
+   * - switch stall
+     - flag after 9233 periods and three switches of 2048 periods each, then lock once INWIN was
+       passed again
+   * - relock in the ramp
+     - loss 37 periods after the step at 42 °C, lock again 690 periods after the step, flag never set
+   * - interval floor
+     - sixteen fine steps 62 periods apart, error −8.28 to 0.67 ps while stepping, INWIN held
+   * - loss in a band step
+     - LOCK fell 55 periods after the reference step, with eight fine steps left
    * - CPU time
-     - about 0.5 min
+     - about 2 min

@@ -290,9 +290,13 @@ run that covers it. Where that test belongs to a later step, the step is named a
        count, and SWITCH has no time-out. On the logic testbench with the ff parameter set and INWIN at
        ±6 ps the search ran three times in 6000 periods and, after 120,000 periods, had raised no flag.
      - high
-     - Every time-out counts an attempt, SWITCH times out to precharge, and repeated failure raises the
-       calibration-failed flag without halting the retries. The count clears on lock.
-     - not yet built (pending: review_sequencer_time_outs)
+     - Every time-out counts an attempt, SWITCH times out to precharge after 2048 periods, and the
+       third failed attempt in a row raises the calibration-failed flag while the retries go on. Lock
+       clears the count and the flag, and the FAILED park is gone (Control logic, Calibration failure).
+     - the logic testbench's narrow window (ff, INWIN ±6 ps: flag after 6553 periods, four more
+       searches after it), switch stall (INWIN alternating after REPL_EN rises) and relock ramp
+       (a loss halfway through −40 to 125 °C in 200 µs) cases, and its check that every state but
+       locked ends within the time-out
    * - DR-30
      - The PFD's reference hold gate is enabled from VDD, so while DIV_EN holds the divider REF still
        latches UP, and the first comparison after a restart decides the bit on the wrong pair of edges.
@@ -305,8 +309,11 @@ run that covers it. Where that test belongs to a later step, the step is named a
    * - DR-31
      - A tracking interval of 0 or 1 in the register steps a whole band in 16 periods with no blanking.
      - medium
-     - The interval saturates at three MDLL-mode time constants.
-     - not yet built (pending: review_tracking_interval)
+     - The interval saturates at 62 periods, three times the model's slowest MDLL-mode time constant
+       (20.5 periods at ss and 300 MHz), and the reset value is 64.
+     - the logic testbench's interval floor case, which writes 0 and 1, reads back 62 and ramps the die
+       through a band step of sixteen fine steps 62 periods apart with no loss and no slip, and its check
+       that fine steps are at least 62 periods apart in every case
    * - DR-32
      - drift_no_slip reads the slip count only, so a loss of lock and relock in the ramp passes, and the
        ramp's parameters other than the frequency's temperature ratios are taken at 25 °C.

@@ -129,3 +129,28 @@ def test_band_end_reference_missing_parameter_fails():
     del parameters["VC_HIGH_V"]
     with pytest.raises(logic.BenchError, match="VC_HIGH_V"):
         logic.band_end_reference(parameters)
+
+
+# VARIANTS
+
+def test_every_variant_names_a_parameter_set_and_its_values():
+    for name, corner, overrides, temperature, cases in logic.VARIANTS:
+        text = (CASES / f"model_{corner}.svh").read_text()
+        if callable(overrides):
+            overrides = overrides(logic.read_parameters(text))
+        derived = logic.read_parameters(logic.derive_parameters(text, overrides))
+        for key, value in overrides.items():
+            assert derived[key] == pytest.approx(float(value)), (name, key)
+        assert cases and -40 <= temperature <= 125, name
+
+
+def test_variant_names_are_unique():
+    names = [variant[0] for variant in logic.VARIANTS]
+    assert len(names) == len(set(names))
+
+
+def test_narrow_window_variant_is_the_fast_corner_at_six_ps():
+    variants = {variant[0]: variant for variant in logic.VARIANTS}
+    name, corner, overrides, temperature, cases = variants["ff_narrow_window"]
+    assert corner == "ff_0v735_m40c" and float(overrides["INWIN_PS"]) == 6.0
+    assert cases == ["narrow_window"]
