@@ -150,7 +150,8 @@ VARIANTS = [
     # INWIN narrower than the PLL-mode error, as the blocks testbench measured it at ff
     ("ff_narrow_window", "ff_0v735_m40c", {"FREF_HZ": "250e6", "INWIN_PS": "6.0"}, -40, ["narrow_window"]),
     ("tt_sequence", "tt_0v70_25c", {"FREF_HZ": "250e6"}, 25,
-     ["switch_stall", "relock_ramp", "interval_floor", "disable_in_lock", "loss_in_step"]),
+     ["switch_stall", "relock_ramp", "interval_floor", "disable_in_lock", "loss_in_step",
+      "short_request"]),
     # 6.4 GHz is above the top band at the slow corner
     ("ss_out_of_range", "ss_0v665_125c", {"FREF_HZ": "400e6"}, 125, ["out_of_range"]),
     ("tt_band_end", "tt_0v70_25c", band_end_reference, 25, ["band_end"]),

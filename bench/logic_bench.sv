@@ -27,6 +27,8 @@ module logic_bench;
   logic        cp_en, vc_pre, div_en, repl_en, lock;
   logic        el, inwin, vc_hi, vc_lo;
   logic        inwin_model;
+  logic        vc_hi_model;
+  bit          vc_hi_held = 1'b0;
   logic        inwin_alternate = 1'b0;
   bit          alternating = 1'b0;
   real         temperature_c = 25.0;
@@ -59,7 +61,7 @@ module logic_bench;
     .repl_en            (repl_en),
     .el                 (el),
     .inwin              (inwin_model),
-    .vc_hi              (vc_hi),
+    .vc_hi              (vc_hi_model),
     .vc_lo              (vc_lo),
     .temperature_c      (temperature_c),
     .reference_shift_ps (reference_shift_ps),
@@ -91,6 +93,7 @@ module logic_bench;
 
   // INWIN toggles every period while REPL_EN is high, in the cases that ask for it
   assign inwin = (alternating && repl_en) ? inwin_alternate : inwin_model;
+  assign vc_hi = vc_hi_model || vc_hi_held;
 
   always @(negedge ref_clock)
     inwin_alternate <= !inwin_alternate;
@@ -694,6 +697,41 @@ module logic_bench;
     check(!lock && count <= bound, $sformatf("LOCK falls within %0d periods", bound));
   endtask
 
+  // a short VC_HI request starts no band step, a held one does
+  task automatic case_short_request;
+    bit locked;
+    int count = 0;
+    logic [9:0] band_locked;
+    start();
+    wait_lock(LOCK_PERIODS, locked);
+    check(locked, "lock reached");
+    wait_periods(200);
+    band_locked = band;
+    @(negedge ref_clock);
+    vc_hi_held = 1'b1;
+    wait_periods(control.tracker.REQUEST_PERIODS / 2);
+    @(negedge ref_clock);
+    vc_hi_held = 1'b0;
+    wait_periods(4 * control.step_periods);
+    check(band == band_locked && control.tracker.steps_left == 0,
+          $sformatf("no band step after VC_HI for %0d periods", control.tracker.REQUEST_PERIODS / 2));
+    @(negedge ref_clock);
+    vc_hi_held = 1'b1;
+    while (control.tracker.steps_left == 0 && count < 2 * control.tracker.REQUEST_PERIODS) begin
+      @(posedge ref_clock);
+      count++;
+    end
+    @(negedge ref_clock);
+    vc_hi_held = 1'b0;
+    $display("band step started %0d periods into a held VC_HI", count);
+    check(control.tracker.steps_left != 0 && count >= control.tracker.REQUEST_PERIODS,
+          "a band step after VC_HI has held for the request count");
+    wait_periods(20 * control.step_periods);
+    check(band == band_locked + 10'd16, $sformatf("band stepped from %0d to %0d", band_locked, band));
+    hold_lock(1000, "short request");
+    check(slips == slips_at_switch, "no slips in MDLL mode");
+  endtask
+
   initial begin
     string name;
     real start_temperature;
@@ -711,6 +749,7 @@ module logic_bench;
       "interval_floor":  case_interval_floor();
       "disable_in_lock": case_disable_in_lock();
       "loss_in_step":    case_loss_in_step();
+      "short_request":   case_short_request();
       "residual_slow": case_residual(-0.011);
       "residual_fast": case_residual(0.011);
       "initial_error": case_initial_error();

@@ -293,7 +293,7 @@ with REPL_EN low, and every state but locked ending within the time-out and 8 pe
 enabled. In MDLL mode the band may move only by one code at a time, at least the least interval (62
 periods) apart. Slips are counted from the switch to MDLL mode on, because a PFD pulls in frequency with
 slips in PLL mode. Where a case needs INWIN to alternate, the testbench toggles it every period while
-REPL_EN is high instead of passing the model's.
+REPL_EN is high instead of passing the model's, and where it needs a request it forces VC_HI high.
 
 .. list-table::
    :header-rows: 1
@@ -354,6 +354,10 @@ REPL_EN is high instead of passing the model's.
      - tt, 250 MHz
      - a half-period reference step after eight of a band step's sixteen fine steps drops LOCK within
        one interval, the blanking, M and 8 periods
+   * - short request
+     - tt, 250 MHz, VC_HI forced high in lock
+     - VC_HI for 32 periods starts no band step, VC_HI held starts one no sooner than 64 periods on,
+       and the band moves 16 codes with lock held 1000 periods, no loss and no slip
    * - band end
      - tt, the reference that code 1015 reaches with VCTRL halfway from VC_HI to the pump's top
        (366 MHz with the present parameter set)
@@ -409,5 +413,7 @@ transistors):
      - sixteen fine steps 62 periods apart, error −8.28 to 0.67 ps while stepping, INWIN held
    * - loss in a band step
      - LOCK fell 55 periods after the reference step, with eight fine steps left
+   * - held request
+     - band step 68 periods into a held VC_HI (two in the synchroniser, 64 counted)
    * - CPU time
      - about 2 min
