@@ -380,7 +380,7 @@ block had its reset made synchronous gave 21 unknown bits.
 
 The fault ``tests/faults/logic_repl_rising_edge.patch`` takes REPL_EN straight from the sequencer, so that
 it rises on the rising REF edge. On a scratch copy of the project with the patch applied,
-``python3 bench/logic.py`` gave 25 failures, at least one in every case that reaches the switch.
+``python3 bench/logic.py`` gave 26 failures, at least one in every case that reaches the switch.
 
 Results
 -------
