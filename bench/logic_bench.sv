@@ -27,6 +27,7 @@ module logic_bench;
   logic [9:0]  band;
   logic        cp_en, vc_pre, div_en, repl_en, lock;
   logic        el, inwin, vc_hi, vc_lo;
+  logic        div_clock;
   real         temperature_c = 25.0;
   real         reference_shift_ps = 0.0;
   real         error_ps;
@@ -61,11 +62,13 @@ module logic_bench;
     .reference_shift_ps (reference_shift_ps),
     .error_ps           (error_ps),
     .vctrl_v            (vctrl_v),
-    .slips              (slips)
+    .slips              (slips),
+    .div_clock          (div_clock)
   );
 
   wavrix_ctrl control (
     .ref_clock           (ref_clock),
+    .div_clock           (div_clock),
     .reset_n             (reset_n),
     .el                  (el),
     .inwin               (inwin),
@@ -429,6 +432,186 @@ module logic_bench;
     check(slips == slips_at_switch, "no slips in MDLL mode");
   endtask
 
+  // losses that are seen (DR-36, DR-37)
+
+  localparam real TREF_PS = 1e12 / FREF_HZ;
+
+  // a slip must drop LOCK within this many periods: the run count, the synchroniser and the sequencer
+  localparam int LOSS_PERIODS = 7;
+
+  int          shortest_slip_run = 1 << 30;
+  int          divider_edges = 0;
+
+  always @(posedge div_clock)
+    divider_edges++;
+
+  task automatic lock_on_manual_band;
+    bit locked;
+    start();
+    write_register(MANUAL, 16'(code_for(1.0)));
+    write_register(CONTROL, 16'h2007);
+    wait_lock(LOCK_PERIODS, locked);
+    check(locked, "lock reached on the manual band");
+  endtask
+
+  // one disturbance in lock, watched for 400 periods: slips, the longest run without INWIN before the
+  // loss, and when LOCK fell
+  task automatic disturb(input string what, input real shift_ps, input real temperature, input real home);
+    bit locked;
+    int slips_before, first_slip, fall, run, longest;
+    wait_lock(LOCK_PERIODS, locked);
+    check(locked, {what, ": locked before the disturbance"});
+    wait_periods(300);
+    slips_before = slips;
+    first_slip = -1;
+    fall = -1;
+    run = 0;
+    longest = 0;
+    reference_shift_ps += shift_ps;
+    temperature_c = temperature;
+    for (int i = 0; i < 400; i++) begin
+      @(posedge ref_clock);
+      #1;
+      if (tracing && i < 30)
+        $display("%s, period %0d: error %.1f ps, INWIN %b, %0d slips, state %0d, LOCK %b", what, i, error_ps,
+                 inwin, slips - slips_before, state, lock);
+      if (first_slip < 0 && slips != slips_before)
+        first_slip = i;
+      if (fall < 0 && !lock)
+        fall = i;
+      if (fall < 0) begin
+        run = inwin ? 0 : run + 1;
+        if (run > longest)
+          longest = run;
+      end
+    end
+    $display("%s: %0d slips, longest run without INWIN %0d, first slip at period %0d, LOCK fell at %0d",
+             what, slips - slips_before, longest, first_slip, fall);
+    if (first_slip >= 0) begin
+      check(fall >= 0, {what, ": a slip drops LOCK"});
+      check(fall >= 0 && fall - first_slip <= LOSS_PERIODS,
+            $sformatf("%s: LOCK fell %0d periods after the first slip", what, fall - first_slip));
+      if (fall >= 0 && longest < shortest_slip_run)
+        shortest_slip_run = longest;
+    end
+    temperature_c = home;
+  endtask
+
+  // reference phase jumps either way, from inside the lead and lag to a quarter period
+  task automatic case_slip_jump;
+    real jumps[] = '{-1000.0, -300.0, -150.0, -100.0, -80.0, -70.0, -60.0, -55.0, -50.0, -45.0, -40.0,
+                     -39.0, -38.0, -37.0, -36.0, -35.0, -30.0, -20.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0,
+                     75.0, 80.0, 85.0, 90.0, 100.0, 150.0, 300.0, 1000.0};
+    real home = temperature_c;
+    lock_on_manual_band();
+    foreach (jumps[i])
+      disturb($sformatf("jump %.0f ps", jumps[i]), jumps[i], home, home);
+    $display("shortest run without INWIN before a slip's loss = %0d", shortest_slip_run);
+    check(shortest_slip_run < 1 << 30, "at least one jump slipped");
+  endtask
+
+  // the ring's frequency stepped by a sudden change of die temperature
+  task automatic case_slip_step;
+    real steps[] = '{-65.0, -40.0, -20.0, -15.0, -10.0, -5.0, 5.0, 10.0, 15.0, 20.0, 40.0, 100.0, 165.0};
+    real home = temperature_c;
+    lock_on_manual_band();
+    foreach (steps[i])
+      if (home + steps[i] >= -40.0 && home + steps[i] <= 125.0)
+        disturb($sformatf("step %.0f C", steps[i]), 0.0, home + steps[i], home);
+    $display("shortest run without INWIN before a slip's loss = %0d", shortest_slip_run);
+    check(shortest_slip_run < 1 << 30, "at least one step slipped");
+  endtask
+
+  // seeded Gaussian reference jitter in lock, the error near INWIN's edge
+  task automatic case_jitter;
+    bit locked;
+    int unsigned state = 32'h2545f491;
+    int outside = 0, run = 0, longest = 0, slips_before, count = 0;
+    real first, second, sum = 0.0, squares = 0.0, jitter_ps;
+    if (!$value$plusargs("jitter=%f", jitter_ps))
+      jitter_ps = 1.5;
+    lock_on_manual_band();
+    wait_periods(2000);
+    slips_before = slips;
+    for (int i = 0; i < 100000; i++) begin
+      // xorshift32 and Box-Muller
+      state ^= state << 13;
+      state ^= state >> 17;
+      state ^= state << 5;
+      first = (real'(state) + 1.0) / 4294967297.0;
+      state ^= state << 13;
+      state ^= state >> 17;
+      state ^= state << 5;
+      second = real'(state) / 4294967296.0;
+      reference_shift_ps = jitter_ps * $sqrt(-2.0 * $ln(first)) * $cos(6.283185307179586 * second);
+      @(posedge ref_clock);
+      #1;
+      count++;
+      sum += error_ps;
+      squares += error_ps * error_ps;
+      if (!inwin)
+        outside++;
+      run = inwin ? 0 : run + 1;
+      if (run > longest)
+        longest = run;
+      if (!lock) begin
+        check(0, $sformatf("lock held under %.1f ps of jitter", jitter_ps));
+        break;
+      end
+    end
+    $display("jitter %.1f ps: mean error %.2f ps, rms about it %.2f ps, %0d of %0d periods without INWIN, longest run %0d",
+             jitter_ps, sum / count, $sqrt(squares / count - (sum / count) ** 2), outside, count, longest);
+    check(longest < control.RUN_PERIODS, "longest run without INWIN below the loss run");
+    check(control.loss_count == 0 && !control.lost, "no loss counted");
+    check(slips == slips_before, "no slips");
+  endtask
+
+  // REF held low for many periods in lock, then back
+  task automatic case_reference_held(input int gap);
+    bit locked;
+    real last_edge, lock_fall, repl_fall, cycles = 0.0;
+    int edges_before;
+    logic [15:0] status;
+    lock_on_manual_band();
+    wait_periods(500);
+    @(posedge ref_clock);
+    last_edge = $realtime;
+    reference_shift_ps += gap * TREF_PS;
+    edges_before = divider_edges;
+    lock_fall = -1.0;
+    repl_fall = -1.0;
+    while ($realtime < last_edge + (gap + 0.5) * TREF_PS) begin
+      #(TREF_PS / 64.0);
+      cycles += TREF_PS / 64.0 / (16.0 * model.t0_ps);
+      if (lock_fall < 0.0 && !lock)
+        lock_fall = $realtime;
+      if (repl_fall < 0.0 && !repl_en)
+        repl_fall = $realtime;
+    end
+    $display("REF held %0d periods: LOCK fell %.2f and REPL_EN %.2f periods after the first missing edge, %0d divider outputs for %.1f ring cycles over 16",
+             gap, (lock_fall - last_edge) / TREF_PS - 1.0, (repl_fall - last_edge) / TREF_PS - 1.0,
+             divider_edges - edges_before, cycles);
+    check(lock_fall > 0.0 && lock_fall - last_edge <= 5.0 * TREF_PS, "LOCK fell within four periods of the first missing edge");
+    check(repl_fall > 0.0 && repl_fall - last_edge <= 5.0 * TREF_PS, "REPL_EN fell within four periods of the first missing edge");
+    check(!cp_en && vc_pre, "pump off and VCTRL precharged while REF is missing");
+    check(divider_edges - edges_before >= $floor(cycles) && divider_edges - edges_before <= $ceil(cycles) + 1,
+          "the ring's divider kept counting through the gap");
+    wait_periods(4);
+    check(!lock && !repl_en, "LOCK and REPL_EN low once REF is back");
+    read_register(STATUS, status);
+    check(status[5] && status[15:8] == 8'd1, "lost flag and one loss counted");
+    read_register(BAND, status);
+    check(status[15], "reference-lost bit set");
+    wait_lock(LOCK_PERIODS, locked);
+    check(locked, "lock reached again after REF returned");
+    hold_lock(2000, "after the gap");
+    read_register(BAND, status);
+    check(status[15], "reference-lost bit still set");
+    write_register(STATUS, 16'h0020);
+    read_register(BAND, status);
+    check(!status[15], "reference-lost bit cleared with the lost flag");
+  endtask
+
   initial begin
     string name;
     real start_temperature;
@@ -449,6 +632,11 @@ module logic_bench;
       "out_of_range":  case_out_of_range();
       "track":         case_track();
       "band_end":      case_band_end();
+      "slip_jump":     case_slip_jump();
+      "slip_step":     case_slip_step();
+      "jitter":        case_jitter();
+      "reference_held": case_reference_held(40);
+      "reference_held_long": case_reference_held(2000);
       default:         check(0, {"known case ", name});
     endcase
     $display("case %s failures = %0d", name, failures);

@@ -3,6 +3,7 @@
 module logic_reset;
 
   logic        ref_clock = 1'b0;
+  logic        div_clock = 1'b0;
   logic        reset_n = 1'b0;
   logic        register_write = 1'b0;
   logic [1:0]  register_address = 2'd0;

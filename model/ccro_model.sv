@@ -17,7 +17,7 @@ module ccro_model (
 );
   `include "wavrix_parameters.svh"
 
-  real scale, f_first_hz, f_second_hz, f_hz, kick_ps, passed_ps, r;
+  real scale, f_first_hz, f_second_hz, f_hz, kick_ps, passed_ps, carried_ps, r;
   logic slipped;
 
   initial begin
@@ -50,7 +50,14 @@ module ccro_model (
     if (passed_ps > WINDOW_LEAD_PS) passed_ps = WINDOW_LEAD_PS;
     if (passed_ps < -WINDOW_LAG_PS) passed_ps = -WINDOW_LAG_PS;
     r = replacing ? 1.0 : 0.0;
-    error_running_ps = error_ps + 16.0 * t0_ps - period_ps - r * BETA * (passed_ps - OFFSET_PS) - kick_ps;
+
+    // divider outputs that fell before this REF edge, which a long gap gives, count whole divider cycles
+    // The detector held DN from the first of them, so the comparison keeps error_ps, and the next one
+    // starts from the last of them.
+    carried_ps = error_ps;
+    if (error_ps <= -16.0 * t0_ps)
+      carried_ps = error_ps + 16.0 * t0_ps * $floor(-error_ps / (16.0 * t0_ps));
+    error_running_ps = carried_ps + 16.0 * t0_ps - period_ps - r * BETA * (passed_ps - OFFSET_PS) - kick_ps;
   end
 
   // a clipped replacement or a lost detector edge

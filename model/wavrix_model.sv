@@ -15,7 +15,8 @@ module wavrix_model (
   input  real        reference_shift_ps,
   output real        error_ps,
   output real        vctrl_v,
-  output int         slips
+  output int         slips,
+  output logic       div_clock
 );
   `include "wavrix_parameters.svh"
 
@@ -59,8 +60,8 @@ module wavrix_model (
     .counting, .replacing, .error_counted_ps, .error_ps, .error_running_ps, .t0_ps, .slips);
 
   selcnt_model selcnt (
-    .ref_clock, .div_en, .repl_en, .edge_ps, .period_ps, .t0_ps, .error_running_ps,
-    .error_counted_ps, .counting, .replacing);
+    .ref_clock, .div_en, .repl_en, .edge_ps, .period_ps, .t0_ps, .error_ps, .error_running_ps,
+    .error_counted_ps, .counting, .replacing, .div_clock);
 
   pfd_model pfd (
     .ref_clock, .counting, .error_ps, .period_ps, .up_ps, .down_ps, .el, .inwin);

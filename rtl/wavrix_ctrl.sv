@@ -1,5 +1,6 @@
 module wavrix_ctrl (
   input  logic        ref_clock,
+  input  logic        div_clock,
   input  logic        reset_n,
   input  logic        el,
   input  logic        inwin,
@@ -22,6 +23,13 @@ module wavrix_ctrl (
   // period tail of the MDLL mode, so a transient that the loop corrects is not a loss.
   localparam int HELD_PERIODS    = 64;
   localparam int MISSING_PERIODS = 32;
+
+  // Three periods in a row without INWIN is a loss. A phase jump that just passes the window's lead at
+  // tt leaves INWIN for three, and 1.5 ps rms of reference jitter in lock gave runs of two.
+  localparam int RUN_PERIODS = 3;
+
+  // two divider outputs without a reference edge, which the band range cannot give with REF present
+  localparam int MISSING_EDGES = 2;
 
   // The pump's full 10 uA crosses the 0.24 V comparator window on 10 pF in about 60 periods,
   // so a loop that has not switched after 2048 periods will not.
@@ -54,6 +62,10 @@ module wavrix_ctrl (
   logic       lost;
   logic       calibration_failed;
   logic [7:0] loss_count;
+  logic       locked;
+  logic       reference_missing;
+  logic       reference_missing_sync;
+  logic       output_reset_n;
 
   wavrix_reset_sync reset_sync (
     .clock        (ref_clock),
@@ -78,6 +90,7 @@ module wavrix_ctrl (
     .state               (state),
     .band                (band),
     .lock                (lock),
+    .reference_missing   (reference_missing_sync),
     .lost                (lost),
     .calibration_failed  (calibration_failed),
     .band_end            (band_end),
@@ -93,7 +106,8 @@ module wavrix_ctrl (
 
   wavrix_window_count #(
     .HELD_PERIODS    (HELD_PERIODS),
-    .MISSING_PERIODS (MISSING_PERIODS)
+    .MISSING_PERIODS (MISSING_PERIODS),
+    .RUN_PERIODS     (RUN_PERIODS)
   ) window_count (
     .clock   (ref_clock),
     .reset_n (reset_n_sync),
@@ -102,6 +116,25 @@ module wavrix_ctrl (
     .inwin   (inwin_sync),
     .held    (held),
     .missing (missing)
+  );
+
+  // armed from the sequencer's replacement request, so that the flag holds until the sequencer has
+  // seen it and left MDLL mode
+  wavrix_reference_monitor #(
+    .MISSING_EDGES (MISSING_EDGES)
+  ) reference_monitor (
+    .ref_clock (ref_clock),
+    .div_clock (div_clock),
+    .reset_n   (reset_n_sync),
+    .enable    (repl_en_request),
+    .missing   (reference_missing)
+  );
+
+  wavrix_sync reference_sync (
+    .clock    (ref_clock),
+    .reset_n  (reset_n_sync),
+    .data_in  (reference_missing),
+    .data_out (reference_missing_sync)
   );
 
   wavrix_tracker tracker (
@@ -132,7 +165,7 @@ module wavrix_ctrl (
     .vc_hi              (vc_hi_sync),
     .vc_lo              (vc_lo_sync),
     .held               (held),
-    .missing            (missing),
+    .missing            (missing || reference_missing_sync),
     .fine_step          (fine_step),
     .fine_up            (fine_up),
     .clear_lost         (clear_lost),
@@ -144,16 +177,22 @@ module wavrix_ctrl (
     .vc_pre             (vc_pre_request),
     .div_en             (div_en),
     .repl_en            (repl_en_request),
-    .lock               (lock),
+    .lock               (locked),
     .lost               (lost),
     .calibration_failed (calibration_failed),
     .loss_count         (loss_count)
   );
 
+  // a missing reference drops LOCK at once and holds the output stage in reset
+  // The flag clears on a rising REF edge, once the sequencer has left MDLL mode, so the stage leaves
+  // reset half a period before the falling edge that loads it.
+  assign lock           = locked && !reference_missing;
+  assign output_reset_n = reset_n_sync && !reference_missing;
+
   // the band, the pump and the replacement change on the falling edge, half a period away
   // from the reference edge that the mux may be passing
-  always_ff @(negedge ref_clock or negedge reset_n_sync) begin
-    if (!reset_n_sync) begin
+  always_ff @(negedge ref_clock or negedge output_reset_n) begin
+    if (!output_reset_n) begin
       band    <= 10'd512;
       cp_en   <= 1'b0;
       vc_pre  <= 1'b1;

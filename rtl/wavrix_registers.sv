@@ -10,6 +10,7 @@ module wavrix_registers #(
   input  logic [3:0]  state,
   input  logic [9:0]  band,
   input  logic        lock,
+  input  logic        reference_missing,
   input  logic        lost,
   input  logic        calibration_failed,
   input  logic        band_end,
@@ -29,6 +30,7 @@ module wavrix_registers #(
   localparam logic [1:0] BAND    = 2'd3;
 
   logic write_status;
+  logic reference_lost;
 
   assign write_status = register_write && (register_address == STATUS);
   assign clear_lost   = write_status && register_write_data[5];
@@ -55,12 +57,22 @@ module wavrix_registers #(
     end
   end
 
+  // sticky, cleared with the lost flag
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n)
+      reference_lost <= 1'b0;
+    else if (reference_missing)
+      reference_lost <= 1'b1;
+    else if (clear_lost)
+      reference_lost <= 1'b0;
+  end
+
   always_comb begin
     case (register_address)
       CONTROL: register_read_data = {step_periods, 5'd0, manual_enable, drift_enable, loop_enable};
       MANUAL:  register_read_data = {6'd0, manual_band};
       STATUS:  register_read_data = {loss_count, band_end, calibration_failed, lost, lock, state};
-      BAND:    register_read_data = {6'd0, band};
+      BAND:    register_read_data = {reference_lost, 5'd0, band};
     endcase
   end
 

@@ -11,7 +11,7 @@ module ramp;
   localparam logic [1:0] CONTROL = 2'd0;
   localparam logic [1:0] MANUAL = 2'd1;
 
-  logic ref_clock, el, inwin, vc_hi, vc_lo, lock;
+  logic ref_clock, div_clock, el, inwin, vc_hi, vc_lo, lock;
   logic [9:0] band;
   logic cp_en, vc_pre, div_en, repl_en;
   logic reset_n, register_write;
@@ -28,7 +28,7 @@ module ramp;
   wavrix_model model (.*);
 
   wavrix_ctrl control (
-    .ref_clock, .reset_n, .el, .inwin, .vc_hi, .vc_lo, .register_write, .register_address,
+    .ref_clock, .div_clock, .reset_n, .el, .inwin, .vc_hi, .vc_lo, .register_write, .register_address,
     .register_write_data, .register_read_data, .band, .cp_en, .vc_pre, .div_en, .repl_en, .lock);
 
   // the code that puts the cold ring on 16 fref at VMID, so that the search is skipped

@@ -11,7 +11,7 @@ module step;
   localparam logic [1:0] CONTROL = 2'd0;
   localparam logic [1:0] MANUAL = 2'd1;
 
-  logic ref_clock, el, inwin, vc_hi, vc_lo, lock;
+  logic ref_clock, div_clock, el, inwin, vc_hi, vc_lo, lock;
   logic [9:0] band;
   logic cp_en, vc_pre, div_en, repl_en;
   logic reset_n, register_write;
@@ -28,7 +28,7 @@ module step;
   wavrix_model model (.*);
 
   wavrix_ctrl control (
-    .ref_clock, .reset_n, .el, .inwin, .vc_hi, .vc_lo, .register_write, .register_address,
+    .ref_clock, .div_clock, .reset_n, .el, .inwin, .vc_hi, .vc_lo, .register_write, .register_address,
     .register_write_data, .register_read_data, .band, .cp_en, .vc_pre, .div_en, .repl_en, .lock);
 
   // the ring's frequency over 25 C, as in ccro_model
