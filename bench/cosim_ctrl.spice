@@ -1,19 +1,20 @@
-.subckt wavrix_ctrl VDD VSS REF RESET_N EL INWIN VC_HI VC_LO
+.subckt wavrix_ctrl VDD VSS REF DIV RESET_N EL INWIN VC_HI VC_LO
 + BAND9 BAND8 BAND7 BAND6 BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CP_EN VC_PRE DIV_EN REPL_EN LOCK
 
 * input pins, each loaded like the kit flip-flop's
 xload_ref REF VDD VSS ctrl_clock_pin
+xload_div DIV VDD VSS ctrl_clock_pin
 xload_rstn RESET_N VDD VSS ctrl_data_pin
 xload_el EL VDD VSS ctrl_data_pin
 xload_inwin INWIN VDD VSS ctrl_data_pin
 xload_vchi VC_HI VDD VSS ctrl_data_pin
 xload_vclo VC_LO VDD VSS ctrl_data_pin
-asense [REF RESET_N EL INWIN VC_HI VC_LO] [ref_d reset_n_d el_d inwin_d vc_hi_d vc_lo_d] ctrl_sense
+asense [REF DIV RESET_N EL INWIN VC_HI VC_LO] [ref_d div_d reset_n_d el_d inwin_d vc_hi_d vc_lo_d] ctrl_sense
 
 * register port idle, so the registers keep their reset values
 aidle idle ctrl_low
 
-alogic [ref_d reset_n_d el_d inwin_d vc_hi_d vc_lo_d
+alogic [ref_d div_d reset_n_d el_d inwin_d vc_hi_d vc_lo_d
 + idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle]
 + [band9_d band8_d band7_d band6_d band5_d band4_d band3_d band2_d band1_d band0_d
 + cp_en_d vc_pre_d div_en_d repl_en_d lock_d read15_d read14_d read13_d read12_d read11_d read10_d

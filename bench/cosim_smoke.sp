@@ -4,8 +4,9 @@
 
 vdd vdd 0 {vdd}
 
-* reference and reset
+* reference, the divider 10 ps behind it, and reset
 vref ref_source 0 pulse(0 {vdd} 2n 20p 20p 1.98n 4n)
+vdiv div_source 0 pulse(0 {vdd} 2.01n 20p 20p 1.98n 4n)
 vreset reset_n_source 0 pwl(0 0 21n 0 21.02n {vdd})
 
 * EL reads late, early, late, late, early, late for the six search bits, so the search ends on
@@ -22,19 +23,21 @@ vvclo vc_lo_source 0 0
 
 * sources through 1 kohm and the wires
 rref ref_source ref 1k
+rdiv div_source div 1k
 rreset reset_n_source reset_n 1k
 rel el_source el 1k
 rinwin inwin_source inwin 1k
 rvchi vc_hi_source vc_hi 1k
 rvclo vc_lo_source vc_lo 1k
 cref ref 0 {2f*wire}
+cdiv div 0 {2f*wire}
 creset reset_n 0 {2f*wire}
 cel el 0 {2f*wire}
 cinwin inwin 0 {2f*wire}
 cvchi vc_hi 0 {2f*wire}
 cvclo vc_lo 0 {2f*wire}
 
-xctrl vdd 0 ref reset_n el inwin vc_hi vc_lo
+xctrl vdd 0 ref div reset_n el inwin vc_hi vc_lo
 + band9 band8 band7 band6 band5 band4 band3 band2 band1 band0 cp_en vc_pre div_en repl_en lock wavrix_ctrl
 
 * block inputs on the logic's outputs

@@ -1,11 +1,12 @@
 module wavrix_ctrl_cosim (
-  input  logic [24:0] inputs,
+  input  logic [25:0] inputs,
   output logic [30:0] outputs
 );
 
   // vlnggen reorders ports, so the pins travel in one input and one output vector.
   // The first net of a d_cosim port list is the vector's highest bit.
   logic        ref_clock;
+  logic        div_clock;
   logic        reset_n;
   logic        el;
   logic        inwin;
@@ -22,13 +23,14 @@ module wavrix_ctrl_cosim (
   logic        repl_en;
   logic        lock;
 
-  assign {ref_clock, reset_n, el, inwin, vc_hi, vc_lo,
+  assign {ref_clock, div_clock, reset_n, el, inwin, vc_hi, vc_lo,
           register_write, register_address, register_write_data} = inputs;
 
   assign outputs = {band, cp_en, vc_pre, div_en, repl_en, lock, register_read_data};
 
   wavrix_ctrl ctrl (
     .ref_clock           (ref_clock),
+    .div_clock           (div_clock),
     .reset_n             (reset_n),
     .el                  (el),
     .inwin               (inwin),

@@ -4,8 +4,8 @@ Control logic
 Design
 ------
 
-``wavrix_ctrl`` is the synthesisable SystemVerilog controller of the loop. It runs on REF alone. The
-sequencer, the band search, the lock window, the drift tracker and the register block update on the
+``wavrix_ctrl`` is the synthesisable SystemVerilog controller of the loop. It runs on REF, apart from
+the reference-loss monitor, which is clocked by the divider's output (DIV). The sequencer, the band search, the lock window, the drift tracker and the register block update on the
 rising edge. BAND, CP_EN, VC_PRE and REPL_EN are retimed on the falling edge, half a reference period from
 any edge that the mux may be passing, and DIV_EN leaves on the rising edge so that every divider restart
 starts on a reference edge. EL, INWIN, VC_HI and VC_LO enter through two-flop synchronisers, and the reset
@@ -22,6 +22,8 @@ is asserted at once and released two rising edges later. The design has no latch
      - start-up, band search, PLL-mode band walk, switch to MDLL mode, lock and loss, calibration failure
    * - ``wavrix_window_count``
      - periods with INWIN held and periods without it
+   * - ``wavrix_reference_monitor``
+     - divider outputs without a reference edge, clocked by DIV
    * - ``wavrix_tracker``
      - drift tracking in sixteen fine steps, blanking, band end
    * - ``wavrix_registers``
@@ -40,7 +42,10 @@ Ports
      - description
    * - ``ref_clock``
      - input
-     - REF, the only clock
+     - REF, the clock of every register but the reference-loss monitor
+   * - ``div_clock``
+     - input
+     - DIV, the divider's output, which clocks the reference-loss monitor
    * - ``reset_n``
      - input
      - asynchronous reset, active low
@@ -146,6 +151,11 @@ Registers
      - read
      - 512
      - band code on the outputs
+   * - 3
+     - 15
+     - read, cleared with the lost flag
+     - 0
+     - reference lost, sticky; set when the reference-loss monitor reports a missing reference
 
 Unlisted bits read as zero and ignore writes.
 
@@ -203,12 +213,13 @@ VC_HI or VC_LO alone has held for N periods, in the direction that brings VCTRL 
 These moves count against the PLL time-out, so a walk that cannot settle ends in a new search.
 
 The switch to MDLL mode raises REPL_EN on a falling edge once INWIN has held for N periods, and lock is
-declared after N more. The loss count goes up by one for each period without INWIN and down by one for
-each period with it, and lock is lost when it reaches M. An error that swings through zero after a large
-disturbance is inside INWIN for single periods, and a plain run count would restart on each of them. Lock
-is judged by INWIN alone, so a static offset that holds EL on one side is never a loss. A loss lowers
-REPL_EN on the next falling edge, sets the lost flag, counts the loss and returns to precharge and the
-search.
+declared after N more. Lock is lost by either of two counts. The loss count goes up by one for each
+period without INWIN and down by one for each period with it, and lock is lost when it reaches M. An
+error that swings through zero after a large disturbance is inside INWIN for single periods, which would
+restart a plain run count. The run count catches a fast excursion that comes back before the loss count
+gets to M, and lock is lost after R periods in a row without INWIN. Lock is judged by INWIN alone, so a
+static offset that holds EL on one side is never a loss. A loss lowers REPL_EN on the next falling edge,
+sets the lost flag, counts the loss and returns to precharge and the search.
 
 .. list-table::
    :header-rows: 1
@@ -222,6 +233,12 @@ search.
    * - M, loss
      - 32
      - longer than the 10 to 25 period tail of the MDLL mode
+   * - R, loss in a row
+     - 3
+     - the shortest run without INWIN of a disturbance that slips (below)
+   * - D, divider outputs without REF
+     - 2
+     - the monitor's loss of reference, about four periods after the first missing edge
    * - PLL time-out
      - 2048
      - over thirty times the 60 periods in which the full 10 µA crosses the 0.24 V comparator window on 10 pF
@@ -238,6 +255,43 @@ loop on such an end band and VCTRL held past that threshold for the last N perio
 the search again, and the third raises the calibration-failed flag and parks the loop with LOCK low. A
 time-out without that condition also runs the search again but is not counted as a failed attempt.
 Disabling the loop clears the flag, and enabling it starts the sequence afresh.
+
+The run count R was chosen on the logic testbench around the model (``slip_jump`` and ``slip_step``
+at tt and ff, below). A reference phase jump of −38 to −45 ps at tt takes the error just past the
+window's lead (29.3 ps), and the replacement is clipped in one period, yet INWIN is low for only three
+periods, so R cannot be more than three. Every other jump or frequency step that slipped left INWIN for
+at least four periods at tt and ff. The price is a lower tolerance of noise. With the error at
+−8.05 ps in lock at tt (4 ps inside INWIN), 1.5 ps rms of seeded Gaussian reference jitter gave an
+error of 1.6 ps rms, 767 of 100000 periods outside INWIN and runs of at most two (``jitter`` case).
+At 2.0 ps rms the same run gave a run of three and lost lock after 7386 periods (the ``jitter`` case
+run by hand with ``+jitter=2.0``). A jump of 20 to 60 ps that does not slip is now also a loss.
+
+At ss the window's lead (7.7 ps) lies inside INWIN (12 ps), so the replacement can be clipped while
+INWIN stays high, and no count of INWIN can see those slips. The ss cases are kept as listed misses
+until the circuit gives a clipped-replacement signal or INWIN lies inside the lead.
+
+Reference loss
+--------------
+
+Every register but one block runs on REF, so while REF is stopped they keep their state. The
+reference-loss monitor (``wavrix_reference_monitor``) watches REF from the ring side. A two-bit Gray
+count of falling REF edges crosses into the DIV domain through a two-flop synchroniser, and each rising
+DIV edge on which the count has not moved adds one to a count of divider outputs without a reference
+edge. The falling edge is used because DIV rises close to the rising REF edge in lock. When D divider
+outputs in a row have seen no reference edge, the monitor flags a missing reference. In MDLL mode DIV
+runs at the reference frequency, so two outputs in a row cannot pass without an edge while REF runs.
+
+The flag lowers LOCK at once and holds the falling-edge output stage in reset, so REPL_EN and CP_EN
+fall, VC_PRE rises and the band goes to 512 while REF is missing. It also enters the REF domain through
+a two-flop synchroniser, where it sets the sticky reference-lost bit and acts as a loss on the
+sequencer. The sequencer sees it on the third REF edge after the reference returns, and from LOCKED or
+switch it returns to precharge as for any loss. The monitor is armed only in MDLL mode, from the
+sequencer's REPL_EN request. Its count and flag are cleared at once when the request falls, even with
+the divider held, and they leave reset two DIV edges after the request rises and the DIV-domain reset
+has been released, so the synchroniser holds a fresh count by then. The flag therefore holds until the
+sequencer has seen the loss, and it clears on a rising REF edge, half a period before the falling edge
+that next loads the output stage. While the reference is missing in PLL mode nothing changes, because
+the sequencer's time-out counts reference periods.
 
 Drift tracking
 --------------
@@ -303,6 +357,23 @@ the switch to MDLL mode on, because a PFD pulls in frequency with slips in PLL m
    * - offset
      - tt, 250 MHz, pump mismatch −6.25 % of a 40 ps reset pulse
      - mean error 2 to 3 ps with EL on one side for 1e5 periods in lock, no loss and no slip
+   * - slip jump
+     - tt, ss and ff, 250 MHz
+     - reference phase jumps of −1000 to +1000 ps in lock on the manual band, each watched for 400
+       periods; every jump that the model counts as a slip drops LOCK within 7 periods of the first slip
+   * - slip step
+     - tt, ss and ff, 250 MHz
+     - sudden die temperature steps within −40 to 125 °C in lock, checked as the slip jump
+   * - jitter
+     - tt and ff, 250 MHz
+     - 1e5 periods in lock with 1.5 ps rms of seeded Gaussian reference jitter, no run of R periods
+       without INWIN, no loss and no slip
+   * - reference held, reference held long
+     - tt, 250 MHz
+     - REF held low for 40 or 2000 periods in lock; LOCK and REPL_EN fall within four periods of the
+       first missing edge, the pump is off and VC_PRE high, the model's divider gives the ring's cycles
+       over the gap, the loss and the reference-lost bit are set once REF returns, lock returns, and a
+       write of the lost flag clears the bit
 
 The three parameter sets in ``tests/cases`` are the files that the blocks testbench wrote at each corner
 (``make blocks CORNER=...``, schematic), with INWIN_PS still the plan's value. With the slow corner's
@@ -312,6 +383,11 @@ the testbench lists no miss.
 The reset test (``bench/logic_reset.sv``, Icarus Verilog with ``-g2012``) holds the reset with the
 analog inputs floating, then releases it with the inputs low, and counts the output bits that are unknown
 at each register address, in reset and after it.
+
+The model's REF generator leaves out the edges of a reference shifted by whole periods, so a held
+reference is a shift of the gap's length. The model's DIV output gives each comparison's FB edge, and
+during a gap every divider output of the free ring. After the gap the detector's comparison keeps the
+first of them, as the PFD holds DN from it, and the next comparison starts from the last.
 
 The fault ``tests/faults/logic_repl_rising_edge.patch`` takes REPL_EN straight from the sequencer, so that
 it rises on the rising REF edge. In the faults check of ``signoff run --only faults``, run on a scratch

@@ -58,7 +58,10 @@ once.
      - the IP's supply, which also sets the logic levels
    * - ``REF``
      - input
-     - the reference, the logic's only clock
+     - the reference, the clock of every register but the reference-loss monitor
+   * - ``DIV``
+     - input
+     - the divider's output, which clocks the reference-loss monitor
    * - ``RESET_N``
      - input
      - reset, active low
@@ -133,7 +136,8 @@ Use in the loop decks
 ---------------------
 
 The logic replaces the bench's sources for the band, CP_EN, VC_PRE, DIV_EN and REPL_EN. ``REF`` goes on
-the reference at the IP's input (``REF_IN``), ``RESET_N`` on a bench source through 1 kΩ, and
+the reference at the IP's input (``REF_IN``), ``DIV`` on the divider's output inside the top
+(``xmdll.div``, reached by its flattened name), ``RESET_N`` on a bench source through 1 kΩ, and
 ``EL``, ``INWIN``, ``VC_HI`` and ``VC_LO`` on the nets of the same names. The ``mdll`` subcircuit takes
 eight band bits, so the deck connects the logic's ``BAND9`` to ``BAND2`` to them, and ``BAND1`` and
 ``BAND0``, the finest sixteenths, end on their wires.

@@ -48,10 +48,11 @@ module wavrix_reference_monitor #(
   end
 
   // The count and the flag are cleared at once when the enable falls, because the divider may already
-  // be held, and leave reset two DIV edges after it rises.
+  // be held. They leave reset two DIV edges after the enable rises and the ring side is out of reset,
+  // so that the synchroniser holds a fresh count by then.
   wavrix_reset_sync armed_sync (
     .clock        (div_clock),
-    .reset_n      (enable),
+    .reset_n      (enable && div_reset_n),
     .reset_n_sync (armed_n)
   );
 

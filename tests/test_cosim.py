@@ -171,3 +171,14 @@ def test_preset_band_reaches_verilator(tmp_path, monkeypatch):
     cosim.build(tmp_path / "reset")
     assert "-DPRESET_BAND=456" in commands[0]
     assert not any(word.startswith("-DPRESET_BAND") for word in commands[1])
+
+
+def test_loop_deck_connects_div_to_the_divider():
+    sys.path.insert(0, str(ROOT / "bench"))
+    import deck
+    text = deck.top({"vdd": VDD}, 100, "0", {}, logic=True)
+    line = next(line for line in text.splitlines() if line.startswith("xctrl "))
+    ports = deck.subcircuit_ports((ROOT / "bench" / "cosim_ctrl.spice").read_text(), "wavrix_ctrl")
+    nets = dict(zip(ports, line.split()[1:-1]))
+    assert len(line.split()) - 2 == len(ports)
+    assert nets["REF"] == "ref_in" and nets["DIV"] == deck.FEEDBACK
