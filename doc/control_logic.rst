@@ -377,8 +377,7 @@ the switch to MDLL mode on, because a PFD pulls in frequency with slips in PLL m
 
 The three parameter sets in ``tests/cases`` are the files that the blocks testbench wrote at each corner
 (``make blocks CORNER=...``, schematic), with INWIN_PS still the plan's value. With the slow corner's
-measured tuning (4.92 GHz at the top code and the worst temperature) lock at 300 MHz at ss passes, and
-the testbench lists no miss.
+measured tuning (4.92 GHz at the top code and the worst temperature) lock at 300 MHz at ss passes.
 
 The reset test (``bench/logic_reset.sv``, Icarus Verilog with ``-g2012``) holds the reset with the
 analog inputs floating, then releases it with the inputs low, and counts the output bits that are unknown
@@ -409,6 +408,6 @@ transistors):
    * - output bits unknown after reset
      - 0
    * - listed misses
-     - none
+     - ss slip jump and slip step (the window's lead lies inside INWIN at ss)
    * - CPU time
-     - about 0.5 min
+     - 14 s, with the Verilator objects of an earlier run left in the folder (``/usr/bin/time``)

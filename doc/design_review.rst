@@ -347,11 +347,17 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - high
      - A loss is also declared when INWIN stays low for a few consecutive periods or a replacement is
        clipped.
-     - not yet built (pending: review_loss_fast_excursion)
+     - Built in part: lock is also lost after three periods in a row without INWIN (Control logic,
+       Sequence). The ``slip_jump`` and ``slip_step`` cases at tt and ff see LOCK fall within five
+       periods of every slip; at ss they are listed misses, because the window's lead lies inside INWIN
+       there and the clipped-replacement test is not built (pending: review_loss_fast_excursion)
    * - DR-37
      - Every flop is clocked by REF, so with REF stopped LOCK, REPL_EN and CP_EN stay high and the ring
        runs free.
      - medium
      - A reference-loss detector clocked from the ring drops LOCK and REPL_EN within a few periods of a
        missing edge and sets a status bit, and the model counts the ring's cycles over a long gap.
-     - not yet built (pending: review_reference_loss)
+     - Built: ``wavrix_reference_monitor`` on the new ``div_clock`` port (DIV) drops LOCK and REPL_EN four
+       periods after the first missing edge and sets the reference-lost bit (Control logic, Reference
+       loss). Covered by the ``reference_held`` and ``reference_held_long`` cases, in which the model's
+       divider counts the ring's cycles over 40 and 2000 periods and the loop relocks
