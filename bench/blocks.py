@@ -75,6 +75,21 @@ SETTLED_CORRECTION = 0.3e-12
 SLOPE_PERIODS = 4
 FREE_CYCLES = 8
 
+# the model's parameters that follow temperature, and how each is measured
+PLAN_INWIN_PS = 12.0
+INWIN_NOTE = "1 ps skew steps read at the flip-flops, the smaller sign"
+FOLLOWING = {
+    "BETA": "single replacements at +-10 ps",
+    "OFFSET_PS": "the same replacements at zero detector error",
+    "WINDOW_LEAD_PS": "window run",
+    "WINDOW_LAG_PS": "window run",
+    "ICP_MISMATCH": "pump DC sweep, worst across the vcwin window",
+    "RESET_PULSE_PS": "shortest UP or DN pulse in the replacement runs",
+    "INWIN_PS": INWIN_NOTE,
+    "VCTRL_MIN_V": "pump currents within 10 % of VMID's",
+    "VCTRL_MAX_V": "pump currents within 10 % of VMID's",
+}
+
 
 # window comparator ladder taps
 THRESHOLD_LOW = "xwindow.thresholdlow"
@@ -794,8 +809,6 @@ def finish(env, bench, envs, tuning):
     step = bench.band_step(curve, typical["code"], typical["vmid"])
     scale = 2 ** (10 - bench.bits)
     cold, hot = tuning[-40]["f_fixed"] / f_mid, tuning[125]["f_fixed"] / f_mid
-    lead = min(w["lead"] for w in windows.values())
-    lag = min(w["lag"] for w in windows.values())
     low_gear, mismatch, gear = pump_summary(pump)
     pulse = min(r["pulse"] for r in replacements)
     figures.update({
@@ -830,11 +843,13 @@ def finish(env, bench, envs, tuning):
     # model parameters
     where = f"blocks bench, {env['corner']}"
     measured = {"typical": typical, "band_step": step / scale, "beta": beta, "offset": offset, "pump": pump, "pulse": pulse,
-                "lead": lead, "lag": lag, "window_note": "least over -40, 25 and 125 C",
+                "lead": windows[TYPICAL]["lead"], "lag": windows[TYPICAL]["lag"], "window_note": "window run at 25 C",
                 "cold": cold, "cold_note": "ring runs at BAND_MID and VMID, -40 C over 25 C",
                 "hot": hot, "hot_note": "ring runs at BAND_MID and VMID, 125 C over 25 C",
-                "inwin": min(min(pair) for pair in inwin.values()),
-                "inwin_note": "1 ps skew steps read at the flip-flops, least of either sign over -40, 25 and 125 C"}
+                "inwin": min(inwin[TYPICAL]), "inwin_note": INWIN_NOTE + ", 25 C",
+                "temperatures": {celsius: {"lead": windows[celsius]["lead"], "lag": windows[celsius]["lag"],
+                                           "inwin": min(inwin[celsius]), "pump": pumps[celsius]}
+                                 for celsius in TEMPERATURES if celsius != TYPICAL}}
     rows = model_rows(env, measured, where, "25 C")
     return figures, parameters_file(rows)
 
@@ -1105,7 +1120,8 @@ def model_rows(env, measured, where, temperature):
     """The model's parameter rows, each with the run it comes from.
 
     R and C are nominal, with the corner's spread as parameters of their own, because the loop analysis
-    spreads them again.
+    spreads them again. The parameters that follow temperature have a row at -40 and at 125 C as well,
+    which holds the run's own value where the run has no measurement there.
     """
     scales = {"rspread": 1.0, "cspread": 1.0, "wire": 1.0}
     filter_text = deck.netlist(env)
@@ -1114,8 +1130,9 @@ def model_rows(env, measured, where, temperature):
     c2 = deck.element_value(filter_text, "lf", "C2", scales)
     scale = 2 ** (10 - deck.BAND_BITS)
     typical, pump = measured["typical"], measured["pump"]
-    low_gear, mismatch, gear = pump_summary(pump)
-    return [
+    low_gear, _, gear = pump_summary(pump)
+    values = {"INWIN_PS": PLAN_INWIN_PS, **following_values(measured)}
+    rows = [
         ("FREF_HZ", env["fref"], f"{where}, reference of the run"),
         ("VDD_V", env["vdd"], f"{where}, corner supply"),
         ("VMID_V", typical["vmid"], f"{where}, bias ladder at {temperature}"),
@@ -1125,32 +1142,75 @@ def model_rows(env, measured, where, temperature):
         ("KV_HZ_PER_V", typical["kv"], f"{where}, ring runs at VMID +-{KV_STEP * 1e3:.0f} mV, {temperature}"),
         ("F_COLD_RATIO", measured["cold"], f"{where}, {measured['cold_note']}"),
         ("F_HOT_RATIO", measured["hot"], f"{where}, {measured['hot_note']}"),
-        ("BETA", measured["beta"], f"{where}, single replacements at +-10 ps, {temperature}"),
-        ("OFFSET_PS", measured["offset"] * 1e12, f"{where}, the same replacements at zero detector error, {temperature}"),
-        ("WINDOW_LEAD_PS", measured["lead"] * 1e12, f"{where}, {measured['window_note']}"),
-        ("WINDOW_LAG_PS", measured["lag"] * 1e12, f"{where}, {measured['window_note']}"),
+        ("BETA", values["BETA"], f"{where}, single replacements at +-10 ps, {temperature}"),
+        ("OFFSET_PS", values["OFFSET_PS"], f"{where}, the same replacements at zero detector error, {temperature}"),
+        ("WINDOW_LEAD_PS", values["WINDOW_LEAD_PS"], f"{where}, {measured['window_note']}"),
+        ("WINDOW_LAG_PS", values["WINDOW_LAG_PS"], f"{where}, {measured['window_note']}"),
         ("ICP_A", low_gear["current"], f"{where}, pump DC sweep at VMID, {temperature}"),
-        ("ICP_MISMATCH", mismatch, f"{where}, pump DC sweep, worst across the vcwin window, {temperature}"),
+        ("ICP_MISMATCH", values["ICP_MISMATCH"], f"{where}, pump DC sweep, worst across the vcwin window, {temperature}"),
         ("GEAR", gear, f"{where}, pump DC sweep" + ("" if pump["geared"] else ", the pump has no gear yet")),
         ("R_OHM", resistance, f"{where}, lf R1, nominal"),
         ("C1_F", c1, f"{where}, lf C1, nominal"),
         ("C2_F", c2, f"{where}, lf C2, nominal"),
         ("RSPREAD", env["rspread"], f"{where}, the corner's rspread"),
         ("CSPREAD", env["cspread"], f"{where}, the corner's cspread"),
-        ("RESET_PULSE_PS", measured["pulse"] * 1e12, f"{where}, shortest UP or DN pulse in the replacement runs, {temperature}"),
-        ("INWIN_PS", *inwin_row(measured, where)),
+        ("RESET_PULSE_PS", values["RESET_PULSE_PS"], f"{where}, shortest UP or DN pulse in the replacement runs, {temperature}"),
+        ("INWIN_PS", values["INWIN_PS"], inwin_note(measured, where)),
         ("VC_HIGH_V", typical["v_high"], f"{where}, vcwin ladder tap at its operating point, {temperature}"),
         ("VC_LOW_V", typical["v_low"], f"{where}, vcwin ladder tap at its operating point, {temperature}"),
-        ("VCTRL_MIN_V", low_gear["minimum"], f"{where}, pump currents within 10 % of VMID's, {temperature}"),
-        ("VCTRL_MAX_V", low_gear["maximum"], f"{where}, pump currents within 10 % of VMID's, {temperature}"),
+        ("VCTRL_MIN_V", values["VCTRL_MIN_V"], f"{where}, pump currents within 10 % of VMID's, {temperature}"),
+        ("VCTRL_MAX_V", values["VCTRL_MAX_V"], f"{where}, pump currents within 10 % of VMID's, {temperature}"),
     ]
+    ends = {celsius: following_values(at) for celsius, at in measured.get("temperatures", {}).items()}
+    with_ends = []
+    for name, value, note in rows:
+        with_ends.append((name, value, note))
+        if name not in FOLLOWING:
+            continue
+        for celsius, end in ((-40, "COLD"), (125, "HOT")):
+            at = ends.get(celsius, {})
+            if name in at:
+                with_ends.append((end_name(name, end), at[name], f"{where}, {FOLLOWING[name]}, {celsius} C"))
+            elif name == "INWIN_PS" and "inwin" not in measured:
+                with_ends.append((end_name(name, end), value, note))
+            else:
+                with_ends.append((end_name(name, end), value, f"{where}, the {temperature} value, not measured at {celsius} C in this run"))
+    return with_ends
 
 
-def inwin_row(measured, where):
-    """INWIN_PS and its note; the loop bench does not run the window detector and keeps the plan value."""
+def following_values(measured):
+    """The parameters that follow temperature, in the model's units, from what one temperature's runs measured."""
+    values = {}
+    if "beta" in measured:
+        values["BETA"] = measured["beta"]
+    if "offset" in measured:
+        values["OFFSET_PS"] = measured["offset"] * 1e12
+    if "pulse" in measured:
+        values["RESET_PULSE_PS"] = measured["pulse"] * 1e12
+    if "lead" in measured:
+        values["WINDOW_LEAD_PS"] = measured["lead"] * 1e12
+        values["WINDOW_LAG_PS"] = measured["lag"] * 1e12
+    if "inwin" in measured:
+        values["INWIN_PS"] = measured["inwin"] * 1e12
+    if "pump" in measured:
+        low_gear, mismatch, _ = pump_summary(measured["pump"])
+        values.update({"ICP_MISMATCH": mismatch, "VCTRL_MIN_V": low_gear["minimum"], "VCTRL_MAX_V": low_gear["maximum"]})
+    return values
+
+
+def end_name(name, end):
+    """BETA_COLD, INWIN_COLD_PS: the end's name before the unit."""
+    for unit in ("_PS", "_V"):
+        if name.endswith(unit):
+            return f"{name[:-len(unit)]}_{end}{unit}"
+    return f"{name}_{end}"
+
+
+def inwin_note(measured, where):
+    """The loop bench does not run the window detector and keeps the plan value."""
     if "inwin" not in measured:
-        return 12.0, "plan value, not measured in this bench"
-    return measured["inwin"] * 1e12, f"{where}, {measured['inwin_note']}"
+        return "plan value, not measured in this bench"
+    return f"{where}, {measured['inwin_note']}"
 
 
 if __name__ == "__main__":

@@ -7,6 +7,10 @@ module ccro_model (
   input  real  current_per_volt,
   input  real  ripple_vs,
   input  real  period_ps,
+  input  real  beta,
+  input  real  offset_ps,
+  input  real  window_lead_ps,
+  input  real  window_lag_ps,
   input  logic counting,
   input  logic replacing,
   input  real  error_counted_ps,
@@ -24,8 +28,6 @@ module ccro_model (
     error_ps = 0.0;
     f_first_hz = F_MID_HZ;
     slips = 0;
-    assert (BETA > 0.0 && BETA < 1.0) else $fatal(1, "ccro: beta %g outside (0, 1)", BETA);
-    assert (WINDOW_LEAD_PS > 0.0 && WINDOW_LAG_PS > 0.0) else $fatal(1, "ccro: window lead and lag must be positive");
   end
 
   // frequency over 25 C, linear to each end of the range
@@ -47,10 +49,10 @@ module ccro_model (
     t0_ps = 1e12 / f_hz;
     kick_ps = 1e12 * F_MID_HZ * current_per_volt * scale * ripple_vs / f_hz;
     passed_ps = error_ps;
-    if (passed_ps > WINDOW_LEAD_PS) passed_ps = WINDOW_LEAD_PS;
-    if (passed_ps < -WINDOW_LAG_PS) passed_ps = -WINDOW_LAG_PS;
+    if (passed_ps > window_lead_ps) passed_ps = window_lead_ps;
+    if (passed_ps < -window_lag_ps) passed_ps = -window_lag_ps;
     r = replacing ? 1.0 : 0.0;
-    error_running_ps = error_ps + 16.0 * t0_ps - period_ps - r * BETA * (passed_ps - OFFSET_PS) - kick_ps;
+    error_running_ps = error_ps + 16.0 * t0_ps - period_ps - r * beta * (passed_ps - offset_ps) - kick_ps;
   end
 
   // a clipped replacement or a lost detector edge

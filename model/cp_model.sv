@@ -4,6 +4,7 @@ module cp_model (
   input  logic ref_clock,
   input  logic cp_en,
   input  logic repl_en,
+  input  real  icp_mismatch,
   input  real  up_ps,
   input  real  down_ps,
   output real  single_a,
@@ -30,8 +31,8 @@ module cp_model (
   // the pulse as one current alone, then both during the reset pulse
   always_comb begin
     icp = geared ? ICP_A * GEAR : ICP_A;
-    up_a = enabled ? icp * (1.0 + 0.5 * ICP_MISMATCH) : 0.0;
-    down_a = enabled ? icp * (1.0 - 0.5 * ICP_MISMATCH) : 0.0;
+    up_a = enabled ? icp * (1.0 + 0.5 * icp_mismatch) : 0.0;
+    down_a = enabled ? icp * (1.0 - 0.5 * icp_mismatch) : 0.0;
     single_ps = up_ps > down_ps ? up_ps - down_ps : down_ps - up_ps;
     single_a = up_ps > down_ps ? up_a : -down_a;
     both_ps = up_ps < down_ps ? up_ps : down_ps;

@@ -10,6 +10,8 @@ module lf_model (
   input  real  both_ps,
   input  real  period_ps,
   input  real  vmid_v,
+  input  real  vctrl_min_v,
+  input  real  vctrl_max_v,
   output real  vctrl_v,
   output real  integral_v,
   output real  ripple_vs
@@ -34,7 +36,6 @@ module lf_model (
     precharge = 1'b0;
     geared = 1'b0;
     assert (R > 0.0 && C1 > 0.0 && C2 > 0.0 && GEAR >= 1.0) else $fatal(1, "lf: R, C1, C2 and GEAR must be positive");
-    assert (VCTRL_MIN_V < VCTRL_MAX_V) else $fatal(1, "lf: VCTRL range out of order");
   end
 
   // constant current i for h seconds, solved exactly: u rises at i/C_TOTAL, d relaxes with tau
@@ -78,10 +79,10 @@ module lf_model (
     end
 
     // pump compliance
-    if (v1_next < VCTRL_MIN_V) v1_next = VCTRL_MIN_V;
-    if (v1_next > VCTRL_MAX_V) v1_next = VCTRL_MAX_V;
-    if (v2_next < VCTRL_MIN_V) v2_next = VCTRL_MIN_V;
-    if (v2_next > VCTRL_MAX_V) v2_next = VCTRL_MAX_V;
+    if (v1_next < vctrl_min_v) v1_next = vctrl_min_v;
+    if (v1_next > vctrl_max_v) v1_next = vctrl_max_v;
+    if (v2_next < vctrl_min_v) v2_next = vctrl_min_v;
+    if (v2_next > vctrl_max_v) v2_next = vctrl_max_v;
     vctrl_v = v2;
   end
 

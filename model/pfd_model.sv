@@ -5,6 +5,8 @@ module pfd_model (
   input  logic counting,
   input  real  error_ps,
   input  real  period_ps,
+  input  real  inwin_ps,
+  input  real  reset_pulse_ps,
   output real  up_ps,
   output real  down_ps,
   output logic el,
@@ -17,7 +19,6 @@ module pfd_model (
   initial begin
     el = 1'b0;
     inwin = 1'b0;
-    assert (RESET_PULSE_PS > 0.0 && INWIN_PS > 0.0) else $fatal(1, "pfd: reset pulse and window must be positive");
   end
 
   // pulse widths from the reference edge, both ending one reset pulse after the later edge
@@ -27,8 +28,8 @@ module pfd_model (
       up_ps = period_ps;
       down_ps = 0.0;
     end else begin
-      up_ps = (error_ps > 0.0 ? error_ps : 0.0) + RESET_PULSE_PS;
-      down_ps = (error_ps < 0.0 ? -error_ps : 0.0) + RESET_PULSE_PS;
+      up_ps = (error_ps > 0.0 ? error_ps : 0.0) + reset_pulse_ps;
+      down_ps = (error_ps < 0.0 ? -error_ps : 0.0) + reset_pulse_ps;
       if (up_ps > period_ps) up_ps = period_ps;
       if (down_ps > period_ps) down_ps = period_ps;
     end
@@ -36,20 +37,20 @@ module pfd_model (
 
   // EL and INWIN settle once the reset pulse ends
   // the error is read after the edge, once the ring has written this period's value.
+  /* verilator lint_off ZERODLY */
   always @(posedge ref_clock) begin
-    #(0.5 * RESET_PULSE_PS);
+    #(0.5 * reset_pulse_ps);
     decision_ps = error_ps > 0.0 ? error_ps : 0.0;
     if (decision_ps > 0.4 * period_ps) decision_ps = 0.4 * period_ps;
-    /* verilator lint_off ZERODLY */
-    #(0.5 * RESET_PULSE_PS + decision_ps);
-    /* verilator lint_on ZERODLY */
+    #(0.5 * reset_pulse_ps + decision_ps);
     if (counting) begin
       el = error_ps > 0.0;
-      inwin = (error_ps < 0.0 ? -error_ps : error_ps) <= INWIN_PS;
+      inwin = (error_ps < 0.0 ? -error_ps : error_ps) <= inwin_ps;
     end else begin
       inwin = 1'b0;
     end
   end
+  /* verilator lint_on ZERODLY */
 
   always @(posedge ref_clock)
     assert (up_ps >= 0.0 && down_ps >= 0.0 && up_ps <= period_ps && down_ps <= period_ps)

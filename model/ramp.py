@@ -9,7 +9,8 @@ import verilate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "model" / "benches" / "ramp.sv"
-FIGURES = ("ramp_cycle_slips", "ramp_band_steps", "ramp_peak_error_ps")
+FIGURES = ("ramp_cycle_slips", "ramp_lock_losses", "ramp_band_steps", "ramp_peak_error_ps", "ramp_inwin_margin_ps",
+           "ramp_window_margin_ps")
 START = "ramp_start_locked"
 LINE = re.compile(r"^(ramp_[a-z_]+) = (-?[0-9.]+)$")
 

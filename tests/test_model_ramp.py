@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 
+import loop  # noqa: E402
 import ramp  # noqa: E402
 import verilate  # noqa: E402
 
@@ -16,6 +18,10 @@ ramp_start_locked = 1
 ramp_cycle_slips = 2
 ramp_band_steps = 23
 ramp_peak_error_ps = 9.606
+ramp_inwin_margin_ps = 1.394
+ramp_window_margin_ps = -0.25
+ramp_lock_losses = 1
+ramp_lock_held = 1
 """
 
 
@@ -24,10 +30,16 @@ def test_parse_reads_the_figures():
     assert figures["ramp_cycle_slips"] == 2
     assert figures["ramp_band_steps"] == 23
     assert figures["ramp_peak_error_ps"] == pytest.approx(9.606)
+    assert figures["ramp_inwin_margin_ps"] == pytest.approx(1.394)
+    assert figures["ramp_window_margin_ps"] == pytest.approx(-0.25)
+    assert figures["ramp_lock_losses"] == 1
 
 
 @pytest.mark.parametrize("text", [
     PRINTED.replace("ramp_band_steps = 23\n", ""),
+    PRINTED.replace("ramp_lock_losses = 1\n", ""),
+    PRINTED.replace("ramp_inwin_margin_ps = 1.394\n", ""),
+    PRINTED.replace("ramp_window_margin_ps = -0.25\n", ""),
     PRINTED.replace("ramp_cycle_slips = 2", "ramp_cycle_slips = two"),
     "",
 ])
@@ -63,3 +75,27 @@ def test_narrow_window_counts_slips(tmp_path):
     figures = ramp.ramp(CASES / "model_narrow_window.svh", tmp_path)
     assert figures["ramp_cycle_slips"] > 0
     assert figures["ramp_peak_error_ps"] > 4.0
+
+
+def test_typical_ramp_keeps_lock(tmp_path):
+    parameters = loop.read_parameters(CASES / "model_tt_0v70_25c.svh")
+    inwin = [parameters[name] for name in ("INWIN_COLD_PS", "INWIN_PS", "INWIN_HOT_PS")]
+    figures = ramp.ramp(CASES / "model_tt_0v70_25c.svh", tmp_path)
+    assert figures["ramp_lock_losses"] == 0 and figures["ramp_cycle_slips"] == 0
+    assert min(inwin) - figures["ramp_peak_error_ps"] <= figures["ramp_inwin_margin_ps"]
+    assert figures["ramp_inwin_margin_ps"] <= max(inwin) - figures["ramp_peak_error_ps"]
+    assert 0.0 < figures["ramp_window_margin_ps"] < parameters["WINDOW_LEAD_PS"]
+
+
+def test_loss_without_slip_is_counted(tmp_path):
+    # a pump mismatch at 125 C that holds the error outside INWIN: lock is lost and found again through the
+    # search, which counts no slip
+    text = (CASES / "model_tt_0v70_25c.svh").read_text()
+    text, count = re.subn(r"(?m)^localparam real ICP_MISMATCH_HOT = .*$", "localparam real ICP_MISMATCH_HOT = 0.6;", text)
+    assert count == 1
+    parameters = tmp_path / "mismatch_hot.svh"
+    parameters.write_text(text)
+    figures = ramp.ramp(parameters, tmp_path / "run")
+    assert figures["ramp_cycle_slips"] == 0
+    assert figures["ramp_lock_losses"] > 0
+    assert figures["ramp_inwin_margin_ps"] < 0.0

@@ -21,7 +21,7 @@ module ramp;
   int slips;
 
   int start_slips, periods, band_steps, lock_losses;
-  real peak_error_ps, elapsed_ps, start_ps;
+  real peak_error_ps, inwin_margin_ps, window_margin_ps, elapsed_ps, start_ps;
   logic [5:0] coarse_before;
   logic ramping;
 
@@ -51,11 +51,17 @@ module ramp;
     register_write = 1'b0;
   endtask
 
-  // figures over the ramp, read once a period
+  // figures over the ramp, read once a period, the margins against the model's values at the die temperature
   always @(posedge ref_clock) begin
     if (ramping) begin
       if ((error_ps < 0.0 ? -error_ps : error_ps) > peak_error_ps)
         peak_error_ps = error_ps < 0.0 ? -error_ps : error_ps;
+      if (model.inwin_ps - (error_ps < 0.0 ? -error_ps : error_ps) < inwin_margin_ps)
+        inwin_margin_ps = model.inwin_ps - (error_ps < 0.0 ? -error_ps : error_ps);
+      if (model.window_lead_ps - error_ps < window_margin_ps)
+        window_margin_ps = model.window_lead_ps - error_ps;
+      if (model.window_lag_ps + error_ps < window_margin_ps)
+        window_margin_ps = model.window_lag_ps + error_ps;
       if (band[9:4] != coarse_before) band_steps++;
       coarse_before = band[9:4];
     end
@@ -73,6 +79,8 @@ module ramp;
     reference_shift_ps = 0.0;
     ramping = 1'b0;
     peak_error_ps = 0.0;
+    inwin_margin_ps = 1e6;
+    window_margin_ps = 1e6;
     band_steps = 0;
     lock_losses = 0;
 
@@ -117,6 +125,8 @@ module ramp;
     $display("ramp_cycle_slips = %0d", slips - start_slips);
     $display("ramp_band_steps = %0d", band_steps);
     $display("ramp_peak_error_ps = %.3f", peak_error_ps);
+    $display("ramp_inwin_margin_ps = %.3f", inwin_margin_ps);
+    $display("ramp_window_margin_ps = %.3f", window_margin_ps);
     $display("ramp_lock_losses = %0d", lock_losses);
     $display("ramp_lock_held = %0d", lock);
     $finish;
