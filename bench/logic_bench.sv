@@ -393,18 +393,22 @@ module logic_bench;
     check(reached, "search runs again once the loop is enabled");
   endtask
 
-  // drift tracking through a temperature ramp in lock
+  // drift tracking in lock while the die ramps from -40 to 125 C in 200 us
   task automatic case_track;
     bit locked;
     logic [9:0] band_locked;
+    int ramp_periods;
+    ramp_periods = int'(200e-6 * FREF_HZ);
+    temperature_c = -40.0;
     start();
     wait_lock(LOCK_PERIODS, locked);
     check(locked, "lock reached");
     band_locked = band;
-    for (int i = 0; i < 40000 && lock; i++) begin
+    for (int i = 1; i <= ramp_periods && lock; i++) begin
       @(posedge ref_clock);
-      temperature_c = 25.0 + 100.0 * real'(i) / 40000.0;
+      temperature_c = -40.0 + 165.0 * real'(i) / real'(ramp_periods);
     end
+    check(temperature_c == 125.0, $sformatf("ramp reached 125 C, stopped at %.1f C", temperature_c));
     check(lock, "lock held through the ramp");
     check(band != band_locked, $sformatf("band stepped from %0d to %0d", band_locked, band));
     check(control.loss_count == 0, "no loss counted");

@@ -313,7 +313,10 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - high
      - The ramp counts a loss of lock as a failure, and its parameters follow the blocks testbench's
        −40, 25 and 125 °C measurements.
-     - not yet built (pending: review_ramp_temperature)
+     - drift_no_loss (the ramp's losses of lock, limit 0) and drift_no_slip at each corner in
+       ``blocks``, which also prints the ramp's least margins to INWIN and to the window. The logic
+       testbench's track case ramps from −40 to 125 °C in 200 µs. β, o and the reset pulse are measured
+       at 25 °C only (pending: review_ramp_temperature)
    * - DR-33
      - At tt and 300 MHz the error was still rising 0.4 ps a period when the offset was read, so 4.18 ps
        was what the fitted settle left, and the pump's random offset (34 ps σ in a 30-seed run) is seen

@@ -11,6 +11,10 @@ current is piecewise constant, and the filter is solved exactly over it. The mod
 ``--timing`` (``model/verilate.py`` builds it) and reads its parameters from ``wavrix_parameters.svh`` on
 the include path.
 
+The die temperature is an input. The ring's frequency scales with it, and β, o, the window's lead and
+lag, INWIN, the reset pulse, the pump's mismatch and its compliance are each taken linearly between their
+values at −40, 25 and 125 °C (``wavrix_model.sv``), which the blocks testbench measures.
+
 The quantity that every block works on is the error at the detector, e(k), the natural edge of ring 1
 less the reference edge in period k. A positive e(k) means that the ring is late. Per period it obeys
 
@@ -45,19 +49,20 @@ Blocks
        rises, and its 16th edge is compared with the next rising REF edge. SEL, and with it r, is
        the count gated by REPL_EN.
    * - ``pfd_model.sv``
-     - UP lasts max(e, 0) + RESET_PULSE_PS and DN lasts max(−e, 0) + RESET_PULSE_PS, both capped at the
-       period. With the counter held there is no FB edge, and UP stays high for the whole period. EL
-       is high when e > 0 and INWIN when \|e\| ≤ INWIN_PS, both set once the reset pulse has ended.
+     - UP lasts max(e, 0) + t_rst and DN lasts max(−e, 0) + t_rst, both capped at the period, with
+       t_rst the reset pulse at the die temperature. With the counter held there is no FB edge, and UP
+       stays high for the whole period. EL is high when e > 0 and INWIN when \|e\| is within INWIN at
+       the die temperature, both set once the reset pulse has ended.
    * - ``cp_model.sv``
-     - Icp·(1 + ICP_MISMATCH/2) up and Icp·(1 − ICP_MISMATCH/2) down, off while CP_EN is low. With
-       REPL_EN high Icp is ICP_A·GEAR.
+     - Icp·(1 + m/2) up and Icp·(1 − m/2) down, with m the mismatch at the die temperature, off while
+       CP_EN is low. With REPL_EN high Icp is ICP_A·GEAR.
    * - ``lf_model.sv``
      - VCTRL on C2, R in series with C1, each times its spread (RSPREAD, CSPREAD). With REPL_EN high R
        is divided by GEAR. For a constant current the charge-weighted voltage rises at
        I/(C1 + C2) and the difference V2 − V1 relaxes to I·R·C1/(C1 + C2) with
        τ = R·C1·C2/(C1 + C2), which is solved in closed form over each segment of the period. VC_PRE
-       sets both capacitors to VMID. Both voltages are clamped to VCTRL_MIN_V and VCTRL_MAX_V, the
-       pump's compliance.
+       sets both capacitors to VMID. Both voltages are clamped to the pump's compliance at the die
+       temperature.
    * - ``vcwin_model.sv``
      - VC_HI is VCTRL > VC_HIGH_V and VC_LO is VCTRL < VC_LOW_V, sampled on the rising edge of REF.
 
@@ -68,10 +73,10 @@ rising edge.
 Window and slips
 ----------------
 
-SEL opens WINDOW_LEAD_PS before the natural edge at the mux and closes WINDOW_LAG_PS after it. A
-reference edge outside that window is not passed, and the mux switches at the window's edge instead, so
-the replacement moves the ring by β·(clip(e) − o), with e clipped to −WINDOW_LAG_PS and
-+WINDOW_LEAD_PS. The ``slips`` output counts:
+SEL opens the window's lead before the natural edge at the mux and closes its lag after it, both at
+the die temperature. A reference edge outside that window is not passed, and the mux switches at the
+window's edge instead, so the replacement moves the ring by β·(clip(e) − o), with e clipped to the lag
+below and the lead above. The ``slips`` output counts:
 
 - in MDLL mode, every clipped replacement and every period with \|e\| beyond half a ring period;
 - in PLL mode, every period with \|e\| of a reference period or more, where the detector loses an edge.
@@ -122,8 +127,10 @@ Parameters
 ----------
 
 The parameter sets are ``tests/cases/model_<corner>.svh``, one ``localparam real`` a line, each with
-the run that gave it. Each is the file that the ``blocks`` testbench wrote in its run at that corner on
-the schematic (``make blocks CORNER=...``); INWIN_PS is still the plan value and says so.
+the run that gave it. Their values were typed in from the blocks testbench's parameter file and figures
+in the clean-clone sign-off run of 00e2167 on main (``bash .ci/run`` on a clean clone), and the pump's
+mismatch and compliance at −40 and 125 °C from that run's pump sweep tables, read with the testbench's
+own formulas. The testbench writes the same rows in its run (``make blocks CORNER=...``).
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +153,7 @@ the schematic (``make blocks CORNER=...``); INWIN_PS is still the plan value and
    * - F_MID_HZ
      - Hz
      - ring at VMID, BAND_MID and 25 °C
-     - 4.00494e9
+     - 4.00483e9
      - ring runs at VMID ± 20 mV
    * - BAND_MID
      -
@@ -161,37 +168,37 @@ the schematic (``make blocks CORNER=...``); INWIN_PS is still the plan value and
    * - KV_HZ_PER_V
      - Hz/V
      - ∂f/∂VCTRL
-     - 0.6226e9
+     - 0.6240e9
      - ring runs at VMID ± 20 mV
    * - F_COLD_RATIO, F_HOT_RATIO
      -
      - f at −40 °C and 125 °C over f at 25 °C
-     - 0.9813, 1.0276
+     - 0.9810, 1.0273
      - ring runs at BAND_MID and VMID
    * - BETA
      -
      - share of a replacement that the array keeps
-     - 0.1697
+     - 0.1807
      - single replacements at ±10 ps
    * - OFFSET_PS
      - ps
      - o, the detector error at which a replacement leaves the ring's phase
-     - 2.79
+     - 1.35
      - the same replacements
    * - WINDOW_LEAD_PS, WINDOW_LAG_PS
      - ps
      - SEL rise before, and SELB rise after, the natural edge
-     - 29.3, 68.5
-     - least over −40, 25 and 125 °C
+     - 64.48, 70.80
+     - window runs
    * - RESET_PULSE_PS, INWIN_PS
      - ps
      - detector reset pulse and lock window
-     - 22.2, 12
-     - shortest UP or DN pulse; INWIN a plan value
+     - 13.77, 10.52
+     - shortest UP or DN pulse; 1 ps skew steps read at the flip-flops, the smaller sign
    * - ICP_A, ICP_MISMATCH
      - A
      - pump current and its up-down mismatch
-     - 6.00e-6, 0.307
+     - 6.03e-6, 0.0046
      - pump DC sweep at VMID, and worst across the vcwin window
    * - GEAR
      -
@@ -216,16 +223,56 @@ the schematic (``make blocks CORNER=...``); INWIN_PS is still the plan value and
    * - VCTRL_MIN_V, VCTRL_MAX_V
      - V
      - pump compliance
-     - 0.225, 0.58
+     - 0.16, 0.61
      - pump currents within 10 % of their value at VMID
+
+The rows above are at 25 °C. BETA, OFFSET_PS, WINDOW_LEAD_PS, WINDOW_LAG_PS, RESET_PULSE_PS, INWIN_PS,
+ICP_MISMATCH, VCTRL_MIN_V and VCTRL_MAX_V each have two more rows, at −40 °C and at 125 °C, named with
+COLD or HOT before the unit (BETA_COLD, INWIN_HOT_PS, VCTRL_MIN_COLD_V). Between −40 and 25 °C and
+between 25 and 125 °C the model takes each linearly from its two rows, so its least over the range is at
+one of the three measurements. The blocks testbench runs its replacements at 25 °C only, so its BETA,
+OFFSET_PS and RESET_PULSE_PS rows at −40 and 125 °C hold the 25 °C value and say so. The loop testbench
+measures at the corner's own temperature and writes that value in all three rows, which leaves the
+model flat in temperature there, as its frequency ratios of one do.
+
+The rows that differ over temperature at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - −40 °C
+     - 25 °C
+     - 125 °C
+   * - WINDOW_LEAD_PS
+     - 66.01
+     - 64.48
+     - 62.60
+   * - WINDOW_LAG_PS
+     - 68.79
+     - 70.80
+     - 73.31
+   * - INWIN_PS
+     - 10.52
+     - 10.52
+     - 10.51
+   * - ICP_MISMATCH
+     - 0.0037
+     - 0.0046
+     - 0.0173
+   * - VCTRL_MIN_V, VCTRL_MAX_V
+     - 0.185, 0.62
+     - 0.16, 0.61
+     - 0.15, 0.60
 
 Fitting
 -------
 
 The tuning curves at −40, 25 and 125 °C give F_MID_HZ, BAND_STEP, KV_HZ_PER_V and the two temperature
 ratios (Blocks testbench, Tuning curves). Single replacements shifted by ±10 ps give BETA and OFFSET_PS. The window
-lead and lag, the detector's reset pulse, the pump's current and mismatch across the VCTRL window and
-the comparator thresholds are read from their own runs. The model takes GEAR as the factor on both Icp
+lead and lag, INWIN, the pump's mismatch across the VCTRL window and its compliance are read from their
+own runs at each of the three temperatures, and the detector's reset pulse, the pump's current and the
+comparator thresholds at 25 °C. The model takes GEAR as the factor on both Icp
 and R; the filter's R2 is sized for 25, so the model's MDLL-mode R is 7 % above the circuit's at tt.
 
 Loop analysis
@@ -259,15 +306,37 @@ Temperature ramp
 ``model/benches/ramp.sv`` runs ``wavrix_ctrl`` in the loop with the model. It sets the manual band to
 the code that puts the ring at −40 °C on 16·fref at VMID, so that the search is skipped, and enables
 drift tracking with fine steps 32 periods apart. Once LOCK is high it waits 200 periods, then ramps
-the die from −40 to 125 °C in 200 µs and back in 200 µs, moving the temperature once a period. It
-prints the slips counted during the ramp, the band steps (changes of BAND[9:4]), the peak \|e\|, the
-losses of LOCK and LOCK at the end. A run that does not lock within 20 000 periods prints
+the die from −40 to 125 °C in 200 µs and back in 200 µs, moving the temperature once a period, so that
+every parameter that follows temperature moves with it. Over the ramp it reads, once a period, the
+following figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``ramp_cycle_slips``
+     - slips counted by the model
+   * - ``ramp_lock_losses``
+     - falling edges of LOCK
+   * - ``ramp_band_steps``
+     - changes of BAND[9:4]
+   * - ``ramp_peak_error_ps``
+     - largest \|e\|
+   * - ``ramp_inwin_margin_ps``
+     - least of INWIN − \|e\|, with INWIN at the die temperature
+   * - ``ramp_window_margin_ps``
+     - least of lead − e and lag + e, with the window at the die temperature
+
+It also prints LOCK at the end. A loss of lock in the ramp goes through the search, which counts no
+slip, so the slip count alone cannot see it. The drift_no_loss row reads ``ramp_lock_losses`` with a
+limit of 0, beside drift_no_slip on the slips. A run that does not lock within 20 000 periods prints
 ``ramp_start_locked = 0`` and none of the ramp's figures, so the rows that read them are not measured.
 ``python3 model/ramp.py PARAMETERS FOLDER`` builds and runs it, prints the figures and fails on any
-build or run error or a missing figure.
+build or run error or a missing figure. The blocks testbench runs it on the parameter file of its run.
 
-The figures below are from the blocks testbench's run at each corner (model on the measured parameter
-sets above).
+The figures below are from the model on the committed parameter sets
+(``python3 model/ramp.py tests/cases/model_<corner>.svh FOLDER``).
 
 .. list-table::
    :header-rows: 1
@@ -280,18 +349,30 @@ sets above).
      - 0
      - 0
      - 0
+   * - ramp_lock_losses
+     - 0
+     - 0
+     - 0
    * - ramp_band_steps
      - 7
      - 1
      - 8
    * - ramp_peak_error_ps
-     - 18.27
-     - 10.20
-     - 15.28
-   * - losses of LOCK during the ramp
-     - 0
-     - 0
-     - 0
+     - 9.126
+     - 9.880
+     - 8.515
+   * - ramp_inwin_margin_ps
+     - 1.394
+     - 1.620
+     - 1.005
+   * - ramp_window_margin_ps
+     - 54.021
+     - 45.575
+     - 52.471
+
+The peaks come in the band steps, and INWIN is left with 1.0 to 1.6 ps. With the pump's mismatch at
+125 °C raised to 0.6 on the tt set the ramp loses lock four times with no slip
+(``tests/test_model_ramp.py``).
 
 Before the window comparator's ladder moved, the ramp at ss lost lock once: VCTRL stopped at the pump's
 limit above the low threshold (design note: Window comparator below the pump's range).
@@ -301,7 +382,8 @@ Reference step
 
 ``model/benches/step.sv`` locks ``wavrix_ctrl`` with the model as the ramp does, on the manual band
 that puts the ring on 16·fref at VMID at the die temperature, with drift tracking on. The temperature
-stays at the value of ``+temperature_c`` (25 °C by default; each corner is run at its own). Once LOCK is
+stays at the value of ``+temperature_c`` (25 °C by default; each corner is run at its own), and the
+parameters that follow temperature are taken there. Once LOCK is
 high it waits 400 periods, so that e(k) has settled, reads e(k) for four periods, and in the first half
 of the last of them sets ``reference_shift_ps`` to ``+step_ps`` (10 ps by default), so that the next
 reference edge is the first one moved. It then reads e(k) for ``+periods`` periods (40 by default),
@@ -317,7 +399,8 @@ and runs it, and fails on any build or run error and on a missing, repeated or g
 ``step.step(parameter_file, folder, temperature, step_ps, periods)`` returns the errors as
 {k: e(k)} and the lock flag, and ``step.build`` with ``step.run`` runs one build at several
 temperatures or steps. ``step.loop_step`` gives ``loop.py``'s ``mdll_response`` to the same step with the
-gains that the model has at that temperature and error.
+gains, β and mismatch that the model has at that temperature and error (``loop.at_temperature`` takes a
+parameter at a temperature as the model does).
 
 A later reference (positive step) makes the ring early by the whole step in period 0. After that,
 replacement and the geared pump bring e back at the rate of the MDLL-mode poles, with an overshoot of
@@ -327,13 +410,14 @@ pulse leaves net charge that only a longer DN pulse cancels, so e settles at
 −RESET_PULSE_PS·ICP_MISMATCH/(1 − ICP_MISMATCH/2). A change of e then moves only the DN pulse, so the
 pump current that closes the loop is ICP_A·GEAR·(1 − ICP_MISMATCH/2), while Kv is KV_HZ_PER_V times the
 ring's temperature scale and R and C carry the corner's spread. ``loop.py``'s ``mdll_response`` with
-those gains (``step.loop_step``) gives e(k) − e(−1) to within 0.003 ps of the model over the 40 periods
+those gains (``step.loop_step``) gives e(k) − e(−1) to within 0.005 ps of the model over the 40 periods
 at every corner. With the gains that ``loop.py`` takes from the parameter file (ICP_A, KV_HZ_PER_V and
-the nominal R and C) the recovery is 0.3 to 0.5 ps faster: 0.30 ps at most at tt, 0.41 ps at ss and
-0.48 ps at ff. On the known-answer set, with no mismatch and no offset, e sits at zero before the step and
+the nominal R and C, at 25 °C) the recovery differs by 0.00 ps at most at tt, 0.20 ps at ss and 0.39 ps
+at ff. On the known-answer set, with no mismatch and no offset, e sits at zero before the step and
 the model is ``mdll_response`` as ``loop.py`` computes it, to 0.001 ps. A step that takes e through
-zero changes the pump's side, and the response is then no longer one linear recursion: −10 ps at tt
-returns 7.58 ps a period after the step, where +10 ps returns 7.63 ps.
+zero changes the pump's side, and the response is then no longer one linear recursion, although with
+the mismatch of 0.46 % at tt the two sides differ little: e(1) − e(−1) is 7.390 ps after a −10 ps step
+and −7.394 ps after +10 ps.
 
 The figures below are from the model on the parameter files named, each at its corner's temperature,
 with a 10 ps step (``python3 model/step.py tests/cases/model_<corner>.svh FOLDER --temperature C``).
@@ -347,87 +431,87 @@ The rows of k give e(k) − e(−1) in ps.
      - ss_0v665_125c, 125 °C
      - ff_0v735_m40c, −40 °C
    * - periods to LOCK
-     - 227
-     - 240
-     - 195
+     - 292
+     - 231
+     - 229
    * - e(−1), ps
-     - −8.051
-     - −10.035
-     - −6.272
+     - −0.064
+     - −0.424
+     - −0.025
    * - k = 0
      - −10.000
      - −10.000
      - −10.000
    * - k = 1
-     - −7.629
-     - −7.917
-     - −7.740
+     - −7.394
+     - −7.230
+     - −7.544
    * - k = 2
-     - −5.708
-     - −6.195
-     - −5.816
+     - −5.333
+     - −5.136
+     - −5.488
    * - k = 3
-     - −4.156
-     - −4.773
-     - −4.190
+     - −3.710
+     - −3.556
+     - −3.785
    * - k = 5
-     - −1.907
-     - −2.638
-     - −1.704
+     - −1.448
+     - −1.475
+     - −1.261
    * - k = 10
-     - 0.680
-     - 0.082
-     - 1.349
+     - 0.907
+     - 0.513
+     - 1.565
    * - k = 15
-     - 1.280
-     - 0.958
-     - 1.921
+     - 1.294
+     - 0.861
+     - 1.867
    * - k = 20
-     - 1.221
-     - 1.127
-     - 1.563
+     - 1.128
+     - 0.819
+     - 1.372
    * - k = 30
-     - 0.751
-     - 0.891
-     - 0.563
+     - 0.626
+     - 0.584
+     - 0.402
    * - k = 39
-     - 0.427
-     - 0.618
-     - 0.123
+     - 0.334
+     - 0.414
+     - 0.063
    * - first k with e(k) ≥ e(−1)
      - 8
-     - 10
      - 8
+     - 7
    * - overshoot, ps (at k)
-     - 1.298 (16)
-     - 1.127 (20)
-     - 1.921 (15)
+     - 1.294 (15)
+     - 0.868 (16)
+     - 1.909 (13)
    * - periods until within 1 ps of e(−1)
-     - 25
-     - 27
-     - 26
+     - 23
+     - 6
+     - 24
    * - largest difference from ``step.loop_step``, ps
-     - 0.0012
-     - 0.0021
-     - 0.0005
+     - 0.0034
+     - 0.0045
+     - 0.0045
    * - largest difference from ``mdll_response`` with the file's gains, ps (at k)
-     - 0.30 (5)
-     - 0.41 (13)
-     - 0.48 (3)
+     - 0.00 (5)
+     - 0.20 (14)
+     - 0.39 (12)
    * - band changes, slips, losses of LOCK
      - 0, 0, 0
      - 0, 0, 0
      - 0, 0, 0
 
-At ss the error before the step is already 10 ps, and the step takes it to 20 ps, outside INWIN for
-six periods (four at tt, three at ff), short of the 32 periods without INWIN that declare a loss, and
-LOCK holds.
+The step takes \|e\| beyond INWIN for one period at ff (10.03 ps against 9.53 ps at −40 °C) and
+for none at tt and ss, far short of the 32 periods without INWIN that declare a loss, and LOCK holds.
 
 Limits of the model
 -------------------
 
-- The window's lead and lag, β, o, the reset pulse and INWIN do not move with temperature, and each
-  corner set holds one value for the whole ramp.
+- The parameters that follow temperature are linear between three measurements. β, o and the reset
+  pulse are measured at 25 °C only and held over temperature, and the pump's current, Kv, BAND_STEP,
+  VMID and the comparator thresholds are taken at 25 °C.
 - The ring's frequency is exponential in the band code and linear in VCTRL, with one Kv per corner.
 - The detector pairs each FB edge with one REF edge per period, so frequency detection far from lock
   is only the pump held on for whole periods.

@@ -41,6 +41,19 @@ def read_parameters(path):
     return values
 
 
+def at_temperature(parameters, name, celsius):
+    """A parameter at the die temperature, linear between its -40, 25 and 125 C rows as in wavrix_model."""
+    for unit in ("_PS", "_V", ""):
+        if name.endswith(unit):
+            stem = name[:len(name) - len(unit)]
+            break
+    cold = parameters.get(f"{stem}_COLD{unit}", parameters[name])
+    hot = parameters.get(f"{stem}_HOT{unit}", parameters[name])
+    if celsius < 25.0:
+        return parameters[name] + (cold - parameters[name]) * (25.0 - celsius) / 65.0
+    return parameters[name] + (hot - parameters[name]) * (celsius - 25.0) / 100.0
+
+
 # PLL mode
 
 def impedance(s, r, c1, c2):

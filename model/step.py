@@ -104,7 +104,7 @@ def loop_step(parameters, temperature=25.0, step_ps=10.0, periods=40, error_befo
     Those are Kv times the ring's temperature scale, R and C times the corner's spread, and the pump
     current on the side of error_before_ps (DN below zero, UP above), which a change of e lengthens.
     """
-    mismatch = parameters.get("ICP_MISMATCH", 0.0)
+    mismatch = loop.at_temperature(parameters, "ICP_MISMATCH", temperature) if "ICP_MISMATCH" in parameters else 0.0
     side = -1.0 if error_before_ps < 0.0 else 1.0 if error_before_ps > 0.0 else 0.0
     icp = parameters["ICP_A"] * (1.0 + 0.5 * side * mismatch)
     kv = parameters["KV_HZ_PER_V"] * temperature_scale(parameters, temperature)
@@ -112,7 +112,7 @@ def loop_step(parameters, temperature=25.0, step_ps=10.0, periods=40, error_befo
     c1, c2 = (parameters[name] * parameters.get("CSPREAD", 1.0) for name in ("C1_F", "C2_F"))
     fref = parameters["FREF_HZ"]
     gains = loop.mdll_gains(icp, kv, r, c1, c2, loop.DIVIDE * fref, fref, parameters["GEAR"])
-    return loop.mdll_response(parameters["BETA"], gains["p"], gains["g"], gains["q"], gains["a"],
+    return loop.mdll_response(loop.at_temperature(parameters, "BETA", temperature), gains["p"], gains["g"], gains["q"], gains["a"],
                               start_ps=-step_ps, periods=periods)
 
 
