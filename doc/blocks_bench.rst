@@ -110,8 +110,8 @@ lets B take the mux. SELB must be low at the natural edge. In the second window,
 stay low, and DIV must rise once in each window with exactly 16 natural edges between the two rises.
 Any of these that fails stops the testbench. The least lead, opening margin and lag over the three
 temperatures are printed for each reference (``window_lead_ps_4g8`` and the like) beside the figures
-at each temperature, and WINDOW_LEAD_PS and WINDOW_LAG_PS are the least over temperature at the
-testbench's own reference.
+at each temperature. The model takes WINDOW_LEAD_PS and WINDOW_LAG_PS at each of the three
+temperatures at the testbench's own reference.
 
 Charge pump and window comparator
 ---------------------------------
@@ -125,7 +125,8 @@ Icp is the mean of the two currents at VMID. The match is |Iup − Idn| over the
 three temperatures, each temperature's figure carrying its suffix. The mismatch is the largest net
 current with both on inside the window, over Icp, and VCTRL_MIN_V and VCTRL_MAX_V bound the range
 where both currents stay within 10 % of their value at VMID. GEAR is the ratio of the two gears'
-currents. The model takes Icp, the mismatch and GEAR from the 25 °C sweep. The comparator's
+currents. The model takes Icp and GEAR from the 25 °C sweep, and the mismatch and the range from the sweep at
+each temperature. The comparator's
 thresholds are the two taps of its ladder at its operating point. A transient ramp through the
 clocked comparator stopped with a collapsing time step at its latch, so the comparator's own offset is
 not in these figures.
@@ -190,12 +191,12 @@ halfway between the last error inside and the first outside, and the run stops i
 logic level, if the errors inside do not form one run about zero, or if INWIN still holds at an end of
 the sweep. Where trap integration stops on a time step too small at the bias's IREF node, the run is
 repeated with Gear. ``inwin_ps_m40c``, ``inwin_ps_25c`` and ``inwin_ps_125c`` are the smaller sign at
-each temperature, ``inwin_min_ps`` and ``inwin_max_ps`` the least and largest of either sign, and
-INWIN_PS in the model is ``inwin_min_ps``.
+each temperature, and ``inwin_min_ps`` and ``inwin_max_ps`` the least and largest of either sign. The
+model takes INWIN_PS and its rows at −40 and 125 °C from the figure at each temperature.
 
 Each column below is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME`` on commit
 67e160d, on the schematic at 250 MHz. Over the three corners and temperatures the half-width lies
-between 9.51 and 12.50 ps, and the model's INWIN_PS is 10.51, 11.50 and 9.51 ps at tt, ss and ff.
+between 9.51 and 12.50 ps, and its least over temperature is 10.51, 11.50 and 9.51 ps at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1

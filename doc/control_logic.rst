@@ -290,7 +290,7 @@ the switch to MDLL mode on, because a PFD pulls in frequency with slips in PLL m
        set, lock returns, and a write clears the flag and count
    * - track
      - tt, 250 MHz
-     - a ramp from 25 to 125 °C over 40000 periods in lock, at least one band step, no loss and no slip
+     - lock at −40 °C, then a ramp to 125 °C in 200 µs in lock, at least one band step, no loss and no slip
    * - out of range
      - ss, 400 MHz
      - calibration fails on an end band, LOCK and REPL_EN stay low, no loss is counted, the loop is
@@ -304,8 +304,9 @@ the switch to MDLL mode on, because a PFD pulls in frequency with slips in PLL m
      - tt, 250 MHz, pump mismatch −6.25 % of a 40 ps reset pulse
      - mean error 2 to 3 ps with EL on one side for 1e5 periods in lock, no loss and no slip
 
-The three parameter sets in ``tests/cases`` are the files that the blocks testbench wrote at each corner
-(``make blocks CORNER=...``, schematic), with INWIN_PS still the plan's value. With the slow corner's
+The three parameter sets in ``tests/cases`` hold the blocks testbench's figures at each corner from the
+clean-clone sign-off run of 00e2167 (schematic), with the values that follow temperature at −40, 25 and
+125 °C, so that each variant runs on the values at its own die temperature. With the slow corner's
 measured tuning (4.92 GHz at the top code and the worst temperature) lock at 300 MHz at ss passes, and
 the testbench lists no miss.
 
