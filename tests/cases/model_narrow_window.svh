@@ -14,29 +14,29 @@ localparam real F_HOT_RATIO = 0.917;      // plan value, not measured: kit inver
 
 // replacement
 localparam real BETA = 0.19;              // a scratch run outside the project's benches, not measured by a project bench yet
-localparam real BETA_COLD = 0.19;          // held over temperature
-localparam real BETA_HOT = 0.19;           // held over temperature
+localparam real BETA_COLD = 0.19;         // held over temperature
+localparam real BETA_HOT = 0.19;          // held over temperature
 localparam real OFFSET_PS = 1.46;         // settle bench, same run: static offset of the replaced edge against the natural one at the mux
-localparam real OFFSET_COLD_PS = 1.46;     // held over temperature
-localparam real OFFSET_HOT_PS = 1.46;      // held over temperature
+localparam real OFFSET_COLD_PS = 1.46;    // held over temperature
+localparam real OFFSET_HOT_PS = 1.46;     // held over temperature
 localparam real WINDOW_LEAD_PS = 4.0;     // deliberately narrow, so that every band step clips
 localparam real WINDOW_LEAD_COLD_PS = 4.0; // held over temperature
-localparam real WINDOW_LEAD_HOT_PS = 4.0;  // held over temperature
+localparam real WINDOW_LEAD_HOT_PS = 4.0; // held over temperature
 localparam real WINDOW_LAG_PS = 73.4;     // settle bench, same run: SEL fall after the natural edge at A
 localparam real WINDOW_LAG_COLD_PS = 73.4; // held over temperature
-localparam real WINDOW_LAG_HOT_PS = 73.4;  // held over temperature
+localparam real WINDOW_LAG_HOT_PS = 73.4; // held over temperature
 
 // detector and pump
 localparam real RESET_PULSE_PS = 40.0;    // plan value, not measured
 localparam real RESET_PULSE_COLD_PS = 40.0; // held over temperature
 localparam real RESET_PULSE_HOT_PS = 40.0; // held over temperature
 localparam real INWIN_PS = 12.0;          // plan value, not measured
-localparam real INWIN_COLD_PS = 12.0;      // held over temperature
-localparam real INWIN_HOT_PS = 12.0;       // held over temperature
+localparam real INWIN_COLD_PS = 12.0;     // held over temperature
+localparam real INWIN_HOT_PS = 12.0;      // held over temperature
 localparam real ICP_A = 10e-6;            // schematic: pump current from IREF, not measured on its own bench
 localparam real ICP_MISMATCH = 0.02;      // plan value, not measured
-localparam real ICP_MISMATCH_COLD = 0.02;  // held over temperature
-localparam real ICP_MISMATCH_HOT = 0.02;   // held over temperature
+localparam real ICP_MISMATCH_COLD = 0.02; // held over temperature
+localparam real ICP_MISMATCH_HOT = 0.02;  // held over temperature
 localparam real GEAR = 25.0;              // plan value: the schematic has no gear yet
 
 // loop filter, plan values: the schematic's lf is still 10 kohm, 200 fF and 20 fF
@@ -50,8 +50,8 @@ localparam real CSPREAD = 1.0;           // the corner's cspread
 localparam real VC_HIGH_V = 0.4697;       // schematic: vcwin ladder at 0.671 VDD, comparator offset not included
 localparam real VC_LOW_V = 0.2303;        // schematic: vcwin ladder at 0.329 VDD, comparator offset not included
 localparam real VCTRL_MIN_V = 0.15;       // plan value, not measured: the pump's compliance
-localparam real VCTRL_MIN_COLD_V = 0.15;   // held over temperature
-localparam real VCTRL_MIN_HOT_V = 0.15;    // held over temperature
+localparam real VCTRL_MIN_COLD_V = 0.15;  // held over temperature
+localparam real VCTRL_MIN_HOT_V = 0.15;   // held over temperature
 localparam real VCTRL_MAX_V = 0.55;       // plan value, not measured: the pump's compliance
-localparam real VCTRL_MAX_COLD_V = 0.55;   // held over temperature
-localparam real VCTRL_MAX_HOT_V = 0.55;    // held over temperature
+localparam real VCTRL_MAX_COLD_V = 0.55;  // held over temperature
+localparam real VCTRL_MAX_HOT_V = 0.55;   // held over temperature
