@@ -377,7 +377,7 @@ REPL_EN is high instead of passing the model's, and where it needs a request it 
        set, lock returns, and a write clears the flag and count
    * - track
      - tt, 250 MHz
-     - a ramp from 25 to 125 °C over 40000 periods in lock, at least one band step, no loss and no slip
+     - lock at −40 °C, then a ramp to 125 °C in 200 µs in lock, at least one band step, no loss and no slip
    * - out of range
      - ss, 400 MHz
      - calibration fails on an end band, LOCK and REPL_EN stay low, no loss is counted, the search runs
@@ -438,9 +438,11 @@ REPL_EN is high instead of passing the model's, and where it needs a request it 
        over the gap, the loss and the reference-lost bit are set once REF returns, lock returns, and a
        write of the lost flag clears the bit
 
-The three parameter sets in ``tests/cases`` are the files that the blocks testbench wrote at each corner
-(``make blocks CORNER=...``, schematic), with INWIN_PS still the plan's value. With the slow corner's
-measured tuning (4.92 GHz at the top code and the worst temperature) lock at 300 MHz at ss passes.
+The three parameter sets in ``tests/cases`` hold the blocks testbench's figures at each corner from the
+clean-clone sign-off run of 00e2167 (schematic), with the values that follow temperature at −40, 25 and
+125 °C, so that each variant runs on the values at its own die temperature. With the slow corner's
+measured tuning (4.92 GHz at the top code and the worst temperature) lock at 300 MHz at ss passes, and
+the testbench lists no miss.
 
 The reset test (``bench/logic_reset.sv``, Icarus Verilog with ``-g2012``) asserts the reset with REF
 stopped and the analog inputs floating, starts REF with the reset still held, then releases it with the

@@ -19,7 +19,7 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - fix
      - covered by
    * - DR-1
-     - Only ring 1 is replaced, and the three coupled rings keep about a third of each correction
+     - Only ring 0 is replaced, and the three coupled rings keep about a third of each correction
        (β ≈ 1/3). At g = 0.2 the sampled loop has a damping of 0.15 and a 10 ps step overshoots by
        29 %.
      - high
@@ -135,8 +135,8 @@ run that covers it. Where that test belongs to a later step, the step is named a
        repeated failure raises a flag.
      - the logic testbench: one divider restart per search bit, the PLL-mode time-out and its retry
    * - R2-4
-     - The replaced cycle's period at ring 1 reads only part of the offset, because the coupling
-       pulls the replaced edge back towards rings 2 and 3 within a few stages.
+     - The replaced cycle's period at ring 0 reads only part of the offset, because the coupling
+       pulls the replaced edge back towards rings 1 and 2 within a few stages.
      - medium
      - The offset is measured directly, as the replaced edge at the mux output less the natural
        edge at A plus the mean A-to-output delay of the other cycles. The period reading is
@@ -320,7 +320,10 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - high
      - The ramp counts a loss of lock as a failure, and its parameters follow the blocks testbench's
        −40, 25 and 125 °C measurements.
-     - not yet built (pending: review_ramp_temperature)
+     - drift_no_loss (the ramp's losses of lock, limit 0) and drift_no_slip at each corner in
+       ``blocks``, which also prints the ramp's least margins to INWIN and to the window. The logic
+       testbench's track case ramps from −40 to 125 °C in 200 µs. β, o and the reset pulse are measured
+       at 25 °C only (pending: review_ramp_temperature)
    * - DR-33
      - At tt and 300 MHz the error was still rising 0.4 ps a period when the offset was read, so 4.18 ps
        was what the fitted settle left, and the pump's random offset (34 ps σ in a 30-seed run) is seen
