@@ -41,9 +41,9 @@ RING_RUN = 3e-9
 SETTLED = 1e-3
 # Slow rings keep the step of a 4.8 GHz ring, because at 9 ps the kit models stalled the time step at code 0.
 FREQUENCY_STEPS = 50
-# 125 steps a cycle moved the loop testbench's figures at tt and 250 MHz by at most 0.08 ps and 0.16 dB
-# against 150 (Loop testbench, Time steps)
-TIMING_STEPS = 125
+# 100 steps a cycle moved the loop testbench's errors by at most 0.19 ps and its spur by 0.22 dB against
+# 150 (Loop testbench, Time steps)
+TIMING_STEPS = 100
 KV_STEP = 0.02
 VR_EXPONENT = 0.3
 

@@ -475,10 +475,12 @@ transistors):
    * - output bits unknown after reset
      - 0
    * - listed misses
-     - ss slip jump and slip step (the window's lead lies inside INWIN at ss)
+     - narrow_window at ff: on this parameter set the loop locks with INWIN at ±6 ps after the flag is
+       raised, so the case's premise does not hold
    * - calibration-failed flag at ff with INWIN ±6 ps
-     - after 6553 periods and three searches, VCTRL 0.437 V, and four more searches in the next 8496
-       periods
+     - a listed miss on these sets (above); on the earlier ff set, with the plan's INWIN, the flag came
+       after 6553 periods and three searches, VCTRL 0.437 V, and four more searches followed in the next
+       8496 periods
    * - calibration-failed flag out of range (ss, 400 MHz)
      - after 6553 periods, band 1016, VCTRL 0.540 V
    * - switch stall

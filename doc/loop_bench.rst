@@ -141,13 +141,13 @@ temperature only.
 Time steps
 ----------
 
-The timing runs (window, free ring, replacements and the reference periods) take at most 125 steps a
-ring cycle at 16 fref. Against 150 steps, ``signoff sim signoff/wavrix.toml loop --corner tt_0v70_25c
---at fref=250e6`` moved the window's lead by 0.03 ps, o by 0.012 ps, the errors at the reference edges
-by at most 0.08 ps, the spur by 0.16 dB and model_step by 0.15 points (the clean-clone sign-off run of
-00e2167 against the same command on a tree equal to 23ff4c0 but for its handling of a missing reset
-pulse), and
-β, the band code and Kv not at all.
+The timing runs (window, free ring, replacements and the reference periods) take at most 100 steps a
+ring cycle at 16 fref, to keep CI's CPU time inside its budget. Against 150 steps (the clean-clone
+sign-off run of 00e2167), ``signoff sim signoff/wavrix.toml loop --corner tt_0v70_25c --at fref=300e6``
+at 100 steps moved the window's lead by 0.03 ps, β by 0.0006, o by 0.023 ps, the errors at the
+reference edges by at most 0.19 ps and the spur by 0.22 dB, and the same command at 250 MHz at 125
+steps moved them by at most 0.08 ps and 0.16 dB. Both ran on a tree equal to 23ff4c0 but for its
+handling of a missing reset pulse and the step itself.
 
 Results
 -------

@@ -56,6 +56,8 @@ module selcnt_model (
   // DIV, the FB edge of each comparison and then every divider output of the free ring that comes
   // more than three quarters of a divider cycle before the next REF edge, as in a long gap
   // An FB edge that led its REF edge is given at the REF edge.
+  // verilator lint_off INITIALDLY
+  // verilator lint_off ZERODLY
   task automatic divider_pulse();
     div_clock = 1'b1;
     div_clock <= #(8.0 * t0_ps) 1'b0;
@@ -90,6 +92,8 @@ module selcnt_model (
       end
     end
   end
+  // verilator lint_on ZERODLY
+  // verilator lint_on INITIALDLY
 
   assert property (@(posedge ref_clock) replacing |-> counting);
 endmodule

@@ -95,7 +95,7 @@ def test_committed_sets_have_every_end(corner):
 # the model's own values at the die temperature
 TEMPERATURE_BENCH = """`timescale 1ps / 1fs
 module temperature_bench;
-  logic ref_clock, el, inwin, vc_hi, vc_lo;
+  logic ref_clock, div_clock, el, inwin, vc_hi, vc_lo;
   logic [9:0] band = 10'd512;
   logic cp_en = 1'b0, vc_pre = 1'b1, div_en = 1'b0, repl_en = 1'b0;
   real temperature_c, reference_shift_ps = 0.0, error_ps, vctrl_v;

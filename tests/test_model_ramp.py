@@ -82,8 +82,9 @@ def test_typical_ramp_keeps_lock(tmp_path):
     inwin = [parameters[name] for name in ("INWIN_COLD_PS", "INWIN_PS", "INWIN_HOT_PS")]
     figures = ramp.ramp(CASES / "model_tt_0v70_25c.svh", tmp_path)
     assert figures["ramp_lock_losses"] == 0 and figures["ramp_cycle_slips"] == 0
-    assert min(inwin) - figures["ramp_peak_error_ps"] <= figures["ramp_inwin_margin_ps"]
-    assert figures["ramp_inwin_margin_ps"] <= max(inwin) - figures["ramp_peak_error_ps"]
+    # the figures are printed to 0.001 ps
+    assert min(inwin) - figures["ramp_peak_error_ps"] - 1e-3 <= figures["ramp_inwin_margin_ps"]
+    assert figures["ramp_inwin_margin_ps"] <= max(inwin) - figures["ramp_peak_error_ps"] + 1e-3
     assert 0.0 < figures["ramp_window_margin_ps"] < parameters["WINDOW_LEAD_PS"]
 
 

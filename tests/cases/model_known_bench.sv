@@ -1,7 +1,7 @@
 `timescale 1ps / 1fs
 
 module model_known_bench;
-  logic ref_clock, el, inwin, vc_hi, vc_lo;
+  logic ref_clock, div_clock, el, inwin, vc_hi, vc_lo;
   logic [9:0] band;
   logic cp_en, vc_pre, div_en, repl_en;
   real temperature_c, reference_shift_ps, error_ps, vctrl_v;
