@@ -881,12 +881,6 @@ def settled_reading(values, pole):
     return settled
 
 
-def free_frequency(free):
-    """The free ring's frequency over its last FREE_CYCLES cycles."""
-    edges = measure.crossings(free["data"]["time"], free["data"]["v(xmdll.n0)"], free["level"], "rise")
-    return measure.frequency(edges, edges[-FREE_CYCLES - 1], FREE_CYCLES)
-
-
 def reference_label(fref):
     """The ring's frequency at 16 * fref in GHz, as in 4g8."""
     return f"{CYCLES * fref / 1e9:.1f}".replace(".", "g")
@@ -995,7 +989,9 @@ def loop(env):
     # the preset moved onto 16 fref as the ring ran with the counter's loads, since the held runs at
     # VMID +-20 mV put it 0.08 % fast at tt and 300 MHz and the pump takes tens of periods to mend that
     code, control, ring = point
-    locked = (code, control + (bench.target - free_frequency(free)) / typical["kv"], ring)
+    edges = measure.crossings(free["data"]["time"], free["data"]["v(xmdll.n0)"], free["level"], "rise")
+    running = measure.frequency(edges, edges[-FREE_CYCLES - 1], FREE_CYCLES)
+    locked = (code, control + (bench.target - running) / typical["kv"], ring)
     # the logic joins the locked runs in LOCKED on this band, the IP taking its top eight bits
     cosim.build(env["folder"], code << (deck.LOGIC_BAND_BITS - deck.BAND_BITS))
     with ThreadPoolExecutor(len(BETA_ERRORS) + 2) as pool:
