@@ -4,107 +4,40 @@ Wavrix datasheet
 Design
 ------
 
-Wavrix multiplies a 250 to 300 MHz reference by 16 in a multiplying DLL whose oscillator is a
-cyclic-coupled ring oscillator (CCRO) of three five-stage rings. Every stage is a tristate delay cell: a
-main inverter in parallel with a tristate whose PMOS and NMOS share the coupling gate C, which gives
-delay-based injection locking between the rings without short-circuit current ("Energy-Efficient
-Cyclic-Coupled Ring Oscillator With Delay-Based Injection Locking", Section II). Stage i of ring r takes
-its coupling input from node i−1 of ring r+1, and stage i of ring 2 from node i+1 of ring 0, so the
-rings settle 24° apart and the rising and falling edges of the 15 nodes fall every T0/30.
+Wavrix is a ×16 multiplying delay-locked loop (MDLL) for the time quantizer of a time-based ADC. From a
+250 to 300 MHz reference it delivers 4.0 to 4.8 GHz as 30 phases, the rising and falling edges of a
+cyclic-coupled ring oscillator (CCRO) of three five-stage rings. The quantizer step tq = 1/(30·fout) is
+8.33 ps at 4.0 GHz and 6.94 ps at 4.8 GHz. Every reference edge replaces one rising edge of ring 0
+through a 2:1 mux, so the step follows the reference rather than the die temperature.
 
-Stage 0 of ring 0 is the replacement mux (repmux). While SEL is high it passes the reference edge at its
-B input, which comes from a delay cell (the REF stage) so that it has the slope and swing of a ring edge.
-Rings 1 and 2 carry idle muxes, so every ring has the same stages. Only ring 0 is replaced, and the
-coupling shares the correction among the three rings.
+Every ring stage is a tristate delay cell: a main inverter in parallel with a tristate whose PMOS and
+NMOS share the coupling gate, which locks the three rings to each other by delay-based injection without
+short-circuit current ("Energy-Efficient Cyclic-Coupled Ring Oscillator With Delay-Based Injection
+Locking", Section II). Stage i of ring r takes its coupling input from node i−1 of ring r+1, and stage i
+of ring 2 from node i+1 of ring 0, so the rings settle 24° apart and the 15 nodes give an edge every
+T0/30. Stage 0 of ring 0 is the replacement mux. While SEL is high it passes the reference edge from its
+B input, shaped by a delay cell (the REF stage) so that it has the slope and swing of a ring edge.
+Rings 1 and 2 carry idle muxes, so every ring has the same stages.
 
-VR is fed by a current, so charge drawn from it at the reference frequency would stretch the following
-ring cycles. The REF stage and the mux's B stack therefore run on the REF rail VREF, which a small
-regulator (refrail) holds at VR's level while drawing nothing from VR but the gate current of its
-input, and the select signals switch no device whose source is VR.
+The ring runs on the rail VR, which the bias block feeds with a current from a base finger, eight binary
+band fingers and a VCTRL-controlled part. Nothing that switches at the reference frequency draws from
+VR. The REF stage, the mux's B stack and the detector's restorers run on VREF, which the regulator
+``refrail`` holds at VR's level. Level-restoring tap buffers bring the ring's swing to VDD for the 15
+phase outputs and for the select counter.
 
-The ring runs on the rail VR, fed by the bias block with a current of a base finger, eight binary band
-fingers and a VCTRL-controlled part. The current-fed ring runs at nearly the same frequency for a given
-current at every corner, which narrows the band range that the code must cover. BAND[7:2] selects the
-band and BAND[1:0] takes quarter steps, so a band step of drift tracking reaches the bias as four quarter
-steps (Control logic).
+The select counter counts 16 ring cycles. SEL opens through one gate as the early tap N14 falls and
+closes as the late tap N5 falls, so the window follows the ring's period rather than the counter's
+logic delay. The detector compares the reference with the natural edge at the mux through two matched
+restorers, and its lock window INWIN is set by delay stages on VREF, so its half-width tracks the ring.
+The charge pump trims its up current on a replica of its output branch. The loop filter is R1 in series
+with C1, in parallel with C2.
 
-Level-restoring tap buffers bring the ring's swing to VDD. Each couples the ring node through a
-capacitor into a self-biased inverter, so that it switches at the mean of the node wherever VR sits.
-Fifteen of them drive the PH outputs, and two more drive the select counter, so that the counter's load
-moves no phase.
-
-The select counter counts 16 ring cycles and samples its enable half a ring cycle ahead of the window.
-SEL then opens through one gate as the early tap N14 falls (11/30 of T0 before the natural edge at N4),
-and the mux returns to A through one gate as the late tap N5 falls (5/30 of T0 after it), so only those
-gates' and the tap buffers' delays move the window with the corner. The least lead over −40, 25 and
-125 °C at 4.8 GHz is 47.5, 39.8 and 53.8 ps at tt, ss and ff (blocks testbench, schematic, clean-clone
-sign-off run of 79f6544). REPL_EN gates SEL and nothing else: with it low the mux stays on A and the
-loop is a charge-pump PLL that divides by 16.
-
-The detector's two inputs leave B and A (N4) of the live mux through two instances of one DC-coupled
-restorer, whose input inverter runs on VREF and trips at the middle of a ring swing, so that the two
-paths match by construction and the detector nulls where the mux does. The natural edge then passes a hold gate enabled by
-the window, which keeps DIV high until N4 falls, and the reference passes an identical gate with its
-enable tied high. The charge pump steers its currents between VCTRL and a dump node that a follower
-holds at VCTRL. A replica of the output branch with its switches held on sets the up current, through a
-trim loop that holds the replica's node at VCTRL, so that the up and down currents match at whatever
-level VCTRL takes. The loop filter is R1 in series with C1, in parallel with C2. REPL_EN also shifts a
-gear: it multiplies the pump current by about 24 and, through a transmission gate that puts R2 in
-parallel with R1, divides R by 25, so that the filter keeps a useful integral gain once the injection
-gives the loop its proportional path (Loop filter and MDLL-mode gear). The window comparator sees VCTRL through
-200 kΩ and 100 fF, so that its kickback at each reference edge stays off VCTRL. Its thresholds, 0.391
-and 0.671·VDD from a resistor ladder, lie inside the range where the pump's currents hold.
-
-Ports
------
-
-.. list-table::
-   :header-rows: 1
-
-   * - port
-     - direction
-     - description
-   * - VDD, VSS
-     - supply
-     - 0.665 to 0.735 V
-   * - REF_IN
-     - input
-     - reference clock, 250 to 300 MHz
-   * - IREF
-     - input
-     - 10 µA bias current into the pin
-   * - PH0 to PH14
-     - output
-     - buffered ring nodes N0 to N14; their rising and falling edges are the 30 phases
-   * - BAND7 to BAND0
-     - input
-     - band code, VDD level
-   * - CP_EN
-     - input
-     - charge pump enable; low opens the switches at the sources' supply ends
-   * - VC_PRE
-     - input
-     - precharges VCTRL to VMID when high
-   * - DIV_EN
-     - input
-     - releases the select counter; low holds it in reset with SEL low
-   * - REPL_EN
-     - input
-     - high for MDLL mode, in which SEL opens in each counted window and the pump and filter take their
-       high gear; low for PLL mode
-   * - EL
-     - output
-     - high when the reference edge led the ring's, held for the period
-   * - INWIN
-     - output
-     - high when the reference edge fell within a half-width of 9.5 to 12.5 ps of the ring's at every
-       corner and temperature (blocks testbench on 67e160d, schematic), held for the period
-   * - VC_HI, VC_LO
-     - output
-     - VCTRL above 0.671·VDD or below 0.391·VDD, sampled on the reference
-
-Blocks
-------
+The loop acquires as a charge-pump PLL with REPL_EN low and the mux on the ring's own edge (PLL mode).
+With REPL_EN high each counted window passes a reference edge (MDLL mode), and the pump and filter shift
+to a gear of about 24 times the current and a 25th of the resistance, so the filter keeps a useful
+integral gain once the injection gives the loop its proportional path. A window comparator on VCTRL
+requests band steps for drift tracking. The control logic ``wavrix_ctrl`` sequences start-up, the band
+search, the switch to MDLL mode, lock, loss of lock and drift tracking.
 
 .. list-table::
    :header-rows: 1
@@ -125,26 +58,14 @@ Blocks
      - SPICE
      - 128
      - 3×5 array, REF stage, idle muxes and the two detector restorers
-   * - restorer
+   * - tapbuf, phload
      - xschem
-     - 4
-     - DC-coupled level restorer from a ring swing to VDD
-   * - tapbuf
+     - 4, 2
+     - level-restoring tap buffer (17 in the top), and the replica of a sampler's clock input on each PH
+   * - refbuf, refrail
      - xschem
-     - 4
-     - level-restoring tap buffer (17 in the top)
-   * - phload
-     - xschem
-     - 2
-     - replica of a sampler's clock input on each PH output
-   * - refbuf
-     - xschem
-     - 2
-     - reference input buffer
-   * - refrail
-     - xschem
-     - 7
-     - regulator that holds VREF at VR's level
+     - 2, 7
+     - reference input buffer, and the regulator that holds VREF at VR's level
    * - selcnt
      - SPICE over leaves
      - 67
@@ -152,7 +73,7 @@ Blocks
    * - pfd
      - SPICE over leaves
      - 111
-     - tristate detector with EL, the INWIN window on the REF rail, and the reference's hold gate
+     - tristate detector with EL, the INWIN window on VREF, and the reference's hold gate
    * - cp
      - xschem
      - 26
@@ -160,7 +81,7 @@ Blocks
    * - lf
      - SPICE
      - 2
-     - R1 = 72 kΩ, C1 = 6.5 pF, C2 = 50 fF, each times its spread; R2 = 2.66 kΩ through a
+     - R1 = 72 kΩ, C1 = 6.5 pF, C2 = 50 fF, each times its spread, and R2 = 2.66 kΩ through a
        transmission gate in MDLL mode
    * - bias
      - SPICE over leaves
@@ -169,43 +90,204 @@ Blocks
    * - vcwin
      - xschem
      - 30
-     - clocked window comparator on VCTRL, behind an RC
+     - clocked window comparator on VCTRL, behind 200 kΩ and 100 fF, thresholds 0.391 and 0.671·VDD
+   * - wavrix_ctrl
+     - SystemVerilog
+     - standard cells
+     - sequencer, lock and loss detection, band search, drift tracking, reference-loss monitor, registers
 
-Operation
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - VDD, VSS
+     - supply
+     - 0.665 to 0.735 V, shared by the analog top and the logic
+   * - REF_IN
+     - input
+     - reference clock, 250 to 300 MHz, rail to rail; it also clocks the logic
+   * - IREF
+     - input
+     - 10 µA bias current into the pin
+   * - PH0 to PH14
+     - output
+     - buffered ring nodes N0 to N14 at 16·fREF; their rising and falling edges are the 30 phases, each
+       loaded by one sampler clock input (the ``phload`` replica) and its wire
+   * - reset_n
+     - input
+     - asynchronous reset of the logic, active low, released two REF edges after it rises
+   * - register_write, register_address[1:0], register_write_data[15:0]
+     - input
+     - register write, taken on a rising REF edge; no synchroniser, so driven from REF's domain
+   * - register_read_data[15:0]
+     - output
+     - the addressed register, combinational from the address
+   * - lock
+     - output
+     - lock declared; the quantizer may trust the phases while it is high
+
+The analog top and the logic connect inside the IP by the signals below. They are pins of the
+transistor top ``mdll`` and of ``wavrix_ctrl``, and the testbenches drive or read them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - signal
+     - from
+     - description
+   * - BAND[7:0]
+     - logic
+     - band code, the logic's ``band[9:2]``; coarse bands in BAND[7:2], quarter steps in BAND[1:0]
+   * - CP_EN, VC_PRE
+     - logic
+     - pump enable, and VCTRL precharge to VMID
+   * - DIV_EN
+     - logic
+     - releases the select counter; low holds it in reset with SEL low
+   * - REPL_EN
+     - logic
+     - MDLL mode: SEL opens in each counted window and the pump and filter take their high gear
+   * - DIV
+     - analog
+     - the divider's output, which clocks the logic's reference-loss monitor
+   * - EL
+     - analog
+     - high when the reference edge led the ring's, held for the period
+   * - INWIN
+     - analog
+     - high when the reference edge fell within the detector's lock window of the ring's, held for the period
+   * - VC_HI, VC_LO
+     - analog
+     - VCTRL above 0.671·VDD or below 0.391·VDD, sampled on the reference
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+   * - supply
+     - 0.665 to 0.735 V
+   * - junction temperature
+     - −40 to 125 °C, with drift tracking over a ramp across the range in 200 µs
+   * - reference
+     - 250 to 300 MHz; 312.5 MHz for 5.0 GHz out at the typical corner (stretch)
+   * - output
+     - 16·fREF, 4.0 to 4.8 GHz
+   * - bias current
+     - 10 µA into IREF
+   * - corners
+     - tt at 0.70 V and 25 °C, ss at 0.665 V and 125 °C (R and C at 1.2), ff at 0.735 V and −40 °C (R and
+       C at 0.8); the testbenches that fit the model also reach −40 and 125 °C at each corner's process
+       and supply
+
+Registers
 ---------
 
-The top's control inputs are pins. In the settle testbench they come from sources; the control logic
-``wavrix_ctrl`` drives them in the RTL testbench around the real-number model, in a short d_cosim deck,
-and in d_cosim in the loop testbench's ten transistor periods, started in LOCKED (Loop testbench).
-The loop acquires in PLL mode (REPL_EN low) and switches to MDLL mode once INWIN has held. The settle
-testbench reproduces the switch:
-it picks the band from two short runs of the ring alone, finds the PLL-mode lock point from two runs of
-the loop deck with REF and the divider running and the replacement and pump off, and then starts the
-loop at that VCTRL in MDLL mode with the first reference edge 10 ps after the natural edge at the mux.
-The counter opens its first window on the 16th clock edge after DIV_EN rises, and from then on each
-reference edge replaces the natural rising edge of N4 at the mux, and the charge pump moves VCTRL until
-the reference and the natural edge coincide at the detector.
+The register block has four 16-bit registers. Unlisted bits read as zero and ignore writes. Control
+logic (Registers) gives each field's reset value and side effects.
 
-Control logic
--------------
+.. list-table::
+   :header-rows: 1
 
-``wavrix_ctrl`` (``rtl/``; Control logic, Design) runs the start-up sequence: reset,
-precharge, a band search that restarts the divider on a reference edge before each bit, PLL mode, the
-switch to MDLL mode on a falling reference edge once INWIN has held, lock and loss from INWIN counts, a
-time-out with a search retry, and the calibration-failed flag. The logic's band code is ten bits wide,
-and drift tracking takes a band step as sixteen fine steps of its four low bits, on falling reference
-edges (``rtl/wavrix_tracker.sv``). The bias takes the code's top eight bits as BAND[7:0], so on
-transistors every fourth fine step moves BAND[1:0] by one quarter step, and the steps in between are
-exercised only in the model.
+   * - address
+     - register
+     - fields
+   * - 0
+     - control
+     - bit 0 loop enable (reset 1), bit 1 drift enable (1), bit 2 manual band (0), bits 15:8 periods
+       between fine tracking steps (64, at least 62)
+   * - 1
+     - manual band
+     - bits 9:0 band code used with the manual band (512)
+   * - 2
+     - status
+     - bits 3:0 state, bit 4 lock, bit 5 lost (sticky, write 1 to clear, clears the loss count), bit 6
+       calibration failed (write 1 to clear, cleared by lock), bit 7 band end, bits 15:8 loss count
+   * - 3
+     - band
+     - bits 9:0 band code on the outputs, bit 15 reference lost (sticky, cleared with the lost flag)
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - set by
+     - behaviour
+   * - MDLL
+     - reset values
+     - normal operation: every reference edge replaces ring 0's edge, LOCK high, drift tracking on
+   * - PLL
+     - the sequencer, during acquisition
+     - charge-pump PLL with the mux on the ring's edge and the pump in its low gear; the band walks by
+       whole coarse steps while VC_HI or VC_LO holds
+   * - manual band
+     - control bit 2 and the manual band register
+     - the search is skipped and the loop starts on the given band
+   * - tracking off
+     - control bit 1 low
+     - no band steps in lock; VCTRL alone follows temperature until it leaves the pump's range
+   * - parked
+     - control bit 0 low
+     - VC_PRE high, pump, divider and replacement off, calibration-failed cleared
+
+Start-up sequence
+-----------------
+
+After reset the loop enable is set, so the sequence starts without a register write.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - reference periods
+     - what happens
+   * - precharge
+     - 64
+     - VCTRL settles at VMID, band 512 or the manual band
+   * - search
+     - 12 a coarse bit, six bits
+     - each bit holds the divider 8 periods while the bias settles, restarts it on a reference edge and
+       keeps the bit when the first comparison reads the ring late
+   * - PLL mode
+     - at least 64
+     - the pump closes the loop; the band walks a coarse step where VC_HI or VC_LO holds 64 periods
+   * - switch
+     - 64
+     - REPL_EN rises on a falling REF edge once INWIN has held 64 periods, and lock is declared 64 later
+   * - locked
+     - 
+     - LOCK high; a loss (32 net periods without INWIN, three in a row, or two divider outputs without a
+       reference edge) lowers REPL_EN, sets the lost flag and starts again from precharge
+
+An attempt that does not lock within 2048 periods of PLL mode or of the switch starts again, and the
+third failed attempt in a row raises the calibration-failed flag while the retries go on.
 
 Results
 -------
 
-The results table is in the README, generated from the sign-off run. Each figure there names its
-testbench and corner; all are from the schematic, and the loop and ramp rows are the real-number
-model's on the blocks testbench's measurements. The loop testbench's rows give lock, offset, spur, power
-and the model's step error at each corner and reference. In the sign-off run of 00e2167 it holds lock
-at tt at every reference, at ss at 250 and 300 MHz and at ff at 300 MHz; at ff and 250 MHz the
-testbench stops in a ring run at −40 °C, and no offset is yet read as settled (Loop testbench). ``ccro_tuning.png`` shows the ring frequency against VCTRL
-for five band codes (``make tuning``). ``settle.png`` shows VCTRL and e(k) of the sign-off run's settle
-testbench.
+Each figure is from the schematic (xschem leaf cells and hand-written SPICE above them, with estimated
+wire loads), the real-number model on the blocks testbench's measurements at that corner, RTL
+simulation, or the routed logic, as the table's second column says. No figure is from an extracted
+layout, since nothing analog is drawn. Rows that are not met stand in ``signoff/pending`` with their
+reasons, and the design review's table (``doc/design_review.rst``) lists each finding with the run that
+covers it.
+
+.. results: generated by bench/results.py from the sign-off run's values; do not edit by hand
+
+.. end of results
+
+Power is the supply power of the whole analog top in lock, read over a reference period of the loop
+testbench at tt and 4.8 GHz. ``ccro_tuning.png`` shows the ring frequency against VCTRL for five band
+codes (``make tuning``), and ``settle.png`` VCTRL and the phase error of the settle testbench (``make
+plots``).

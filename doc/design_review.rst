@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who worked concrete cases through it and reported
 only the faults they could show. A second reading of the plan added the cases R2-1 to R2-4, a review of
 the first transistor loop, which lost lock at the typical corner, added DR-12 to DR-25, building the
-control logic against the model added DR-26, and a review of the loop at the corners, which held lock
-at only part of its corners and references, added DR-27 to DR-37. Each fault below is stated with its failing case, its severity and its fix, and the last column names the test or
+control logic against the model added DR-26, a review of the loop at the corners, which held lock
+at only part of its corners and references, added DR-27 to DR-37, and a review after the corner repairs
+added DR-38 to DR-44. Each fault below is stated with its failing case, its severity and its fix, and the last column names the test or
 run that covers it. Where that test belongs to a later step, the step is named and the item stands in
 ``signoff/pending``.
 
@@ -66,7 +67,7 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - Each tracking step is taken as four fine steps of the two low band bits, one loop time
        constant apart.
      - drift_no_slip in the model's ramp (``blocks``); the band step on transistors at ss hot is not
-       run
+       run (pending: run_band_step)
    * - DR-7
      - The full transistor loop takes 30 to 60 CPU minutes a settle, and seven of them cannot fit
        in CI.
@@ -83,7 +84,7 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - medium
      - repmux within 0.4 ps of a dcell, rise against fall within 0.3 ps, σ ≤ 0.45 ps per spacing.
      - ``cell`` prints the repmux-to-dcell delay difference; ``ccro_mc`` prints the spacing without
-       mismatch beside the worst over 30 seeds (the row is not met)
+       mismatch beside the worst over 30 seeds (the row is not met) (pending: phase_spacing, mux_delay_match)
    * - DR-9
      - Two clocked comparators with 28 mV σ each leave one band of window margin short of 3σ, so
        the band steps back and forth.
@@ -94,7 +95,7 @@ run that covers it. Where that test belongs to a later step, the step is named a
        (Window comparator and band finger mismatch): the margin is negative at every corner, from the
        comparators' 38 mV σ of threshold difference and more from the weak-inversion fingers; the
        window is 0.391 to 0.671·VDD so that its low end lies inside the pump's range (design note:
-       Window comparator below the pump's range)
+       Window comparator below the pump's range) (pending: run_vcwin_mismatch)
    * - DR-10
      - The static offset's sawtooth and the VCTRL ripple are coherent, so 3 ps at 4.8 GHz with
        −45 dBc of ripple gives −34.0 dBc.
@@ -114,7 +115,7 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - The bias is to take ten band bits, BAND[9:4] coarse and BAND[3:0] sixteenth steps, and
        tracking takes each band step as sixteen fine steps. The bias still takes eight. A band step on transistors at ss hot is a required
        run.
-     - the logic takes ten bits; the bias still takes eight, and the transistor band step is not run
+     - the logic takes ten bits; the bias still takes eight, and the transistor band step is not run (pending: review_band_step, run_band_step)
    * - R2-2
      - Charge-pump sources with 20 mV threshold offsets differ by about 28 % one-sigma, which with a
        30 ps reset pulse gives 8.5 ps of static offset against 0.8 ps budgeted.
@@ -125,7 +126,7 @@ run that covers it. Where that test belongs to a later step, the step is named a
        with 20 mV σ on every FinFET over 30 fixed seeds and a 26 ps joint pulse, gave a static
        offset of −3.6 ps mean and 34 ps σ, because the sources run at gm/I of 17 to 22 /V and the
        pump's trim loop saturates in about half the seeds. The case holds and is worse than stated.
-     - still open: the pump's structure and the loop's mismatch run (pending)
+     - still open: the pump's structure and the loop's mismatch run (pending: review_pump_mismatch, run_loop_mismatch)
    * - R2-3
      - A band search that releases the divider only once decides later bits on phase left by
        earlier trials, ends out of VCTRL's reach and waits with LOCK low and no flag.
@@ -202,7 +203,7 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - Every ring node carries the same loads, with dummy tap buffers, and the repmux comes within
        0.4 ps of a dcell.
      - ``ccro_mc`` prints the spacing without mismatch (0.345 tq at ss); the dummy loads are not
-       placed (over the loop deck's device budget)
+       placed (over the loop deck's device budget) (pending: review_equal_loads)
    * - DR-19
      - A filter that gives PLL mode its margin leaves MDLL mode with g ≈ 0.001 and a slow tail of 290
        to 640 periods.
@@ -216,7 +217,7 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - high
      - Both twins are DC-coupled on the REF rail, which is not VR, so that its level and droop are
        common to both edges.
-     - ``blocks`` prints the detector-input skew; the mismatch run of the detector paths is not run
+     - ``blocks`` prints the detector-input skew; the mismatch run of the detector paths is not run (pending: run_loop_mismatch)
    * - DR-21
      - With g ≈ 0.001 the temperature ramp holds e at 12 to 14 ps, outside INWIN.
      - high
@@ -229,7 +230,7 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - high
      - BAND[9:0], with BAND[3:0] as sixteenth steps one MDLL-mode time constant apart, with the gear.
      - drift_no_slip in the model's ramp; the ten-bit code is in the logic and the model, not yet in
-       the bias
+       the bias (pending: review_band_step, cosim_band_port)
    * - DR-23
      - The example filter sits at its peak margin and falls to 59.4° over the R, C and gain spread.
      - medium
@@ -248,7 +249,7 @@ run that covers it. Where that test belongs to a later step, the step is named a
        148 ps or 1540 ps.
      - high
      - Strong-inversion mirrors, long or stacked, with finger weights built from repeated units.
-     - not covered: the bias still runs in weak inversion
+     - not covered: the bias still runs in weak inversion (pending: review_bias_inversion)
    * - DR-26
      - The band search's first comparison after a divider restart counts from the first ring edge
        after it, so it reads the ring's frequency only to one ring period in sixteen (6.25 %), about
@@ -371,3 +372,60 @@ run that covers it. Where that test belongs to a later step, the step is named a
        periods after the first missing edge and sets the reference-lost bit (Control logic, Reference
        loss). Covered by the ``reference_held`` and ``reference_held_long`` cases, in which the model's
        divider counts the ring's cycles over 40 and 2000 periods and the loop relocks
+   * - DR-38
+     - At ff, −40 °C and 250 MHz, VR rises 1.8 mV as SEL opens and 4.1 mV by the end of the
+       replacement and takes about 3.5 ns of the 4 ns period to return, so the injection fit reads
+       o = −59.3 ps, the transistor periods slip a cycle after the 10 ps step and the spur reads
+       −28.7 dBc.
+     - high
+     - Keep VR's load constant through the window: whatever SEL and SELB switch from VR moves onto
+       VREF, or a matched dummy branch draws the same current from VR while the window is open.
+     - not yet built; covered by lock and ref_spur at ff and 250 MHz and ref_spur at ss and 300 MHz once
+       built (pending: review_window_ring_rail, and the rows lock and ref_spur)
+   * - DR-39
+     - The offset is extrapolated from five transistor periods along the slow pole, which multiplies
+       the array's fast tail by 49 at ss and 300 MHz and cannot run out the slow pole inside CI at tt.
+     - high
+     - Read the pump's net charge into the filter and the error at the mux in every transistor period,
+       and give the offset as the error at zero net charge, interpolated between periods on both
+       sides, within 1 ps of the charge testbench's zero referred to the mux.
+     - not yet built (pending: review_offset_charge_balance, and the row lock_offset)
+   * - DR-40
+     - During a blank the window counter clears its missing and run counts, and every fine step
+       re-arms a 16-period blank, so at tt and 250 MHz a jump beyond the lead one period after a fine
+       step slips for about 19 periods with LOCK high.
+     - high
+     - Hold the counts during a blank, never blank a clipped replacement, and bound the testbench's
+       loss-in-step case by the loss rule's periods and the synchroniser's delay.
+     - not yet built (pending: review_blank_counts)
+   * - DR-41
+     - The bias takes BAND[7:0] from the logic's BAND[9:2], but the model applies a quarter of the
+       measured step at every ten-bit code; at ss and 4.8 GHz a step down leaves about 30 ps of peak
+       error (36 ps with a 3σ finger) against a lead of 39.8 ps and INWIN of 11.5 ps.
+     - high
+     - The model takes the band as the circuit does, or the ten-bit bias is placed.
+     - not yet built; drift_no_slip and drift_no_loss are met on the model's finer band only (pending:
+       review_model_band, cosim_band_port)
+   * - DR-42
+     - The band walk lets PLL mode settle anywhere between the comparator's trips, across which the
+       pump's PLL-mode zero moves about 14 ps, while INWIN is measured at one reference (9.51 ps at ff
+       and 4.0 GHz).
+     - medium
+     - Flatten the PLL-mode zero or walk to inner thresholds, so that the PLL-mode static error is at
+       most half of INWIN over the walk, and measure INWIN at 4.0 and 4.8 GHz.
+     - not yet built (pending: review_pll_zero_walk)
+   * - DR-43
+     - With loss after three periods in a row outside INWIN, 2.0 ps rms of seeded reference jitter at tt
+       lost lock after 7386 periods with no slip, on parameter sets that predate the one-gate window.
+     - high
+     - Refresh the parameter sets from the sign-off run, declare a loss on a clipped replacement and on
+       INWIN low for most of a longer count, and accept lock on most of 64 periods.
+     - not yet built (pending: review_jitter_loss)
+   * - DR-44
+     - In lock at tt and 250 MHz one missing reference pulse let the tristate PFD hold DN in the
+       MDLL-mode gear; VCTRL fell from 0.338 to 0.063 V within 2 ns, two periods held 15 ring cycles
+       with LOCK high, and the sequencer precharged six periods later.
+     - high
+     - Hold the pump while the monitor has seen a missing edge, or reset the PFD on a divider edge that
+       finds DN already set, and give the model's PFD the circuit's state.
+     - not yet built (pending: review_missing_edge)

@@ -77,6 +77,7 @@ def write_run(folder, skip=()):
     runs += [("pump", corner, "command.log", results.PUMP) for corner in results.CORNERS]
     runs += [("ccro_mc", "ss_0v665_125c", "command.log", results.CCRO_MC)]
     runs += [("logic", results.CORNERS[0], "command.log", results.LOGIC)]
+    runs += [("flow", results.CORNERS[0], "command.log", results.FLOW)]
     runs += [("loop", f"{corner}_fref_{fref:.1f}", "command.log", results.LOOP) for corner, fref in results.LOOP_RUNS]
     for bench, name, log, figures in runs:
         (spec / bench / name).mkdir(parents=True)
@@ -86,28 +87,68 @@ def write_run(folder, skip=()):
 
 def readme(folder):
     path = folder / "README.md"
-    path.write_text(f"# Wavrix\n\n{results.BEGIN}\nold\n{results.END}\n\nafter\n")
+    path.write_text(f"# Wavrix\n\n{results.BEGIN}\nstale table\n{results.END}\n\nafter\n")
+    (folder / "datasheet.rst").write_text(f"Datasheet\n\n{results.SHEET_BEGIN}\n\nstale table\n\n{results.SHEET_END}\n\nafter\n")
     return path
+
+
+def arguments(tmp_path, path):
+    return ["results.py", "--run", str(tmp_path / "run"), "--readme", str(path), "--datasheet", str(tmp_path / "datasheet.rst"),
+            "--full", str(tmp_path / "results.rst"), "--commit", "HEAD"]
 
 
 def test_whole_table_names_the_commit(tmp_path, monkeypatch):
     write_run(tmp_path / "run", skip={("loop", "offset_ps")})
     path = readme(tmp_path)
     monkeypatch.chdir(ROOT)
-    monkeypatch.setattr(sys, "argv", ["results.py", "--run", str(tmp_path / "run"), "--readme", str(path), "--commit", "HEAD"])
+    monkeypatch.setattr(sys, "argv", arguments(tmp_path, path))
     results.main()
-    text = path.read_text()
-    assert f"from the sign-off run of commit {head()} (`make test`), whose verdict was SIGNOFF OPEN." in text
-    assert "old" not in text and text.endswith("after\n")
-    assert "| lock held, fitted settle and transistor periods (1 = yes) | 1 |  | at least 1 | met | loop, tt_0v70_25c, 250 MHz |" in text
-    assert f"| {results.NOT_PRINTED} | ps | at most 3 | not measured | loop, ss_0v665_125c, 300 MHz |" in text
+    text = (tmp_path / "results.rst").read_text()
+    assert f"from the sign-off run of commit {head()} (``make test``), whose verdict was SIGNOFF OPEN." in text
+    assert "   * - lock held, fitted settle and transistor periods (1 = yes)\n     - 1\n     -  \n     - at least 1\n     - met\n" \
+           "     - loop, tt_0v70_25c, 250 MHz\n" in text
+    assert f"     - {results.NOT_PRINTED}\n     - ps\n     - at most 3\n     - not measured\n     - loop, ss_0v665_125c, 300 MHz" in text
+    for generated in (path, tmp_path / "datasheet.rst"):
+        assert "stale table" not in generated.read_text() and generated.read_text().endswith("after\n")
+
+
+def test_specification_rows_at_each_corner(tmp_path, monkeypatch):
+    write_run(tmp_path / "run", skip={("loop", "offset_ps")})
+    (tmp_path / "run" / "spec" / "loop" / "ss_0v665_125c_fref_300000000.0" / "command.log").write_text("spur_dbc = -34.2\n")
+    path = readme(tmp_path)
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(sys, "argv", arguments(tmp_path, path))
+    results.main()
+    lines = path.read_text().splitlines()
+    spur = next(line for line in lines if line.startswith("| ref_spur |"))
+    assert spur == ("| ref_spur | schematic | at most -35 | 250 MHz: 1 (unmet), 300 MHz: 1 (unmet) | "
+                    "250 MHz: 1 (unmet), 300 MHz: -34.2 (unmet) | 250 MHz: 1 (unmet), 300 MHz: 1 (unmet) |")
+    offset = next(line for line in lines if line.startswith("| lock_offset |"))
+    assert "250 MHz: not printed (not measured)" in offset
+    power = next(line for line in lines if line.startswith("| power |"))
+    assert power == "| power | schematic | at most 12 | 300 MHz: 1 (met) |  |  |"
+    lock = next(line for line in lines if line.startswith("| lock |"))
+    assert "(met)" in lock and "unmet" not in lock
+    assert any(line.startswith("| pump_match | schematic | at most 5 (own row) |") for line in lines)
+    assert lines.index(spur) < lines.index(next(line for line in lines if line.startswith("| pump_match |")))
+    sheet = (tmp_path / "datasheet.rst").read_text()
+    assert "   * - ref_spur\n     - schematic\n     - at most -35\n" in sheet
+
+
+def test_bench_not_run_is_said(tmp_path, monkeypatch):
+    write_run(tmp_path / "run")
+    (tmp_path / "run" / "spec" / "logic" / results.CORNERS[0] / "command.log").unlink()
+    (tmp_path / "run" / "spec" / "logic" / results.CORNERS[0]).rmdir()
+    rows = results.spec_table(tmp_path / "run", SPECS)
+    logic = next(row for row in rows if row[0] == "logic_bench")
+    assert logic[3] == "not run (not measured)"
 
 
 def test_missing_figure_stops_the_table(tmp_path, monkeypatch):
     write_run(tmp_path / "run", skip={("cell", "eta_err_pct")})
     path = readme(tmp_path)
     monkeypatch.chdir(ROOT)
-    monkeypatch.setattr(sys, "argv", ["results.py", "--run", str(tmp_path / "run"), "--readme", str(path), "--commit", "HEAD"])
+    monkeypatch.setattr(sys, "argv", arguments(tmp_path, path))
     with pytest.raises(SystemExit, match="printed no eta_err_pct"):
         results.main()
-    assert "old" in path.read_text()
+    assert "stale table" in path.read_text()
