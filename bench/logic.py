@@ -141,16 +141,22 @@ def reset_test(folder):
     return reset_unknowns(run.stdout)
 
 
+# PLL-only mode at each corner
+PLL_ONLY_CASES = ["pll_lock", "pll_request", "pll_loss", "to_pll_only", "to_mdll"]
+
 # corner, parameter overrides, die temperature and cases of each build
 VARIANTS = [
     ("tt_250", "tt_0v70_25c", {"FREF_HZ": "250e6"}, 25,
      ["lock", "registers", "manual", "residual_slow", "residual_fast", "initial_error", "relock",
-      "track", "slip_jump", "slip_step", "jitter", "reference_held", "reference_held_long"]),
-    ("tt_300", "tt_0v70_25c", {"FREF_HZ": "300e6"}, 25, ["lock"]),
-    ("ss_250", "ss_0v665_125c", {"FREF_HZ": "250e6"}, 125, ["lock", "slip_jump", "slip_step"]),
-    ("ss_300", "ss_0v665_125c", {"FREF_HZ": "300e6"}, 125, ["lock"]),
-    ("ff_250", "ff_0v735_m40c", {"FREF_HZ": "250e6"}, -40, ["lock", "slip_jump", "slip_step", "jitter"]),
-    ("ff_300", "ff_0v735_m40c", {"FREF_HZ": "300e6"}, -40, ["lock"]),
+      "track", "slip_jump", "slip_step", "jitter", "reference_held", "reference_held_long"]
+     + PLL_ONLY_CASES + ["pll_track", "pll_reference_held"]),
+    ("tt_300", "tt_0v70_25c", {"FREF_HZ": "300e6"}, 25, ["lock", "pll_lock"]),
+    # the ramp leaves VCTRL inside the window at ss, so only the held request steps the band there
+    ("ss_250", "ss_0v665_125c", {"FREF_HZ": "250e6"}, 125, ["lock", "slip_jump", "slip_step"] + PLL_ONLY_CASES),
+    ("ss_300", "ss_0v665_125c", {"FREF_HZ": "300e6"}, 125, ["lock", "pll_lock"]),
+    ("ff_250", "ff_0v735_m40c", {"FREF_HZ": "250e6"}, -40,
+     ["lock", "slip_jump", "slip_step", "jitter"] + PLL_ONLY_CASES + ["pll_track"]),
+    ("ff_300", "ff_0v735_m40c", {"FREF_HZ": "300e6"}, -40, ["lock", "pll_lock"]),
     # INWIN narrower than the PLL-mode error, as the blocks testbench measured it at ff
     ("ff_narrow_window", "ff_0v735_m40c", {"FREF_HZ": "250e6", "INWIN_PS": "6.0", "INWIN_COLD_PS": "6.0", "INWIN_HOT_PS": "6.0"},
      -40, ["narrow_window"]),

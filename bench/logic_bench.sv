@@ -52,6 +52,8 @@ module logic_bench;
   int          state_entered = 0;
   logic        checking = 1'b0;
   bit          tracing = 1'b0;
+  logic        pll_only_last = 1'b0;
+  int          pll_only_periods = 0;
 
   wavrix_model model (
     .ref_clock          (ref_clock),
@@ -119,10 +121,15 @@ module logic_bench;
         check(0, $sformatf("state %0d ends", state));
       check(!$isunknown({band, cp_en, vc_pre, div_en, repl_en, lock}), "outputs known");
       check(!(cp_en && vc_pre), "pump off while precharging");
-      check(!lock || repl_en, "lock only in MDLL mode");
+      check(!lock || control.pll_only != pll_only_last || repl_en != control.pll_only,
+            "lock only with REPL_EN in MDLL mode and without it in PLL-only mode");
+      check(!repl_en || pll_only_periods < 2, "REPL_EN low in PLL-only mode");
       check(!repl_en || cp_en, "replacement only with the pump on");
       check(!repl_en || div_en, "replacement only with the divider running");
     end
+    // the sequencer reads the bit a rising edge after the write, and REPL_EN follows on the falling edge
+    pll_only_periods = control.pll_only ? pll_only_periods + 1 : 0;
+    pll_only_last = control.pll_only;
   end
 
   always @(posedge repl_en) begin
@@ -143,6 +150,11 @@ module logic_bench;
         check(band == band_last + 10'd1 || band == band_last - 10'd1, "one code a step in MDLL mode");
         check(periods - band_change_period >= int'(control.registers.STEP_PERIODS_LEAST),
               $sformatf("fine steps at least %0d periods apart", control.registers.STEP_PERIODS_LEAST));
+      end
+      if (lock && !repl_en) begin
+        check(band == band_last + 10'd1 || band == band_last - 10'd1, "one code a step in PLL-only lock");
+        check(periods - band_change_period >= control.tracker.REQUEST_PERIODS,
+              $sformatf("fine steps at least %0d periods apart in PLL-only lock", control.tracker.REQUEST_PERIODS));
       end
       if (tracing)
         $display("period %0d: band %0d, state %0d, VCTRL %.3f V", periods, band, state, vctrl_v);
@@ -369,7 +381,7 @@ module logic_bench;
     check(value == 16'd512, $sformatf("manual band after reset reads %h", value));
     write_register(CONTROL, 16'h45fb);
     read_register(CONTROL, value);
-    check(value == 16'h4503, $sformatf("control reads back %h", value));
+    check(value == 16'h450b, $sformatf("control reads back %h", value));
     write_register(MANUAL, 16'hfd5a);
     read_register(MANUAL, value);
     check(value == 16'h015a, $sformatf("manual band reads back %h", value));
@@ -752,11 +764,11 @@ module logic_bench;
   always @(posedge div_clock)
     divider_edges++;
 
-  task automatic lock_on_manual_band;
+  task automatic lock_on_manual_band(input bit pll_only = 1'b0);
     bit locked;
     start();
     write_register(MANUAL, 16'(code_for(1.0)));
-    write_register(CONTROL, 16'h2007);
+    write_register(CONTROL, pll_only ? 16'h200f : 16'h2007);
     wait_lock(LOCK_PERIODS, locked);
     check(locked, "lock reached on the manual band");
   endtask
@@ -874,12 +886,13 @@ module logic_bench;
   endtask
 
   // REF held low for many periods in lock, then back
-  task automatic case_reference_held(input int gap);
+  task automatic case_reference_held(input int gap, input bit pll_only = 1'b0);
     bit locked;
     real last_edge, lock_fall, repl_fall, cycles = 0.0;
     int edges_before;
+    int edges_at_fall = 0;
     logic [15:0] status;
-    lock_on_manual_band();
+    lock_on_manual_band(pll_only);
     wait_periods(500);
     @(posedge ref_clock);
     last_edge = $realtime;
@@ -890,16 +903,31 @@ module logic_bench;
     while ($realtime < last_edge + (gap + 0.5) * TREF_PS) begin
       #(TREF_PS / 64.0);
       cycles += TREF_PS / 64.0 / (16.0 * model.t0_ps);
-      if (lock_fall < 0.0 && !lock)
+      if (lock_fall < 0.0 && !lock) begin
         lock_fall = $realtime;
+        edges_at_fall = divider_edges - edges_before;
+      end
       if (repl_fall < 0.0 && !repl_en)
         repl_fall = $realtime;
     end
-    $display("REF held %0d periods: LOCK fell %.2f and REPL_EN %.2f periods after the first missing edge, %0d divider outputs for %.1f ring cycles over 16",
-             gap, (lock_fall - last_edge) / TREF_PS - 1.0, (repl_fall - last_edge) / TREF_PS - 1.0,
-             divider_edges - edges_before, cycles);
-    check(lock_fall > 0.0 && lock_fall - last_edge <= 5.0 * TREF_PS, "LOCK fell within four periods of the first missing edge");
-    check(repl_fall > 0.0 && repl_fall - last_edge <= 5.0 * TREF_PS, "REPL_EN fell within four periods of the first missing edge");
+    if (pll_only)
+      $display("REF held %0d periods in PLL-only mode: LOCK fell %.2f periods after the first missing edge, on its divider output %0d, %0d divider outputs for %.1f ring cycles over 16",
+               gap, (lock_fall - last_edge) / TREF_PS - 1.0, edges_at_fall - 2, divider_edges - edges_before, cycles);
+    else
+      $display("REF held %0d periods: LOCK fell %.2f and REPL_EN %.2f periods after the first missing edge, %0d divider outputs for %.1f ring cycles over 16",
+               gap, (lock_fall - last_edge) / TREF_PS - 1.0, (repl_fall - last_edge) / TREF_PS - 1.0,
+               divider_edges - edges_before, cycles);
+    // In PLL-only lock the divider output may trail its reference edge by the lock's error, and the
+    // monitor counts divider outputs, so there the bound is the fourth output after the one at the first
+    // missing edge. Counted from the last edge, the first two are its own comparison's and that one.
+    if (pll_only) begin
+      check(lock_fall > 0.0 && edges_at_fall <= 6,
+            $sformatf("LOCK fell by the fourth divider output after the first missing edge, saw %0d", edges_at_fall - 2));
+      check(repl_rises == 0 && !repl_en, "REPL_EN stayed low in PLL-only mode");
+    end else begin
+      check(lock_fall > 0.0 && lock_fall - last_edge <= 5.0 * TREF_PS, "LOCK fell within four periods of the first missing edge");
+      check(repl_fall > 0.0 && repl_fall - last_edge <= 5.0 * TREF_PS, "REPL_EN fell within four periods of the first missing edge");
+    end
     check(!cp_en && vc_pre, "pump off and VCTRL precharged while REF is missing");
     check(divider_edges - edges_before >= $floor(cycles) && divider_edges - edges_before <= $ceil(cycles) + 1,
           "the ring's divider kept counting through the gap");
@@ -917,6 +945,239 @@ module logic_bench;
     write_register(STATUS, 16'h0020);
     read_register(BAND, status);
     check(!status[15], "reference-lost bit cleared with the lost flag");
+  endtask
+
+  // PLL-only mode
+
+  // lock held with REPL_EN low, and the error's range over the hold
+  task automatic hold_pll_only(input int count, input string what);
+    real lowest_ps = 1e6;
+    real highest_ps = -1e6;
+    int slips_before = slips;
+    int rises_before = repl_rises;
+    int loss_before = control.loss_count;
+    for (int i = 0; i < count; i++) begin
+      @(posedge ref_clock);
+      #1;
+      lowest_ps = (error_ps < lowest_ps) ? error_ps : lowest_ps;
+      highest_ps = (error_ps > highest_ps) ? error_ps : highest_ps;
+      if (!lock) begin
+        check(0, {what, ": lock held"});
+        break;
+      end
+    end
+    $display("%s: error %.2f to %.2f ps over %0d periods", what, lowest_ps, highest_ps, count);
+    check(repl_rises == rises_before && !repl_en, {what, ": REPL_EN stayed low"});
+    check(control.loss_count == loss_before, {what, ": no loss counted"});
+    check(slips == slips_before, {what, ": no slips"});
+  endtask
+
+  task automatic case_pll_lock;
+    bit locked;
+    logic [15:0] value;
+    start();
+    write_register(CONTROL, 16'h400b);
+    wait_lock(LOCK_PERIODS, locked);
+    check(locked, "lock reached in PLL-only mode");
+    check(divider_restarts == 6, $sformatf("six divider restarts in the search, saw %0d", divider_restarts));
+    check(repl_rises == 0, "no switch to MDLL mode");
+    hold_pll_only(4000, "PLL-only lock");
+    read_register(STATUS, value);
+    check(value[3:0] == LOCKED && value[4], "status reads locked");
+    check(!value[6], "calibration-failed flag clear");
+    read_register(CONTROL, value);
+    check(value == 16'h400b, $sformatf("control reads %h", value));
+  endtask
+
+  // drift tracking while the die ramps from -40 to 125 C in 200 us
+  task automatic case_pll_track;
+    bit locked;
+    logic [9:0] band_locked;
+    logic [9:0] band_before;
+    int ramp_periods;
+    int moves = 0;
+    int slips_before;
+    int last_move;
+    int settled = 0;
+    real lowest_ps = 1e6;
+    real highest_ps = -1e6;
+    ramp_periods = int'(200e-6 * FREF_HZ);
+    temperature_c = -40.0;
+    start();
+    write_register(CONTROL, 16'h400b);
+    wait_lock(LOCK_PERIODS, locked);
+    check(locked, "lock reached in PLL-only mode");
+    band_locked = band;
+    band_before = band;
+    last_move = periods;
+    slips_before = slips;
+    for (int i = 1; i <= ramp_periods && lock; i++) begin
+      @(posedge ref_clock);
+      temperature_c = -40.0 + 165.0 * real'(i) / real'(ramp_periods);
+      #1;
+      if (band != band_before) begin
+        moves++;
+        last_move = periods;
+      end
+      band_before = band;
+      if (moves > 0 && !inwin && periods - last_move > settled)
+        settled = periods - last_move;
+      lowest_ps = (error_ps < lowest_ps) ? error_ps : lowest_ps;
+      highest_ps = (error_ps > highest_ps) ? error_ps : highest_ps;
+    end
+    $display("band %0d to %0d in %0d moves, error %.2f to %.2f ps, VCTRL %.3f V", band_locked, band, moves,
+             lowest_ps, highest_ps, vctrl_v);
+    $display("INWIN last missing %0d periods after a move", settled);
+    check(temperature_c == 125.0, $sformatf("ramp reached 125 C, stopped at %.1f C", temperature_c));
+    check(lock, "lock held through the ramp");
+    check(band != band_locked, $sformatf("band stepped from %0d to %0d", band_locked, band));
+    check(control.loss_count == 0, "no loss counted");
+    check(slips == slips_before, "no slips");
+    check(repl_rises == 0, "REPL_EN stayed low");
+    check(settled < control.tracker.SETTLE_PERIODS, "INWIN back within the blank after every move");
+  endtask
+
+  // VC_HI held in PLL-only lock until a band step starts, and VCTRL re-centred by the loop after it
+  task automatic case_pll_request;
+    bit locked;
+    int count = 0;
+    int slips_before;
+    int last_move;
+    int settled = 0;
+    logic [9:0] band_locked;
+    logic [9:0] band_before;
+    real vctrl_locked, vctrl_expected;
+    real highest_ps = 0.0;
+    start();
+    write_register(CONTROL, 16'h400b);
+    wait_lock(LOCK_PERIODS, locked);
+    check(locked, "lock reached in PLL-only mode");
+    wait_periods(500);
+    band_locked = band;
+    vctrl_locked = vctrl_v;
+    slips_before = slips;
+    @(negedge ref_clock);
+    vc_hi_held = 1'b1;
+    while (control.tracker.steps_left == 0 && count < 4 * control.tracker.REQUEST_PERIODS) begin
+      @(posedge ref_clock);
+      count++;
+    end
+    @(negedge ref_clock);
+    vc_hi_held = 1'b0;
+    check(control.tracker.steps_left != 0, "a band step after VC_HI has held");
+    band_before = band;
+    last_move = periods;
+    count = 0;
+    while (lock && band != band_locked + 10'd16 && count < 32 * control.tracker.SETTLE_PERIODS) begin
+      @(posedge ref_clock);
+      #1;
+      count++;
+      if (band != band_before)
+        last_move = periods;
+      band_before = band;
+      if (!inwin && periods - last_move > settled)
+        settled = periods - last_move;
+      highest_ps = (error_ps > highest_ps) ? error_ps : ((-error_ps > highest_ps) ? -error_ps : highest_ps);
+    end
+    wait_periods(4 * control.tracker.SETTLE_PERIODS);
+
+    // same ring frequency with the band 16 codes up
+    vctrl_expected = vctrl_locked - $exp(BAND_STEP * (real'(band_locked) - BAND_MID))
+                                    * ($exp(16.0 * BAND_STEP) - 1.0) * F_MID_HZ / KV_HZ_PER_V;
+    $display("band %0d to %0d in %0d periods, error within %.2f ps, INWIN last missing %0d periods after a move",
+             band_locked, band, count, highest_ps, settled);
+    $display("VCTRL %.4f V before and %.4f V after, %.4f V expected", vctrl_locked, vctrl_v, vctrl_expected);
+    check(band == band_locked + 10'd16, $sformatf("band stepped from %0d to %0d", band_locked, band));
+    check(vctrl_v > vctrl_expected - 0.005 && vctrl_v < vctrl_expected + 0.005, "VCTRL re-centred by the loop");
+    check(settled < control.tracker.SETTLE_PERIODS, "INWIN back within the blank after every move");
+    hold_pll_only(1000, "after the band step");
+    check(control.loss_count == 0 && !control.lost, "no loss counted");
+    check(slips == slips_before, "no slips");
+    check(repl_rises == 0, "REPL_EN stayed low");
+  endtask
+
+  // a half-period reference step in lock is a loss, and the loop locks again in the same mode
+  task automatic case_pll_loss;
+    bit locked;
+    int count = 0;
+    int bound;
+    logic [15:0] status;
+    start();
+    write_register(CONTROL, 16'h400b);
+    wait_lock(LOCK_PERIODS, locked);
+    check(locked, "lock reached in PLL-only mode");
+    wait_periods(500);
+    reference_shift_ps = 0.5e12 / FREF_HZ;
+    // the shifted edge, its comparison, the run count, the synchroniser and the sequencer
+    bound = 2 + control.window_count.RUN_PERIODS + 3;
+    while (lock && count < 1000) begin
+      @(posedge ref_clock);
+      count++;
+    end
+    $display("LOCK fell %0d periods after a half-period reference step", count);
+    check(!lock && count <= bound, $sformatf("LOCK falls within %0d periods", bound));
+    read_register(STATUS, status);
+    check(status[5] && status[15:8] == 8'd1, "lost flag and one loss counted");
+    wait_lock(LOCK_PERIODS, locked);
+    check(locked, "lock reached again");
+    hold_pll_only(2000, "after the loss");
+    check(repl_rises == 0, "REPL_EN stayed low");
+  endtask
+
+  // setting the bit in MDLL-mode lock returns to PLL mode on the same band and locks there
+  task automatic case_to_pll_only;
+    bit locked;
+    int restarts_before;
+    int slips_before;
+    int written;
+    logic [15:0] status;
+    start();
+    wait_lock(LOCK_PERIODS, locked);
+    check(locked && repl_en, "lock reached in MDLL mode");
+    hold_lock(500, "MDLL mode");
+    restarts_before = divider_restarts;
+    slips_before = slips;
+    write_register(CONTROL, 16'h400b);
+    written = periods;
+    wait_periods(2);
+    check(!lock && !repl_en && state == PLL, "LOCK and REPL_EN fall and the sequencer returns to PLL mode");
+    wait_lock(LOCK_PERIODS, locked);
+    $display("locked in PLL-only mode %0d periods after the write", periods - written);
+    check(locked && !repl_en, "lock reached in PLL-only mode");
+    check(divider_restarts == restarts_before, "no search and no divider restart");
+    read_register(STATUS, status);
+    check(!status[5] && status[15:8] == 8'd0 && !status[6], "no loss and no calibration failure");
+    hold_pll_only(2000, "PLL-only after the change");
+    check(slips == slips_before, "no slips");
+  endtask
+
+  // clearing the bit in PLL-only lock switches to MDLL mode through the usual switch
+  task automatic case_to_mdll;
+    bit locked;
+    int restarts_before;
+    int written;
+    logic [15:0] status;
+    start();
+    write_register(CONTROL, 16'h400b);
+    wait_lock(LOCK_PERIODS, locked);
+    check(locked && !repl_en, "lock reached in PLL-only mode");
+    hold_pll_only(500, "PLL-only mode");
+    restarts_before = divider_restarts;
+    write_register(CONTROL, 16'h4003);
+    written = periods;
+    wait_periods(2);
+    check(!lock && state == PLL, "LOCK falls and the sequencer returns to PLL mode");
+    wait_lock(LOCK_PERIODS, locked);
+    $display("locked in MDLL mode %0d periods after the write", periods - written);
+    check(locked && repl_en, "lock reached in MDLL mode");
+    check(repl_rises == 1, $sformatf("one switch to MDLL mode, saw %0d", repl_rises));
+    check(error_at_switch < INWIN_PS && error_at_switch > -INWIN_PS,
+          $sformatf("error at the switch %.2f ps inside INWIN", error_at_switch));
+    check(divider_restarts == restarts_before, "no search and no divider restart");
+    read_register(STATUS, status);
+    check(!status[5] && status[15:8] == 8'd0 && !status[6], "no loss and no calibration failure");
+    hold_lock(2000, "MDLL mode after the change");
+    check(slips == slips_at_switch, "no slips in MDLL mode");
   endtask
 
   initial begin
@@ -951,6 +1212,13 @@ module logic_bench;
       "jitter":        case_jitter();
       "reference_held": case_reference_held(40);
       "reference_held_long": case_reference_held(2000);
+      "pll_lock":      case_pll_lock();
+      "pll_track":     case_pll_track();
+      "pll_loss":      case_pll_loss();
+      "pll_request":   case_pll_request();
+      "pll_reference_held": case_reference_held(40, 1'b1);
+      "to_pll_only":   case_to_pll_only();
+      "to_mdll":       case_to_mdll();
       default:         check(0, {"known case ", name});
     endcase
     $display("case %s failures = %0d", name, failures);

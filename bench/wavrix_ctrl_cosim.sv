@@ -59,6 +59,7 @@ module wavrix_ctrl_cosim (
     ctrl.registers.loop_enable = 1'b1;
     ctrl.registers.drift_enable = 1'b1;
     ctrl.registers.manual_enable = 1'b0;
+    ctrl.registers.pll_only = 1'b0;
     ctrl.registers.step_periods = ctrl.registers.STEP_PERIODS_RESET;
     ctrl.registers.manual_band = 10'd512;
     ctrl.window_count.held_count = $bits(ctrl.window_count.held_count)'(ctrl.window_count.HELD_PERIODS);

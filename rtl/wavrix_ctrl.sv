@@ -43,6 +43,7 @@ module wavrix_ctrl (
   logic       loop_enable;
   logic       drift_enable;
   logic       manual_enable;
+  logic       pll_only;
   logic [7:0] step_periods;
   logic [9:0] manual_band;
   logic       clear_lost;
@@ -98,6 +99,7 @@ module wavrix_ctrl (
     .loop_enable         (loop_enable),
     .drift_enable        (drift_enable),
     .manual_enable       (manual_enable),
+    .pll_only            (pll_only),
     .step_periods        (step_periods),
     .manual_band         (manual_band),
     .clear_lost          (clear_lost),
@@ -118,15 +120,16 @@ module wavrix_ctrl (
     .missing (missing)
   );
 
-  // armed from the sequencer's replacement request, so that the flag holds until the sequencer has
-  // seen it and left MDLL mode
+  // armed from the sequencer's replacement request, or its lock in PLL-only mode, so that the flag
+  // holds until the sequencer has seen it and left MDLL mode or lock
+  // The two requests never change in opposite directions on one edge, so their OR cannot glitch.
   wavrix_reference_monitor #(
     .MISSING_EDGES (MISSING_EDGES)
   ) reference_monitor (
     .ref_clock (ref_clock),
     .div_clock (div_clock),
     .reset_n   (reset_n_sync),
-    .enable    (repl_en_request),
+    .enable    (repl_en_request || locked),
     .missing   (reference_missing)
   );
 
@@ -143,6 +146,7 @@ module wavrix_ctrl (
     .clock        (ref_clock),
     .reset_n      (reset_n_sync),
     .enable       (drift_enable && lock),
+    .pll_only     (pll_only),
     .settled      (held),
     .vc_hi        (vc_hi_sync),
     .vc_lo        (vc_lo_sync),
@@ -162,6 +166,7 @@ module wavrix_ctrl (
     .reset_n            (reset_n_sync),
     .loop_enable        (loop_enable),
     .manual_enable      (manual_enable),
+    .pll_only           (pll_only),
     .manual_band        (manual_band),
     .el                 (el_sync),
     .vc_hi              (vc_hi_sync),

@@ -19,6 +19,7 @@ module wavrix_registers #(
   output logic        loop_enable,
   output logic        drift_enable,
   output logic        manual_enable,
+  output logic        pll_only,
   output logic [7:0]  step_periods,
   output logic [9:0]  manual_band,
   output logic        clear_lost,
@@ -42,6 +43,7 @@ module wavrix_registers #(
       loop_enable   <= 1'b1;
       drift_enable  <= 1'b1;
       manual_enable <= 1'b0;
+      pll_only      <= 1'b0;
       step_periods  <= STEP_PERIODS_RESET;
       manual_band   <= 10'd512;
     end else if (register_write) begin
@@ -50,6 +52,7 @@ module wavrix_registers #(
           loop_enable   <= register_write_data[0];
           drift_enable  <= register_write_data[1];
           manual_enable <= register_write_data[2];
+          pll_only      <= register_write_data[3];
           // three MDLL-mode time constants at least, so the fine steps cannot pile up to a slip
           step_periods  <= (register_write_data[15:8] < STEP_PERIODS_LEAST) ? STEP_PERIODS_LEAST
                                                                             : register_write_data[15:8];
@@ -72,7 +75,7 @@ module wavrix_registers #(
 
   always_comb begin
     case (register_address)
-      CONTROL: register_read_data = {step_periods, 5'd0, manual_enable, drift_enable, loop_enable};
+      CONTROL: register_read_data = {step_periods, 4'd0, pll_only, manual_enable, drift_enable, loop_enable};
       MANUAL:  register_read_data = {6'd0, manual_band};
       STATUS:  register_read_data = {loss_count, band_end, calibration_failed, lost, lock, state};
       BAND:    register_read_data = {reference_lost, 5'd0, band};

@@ -10,6 +10,7 @@ module wavrix_sequencer #(
   input  logic       reset_n,
   input  logic       loop_enable,
   input  logic       manual_enable,
+  input  logic       pll_only,
   input  logic [9:0] manual_band,
   input  logic       el,
   input  logic       vc_hi,
@@ -55,12 +56,16 @@ module wavrix_sequencer #(
   logic                  end_band;
   logic                  walk;
   logic                  attempts_spent;
+  logic                  mode_change;
 
   assign decided   = el ? coarse : (coarse & ~(6'd1 << bit_index));
   assign rail_held = (rail_count == RAIL_BITS'(RAIL_PERIODS));
   assign end_band  = vc_hi ? (band[9:4] == 6'd63) : (band[9:4] == 6'd0);
   assign walk      = (state == PLL) && rail_held && !end_band && !held;
   assign attempts_spent = (attempt == 2'(ATTEMPTS - 1));
+
+  // a lock or a switch under way in the mode that the control register no longer asks for
+  assign mode_change = (state == LOCKED && repl_en == pll_only) || (state == SWITCH && pll_only);
 
   // periods with VCTRL past one threshold, afresh after each band move
   always_ff @(posedge clock or negedge reset_n) begin
@@ -180,8 +185,16 @@ module wavrix_sequencer #(
           end
 
           // charge-pump loop, band walk on a held threshold
+          // The window count may still hold its last value in the period after a return from lock, so
+          // held is read only once the restart has gone through.
           PLL: begin
-            if (held) begin
+            window_restart <= 1'b0;
+            if (!window_restart && held && pll_only) begin
+              state              <= LOCKED;
+              lock               <= 1'b1;
+              attempt            <= '0;
+              calibration_failed <= 1'b0;
+            end else if (!window_restart && held) begin
               state          <= SWITCH;
               repl_en        <= 1'b1;
               timer          <= '0;
@@ -204,7 +217,12 @@ module wavrix_sequencer #(
           // replacement on, lock once the window holds again
           SWITCH: begin
             window_restart <= 1'b0;
-            if (!window_restart && held) begin
+            if (mode_change) begin
+              state          <= PLL;
+              timer          <= '0;
+              repl_en        <= 1'b0;
+              window_restart <= 1'b1;
+            end else if (!window_restart && held) begin
               state              <= LOCKED;
               lock               <= 1'b1;
               attempt            <= '0;
@@ -231,6 +249,12 @@ module wavrix_sequencer #(
               lost    <= 1'b1;
               if (loss_count != 8'hff)
                 loss_count <= loss_count + 1'b1;
+            end else if (mode_change) begin
+              state          <= PLL;
+              timer          <= '0;
+              repl_en        <= 1'b0;
+              lock           <= 1'b0;
+              window_restart <= 1'b1;
             end else if (fine_step) begin
               band <= fine_up ? band + 1'b1 : band - 1'b1;
             end

@@ -154,3 +154,11 @@ def test_narrow_window_variant_is_the_fast_corner_at_six_ps():
     name, corner, overrides, temperature, cases = variants["ff_narrow_window"]
     assert corner == "ff_0v735_m40c" and float(overrides["INWIN_PS"]) == 6.0
     assert cases == ["narrow_window"]
+
+
+def test_pll_only_cases_run_at_every_corner():
+    variants = {variant[0]: variant for variant in logic.VARIANTS}
+    for name in ("tt_250", "ss_250", "ff_250"):
+        assert set(logic.PLL_ONLY_CASES) <= set(variants[name][4]), name
+    for name in ("tt_300", "ss_300", "ff_300"):
+        assert "pll_lock" in variants[name][4], name
