@@ -19,13 +19,15 @@ is asserted at once and released two rising edges later. The design has no latch
    * - ``wavrix_ctrl``
      - the top, the falling-edge output stage and the loop's counts (N, M, time-out)
    * - ``wavrix_sequencer``
-     - start-up, band search, PLL-mode band walk, switch to MDLL mode, lock and loss, calibration failure
+     - start-up, band search, PLL-mode band walk, switch to MDLL mode, lock and loss, calibration failure,
+       PLL-only mode
    * - ``wavrix_window_count``
      - periods with INWIN held and periods without it
    * - ``wavrix_reference_monitor``
      - divider outputs without a reference edge, clocked by DIV
    * - ``wavrix_tracker``
-     - drift tracking in sixteen fine steps, the request count, blanking, band end
+     - drift tracking in sixteen fine steps, the request count, blanking, band end, the settling blank of
+       PLL-only mode
    * - ``wavrix_registers``
      - the register block
    * - ``wavrix_sync``, ``wavrix_reset_sync``
@@ -107,6 +109,11 @@ Registers
      - 0
      - manual band, which skips the search
    * - 0
+     - 3
+     - read, write
+     - 0
+     - PLL only; high runs the loop as a charge-pump PLL with REPL_EN held low (PLL-only mode, below)
+   * - 0
      - 15:8
      - read, write
      - 64
@@ -186,16 +193,17 @@ Sequence
    * - PLL
      - 3
      - pump on, VC_PRE low, divider running, REPL_EN low
-     - INWIN has held for N periods (switch), or the PLL time-out (failed attempt)
+     - INWIN has held for N periods (switch, or lock in PLL-only mode), or the PLL time-out (failed
+       attempt)
    * - switch
      - 4
      - REPL_EN high
      - INWIN has held for N more periods (lock), or the window count reaches M or the switch
-       time-out ends (failed attempt)
+       time-out ends (failed attempt), or the PLL-only bit is set (PLL)
    * - locked
      - 5
-     - LOCK high
-     - the window count reaches M (loss)
+     - LOCK high, REPL_EN high (low in PLL-only mode)
+     - the window count reaches M (loss), or the PLL-only bit changes (PLL)
 
 Codes 6 to 15 are not used. Every state but locked ends within the 2048-period time-out while the loop
 is enabled.
@@ -254,6 +262,18 @@ REPL_EN, so SEL is never cut during a replacement. Disabling the loop keeps the 
      - 3
      - in a row before the calibration-failed flag is raised
 
+With the PLL-only bit set the loop runs as a plain charge-pump PLL, for bring-up (to tell a fault of the
+injection from one of the loop) and where a lower reference spur matters more than jitter. The mode gives
+up the injection's suppression of ring noise, so its jitter is set by the charge-pump loop alone. The
+search, the band walk, the time-outs, the attempts and the calibration-failed flag work as above, but once
+INWIN has held for N periods in PLL mode the sequencer declares lock instead of raising REPL_EN. REPL_EN
+stays low, which keeps the pump and filter in the PLL-mode gear, and lock is lost by the same counts M and
+R. A change of the bit in the switch or locked state returns the sequencer to PLL mode on the present
+band. LOCK falls, REPL_EN falls on the next falling edge if it was high, the window count restarts and
+the PLL time-out starts again, and the sequence goes on from PLL mode to lock in the new mode. DIV_EN
+stays high, so the divider is not restarted. The return is neither a loss nor a failed attempt. In the
+other states the bit is read when INWIN has held in PLL mode.
+
 Calibration failure
 -------------------
 
@@ -296,20 +316,22 @@ reference-loss monitor (``wavrix_reference_monitor``) watches REF from the ring 
 count of falling REF edges crosses into the DIV domain through a two-flop synchroniser, and each rising
 DIV edge on which the count has not moved adds one to a count of divider outputs without a reference
 edge. The falling edge is used because DIV rises close to the rising REF edge in lock. When D divider
-outputs in a row have seen no reference edge, the monitor flags a missing reference. In MDLL mode DIV
-runs at the reference frequency, so two outputs in a row cannot pass without an edge while REF runs.
+outputs in a row have seen no reference edge, the monitor flags a missing reference. In MDLL mode and in
+lock in PLL-only mode DIV runs at the reference frequency, so two outputs in a row cannot pass without an
+edge while REF runs.
 
-The flag lowers LOCK at once and holds the falling-edge output stage in reset, so REPL_EN and CP_EN
-fall, VC_PRE rises and the band goes to 512 while REF is missing. It also enters the REF domain through
-a two-flop synchroniser, where it sets the sticky reference-lost bit and acts as a loss on the
-sequencer. The sequencer sees it on the third REF edge after the reference returns, and from LOCKED or
-switch it returns to precharge as for any loss. The monitor is armed only in MDLL mode, from the
-sequencer's REPL_EN request. Its count and flag are cleared at once when the request falls, even with
-the divider held, and they leave reset two DIV edges after the request rises and the DIV-domain reset
-has been released, so the synchroniser holds a fresh count by then. The flag therefore holds until the
-sequencer has seen the loss, and it clears on a rising REF edge, half a period before the falling edge
-that next loads the output stage. While the reference is missing in PLL mode nothing changes, because
-the sequencer's time-out counts reference periods.
+The flag lowers LOCK at once and holds the falling-edge output stage in reset, so REPL_EN and CP_EN fall,
+VC_PRE rises and the band goes to 512 while REF is missing. It also enters the REF domain through a
+two-flop synchroniser, where it sets the sticky reference-lost bit and acts as a loss on the sequencer.
+The sequencer sees it on the third REF edge after the reference returns, and from LOCKED or switch it
+returns to precharge as for any loss. The monitor is armed in MDLL mode, from the sequencer's REPL_EN
+request, and in lock in PLL-only mode, from the sequencer's LOCK. Its count and flag are cleared at once
+when both fall, even with the divider held, and they leave reset two DIV edges after either rises and the
+DIV-domain reset has been released, so the synchroniser holds a fresh count by then. The flag therefore
+holds until the sequencer has seen the loss, and it clears on a rising REF edge, half a period before the
+falling edge that next loads the output stage. While the reference is missing in PLL mode before lock
+nothing changes, because the sequencer's time-out counts reference periods. A missing reference in
+PLL-only lock is handled as in MDLL mode, so LOCK never stays high over a stopped reference.
 
 Drift tracking
 --------------
@@ -333,21 +355,30 @@ The loss count ignores the 16 periods after each fine step (``blank`` of ``wavri
 cover the synchroniser's two periods and the step's peak error, and it runs between steps. A loss in the
 middle of a band step therefore drops LOCK within about one interval and M periods.
 
+In PLL-only mode the requests and the fine steps are the same, but each fine step is a frequency step of
+one code that VCTRL has to take up through the charge-pump loop alone, and it takes the error well
+outside INWIN for some hundred periods (results below). The blank after a fine step therefore lasts 64
+periods and then until INWIN has held for N periods again, for at most 1024 periods, and the next fine
+step waits for the blank to end. The blank ends early only on INWIN held, so a loss in the middle of a
+band step in this mode reaches the loss counts at the latest 1024 periods after the fine step before it.
+
 Testbench
 ---------
 
 The ``logic`` testbench (``bench/logic.py``) builds the controller with the real-number model in
 Verilator and runs each case from reset. Each build takes a corner's parameter set from ``tests/cases``
 with the reference frequency, and for the offset case the pump's mismatch, replaced. Every failed check
-in a case counts as one failure, as does every assertion of the model that fires. Checks that run in every
-case are: outputs known after reset, no pump while precharging, LOCK only with REPL_EN, REPL_EN only with
-the pump and the divider running, REPL_EN rising and the band changing only while REF is low, and each
-search bit following the sign of the model's first comparison after its restart, DIV_EN falling only
-with REPL_EN low, and every state but locked ending within the time-out and 8 periods while the loop is
-enabled. In MDLL mode the band may move only by one code at a time, at least the least interval (62
-periods) apart. Slips are counted from the switch to MDLL mode on, because a PFD pulls in frequency with
-slips in PLL mode. Where a case needs INWIN to alternate, the testbench toggles it every period while
-REPL_EN is high instead of passing the model's, and where it needs a request it forces VC_HI high.
+in a case counts as one failure, as does every assertion of the model that fires. Checks that run in
+every case are: outputs known after reset, no pump while precharging, LOCK only with REPL_EN in MDLL mode
+and only without it in PLL-only mode, REPL_EN low from the second period after the PLL-only bit is set,
+REPL_EN only with the pump and the divider running, REPL_EN rising and the band changing only while REF
+is low, and each search bit following the sign of the model's first comparison after its restart, DIV_EN
+falling only with REPL_EN low, and every state but locked ending within the time-out and 8 periods while
+the loop is enabled. In MDLL mode the band may move only by one code at a time, at least the least
+interval (62 periods) apart, and in PLL-only lock by one code at least 64 periods apart. Slips are
+counted from the switch to MDLL mode on, or from lock in PLL-only mode, because a PFD pulls in frequency
+with slips in PLL mode. Where a case needs INWIN to alternate, the testbench toggles it every period
+while REPL_EN is high instead of passing the model's, and where it needs a request it forces VC_HI high.
 
 .. list-table::
    :header-rows: 1
@@ -437,6 +468,34 @@ REPL_EN is high instead of passing the model's, and where it needs a request it 
        first missing edge, the pump is off and VC_PRE high, the model's divider gives the ring's cycles
        over the gap, the loss and the reference-lost bit are set once REF returns, lock returns, and a
        write of the lost flag clears the bit
+   * - PLL lock
+     - every corner at 250 and 300 MHz, PLL-only mode
+     - lock within 6000 periods after six restarts with REPL_EN never high, lock held 4000 periods with
+       no loss and no slip, status and control read back
+   * - PLL track
+     - tt and ff, 250 MHz, PLL-only mode
+     - lock at −40 °C, then a ramp to 125 °C in 200 µs in lock, at least one band step, INWIN back within
+       the 1024-period bound after every fine step, no loss and no slip
+   * - PLL request
+     - tt, ss and ff, 250 MHz, PLL-only mode, VC_HI forced high in lock
+     - a band step of 16 codes, VCTRL within 5 mV of the value that keeps the ring's frequency on the
+       new band, INWIN back within the bound after every fine step, lock held, no loss and no slip
+   * - PLL loss
+     - tt, ss and ff, 250 MHz, PLL-only mode
+     - a half-period reference step in lock drops LOCK within R + 5 periods (two to the first comparison
+       without INWIN, the run, the synchroniser and the sequencer), the lost flag and count are set, and
+       lock returns in PLL-only mode
+   * - PLL reference held
+     - tt, 250 MHz, PLL-only mode
+     - as reference held with a gap of 40 periods, but LOCK falls by the fourth divider output after the
+       one at the first missing edge (the output may trail its reference edge by the lock's error), and
+       REPL_EN stays low
+   * - to PLL only, to MDLL
+     - tt, ss and ff, 250 MHz
+     - setting the bit in MDLL-mode lock, or clearing it in PLL-only lock, drops LOCK and returns the
+       sequencer to PLL mode within two periods, and lock returns in the other mode with no divider
+       restart, no loss and no calibration failure; into MDLL mode through one switch with the error at
+       the switch inside INWIN and no slip
 
 The three parameter sets in ``tests/cases`` hold the blocks testbench's figures at each corner from the
 clean-clone sign-off run of 00e2167 (schematic), with the values that follow temperature at −40, 25 and
@@ -456,8 +515,9 @@ during a gap every divider output of the free ring. After the gap the detector's
 first of them, as the PFD holds DN from it, and the next comparison starts from the last.
 
 The fault ``tests/faults/logic_repl_rising_edge.patch`` takes REPL_EN straight from the sequencer, so that
-it rises on the rising REF edge. On a scratch copy of the project with the patch applied,
-``python3 bench/logic.py`` gave 26 failures, at least one in every case that reaches the switch.
+it rises on the rising REF edge. On a scratch copy of commit be85f6f with the patch applied,
+``python3 bench/logic.py`` gave 169 failures, at least one in every case that reaches the switch. The
+PLL-only cases that never raise REPL_EN gave none, as expected.
 
 Results
 -------
@@ -495,4 +555,40 @@ transistors):
    * - held request
      - band step 68 periods into a held VC_HI (two in the synchroniser, 64 counted)
    * - CPU time
-     - about 2 min
+     - 4.6 min (252 s user and 26 s system) in ``signoff sim signoff/wavrix.toml logic`` on commit
+       be85f6f, with the PLL-only cases below
+
+The PLL-only cases below come from ``signoff sim signoff/wavrix.toml logic`` on commit be85f6f, which
+printed failures = 0 and reset_unknowns = 0. They are RTL with the real-number model, not transistors.
+A direct run of ``python3 bench/logic.py`` on the same sources printed the same logs. The mode has not
+been run in the loop testbench's transistor periods, and no jitter figure for it is given here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - outcome
+   * - PLL lock
+     - passed at every corner at 250 and 300 MHz, with REPL_EN never high; lock 421 to 1415 periods
+       from the start, and an error of −8.00 to −0.42 ps over the held periods at ss and 300 MHz, the widest
+       (−5.26 to −0.06 ps at tt and 250 MHz)
+   * - PLL track
+     - passed at tt and ff; the band moved from 456 to 424 (tt) and from 440 to 376 (ff) in fine steps,
+       with the error between −7.02 and 31.39 ps (tt) and between −7.18 and 29.72 ps (ff), INWIN back at
+       most 130 (tt) and 97 (ff) periods after a fine step, no loss and no slip
+   * - PLL request
+     - passed at tt, ss and ff; 16 codes in 3618, 4409 and 2925 periods, peak error 35.5, 35.4 and
+       35.4 ps, INWIN back at most 173, 227 and 127 periods after a fine step, and VCTRL at 0.3423,
+       0.2837 and 0.3776 V, the expected values to 0.1 mV
+   * - PLL loss
+     - passed at tt, ss and ff; LOCK fell 8 periods after the half-period reference step (bound 8), and
+       lock returned in PLL-only mode
+   * - PLL reference held
+     - passed at tt; LOCK fell 4.02 periods after the first missing edge, on the fourth divider output
+       after it, with REPL_EN low throughout
+   * - to PLL only
+     - passed at tt, ss and ff; lock in PLL-only mode 67, 186 and 123 periods after the write, with no
+       divider restart and no loss
+   * - to MDLL
+     - passed at tt, ss and ff; lock in MDLL mode 133 periods after the write at each corner, through one
+       switch, with no divider restart, no loss and no slip
