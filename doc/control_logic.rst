@@ -348,7 +348,7 @@ constant is 20.5 periods, from the pole of 0.952 at ss and 300 MHz printed by
 ``python3 model/loop.py tests/cases/model_ss_0v665_125c.svh --fref 300e6``, and it is 7.4 to 19.3
 periods at the other corners at 250 and 300 MHz. Each fine step has then nearly settled before the next,
 so the sixteen cannot pile up to a slip. In the testbench's interval floor case (tt, 250 MHz, model) the
-error stayed between −8.28 and 0.67 ps over a band step at 62 periods. A write below 62, 0 and 1
+error stayed between −0.40 and 7.76 ps over a band step at 62 periods (Results). A write below 62, 0 and 1
 included, is stored as 62. The reset value is 64.
 
 The loss count ignores the 16 periods after each fine step (``blank`` of ``wavrix_window_count``), which
@@ -522,8 +522,8 @@ PLL-only cases that never raise REPL_EN gave none, as expected.
 Results
 -------
 
-From ``python3 bench/logic.py`` on the parameter sets above, RTL with the real-number model (not
-transistors):
+From ``signoff sim signoff/wavrix.toml logic`` on commit be85f6f, on the parameter sets above, RTL with
+the real-number model (not transistors):
 
 .. list-table::
    :header-rows: 1
@@ -542,21 +542,21 @@ transistors):
        after 6553 periods and three searches, VCTRL 0.437 V, and four more searches followed in the next
        8496 periods
    * - calibration-failed flag out of range (ss, 400 MHz)
-     - after 6553 periods, band 1016, VCTRL 0.540 V
+     - after 6553 periods, band 1016, VCTRL 0.555 V
    * - switch stall
-     - flag after 9233 periods and three switches of 2048 periods each, then lock once INWIN was
-       passed again
+     - flag after 9037 periods and three switches, the longest 2048 periods, then lock 10074 periods from
+       the start once INWIN was passed again
    * - relock in the ramp
-     - loss 37 periods after the step at 42 °C, lock again 690 periods after the step, flag never set
+     - loss 8 periods after the step at 42 °C, lock again 1037 periods after the step, flag never set
    * - interval floor
-     - sixteen fine steps 62 periods apart, error −8.28 to 0.67 ps while stepping, INWIN held
+     - band 440 to 424 in sixteen fine steps at least 62 periods apart, error −0.40 to 7.76 ps while
+       stepping, no period outside INWIN
    * - loss in a band step
-     - LOCK fell 55 periods after the reference step, with eight fine steps left
+     - LOCK fell 20 periods after the reference step, with eight fine steps left
    * - held request
      - band step 68 periods into a held VC_HI (two in the synchroniser, 64 counted)
    * - CPU time
-     - 4.6 min (252 s user and 26 s system) in ``signoff sim signoff/wavrix.toml logic`` on commit
-       be85f6f, with the PLL-only cases below
+     - 4.6 min (252 s user and 26 s system), with the PLL-only cases below
 
 The PLL-only cases below come from ``signoff sim signoff/wavrix.toml logic`` on commit be85f6f, which
 printed failures = 0 and reset_unknowns = 0. They are RTL with the real-number model, not transistors.
