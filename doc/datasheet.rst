@@ -202,8 +202,8 @@ logic (Registers) gives each field's reset value and side effects.
      - fields
    * - 0
      - control
-     - bit 0 loop enable (reset 1), bit 1 drift enable (1), bit 2 manual band (0), bits 15:8 periods
-       between fine tracking steps (64, at least 62)
+     - bit 0 loop enable (reset 1), bit 1 drift enable (1), bit 2 manual band (0), bit 3 PLL only (0),
+       bits 15:8 periods between fine tracking steps (64, at least 62)
    * - 1
      - manual band
      - bits 9:0 band code used with the manual band (512)
@@ -231,6 +231,13 @@ Modes
      - the sequencer, during acquisition
      - charge-pump PLL with the mux on the ring's edge and the pump in its low gear; the band walks by
        whole coarse steps while VC_HI or VC_LO holds
+   * - PLL only
+     - control bit 3
+     - the loop stays a charge-pump PLL: lock is declared once INWIN has held 64 periods in PLL mode,
+       REPL_EN never rises, and drift tracking takes one-code steps, each after INWIN has held again.
+       The ring's noise is then suppressed by the charge-pump loop alone, without the injection, and
+       no replacement disturbs the ring. Setting or clearing the bit in lock returns to PLL mode on the
+       present band, with no search and no loss counted
    * - manual band
      - control bit 2 and the manual band register
      - the search is skipped and the loop starts on the given band
