@@ -18,6 +18,7 @@ import cosim  # noqa: E402
 import deck  # noqa: E402
 import fitted  # noqa: E402
 import measure  # noqa: E402
+import noise  # noqa: E402
 import step as model_steps  # noqa: E402
 import verilate  # noqa: E402
 import window_detector  # noqa: E402
@@ -766,9 +767,10 @@ def finish(env, bench, envs, tuning):
         stretch, free = stretch_job.result(), free_job.result()
     windows = {celsius: all_windows[(bench.fref, celsius)] for celsius in TEMPERATURES}
     own = corner_temperature(env)
-    with ThreadPoolExecutor(len(BETA_ERRORS) + len(TEMPERATURES) + 1) as pool:
+    with ThreadPoolExecutor(len(BETA_ERRORS) + len(TEMPERATURES) + 2) as pool:
         jobs = [pool.submit(bench.replacement, envs[TYPICAL], points[TYPICAL], windows[TYPICAL], free, stretch["delay"], error)
                 for error in BETA_ERRORS]
+        noise_job = pool.submit(noise.simulate, bench, envs[own], window_points[(noise.REFERENCE_HZ, own)], tuning[own])
         pump_jobs = {celsius: pool.submit(bench.pump, envs[celsius], points[celsius][0], points[celsius][2],
                                           (tuning[celsius]["v_low"], tuning[celsius]["v_high"])) for celsius in TEMPERATURES}
         charge_job = pool.submit(charge.charge_curve, envs[own], points[own][0], points[own][2], points[own][1],
@@ -841,6 +843,7 @@ def finish(env, bench, envs, tuning):
         "pump_match_pct_pll": f"{max(p[0]['match'] for p in pumps.values()) * 100:.2f}",
     })
     figures.update(window_detector.figures(inwin))
+    figures.update(noise.budget(envs[own], noise_job.result(), tuning[own], beta, offset, pulse, pumps[own]))
     if pump["geared"]:
         figures["pump_match_pct_mdll"] = f"{max(p[1]['match'] for p in pumps.values()) * 100:.2f}"
     # the PLL-mode static error at the detector, where the band pick leaves VCTRL at the corner's temperature

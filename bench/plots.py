@@ -14,6 +14,8 @@ import measure  # noqa: E402
 RUNS = Path("build/signoff")
 SETTLE = RUNS / "wavrix/spec/settle/tt_0v70_25c_fref_250000000.0"
 TUNING = RUNS / "wavrix.sim.tuning/spec/tuning/tt_0v70_25c"
+NOISE = RUNS / "wavrix.sim.blocks/spec/blocks/ss_0v665_125c"
+SOURCES = ("ring_thermal", "ring_flicker", "bias", "pump", "filter", "total")
 DOC = Path("doc")
 
 
@@ -53,9 +55,28 @@ def settle():
     figure.savefig(DOC / "settle.png", dpi=110)
 
 
+def phase_noise():
+    rows = numpy.genfromtxt(need(NOISE / "phase_noise.txt"), names=True)
+    figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.4), sharey=True)
+    colours = dict(zip(SOURCES, ("C0", "C1", "C2", "C3", "C4", "k")))
+    for axis, state in zip(axes, ("free", "locked")):
+        for source in SOURCES:
+            axis.semilogx(rows["frequency"], 10 * numpy.log10(rows[f"{state}_{source}"] / 2), color=colours[source],
+                          linewidth=1.4 if source == "total" else 0.9, label=source.replace("_", " "))
+        axis.set_xlabel("offset from 4 GHz (Hz)")
+        axis.set_title("free-running ring" if state == "free" else "after the injection, MDLL mode", fontsize=8)
+        axis.grid(True, which="major", linewidth=0.3)
+    axes[0].set_ylabel("L(f) (dBc/Hz)")
+    axes[0].set_ylim(-160, 0)
+    axes[1].legend(fontsize=6, loc="lower left")
+    figure.suptitle("phase noise estimate, schematic, ss 0.665 V 125 C (make blocks CORNER=ss_0v665_125c)", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOC / "phase_noise.png", dpi=90)
+
+
 if __name__ == "__main__":
-    plots = {"tuning": tuning, "settle": settle}
+    plots = {"tuning": tuning, "settle": settle, "phase_noise": phase_noise}
     if len(sys.argv) < 2 or any(name not in plots for name in sys.argv[1:]):
-        sys.exit("usage: plots.py tuning|settle ...")
+        sys.exit("usage: plots.py tuning|settle|phase_noise ...")
     for name in sys.argv[1:]:
         plots[name]()
