@@ -62,7 +62,8 @@ def phase_noise():
     for axis, state in zip(axes, ("free", "locked")):
         for source in SOURCES:
             axis.semilogx(rows["frequency"], 10 * numpy.log10(rows[f"{state}_{source}"] / 2), color=colours[source],
-                          linewidth=1.4 if source == "total" else 0.9, label=source.replace("_", " "))
+                          linestyle="--" if source == "total" else "-", linewidth=1.2 if source == "total" else 0.9,
+                          label=source.replace("_", " "))
         axis.set_xlabel("offset from 4 GHz (Hz)")
         axis.set_title("free-running ring" if state == "free" else "after the injection, MDLL mode", fontsize=8)
         axis.grid(True, which="major", linewidth=0.3)

@@ -601,7 +601,8 @@ pump no longer carries the earlier sweep's 28.5 % mismatch, which had kept the e
 window's short lead there (design note: Ramp slips at the slow corner with the matched pump). With the
 charge runs and the pump at three temperatures the testbench takes 13.5 to 14.8 CPU minutes.
 
-The PFD, divider and mux delays, ``.noise`` at the cycle's bias points and the ISF are not measured yet.
+The PFD, divider and mux delays are not measured yet. The ISF and ``.noise`` runs at the corner's own
+temperature, and the jitter figures they give, are described in the Jitter budget document.
 The comparator's trips with its own offset, found by bisection of single clocked decisions, are in
 the mismatch run (Window comparator and band finger mismatch), but VC_HIGH_V and VC_LOW_V here are
 still the ladder taps. Without mismatch the trips lie within 0.5 mV of the taps at the three corners.

@@ -506,6 +506,14 @@ The rows of k give e(k) − e(−1) in ps.
 The step takes \|e\| beyond INWIN for one period at ff (10.03 ps against 9.53 ps at −40 °C) and
 for none at tt and ss, far short of the 32 periods without INWIN that declare a loss, and LOCK holds.
 
+Jitter budget
+-------------
+
+``model/jitter.py`` estimates the random jitter at 4 GHz from the blocks testbench's ISF and ``.noise``
+tables. It shapes the free-running ring's phase noise by the replacement and the pump's paths with the
+MDLL-mode matrix above, and prints the total and each source's share apart from the offset's
+deterministic pattern. Its method, assumptions and figures are in the Jitter budget document.
+
 Limits of the model
 -------------------
 
@@ -517,4 +525,4 @@ Limits of the model
   is only the pump held on for whole periods.
 - The pump's compliance is a clamp on both filter voltages, and the kick's integral is not clamped
   with them.
-- Noise is not modelled.
+- Noise is not modelled in the time steps.
