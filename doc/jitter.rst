@@ -139,4 +139,57 @@ that folder's tables.
 Results
 -------
 
-RESULTS
+At ss (0.665 V, 125 °C) ``signoff sim signoff/wavrix.toml blocks --corner ss_0v665_125c`` on d8ad3b2
+gave the figures below, estimates from simulated sensitivities and device noise on the schematic. The
+runs took band code 127 and VCTRL 0.3302 V, where the held ring ran at 4.008 GHz, with Kv 0.424 GHz/V,
+df/dI 3.97·10¹³ Hz/A, f_VR 248 MHz, β 0.2019 and o 6.011 ps (25 °C), a reset pulse of 18.46 ps
+(D = 0.0046) and a gear of 22.70. Their ngspice runs took 73 CPU seconds of the testbench's 29.4 CPU
+minutes. tt and ff were not run with the jitter budget here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - source
+     - L(1 MHz) free-running, dBc/Hz
+     - L(10 MHz) in lock, dBc/Hz
+     - σ_t in lock, ps
+   * - ring, thermal
+     - −78.1
+     - −100.1
+     - 2.849
+   * - ring, flicker
+     - −86.6
+     - −118.6
+     - 0.421
+   * - bias
+     - −66.0
+     - −88.3
+     - 10.72
+   * - pump
+     - −106.6
+     - −141.9
+     - 0.040
+   * - filter
+     - −111.3
+     - −133.3
+     - 0.062
+   * - total (``jitter_ps``)
+     - −65.7
+     - −88.1
+     - 11.10
+
+The ISF gave h_rms = 6060 s/C and h_dc = −298 s/C from kicks of 10.82 aC, with edges 1.89 fs rms about
+the fit, and the kicks at twice the charge read within 6.87 % of h_rms of the single ones. The offset's
+sawtooth is 1.213 ps peak to peak.
+
+The total misses the specification's 3 ps. The bias's current into VR is about 1.8·10⁻¹¹ A/√Hz from
+100 kHz to 10 MHz, white there, and modulates the ring's frequency through df/dI. The injection at
+β = 0.20 removes little of it between 10 and 100 MHz, where \|(z − 1)·H\|² approaches one, so it sets
+the figure. The ring's own noise alone gives 2.88 ps.
+
+.. figure:: phase_noise.png
+
+   Phase noise by source at 4 GHz, free-running and after the injection, from the ss run above, an
+   estimate on the schematic. Drawn by ``python3 bench/plots.py phase_noise`` from that run's
+   ``phase_noise.txt``.
