@@ -14,7 +14,7 @@ import measure  # noqa: E402
 RUNS = Path("build/signoff")
 SETTLE = RUNS / "wavrix/spec/settle/tt_0v70_25c_fref_250000000.0"
 TUNING = RUNS / "wavrix.sim.tuning/spec/tuning/tt_0v70_25c"
-NOISE = RUNS / "wavrix.sim.blocks/spec/blocks/ss_0v665_125c"
+NOISE = RUNS / "wavrix.sim.blocks/spec/blocks/ff_0v735_m40c"
 SOURCES = ("ring_thermal", "ring_flicker", "bias", "pump", "filter", "total")
 DOC = Path("doc")
 
@@ -70,7 +70,7 @@ def phase_noise():
     axes[0].set_ylabel("L(f) (dBc/Hz)")
     axes[0].set_ylim(-160, 0)
     axes[1].legend(fontsize=6, loc="lower left")
-    figure.suptitle("phase noise estimate, schematic, ss 0.665 V 125 C (make blocks CORNER=ss_0v665_125c)", fontsize=8)
+    figure.suptitle("phase noise estimate, schematic, ff 0.735 V -40 C (make blocks CORNER=ff_0v735_m40c)", fontsize=8)
     figure.tight_layout()
     figure.savefig(DOC / "phase_noise.png", dpi=90)
 

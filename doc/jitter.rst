@@ -139,57 +139,79 @@ that folder's tables.
 Results
 -------
 
-At ss (0.665 V, 125 °C) ``signoff sim signoff/wavrix.toml blocks --corner ss_0v665_125c`` on d8ad3b2
-gave the figures below, estimates from simulated sensitivities and device noise on the schematic. The
-runs took band code 127 and VCTRL 0.3302 V, where the held ring ran at 4.008 GHz, with Kv 0.424 GHz/V,
-df/dI 3.97·10¹³ Hz/A, f_VR 248 MHz, β 0.2019 and o 6.011 ps (25 °C), a reset pulse of 18.46 ps
-(D = 0.0046) and a gear of 22.70. Their ngspice runs took 73 CPU seconds of the testbench's 29.4 CPU
-minutes. tt and ff were not run with the jitter budget here.
+Each column is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME`` at 250 MHz, at ss
+(0.665 V, 125 °C) on d8ad3b2 and at ff (0.735 V, −40 °C) on 07e4184, whose testbench is the same. The
+figures are estimates from simulated sensitivities and device noise on the schematic. tt was not run
+with the jitter budget here.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 52 24 24
 
-   * - source
-     - L(1 MHz) free-running, dBc/Hz
-     - L(10 MHz) in lock, dBc/Hz
-     - σ_t in lock, ps
-   * - ring, thermal
-     - −78.1
-     - −100.1
+   * - figure
+     - ss
+     - ff
+   * - band code, VCTRL (V)
+     - 127, 0.3302
+     - 114, 0.3736
+   * - held ring for the kicks (GHz)
+     - 4.008
+     - 4.014
+   * - Kv at the point (GHz/V), df/dI (Hz/A), f_VR (MHz)
+     - 0.424, 3.97·10¹³, 248
+     - 0.856, 5.29·10¹³, 597
+   * - β, o (ps), at 25 °C
+     - 0.2019, 6.011
+     - 0.1602, −6.015
+   * - reset pulse (ps), gear
+     - 18.46, 22.70
+     - 8.48, 23.51
+   * - h_rms, h_dc (s/C)
+     - 6060, −298
+     - 6166, −272
+   * - kick charge (aC), fit residual (fs), ``isf_linearity_pct``
+     - 10.82, 1.89, 6.87
+     - 10.44, 3.21, 15.54
+   * - L(1 MHz) free-running, ring thermal, flicker, bias (dBc/Hz)
+     - −78.1, −86.6, −66.0
+     - −77.8, −87.5, −64.1
+   * - ``ring_phase_noise_dbc_1mhz``
+     - −65.74
+     - −63.94
+   * - ``jitter_ps_ring_thermal`` (ps)
      - 2.849
-   * - ring, flicker
-     - −86.6
-     - −118.6
+     - 3.085
+   * - ``jitter_ps_ring_flicker`` (ps)
      - 0.421
-   * - bias
-     - −66.0
-     - −88.3
+     - 0.337
+   * - ``jitter_ps_bias`` (ps)
      - 10.72
-   * - pump
-     - −106.6
-     - −141.9
+     - 14.52
+   * - ``jitter_ps_pump`` (ps)
      - 0.040
-   * - filter
-     - −111.3
-     - −133.3
+     - 0.039
+   * - ``jitter_ps_filter`` (ps)
      - 0.062
-   * - total (``jitter_ps``)
-     - −65.7
-     - −88.1
+     - 0.081
+   * - ``jitter_ps`` (ps)
      - 11.10
+     - 14.84
+   * - ``jitter_offset_pp_ps`` (ps)
+     - 1.213
+     - 0.963
+   * - ngspice CPU seconds of the jitter runs, CPU minutes of the whole testbench
+     - 73, 29.4
+     - 76, 31.7
 
-The ISF gave h_rms = 6060 s/C and h_dc = −298 s/C from kicks of 10.82 aC, with edges 1.89 fs rms about
-the fit, and the kicks at twice the charge read within 6.87 % of h_rms of the single ones. The offset's
-sawtooth is 1.213 ps peak to peak.
-
-The total misses the specification's 3 ps. The bias's current into VR is about 1.8·10⁻¹¹ A/√Hz from
-100 kHz to 10 MHz, white there, and modulates the ring's frequency through df/dI. The injection at
-β = 0.20 removes little of it between 10 and 100 MHz, where \|(z − 1)·H\|² approaches one, so it sets
-the figure. The ring's own noise alone gives 2.88 ps.
+The total misses the specification's 3 ps at both corners. The bias's current into VR is about
+1.6 to 1.8·10⁻¹¹ A/√Hz at 10 MHz and 1.2 to 1.5·10⁻¹¹ A/√Hz at 100 MHz, and modulates the ring's
+frequency through df/dI. The injection at β of 0.16 to 0.20 removes little of it between 10 and
+100 MHz, where \|(z − 1)·H\|² approaches one, so it sets the figure. No fix is placed. The ring's own noise alone gives 2.88 ps at ss
+and 3.10 ps at ff. At ff the kicks at twice the charge read 15.5 % of h_rms away from the single ones,
+which includes the interpolation of h between kicks on its steep flank.
 
 .. figure:: phase_noise.png
 
-   Phase noise by source at 4 GHz, free-running and after the injection, from the ss run above, an
-   estimate on the schematic. Drawn by ``python3 bench/plots.py phase_noise`` from that run's
-   ``phase_noise.txt``.
+   Phase noise by source at 4 GHz, free-running and after the injection, from the ff run above, the
+   worse of the two, an estimate on the schematic. Drawn by ``python3 bench/plots.py phase_noise``
+   from that run's ``phase_noise.txt``.
