@@ -206,7 +206,8 @@ with the jitter budget here.
 The total misses the specification's 3 ps at both corners. The bias's current into VR is about
 1.6 to 1.8·10⁻¹¹ A/√Hz at 10 MHz and 1.2 to 1.5·10⁻¹¹ A/√Hz at 100 MHz, and modulates the ring's
 frequency through df/dI. The injection at β of 0.16 to 0.20 removes little of it between 10 and
-100 MHz, where \|(z − 1)·H\|² approaches one, so it sets the figure. No fix is placed. The ring's own noise alone gives 2.88 ps at ss
+100 MHz, where \|(z − 1)·H\|² approaches one, so it sets the figure. No fix is placed (design note: Bias
+noise setting the jitter). The ring's own noise alone gives 2.88 ps at ss
 and 3.10 ps at ff. At ff the kicks at twice the charge read 15.5 % of h_rms away from the single ones,
 which includes the interpolation of h between kicks on its steep flank.
 
