@@ -116,6 +116,10 @@ Figures
      - total random jitter after the injection, 10 kHz to 100 MHz, the row ``jitter`` reads
    * - ``jitter_ps_ring_thermal``, ``jitter_ps_ring_flicker``, ``jitter_ps_bias``, ``jitter_ps_pump``, ``jitter_ps_filter``
      - the same for each source alone
+   * - ``jitter_ps_pll_only``
+     - the same sources in the PLL-only mode: no replacement, the pump's low gear (its noise power
+       taken as 1/G of the measured high gear's) and the whole R, shaped by the charge-pump PLL's
+       error transfer \|1/(1 + G_ol)\|² with G_ol the open loop of the loop analysis
    * - ``ring_phase_noise_dbc_1mhz``
      - L(1 MHz) of the free-running ring, all sources
    * - ``jitter_offset_pp_ps``
@@ -210,6 +214,12 @@ frequency through df/dI. The injection at β of 0.16 to 0.20 removes little of i
 noise setting the jitter). The ring's own noise alone gives 2.88 ps at ss
 and 3.10 ps at ff. At ff the kicks at twice the charge read 15.5 % of h_rms away from the single ones,
 which includes the interpolation of h between kicks on its steep flank.
+
+The PLL-only mode's figure was added after these runs. ``python3 model/jitter.py FOLDER`` on the ff
+run's folder, with the budget of the commit that adds it, gave ``jitter_ps_pll_only`` = 26.83 ps
+beside the same 14.84 ps in MDLL mode, so the injection removes about half of the jitter that the
+charge-pump loop alone leaves. The ss run's folder was not kept, so its figure comes with the next
+sign-off run.
 
 .. figure:: phase_noise.png
 

@@ -162,6 +162,12 @@ def loop_shaping(frequency, beta, fref, gains):
     return np.array(shaping)
 
 
+def pll_shaping(frequency, icp, kv, resistance, c1, c2, fref):
+    """|1 / (1 + G)|^2, the charge-pump PLL's error transfer on the free ring's phase, with no replacement."""
+    return np.array([abs(1 / (1 + loop.open_loop(value, icp, kv, resistance, c1, c2, fref))) ** 2
+                     for value in np.asarray(frequency, dtype=float)])
+
+
 # integration
 
 def integrate(frequency, density, low=LOW, high=HIGH):
@@ -238,6 +244,15 @@ def budget(parameters, isf, cell, bias, pump, frequency):
     shaping = loop_shaping(frequency, beta, fref, gains)
     locked = {name: values * shaping for name, values in free.items()}
     jitter = {name: rms_jitter(frequency, locked[name], f0) for name in (*SOURCES, "total")}
+
+    # PLL-only mode: the low gear's pump and whole R, and no replacement
+    # The low gear carries 1/GEAR of the pump's current, and its noise power is taken to scale with it.
+    gear, r, c1, c2 = parameters["GEAR"], parameters["R_OHM"], parameters["C1_F"], parameters["C2_F"]
+    low_gear = {**parameters, "GEAR": 1.0}
+    plain = sources(low_gear, isf, cell, bias, pump / gear, frequency)
+    plain_total = sum(plain[name] for name in SOURCES)
+    plain_shaping = pll_shaping(frequency, parameters["ICP_A"], parameters["KV_HZ_PER_V"], r, c1, c2, fref)
+    jitter["pll_only"] = rms_jitter(frequency, plain_total * plain_shaping, f0)
     at_megahertz = float(np.exp(np.interp(math.log(1e6), np.log(frequency), np.log(free["total"]))))
     return {"free": free, "locked": locked, "shaping": shaping, "jitter": jitter, "gains": gains,
             "free_dbc_1mhz": dbc(at_megahertz),
@@ -256,6 +271,7 @@ def write_table(path, frequency, result):
 def figures(result):
     values = {"jitter_ps": result["jitter"]["total"] * 1e12}
     values.update({f"jitter_ps_{name}": result["jitter"][name] * 1e12 for name in SOURCES})
+    values["jitter_ps_pll_only"] = result["jitter"]["pll_only"] * 1e12
     values.update({"ring_phase_noise_dbc_1mhz": result["free_dbc_1mhz"],
                    "jitter_offset_pp_ps": result["offset_pp"] * 1e12})
     return values

@@ -130,6 +130,26 @@ def test_total_is_the_sources_in_power():
     assert louder["jitter"]["bias"] == pytest.approx(2 * result["jitter"]["bias"], rel=1e-9)
 
 
+def test_pll_shaping_follows_the_loop():
+    icp, kv, r, c1, c2 = 6e-6, 0.6e9, 72e3, 6.5e-12, 50e-15
+    crossover = jitter.loop.pll_mode(icp, kv, r, c1, c2, FREF)["crossover_hz"]
+    low, high = crossover / 100, crossover * 30
+    shaping = jitter.pll_shaping(np.array([low, 2 * low, high]), icp, kv, r, c1, c2, FREF)
+    # type 2: the error falls as f^2 well inside the loop, so its power as f^4
+    assert math.log2(shaping[1] / shaping[0]) == pytest.approx(4, abs=0.3)
+    assert shaping[2] == pytest.approx(1, abs=0.1)
+
+
+def test_pll_only_figure_is_the_bias_through_the_plain_loop():
+    parameters, isf, cell, bias, pump, frequency = synthetic()
+    silent = {"main_nmos": (cell["main_nmos"][0], np.full(16, 1e-40), np.full_like(cell["main_nmos"][2], 1e-40))}
+    result = jitter.budget({**parameters, "C1_F": 1e-9}, isf, silent, bias, pump * 1e-20, frequency)
+    shaping = jitter.pll_shaping(frequency, 6e-6, 0.6e9, 72e3, 1e-9, 50e-15, FREF)
+    free = parameters["KI_HZ_PER_A"] ** 2 * bias / np.abs(1 + 1j * frequency / 1e8) ** 2 / frequency ** 2
+    assert result["jitter"]["pll_only"] == pytest.approx(jitter.rms_jitter(frequency, free * shaping), rel=0.02)
+    assert jitter.figures(result)["jitter_ps_pll_only"] == pytest.approx(result["jitter"]["pll_only"] * 1e12)
+
+
 # noise tables
 
 def test_noise_table_reads():
