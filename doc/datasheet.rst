@@ -298,3 +298,39 @@ Power is the supply power of the whole analog top in lock, read over a reference
 testbench at tt and 4.8 GHz. ``ccro_tuning.png`` shows the ring frequency against VCTRL for five band
 codes (``make tuning``), and ``settle.png`` VCTRL and the phase error of the settle testbench (``make
 plots``).
+
+Jitter budget
+-------------
+
+The jitter figures are estimates from simulated sensitivities and device noise on the schematic, not
+measurements of a noisy run: ngspice has no periodic noise analysis and its devices are silent in
+transient. The ring's impulse sensitivity comes from small charge kicks in one transient, the devices'
+noise from ``.noise`` at held points of the cycle, and ``model/jitter.py`` shapes the sum by the
+replacement and the MDLL-mode loop and integrates it from 10 kHz to 100 MHz at 4 GHz (Jitter budget).
+The worst corner is ff. Its budget, from ``signoff sim signoff/wavrix.toml blocks --corner
+ff_0v735_m40c`` on 07e4184:
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - rms jitter in lock, ps
+   * - ring, thermal
+     - 3.09
+   * - ring, flicker
+     - 0.34
+   * - bias current into VR
+     - 14.52
+   * - charge pump
+     - 0.04
+   * - loop filter
+     - 0.08
+   * - total, MDLL mode
+     - 14.84
+   * - total, PLL-only mode
+     - 26.83
+
+The total misses the specification's 3 ps, and the bias sets it. Its reference mirror's noise reaches
+VR unfiltered and the injection removes little of it above 10 MHz (design note: Bias noise setting the
+jitter). The offset's deterministic sawtooth, β·\|o\| = 0.96 ps peak to peak at fREF, is not part of
+the random figure.
