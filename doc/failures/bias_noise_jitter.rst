@@ -33,10 +33,13 @@ integration band. The mirrors also run in weak inversion (Design review, DR-25),
 device the most current noise for its current.
 
 An RC low-pass on VBP between the diode and the fingers' switches would remove the reference's
-share and leave 17 % of the power, about 6 ps at ff from the bias by the same budget. The
-fingers' switches and outputs then set the bias's figure, and the ring's own noise gives 2.85 to
-3.09 ps. Meeting 3 ps therefore needs, beside the filter, fingers in strong inversion with switches
-that do not sit in the mirror's gate path, and more injection or a quieter ring. A filter with a
-microsecond time constant also slows VBP's recovery from the charge that a finger's gate shares
-onto it at a band change, so the ring's current would be off for microseconds after each change,
-longer than the band search's 8-period wait. No fix is placed, and jitter stays in ``signoff/pending``.
+share and leave 17 % of the power, about 6 ps at ff from the bias by the same budget. It cannot go on
+the present line, because each finger is switched at its gate, between VBP and VDD. A finger that
+turns on takes its gate's charge from VBP, and behind a filter with a microsecond time constant the
+ring's current would stay off for microseconds after a band change. In lock that is a frequency error
+that the replacement turns into a phase error beyond the window. The fix that the budget points to
+is therefore a new finger array: every finger's source always biased from a filtered gate line and
+its current steered at the drain to VR or to a dump node, so that the line's load never changes, with
+the mirrors in strong inversion (Design review, DR-25). The ring's own noise then remains, 2.85 to
+3.09 ps, which also needs more injection or a quieter ring before 3 ps is met. No fix is placed, and
+jitter stays in ``signoff/pending``.
