@@ -5,7 +5,7 @@ SWEEP := $(if $(filter command line,$(origin CORNER)),$(CORNER),$(ALL_CORNERS))
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test measure-test signoff settle loop cell blocks pump ccro-mc vcwin-mc views charge step-check behavioural logic tuning plots results cosim-smoke crossings clean
+.PHONY: all netlists test measure-test signoff settle loop cell blocks pump ccro-mc vcwin-mc views charge step-check behavioural logic tuning plots results cosim-smoke crossings flow flow-plot clean
 
 all: netlists
 
@@ -66,6 +66,14 @@ behavioural:
 # RTL around the model, which sets up its own corners
 logic:
 	signoff sim $(CONFIG) logic
+
+# the logic placed and routed, which times its own slow and fast Liberty corners
+flow:
+	signoff sim $(CONFIG) flow
+
+# from the layout that the last make flow left in build/flow
+flow-plot:
+	python3 flow/plot.py
 
 cosim-smoke:
 	python3 bench/cosim_smoke.py --run-dir build/cosim_smoke --corner $(CORNER)
