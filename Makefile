@@ -71,7 +71,7 @@ logic:
 flow:
 	signoff sim $(CONFIG) flow
 
-# from the layout that the last make flow left in build/flow
+# from the newest layout that a flow run left under build/
 flow-plot:
 	python3 flow/plot.py
 

@@ -21,8 +21,8 @@ set control_outputs [get_ports {register_read_data[*] band[*] cp_en vc_pre div_e
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
 set_load 4 [all_outputs]
 
-# The analog outputs and reset_n have no phase to REF and reach only a synchroniser's first stage, so
-# their delay is half a period to keep that stage's setup and hold checks at a realistic arrival.
+# The analog outputs and reset_n have no phase to REF and reach only synchronisers, so their delay is
+# half a period to keep the first stage's checks at a realistic arrival and slew.
 set_input_delay -max [expr {$clk_period * 0.5}] -clock ref_clock $analog_inputs
 set_input_delay -min 0 -clock ref_clock $analog_inputs
 

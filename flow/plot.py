@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-DEFAULT_GDS = ROOT / "build" / "flow" / "results" / "asap7" / "wavrix_ctrl" / "base" / "6_final.gds"
+FINAL_GDS = "flow/results/asap7/wavrix_ctrl/base/6_final.gds"
 
 # metals and the cell boundary only, because the device layers hide the routing
 LAYERS = [
@@ -20,18 +20,25 @@ LAYERS = [
 ]
 
 
+def newest_layout():
+    found = [ROOT / "build" / FINAL_GDS, *(ROOT / "build" / "signoff").glob(f"*/spec/flow/*/{FINAL_GDS}")]
+    found = [path for path in found if path.is_file()]
+    return max(found, key=lambda path: path.stat().st_mtime) if found else None
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", type=Path, default=DEFAULT_GDS)
+    parser.add_argument("--gds", type=Path, help="default: the newest layout of a flow run under build/")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "flow_layout.png")
     parser.add_argument("--size", type=int, default=560)
     arguments = parser.parse_args()
 
-    if not arguments.gds.is_file():
-        sys.exit(f"plot: missing {arguments.gds}; run python3 flow/run.py first")
+    gds = arguments.gds or newest_layout()
+    if gds is None or not gds.is_file():
+        sys.exit(f"plot: no layout ({gds or 'none under build/'}); run make flow first")
 
     view = lay.LayoutView()
-    view.load_layout(str(arguments.gds), False)
+    view.load_layout(str(gds), False)
     view.clear_layers()
     for source, color, pattern in LAYERS:
         node = lay.LayerPropertiesNode()
@@ -46,7 +53,7 @@ def main():
     view.max_hier()
     view.zoom_fit()
     view.save_image(str(arguments.output), arguments.size, arguments.size)
-    print(f"plot: wrote {arguments.output} from {arguments.gds}")
+    print(f"plot: wrote {arguments.output} from {gds}")
 
 
 if __name__ == "__main__":

@@ -306,6 +306,8 @@ The tests (measurement code, then the whole sign-off run, then the pending list)
 | `make plots` | the settle plot in `doc/` from the last sign-off run |
 | `make results` | the results table above from the last sign-off run |
 | `make crossings` | cell and blocks at the crossings outside the corners (recorded in `doc/crossings.rst`) |
+| `make flow` | the control logic placed and routed, and timed at the slow and fast Liberty corners |
+| `make flow-plot` | the picture of the routed logic in `doc/` from the last `make flow` |
 
 The transistor targets other than crossings take another corner as, for example,
 `make blocks CORNER=ss_0v665_125c`, with the corner names of `signoff/wavrix.limits.toml`. Without it,
@@ -315,6 +317,14 @@ crossings targets take no corner: the behavioural loop has none, the logic testb
 each corner itself, and the crossings are fixed settings on top of the corners. `make results` reads
 `build/signoff/wavrix`, and `python3 bench/results.py --run FOLDER` reads the run in another folder.
 
+The flow bench (`make flow`, recorded in the document Logic place and route) takes `wavrix_ctrl`
+through the stock ASAP7 flow of OpenROAD-flow-scripts, then times the routed netlist in OpenSTA at the
+slow and fast Liberty corners and reads the detailed router's violation count. OpenROAD-flow-scripts
+(in `$FLOW_HOME`), OpenROAD, OpenSTA and Yosys with its built-in slang front end are tools of the
+machine, not packages from a registry, and `.ci/setup` stops if they are missing. The flow's own
+`make lvs` fails as installed, because the ASAP7 platform sets no CDL netlist of its cells, so the layout
+is not compared with a schematic.
+
 ## Layout of the repository
 
 | folder | holds |
@@ -322,6 +332,7 @@ each corner itself, and the crossings are fixed settings on top of the corners. 
 | `xschem/` | leaf cells, their symbols and `xschemrc` |
 | `spice/` | the hand-written levels, one block a file, and behavioural views of the oscillator and divider |
 | `rtl/` | the control logic in synthesisable SystemVerilog |
+| `flow/` | the logic's place-and-route configuration, constraints, timing script and layout plot |
 | `model/` | the real-number model of the loop, its loop analysis, its temperature ramp and its reference step |
 | `bench/` | the testbench scripts and decks, the measurement code, the logic testbench and the d_cosim decks |
 | `signoff/` | the locked limits, the configuration, the pending list and the wire-load files |
