@@ -139,9 +139,12 @@ Fault
 -----
 
 The fault gives the constraint file's clock period in ns (``set clk_period 3.2``), a slip that the
-platform's ps units invite. The flow still runs through. In a scratch copy of the worktree with the patch
-applied, ``python3 flow/run.py`` printed a setup slack of -0.846 ns, which fails ``flow_setup``, and a hold
-slack of -0.143 ns, with no routing violation. That run took 782 s of CPU at 1 core.
+platform's ps units invite. The flow still runs through. In a copy of the project with the patch applied,
+``python3 flow/run.py`` (``NUM_CORES=1``) printed a setup slack of -0.846 ns, which fails ``flow_setup``,
+and a hold slack of -0.143 ns, with no routing violation. That copy was taken just before commit 55556d7,
+with the same flow inputs, and its timing step was repeated with the timing script of 55556d7 on the same
+layout, with the same slacks. The run took 782 s of CPU, mostly in timing repair against a 3.2 ps clock
+and in detailed routing.
 
 What is not run
 ---------------
