@@ -254,7 +254,10 @@ MDLL mode from the PLL-mode lock point, which it measures in the loop deck itsel
 reference edge 10 ps after the natural one; its runs at the slow and fast corners are recorded in
 `doc/settle_corners.rst`. The blocks testbench measures the ring, the pump, the
 window (at 4.0 and 4.8 GHz) and the injection in transistors at each corner and at −40, 25 and 125 °C, fits the model to
-them and runs the model's loop analysis and temperature ramp. The pump testbench reads the pump's
+them and runs the model's loop analysis and temperature ramp. At the corner's own temperature it also
+runs the jitter budget: the ring's impulse sensitivity from charge kicks in one transient, the devices'
+noise from `.noise` at held points of the cycle, and the bias, pump and filter noise, shaped and
+integrated by `model/jitter.py` (`doc/jitter.rst`). The pump testbench reads the pump's
 match over the control window in both gears at the three temperatures (the project's own row
 pump_match). The loop testbench, the same script, measures
 those blocks again at the corner's own temperature, settles the loop on a ring and counter fitted to them
@@ -262,8 +265,11 @@ with every other block in transistors, and then runs ten reference periods of th
 transistors, with the logic in `d_cosim`, through a 10 ps reference step that it compares with the model
 (`doc/loop_bench.rst`). The same loop on behavioural blocks (`make behavioural`) locks in 15 periods.
 
-Every figure is from the schematic (xschem leaf cells and hand-written SPICE above them, with estimated
-wire loads), not from an extracted layout. Rows of the specification that are not met yet, and parts
+The transistor figures are from the schematic (xschem leaf cells and hand-written SPICE above them,
+with estimated wire loads), not from an extracted layout, since nothing analog is drawn. The model's
+figures rest on the blocks testbench's measurements at that corner, the jitter figures are estimates
+from simulated sensitivities and device noise, the logic's are RTL simulation, and the flow's are the
+routed logic with its extracted parasitics. Rows of the specification that are not met yet, and parts
 not built yet, stand in `signoff/pending` with their reasons. The datasheet is `doc/datasheet.rst`, the
 design review's table is `doc/design_review.rst`, and `doc/failures/` keeps a note on each design
 failure.
@@ -294,7 +300,7 @@ The tests (measurement code, then the whole sign-off run, then the pending list)
 | `make settle` | the settle testbench at the typical corner |
 | `make loop` | the loop testbench at the typical corner, at 250, 300 and 312.5 MHz |
 | `make cell` | the delay cell testbench at the typical corner |
-| `make blocks` | the blocks testbench, with the model's loop analysis and ramp, at the typical corner |
+| `make blocks` | the blocks testbench, with the model's loop analysis, ramp and jitter budget, at the typical corner |
 | `make pump` | the pump's up and down currents over the control window in both gears, at the typical corner |
 | `make ccro-mc` | the ring's phase spacing over 30 mismatch seeds, at the slow corner |
 | `make vcwin-mc` | the window comparator's trips and the band fingers over 30 mismatch seeds at the slow corner (recorded in `doc/vcwin_mismatch.rst`) |
@@ -306,7 +312,7 @@ The tests (measurement code, then the whole sign-off run, then the pending list)
 | `make behavioural` | the loop on behavioural blocks at 250 MHz |
 | `make logic` | the control logic's testbench around the real-number model, and its reset test in Icarus |
 | `make plots` | the settle plot in `doc/` from the last sign-off run |
-| `make results` | the results table above from the last sign-off run |
+| `make results` | the results table above, the datasheet's and `doc/results.rst` (every figure) from the last sign-off run |
 | `make crossings` | cell and blocks at the crossings outside the corners (recorded in `doc/crossings.rst`) |
 | `make flow` | the control logic placed and routed, and timed at the slow and fast Liberty corners |
 | `make flow-plot` | the picture of the routed logic in `doc/` from the last `make flow` |
@@ -335,7 +341,7 @@ is not compared with a schematic.
 | `spice/` | the hand-written levels, one block a file, and behavioural views of the oscillator and divider |
 | `rtl/` | the control logic in synthesisable SystemVerilog |
 | `flow/` | the logic's place-and-route configuration, constraints, timing script and layout plot |
-| `model/` | the real-number model of the loop, its loop analysis, its temperature ramp and its reference step |
+| `model/` | the real-number model of the loop, its loop analysis, its temperature ramp, its reference step and the jitter budget |
 | `bench/` | the testbench scripts and decks, the measurement code, the logic testbench and the d_cosim decks |
 | `signoff/` | the locked limits, the configuration, the pending list and the wire-load files |
 | `doc/` | datasheet, design review, notes on design failures and plots |
