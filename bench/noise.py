@@ -341,7 +341,7 @@ def budget(env, measured, tuning, beta, offset, pulse, pump):
 
 def write_inputs(folder, parameters, isf, groups):
     """The model's inputs beside the noise tables: parameters, the ISF, the device groups and the bias points."""
-    (folder / "jitter_parameters.txt").write_text("".join(f"{name} = {value:.9g}\n" for name, value in parameters.items()))
+    (folder / "jitter_parameters.svh").write_text("".join(f"localparam real {name} = {value:.9g};\n" for name, value in parameters.items()))
     (folder / "isf.txt").write_text("phase h_s_per_c\n" + "".join(f"{x:.6f} {h:.6e}\n" for x, h in zip(isf["phases"], isf["isf"])))
     (folder / "cell_groups.txt").write_text("".join(f"{group} {' '.join(devices)}\n" for group, devices in groups.items()))
     nets = [CELL_NETS["in"], CELL_NETS["c"], CELL_NETS["out"], "vr"]

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -19,7 +18,6 @@ NODES = 15
 SOURCES = ("ring_thermal", "ring_flicker", "bias", "pump", "filter")
 NEEDED = ("F0_HZ", "FREF_HZ", "BETA", "OFFSET_PS", "NODES", "KV_HZ_PER_V", "KI_HZ_PER_A", "VR_POLE_HZ",
           "ICP_A", "GEAR", "R_OHM", "C1_F", "C2_F", "PUMP_SHARE", "TEMPERATURE_C")
-PARAMETER = re.compile(r"^([A-Z][A-Z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 # tables
@@ -64,27 +62,7 @@ def read_noise(path, columns):
 
 
 def read_parameters(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        match = PARAMETER.match(line.strip())
-        if not match:
-            raise ValueError(f"{path}:{number}: not a parameter line: {line.strip()}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a number: {match.group(2)}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{path}:{number}: not finite: {match.group(2)}")
-        values[match.group(1)] = value
-    missing = [name for name in NEEDED if name not in values]
-    if missing:
-        raise ValueError(f"{path}: missing " + ", ".join(missing))
-    return values
+    return loop.read_parameters(path, NEEDED)
 
 
 def read_isf(path):
@@ -286,7 +264,7 @@ def analysis_grid():
 def from_folder(folder):
     """The budget from the tables that the blocks testbench leaves in its run's folder."""
     folder = Path(folder)
-    parameters = read_parameters(folder / "jitter_parameters.txt")
+    parameters = read_parameters(folder / "jitter_parameters.svh")
     isf = read_isf(folder / "isf.txt")
     frequency = analysis_grid()
     groups = read_groups(folder / "cell_groups.txt")

@@ -16,7 +16,7 @@ NEEDED = ("FREF_HZ", "F_MID_HZ", "KV_HZ_PER_V", "BETA", "ICP_A", "GEAR", "R_OHM"
           "F_COLD_RATIO", "F_HOT_RATIO")
 
 
-def read_parameters(path):
+def read_parameters(path, needed=NEEDED):
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
@@ -35,7 +35,7 @@ def read_parameters(path):
         if not math.isfinite(value):
             raise ValueError(f"{path}:{number}: not finite: {match.group(2)}")
         values[match.group(1)] = value
-    missing = [name for name in NEEDED if name not in values]
+    missing = [name for name in needed if name not in values]
     if missing:
         raise ValueError(f"{path}: missing " + ", ".join(missing))
     return values
