@@ -294,8 +294,8 @@ covers it.
 
 .. end of results
 
-Power is the supply power of the whole analog top in lock, read over a reference period of the loop
-testbench at tt and 4.8 GHz. ``ccro_tuning.png`` shows the ring frequency against VCTRL for five band
+Power is the analog top's mean supply power over the loop testbench's transistor periods in lock
+before its reference step, at tt and 4.8 GHz. The logic's power is not included. ``ccro_tuning.png`` shows the ring frequency against VCTRL for five band
 codes (``make tuning``), and ``settle.png`` VCTRL and the phase error of the settle testbench (``make
 plots``).
 
