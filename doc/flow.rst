@@ -43,7 +43,7 @@ step, a missing report and an unparsed line.
    * - seed
      - ``OR_SEED = 1``
    * - threads
-     - ``NUM_CORES`` from the environment, else the machine's cores, at most 4
+     - ``NUM_CORES`` from the environment, else the machine's cores, at most 2
 
 Constraints
 -----------

@@ -17,7 +17,8 @@ DESIGN = "wavrix_ctrl"
 PLATFORM = "asap7"
 CORNERS = ("slow", "fast")
 SEED = 1
-MAX_CORES = 4
+# two threads at most, the count that the bench's CPU time was measured at
+MAX_CORES = 2
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
 
 SLACK_LINE = re.compile(r"^worst slack (max|min) (\S+)\s*$")

@@ -105,8 +105,8 @@ def test_layout_figures_missing_metric_fails():
 
 
 def test_core_count_capped():
-    assert run.core_count({"NUM_CORES": "8"}) == 4
-    assert run.core_count({"NUM_CORES": "2"}) == 2
+    assert run.core_count({"NUM_CORES": "8"}) == 2
+    assert run.core_count({"NUM_CORES": "1"}) == 1
 
 
 def test_core_count_garbled_fails():
