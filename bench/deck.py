@@ -3,6 +3,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy
@@ -304,6 +305,11 @@ set numdgt=15
 wrdata {name}.txt {vectors}"""
 
 
+# one lock for each start deck's name, taken by every thread that runs it
+START_LOCKS = {}
+START_GUARD = threading.Lock()
+
+
 def bias_start(env, code, control, ring, gear=False):
     """Operating point of the bias, pump and window at the given code and control voltage, as initial conditions.
 
@@ -315,6 +321,16 @@ def bias_start(env, code, control, ring, gear=False):
     point with the gear on.
     """
     name = f"{env.get('prefix', '')}start_{code}_{round(control * 1000)}_{round(ring * 1000)}_{int(gear)}"
+
+    # Runs at one point share the deck's name, so two threads asking for it at once take turns. Run
+    # together, one ngspice read the other's half-written deck and failed (loop, ss and 300 MHz).
+    with START_GUARD:
+        lock = START_LOCKS.setdefault((str(env["folder"]), name), threading.Lock())
+    with lock:
+        return start_point(env, code, control, ring, gear, name)
+
+
+def start_point(env, code, control, ring, gear, name):
     band = " ".join(f"band{bit}" for bit in reversed(range(BAND_BITS)))
     lines = ["vdd vdd 0 {vdd}", "iref vdd iref 10u", f"vring vr 0 {ring:.4f}", f"vcontrol vctrl 0 {control:.5f}",
              f"xbias iref vctrl {band} vr ibp ibn vmid vdd 0 bias",

@@ -1,4 +1,6 @@
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -216,3 +218,47 @@ def test_temperature_in_header_and_log():
         deck.check_temperature("no such line", -40, "run")
     with pytest.raises(deck.BenchError, match="not one"):
         deck.at_temperature({"header": "* tt\n"}, 25)
+
+
+# start decks shared between threads
+
+def test_one_start_deck_runs_one_at_a_time(tmp_path, monkeypatch):
+    running, most, calls = [0], [0], []
+    guard = threading.Lock()
+
+    def point(env, code, control, ring, gear, name):
+        with guard:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+            calls.append(name)
+        time.sleep(0.05)
+        with guard:
+            running[0] -= 1
+        return name
+
+    monkeypatch.setattr(deck, "start_point", point)
+    env = {"folder": tmp_path, "prefix": "25c_"}
+    threads = [threading.Thread(target=deck.bias_start, args=(env, 241, 0.323, 0.524, True)) for _ in range(3)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert calls == ["25c_start_241_323_524_1"] * 3
+    assert most[0] == 1
+
+
+def test_other_start_decks_run_together(tmp_path, monkeypatch):
+    both = threading.Barrier(2, timeout=5)
+
+    def point(env, code, control, ring, gear, name):
+        both.wait()
+        return name
+
+    monkeypatch.setattr(deck, "start_point", point)
+    env = {"folder": tmp_path, "prefix": ""}
+    threads = [threading.Thread(target=deck.bias_start, args=(env, code, 0.323, 0.524, True)) for code in (240, 241)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert not both.broken
