@@ -481,8 +481,8 @@ measurements of a noisy run: ngspice has no periodic noise analysis and its devi
 transient. The ring's impulse sensitivity comes from small charge kicks in one transient, the devices'
 noise from ``.noise`` at held points of the cycle, and ``model/jitter.py`` shapes the sum by the
 replacement and the MDLL-mode loop and integrates it from 10 kHz to 100 MHz at 4 GHz (Jitter budget).
-The worst corner is ff. Its budget, from ``signoff sim signoff/wavrix.toml blocks --corner
-ff_0v735_m40c`` on 07e4184:
+The worst corner is ff (12.95, 11.10 and 14.84 ps at tt, ss and ff). Its budget, from the blocks
+testbench at ff in the clean-clone sign-off run of 8b427d3:
 
 .. list-table::
    :header-rows: 1

@@ -125,7 +125,11 @@ read multiplexer to ``register_read_data``, which leaves it half a period less t
 worst hold paths are the reference monitor's Gray count on the falling REF edge (fast) and its reset
 synchronisers (slow). The flow inserted 46 hold buffers at the clock tree step.
 
-The run took 606 s of CPU (578 s user, 28 s system) and 6 min 52 s of wall time, 354 s of it in detailed
+The clean-clone sign-off run of 8b427d3 (``make test``), on the logic with the PLL-only mode, gave a
+setup slack of 0.549 ns (slow; 0.733 ns fast), a hold slack of 0.019 ns (fast; 0.053 ns slow), no
+routing violation and 1754 cells. These are the figures in the README's results.
+
+The run of 55556d7 took 606 s of CPU (578 s user, 28 s system) and 6 min 52 s of wall time, 354 s of it in detailed
 routing. A second, identical run for the fault follows in every sign-off run.
 
 .. image:: flow_layout.png

@@ -215,11 +215,41 @@ noise setting the jitter). The ring's own noise alone gives 2.88 ps at ss
 and 3.10 ps at ff. At ff the kicks at twice the charge read 15.5 % of h_rms away from the single ones,
 which includes the interpolation of h between kicks on its steep flank.
 
-The PLL-only mode's figure was added after these runs. ``python3 model/jitter.py FOLDER`` on the ff
-run's folder, with the budget of the commit that adds it, gave ``jitter_ps_pll_only`` = 26.83 ps
-beside the same 14.84 ps in MDLL mode, so the injection removes about half of the jitter that the
-charge-pump loop alone leaves. The ss run's folder was not kept, so its figure comes with the next
-sign-off run.
+The clean-clone sign-off run of 8b427d3 (``make test``) ran the budget at all three corners and gave
+the ss and ff figures above again, to the printed digits. Its tt run (0.70 V, 25 °C, band code 114,
+VCTRL 0.3433 V) and the PLL-only figures are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - ``jitter_ps_ring_thermal``, ``jitter_ps_ring_flicker`` (ps)
+     - 3.015, 0.393
+     - 2.849, 0.421
+     - 3.085, 0.337
+   * - ``jitter_ps_bias`` (ps)
+     - 12.59
+     - 10.72
+     - 14.52
+   * - ``jitter_ps`` (ps)
+     - 12.95
+     - 11.10
+     - 14.84
+   * - ``jitter_ps_pll_only`` (ps)
+     - 25.60
+     - 25.26
+     - 26.83
+   * - ``ring_phase_noise_dbc_1mhz``, ``jitter_offset_pp_ps``
+     - −64.73, 0.241
+     - −65.74, 1.213
+     - −63.94, 0.963
+
+In the PLL-only mode the charge-pump loop alone leaves about twice the jitter of MDLL mode, so the
+injection removes about half of it. ff is the worst corner in MDLL mode.
 
 .. figure:: phase_noise.png
 
