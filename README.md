@@ -112,8 +112,8 @@ The main job, the whole transistor loop settling into lock at the typical corner
 
     bash .ci/setup && make settle
 
-It builds the netlists and runs the settle testbench, which takes about 23 CPU minutes (22.7 in the
-clean-clone sign-off run of 00e2167).
+It builds the netlists and runs the settle testbench, which took 22.7 CPU minutes in the clean-clone
+sign-off run of 00e2167 and 48.0 in that of 8b427d3, where the whole run shared the cores.
 
 The tests (measurement code, then the whole sign-off run, then the pending list):
 
