@@ -65,8 +65,8 @@ def read_parameters(path):
     return loop.read_parameters(path, NEEDED)
 
 
-def read_isf(path):
-    """Phase (cycles) and h (s/C) of each kick, from a two-column table with a header."""
+def read_numbers(path, least, what):
+    """The rows of a whitespace table below its header line, at least least of them, all finite."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
@@ -74,10 +74,16 @@ def read_isf(path):
         table = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as error:
         raise ValueError(f"{path}: {error}") from None
-    if table.shape[1] != 2 or table.shape[0] < 8:
-        raise ValueError(f"{path}: need phase and h columns for 8 kicks or more")
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: NaN or infinite value")
+    if table.shape[0] < least or not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: need {least} finite rows of {what} or more")
+    return table
+
+
+def read_isf(path):
+    """Phase (cycles) and h (s/C) of each kick, from a two-column table with a header."""
+    table = read_numbers(path, 8, "kicks")
+    if table.shape[1] != 2:
+        raise ValueError(f"{path}: need phase and h columns")
     phase, isf = table[:, 0] % 1.0, table[:, 1]
     order = np.argsort(phase)
     return phase[order], isf[order]
@@ -302,16 +308,7 @@ def read_groups(path):
 
 
 def read_points(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path}: {error}") from None
-    if table.shape[0] < 8 or not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: need 8 bias points or more")
-    return table[:, 0]
+    return read_numbers(path, 8, "bias points")[:, 0]
 
 
 def white_level(frequency, density, f0):
