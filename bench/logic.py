@@ -66,13 +66,17 @@ def read_parameters(text):
 
 BAND_END_CODE = 1015
 
+# the bias takes BAND[9:2], so code 1015 runs the ring as 1012 does
+BIAS_DROPPED_BITS = 2
+
 
 def band_end_reference(parameters):
     """The reference that code 1015 reaches with VCTRL halfway from VC_HI to the pump's top, so that
     the loop locks on an end band with a step up requested."""
+    bias_code = BAND_END_CODE >> BIAS_DROPPED_BITS << BIAS_DROPPED_BITS
     try:
         vctrl = 0.5 * (parameters["VC_HIGH_V"] + parameters["VCTRL_MAX_V"])
-        ring = (math.exp(parameters["BAND_STEP"] * (BAND_END_CODE - parameters["BAND_MID"]))
+        ring = (math.exp(parameters["BAND_STEP"] * (bias_code - parameters["BAND_MID"]))
                 + parameters["KV_HZ_PER_V"] / parameters["F_MID_HZ"] * (vctrl - parameters["VMID_V"]))
         return {"FREF_HZ": f"{parameters['F_MID_HZ'] * ring / 16.0:.6e}"}
     except KeyError as error:

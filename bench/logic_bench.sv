@@ -228,11 +228,12 @@ module logic_bench;
     reached = (state == wanted);
   endtask
 
-  // the code that puts the ring at sixteen times the reference, at VMID and this temperature
+  // the code that puts the ring at sixteen times the reference, at VMID and this temperature,
+  // rounded to a code of BAND[9:2], the bits that the bias takes
   function automatic int code_for(input real ratio);
     real wanted;
     wanted = 16.0 * FREF_HZ * ratio / F_MID_HZ;
-    return int'(BAND_MID + $ln(wanted) / $ln(1.0 + BAND_STEP));
+    return 4 * int'(0.25 * (BAND_MID + $ln(wanted) / $ln(1.0 + BAND_STEP)));
   endfunction
 
   task automatic hold_lock(input int count, input string what);
@@ -1081,8 +1082,8 @@ module logic_bench;
     end
     wait_periods(4 * control.tracker.SETTLE_PERIODS);
 
-    // same ring frequency with the band 16 codes up
-    vctrl_expected = vctrl_locked - $exp(BAND_STEP * (real'(band_locked) - BAND_MID))
+    // same ring frequency with the band 16 codes up, the bias taking BAND[9:2]
+    vctrl_expected = vctrl_locked - $exp(BAND_STEP * (real'({band_locked[9:2], 2'b00}) - BAND_MID))
                                     * ($exp(16.0 * BAND_STEP) - 1.0) * F_MID_HZ / KV_HZ_PER_V;
     $display("band %0d to %0d in %0d periods, error within %.2f ps, INWIN last missing %0d periods after a move",
              band_locked, band, count, highest_ps, settled);

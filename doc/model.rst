@@ -38,7 +38,8 @@ Blocks
      - equations
    * - ``bias_model.sv``
      - Ring current relative to the one at BAND_MID and VMID,
-       I = exp(BAND_STEP·(band − BAND_MID)) + KV_HZ_PER_V/F_MID_HZ·(V − VMID_V). VMID is VMID_V.
+       I = exp(BAND_STEP·(4·b − BAND_MID)) + KV_HZ_PER_V/F_MID_HZ·(V − VMID_V), with b = BAND[9:2].
+       VMID is VMID_V.
    * - ``ccro_model.sv``
      - f = F_MID_HZ·I·θ(T), with θ linear from F_COLD_RATIO at −40 °C through 1 at 25 °C to
        F_HOT_RATIO at 125 °C. The frequency of the first half of the period is taken at the falling
@@ -70,6 +71,20 @@ The controls (CP_EN, VC_PRE, DIV_EN, REPL_EN) are sampled on the rising edge of 
 period that it starts. The logic changes them on the falling edge, so each takes effect at the next
 rising edge.
 
+Band code
+---------
+
+The circuit's bias takes an eight-bit code, which the top drives from the logic's BAND[9:2], so
+BAND[1:0] reach no finger. Of the sixteen fine steps of a band step, three in every four leave the ring
+where it was and the fourth moves it by a whole step of the eight-bit code. The bias model takes the
+band in the same way: it clears BAND[1:0] before it applies the step, so that the ramp, the reference
+step and the logic testbench see the steps that the bias makes rather than a finer band. BAND_STEP is
+kept as the blocks testbench writes it, a quarter of the measured eight-bit step, so one code of
+BAND[9:2] moves the frequency by a factor of exp(4·BAND_STEP). BAND_MID must be a multiple of four,
+because the ring is measured at a code of BAND[9:2], and the model stops with a fatal error on any
+other value. The testbenches that pick a manual band (the ramp, the reference step and the logic
+testbench) round it to a code of BAND[9:2].
+
 Window and slips
 ----------------
 
@@ -100,7 +115,7 @@ Ports
      - REF at FREF_HZ, rising edges moved by ``reference_shift_ps``
    * - ``band[9:0]``
      - input
-     - band code, BAND[9:4] coarse and BAND[3:0] sixteenths
+     - band code, BAND[9:4] coarse and BAND[3:0] sixteenths, of which the bias takes BAND[9:2]
    * - ``cp_en``, ``vc_pre``, ``div_en``, ``repl_en``
      - input
      - the logic's controls
@@ -157,12 +172,12 @@ own formulas. The testbench writes the same rows in its run (``make blocks CORNE
      - ring runs at VMID ± 20 mV
    * - BAND_MID
      -
-     - code at F_MID_HZ
+     - code at F_MID_HZ, a multiple of four
      - 456
      - code nearest 16·fref at VMID, the 8-bit code 114 times 4
    * - BAND_STEP
      -
-     - fractional frequency step per LSB of the 10-bit code
+     - a quarter of the fractional frequency step of one code of BAND[9:2]
      - 0.000646
      - finger currents through the ring's measured f(I)
    * - KV_HZ_PER_V
@@ -305,8 +320,8 @@ Temperature ramp
 
 ``model/benches/ramp.sv`` runs ``wavrix_ctrl`` in the loop with the model. It sets the manual band to
 the code that puts the ring at −40 °C on 16·fref at VMID, so that the search is skipped, and enables
-drift tracking with fine steps 32 periods apart. Once LOCK is high it waits 200 periods, then ramps
-the die from −40 to 125 °C in 200 µs and back in 200 µs, moving the temperature once a period, so that
+drift tracking with an interval of 32 periods, which the register stores as its floor of 62. Once LOCK
+is high it waits 200 periods, then ramps the die from −40 to 125 °C in 200 µs and back in 200 µs, moving the temperature once a period, so that
 every parameter that follows temperature moves with it. Over the ramp it reads, once a period, the
 following figures.
 
@@ -335,8 +350,12 @@ limit of 0, beside drift_no_slip on the slips. A run that does not lock within 2
 ``python3 model/ramp.py PARAMETERS FOLDER`` builds and runs it, prints the figures and fails on any
 build or run error or a missing figure. The blocks testbench runs it on the parameter file of its run.
 
-The figures below are from the model on the committed parameter sets
-(``python3 model/ramp.py tests/cases/model_<corner>.svh FOLDER``).
+The figures below are from the model with the bias taking BAND[9:2]. The first four rows are on the
+committed parameter sets (``python3 model/ramp.py tests/cases/model_<corner>.svh FOLDER``), with the
+peak in lock read from a copy of the ramp testbench that also prints every period in which INWIN or
+LOCK is low. The last two rows are on the blocks testbench's parameter files of the clean-clone
+sign-off run of 8b427d3, copied from that run and run in the same way, with the earlier model, which
+applied BAND_STEP at every ten-bit code, and with this one.
 
 .. list-table::
    :header-rows: 1
@@ -350,28 +369,68 @@ The figures below are from the model on the committed parameter sets
      - 0
      - 0
    * - ramp_lock_losses
-     - 0
-     - 0
-     - 0
-   * - ramp_band_steps
-     - 7
+     - 6
      - 1
      - 8
-   * - ramp_peak_error_ps
-     - 9.126
-     - 9.880
-     - 8.515
-   * - ramp_inwin_margin_ps
-     - 1.394
-     - 1.620
-     - 1.005
-   * - ramp_window_margin_ps
-     - 54.021
-     - 45.575
-     - 52.471
+   * - ramp_band_steps
+     - 17
+     - 1
+     - 33
+   * - peak \|e\| in lock, ps
+     - 32.19
+     - 27.56
+     - 35.05
+   * - slips, losses and band steps on the run of 8b427d3, earlier model
+     - 0, 0, 7
+     - 0, 0, 1
+     - 0, 0, 8
+   * - slips, losses and band steps on the run of 8b427d3
+     - 0, 6, 17
+     - 0, 1, 1
+     - 0, 8, 33
 
-The peaks come in the band steps, and INWIN is left with 1.0 to 1.6 ps. With the pump's mismatch at
-125 °C raised to 0.6 on the tt set the ramp loses lock four times with no slip
+Every code of BAND[9:2] that a band step crosses in lock loses lock. The first one comes at −0.4 °C
+at tt, 85 °C at ss and −10 °C at ff. The error rises to 27.6 to 35.2 ps over about eight periods,
+inside the window's lead, so nothing slips. It stays outside INWIN for longer than the 16 periods that
+the loss counts ignore after a fine step, and the run count declares a loss three periods later. The
+search that follows sets ``ramp_peak_error_ps`` and the two margins (2.4 to 4.0 ns), which is why they
+are not tabulated. The peak scales with the step that the bias makes, 4·BAND_STEP, and with the
+earlier model's step of BAND_STEP the same ramp left 7.4 to 9.9 ps.
+
+The tracker's own settings do not bring the ramp back. Each was run on the parameter files of 8b427d3
+with a copy of the ramp testbench that also prints every period in which INWIN or LOCK is low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change in a copy of the logic
+     - losses at tt, ss, ff
+     - peak \|e\| in lock, ps
+     - periods in a row without INWIN in lock
+   * - none (interval 62 periods, the register's floor)
+     - 6, 1, 8
+     - 32.19, 27.58, 35.16
+     - 18
+   * - interval of 255 periods
+     - 5, 1, 8
+     - 32.19, 27.58, 35.16
+     - 18
+   * - four steps of four codes, so that each step is one code of BAND[9:2]
+     - 6, 1, 8
+     - 32.19, 27.58, 35.16
+     - 18
+   * - 64 periods ignored after a fine step, against 16
+     - 0, 0, 0
+     - 32.19, 27.58, 35.16
+     - 27, 33, 20
+
+The interval and the size of each step change neither the peak nor its length, because a single code
+of BAND[9:2] sets both and the loop's gain β + p is fixed by the circuit. The longer blank keeps LOCK
+high for up to 33 periods with the error at two to four times INWIN, and it goes against the rule
+that a blank holds the loss counts rather than hiding them, so it is not taken. The loop needs a finer
+band in the circuit (the ten-bit bias) or a smaller step per code. With BAND_STEP at a quarter of the
+measured value on the tt set, a bias four times finer, the ramp keeps lock with a peak of 8.0 ps and no
+slip, and with the pump's mismatch at 125 °C raised to 0.6 there it loses lock with no slip
 (``tests/test_model_ramp.py``).
 
 Before the window comparator's ladder moved, the ramp at ss lost lock once: VCTRL stopped at the pump's
@@ -431,9 +490,9 @@ The rows of k give e(k) − e(−1) in ps.
      - ss_0v665_125c, 125 °C
      - ff_0v735_m40c, −40 °C
    * - periods to LOCK
-     - 292
-     - 231
-     - 229
+     - 381
+     - 383
+     - 334
    * - e(−1), ps
      - −0.064
      - −0.424
@@ -502,6 +561,10 @@ The rows of k give e(k) − e(−1) in ps.
      - 0, 0, 0
      - 0, 0, 0
      - 0, 0, 0
+
+With the bias taking BAND[9:2] the manual band is the nearest code of BAND[9:2], which changes the
+periods to LOCK (292, 231 and 229 before) but none of the rows of e(k) to the 0.001 ps printed; the
+rows from ``step.loop_step`` and ``mdll_response`` were not run again.
 
 The step takes \|e\| beyond INWIN for one period at ff (10.03 ps against 9.53 ps at −40 °C) and
 for none at tt and ss, far short of the 32 periods without INWIN that declare a loss, and LOCK holds.

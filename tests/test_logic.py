@@ -119,7 +119,8 @@ def test_band_end_reference_known_answer():
 
 
 def test_band_end_reference_follows_the_code_step():
-    parameters = dict(BAND_END_SET, BAND_STEP=math.log(2.0) / (1015 - 452), KV_HZ_PER_V=0.0)
+    # code 1015 runs the ring as 1012, the bias taking BAND[9:2]
+    parameters = dict(BAND_END_SET, BAND_STEP=math.log(2.0) / (1012 - 452), KV_HZ_PER_V=0.0)
     frequency = float(logic.band_end_reference(parameters)["FREF_HZ"])
     assert frequency == pytest.approx(2.0 * 4.0e9 / 16.0, rel=1e-6)
 

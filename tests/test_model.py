@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -96,6 +97,56 @@ def test_fast_band_locks_low_and_sets_vc_lo(known):
     assert row["vctrl"] == pytest.approx(0.35 - F0 * (math.exp(40 * 0.001) - 1) / KV, abs=1e-4)
     assert row["low"] and not row["high"]
     assert row["error"] == pytest.approx(0.0, abs=0.05)
+
+
+# the bias takes BAND[9:2]: 4 * BAND_STEP per code of it in the known-answer set
+EIGHT_BIT_STEP = 4 * 0.001
+
+
+def band_frequencies(parameters, folder):
+    include = verilate.stage_parameters(parameters, folder)
+    verilate.build(verilate.MODEL_SOURCES + [CASES / "model_band_bench.sv"], "model_band_bench", folder, [include])
+    rows = []
+    for line in verilate.run(folder).splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == "band":
+            rows.append((int(fields[1]), 1e12 / float(fields[2]), float(fields[3])))
+    return rows
+
+
+@pytest.fixture(scope="module")
+def band_rows(tmp_path_factory):
+    rows = band_frequencies(CASES / "model_known_answers.svh", tmp_path_factory.mktemp("band"))
+    assert [code for code, _, _ in rows] == [512, 513, 515, 516, 519, 515, 512, 511, 508, 512]
+    assert all(vctrl == pytest.approx(0.35, abs=1e-12) for _, _, vctrl in rows)
+    return rows
+
+
+def test_band_at_mid_runs_at_f_mid(band_rows):
+    assert band_rows[0][1] == pytest.approx(4.0e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("before, after", [(0, 1), (1, 2), (3, 4), (5, 6), (7, 8)],
+                         ids=["512_513", "513_515", "516_519", "515_512", "511_508"])
+def test_low_bits_change_nothing(band_rows, before, after):
+    assert band_rows[after][1] == band_rows[before][1]
+
+
+@pytest.mark.parametrize("before, after, steps", [(2, 3, 1), (4, 5, -1), (6, 7, -1), (8, 9, 1)],
+                         ids=["515_516", "519_515", "512_511", "508_512"])
+def test_eight_bit_code_steps_by_the_measured_step(band_rows, before, after, steps):
+    ratio = band_rows[after][1] / band_rows[before][1]
+    assert ratio == pytest.approx(math.exp(steps * EIGHT_BIT_STEP), rel=1e-9)
+
+
+def test_band_mid_off_the_eight_bit_codes_fails(tmp_path):
+    text = (CASES / "model_known_answers.svh").read_text()
+    text, count = re.subn(r"(?m)^localparam real BAND_MID = .*$", "localparam real BAND_MID = 514.0;", text)
+    assert count == 1
+    parameters = tmp_path / "band_mid_514.svh"
+    parameters.write_text(text)
+    with pytest.raises(verilate.VerilateError, match="BAND_MID"):
+        band_frequencies(parameters, tmp_path / "run")
 
 
 def test_garbled_parameters_fail_the_build(tmp_path):

@@ -77,25 +77,46 @@ def test_narrow_window_counts_slips(tmp_path):
     assert figures["ramp_peak_error_ps"] > 4.0
 
 
-def test_typical_ramp_keeps_lock(tmp_path):
+def derived_set(folder, name, replacements, source=CASES / "model_tt_0v70_25c.svh"):
+    text = source.read_text()
+    for parameter, value in replacements.items():
+        text, count = re.subn(rf"(?m)^localparam real {parameter} = .*$", f"localparam real {parameter} = {value};", text)
+        assert count == 1
+    path = Path(folder) / f"{name}.svh"
+    path.write_text(text)
+    return path
+
+
+def quarter_step_set(folder, **replacements):
+    # a bias four times finer than the circuit's, so that one code of BAND[9:2] is a quarter of the step
+    parameters = loop.read_parameters(CASES / "model_tt_0v70_25c.svh")
+    return derived_set(folder, "quarter_step", {"BAND_STEP": f"{parameters['BAND_STEP'] / 4:.9g}", **replacements})
+
+
+def test_quarter_step_ramp_keeps_lock(tmp_path):
     parameters = loop.read_parameters(CASES / "model_tt_0v70_25c.svh")
     inwin = [parameters[name] for name in ("INWIN_COLD_PS", "INWIN_PS", "INWIN_HOT_PS")]
-    figures = ramp.ramp(CASES / "model_tt_0v70_25c.svh", tmp_path)
+    figures = ramp.ramp(quarter_step_set(tmp_path), tmp_path / "run")
     assert figures["ramp_lock_losses"] == 0 and figures["ramp_cycle_slips"] == 0
+    assert figures["ramp_band_steps"] > 0
     # the figures are printed to 0.001 ps
     assert min(inwin) - figures["ramp_peak_error_ps"] - 1e-3 <= figures["ramp_inwin_margin_ps"]
     assert figures["ramp_inwin_margin_ps"] <= max(inwin) - figures["ramp_peak_error_ps"] + 1e-3
     assert 0.0 < figures["ramp_window_margin_ps"] < parameters["WINDOW_LEAD_PS"]
 
 
+def test_eight_bit_steps_lose_lock_at_tt(tmp_path):
+    # each code of BAND[9:2] leaves about 32 ps, outside INWIN for longer than the blank after a fine step
+    figures = ramp.ramp(CASES / "model_tt_0v70_25c.svh", tmp_path)
+    assert figures["ramp_lock_losses"] > 0
+    assert figures["ramp_cycle_slips"] == 0
+    assert figures["ramp_inwin_margin_ps"] < 0.0
+
+
 def test_loss_without_slip_is_counted(tmp_path):
     # a pump mismatch at 125 C that holds the error outside INWIN: lock is lost and found again through the
     # search, which counts no slip
-    text = (CASES / "model_tt_0v70_25c.svh").read_text()
-    text, count = re.subn(r"(?m)^localparam real ICP_MISMATCH_HOT = .*$", "localparam real ICP_MISMATCH_HOT = 0.6;", text)
-    assert count == 1
-    parameters = tmp_path / "mismatch_hot.svh"
-    parameters.write_text(text)
+    parameters = quarter_step_set(tmp_path, ICP_MISMATCH_HOT="0.6")
     figures = ramp.ramp(parameters, tmp_path / "run")
     assert figures["ramp_cycle_slips"] == 0
     assert figures["ramp_lock_losses"] > 0

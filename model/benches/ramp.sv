@@ -32,12 +32,13 @@ module ramp;
     .register_write_data, .register_read_data, .band, .cp_en, .vc_pre, .div_en, .repl_en, .lock);
 
   // the code that puts the cold ring on 16 fref at VMID, so that the search is skipped
+  // It is rounded to a code of BAND[9:2], the bits that the bias takes.
   function automatic logic [9:0] cold_band();
     real code;
     code = BAND_MID + $ln(16.0 * FREF_HZ / (F_MID_HZ * F_COLD_RATIO)) / BAND_STEP;
     if (code < 0.0) code = 0.0;
-    if (code > 1023.0) code = 1023.0;
-    return 10'($rtoi(code + 0.5));
+    if (code > 1020.0) code = 1020.0;
+    return 10'(4 * $rtoi(0.25 * code + 0.5));
   endfunction
 
   task automatic write_register(input logic [1:0] address, input logic [15:0] data);
