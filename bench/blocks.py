@@ -51,6 +51,8 @@ VR_EXPONENT = 0.3
 # timing runs: divider released just after the start, one replacement read 15 cycles later
 RELEASE = 0.2e-9
 COMMON_CYCLES = 15
+# VR's move through a window is read over the two ring cycles from SEL's opening, which hold the whole window
+RAIL_CYCLES = 2
 BETA_ERRORS = (10e-12, -10e-12)
 REFERENCE_START = 0.3e-9
 # the loop bench aims its replacements with this source-to-B delay (37 to 49 ps over the corners) and
@@ -392,7 +394,7 @@ class Bench:
         start = release(logic)
         check = divider and not logic
         plain = start + (CYCLES + CYCLES // 2) * period if check else None
-        data = self.window_run(env, point, [], CYCLES if check else 0, name, logic=logic, plain_from=plain)
+        data = self.window_run(env, point, [], CYCLES if check else RAIL_CYCLES, name, logic=logic, plain_from=plain)
         time, vdd = data["time"], self.vdd
         level = float(numpy.mean(data[f"v({RING_SUPPLY})"])) / 2
 
@@ -408,6 +410,10 @@ class Bench:
         if not all(len(edges) for edges in later):
             raise deck.BenchError(f"{name}: the select counter closed no window")
         closing = min(edges[0] for edges in later)
+        try:
+            rail_move = measure.rail_move(time, data[f"v({RING_SUPPLY})"], first, period, first + RAIL_CYCLES * period)
+        except ValueError as error:
+            raise deck.BenchError(f"{name}: VR through the window: {error}") from None
         natural = measure.crossings(time, data[f"v({NATURAL})"], level, "rise")
         try:
             (lead,), (lag,) = measure.window_margins([first], [closing], natural)
@@ -425,7 +431,7 @@ class Bench:
             (margin,) = measure.opening_margins([opening], measure.crossings(time, data[f"v({NATURAL})"], level, "fall"))
         except ValueError as error:
             raise deck.BenchError(f"{name}: {error}") from None
-        result = {"natural": edge, "lead": lead, "lag": lag, "margin": margin, "level": level,
+        result = {"natural": edge, "lead": lead, "lag": lag, "margin": margin, "level": level, "rail_move": rail_move,
                   "frequency": 1 / float(numpy.mean(numpy.diff(natural[natural < first])[-4:]))}
         if not check:
             return result
@@ -899,6 +905,7 @@ def window_figures(windows, all_windows, points, references, own):
         return {f"window_lead_ps_{suffix}": f"{window['lead'] * 1e12:.2f}",
                 f"window_lag_ps_{suffix}": f"{window['lag'] * 1e12:.2f}",
                 f"window_open_margin_ps_{suffix}": f"{window['margin'] * 1e12:.2f}",
+                f"vr_window_move_mv_{suffix}": f"{abs(window['rail_move']) * 1e3:.3f}",
                 f"window_code_{suffix}": f"{code}",
                 f"window_vctrl_v_{suffix}": f"{control:.4f}"}
 
@@ -914,7 +921,9 @@ def window_figures(windows, all_windows, points, references, own):
             figures[f"window_ring_ghz_{suffix}"] = f"{window['frequency'] / 1e9:.4f}"
         figures.update({f"window_lead_ps_{label}": f"{min(w['lead'] for w in chosen.values()) * 1e12:.2f}",
                         f"window_open_margin_ps_{label}": f"{min(w['margin'] for w in chosen.values()) * 1e12:.2f}",
-                        f"window_lag_ps_{label}": f"{min(w['lag'] for w in chosen.values()) * 1e12:.2f}"})
+                        f"window_lag_ps_{label}": f"{min(w['lag'] for w in chosen.values()) * 1e12:.2f}",
+                        f"vr_window_move_mv_{label}": f"{max(abs(w['rail_move']) for w in chosen.values()) * 1e3:.3f}"})
+    figures["vr_window_move_mv"] = f"{max(abs(w['rail_move']) for w in all_windows.values()) * 1e3:.3f}"
     return figures
 
 
@@ -1056,6 +1065,7 @@ def loop(env):
         "injection_offset_ps": f"{offset * 1e12:.3f}",
         "window_lead_ps": f"{window['lead'] * 1e12:.2f}",
         "window_lag_ps": f"{window['lag'] * 1e12:.2f}",
+        "vr_window_move_mv": f"{abs(window['rail_move']) * 1e3:.3f}",
         "cycles_lock_held": f"{cycles['held']}",
         "lock_held": f"{int(cycles['held'] and settled['fitted_lock_held'])}",
         "step_corrected": f"{cycles['corrected']}",

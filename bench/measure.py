@@ -539,6 +539,33 @@ def pair_overlap(lows, highs, lower):
     return float((highs[lower] - lows[lower + 1]) / span)
 
 
+def rail_move(time, rail, opened, period, until):
+    """The largest move of a rail from its level before a window opens, signed, through until.
+
+    Both levels are means over one ring period, the level before over the period that ends at opened and
+    each later one over the period that ends at a sample up to until, because the ring's own switching
+    ripples the rail at its frequency whether or not a window is open.
+    """
+    time = _edges(time, "time", minimum=2)
+    rail = np.asarray(rail, dtype=float)
+    if rail.shape != time.shape:
+        raise ValueError(f"{rail.shape[0] if rail.ndim else 0} rail samples for {time.size} time points")
+    if not np.all(np.isfinite(rail)):
+        raise ValueError("the rail contains a non-finite sample")
+    if not period > 0:
+        raise ValueError(f"a ring period of {period} s is not positive")
+    if opened - period < time[0]:
+        raise ValueError("the run holds no whole ring period before the window opens")
+    if until > time[-1] or until < opened + period:
+        raise ValueError("the run must hold a whole ring period after the window opens, up to its end")
+
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (rail[1:] + rail[:-1]) / 2)])
+    ends = np.concatenate([[opened], time[(time > opened) & (time < until)], [until]])
+    levels = (np.interp(ends, time, integral) - np.interp(ends - period, time, integral)) / period
+    moves = levels[1:] - levels[0]
+    return float(moves[np.argmax(np.abs(moves))])
+
+
 def injection_fit(errors, shifts):
     """beta and the offset o from the ring's phase shift after single replacements at detector errors e.
 

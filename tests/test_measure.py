@@ -626,3 +626,66 @@ def test_opening_margins_fails_on_missing_or_garbled_edges():
         measure.opening_margins([1.1e-9], [1.0e-9, np.nan])
     with pytest.raises(ValueError, match="increasing"):
         measure.opening_margins([1.3e-9], [1.2e-9, 1.0e-9])
+
+
+# rail_move
+
+RING = 250 * PS
+
+
+def rail_wave(bumps, ripple=2e-3, step=PS, stop=5e-9):
+    """A rail at 0.43 V with ripple at the ring's frequency and trapezoidal bumps of (start, height)."""
+    time = np.arange(0, stop + step / 2, step)
+    rail = 0.43 + ripple * np.sin(2 * np.pi * time / RING)
+    for start, height in bumps:
+        rail += height * np.interp(time, start + np.array([0, 0.3e-9, 0.8e-9, 1.1e-9]), [0, 1, 1, 0])
+    return time, rail
+
+
+def test_rail_move_known_bump():
+    time, rail = rail_wave([(1.2e-9, 3e-3)])
+    assert measure.rail_move(time, rail, 1e-9, RING, 4e-9) == pytest.approx(3e-3, abs=2e-5)
+
+
+def test_rail_move_ignores_the_ring_ripple():
+    time, rail = rail_wave([], ripple=5e-3)
+    assert abs(measure.rail_move(time, rail, 1e-9, RING, 4e-9)) < 2e-5
+
+
+@pytest.mark.parametrize("first, second, expected", [(3e-3, -1e-3, 3e-3), (1e-3, -4e-3, -4e-3)])
+def test_rail_move_picks_the_largest_in_either_order(first, second, expected):
+    time, rail = rail_wave([(1.2e-9, first), (2.6e-9, second)])
+    assert measure.rail_move(time, rail, 1e-9, RING, 4.5e-9) == pytest.approx(expected, abs=2e-5)
+
+
+def test_rail_move_stops_at_until():
+    time, rail = rail_wave([(1.2e-9, 1e-3), (3.0e-9, 5e-3)])
+    assert measure.rail_move(time, rail, 1e-9, RING, 2.8e-9) == pytest.approx(1e-3, abs=2e-5)
+
+
+def test_rail_move_fails_on_a_missing_or_garbled_vector():
+    with pytest.raises(ValueError, match="not in header"):
+        measure.read_table(CASES / "table_ok.txt", ["v(xmdll.vr)"])
+    with pytest.raises(ValueError):
+        measure.read_table(CASES / "table_text_cell.txt", ["v(out)"])
+    time, rail = rail_wave([(1.2e-9, 3e-3)])
+    with pytest.raises(ValueError, match="non-finite"):
+        measure.rail_move(time, np.where(time > 2e-9, np.nan, rail), 1e-9, RING, 4e-9)
+    with pytest.raises(ValueError, match="rail samples"):
+        measure.rail_move(time, rail[:-1], 1e-9, RING, 4e-9)
+    with pytest.raises(ValueError, match="rail samples"):
+        measure.rail_move(time, [], 1e-9, RING, 4e-9)
+    with pytest.raises(ValueError, match="increasing"):
+        measure.rail_move(time[::-1], rail, 1e-9, RING, 4e-9)
+
+
+def test_rail_move_fails_without_whole_periods_around_the_opening():
+    time, rail = rail_wave([(1.2e-9, 3e-3)])
+    with pytest.raises(ValueError, match="before the window"):
+        measure.rail_move(time, rail, 0.2e-9, RING, 4e-9)
+    with pytest.raises(ValueError, match="after the window"):
+        measure.rail_move(time, rail, 1e-9, RING, 1.1e-9)
+    with pytest.raises(ValueError, match="after the window"):
+        measure.rail_move(time, rail, 1e-9, RING, 6e-9)
+    with pytest.raises(ValueError, match="not positive"):
+        measure.rail_move(time, rail, 1e-9, 0.0, 4e-9)
