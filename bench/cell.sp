@@ -34,7 +34,7 @@ cnext next vss {0.5f*wire}
 Np drive stim vr vr pmos_lvt l=20n nfin=2
 Nn drive stim vss vss nmos_lvt l=20n nfin=2
 xdriver drive cb in vr vss dcell
-xcell in vss sel selb c out vr vss repmux
+xcell in vss sel selb c out vr vr vss repmux
 xload out cb next vr vss dcell
 cdrive drive vss {0.5f*wire}
 cin in vss {0.5f*wire}

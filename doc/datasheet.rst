@@ -21,7 +21,7 @@ Rings 1 and 2 carry idle muxes, so every ring has the same stages.
 
 The ring runs on the rail VR, which the bias block feeds with a current from a base finger, eight binary
 band fingers and a VCTRL-controlled part. Nothing that switches at the reference frequency draws from
-VR. The REF stage, ring 0's mux and the detector's restorers run on VREF, which the regulator
+VR. The REF stage, the mux's B stack and the detector's restorers run on VREF, which the regulator
 ``refrail`` holds at VR's level. Level-restoring tap buffers bring the ring's swing to VDD for the 15
 phase outputs and for the select counter.
 
@@ -53,7 +53,7 @@ search, the switch to MDLL mode, lock, loss of lock and drift tracking.
    * - repmux
      - xschem
      - 14
-     - replacement mux with its coupling tristate, on VREF
+     - replacement mux with its coupling tristate, B stack on VREF
    * - ccro
      - SPICE
      - 128

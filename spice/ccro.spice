@@ -10,22 +10,22 @@ cb B VSS {0.5f*wire}
 xrestoreref B REFR VREF VDD VSS restorer
 xrestorenatural N4 NATURAL VREF VDD VSS restorer
 
-* ring 0, live mux at stage 0, wholly on the REF rail so that the window leaves VR's load alone
-xstage00 N4 B SEL SELB N9 N0 VREF VSS repmux
+* ring 0, live mux at stage 0
+xstage00 N4 B SEL SELB N9 N0 VR VREF VSS repmux
 xstage01 N0 N5 N1 VR VSS dcell
 xstage02 N1 N6 N2 VR VSS dcell
 xstage03 N2 N7 N3 VR VSS dcell
 xstage04 N3 N8 N4 VR VSS dcell
 
 * ring 1, idle mux at stage 0
-xstage10 N9 VSS VSS VDD N14 N5 VR VSS repmux
+xstage10 N9 VSS VSS VDD N14 N5 VR VR VSS repmux
 xstage11 N5 N10 N6 VR VSS dcell
 xstage12 N6 N11 N7 VR VSS dcell
 xstage13 N7 N12 N8 VR VSS dcell
 xstage14 N8 N13 N9 VR VSS dcell
 
 * ring 2, coupled from ring 0 one node ahead
-xstage20 N14 VSS VSS VDD N1 N10 VR VSS repmux
+xstage20 N14 VSS VSS VDD N1 N10 VR VR VSS repmux
 xstage21 N10 N2 N11 VR VSS dcell
 xstage22 N11 N3 N12 VR VSS dcell
 xstage23 N12 N4 N13 VR VSS dcell

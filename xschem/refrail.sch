@@ -44,7 +44,7 @@ C {lab_pin.sym} 420 130 0 0 {name=l_N6_d lab=VREF}
 C {lab_pin.sym} 380 160 0 1 {name=l_N6_g lab=G}
 C {lab_pin.sym} 420 190 0 0 {name=l_N6_s lab=VDD}
 C {lab_pin.sym} 420 160 0 0 {name=l_N6_b lab=VDD}
-T {pass device for the REF stage, ring 0's mux, the two detector restorers and the lock window's stages} 460 120 0 0 0.2 0.2 {}
+T {pass device for the REF stage, the two detector restorers and the lock window's stages} 460 120 0 0 0.2 0.2 {}
 C {nfet.sym} 800 160 0 0 {name=N7 model=nmos_lvt nfin=2 l=60n}
 C {lab_pin.sym} 820 130 0 0 {name=l_N7_d lab=VREF}
 C {lab_pin.sym} 780 160 0 1 {name=l_N7_g lab=IBN}

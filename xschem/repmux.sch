@@ -10,20 +10,21 @@ C {ipin.sym} -400 80 0 0 {name=p3 lab=SEL}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=SELB}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=C}
 C {opin.sym} -400 200 0 0 {name=p6 lab=OUT}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=VREF}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=VSS}
+C {iopin.sym} -400 240 0 0 {name=p7 lab=VR}
+C {iopin.sym} -400 280 0 0 {name=p8 lab=VREF}
+C {iopin.sym} -400 320 0 0 {name=p9 lab=VSS}
 C {pfet.sym} 0 0 0 0 {name=N1 model=pmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 20 -30 0 0 {name=l_N1_d lab=OUT}
 C {lab_pin.sym} -20 0 0 1 {name=l_N1_g lab=SEL}
 C {lab_pin.sym} 20 30 0 0 {name=l_N1_s lab=ASTACKP}
-C {lab_pin.sym} 20 0 0 0 {name=l_N1_b lab=VREF}
-T {wide so the A stack pulls up like a dcell, placed at OUT so that SEL switches no device whose source is a rail} 60 -40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 0 0 0 {name=l_N1_b lab=VR}
+T {wide so the A stack pulls up like a dcell, placed at OUT so that SEL switches no device whose source is VR} 60 -40 0 0 0.2 0.2 {}
 C {pfet.sym} 400 0 0 0 {name=N2 model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 420 -30 0 0 {name=l_N2_d lab=ASTACKP}
 C {lab_pin.sym} 380 0 0 1 {name=l_N2_g lab=A}
-C {lab_pin.sym} 420 30 0 0 {name=l_N2_s lab=VREF}
-C {lab_pin.sym} 420 0 0 0 {name=l_N2_b lab=VREF}
-T {one fin over a dcell to make up for the stack; on the REF rail with the B stack, so that VR's load is the same with the window open or shut} 460 -40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 30 0 0 {name=l_N2_s lab=VR}
+C {lab_pin.sym} 420 0 0 0 {name=l_N2_b lab=VR}
+T {one fin over a dcell to make up for the stack} 460 -40 0 0 0.2 0.2 {}
 C {nfet.sym} 800 0 0 0 {name=N3 model=nmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 820 -30 0 0 {name=l_N3_d lab=OUT}
 C {lab_pin.sym} 780 0 0 1 {name=l_N3_g lab=A}
@@ -63,14 +64,14 @@ T {same data fins as the A path} 1260 120 0 0 0.2 0.2 {}
 C {pfet.sym} 0 320 0 0 {name=N9 model=pmos_lvt nfin=\{dcell_nc\} l=\{dcell_lc\}}
 C {lab_pin.sym} 20 290 0 0 {name=l_N9_d lab=PCOUPLE}
 C {lab_pin.sym} -20 320 0 1 {name=l_N9_g lab=C}
-C {lab_pin.sym} 20 350 0 0 {name=l_N9_s lab=VREF}
-C {lab_pin.sym} 20 320 0 0 {name=l_N9_b lab=VREF}
-T {coupling as in a dcell, from the REF rail because SEL switches it off through the window} 60 280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 350 0 0 {name=l_N9_s lab=VR}
+C {lab_pin.sym} 20 320 0 0 {name=l_N9_b lab=VR}
+T {coupling as in a dcell} 60 280 0 0 0.2 0.2 {}
 C {pfet.sym} 400 320 0 0 {name=N10 model=pmos_lvt nfin=\{dcell_nc\} l=\{dcell_lc\}}
 C {lab_pin.sym} 420 290 0 0 {name=l_N10_d lab=OUT}
 C {lab_pin.sym} 380 320 0 1 {name=l_N10_g lab=A}
 C {lab_pin.sym} 420 350 0 0 {name=l_N10_s lab=PSTACK}
-C {lab_pin.sym} 420 320 0 0 {name=l_N10_b lab=VREF}
+C {lab_pin.sym} 420 320 0 0 {name=l_N10_b lab=VR}
 T {coupling as in a dcell} 460 280 0 0 0.2 0.2 {}
 C {nfet.sym} 800 320 0 0 {name=N11 model=nmos_lvt nfin=\{dcell_nc\} l=\{dcell_lc\}}
 C {lab_pin.sym} 820 290 0 0 {name=l_N11_d lab=OUT}
@@ -106,7 +107,7 @@ C {pfet.sym} 0 1100 0 0 {name=N13 model=pmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 20 1070 0 0 {name=l_N13_d lab=PSTACK}
 C {lab_pin.sym} -20 1100 0 1 {name=l_N13_g lab=SEL}
 C {lab_pin.sym} 20 1130 0 0 {name=l_N13_s lab=PCOUPLE}
-C {lab_pin.sym} 20 1100 0 0 {name=l_N13_b lab=VREF}
+C {lab_pin.sym} 20 1100 0 0 {name=l_N13_b lab=VR}
 T {opens the coupling pull-up while A is selected} 60 1060 0 0 0.2 0.2 {}
 C {nfet.sym} 400 1100 0 0 {name=N14 model=nmos_lvt nfin=6 l=20n}
 C {lab_pin.sym} 420 1070 0 0 {name=l_N14_d lab=NSTACK}

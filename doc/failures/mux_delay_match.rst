@@ -40,8 +40,3 @@ design rules out. With the pull-up select devices kept off VR, a wide select dev
 drain capacitance to slow the falling output by 4 to 5 ps. The mux is unchanged in this release. An
 A-path gate of three fins also loads N4, N9 and N14 with two fins more than a dcell input, which the
 cell testbench does not see.
-
-Ring 0's mux now runs wholly on the REF rail (design note: Select window lifting the ring's rail at
-ff), so the first arrangement would place the SEL-driven sources on VREF rather than on VR. Its select
-edges would then couple into the REF rail, which also carries the REF stage and the detector's
-restorers. That arrangement has not been tried on the REF rail.

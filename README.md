@@ -57,11 +57,11 @@ N14, N5 ─► tapbuf ─► TAPE, TAPL ─► selcnt ÷16 ─► W, and SEL gat
                                                    │        REPL_EN gear: Icp ×24, R ÷25 ─┘
 IREF ─► bias (V-to-I, 8-bit band fingers) ◄────────┘
           └─► VR ─► ccro 3×5 (ring 0 through repmux, rings 1 and 2 through idle muxes) ─► tapbuf ×15 ─► PH[14:0]
-               └─► refrail ─► VREF (REF stage, ring 0's repmux, restorers, the pfd's lock window)
+               └─► refrail ─► VREF (REF stage, repmux B stack, restorers, the pfd's lock window)
 ```
 
 The ring runs on the rail VR, which the bias block feeds with a current set by the band code and VCTRL.
-Nothing that switches at the reference frequency draws from VR: the REF stage, ring 0's mux and the
+Nothing that switches at the reference frequency draws from VR: the REF stage, the mux's B stack and the
 detector's two restorers run on VREF, which the regulator `refrail` holds at VR's level. Level-restoring
 tap buffers bring the ring's swing to VDD for the phase outputs and the select counter. SEL opens as
 N14 falls and the mux returns to A as N5 falls, each through one gate from a count enable sampled half
