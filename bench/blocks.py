@@ -79,6 +79,10 @@ SETTLED_CORRECTION = 0.3e-12
 SLOPE_PERIODS = 4
 FREE_CYCLES = 8
 
+# The blocks bench's charge curves run at a 1.5 ns period, which at tt and VMID read the zero 0.12 ps
+# below a 4 ns period for half its CPU time; 2 and 3 ns stopped on a time step too small at tt.
+CHARGE_PERIOD = 1.5e-9
+
 # the model's parameters that follow temperature, and how each is measured
 PLAN_INWIN_PS = 12.0
 INWIN_NOTE = "1 ps skew steps read at the flip-flops, the smaller sign"
@@ -184,11 +188,12 @@ class Bench:
 
     # free-running ring at a held VCTRL
     def ring_point(self, env, code, control, ring, frequency, stop=None):
-        stop = stop or max(RING_RUN, RING_CYCLES / frequency)
+        shortest = max(RING_RUN, RING_CYCLES / frequency)
+        stop = stop or shortest
         for attempt in range(2):
             name = f"{env['prefix']}ring_{code}_{round(control * 1e4)}_{attempt}"
             data = self.held(env, code, control, ring, [], {}, stop, 1 / (FREQUENCY_STEPS * max(frequency, RANGE_HIGH)),
-                             [f"v({OUT})", f"v({RING_SUPPLY})"], name, "ring frequency")
+                             [f"v({OUT})", f"v({RING_SUPPLY})"], name, "ring frequency", after_preroll=shortest)
             time = data["time"]
             edges = measure.crossings(time, data[f"v({OUT})"], self.vdd / 4, "rise")
             if len(edges) < 12:
@@ -203,7 +208,8 @@ class Bench:
             stop = max(RING_RUN, RING_CYCLES / frequency)
         raise deck.BenchError(f"{name}: the ring's period still moves by {moving * 100:.2f} % over its last eight cycles")
 
-    def held(self, env, code, control, ring, references, controls, stop, step, saves, name, title, free=False, logic=False):
+    def held(self, env, code, control, ring, references, controls, stop, step, saves, name, title, free=False, logic=False,
+             after_preroll=None):
         """A run of the top at a held VCTRL, with REF rising at the given times and the controls' (time, level) changes.
 
         The run starts from its operating point with the ring nodes and VR held, taken with the pump's gear on
@@ -220,7 +226,8 @@ class Bench:
 
         No operating point of the top with the logic converges (the output bridges run away), so a run
         with the logic takes uic in the same way, without the preroll, which the logic's own release of
-        the counter covers.
+        the counter covers. A run given after_preroll stops that long after a preroll, since the
+        preroll has already settled VR.
         """
         starts = [("klu gminsteps=0", 0.0, False, step), ("klu", 0.0, False, step), ("klu", PREROLL, True, step),
                   ("klu method=gear", PREROLL, True, step), ("klu method=gear", PREROLL, True, min(step, FINE_STEP))]
@@ -242,7 +249,8 @@ class Bench:
                     body += "\n" + deck.control_hold(CONTROL, control, references[0] + offset - 0.25 / self.fref, self.vdd)
             else:
                 body += f"\nvhold {CONTROL} 0 {control:.5f}\n.ic {deck.ring_start(ring)} {self.start(env, code, control, ring, gear)}"
-            text = deck.deck(env, body, deck.transient(stop + offset, largest, " ".join(saves), name, uic=uic, options=options), title)
+            length = min(stop, after_preroll) if offset and after_preroll else stop
+            text = deck.deck(env, body, deck.transient(length + offset, largest, " ".join(saves), name, uic=uic, options=options), title)
             try:
                 self.simulate(env, text, name, deck.HELD_FAILURES + (cosim.FAILURES if logic else ()))
                 break
@@ -756,10 +764,11 @@ def finish(env, bench, envs, tuning):
     window_points = {(fref, celsius): points[celsius] if fref == bench.fref else
                      window_benches[fref].operating_point(envs[celsius], tuning[celsius])
                      for fref in references for celsius in TEMPERATURES}
+    # the second window, in PLL mode, is checked at 25 C only, to save its 16 ring cycles elsewhere
     with ThreadPoolExecutor(len(window_points) + 2) as pool:
         jobs = {(fref, celsius): pool.submit(window_benches[fref].window, envs[celsius], point,
                                              "window" if fref == bench.fref else f"window_{reference_label(fref)}", False,
-                                             fref == bench.fref)
+                                             fref == bench.fref and celsius == TYPICAL)
                 for (fref, celsius), point in window_points.items()}
         stretch_job = pool.submit(bench.stretch, envs[TYPICAL], points[TYPICAL])
         free_job = pool.submit(bench.free, envs[TYPICAL], points[TYPICAL])
@@ -767,25 +776,22 @@ def finish(env, bench, envs, tuning):
         stretch, free = stretch_job.result(), free_job.result()
     windows = {celsius: all_windows[(bench.fref, celsius)] for celsius in TEMPERATURES}
     own = corner_temperature(env)
-    with ThreadPoolExecutor(len(BETA_ERRORS) + len(TEMPERATURES) + 2) as pool:
+    code, control, ring = points[own]
+    walk = {"low": tuning[own]["v_low"], "mid": control, "high": tuning[own]["v_high"]}
+    with ThreadPoolExecutor(len(BETA_ERRORS) + len(TEMPERATURES) + len(walk) + 1) as pool:
         jobs = [pool.submit(bench.replacement, envs[TYPICAL], points[TYPICAL], windows[TYPICAL], free, stretch["delay"], error)
                 for error in BETA_ERRORS]
         noise_job = pool.submit(noise.simulate, bench, envs[own], window_points[(noise.REFERENCE_HZ, own)], tuning[own])
         pump_jobs = {celsius: pool.submit(bench.pump, envs[celsius], points[celsius][0], points[celsius][2],
                                           (tuning[celsius]["v_low"], tuning[celsius]["v_high"])) for celsius in TEMPERATURES}
-        charge_job = pool.submit(charge.charge_curve, envs[own], points[own][0], points[own][2], points[own][1],
-                                 charge.GEARS["pll"], "pll", SIMULATORS)
+        charge_jobs = {place: pool.submit(pll_charge, envs[own], code, tuning[own]["curve"].ring(code, level), level, place)
+                       for place, level in walk.items()}
         replacements = [job.result() for job in jobs]
         pumps = {celsius: job.result() for celsius, job in pump_jobs.items()}
-
-        # the PLL-mode charge curve judges no row, so a failed one leaves its figure out
-        try:
-            curve_pll = charge_job.result()
-        except deck.BenchError as error:
-            print(f"blocks: charge curve not measured: {error}", file=sys.stderr)
-            curve_pll = {"zero": None}
+        zeros = {place: job.result() for place, job in charge_jobs.items()}
     pump = pumps[TYPICAL]
-    inwin = window_detector.measure_windows(bench, envs, points)
+    labels = {fref: reference_label(fref) for fref in references}
+    inwin = window_detector.measure_windows(bench, envs, window_points, labels)
     beta, offset = measure.injection_fit([r["error"] for r in replacements], [r["shift"] for r in replacements])
     mux_errors = [r["mux_error"] for r in replacements]
     skew = float(numpy.interp(0, sorted(mux_errors), [r["skew"] for r in sorted(replacements, key=lambda r: r["mux_error"])]))
@@ -842,13 +848,20 @@ def finish(env, bench, envs, tuning):
         "vctrl_max_v": f"{low_gear['maximum']:.3f}",
         "pump_match_pct_pll": f"{max(p[0]['match'] for p in pumps.values()) * 100:.2f}",
     })
-    figures.update(window_detector.figures(inwin))
+    figures.update(window_detector.figures(inwin, labels, bench.fref))
     figures.update(noise.budget(envs[own], noise_job.result(), tuning[own], beta, offset, pulse, pumps[own]))
     if pump["geared"]:
         figures["pump_match_pct_mdll"] = f"{max(p[1]['match'] for p in pumps.values()) * 100:.2f}"
-    # the PLL-mode static error at the detector, where the band pick leaves VCTRL at the corner's temperature
-    if curve_pll["zero"] is not None:
-        figures["pll_static_error_ps"] = f"{curve_pll['zero'] * 1e12:.3f}"
+    # the PLL-mode static error where the band pick leaves VCTRL and at the walk's thresholds, against INWIN there
+    if zeros["mid"] is not None:
+        figures["pll_static_error_ps"] = f"{zeros['mid'] * 1e12:.3f}"
+    for place in ("low", "high"):
+        if zeros[place] is not None:
+            figures[f"pll_zero_ps_{place}"] = f"{zeros[place] * 1e12:.3f}"
+    found = [zero for zero in zeros.values() if zero is not None]
+    if found:
+        windows_here = [pair for (_, celsius), pair in inwin.items() if celsius == own]
+        figures["pll_zero_inwin_ratio"] = f"{window_detector.zero_ratio(found, windows_here):.3f}"
 
     # model parameters
     where = f"blocks bench, {env['corner']}"
@@ -856,12 +869,26 @@ def finish(env, bench, envs, tuning):
                 "lead": windows[TYPICAL]["lead"], "lag": windows[TYPICAL]["lag"], "window_note": "window run at 25 C",
                 "cold": cold, "cold_note": "ring runs at BAND_MID and VMID, -40 C over 25 C",
                 "hot": hot, "hot_note": "ring runs at BAND_MID and VMID, 125 C over 25 C",
-                "inwin": min(inwin[TYPICAL]), "inwin_note": INWIN_NOTE + ", 25 C",
+                "inwin": min(inwin[(bench.fref, TYPICAL)]), "inwin_note": INWIN_NOTE + ", 25 C",
                 "temperatures": {celsius: {"lead": windows[celsius]["lead"], "lag": windows[celsius]["lag"],
-                                           "inwin": min(inwin[celsius]), "pump": pumps[celsius]}
+                                           "inwin": min(inwin[(bench.fref, celsius)]), "pump": pumps[celsius]}
                                  for celsius in TEMPERATURES if celsius != TYPICAL}}
     rows = model_rows(env, measured, where, "25 C")
     return figures, parameters_file(rows)
+
+
+def pll_charge(env, code, ring, control, place):
+    """The PLL-mode charge zero at one VCTRL, or None where it has none, the curve judging no row.
+
+    The curve runs at CHARGE_PERIOD, and where every solver setting stops there, at the reference's own
+    period, because the time step collapses only where the sources' corners line up.
+    """
+    for period in (CHARGE_PERIOD, 1 / env["fref"]):
+        try:
+            return charge.charge_curve(env, code, ring, control, charge.GEARS["pll"], f"pll_{place}", SIMULATORS, period)["zero"]
+        except deck.BenchError as error:
+            print(f"blocks: charge curve at {place} not measured at {period * 1e9:.2f} ns: {error}", file=sys.stderr)
+    return None
 
 
 def settled_reading(values, pole):

@@ -91,13 +91,13 @@ def source(name, node, rises, period, vdd):
     return f"v{name} {node}_source 0 {deck.ramp(points, vdd)}"
 
 
-def testbench(env, code, ring, control, gear):
+def testbench(env, code, ring, control, gear, period):
     """PFD and pump with the kit driver on each input, the pump into VCTRL held by a source that reads its current.
 
     FB passes through the divider's output gate with its enable held high, as DIV does in the loop,
     because the PFD delays REF through a replica of that gate.
     """
-    vdd, period = env["vdd"], 1 / env["fref"]
+    vdd = env["vdd"]
     text = deck.netlist(env)
     nets = {key: key for key in ("up", "upb", "dn", "dnb", "cp_en", "vc_pre", "vmid", "ibp", "ibn", "vctrl", "vdd", "repl_en", "repl_enb")}
     nets.update({"iref": "iref", "vr": "vr", "vss": "0", "ref": "ref", "fb": "fb", "el": "el", "inwin": "inwin", "vref": "vref"})
@@ -141,10 +141,10 @@ def start_point(env, code, ring, control, gear, name, simulators):
     return " ".join(points)
 
 
-def charge_curve(env, code, ring, control, gear, label, simulators):
-    period = 1 / env["fref"]
+def charge_curve(env, code, ring, control, gear, label, simulators, period=None):
+    period = period or 1 / env["fref"]
     name = f"{env.get('prefix', '')}charge_{label}"
-    body, references, stop = testbench(env, code, ring, control, gear)
+    body, references, stop = testbench(env, code, ring, control, gear, period)
     body += "\n.nodeset " + start_point(env, code, ring, control, gear, name + "_start", simulators)
     vectors = f"i({HOLD})"
     for attempt, (options, step) in enumerate(SOLVERS):

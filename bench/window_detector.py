@@ -6,12 +6,14 @@ import deck
 import measure
 
 # one pair of edges a slot after a first pair at zero skew, FB moved against REF by the skew
-# the skews between 1 and 3 ps are left out to save their slots, since the window must be wider than 8 ps
-SKEWS = numpy.concatenate([numpy.arange(-22, -3.5, 1.0), [0.0], numpy.arange(4, 22.5, 1.0)]) * 1e-12
-SLOT = 0.5e-9
+# The skews between 1 and 3 ps are left out, since the window must be wider than 8 ps, and so are 19 to
+# 21 ps, which only a window wider than the widest seen (12.5 ps) would need.
+SKEWS = numpy.concatenate([[-22.0], numpy.arange(-18, -3.5, 1.0), [0.0], numpy.arange(4, 18.5, 1.0), [22.0]]) * 1e-12
+# INWIN settles within 0.14 ns of the REF edge, so a 0.35 ns slot still reads it 0.11 ns after that
+SLOT = 0.35e-9
 FIRST_EDGE = 0.5e-9
-REFERENCE_WIDTH = 0.25e-9
-READ_BEFORE_NEXT = 0.15e-9
+REFERENCE_WIDTH = 0.15e-9
+READ_BEFORE_NEXT = 0.1e-9
 STEP = 2e-12
 DETECTOR_REFERENCE = "xdetector.refd"
 
@@ -19,7 +21,7 @@ DETECTOR_REFERENCE = "xdetector.refd"
 METHODS = ("klu", "klu method=gear")
 
 
-def deck_text(env, point, start, skews, name, options):
+def deck_text(env, point, start, skews, name, options, fref):
     """The detector with its real loads and its own REF rail, two kit drivers on each input.
 
     The bias and the REF rail run at the operating point (band code, VCTRL, VR held) that puts the ring
@@ -28,7 +30,7 @@ def deck_text(env, point, start, skews, name, options):
     """
     code, control, ring = point
     vdd = env["vdd"]
-    feedback_width = 0.5 / (deck.CYCLES * env["fref"])
+    feedback_width = 0.5 / (deck.CYCLES * fref)
     reference, feedback = [], []
     for index, skew in enumerate([0.0, *skews]):
         rise = FIRST_EDGE + index * SLOT
@@ -62,12 +64,12 @@ def deck_text(env, point, start, skews, name, options):
     return deck.deck(env, "\n".join(lines), control, "window detector"), vectors
 
 
-def measure_window(bench, env, point):
-    """INWIN's half-width for FB early and FB late at one temperature, in seconds."""
-    name = env["prefix"] + "inwin"
+def measure_window(bench, env, point, fref, label="inwin"):
+    """INWIN's half-width for FB early and FB late at one temperature and reference, in seconds."""
+    name = env["prefix"] + label
     start = bench.start(env, *point)
     for options in METHODS:
-        text, vectors = deck_text(env, point, start, SKEWS, name, options)
+        text, vectors = deck_text(env, point, start, SKEWS, name, options, fref)
         try:
             bench.simulate(env, text, name, deck.HELD_FAILURES)
             break
@@ -81,18 +83,50 @@ def measure_window(bench, env, point):
     return half_widths(errors, inside, name)
 
 
-def measure_windows(bench, envs, points):
+def measure_windows(bench, envs, points, labels):
+    """Half-widths by (fref, celsius), each run at that reference's operating point and named by its label."""
     with ThreadPoolExecutor(len(points)) as pool:
-        jobs = {celsius: pool.submit(measure_window, bench, envs[celsius], point) for celsius, point in points.items()}
-        return {celsius: job.result() for celsius, job in jobs.items()}
+        jobs = {(fref, celsius): pool.submit(measure_window, bench, envs[celsius], point, fref, f"inwin_{labels[fref]}")
+                for (fref, celsius), point in points.items()}
+        return {key: job.result() for key, job in jobs.items()}
 
 
-def figures(windows):
-    """Printed figures in ps: the smaller sign at each temperature, and the least and largest of either sign."""
-    result = {f"inwin_ps_{deck.temperature_label(celsius)}": f"{min(pair) * 1e12:.2f}" for celsius, pair in windows.items()}
-    result["inwin_min_ps"] = f"{min(min(pair) for pair in windows.values()) * 1e12:.2f}"
-    result["inwin_max_ps"] = f"{max(max(pair) for pair in windows.values()) * 1e12:.2f}"
+def figures(windows, labels, own):
+    """Printed figures in ps: the smaller sign at each temperature and reference, and the least over temperature.
+
+    The unlabelled figures, and the least and largest of either sign, are at the bench's own reference.
+    """
+    result = {}
+    for (fref, celsius), pair in windows.items():
+        if fref == own:
+            result[f"inwin_ps_{deck.temperature_label(celsius)}"] = f"{min(pair) * 1e12:.2f}"
+    ours = [pair for (fref, _), pair in windows.items() if fref == own]
+    result["inwin_min_ps"] = f"{min(min(pair) for pair in ours) * 1e12:.2f}"
+    result["inwin_max_ps"] = f"{max(max(pair) for pair in ours) * 1e12:.2f}"
+    for fref, label in labels.items():
+        chosen = {celsius: pair for (frequency, celsius), pair in windows.items() if frequency == fref}
+        for celsius, pair in chosen.items():
+            result[f"inwin_ps_{label}_{deck.temperature_label(celsius)}"] = f"{min(pair) * 1e12:.2f}"
+        result[f"inwin_ps_{label}"] = f"{min(min(pair) for pair in chosen.values()) * 1e12:.2f}"
     return result
+
+
+def zero_ratio(zeros, pairs):
+    """The worst |zero| over INWIN's half-width on the zero's own side, the late one for a positive zero.
+
+    zeros are charge zeros (FB less REF), pairs the (early, late) half-widths it must fit, the least of
+    each side taken over all of them.
+    """
+    zeros, pairs = list(zeros), list(pairs)
+    if not zeros or not pairs:
+        raise ValueError("no zero or no window to compare")
+    values = [float(value) for value in zeros] + [float(side) for pair in pairs for side in pair]
+    if not all(numpy.isfinite(values)) or any(len(pair) != 2 for pair in pairs):
+        raise ValueError("a zero or a half-width is not a number")
+    early, late = min(pair[0] for pair in pairs), min(pair[1] for pair in pairs)
+    if early <= 0 or late <= 0:
+        raise ValueError("a half-width is not positive")
+    return max(abs(zero) / (late if zero > 0 else early) for zero in zeros)
 
 
 def read_pairs(time, reference, feedback, inwin, starts, slot, vdd, name="inwin"):

@@ -19,6 +19,8 @@ settles the ring within a few cycles. A run with REPL_EN high takes that operati
 gear on: started from the low gear's point, the ring ran 0.9 % fast over the whole 9 ns run at tt while
 the pump's bias nodes settled, and the offset o read −202 ps. The frequency is read over the last eight cycles, and the run is
 repeated from its final VR if the last four cycles differ from the four before by more than 0.1 %.
+The first ring run at a temperature starts from a guess of VR and lasts 8 ns, unless it starts after
+the preroll described below, which has already settled VR, so that it lasts as long as the others.
 Frequency runs take 50 steps a cycle of at least 4.8 GHz. Timing runs take 150 steps a cycle at
 16·fref (1.67 ps at 250 MHz); 200 steps took a third more CPU time.
 
@@ -104,9 +106,9 @@ second REF edge give the largest cycle stretch (longest cycle less the mean) and
 The select window is run at 16·250 MHz and 16·300 MHz (4.0 and 4.8 GHz) at each temperature, at the
 code and VCTRL that the temperature's tuning curve gives for either ring frequency, and at the
 testbench's own reference where that is neither. REF is idle and REPL_EN is high from the start, the
-counter is released at 0.2 ns, and at the testbench's own reference REPL_EN falls half a count after
-the first window, so that a second window is read in PLL mode; at the other reference the run ends
-after the first window, to save its 16 ring cycles. In the first
+counter is released at 0.2 ns, and at the testbench's own reference and 25 °C REPL_EN falls half a
+count after the first window, so that a second window is read in PLL mode. The other runs end after
+the first window, to save its 16 ring cycles. In the first
 window the lead is the natural edge at A (N4 at VR/2) less the rise of SEL, and the lag is the rise of
 SELB less the natural edge, or the fall of SEL if that comes first. The opening margin is the rise of
 SEL or the fall of SELB, whichever comes first, less A's falling edge before it, because either edge
@@ -157,9 +159,18 @@ alone takes at VMID, and prints ``charge_zero_ps_pll_mid``,
 curve that does not cross zero exactly once leaves its figure and the worst out, and
 ``charge_zero_missing`` counts such points, so that a broken pump still lets the other rows be
 measured. A failed simulation stops the testbench. The six curves take about 4.5 CPU minutes, so the
-blocks testbench runs only one of them, in PLL mode at the VCTRL where the band pick leaves the loop
-at the corner's own temperature, and prints its zero as ``pll_static_error_ps``. The loop testbench
-runs one in MDLL mode at its preset (Loop testbench).
+blocks testbench runs only the three in PLL mode, at the corner's own temperature, with the band pick's
+code. The band walk lets PLL mode settle anywhere between the window comparator's trips, so the curves
+are run at the VCTRL where the band pick leaves the loop (``pll_static_error_ps``) and at the
+comparator's low and high ladder taps (``pll_zero_ps_low`` and ``pll_zero_ps_high``), each with the VR
+that the temperature's tuning curve gives there. ``pll_zero_inwin_ratio`` is the largest of the three
+zeros' magnitudes over INWIN's half-width on the zero's own side (FB late for a positive zero), the
+least of that side at the corner's temperature at 4.0 and 4.8 GHz. The plan holds it to at most 0.5.
+These curves take a reference period of 1.5 ns rather than the reference's own, which halves their CPU
+time, and at tt and VMID moved the zero from 1.528 to 1.410 ps (scratch runs of the testbench's own
+function on the working tree). At 2 and 3 ns every solver setting stopped on a time step too small at
+tt, so a curve that stops at 1.5 ns is run again at the reference's own period. The loop testbench
+runs one curve in MDLL mode at its preset (Loop testbench).
 
 The runs take a 2 ps time step. At 1 ps the zeros at tt and VMID moved by 0.06 ps in PLL mode and
 0.04 ps in MDLL mode, in scratch runs of the first replica pump at 300 MHz. The charge does not depend on the
@@ -189,16 +200,23 @@ The testbench drives the detector (``pfd``) from two PWL sources, each through t
 FB through a hold gate as DIV is driven, with 2 fF on each input. UP and DN load the charge pump in PLL
 mode, INWIN carries 2 fF and a kit inverter, and the bias and the REF rail run at the operating point
 that puts the ring at 16·fref at each temperature (band code, VCTRL and VR held), starting from the
-bias's operating point. After a first pair at zero skew, 39 pairs of edges 0.5 ns apart move FB from
-22 ps before REF to 22 ps after it in 1 ps steps, leaving out 1 to 3 ps either side of zero, which no
-window of at least 8 ps needs. The error is the rise of FB less the rise of REFD at
+bias's operating point. It runs at 4.0 and 4.8 GHz, with the window runs' operating points for
+16·250 MHz and 16·300 MHz. After a first pair at zero skew, 33 pairs of edges 0.35 ns apart move FB
+from 22 ps before REF to 22 ps after it, in 1 ps steps from 4 to 18 ps either side and then at 22 ps.
+The steps of 1 to 3 ps are left out because every window measured is wider than 7 ps, and those of
+19 to 21 ps because only a window wider than 17.5 ps would need them. INWIN settles within 0.14 ns of the REF edge,
+and at tt and 25 °C the 0.35 ns pairs gave the same half-widths as pairs 0.5 ns apart for a fifth less
+CPU time, while a 5 ps time step moved them by 0.1 to 0.4 ps. The error is the rise of FB less the rise of REFD at
 the flip-flops, and INWIN is read 0.15 ns before the next pair. The half-width for each sign lies
 halfway between the last error inside and the first outside, and the run stops if INWIN is not at a
 logic level, if the errors inside do not form one run about zero, or if INWIN still holds at an end of
 the sweep. Where trap integration stops on a time step too small at the bias's IREF node, the run is
 repeated with Gear. ``inwin_ps_m40c``, ``inwin_ps_25c`` and ``inwin_ps_125c`` are the smaller sign at
-each temperature, and ``inwin_min_ps`` and ``inwin_max_ps`` the least and largest of either sign. The
-model takes INWIN_PS and its rows at −40 and 125 °C from the figure at each temperature.
+each temperature at the testbench's own reference, and ``inwin_min_ps`` and ``inwin_max_ps`` the least
+and largest of either sign there. ``inwin_ps_4g0_25c``, ``inwin_ps_4g8_25c`` and the like give the
+smaller sign at each reference and temperature, and ``inwin_ps_4g0`` and ``inwin_ps_4g8`` its least
+over temperature. The model takes INWIN_PS and its rows at −40 and 125 °C from the figure at each
+temperature at the testbench's own reference.
 
 Each column below is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME`` on commit
 67e160d, on the schematic at 250 MHz. Over the three corners and temperatures the half-width lies
@@ -572,10 +590,22 @@ at the corner's own temperature (25, 125 and −40 °C).
 Open points
 -----------
 
-The testbench took 21 to 31 CPU minutes a corner in the clean-clone sign-off run of 79f6544, against 10
-in the plan's verification table. Most of it is the timing runs on the whole top, of which the six
-window runs (34 ring cycles at the own reference and 18 at the other) are a third, and the ring runs.
-The detector's three runs take about a minute of wall time each.
+The testbench took 34.8, 32.8 and 37.0 CPU minutes at tt, ss and ff in the clean-clone sign-off run of
+8b427d3, against 10 in the plan's verification table, and most of it is ngspice on the whole top. At
+−40 °C no operating point of the top is found, so every ring and window run there starts with ``uic``
+and the 8 ns preroll, which is about a third of the total. At tt, −40 °C, code 128 and 0.35 V the
+operating point also failed with node sets from the bias's own point and from a run at 25 °C, with and
+without gmin stepping, with more source steps and iterations, with a 10 GΩ shunt and with a ramped
+transient operating point (scratch decks of the testbench's own functions). The periods after a
+preroll still moved by 0.1 % after 8 ns at ss, so the preroll is not shortened either.
+
+Against that run, the first ring run after a preroll now lasts 3.5 ns rather than 8 ns, the window
+runs check PLL mode at 25 °C only, the detector's pairs are 0.35 ns apart with six fewer of them, and
+the charge curves take a 1.5 ns period. These cuts pay for the new runs (INWIN at 4.8 GHz, and the
+PLL-mode zero at the two thresholds). In its run by ``signoff sim`` at tt the testbench printed 49.96
+CPU minutes with the machine shared by other work, where the decks that did not change took 1.41 times
+their CPU time in the sign-off run, so the sum is about the sign-off run's. Every figure that a row or
+the model reads came out as in the sign-off run.
 
 β is 0.18 to 0.21 at the three corners, below the plan's 1/3, and the loop design takes the measured
 figure. The offset o moves from 5.6 ps at ss to −5.4 ps at ff, which follows the mux's REF path

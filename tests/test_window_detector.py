@@ -86,8 +86,8 @@ def pairs(skews, window):
     time = np.arange(0, starts[-1] + slot, 0.1 * PS)
     reference, feedback, inwin = np.zeros_like(time), np.zeros_like(time), np.zeros_like(time)
     for start, skew in zip(starts, skews):
-        reference += edge(time, start) * (time < start + 0.25e-9)
-        feedback += edge(time, start + skew) * (time < start + 0.15e-9)
+        reference += edge(time, start) * (time < start + window_detector.REFERENCE_WIDTH)
+        feedback += edge(time, start + skew) * (time < start + 0.1e-9)
         inwin = np.where(time > start + 0.1e-9, VDD * (abs(skew) <= window), inwin)
     return time, reference, feedback, inwin, starts
 
@@ -126,7 +126,7 @@ def test_read_pairs_half_level_fails():
 def test_read_pairs_short_run_fails():
     skews = np.array([-5, 0, 5]) * PS
     time, reference, feedback, inwin, starts = pairs(skews, 10 * PS)
-    keep = time < starts[-1] + 0.3e-9
+    keep = time < starts[-1] + window_detector.SLOT - window_detector.READ_BEFORE_NEXT - 0.05e-9
     with pytest.raises(deck.BenchError, match="ends before"):
         window_detector.read_pairs(time[keep], reference[keep], feedback[keep], inwin[keep], starts, window_detector.SLOT, VDD)
 
@@ -140,7 +140,37 @@ def test_read_pairs_garbled_waveform_fails():
 
 
 def test_figures_take_the_smaller_sign_and_the_extremes():
-    windows = {-40: (13e-12, 11e-12), 25: (12e-12, 12.5e-12), 125: (9e-12, 15e-12)}
-    printed = window_detector.figures(windows)
+    own = {(250e6, -40): (13e-12, 11e-12), (250e6, 25): (12e-12, 12.5e-12), (250e6, 125): (9e-12, 15e-12)}
+    other = {(300e6, -40): (8e-12, 9.5e-12), (300e6, 25): (10e-12, 7e-12), (300e6, 125): (16e-12, 8.5e-12)}
+    printed = window_detector.figures({**own, **other}, {250e6: "4g0", 300e6: "4g8"}, 250e6)
     assert printed == {"inwin_ps_m40c": "11.00", "inwin_ps_25c": "12.00", "inwin_ps_125c": "9.00",
-                       "inwin_min_ps": "9.00", "inwin_max_ps": "15.00"}
+                       "inwin_min_ps": "9.00", "inwin_max_ps": "15.00",
+                       "inwin_ps_4g0_m40c": "11.00", "inwin_ps_4g0_25c": "12.00", "inwin_ps_4g0_125c": "9.00", "inwin_ps_4g0": "9.00",
+                       "inwin_ps_4g8_m40c": "8.00", "inwin_ps_4g8_25c": "7.00", "inwin_ps_4g8_125c": "8.50", "inwin_ps_4g8": "7.00"}
+
+
+def test_figures_at_the_other_reference_as_own():
+    windows = {(250e6, 25): (12e-12, 12.5e-12), (300e6, 25): (10e-12, 7e-12)}
+    printed = window_detector.figures(windows, {250e6: "4g0", 300e6: "4g8"}, 300e6)
+    assert printed["inwin_ps_25c"] == "7.00"
+    assert printed["inwin_max_ps"] == "10.00"
+
+
+# the PLL-mode zero against INWIN
+
+def test_zero_ratio_takes_the_side_of_each_zero():
+    pairs = [(10e-12, 8e-12), (9e-12, 12e-12)]
+    assert window_detector.zero_ratio([4e-12], pairs) == pytest.approx(0.5)
+    assert window_detector.zero_ratio([-4e-12], pairs) == pytest.approx(4 / 9)
+
+
+@pytest.mark.parametrize("zeros", [[6e-12, -3e-12], [-3e-12, 6e-12]])
+def test_zero_ratio_worst_in_either_order(zeros):
+    assert window_detector.zero_ratio(zeros, [(12e-12, 8e-12)]) == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("zeros, pairs", [([], [(1e-11, 1e-11)]), ([1e-12], []), ([np.nan], [(1e-11, 1e-11)]),
+                                          ([1e-12], [(1e-11,)]), ([1e-12], [(0.0, 1e-11)])])
+def test_zero_ratio_garbled_input_fails(zeros, pairs):
+    with pytest.raises(ValueError):
+        window_detector.zero_ratio(zeros, pairs)
