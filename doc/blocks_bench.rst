@@ -255,6 +255,51 @@ The window is wider by about 1 ps for FB late than for FB early. The sweep's 1 p
 resolution of each figure to ±0.5 ps. The earlier detector, whose window was set by the reset pulse and
 a discharge rate, gave about ±13 ps at tt, ±6 ps at ff and ±18 to ±30 ps at ss (Design review, DR-28).
 
+Band walk
+---------
+
+Each column below is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME`` on the
+schematic at 250 MHz, with the testbench of commit 064a614. The ss corner was not run. The charge zeros
+are at the corner's own temperature (25 and −40 °C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - tt_0v70_25c
+     - ff_0v735_m40c
+   * - INWIN half-width, smaller sign, 4.0 GHz, −40, 25 and 125 °C
+     - ps
+     - 10.52, 10.52, 10.51
+     - 9.53, 9.51, 10.50
+   * - INWIN half-width, smaller sign, 4.8 GHz, −40, 25 and 125 °C
+     - ps
+     - 9.51, 9.51, 9.51
+     - 8.52, 8.51, 9.50
+   * - PLL-mode charge zero at the low ladder tap
+     - ps
+     - 5.954
+     - 5.687
+   * - PLL-mode charge zero at the band pick's VCTRL
+     - ps
+     - 1.410
+     - 1.850
+   * - PLL-mode charge zero at the high ladder tap
+     - ps
+     - −7.789
+     - −6.086
+   * - largest zero over INWIN's half-width on its side
+     -
+     - 0.819
+     - 0.714
+
+INWIN is about 1 ps narrower at 4.8 GHz than at 4.0 GHz, less than the 17 % that a window tracking the
+ring's period would lose, and the samplers' aperture on VDD is the part that does not track. At the
+high tap the zero is 0.82 and 0.71 of INWIN's half-width at tt and ff, so the plan's bound of 0.5 is
+not met, and the band walk can still leave PLL mode settled where the switch to MDLL mode comes only
+by chance (Design review, DR-42). No change of the pump was tried with these runs.
+
 Model parameters
 ----------------
 
@@ -599,13 +644,16 @@ without gmin stepping, with more source steps and iterations, with a 10 GΩ shun
 transient operating point (scratch decks of the testbench's own functions). The periods after a
 preroll still moved by 0.1 % after 8 ns at ss, so the preroll is not shortened either.
 
-Against that run, the first ring run after a preroll now lasts 3.5 ns rather than 8 ns, the window
-runs check PLL mode at 25 °C only, the detector's pairs are 0.35 ns apart with six fewer of them, and
-the charge curves take a 1.5 ns period. These cuts pay for the new runs (INWIN at 4.8 GHz, and the
-PLL-mode zero at the two thresholds). In its run by ``signoff sim`` at tt the testbench printed 49.96
-CPU minutes with the machine shared by other work, where the decks that did not change took 1.41 times
-their CPU time in the sign-off run, so the sum is about the sign-off run's. Every figure that a row or
-the model reads came out as in the sign-off run.
+Against that run, the first ring run after a preroll now lasts as long as the other ring runs rather
+than 8 ns, the window runs check PLL mode at 25 °C only, the detector's pairs are 0.35 ns apart with six
+fewer of them, and the charge curves take a 1.5 ns period. These cuts pay for the new runs (INWIN at
+4.8 GHz, and the PLL-mode zero at the two ladder taps), so the total is about the same. In the runs of
+the Band walk table the testbench printed 49.96 CPU minutes at tt and 55.53 at ff, on a machine shared
+with other work, where the decks that did not change (free, stretch, replacement and ISF runs) took 1.39
+to 1.85 times their CPU time in the sign-off run. Every row's figure came out as in the sign-off run
+except ``jitter_ps`` at ff (14.82 against 14.84 ps), whose ISF run follows the −40 °C tuning. The
+model's window figures at −40 and 125 °C moved by 0.07 ps or less, and ``pll_static_error_ps`` fell by
+0.12 ps at tt and 0.23 ps at ff with the shorter period.
 
 β is 0.18 to 0.21 at the three corners, below the plan's 1/3, and the loop design takes the measured
 figure. The offset o moves from 5.6 ps at ss to −5.4 ps at ff, which follows the mux's REF path
