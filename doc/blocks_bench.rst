@@ -642,7 +642,9 @@ and the 8 ns preroll, which is about a third of the total. At tt, −40 °C, cod
 operating point also failed with node sets from the bias's own point and from a run at 25 °C, with and
 without gmin stepping, with more source steps and iterations, with a 10 GΩ shunt and with a ramped
 transient operating point (scratch decks of the testbench's own functions). The periods after a
-preroll still moved by 0.1 % after 8 ns at ss, so the preroll is not shortened either.
+preroll still moved by 0.1 % after 8 ns at ss, so the preroll is not shortened either. A ``uic``
+start at that point from every node's voltage 2 ps into a run at 25 °C, with the bias's −40 °C point
+on top, did not help: VR fell 24 mV within 0.2 ns and the period still moved 0.4 % after 5 ns.
 
 Against that run, the first ring run after a preroll now lasts as long as the other ring runs rather
 than 8 ns, the window runs check PLL mode at 25 °C only, the detector's pairs are 0.35 ns apart with six
