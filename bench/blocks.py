@@ -75,9 +75,16 @@ STEP_EDGE = 6
 REFERENCE_STEP = 10e-12
 LOCK_LIMIT = 10e-12
 STEP_REFERENCE_HZ = 250e6
-SETTLED_CORRECTION = 0.3e-12
-SLOPE_PERIODS = 4
 FREE_CYCLES = 8
+FILTER_ZERO = "xmdll.xfilter.zero"
+# the loop's own zero of net charge must meet the charge testbench's within this
+ZERO_AGREEMENT = 1e-12
+# Away from the model's reference the first error is set this much later than the charge zero, so that
+# the periods before the step lie above zero net charge and those after it below. Started at the zero,
+# all ten periods at ss and 300 MHz read below it.
+SEED_LEAD = 4e-12
+# the charge testbench's skews in the loop bench, whose zeros lie within 2 ps of zero skew
+LOOP_SKEWS = (-5e-12, -2e-12, 0.0, 2e-12, 5e-12)
 
 # the model's parameters that follow temperature, and how each is measured
 PLAN_INWIN_PS = 12.0
@@ -481,24 +488,25 @@ class Bench:
                 "delay": measure.path_delay(source, [replacing]),
                 "skew": (feedback - natural) - (detector - replacing), "pulse": float(pulses.min()) if pulses.size else math.nan}
 
-    def cycles(self, env, point, window, delay, logic=False, error=0.0, pole=None):
+    def cycles(self, env, point, window, delay, logic=False, error=0.0, capacitors=None):
         """The whole loop over LOOP_PERIODS reference periods, from the first window on, VCTRL and the pump free.
 
         The first reference edge reaches B the given error ahead of the natural edge at A, and REF moves
-        later by REFERENCE_STEP from edge STEP_EDGE on.
+        later by REFERENCE_STEP from edge STEP_EDGE on. The run goes on three quarters of a period past the
+        last edge, so that the last period's charge is read over a whole period.
         """
         code, control, ring = point
         period = 1 / self.fref
         first = window["natural"] - error - delay - deck.EDGE / 2
         sources = [first + k * period + (REFERENCE_STEP if k >= STEP_EDGE else 0.0) for k in range(LOOP_PERIODS + 1)]
-        stop = sources[-1] + 0.5 * period
-        saves = ([f"v({net})" for net in (OUT, NATURAL, REPLACING, CONTROL, RING_SUPPLY)]
+        stop = sources[-1] + period
+        saves = ([f"v({net})" for net in (OUT, NATURAL, REPLACING, CONTROL, RING_SUPPLY, FILTER_ZERO, FEEDBACK, DETECTOR_INPUT)]
                  + [f"v(ph{k})" for k in range(15)] + ["i(vdd)"])
         controls = {"div_en": [(RELEASE, 1)], "repl_en": [(0, 1)]}
         name = env["prefix"] + "cycles"
         data = self.held(env, code, control, ring, sources, controls, stop, 1 / (self.target * TIMING_STEPS), saves, name,
                          "reference cycles in lock", free=True, logic=logic)
-        return cycle_figures(data, sources, self.vdd, self.fref, name, pole)
+        return cycle_figures(data, sources, self.vdd, self.fref, name, capacitors)
 
     # charge pump currents into a held VCTRL
     def pump(self, env, code, ring, window):
@@ -864,26 +872,6 @@ def finish(env, bench, envs, tuning):
     return figures, parameters_file(rows)
 
 
-def settled_reading(values, pole):
-    """A per-period reading extrapolated along the MDLL-mode slow pole, accepted only where that moves it by SETTLED_CORRECTION or less.
-
-    The change per period is the slope of a line through the last SLOPE_PERIODS readings, because with
-    z near 0.96 the correction is 24 times that change, and the change between two single periods carries
-    the crossings' interpolation error 24 times too.
-    """
-    if pole is None:
-        raise ValueError("no slow pole from the fitted settle, so the reading cannot be shown settled")
-    values = numpy.asarray(values, dtype=float)[-SLOPE_PERIODS:]
-    if values.size < SLOPE_PERIODS:
-        raise ValueError(f"{values.size} periods read, {SLOPE_PERIODS} needed")
-    slope, last = numpy.polyfit(numpy.arange(values.size) - (values.size - 1), values, 1)
-    settled, correction = measure.settled_value([last - slope, last], pole)
-    if abs(correction) > SETTLED_CORRECTION:
-        raise ValueError(f"not settled: it still moves {slope * 1e12:.3f} ps a period, "
-                         f"which extrapolates to {correction * 1e12:.2f} ps more along z = {pole:.4f}")
-    return settled
-
-
 def reference_label(fref):
     """The ring's frequency at 16 * fref in GHz, as in 4g8."""
     return f"{CYCLES * fref / 1e9:.1f}".replace(".", "g")
@@ -918,8 +906,12 @@ def window_figures(windows, all_windows, points, references, own):
     return figures
 
 
-def cycle_figures(data, sources, vdd, fref, name, pole=None):
-    """Lock, offset, spur, power and spacing before the step, and the error at every reference edge."""
+def cycle_figures(data, sources, vdd, fref, name, capacitors=None):
+    """Lock, spur, power and spacing before the step, and the error and the filter's net charge of every period.
+
+    A period's charge is read from a quarter period before its reference edge at B to a quarter period
+    before the next, so that the pump's pulse lies well inside it.
+    """
     time = data["time"]
     period = 1 / fref
     level = float(numpy.mean(data[f"v({RING_SUPPLY})"][time > sources[0]])) / 2
@@ -941,18 +933,40 @@ def cycle_figures(data, sources, vdd, fref, name, pole=None):
     held = (numpy.all(counts == CYCLES) and numpy.all(numpy.abs(before) < LOCK_LIMIT)
             and abs(after[-1]) < LOCK_LIMIT and corrected)
 
+    # net charge into the filter
+    charges = None
+    if capacitors is not None:
+        marks = numpy.append(reference - period / 4, reference[-1] + 3 * period / 4)
+        try:
+            charges = measure.filter_charges(time, data[f"v({FILTER_ZERO})"], data[f"v({CONTROL})"], *capacitors, marks)
+        except ValueError as error:
+            raise deck.BenchError(f"{name}: {error}") from None
+
+    # the detector's own error, DIV against REFD, where both inputs were saved
+    detector_errors = None
+    if f"v({DETECTOR_INPUT})" in data and f"v({FEEDBACK})" in data:
+        detector_reference = measure.crossings(time, data[f"v({DETECTOR_INPUT})"], vdd / 2, "rise")
+        detector_reference = detector_reference[detector_reference > reference[0] - period / 2]
+        try:
+            if len(detector_reference) != len(reference):
+                raise ValueError(f"{len(detector_reference)} REFD edges for {len(reference)} at B")
+            detector_errors = measure.phase_errors(detector_reference, measure.crossings(time, data[f"v({FEEDBACK})"], vdd / 2, "rise"))
+        except ValueError as error:
+            print(f"loop: the periods' detector errors not measured: {error}", file=sys.stderr)
+
     phases = [measure.crossings(time, data[f"v(ph{k})"], vdd / 2, kind) for k in range(15) for kind in ("rise", "fall")]
     ring_period = period / CYCLES
 
     # these need 16 cycles a period and whole phases, so an unlocked run reports them as not measured
     measured = {
-        "offset_ps": lambda: f"{abs(settled_reading(measure.direct_offset(out_fall, natural, steady, CYCLES), pole)) * 1e12:.3f}",
         "spur_dbc": lambda: f"{measure.spur_dbc(out_fall[out_fall > steady[0]], steady, CYCLES, CYCLES * fref):.2f}",
         "power_mw": lambda: f"{measure.average_power(time, data['i(vdd)'], vdd, steady[0], steady[-1]) * 1e3:.4f}",
         "spacing_err_tq": lambda: f"{max(measure.phase_spacing(phases, steady[-2] + (cycle + 0.2) * ring_period)[0] for cycle in range(CYCLES)) / (ring_period / 30):.4f}",
     }
     return {
         "errors": errors,
+        "detector_errors": detector_errors,
+        "charges": charges,
         "held": int(held),
         "corrected": int(corrected),
         "counts": counts,
@@ -981,8 +995,9 @@ def loop(env):
     celsius = float(os.environ["SIGNOFF_TEMP"])
     corner = deck.at_temperature(env, celsius)
     bench = Bench(env, typical=celsius)
-    typical = bench.tuning(corner)
-    point = bench.operating_point(corner, typical)
+    typical = loop_tuning(bench, corner)
+    code = typical["code"]
+    point = (code, typical["preset"], typical["curve"].ring(code, typical["preset"]))
     # the blocks bench checks the divider's PLL-mode window, so the window run here stops after the first
     with ThreadPoolExecutor(2) as pool:
         window_job = pool.submit(bench.window, corner, point, divider=False)
@@ -1017,7 +1032,8 @@ def loop(env):
            "ring_load": start / curve.bias.current(code, preset, start)}
     with ThreadPoolExecutor(2) as pool:
         settled_job = pool.submit(fitted.settle, corner, fit)
-        charge_job = pool.submit(charge.charge_curve, corner, code, ring, locked[1], charge.GEARS["mdll"], "mdll", SIMULATORS)
+        charge_job = pool.submit(charge.charge_curve, corner, code, ring, locked[1], charge.GEARS["mdll"], "mdll", SIMULATORS,
+                                 LOOP_SKEWS)
         settled = settled_job.result()
 
         # the charge curve seeds and checks the periods but judges no row, so a failed one leaves its figures out
@@ -1037,14 +1053,15 @@ def loop(env):
         zero = settled.get("fitted_settled_detector_error_ps", settled["fitted_final_detector_error_ps"]) * 1e-12
     seeded_frequency = CYCLES / (1 / env["fref"] + beta * (zero - offset))
     seeded = (code, locked[1] + (seeded_frequency - bench.target) / typical["kv"], ring)
-    pole = settled.get("fitted_slow_pole")
     delay = float(numpy.mean([r["delay"] for r in replacements]))
+    stepped = abs(env["fref"] - STEP_REFERENCE_HZ) < 1
+    lead = 0.0 if stepped else SEED_LEAD
 
     # the window run's natural edge moved to the seeded VCTRL, where the ring runs off 16 fref from the
     # start; aimed at the locked run's edge, the first error was -0.9 to -11.3 ps (sign-off run of dd25c80)
     running = locked_window["frequency"] + seeded_frequency - bench.target
     aim = {**locked_window, "natural": locked_window["natural"] * locked_window["frequency"] / running}
-    cycles = bench.cycles(corner, seeded, aim, delay, True, zero - skew, pole)
+    cycles = bench.cycles(corner, seeded, aim, delay, True, zero - skew + lead, filter_capacitors(env))
 
     errors = cycles["errors"]
     figures = {f"{name}": f"{value:.4f}" if name == "fitted_slow_pole" else f"{value:.3f}" if isinstance(value, float) else f"{value}"
@@ -1067,25 +1084,35 @@ def loop(env):
         "vctrl_seeded_v": f"{seeded[1]:.5f}",
         "vctrl_v": f"{cycles['control']:.4f}",
     })
-    # the transistor periods' own settling before the step, which their start leaves to the array
-    try:
-        figures["cycles_pole"] = f"{measure.slow_pole(errors[1:STEP_EDGE]):.4f}"
-    except ValueError as error:
-        print(f"loop: cycles_pole not measured: {error}", file=sys.stderr)
 
-    # the charge zero referred to the mux, against the periods' own error extrapolated along the slow pole
+    # the charge zero referred to the mux, against the periods' own error at zero net charge
     figures["detector_skew_ps"] = f"{skew * 1e12:.3f}"
+    figures["seed_lead_ps"] = f"{lead * 1e12:.1f}"
     if curve_mdll["zero"] is not None:
         figures["charge_zero_ps_mdll"] = f"{curve_mdll['zero'] * 1e12:.3f}"
         figures["charge_zero_mux_ps"] = f"{(curve_mdll['zero'] - skew) * 1e12:.3f}"
-    try:
-        settled_error = settled_reading(errors[1:STEP_EDGE], pole)
-    except ValueError as error:
-        print(f"loop: settled_error_ps not measured: {error}", file=sys.stderr)
+        figures["beta_correction_charge_ps"] = f"{beta * (curve_mdll['zero'] - offset) * 1e12:.3f}"
+    for k, charge_fc in enumerate(cycles["charges"] * 1e15):
+        figures[f"cycle_charge_fc_{k}"] = f"{charge_fc:.4f}"
+    balance = offset_reading(cycles, curve_mdll["zero"], skew)
+    if "balance" in balance:
+        figures["balance_error_ps"] = f"{balance['balance'] * 1e12:.3f}"
+        figures["beta_correction_ps"] = f"{beta * (balance['balance'] + skew - offset) * 1e12:.3f}"
+    if "agreement" in balance:
+        figures["zero_agreement_ps"] = f"{balance['agreement'] * 1e12:.3f}"
+
+    # the same reading at the detector, against the charge zero without the replacements' skew
+    detector_errors = cycles["detector_errors"]
+    if detector_errors is not None:
+        figures["cycles_detector_skew_ps"] = f"{numpy.mean((detector_errors - errors)[1:STEP_EDGE]) * 1e12:.3f}"
+        try:
+            figures["balance_detector_error_ps"] = f"{measure.zero_charge_error(detector_errors[1:], cycles['charges'][1:]) * 1e12:.3f}"
+        except ValueError as error:
+            print(f"loop: balance_detector_error_ps not measured: {error}", file=sys.stderr)
+    if "offset" in balance:
+        figures["offset_ps"] = f"{abs(balance['offset']) * 1e12:.3f}"
     else:
-        figures["settled_error_ps"] = f"{settled_error * 1e12:.3f}"
-        if curve_mdll["zero"] is not None:
-            figures["zero_agreement_ps"] = f"{abs(settled_error - (curve_mdll['zero'] - skew)) * 1e12:.3f}"
+        print(f"loop: offset_ps not measured: not settled: {balance['reason']}", file=sys.stderr)
     for name, figure in cycles["measured"].items():
         try:
             figures[name] = figure()
@@ -1096,10 +1123,10 @@ def loop(env):
 
     # the model on this run's own measurements, the temperature ratios being one at the corner's temperature
     pulses = [r["pulse"] for r in replacements if not math.isnan(r["pulse"])]
-    if abs(env["fref"] - STEP_REFERENCE_HZ) < 1 and not pulses:
+    if stepped and not pulses:
         print("loop: model_step_err_pct not measured: no whole UP or DN pulse after the start in the replacement runs",
               file=sys.stderr)
-    elif abs(env["fref"] - STEP_REFERENCE_HZ) < 1:
+    elif stepped:
         measured = {"typical": typical, "band_step": step / 2 ** (10 - bench.bits), "beta": beta, "offset": offset,
                     "pump": pump, "pulse": min(pulses), "lead": window["lead"], "lag": window["lag"],
                     "window_note": f"window run at {celsius:g} C",
@@ -1119,6 +1146,84 @@ def loop(env):
             figures[f"model_step_error_ps_{k}"] = f"{value * 1e12:.3f}"
         figures["model_step_err_pct"] = f"{numpy.max(numpy.abs(schematic - predicted)) / REFERENCE_STEP * 100:.2f}"
     return figures
+
+def offset_reading(cycles, zero, skew):
+    """The periods' error at zero net charge into the filter, and the offset where it meets the charge testbench's zero.
+
+    Period 0 is left out, because the hold on VCTRL lets go a quarter period before its edge. A reading
+    that cannot be made or checked gives a reason instead of the offset.
+    """
+    if not cycles["held"]:
+        return {"reason": "the transistor periods did not hold lock"}
+    try:
+        balance = measure.zero_charge_error(cycles["errors"][1:], cycles["charges"][1:])
+    except ValueError as error:
+        return {"reason": str(error)}
+    result = {"balance": balance}
+    if zero is None:
+        result["reason"] = "the charge testbench gave no zero to check it against"
+        return result
+    result["agreement"] = abs(balance - (zero - skew))
+    if result["agreement"] > ZERO_AGREEMENT:
+        result["reason"] = (f"the error at zero net charge, {balance * 1e12:.3f} ps, is {result['agreement'] * 1e12:.3f} ps "
+                            f"from the charge testbench's zero at the mux, {(zero - skew) * 1e12:.3f} ps")
+        return result
+    result["offset"] = balance
+    return result
+
+
+def filter_capacitors(env):
+    """C1 and C2 of the loop filter with the corner's spread."""
+    text = deck.netlist(env)
+    scales = {"rspread": env["rspread"], "cspread": env["cspread"]}
+    return deck.element_value(text, "lf", "C1", scales), deck.element_value(text, "lf", "C2", scales)
+
+
+def loop_tuning(bench, env):
+    """The bias, the window comparator's taps and the ring at the code nearest 16 fref, with Kv there.
+
+    Two ring runs, at code 128 at VMID and at the top code at the upper tap, placed the code within
+    three codes of the five-run curve's pick in every loop run of the sign-off run of 8b427d3. The pair
+    of runs at the code refines the curve, and a pair is run again where the refined pick is more than
+    one code away, because one code moves the preset by about a tenth of the window (20 mV at tt).
+    """
+    with ThreadPoolExecutor(2) as pool:
+        bias_job = pool.submit(bench.bias_table, env)
+        window_job = pool.submit(bench.thresholds, env)
+        bias, (v_low, v_high) = bias_job.result(), window_job.result()
+    vmid = bias.vmid
+    curve = Curve(bias)
+
+    first_code = 2 ** (bench.bits - 1)
+    frequency, ring = bench.ring_point(env, first_code, vmid, deck.RING_GUESS, bench.target, FIRST_RUN)
+    curve.add(first_code, vmid, frequency, ring)
+    top = bench.top_code
+    frequency, ring = bench.ring_point(env, top, v_high, curve.ring(top, v_high), curve.frequency(top, v_high))
+    curve.add(top, v_high, frequency, ring)
+
+    code = curve.code_for(bench.target, vmid, top)
+    controls = [vmid - KV_STEP, vmid + KV_STEP]
+    for attempt in range(2):
+        with ThreadPoolExecutor(2) as pool:
+            jobs = [pool.submit(bench.ring_point, env, code, control, curve.ring(code, control), curve.frequency(code, control))
+                    for control in controls]
+            pair = [job.result() for job in jobs]
+        for control, (frequency, ring) in zip(controls, pair):
+            curve.add(code, control, frequency, ring)
+        refined = curve.code_for(bench.target, vmid, top)
+        if abs(refined - code) <= 1:
+            break
+        print(f"loop: the Kv runs moved the code nearest 16 fref from {code} to {refined}", file=sys.stderr)
+        if attempt == 0:
+            code = refined
+    kv = (pair[1][0] - pair[0][0]) / (controls[1] - controls[0])
+    f_mid = (pair[0][0] + pair[1][0]) / 2
+    preset = vmid + (bench.target - f_mid) / kv
+    if not v_low < preset < v_high:
+        raise deck.BenchError(f"{env['temperature']:g} C: code {code} needs VCTRL at {preset:.4f} V, outside the window")
+    return {"v_low": v_low, "v_high": v_high, "vmid": vmid, "curve": curve, "code": code, "kv": kv, "f_mid": f_mid,
+            "preset": preset}
+
 
 def corner_temperature(env):
     found = re.findall(r"(?mi)^\.temp\s+(\S+)\s*$", env["header"])

@@ -91,7 +91,7 @@ def source(name, node, rises, period, vdd):
     return f"v{name} {node}_source 0 {deck.ramp(points, vdd)}"
 
 
-def testbench(env, code, ring, control, gear):
+def testbench(env, code, ring, control, gear, skews=SKEWS):
     """PFD and pump with the kit driver on each input, the pump into VCTRL held by a source that reads its current.
 
     FB passes through the divider's output gate with its enable held high, as DIV does in the loop,
@@ -101,8 +101,8 @@ def testbench(env, code, ring, control, gear):
     text = deck.netlist(env)
     nets = {key: key for key in ("up", "upb", "dn", "dnb", "cp_en", "vc_pre", "vmid", "ibp", "ibn", "vctrl", "vdd", "repl_en", "repl_enb")}
     nets.update({"iref": "iref", "vr": "vr", "vss": "0", "ref": "ref", "fb": "fb", "el": "el", "inwin": "inwin", "vref": "vref"})
-    references = edges(FIRST_EDGE, period, SKEWS, lambda skew: 0.0)
-    feedbacks = edges(FIRST_EDGE, period, SKEWS, lambda skew: skew)
+    references = edges(FIRST_EDGE, period, skews, lambda skew: 0.0)
+    feedbacks = edges(FIRST_EDGE, period, skews, lambda skew: skew)
     lines = ["vdd vdd 0 {vdd}", "iref vdd iref 10u", f"vring vr 0 {ring:.4f}", f"{HOLD} vctrl 0 {control:.5f}",
              deck.instance(text, "bias", "xbias", nets), deck.instance(text, "refrail", "xrail", nets),
              deck.instance(text, "pfd", "xdetector", nets), deck.instance(text, "cp", "xpump", nets),
@@ -141,10 +141,10 @@ def start_point(env, code, ring, control, gear, name, simulators):
     return " ".join(points)
 
 
-def charge_curve(env, code, ring, control, gear, label, simulators):
+def charge_curve(env, code, ring, control, gear, label, simulators, skews=SKEWS):
     period = 1 / env["fref"]
     name = f"{env.get('prefix', '')}charge_{label}"
-    body, references, stop = testbench(env, code, ring, control, gear)
+    body, references, stop = testbench(env, code, ring, control, gear, skews)
     body += "\n.nodeset " + start_point(env, code, ring, control, gear, name + "_start", simulators)
     vectors = f"i({HOLD})"
     for attempt, (options, step) in enumerate(SOLVERS):
@@ -175,11 +175,11 @@ wrdata {run}.txt {vectors}"""
 
     # Leave out a curve without a single zero, so that a pump fault still lets the other rows be measured.
     try:
-        zero = zero_crossing(SKEWS, charges)
+        zero = zero_crossing(skews, charges)
     except ValueError as error:
         print(f"charge: {run}: {error}", file=sys.stderr)
         zero = None
-    return {"skews": list(SKEWS), "charges": charges.tolist(), "zero": zero, "run": run}
+    return {"skews": list(skews), "charges": charges.tolist(), "zero": zero, "run": run}
 
 
 def static_offsets(env, code, ring, window, simulators=None):

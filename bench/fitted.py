@@ -11,7 +11,7 @@ FIRST_REFERENCE = 1e-9
 START_ERROR = 30e-12
 PLL_PERIODS = 32
 INWIN_PERIODS = 16
-MDLL_PERIODS = 40
+MDLL_PERIODS = 24
 HELD_PERIODS = 16
 # first MDLL-mode period of the slow pole fit, after the switch's own step
 TAIL_START = 4

@@ -705,6 +705,46 @@ def settled_value(values, pole):
     return float(values[-1]) + correction, correction
 
 
+def filter_charges(time, zero, control, c1, c2, marks):
+    """Net charge into the filter between consecutive marks, C1 times the move of its zero node plus C2 times VCTRL's."""
+    time = _edges(time, "time", minimum=2)
+    zero, control = np.asarray(zero, dtype=float), np.asarray(control, dtype=float)
+    if zero.shape != time.shape or control.shape != time.shape:
+        raise ValueError("time, the zero node and VCTRL must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(zero)) and np.all(np.isfinite(control))):
+        raise ValueError("the filter's nodes contain a non-finite sample")
+    if not (c1 > 0 and c2 > 0 and math.isfinite(c1) and math.isfinite(c2)):
+        raise ValueError(f"filter capacitors of {c1} and {c2} F are not positive")
+    marks = _edges(marks, "marks", minimum=2)
+    if marks[0] < time[0] or marks[-1] > time[-1]:
+        raise ValueError("a mark lies outside the run")
+    stored = c1 * np.interp(marks, time, zero) + c2 * np.interp(marks, time, control)
+    return np.diff(stored)
+
+
+def zero_charge_error(errors, charges):
+    """The error at which the net charge of a period crosses zero, interpolated between the periods nearest zero on either side.
+
+    The charge must rise with the error, as it does where a late ring edge gives UP. A run whose periods
+    all lie on one side of zero gives no reading.
+    """
+    errors = _sequence(errors, "errors", 2)
+    charges = _sequence(charges, "charges", 2)
+    if errors.size != charges.size:
+        raise ValueError(f"{errors.size} errors and {charges.size} charges do not pair up")
+    above, below = np.flatnonzero(charges > 0), np.flatnonzero(charges < 0)
+    if not above.size or not below.size:
+        side = "positive" if above.size else "negative" if below.size else "zero"
+        raise ValueError(f"every period's net charge is {side}, so no period lies on the other side of zero")
+    high = above[np.argmin(charges[above])]
+    low = below[np.argmax(charges[below])]
+    if errors[high] <= errors[low]:
+        raise ValueError(f"the charge falls with the error between periods {low} and {high}, "
+                         f"{errors[low] * 1e12:.3f} ps and {errors[high] * 1e12:.3f} ps")
+    share = -charges[low] / (charges[high] - charges[low])
+    return float(errors[low] + share * (errors[high] - errors[low]))
+
+
 def pump_match(controls, up, down, low, high):
     """Worst |up - down| over their mean inside [low, high], and the control voltage where it falls."""
     controls, up, down = (np.asarray(values, dtype=float) for values in (controls, up, down))

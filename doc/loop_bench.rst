@@ -12,10 +12,14 @@ model's.
 Measurements
 ------------
 
-Each run repeats the blocks testbench's runs at one temperature (see the blocks testbench document):
-the bias and pump DC sweeps, the window comparator's taps, the ring at the code nearest 16·fref at VMID
-and at VMID ± 20 mV (Kv), the first select window (the blocks testbench checks the divider's PLL-mode
-window), the free ring, and two single replacements at ±10 ps (β and o). The replacements are aimed
+Each run measures only what its fitted settle and its periods use, at the corner's own temperature
+(see the blocks testbench document): the bias DC sweeps, the window comparator's taps, the ring at
+band code 128 at VMID and at the top code at the upper tap, which place the code nearest 16·fref, the ring
+at that code at VMID ± 20 mV (Kv and the ring's load on VR), the first select window (the blocks
+testbench checks the divider's PLL-mode window), the free ring, two single replacements at ±10 ps
+(β and o), the pump's DC sweep, and the charge testbench in MDLL mode at skews of 0, ±2 and ±5 ps. Where
+the Kv runs move the pick by more than one code, the pair is run again at the new code. The ring at
+code 0 and the end bands are left to the blocks testbench. The replacements are aimed
 with a source-to-B delay of 45 ps (37 to 49 ps over the corners) and read the real one, which the
 reference periods then take; the ring run with REF running is left to the blocks testbench. The free ring's frequency at the held VCTRL then moves the preset onto 16·fref, because the
 held ring runs put it 0.08 % fast at tt and 300 MHz, which the pump takes tens of periods to mend.
@@ -41,7 +45,8 @@ drivers and the inverting reference buffer about 26 ps later, so the error at th
 5 ps at tt. A phase step in PLL mode leaves a tail that
 the filter's zero (R1·C1 = 468 ns) takes well over a hundred periods to remove: at tt and 300 MHz an
 error aimed at 100 ps was still 23 ps after 60 periods, so INWIN had not held before the switch. The bench raises REPL_EN on the falling
-REF edge after 32 periods, then runs 40 periods in MDLL mode. With the pump's currents matched across
+REF edge after 32 periods, then runs 24 periods in MDLL mode. It ran 40 while the offset was
+extrapolated along the slow pole, which the reference periods no longer use. With the pump's currents matched across
 the window, the PLL-mode error starts within a few ps of its static value, so 32 periods hold the 16
 that INWIN is read over; with the earlier pump the error climbed from 4 to 24 ps over 64 periods at tt. The settle holds lock when INWIN was high
 late in each of the 16 periods before the switch, and each of the last 16 periods has 16 ring cycles
@@ -55,7 +60,7 @@ from the 20th period on, where the tail at tt had settled to within its 0.05 ps 
 0.98 in three runs of the same deck. The behavioural ring's edges are clean, while the detector's wander by about 0.3 ps from period to
 period, so the settled detector error (``fitted_settled_detector_error_ps``) is the
 mux's e∞ less the mean difference of the two over the last 16 periods. That is where the PFD and pump's
-net charge is zero in MDLL mode. The largest time step is 6 ps, which at tt and 250 MHz moved the
+net charge is zero in MDLL mode, and it seeds the reference periods where the charge testbench gives no zero. The largest time step is 6 ps, which at tt and 250 MHz moved the
 errors by 0.15 ps against 3 ps at 0.6 of the CPU time, with a 1 TΩ shunt on every node. A run that
 stops with a time step too small is run again at 3 ps, at 1.5 ps, trapezoidal and then Gear, and last
 with Gear at 1 ps. Such stops came at random at tt, and at ff and −40 °C within the first
@@ -111,16 +116,19 @@ Ten reference periods follow. From the sixth reference edge on, REF is 10 ps lat
    * - ``lock_held``
      - ``cycles_lock_held`` and ``fitted_lock_held`` both 1 (row lock)
    * - ``offset_ps``
-     - magnitude of the replaced edge at the mux output against the natural one predicted from A,
-       extrapolated to its settled value as o∞ = o_n + Δ·z/(1 − z), with z the fitted settle's slow pole
-       and Δ the slope of a line through the last four periods before the step; printed only where
-       the correction is 0.3 ps or less, and otherwise reported as not settled (row lock_offset)
-   * - ``cycles_pole``
-     - the pole fitted to the errors of the five periods before the step, which shows how far the
-       periods' start is from the settled state
-   * - ``charge_zero_mux_ps``, ``settled_error_ps``, ``zero_agreement_ps``
-     - the charge zero less the detector-input skew, the periods' error at the mux extrapolated along
-       z as the offset is, and the magnitude of their difference
+     - magnitude of ``balance_error_ps`` where it lies within 1 ps of ``charge_zero_mux_ps``, and
+       otherwise reported as not settled with both values (row lock_offset)
+   * - ``balance_error_ps``
+     - the periods' error at the mux at zero net charge into the filter (below)
+   * - ``charge_zero_mux_ps``, ``zero_agreement_ps``
+     - the charge testbench's zero less the detector-input skew, and its distance from
+       ``balance_error_ps``
+   * - ``beta_correction_ps``
+     - β(e − o), the correction that lock needs every period, with e the error at zero net charge
+       referred to the detector (``balance_error_ps`` plus ``detector_skew_ps``) and β and o from this
+       run's replacements; ``beta_correction_charge_ps`` takes e from the charge testbench's zero
+   * - ``cycle_error_ps_k``, ``cycle_charge_fc_k``
+     - each period's error at the mux and net charge into the filter
    * - ``spur_dbc``
      - reference spur of the mux output's falling edges over the same periods (row ref_spur)
    * - ``power_mw``
@@ -132,6 +140,19 @@ Ten reference periods follow. From the sixth reference edge on, REF is 10 ps lat
    * - ``model_step_err_pct``
      - at 250 MHz only: the largest difference, over the five edges from the step on, between the
        schematic's e(k) − e(before) and the model's, as a share of the 10 ps step (row model_step)
+
+In lock the pump's integral path settles where the net charge into the filter over a period is zero,
+so the static offset is read there. Each period's charge is C1 times the move of the filter's zero node
+plus C2 times VCTRL's, with C1 and C2 from ``spice/lf.spice`` at the corner's capacitor spread, from a
+quarter period before the period's reference edge at B to a quarter period before the next. The run
+goes on a period past the last source edge for the last period's charge. The error at zero charge is
+interpolated between the period with the smallest positive charge and the one with the smallest
+negative charge. Period 0 is left out, since the hold on VCTRL lets go in it. The reading is refused
+where every period lies on one side of zero, or where the charge falls with the error between the two
+periods. At 250 MHz the step's recovery gives the periods below zero. At other references the first
+error is set 4 ps later than the charge zero (``seed_lead_ps``), so that the periods before the step lie
+above it and the step takes the later ones below. Started at the zero, VCTRL fell in every one of the
+ten periods at ss and 300 MHz, read from the waveforms of the clean-clone sign-off run of 8b427d3.
 
 e(before) is the mean of the two errors before the step. The model's response comes from the model's
 step testbench (the model document, Reference step) on a parameter file written in the run's folder

@@ -53,23 +53,30 @@ def test_model_step_in_seconds(tmp_path, monkeypatch):
     assert result[3] == pytest.approx(3e-12)
 
 
-def test_settled_offset_extrapolates_a_slow_tail():
-    pole, final = 0.96, 2.0e-12
-    offsets = final + 0.3e-12 * pole ** numpy.arange(20, 25)
-    settled = blocks.settled_reading(offsets, pole)
-    assert offsets[-1] - final > 0.1e-12
-    assert settled == pytest.approx(final, abs=0.005e-12)
+def cycles_of(errors, charges, held=1):
+    return {"errors": numpy.array(errors) * 1e-12, "charges": numpy.array(charges) * 1e-15, "held": held}
 
 
-@pytest.mark.parametrize("step", [0.02e-12, -0.02e-12])
-def test_settled_offset_refuses_a_moving_offset(step):
-    offsets = 2.0e-12 + step * numpy.arange(5)
-    with pytest.raises(ValueError, match="not settled"):
-        blocks.settled_reading(offsets, 0.96)
+# period 0 is left out: its charge here would move the reading if it were used
+READING = cycles_of([5.0, 0.7, 0.3, -0.35, -10.6, -1.9], [-0.1, 0.4, 0.3, 0.2, -2.5, -0.2])
 
 
-def test_settled_offset_needs_a_pole_and_enough_periods():
-    with pytest.raises(ValueError):
-        blocks.settled_reading([1e-12] * 5, None)
-    with pytest.raises(ValueError):
-        blocks.settled_reading([1e-12] * 3, 0.96)
+def test_offset_reading_meets_the_charge_zero():
+    reading = blocks.offset_reading(READING, -2.5e-12, -2.0e-12)
+    assert reading["balance"] == pytest.approx(-1.125e-12, abs=1e-15)
+    assert reading["offset"] == reading["balance"]
+    assert reading["agreement"] == pytest.approx(0.625e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("zero", [-1.0e-12, -4.2e-12])
+def test_offset_reading_refuses_a_distant_charge_zero(zero):
+    reading = blocks.offset_reading(READING, zero, -2.0e-12)
+    assert "offset" not in reading
+    assert "from the charge testbench's zero" in reading["reason"]
+
+
+def test_offset_reading_refuses_one_side_no_zero_and_no_lock():
+    one_side = cycles_of([0.0, -2.59, -2.22, -2.04, -1.94, -1.92], [0.0, -0.2, -0.13, -0.09, -0.06, -0.06])
+    assert "other side" in blocks.offset_reading(one_side, -2.5e-12, -2.0e-12)["reason"]
+    assert "offset" not in blocks.offset_reading(READING, None, -2.0e-12)
+    assert "lock" in blocks.offset_reading({**READING, "held": 0}, -2.5e-12, -2.0e-12)["reason"]
