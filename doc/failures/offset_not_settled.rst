@@ -51,3 +51,38 @@ periods at tt and 300 MHz, 53 CPU minutes a run at the 0.46 CPU minutes that a p
 CI's 180 minutes for the whole sign-off run. lock_offset therefore stays unmet, printed as not settled
 with the remaining move, until a longer run outside CI or a start from a locked array's node states is
 built.
+
+Fix: the offset at zero net charge
+----------------------------------
+
+The loop testbench no longer extrapolates. In lock the pump's integral path settles where the net
+charge into the filter over a period is zero, so the static offset is the error at that charge. The
+bench reads, in every transistor period after the first, the net charge into the filter (C1 times the
+move of its zero node plus C2 times VCTRL's, over one period around the period's reference edge) and
+the period's error at the mux, and interpolates the error at zero charge between the periods nearest
+zero on either side (Loop testbench, Reference cycles in transistors). A run whose periods all lie on one
+side gives no reading. At 250 MHz the 10 ps step and its recovery give the periods below zero, and at
+the other references the first error is set 4 ps later than the charge zero, so that the periods before
+the step lie above it. The reading is accepted as the offset only where it lies within 1 ps of the
+charge testbench's zero referred to the mux, and the bench prints not settled with both values otherwise.
+The slow pole no longer enters, so the fitted settle runs 24 MDLL-mode periods instead of 40.
+
+In ``signoff sim signoff/wavrix.toml loop --corner tt_0v70_25c --at fref=250e6`` on the working tree
+that became bf9c288, the periods held lock, the charge fell from 0.51 fC in period 1 to
+0.20 fC in period 5 with the error at −0.39 ps, and the step's recovery ended at −0.25 fC and
+−1.97 ps. The error at zero charge was −1.091 ps against the charge testbench's −0.076 ps, 1.015 ps
+apart, so the run printed not settled and no offset. Lines fitted to the five periods before the step
+and to the five after it cross zero at −1.11 and −0.77 ps, so both sides put the loop's zero below the
+charge testbench's. The loop therefore settles 0.7 to 1.0 ps earlier at the mux than the charge
+testbench's zero and the replacements' detector skew predict, which is the figure to explain before
+lock_offset can be read.
+
+At ss and 300 MHz (the same command with ``--corner ss_0v665_125c --at fref=300e6``, on bf9c288) the
+first error set 4 ps later than the charge zero put periods 1 to 5 above zero charge, falling to
+0.0045 fC at −1.57 ps, and the step put the rest below. The error at zero charge was −1.587 ps against
+−0.456 ps, 1.131 ps apart, so again no offset was printed. The periods' own detector inputs show where
+the difference lies: their detector error less their mux error averaged −0.92 ps against the
+replacement runs' −1.39 ps, and their detector error at zero charge was −2.53 ps against the charge
+testbench's −1.85 ps. About 0.5 ps of the difference is the detector-input skew, which differs between
+the replacement runs and the locked loop, and about 0.7 ps is charge that the pump and detector deliver
+in the loop but not in the charge testbench. lock_offset stays open until these are found.
