@@ -81,7 +81,7 @@ FILTER_ZERO = "xmdll.xfilter.zero"
 ZERO_AGREEMENT = 1e-12
 # Away from the model's reference the first error is set this much later than the charge zero, so that
 # the periods before the step lie above zero net charge and those after it below. Started at the zero,
-# all ten periods at ss and 300 MHz read below it.
+# VCTRL fell in all ten periods at ss and 300 MHz.
 SEED_LEAD = 4e-12
 # the charge testbench's skews in the loop bench, whose zeros lie within 2 ps of zero skew
 LOOP_SKEWS = (-5e-12, -2e-12, 0.0, 2e-12, 5e-12)
@@ -492,8 +492,8 @@ class Bench:
         """The whole loop over LOOP_PERIODS reference periods, from the first window on, VCTRL and the pump free.
 
         The first reference edge reaches B the given error ahead of the natural edge at A, and REF moves
-        later by REFERENCE_STEP from edge STEP_EDGE on. The run goes on three quarters of a period past the
-        last edge, so that the last period's charge is read over a whole period.
+        later by REFERENCE_STEP from edge STEP_EDGE on. The run ends a period after the last source edge, so
+        that the last period's charge is read over a whole period.
         """
         code, control, ring = point
         period = 1 / self.fref
