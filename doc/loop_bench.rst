@@ -12,10 +12,14 @@ model's.
 Measurements
 ------------
 
-Each run repeats the blocks testbench's runs at one temperature (see the blocks testbench document):
-the bias and pump DC sweeps, the window comparator's taps, the ring at the code nearest 16·fref at VMID
-and at VMID ± 20 mV (Kv), the first select window (the blocks testbench checks the divider's PLL-mode
-window), the free ring, and two single replacements at ±10 ps (β and o). The replacements are aimed
+Each run measures only what its fitted settle and its periods use, at the corner's own temperature
+(see the blocks testbench document): the bias DC sweeps, the window comparator's taps, the ring at
+band code 128 at VMID and at the top code at the upper tap, which place the code nearest 16·fref, the ring
+at that code at VMID ± 20 mV (Kv and the ring's load on VR), the first select window (the blocks
+testbench checks the divider's PLL-mode window), the free ring, two single replacements at ±10 ps
+(β and o), the pump's DC sweep, and the charge testbench in MDLL mode at skews of 0, ±2 and ±5 ps. Where
+the Kv runs move the pick by more than one code, the pair is run again at the new code. The ring at
+code 0 and the end bands are left to the blocks testbench. The replacements are aimed
 with a source-to-B delay of 45 ps (37 to 49 ps over the corners) and read the real one, which the
 reference periods then take; the ring run with REF running is left to the blocks testbench. The free ring's frequency at the held VCTRL then moves the preset onto 16·fref, because the
 held ring runs put it 0.08 % fast at tt and 300 MHz, which the pump takes tens of periods to mend.
@@ -41,7 +45,8 @@ drivers and the inverting reference buffer about 26 ps later, so the error at th
 5 ps at tt. A phase step in PLL mode leaves a tail that
 the filter's zero (R1·C1 = 468 ns) takes well over a hundred periods to remove: at tt and 300 MHz an
 error aimed at 100 ps was still 23 ps after 60 periods, so INWIN had not held before the switch. The bench raises REPL_EN on the falling
-REF edge after 32 periods, then runs 40 periods in MDLL mode. With the pump's currents matched across
+REF edge after 32 periods, then runs 24 periods in MDLL mode. It ran 40 while the offset was
+extrapolated along the slow pole, which the reference periods no longer use. With the pump's currents matched across
 the window, the PLL-mode error starts within a few ps of its static value, so 32 periods hold the 16
 that INWIN is read over; with the earlier pump the error climbed from 4 to 24 ps over 64 periods at tt. The settle holds lock when INWIN was high
 late in each of the 16 periods before the switch, and each of the last 16 periods has 16 ring cycles
@@ -55,7 +60,7 @@ from the 20th period on, where the tail at tt had settled to within its 0.05 ps 
 0.98 in three runs of the same deck. The behavioural ring's edges are clean, while the detector's wander by about 0.3 ps from period to
 period, so the settled detector error (``fitted_settled_detector_error_ps``) is the
 mux's e∞ less the mean difference of the two over the last 16 periods. That is where the PFD and pump's
-net charge is zero in MDLL mode. The largest time step is 6 ps, which at tt and 250 MHz moved the
+net charge is zero in MDLL mode, and it seeds the reference periods where the charge testbench gives no zero. The largest time step is 6 ps, which at tt and 250 MHz moved the
 errors by 0.15 ps against 3 ps at 0.6 of the CPU time, with a 1 TΩ shunt on every node. A run that
 stops with a time step too small is run again at 3 ps, at 1.5 ps, trapezoidal and then Gear, and last
 with Gear at 1 ps. Such stops came at random at tt, and at ff and −40 °C within the first
@@ -111,16 +116,25 @@ Ten reference periods follow. From the sixth reference edge on, REF is 10 ps lat
    * - ``lock_held``
      - ``cycles_lock_held`` and ``fitted_lock_held`` both 1 (row lock)
    * - ``offset_ps``
-     - magnitude of the replaced edge at the mux output against the natural one predicted from A,
-       extrapolated to its settled value as o∞ = o_n + Δ·z/(1 − z), with z the fitted settle's slow pole
-       and Δ the slope of a line through the last four periods before the step; printed only where
-       the correction is 0.3 ps or less, and otherwise reported as not settled (row lock_offset)
-   * - ``cycles_pole``
-     - the pole fitted to the errors of the five periods before the step, which shows how far the
-       periods' start is from the settled state
-   * - ``charge_zero_mux_ps``, ``settled_error_ps``, ``zero_agreement_ps``
-     - the charge zero less the detector-input skew, the periods' error at the mux extrapolated along
-       z as the offset is, and the magnitude of their difference
+     - magnitude of ``balance_error_ps`` where it lies within 1 ps of ``charge_zero_mux_ps``, and
+       otherwise reported as not settled with both values (row lock_offset)
+   * - ``balance_error_ps``
+     - the periods' error at the mux at zero net charge into the filter (below)
+   * - ``charge_zero_mux_ps``, ``zero_agreement_ps``
+     - the charge testbench's zero less the detector-input skew, and its distance from
+       ``balance_error_ps``
+   * - ``beta_correction_ps``
+     - β(e − o), the correction that lock needs every period, with e the error at zero net charge
+       referred to the detector (``balance_error_ps`` plus ``detector_skew_ps``) and β and o from this
+       run's replacements; ``beta_correction_charge_ps`` takes e from the charge testbench's zero
+   * - ``cycles_detector_skew_ps``, ``balance_detector_error_ps``
+     - the periods' own detector error (DIV against REFD) less their error at the mux, mean of periods 1
+       to 5, and their detector error at zero net charge, to set beside ``detector_skew_ps`` and
+       ``charge_zero_ps_mdll``
+   * - ``seed_lead_ps``
+     - how much later than the charge zero the first error was set (below)
+   * - ``cycle_error_ps_k``, ``cycle_charge_fc_k``
+     - each period's error at the mux and net charge into the filter
    * - ``spur_dbc``
      - reference spur of the mux output's falling edges over the same periods (row ref_spur)
    * - ``power_mw``
@@ -132,6 +146,19 @@ Ten reference periods follow. From the sixth reference edge on, REF is 10 ps lat
    * - ``model_step_err_pct``
      - at 250 MHz only: the largest difference, over the five edges from the step on, between the
        schematic's e(k) − e(before) and the model's, as a share of the 10 ps step (row model_step)
+
+In lock the pump's integral path settles where the net charge into the filter over a period is zero,
+so the static offset is read there. Each period's charge is C1 times the move of the filter's zero node
+plus C2 times VCTRL's, with C1 and C2 from ``spice/lf.spice`` at the corner's capacitor spread, from a
+quarter period before the period's reference edge at B to a quarter period before the next. The run
+goes on a period past the last source edge for the last period's charge. The error at zero charge is
+interpolated between the period with the smallest positive charge and the one with the smallest
+negative charge. Period 0 is left out, since the hold on VCTRL lets go in it. The reading is refused
+where every period lies on one side of zero, or where the charge falls with the error between the two
+periods. At 250 MHz the step's recovery gives the periods below zero. At other references the first
+error is set 4 ps later than the charge zero (``seed_lead_ps``), so that the periods before the step lie
+above it and the step takes the later ones below. Started at the zero, VCTRL fell in every one of the
+ten periods at ss and 300 MHz, read from the waveforms of the clean-clone sign-off run of 8b427d3.
 
 e(before) is the mean of the two errors before the step. The model's response comes from the model's
 step testbench (the model document, Reference step) on a parameter file written in the run's folder
@@ -149,8 +176,136 @@ reference edges by at most 0.19 ps and the spur by 0.22 dB, and the same command
 steps moved them by at most 0.08 ps and 0.16 dB. Both ran on a tree equal to 23ff4c0 but for its
 handling of a missing reset pulse and the step itself.
 
+CPU time
+--------
+
+The table gives each ngspice run's CPU seconds in the loop run at tt and 250 MHz, before the cuts in
+the clean-clone sign-off run of 8b427d3 and after them in ``signoff sim signoff/wavrix.toml loop --corner
+tt_0v70_25c --at fref=250e6`` on the working tree that became bf9c288. The second run
+shared the machine with other runs at a load average of 5.7 to 6.8, and the runs that it left as they
+were took 1.1 to 1.7 times their earlier CPU time, so only the removed and shortened runs compare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - before, s
+     - after, s
+     - change
+   * - ring runs
+     - 208.9 (codes 0, 128 and 255, the Kv pair)
+     - 241.2 (codes 128 and 255, two Kv pairs)
+     - code 0 left out; the second pair came from a rule since relaxed to one code
+   * - fitted settle
+     - 389.5
+     - 397.5
+     - 56 periods instead of 72
+   * - charge testbench
+     - 120.3 (three starts)
+     - 188.2 (four starts)
+     - six periods instead of ten
+   * - reference periods
+     - 408.7
+     - 685.2
+     - half a period longer, for the last period's charge
+   * - free ring, window, window with the logic
+     - 86.9, 52.0, 93.8
+     - 118.2, 62.0, 149.5
+     - unchanged
+   * - two replacements
+     - 155.5
+     - 236.2
+     - unchanged
+   * - bias, pump
+     - 13.1
+     - 20.7
+     - unchanged
+   * - whole run (``cpu_minutes``)
+     - 27.62 min
+     - 36.26 min
+     -
+
+At the load of the earlier run the cuts remove about 87 s of ring runs, 85 s of the fitted settle and
+40 s of the charge testbench, and the longer periods add about 16 s, so a loop run takes about 12 %
+less. The plain window run stays, because the replacements are aimed at its natural edge and start
+from the operating point, while the window run with the logic starts with uic and counts from another
+release, so neither can stand for the other. The free ring is the replacements' reference, and the
+charge testbench checks the offset.
+
 Results
 -------
+
+The offset at zero net charge was read in ``signoff sim signoff/wavrix.toml loop --corner tt_0v70_25c
+--at fref=250e6`` on a working tree that became bf9c288, which saved no detector inputs in the periods
+and ran a second Kv pair for a pick one code away, and in the same command at ``ss_0v665_125c`` and
+``fref=300e6`` on bf9c288. Both are schematic figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, 250 MHz
+     - ss, 300 MHz
+   * - ``lock_held``
+     - 1
+     - 1
+   * - ``seed_lead_ps``
+     - 0
+     - 4.0
+   * - charge of periods 1 to 5, fC
+     - 0.51 to 0.20
+     - 0.45 to 0.0045
+   * - charge of periods 6 to 10, fC
+     - −2.35 to −0.25
+     - −2.38 to −0.50
+   * - ``balance_error_ps``
+     - −1.091
+     - −1.587
+   * - ``charge_zero_mux_ps``
+     - −0.076
+     - −0.456
+   * - ``zero_agreement_ps``
+     - 1.015
+     - 1.131
+   * - ``offset_ps``
+     - not settled
+     - not settled
+   * - ``detector_skew_ps`` (replacements)
+     - −1.854
+     - −1.390
+   * - ``cycles_detector_skew_ps``
+     - not saved in this run
+     - −0.916
+   * - ``balance_detector_error_ps``, ``charge_zero_ps_mdll``
+     - not saved in this run, −1.930
+     - −2.525, −1.846
+   * - β, o (ps)
+     - 0.181, 1.29
+     - 0.302, 6.60
+   * - ``beta_correction_ps``
+     - −0.768
+     - −2.894
+   * - ``beta_correction_charge_ps``
+     - −0.584
+     - −2.552
+   * - ``spur_dbc``
+     - −41.52
+     - −34.18
+   * - ``model_step_err_pct``
+     - 7.81
+     -
+   * - ``cpu_minutes``
+     - 36.26
+     - 32.15
+
+Each run has periods on both sides of zero charge, and in each the loop's zero lies 1.0 to 1.1 ps
+below the charge testbench's at the mux, just outside the 1 ps that the reading needs, so neither
+prints an offset. At ss and 300 MHz the periods' own detector skew is 0.47 ps smaller than the
+replacements', and at the detector the two zeros are still 0.68 ps apart, so the difference is split
+between the skew and the charge. The correction β(e − o) is 0.8 ps at tt and 250 MHz but 2.9 ps at ss
+and 300 MHz, against the 1.5 ps that the design aims at, and that run's spur misses its limit as in
+the design note Reference spur at ss and 300 MHz.
+
 
 The sign-off run's figures are in the README's results table. The table below is from the clean-clone
 sign-off run of 00e2167. All are schematic figures. At ff the run at 250 MHz stopped in a ring run at
