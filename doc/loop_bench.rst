@@ -181,9 +181,9 @@ CPU time
 
 The table gives each ngspice run's CPU seconds in the loop run at tt and 250 MHz, before the cuts in
 the clean-clone sign-off run of 8b427d3 and after them in ``signoff sim signoff/wavrix.toml loop --corner
-tt_0v70_25c --at fref=250e6`` on the working tree that became bf9c288. The second run
-shared the machine with other runs at a load average of 5.7 to 6.8, and the runs that it left as they
-were took 1.1 to 1.7 times their earlier CPU time, so only the removed and shortened runs compare.
+tt_0v70_25c --at fref=250e6`` on bf9c288. The second run shared the machine with other runs, and the runs
+that it left as they were took 1.1 to 1.6 times their earlier CPU time, so only the removed and
+shortened runs compare.
 
 .. list-table::
    :header-rows: 1
@@ -194,40 +194,42 @@ were took 1.1 to 1.7 times their earlier CPU time, so only the removed and short
      - change
    * - ring runs
      - 208.9 (codes 0, 128 and 255, the Kv pair)
-     - 241.2 (codes 128 and 255, two Kv pairs)
-     - code 0 left out; the second pair came from a rule since relaxed to one code
+     - 170.1 (codes 128 and 255, the Kv pair)
+     - code 0 left out
    * - fitted settle
      - 389.5
-     - 397.5
+     - 463.3
      - 56 periods instead of 72
    * - charge testbench
      - 120.3 (three starts)
-     - 188.2 (four starts)
+     - 218.7 (four starts)
      - six periods instead of ten
    * - reference periods
      - 408.7
-     - 685.2
+     - 707.0
      - half a period longer, for the last period's charge
    * - free ring, window, window with the logic
      - 86.9, 52.0, 93.8
-     - 118.2, 62.0, 149.5
+     - 113.1, 58.6, 142.2
      - unchanged
    * - two replacements
      - 155.5
-     - 236.2
+     - 239.3
      - unchanged
    * - bias, pump
      - 13.1
-     - 20.7
+     - 16.0
      - unchanged
    * - whole run (``cpu_minutes``)
      - 27.62 min
-     - 36.26 min
+     - 36.73 min
      -
 
 At the load of the earlier run the cuts remove about 87 s of ring runs, 85 s of the fitted settle and
 40 s of the charge testbench, and the longer periods add about 16 s, so a loop run takes about 12 %
-less. The plain window run stays, because the replacements are aimed at its natural edge and start
+less. The charge testbench's first three starts stopped with a time step too small in both runs, as
+they did in two of three starts before, so its last start at 1.5 ps took most of its time. The plain
+window run stays, because the replacements are aimed at its natural edge and start
 from the operating point, while the window run with the logic starts with uic and counts from another
 release, so neither can stand for the other. The free ring is the replacements' reference, and the
 charge testbench checks the offset.
@@ -236,9 +238,8 @@ Results
 -------
 
 The offset at zero net charge was read in ``signoff sim signoff/wavrix.toml loop --corner tt_0v70_25c
---at fref=250e6`` on a working tree that became bf9c288, which saved no detector inputs in the periods
-and ran a second Kv pair for a pick one code away, and in the same command at ``ss_0v665_125c`` and
-``fref=300e6`` on bf9c288. Both are schematic figures.
+--at fref=250e6`` and in the same command at ``ss_0v665_125c`` and ``fref=300e6``, both on bf9c288. All
+are schematic figures.
 
 .. list-table::
    :header-rows: 1
@@ -253,56 +254,56 @@ and ran a second Kv pair for a pick one code away, and in the same command at ``
      - 0
      - 4.0
    * - charge of periods 1 to 5, fC
-     - 0.51 to 0.20
+     - 0.49 to 0.17
      - 0.45 to 0.0045
    * - charge of periods 6 to 10, fC
-     - −2.35 to −0.25
+     - −2.37 to −0.28
      - −2.38 to −0.50
    * - ``balance_error_ps``
-     - −1.091
+     - −1.048
      - −1.587
    * - ``charge_zero_mux_ps``
-     - −0.076
+     - −0.040
      - −0.456
    * - ``zero_agreement_ps``
-     - 1.015
+     - 1.008
      - 1.131
    * - ``offset_ps``
      - not settled
      - not settled
    * - ``detector_skew_ps`` (replacements)
-     - −1.854
+     - −1.855
      - −1.390
    * - ``cycles_detector_skew_ps``
-     - not saved in this run
+     - −1.264
      - −0.916
    * - ``balance_detector_error_ps``, ``charge_zero_ps_mdll``
-     - not saved in this run, −1.930
+     - −2.339, −1.896
      - −2.525, −1.846
    * - β, o (ps)
-     - 0.181, 1.29
+     - 0.182, 1.33
      - 0.302, 6.60
    * - ``beta_correction_ps``
-     - −0.768
+     - −0.771
      - −2.894
    * - ``beta_correction_charge_ps``
-     - −0.584
+     - −0.588
      - −2.552
    * - ``spur_dbc``
-     - −41.52
+     - −41.36
      - −34.18
    * - ``model_step_err_pct``
-     - 7.81
+     - 7.63
      -
    * - ``cpu_minutes``
-     - 36.26
+     - 36.73
      - 32.15
 
 Each run has periods on both sides of zero charge, and in each the loop's zero lies 1.0 to 1.1 ps
 below the charge testbench's at the mux, just outside the 1 ps that the reading needs, so neither
-prints an offset. At ss and 300 MHz the periods' own detector skew is 0.47 ps smaller than the
-replacements', and at the detector the two zeros are still 0.68 ps apart, so the difference is split
-between the skew and the charge. The correction β(e − o) is 0.8 ps at tt and 250 MHz but 2.9 ps at ss
+prints an offset. The periods' own detector skew is 0.59 and 0.47 ps smaller than the replacements',
+and at the detector the two zeros are still 0.44 and 0.68 ps apart, so the difference is split between
+the skew and the charge. The correction β(e − o) is 0.8 ps at tt and 250 MHz but 2.9 ps at ss
 and 300 MHz, against the 1.5 ps that the design aims at, and that run's spur misses its limit as in
 the design note Reference spur at ss and 300 MHz.
 

@@ -67,15 +67,15 @@ the step lie above it. The reading is accepted as the offset only where it lies 
 charge testbench's zero referred to the mux, and the bench prints not settled with both values otherwise.
 The slow pole no longer enters, so the fitted settle runs 24 MDLL-mode periods instead of 40.
 
-In ``signoff sim signoff/wavrix.toml loop --corner tt_0v70_25c --at fref=250e6`` on the working tree
-that became bf9c288, the periods held lock, the charge fell from 0.51 fC in period 1 to
-0.20 fC in period 5 with the error at −0.39 ps, and the step's recovery ended at −0.25 fC and
-−1.97 ps. The error at zero charge was −1.091 ps against the charge testbench's −0.076 ps, 1.015 ps
-apart, so the run printed not settled and no offset. Lines fitted to the five periods before the step
-and to the five after it cross zero at −1.11 and −0.77 ps, so both sides put the loop's zero below the
-charge testbench's. The loop therefore settles 0.7 to 1.0 ps earlier at the mux than the charge
-testbench's zero and the replacements' detector skew predict, which is the figure to explain before
-lock_offset can be read.
+In ``signoff sim signoff/wavrix.toml loop --corner tt_0v70_25c --at fref=250e6`` on bf9c288, the
+periods held lock, the charge fell from 0.49 fC in period 1 to 0.17 fC in period 5 with the error at
+−0.45 ps, and the step's recovery ended at −0.28 fC and −2.01 ps. The error at zero charge was
+−1.048 ps against the charge testbench's −0.040 ps, 1.008 ps apart, so the run printed not settled and
+no offset. Lines fitted to the five periods before the step and to the five after it cross zero at
+−1.06 and −0.71 ps, so both sides put the loop's zero below the charge testbench's. The loop therefore
+settles 0.7 to 1.0 ps earlier at the mux than the charge testbench's zero and the replacements'
+detector skew predict. A run of the same command on the working tree just before bf9c288 read
+−1.091 ps against −0.076 ps.
 
 At ss and 300 MHz (the same command with ``--corner ss_0v665_125c --at fref=300e6``, on bf9c288) the
 first error set 4 ps later than the charge zero put periods 1 to 5 above zero charge, falling to
@@ -83,6 +83,8 @@ first error set 4 ps later than the charge zero put periods 1 to 5 above zero ch
 −0.456 ps, 1.131 ps apart, so again no offset was printed. The periods' own detector inputs show where
 the difference lies: their detector error less their mux error averaged −0.92 ps against the
 replacement runs' −1.39 ps, and their detector error at zero charge was −2.53 ps against the charge
-testbench's −1.85 ps. About 0.5 ps of the difference is the detector-input skew, which differs between
-the replacement runs and the locked loop, and about 0.7 ps is charge that the pump and detector deliver
-in the loop but not in the charge testbench. lock_offset stays open until these are found.
+testbench's −1.85 ps. At tt and 250 MHz the same figures were −1.26 ps against −1.86 ps and
+−2.34 ps against −1.90 ps. About 0.5 to 0.6 ps of the difference is the detector-input skew, which
+differs between the replacement runs and the locked loop, and 0.4 to 0.7 ps is charge that the pump
+and detector deliver in the loop but not in the charge testbench. lock_offset stays open until these
+are found.
