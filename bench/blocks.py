@@ -1122,26 +1122,31 @@ def loop(env):
         "vctrl_v": f"{cycles['control']:.4f}",
     })
 
-    # the charge zero referred to the mux, against the periods' own error at zero net charge
+    # The charge zero is referred to the mux by the detector-input skew of the periods themselves, since the
+    # replacement runs' skew differed from the locked loop's by 0.5 to 0.6 ps at tt and ss (design note
+    # Offset not settled in the transistor periods).
+    detector_errors = cycles["detector_errors"]
+    loop_skew = None if detector_errors is None else float(numpy.mean((detector_errors - errors)[1:STEP_EDGE]))
     figures["detector_skew_ps"] = f"{skew * 1e12:.3f}"
     figures["seed_lead_ps"] = f"{lead * 1e12:.1f}"
     if curve_mdll["zero"] is not None:
         figures["charge_zero_ps_mdll"] = f"{curve_mdll['zero'] * 1e12:.3f}"
-        figures["charge_zero_mux_ps"] = f"{(curve_mdll['zero'] - skew) * 1e12:.3f}"
         figures["beta_correction_charge_ps"] = f"{beta * (curve_mdll['zero'] - offset) * 1e12:.3f}"
+        if loop_skew is not None:
+            figures["charge_zero_mux_ps"] = f"{(curve_mdll['zero'] - loop_skew) * 1e12:.3f}"
     for k, charge_fc in enumerate(cycles["charges"] * 1e15):
         figures[f"cycle_charge_fc_{k}"] = f"{charge_fc:.4f}"
-    balance = offset_reading(cycles, curve_mdll["zero"], skew)
+    balance = offset_reading(cycles, curve_mdll["zero"], loop_skew)
     if "balance" in balance:
         figures["balance_error_ps"] = f"{balance['balance'] * 1e12:.3f}"
-        figures["beta_correction_ps"] = f"{beta * (balance['balance'] + skew - offset) * 1e12:.3f}"
+        if loop_skew is not None:
+            figures["beta_correction_ps"] = f"{beta * (balance['balance'] + loop_skew - offset) * 1e12:.3f}"
     if "agreement" in balance:
         figures["zero_agreement_ps"] = f"{balance['agreement'] * 1e12:.3f}"
 
-    # the same reading at the detector, against the charge zero without the replacements' skew
-    detector_errors = cycles["detector_errors"]
+    # the same reading at the detector
     if detector_errors is not None:
-        figures["cycles_detector_skew_ps"] = f"{numpy.mean((detector_errors - errors)[1:STEP_EDGE]) * 1e12:.3f}"
+        figures["cycles_detector_skew_ps"] = f"{loop_skew * 1e12:.3f}"
         try:
             figures["balance_detector_error_ps"] = f"{measure.zero_charge_error(detector_errors[1:], cycles['charges'][1:]) * 1e12:.3f}"
         except ValueError as error:
@@ -1199,6 +1204,9 @@ def offset_reading(cycles, zero, skew):
     result = {"balance": balance}
     if zero is None:
         result["reason"] = "the charge testbench gave no zero to check it against"
+        return result
+    if skew is None:
+        result["reason"] = "the periods gave no detector-input skew to refer the charge zero to the mux"
         return result
     result["agreement"] = abs(balance - (zero - skew))
     if result["agreement"] > ZERO_AGREEMENT:

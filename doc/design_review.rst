@@ -380,8 +380,11 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - high
      - Keep VR's load constant through the window: whatever SEL and SELB switch from VR moves onto
        VREF, or a matched dummy branch draws the same current from VR while the window is open.
-     - not yet built; covered by lock and ref_spur at ff and 250 MHz and ref_spur at ss and 300 MHz once
-       built (pending: review_window_ring_rail, and the rows lock and ref_spur)
+     - VR's move through each window run is printed by ``blocks`` (``vr_window_move_mv`` at both
+       references and three temperatures) and ``loop``; ring 0's mux moved wholly onto VREF took about
+       1 mV off the move at ff and 250 MHz but moved o from −4.2 to +11.0 ps with the pump off and was
+       taken out (design note Select window lifting the ring's rail at ff); the dummy branch is not built (pending:
+       review_window_ring_rail, bench_replacement_start, and the rows lock and ref_spur)
    * - DR-39
      - The offset is extrapolated from five transistor periods along the slow pole, which multiplies
        the array's fast tail by 49 at ss and 300 MHz and cannot run out the slow pole inside CI at tt.
@@ -389,7 +392,10 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - Read the pump's net charge into the filter and the error at the mux in every transistor period,
        and give the offset as the error at zero net charge, interpolated between periods on both
        sides, within 1 ps of the charge testbench's zero referred to the mux.
-     - not yet built (pending: review_offset_charge_balance, and the row lock_offset)
+     - ``loop`` reads each period's net charge into the filter and prints ``offset_ps`` at zero net
+       charge where it lies within 1 ps of the charge testbench's zero at the mux; the reading's tests
+       in ``tests/test_charge_balance.py`` and ``tests/test_loop_bench.py`` (pending:
+       review_offset_charge_balance, and the row lock_offset)
    * - DR-40
      - During a blank the window counter clears its missing and run counts, and every fine step
        re-arms a 16-period blank, so at tt and 250 MHz a jump beyond the lead one period after a fine
@@ -397,15 +403,17 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - high
      - Hold the counts during a blank, never blank a clipped replacement, and bound the testbench's
        loss-in-step case by the loss rule's periods and the synchroniser's delay.
-     - not yet built (pending: review_blank_counts)
+     - not yet built; belongs to the loss-of-lock work (pending: review_blank_counts)
    * - DR-41
      - The bias takes BAND[7:0] from the logic's BAND[9:2], but the model applies a quarter of the
        measured step at every ten-bit code; at ss and 4.8 GHz a step down leaves about 30 ps of peak
        error (36 ps with a 3σ finger) against a lead of 39.8 ps and INWIN of 11.5 ps.
      - high
      - The model takes the band as the circuit does, or the ten-bit bias is placed.
-     - not yet built; drift_no_slip and drift_no_loss are met on the model's finer band only (pending:
-       review_model_band, cosim_band_port)
+     - the model's bias takes BAND[9:2] (``tests/test_model.py``); on it the ramp loses lock at every
+       corner with no slip, and four logic testbench cases run as listed misses (design note Ramp losing
+       lock on the eight-bit band; pending: the row drift_no_loss, logic_listed_misses,
+       cosim_band_port)
    * - DR-42
      - The band walk lets PLL mode settle anywhere between the comparator's trips, across which the
        pump's PLL-mode zero moves about 14 ps, while INWIN is measured at one reference (9.51 ps at ff
@@ -413,14 +421,17 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - medium
      - Flatten the PLL-mode zero or walk to inner thresholds, so that the PLL-mode static error is at
        most half of INWIN over the walk, and measure INWIN at 4.0 and 4.8 GHz.
-     - not yet built (pending: review_pll_zero_walk)
+     - ``blocks`` prints INWIN at 4.0 and 4.8 GHz and the PLL-mode zero at both ladder taps
+       (``pll_zero_ps_low``, ``pll_zero_ps_high``, ``pll_zero_inwin_ratio``); the zero is 0.82 of INWIN
+       at tt and 0.71 at ff, and neither the flattened zero nor the inner thresholds are built
+       (pending: review_pll_zero_walk)
    * - DR-43
      - With loss after three periods in a row outside INWIN, 2.0 ps rms of seeded reference jitter at tt
        lost lock after 7386 periods with no slip, on parameter sets that predate the one-gate window.
      - high
      - Refresh the parameter sets from the sign-off run, declare a loss on a clipped replacement and on
        INWIN low for most of a longer count, and accept lock on most of 64 periods.
-     - not yet built (pending: review_jitter_loss)
+     - not yet built; belongs to the loss-of-lock work (pending: review_jitter_loss)
    * - DR-44
      - In lock at tt and 250 MHz one missing reference pulse let the tristate PFD hold DN in the
        MDLL-mode gear; VCTRL fell from 0.338 to 0.063 V within 2 ns, two periods held 15 ring cycles
@@ -428,4 +439,4 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - high
      - Hold the pump while the monitor has seen a missing edge, or reset the PFD on a divider edge that
        finds DN already set, and give the model's PFD the circuit's state.
-     - not yet built (pending: review_missing_edge)
+     - not yet built; belongs to the loss-of-lock work (pending: review_missing_edge)

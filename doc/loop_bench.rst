@@ -121,16 +121,18 @@ Ten reference periods follow. From the sixth reference edge on, REF is 10 ps lat
    * - ``balance_error_ps``
      - the periods' error at the mux at zero net charge into the filter (below)
    * - ``charge_zero_mux_ps``, ``zero_agreement_ps``
-     - the charge testbench's zero less the detector-input skew, and its distance from
+     - the charge testbench's zero less ``cycles_detector_skew_ps``, and its distance from
        ``balance_error_ps``
    * - ``beta_correction_ps``
      - β(e − o), the correction that lock needs every period, with e the error at zero net charge
-       referred to the detector (``balance_error_ps`` plus ``detector_skew_ps``) and β and o from this
-       run's replacements; ``beta_correction_charge_ps`` takes e from the charge testbench's zero
+       referred to the detector (``balance_error_ps`` plus ``cycles_detector_skew_ps``) and β and o from
+       this run's replacements; ``beta_correction_charge_ps`` takes e from the charge testbench's zero
    * - ``cycles_detector_skew_ps``, ``balance_detector_error_ps``
      - the periods' own detector error (DIV against REFD) less their error at the mux, mean of periods 1
-       to 5, and their detector error at zero net charge, to set beside ``detector_skew_ps`` and
-       ``charge_zero_ps_mdll``
+       to 5, and their detector error at zero net charge
+   * - ``detector_skew_ps``
+     - the replacement runs' detector-input skew at zero error at the mux, which aims the first
+       reference edge
    * - ``seed_lead_ps``
      - how much later than the charge zero the first error was set (below)
    * - ``cycle_error_ps_k``, ``cycle_charge_fc_k``
@@ -299,11 +301,13 @@ are schematic figures.
      - 36.73
      - 32.15
 
-Each run has periods on both sides of zero charge, and in each the loop's zero lies 1.0 to 1.1 ps
-below the charge testbench's at the mux, just outside the 1 ps that the reading needs, so neither
-prints an offset. The periods' own detector skew is 0.59 and 0.47 ps smaller than the replacements',
-and at the detector the two zeros are still 0.44 and 0.68 ps apart, so the difference is split between
-the skew and the charge. The correction β(e − o) is 0.8 ps at tt and 250 MHz but 2.9 ps at ss
+Each run has periods on both sides of zero charge. In these runs the charge testbench's zero was
+referred to the mux by the replacement runs' skew, and the loop's zero lay 1.0 to 1.1 ps below it,
+just outside the 1 ps that the reading needs, so neither printed an offset. The periods' own detector
+skew is 0.59 and 0.47 ps smaller than the replacements', and at the detector the two zeros are 0.44 and
+0.68 ps apart. The replacement runs start with the detector's state from ``uic`` (pending row
+bench_replacement_start), while the periods run in lock, so the bench now refers the charge zero to the
+mux by the periods' own skew, which is the same comparison as the two zeros at the detector. The correction β(e − o) is 0.8 ps at tt and 250 MHz but 2.9 ps at ss
 and 300 MHz, against the 1.5 ps that the design aims at, and that run's spur misses its limit as in
 the design note Reference spur at ss and 300 MHz.
 

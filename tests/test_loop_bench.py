@@ -80,3 +80,5 @@ def test_offset_reading_refuses_one_side_no_zero_and_no_lock():
     assert "other side" in blocks.offset_reading(one_side, -2.5e-12, -2.0e-12)["reason"]
     assert "offset" not in blocks.offset_reading(READING, None, -2.0e-12)
     assert "lock" in blocks.offset_reading({**READING, "held": 0}, -2.5e-12, -2.0e-12)["reason"]
+    no_skew = blocks.offset_reading(READING, -2.5e-12, None)
+    assert "offset" not in no_skew and "skew" in no_skew["reason"]
