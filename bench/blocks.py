@@ -900,8 +900,9 @@ def pll_charge(env, code, ring, control, place):
     for period in (CHARGE_PERIOD, 1 / env["fref"]):
         try:
             return charge.charge_curve(env, code, ring, control, charge.GEARS["pll"], f"pll_{place}", SIMULATORS, period)["zero"]
-        except deck.BenchError as error:
-            print(f"blocks: charge curve at {place} not measured at {period * 1e9:.2f} ns: {error}", file=sys.stderr)
+        except deck.BenchError:
+            print(f"blocks: charge curve at {place} not measured at {period * 1e9:.2f} ns; its runs' logs are "
+                  f"{env.get('prefix', '')}charge_pll_{place}_*.log in the run's folder", file=sys.stderr)
     return None
 
 
@@ -1075,8 +1076,9 @@ def loop(env):
         # the charge curve seeds and checks the periods but judges no row, so a failed one leaves its figures out
         try:
             curve_mdll = charge_job.result()
-        except deck.BenchError as error:
-            print(f"loop: charge curve not measured: {error}", file=sys.stderr)
+        except deck.BenchError:
+            print(f"loop: charge curve not measured; its runs' logs are {corner.get('prefix', '')}charge_mdll_*.log in the run's folder",
+                  file=sys.stderr)
             curve_mdll = {"zero": None}
 
     # The transistor periods start where MDLL mode settles: the detector's error at the PFD and pump's

@@ -9,11 +9,11 @@ import measure
 # The skews between 1 and 3 ps are left out, since the window must be wider than 8 ps, and so are 19 to
 # 21 ps, which only a window wider than the widest seen (12.5 ps) would need.
 SKEWS = numpy.concatenate([[-22.0], numpy.arange(-18, -3.5, 1.0), [0.0], numpy.arange(4, 18.5, 1.0), [22.0]]) * 1e-12
-# INWIN settles within 0.14 ns of the REF edge, so a 0.35 ns slot still reads it 0.11 ns after that
-SLOT = 0.35e-9
+# a 0.35 ns slot left INWIN between levels at ss, 125 C and 4.0 GHz
+SLOT = 0.5e-9
 FIRST_EDGE = 0.5e-9
-REFERENCE_WIDTH = 0.15e-9
-READ_BEFORE_NEXT = 0.1e-9
+REFERENCE_WIDTH = 0.25e-9
+READ_BEFORE_NEXT = 0.15e-9
 STEP = 2e-12
 DETECTOR_REFERENCE = "xdetector.refd"
 

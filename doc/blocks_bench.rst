@@ -201,12 +201,13 @@ FB through a hold gate as DIV is driven, with 2 fF on each input. UP and DN load
 mode, INWIN carries 2 fF and a kit inverter, and the bias and the REF rail run at the operating point
 that puts the ring at 16·fref at each temperature (band code, VCTRL and VR held), starting from the
 bias's operating point. It runs at 4.0 and 4.8 GHz, with the window runs' operating points for
-16·250 MHz and 16·300 MHz. After a first pair at zero skew, 33 pairs of edges 0.35 ns apart move FB
+16·250 MHz and 16·300 MHz. After a first pair at zero skew, 33 pairs of edges 0.5 ns apart move FB
 from 22 ps before REF to 22 ps after it, in 1 ps steps from 4 to 18 ps either side and then at 22 ps.
 The steps of 1 to 3 ps are left out because every window measured is wider than 7 ps, and those of
-19 to 21 ps because only a window wider than 17.5 ps would need them. INWIN settles within 0.14 ns of the REF edge,
-and at tt and 25 °C the 0.35 ns pairs gave the same half-widths as pairs 0.5 ns apart for a fifth less
-CPU time, while a 5 ps time step moved them by 0.1 to 0.4 ps. The error is the rise of FB less the rise of REFD at
+19 to 21 ps because only a window wider than 17.5 ps would need them. Pairs 0.35 ns apart gave the same
+half-widths at tt and 25 °C for a fifth less CPU time, but in the clean-clone sign-off run of 6dbfd99
+they left INWIN at 0.397 V, between levels, at ss, 125 °C and 4.0 GHz, and the testbench stopped there,
+so the pairs are 0.5 ns apart again. A 5 ps time step moved the half-widths by 0.1 to 0.4 ps. The error is the rise of FB less the rise of REFD at
 the flip-flops, and INWIN is read 0.15 ns before the next pair. The half-width for each sign lies
 halfway between the last error inside and the first outside, and the run stops if INWIN is not at a
 logic level, if the errors inside do not form one run about zero, or if INWIN still holds at an end of
@@ -647,8 +648,8 @@ start at that point from every node's voltage 2 ps into a run at 25 °C, with th
 on top, did not help: VR fell 24 mV within 0.2 ns and the period still moved 0.4 % after 5 ns.
 
 Against that run, the first ring run after a preroll now lasts as long as the other ring runs rather
-than 8 ns, the window runs check PLL mode at 25 °C only, the detector's pairs are 0.35 ns apart with six
-fewer of them, and the charge curves take a 1.5 ns period. These cuts pay for the new runs (INWIN at
+than 8 ns, the window runs check PLL mode at 25 °C only, the detector has six fewer pairs (their spacing of
+0.35 ns was taken back, above), and the charge curves take a 1.5 ns period. These cuts pay for the new runs (INWIN at
 4.8 GHz, and the PLL-mode zero at the two ladder taps), so the total is about the same. In the runs of
 the Band walk table the testbench printed 49.96 CPU minutes at tt and 55.53 at ff, on a machine shared
 with other work, where the decks that did not change (free, stretch, replacement and ISF runs) took 1.39
