@@ -291,19 +291,23 @@ class Bench:
             if env["temperature"] == self.typical:
                 self.typical_ready.set()
 
-    def tuning_at(self, env):
-        celsius = env["temperature"]
-        vdd = self.vdd
+    def first_curve(self, env):
+        """The bias, the window comparator's taps, and a curve through the first ring run at mid code and VMID."""
         with ThreadPoolExecutor(2) as pool:
             bias_job = pool.submit(self.bias_table, env)
             window_job = pool.submit(self.thresholds, env)
             bias, (v_low, v_high) = bias_job.result(), window_job.result()
-        vmid = bias.vmid
         curve = Curve(bias)
-
         first_code = 2 ** (self.bits - 1)
-        frequency, ring = self.ring_point(env, first_code, vmid, deck.RING_GUESS, self.target, FIRST_RUN)
-        curve.add(first_code, vmid, frequency, ring)
+        frequency, ring = self.ring_point(env, first_code, bias.vmid, deck.RING_GUESS, self.target, FIRST_RUN)
+        curve.add(first_code, bias.vmid, frequency, ring)
+        return bias, v_low, v_high, curve
+
+    def tuning_at(self, env):
+        celsius = env["temperature"]
+        vdd = self.vdd
+        bias, v_low, v_high, curve = self.first_curve(env)
+        vmid = bias.vmid
 
         ends = [(0, v_low), (self.top_code, v_high)]
         with ThreadPoolExecutor(2) as pool:
@@ -1234,16 +1238,8 @@ def loop_tuning(bench, env):
     of runs at the code refines the curve, and a pair is run again where the refined pick is more than
     one code away, because one code moves the preset by about a tenth of the window (20 mV at tt).
     """
-    with ThreadPoolExecutor(2) as pool:
-        bias_job = pool.submit(bench.bias_table, env)
-        window_job = pool.submit(bench.thresholds, env)
-        bias, (v_low, v_high) = bias_job.result(), window_job.result()
+    bias, v_low, v_high, curve = bench.first_curve(env)
     vmid = bias.vmid
-    curve = Curve(bias)
-
-    first_code = 2 ** (bench.bits - 1)
-    frequency, ring = bench.ring_point(env, first_code, vmid, deck.RING_GUESS, bench.target, FIRST_RUN)
-    curve.add(first_code, vmid, frequency, ring)
     top = bench.top_code
     frequency, ring = bench.ring_point(env, top, v_high, curve.ring(top, v_high), curve.frequency(top, v_high))
     curve.add(top, v_high, frequency, ring)
