@@ -61,6 +61,13 @@ REFERENCE_DELAY = 45e-12
 DETECTOR_INPUT = "xmdll.xdetector.refd"
 PUMP_UP = "xmdll.up"
 PUMP_DOWN = "xmdll.dn"
+# The counter's uic start passes a DIV pulse that sets DN, which then holds until the window and kicks the
+# pump's bias lines and VR as it falls. Runs that take the preroll clear the detector there: two REF edges
+# leave UP held from any state, and one counted window with REF idle clears it. The counter is reset
+# again before its own release.
+CLEAR_REFERENCES = (1.5e-9, 2.5e-9)
+CLEAR_WIDTH = 0.4e-9
+CLEAR_DIVIDER = (2.8e-9, 7.7e-9)
 
 # bias and pump sweeps
 # The pump's first point is found by ngspice's transient fallback after source stepping fails, and the
@@ -218,7 +225,7 @@ class Bench:
         raise deck.BenchError(f"{name}: the ring's period still moves by {moving * 100:.2f} % over its last eight cycles")
 
     def held(self, env, code, control, ring, references, controls, stop, step, saves, name, title, free=False, logic=False,
-             after_preroll=None):
+             after_preroll=None, clear=False):
         """A run of the top at a held VCTRL, with REF rising at the given times and the controls' (time, level) changes.
 
         The run starts from its operating point with the ring nodes and VR held, taken with the pump's gear on
@@ -236,7 +243,7 @@ class Bench:
         No operating point of the top with the logic converges (the output bridges run away), so a run
         with the logic takes uic in the same way, without the preroll, which the logic's own release of
         the counter covers. A run given after_preroll stops that long after a preroll, since the
-        preroll has already settled VR.
+        preroll has already settled VR. With clear, a preroll also clears the detector (CLEAR_REFERENCES).
         """
         starts = [("klu gminsteps=0", 0.0, False, step), ("klu", 0.0, False, step), ("klu", PREROLL, True, step),
                   ("klu method=gear", PREROLL, True, step), ("klu method=gear", PREROLL, True, min(step, FINE_STEP))]
@@ -251,7 +258,12 @@ class Bench:
         elif env["temperature"] in self.failed_temperatures:
             starts = starts[:1] + starts[-3:]
         for attempt, (options, offset, uic, largest) in enumerate(starts):
-            body = deck.top(env, code, self.reference(references, offset), shifted({"cp_en": [(0, 1)], **controls}, offset), logic)
+            changes = shifted({"cp_en": [(0, 1)], **controls}, offset)
+            clearing = clear and offset > 0 and not logic
+            if clearing:
+                changes["div_en"] = [(CLEAR_DIVIDER[0], 1), (CLEAR_DIVIDER[1], 0)] + changes.get("div_en", [])
+            reference = self.reference(references, offset, CLEAR_REFERENCES if clearing else ())
+            body = deck.top(env, code, reference, changes, logic)
             if free:
                 body += f"\n.ic {deck.filter_start(control)} {deck.ring_start(ring)} {self.start(env, code, control, ring, gear)}"
                 if references:
@@ -277,11 +289,18 @@ class Bench:
         data["time"] = data["time"] - offset
         return data
 
-    def reference(self, references, offset):
-        if not references:
+    def reference(self, references, offset, clearing=()):
+        if not references and not clearing:
             return "0"
-        return deck.ramp([(time + offset, level) for rise in references for time, level in ((rise, 1), (rise + 0.5 / self.fref, 0))],
-                         self.vdd)
+        pulses = [(rise, CLEAR_WIDTH) for rise in clearing] + [(rise + offset, 0.5 / self.fref) for rise in references]
+        return deck.ramp([(time, level) for rise, width in pulses for time, level in ((rise, 1), (rise + width, 0))], self.vdd)
+
+    def idle(self, data, stop, name):
+        """UP and DN low from the run's start (after any preroll) to stop."""
+        try:
+            measure.detector_idle(data["time"], data[f"v({PUMP_UP})"], data[f"v({PUMP_DOWN})"], self.vdd / 2, 0.0, stop)
+        except ValueError as error:
+            raise deck.BenchError(f"{name}: the detector is not idle before the window: {error}") from None
 
     # tuning at one temperature
     def tuning(self, env):
@@ -381,7 +400,7 @@ class Bench:
         controls = {"div_en": [(RELEASE, 1)], "repl_en": repl_en}
         step = period / TIMING_STEPS
         return self.held(env, code, control, ring, reference, controls, stop, step, self.timing_saves(), name, "select window",
-                         logic=logic)
+                         logic=logic, clear=True)
 
     def free(self, env, point):
         """The ring with REPL_EN high and the counter held in reset, the reference for the replacement runs.
@@ -396,7 +415,8 @@ class Bench:
         period = 1 / self.target
         stop = RELEASE + (CYCLES + 2 + COMMON_CYCLES + 2) * period
         data = self.held(env, code, control, ring, [], {"repl_en": [(0, 1)]}, stop, period / TIMING_STEPS, self.timing_saves(),
-                         name, "free ring, counter held")
+                         name, "free ring, counter held", clear=True)
+        self.idle(data, data["time"][-1], name)
         return {"data": data, "level": float(numpy.mean(data[f"v({RING_SUPPLY})"])) / 2}
 
     def window(self, env, point, label="window", logic=False, divider=True):
@@ -439,6 +459,8 @@ class Bench:
         except ValueError as error:
             raise deck.BenchError(f"{name}: {error}") from None
         edge = first + lead
+        if not logic:
+            self.idle(data, edge - 0.5 * period, name)
 
         # SELB must be low at the natural edge, or a late reference is clipped there
         selb_fell = measure.crossings(time, data[f"v({SELECT_BAR})"], vdd / 2, "fall")
@@ -489,6 +511,7 @@ class Bench:
         first = window["natural"] - error - delay - deck.EDGE / 2
         data = self.window_run(env, point, [first], COMMON_CYCLES + 2, name)
         time, vdd, level = data["time"], self.vdd, free["level"]
+        self.idle(data, window["natural"] - 0.5 / self.target, name)
         natural = nearest(measure.crossings(time, data[f"v({NATURAL})"], level, "rise"), window["natural"], name, "A")
         replacing = nearest(measure.crossings(time, data[f"v({REPLACING})"], level, "rise"), window["natural"] - error, name, "B")
         feedback = nearest(measure.crossings(time, data[f"v({FEEDBACK})"], vdd / 2, "rise"), natural, name, "DIV")
@@ -497,7 +520,7 @@ class Bench:
         reference_edges = [measure.crossings(free["data"]["time"], free["data"][f"v(xmdll.n{k})"], level, "rise") for k in range(15)]
         shifted_edges = [measure.crossings(time, data[f"v(xmdll.n{k})"], level, "rise") for k in range(15)]
         shift, spread = measure.common_shift(reference_edges, shifted_edges, after)
-        # the preroll's pulses left out: a divider edge from a uic start can hold DN until the first reference
+        # the preroll's clearing pulses left out
         started = time >= 0
         pulses = numpy.concatenate([measure.pulse_widths(time[started], data[f"v({net})"][started], vdd / 2)
                                     for net in (PUMP_UP, PUMP_DOWN)])
@@ -519,12 +542,22 @@ class Bench:
         sources = [first + k * period + (REFERENCE_STEP if k >= STEP_EDGE else 0.0) for k in range(LOOP_PERIODS + 1)]
         stop = sources[-1] + period
         saves = ([f"v({net})" for net in (OUT, NATURAL, REPLACING, CONTROL, RING_SUPPLY, FILTER_ZERO, FEEDBACK, DETECTOR_INPUT)]
-                 + [f"v(ph{k})" for k in range(15)] + ["i(vdd)"])
+                 + [f"v(ph{k})" for k in range(15)] + ["i(vdd)", f"v({PUMP_UP})", f"v({PUMP_DOWN})"])
         controls = {"div_en": [(RELEASE, 1)], "repl_en": [(0, 1)]}
         name = env["prefix"] + "cycles"
         data = self.held(env, code, control, ring, sources, controls, stop, 1 / (self.target * TIMING_STEPS), saves, name,
                          "reference cycles in lock", free=True, logic=logic)
-        return cycle_figures(data, sources, self.vdd, self.fref, name, capacitors)
+        figures = cycle_figures(data, sources, self.vdd, self.fref, name, capacitors)
+
+        # The logic's uic start is not cleared, so the detector's state before the first window is
+        # reported rather than enforced.
+        try:
+            self.idle(data, window["natural"] - 0.5 / self.target, name)
+            figures["idle"] = 1
+        except deck.BenchError as error:
+            print(f"loop: {error}", file=sys.stderr)
+            figures["idle"] = 0
+        return figures
 
     # charge pump currents into a held VCTRL
     def pump(self, env, code, ring, window):
@@ -1117,6 +1150,7 @@ def loop(env):
         "window_lag_ps": f"{window['lag'] * 1e12:.2f}",
         "vr_window_move_mv": f"{abs(window['rail_move']) * 1e3:.3f}",
         "cycles_lock_held": f"{cycles['held']}",
+        "cycles_detector_idle": f"{cycles['idle']}",
         "lock_held": f"{int(cycles['held'] and settled['fitted_lock_held'])}",
         "step_corrected": f"{cycles['corrected']}",
         "ring_cycles_min": f"{int(cycles['counts'].min())}",

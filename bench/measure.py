@@ -638,6 +638,25 @@ def pulse_widths(time, values, level):
     return np.array(widths)
 
 
+def detector_idle(time, up, down, level, start, stop):
+    """Fails unless UP and DN both stay below level from start to stop, the detector's state between comparisons in lock."""
+    time, up, down = (np.asarray(values, dtype=float) for values in (time, up, down))
+    if not time.shape == up.shape == down.shape or time.ndim != 1:
+        raise ValueError("time, UP and DN must be arrays of one length")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise ValueError("UP or DN contains a non-finite value")
+    if stop <= start:
+        raise ValueError(f"no interval to check from {start:.4e} to {stop:.4e} s")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than two points from {start:.4e} to {stop:.4e} s")
+    for name, values in (("UP", up), ("DN", down)):
+        high = inside & (values > level)
+        if np.any(high):
+            raise ValueError(f"{name} is high at {time[high][0] * 1e9:.3f} ns, where the detector must be idle "
+                             f"from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+
+
 def read_sweeps(path, name):
     """The sweeps of an ngspice wrdata table of a DC analysis: a list of (swept values, vector) pairs.
 

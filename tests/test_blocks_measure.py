@@ -262,3 +262,41 @@ def test_other_start_decks_run_together(tmp_path, monkeypatch):
     for thread in threads:
         thread.join()
     assert not both.broken
+
+
+def detector_trace(up_from=None, down_from=None):
+    time = np.linspace(0, 10e-9, 1001)
+    up = np.where(time >= up_from, 0.7, 0.0) if up_from is not None else np.zeros_like(time)
+    down = np.where(time >= down_from, 0.7, 0.0) if down_from is not None else np.zeros_like(time)
+    return time, up, down
+
+
+def test_detector_idle_passes_when_both_low_in_the_interval():
+    time, up, down = detector_trace(up_from=6e-9, down_from=7e-9)
+    measure.detector_idle(time, up, down, 0.35, 1e-9, 5.9e-9)
+
+
+@pytest.mark.parametrize("up_from, down_from, name", [(3e-9, None, "UP"), (None, 2e-9, "DN"), (4e-9, 2e-9, "UP")])
+def test_detector_idle_names_the_held_output(up_from, down_from, name):
+    time, up, down = detector_trace(up_from, down_from)
+    with pytest.raises(ValueError, match=rf"{name} is high at {(up_from or down_from) * 1e9:.3f} ns"):
+        measure.detector_idle(time, up, down, 0.35, 1e-9, 5e-9)
+
+
+def test_detector_idle_catches_a_short_pulse():
+    time, up, down = detector_trace()
+    down[(time > 4.505e-9) & (time < 4.6e-9)] = 0.7
+    with pytest.raises(ValueError, match="DN is high at 4.51"):
+        measure.detector_idle(time, up, down, 0.35, 0.0, 5e-9)
+
+
+def test_detector_idle_rejects():
+    time, up, down = detector_trace()
+    with pytest.raises(ValueError, match="one length"):
+        measure.detector_idle(time, up[:-1], down, 0.35, 0.0, 5e-9)
+    with pytest.raises(ValueError, match="non-finite"):
+        measure.detector_idle(time, np.where(time > 2e-9, np.nan, up), down, 0.35, 0.0, 5e-9)
+    with pytest.raises(ValueError, match="no interval"):
+        measure.detector_idle(time, up, down, 0.35, 5e-9, 5e-9)
+    with pytest.raises(ValueError, match="fewer than two points"):
+        measure.detector_idle(time, up, down, 0.35, 20e-9, 30e-9)
