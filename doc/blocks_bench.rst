@@ -36,9 +36,11 @@ zero, the stacks inside the ring's cells among them, with every stimulus moved b
 the ring's period still moved by 0.3 % over the eight cycles that a ring run reads. The dip can stop
 trapezoidal integration at the bias's IREF node, so such a run is repeated with Gear integration, and
 last with Gear at a step of at most 1 ps. At ff, −40 °C, code 115 and 0.3475 V the ring run stopped
-0.37 ns in at its 4.2 ps step, trapezoidal and Gear both, and ran through at 1 ps. A divider edge from
-such a start can set DN until the first reference edge, so the reset pulse is read only from pulses
-after the preroll (at ff and 250 MHz the preroll's pulse had given 11.8 ns). An earlier start from rest, with a 12 ns preroll, left the ring
+0.37 ns in at its 4.2 ps step, trapezoidal and Gear both, and ran through at 1 ps. The counter's ``uic``
+start passes a DIV pulse that sets DN, so the window, free and replacement runs clear the detector in
+the preroll and fail unless UP and DN are low from the end of the preroll to half a ring cycle before
+the natural edge (design note: Detector state at the replacement runs' start). The reset pulse is read
+only from pulses after the preroll. An earlier start from rest, with a 12 ns preroll, left the ring
 to start from its metastable point. Its phase then differed between runs with the reference's
 breakpoints, so the common shift of a replacement run against the free run was not the replacement's,
 and the loop testbench at ff and −40 °C read o = −288 ps.

@@ -415,6 +415,9 @@ because the select window lifts VR for about 3 ns and the ring runs 0.27 % fast 
 Select window lifting the ring's rail at ff). Seeded from that o, the transistor periods ran to 24 ps
 and did not hold lock, and the model on those parameters did not lock before the step, so the run
 prints no model_step figure.
+Part of that o came from DN, which a DIV pulse of the counter's ``uic`` start held until the window.
+With the detector cleared in the preroll (design note: Detector state at the replacement runs' start),
+the same command on 81706d3 read β = 0.1262 and o = −10.35 ps, and the periods still did not hold lock.
 
 The transistor periods below are from ``make loop`` on commit 50894e4, with the earlier select window,
 detector and pump.

@@ -111,6 +111,6 @@ waits on the regulator, whose start point carries no ring load.
 
 The attempt is not placed, because it moved o further from zero at ff and slowed the ring runs' start
 at ss. A matched dummy branch on VR, which keeps the stage on VR and its load even over the phases, has
-not been built. The testbench does not yet check that UP and DN are low before a replacement run's
-window. The ff rows at 250 MHz stay in ``signoff/pending`` under lock, lock_offset, ref_spur and
+not been built. The DN held from the start is cleared in the preroll since 81706d3 (design note:
+Detector state at the replacement runs' start). The ff rows at 250 MHz stay in ``signoff/pending`` under lock, lock_offset, ref_spur and
 model_step.

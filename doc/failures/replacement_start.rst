@@ -1,0 +1,83 @@
+Detector state at the replacement runs' start
+=============================================
+
+At −40 °C no operating point of the top is found, so the window, free and replacement runs start with
+``uic`` and an 8 ns preroll (Blocks testbench). The select counter's nodes that ``uic`` leaves at zero
+open two short SEL pulses in the first 0.5 ns and pass one DIV pulse through the divider's hold gate,
+although DIV_EN is low. That pulse sets DN, and with REF idle until the measured window nothing clears
+it. In the loop testbench at ff, −40 °C and 250 MHz (band code 113) the DIV pulse came 0.50 ns after the
+start, DN rose 0.53 ns after the start and held for 11.8 ns, until the replacement's REFD edge at the window.
+DN's release there kicks the pump's bias lines and VR (design note: Select window lifting the ring's
+rail at ff), and the injection fit read o = −50.1 ps. These are readings of the waveforms of
+``signoff sim signoff/wavrix.toml loop --corner ff_0v735_m40c --at fref=250e6`` on 506317f.
+
+Clearing in the preroll
+-----------------------
+
+The detector's three states (idle, UP held, DN held) step with its inputs like a counter that
+saturates at one either way: a REF edge steps up, a DIV edge steps down. No sequence of REF edges
+alone brings an unknown state to idle, but two REF edges and then one DIV edge always do. A run that
+takes the preroll therefore gets two REF pulses of 0.4 ns at 1.5 and 2.5 ns from its start, which leave
+UP held from any state, and DIV_EN high from 2.8 to 7.7 ns, whose one counted window clears UP about
+1 ns before the preroll ends. The counter is then reset and released 0.2 ns after the preroll, as
+before. That window runs with REF idle, so it passes B's static level and moves ring 0's edge, but it
+does so in every run at the point, and the free and replacement runs still share their history up to
+the measured window.
+
+Every window, free and replacement run then fails, naming UP or DN and the time, unless both are low
+from the end of the preroll (or the start, for a run from the operating point) to half a ring cycle
+before the natural edge of the measured window, and in the free run to its end. Runs from the
+operating point have no preroll, so they are checked and not cleared. The transistor periods start
+with ``uic`` under the control logic, which holds DIV_EN low for its first 6 ns, and they are not
+cleared either. The loop testbench prints ``cycles_detector_idle``, which is 1 when UP and DN are low
+from the start to half a ring cycle before the first window.
+
+Results
+-------
+
+Both runs are ``signoff sim signoff/wavrix.toml loop --corner ff_0v735_m40c --at fref=250e6`` on the
+schematic, before on 506317f and after on 81706d3. In the second, the clearing sequence ran as
+intended: the first REF edge cleared DN, the second set UP, and the counted window's DIV cleared it
+1.1 ns before the preroll ended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - β
+     - 0.1639
+     - 0.1262
+   * - o (``injection_offset_ps``)
+     - −50.118 ps
+     - −10.352 ps
+   * - ``vr_window_move_mv``
+     - 4.678
+     - 4.800
+   * - ``cycles_detector_idle``
+     - not printed
+     - 1
+   * - ``fitted_lock_held``, ``cycles_lock_held``
+     - 1, 0
+     - 1, 0
+   * - cycle errors at the mux, periods 0 to 5
+     - 5.5, 15.7, 20.1, 22.8, 24.1, 24.2 ps
+     - −2.2, 12.3, 19.4, 24.4, 27.5, 29.0 ps
+   * - ``spur_dbc``
+     - −28.21
+     - −26.89
+   * - ``model_step_err_pct``
+     - not printed
+     - 1044.59
+   * - CPU minutes of the run
+     - 28.55
+     - 27.57
+
+The clearing removed about 40 ps of the offset, and the replacement runs now hold whole UP and DN
+pulses, so model_step is measured. The periods still do not hold lock. They were seeded from the
+fitted settle's error, because the charge testbench's curve in MDLL mode failed in that run, and they
+ran to 29 ps, where β(e − o) with this run's β and o would take back 5.0 ps a period, far more than
+the seed set the ring slow by, since the seed put the first error at −2.2 ps. The replacement runs' o therefore still does not describe the locked loop at ff and
+250 MHz, against o = 0.69 ps at 300 MHz. What moves it further is not isolated. The select window's
+lift of VR (4.8 mV, reference idle) is the remaining known candidate.
