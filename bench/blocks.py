@@ -67,7 +67,10 @@ PUMP_DOWN = "xmdll.dn"
 # again before its own release.
 CLEAR_REFERENCES = (1.5e-9, 2.5e-9)
 CLEAR_WIDTH = 0.4e-9
-CLEAR_DIVIDER = (2.8e-9, 7.7e-9)
+CLEAR_RELEASE = 2.8e-9
+# DIV_EN falls this long after a reference period from its rise, about 0.8 ns after the counted window.
+# A reset 1.4 ns after it at 4.8 GHz opened one more window, which set DN again.
+CLEAR_RESET = 0.9e-9
 
 # bias and pump sweeps
 # The pump's first point is found by ngspice's transient fallback after source stepping fails, and the
@@ -261,7 +264,8 @@ class Bench:
             changes = shifted({"cp_en": [(0, 1)], **controls}, offset)
             clearing = clear and offset > 0 and not logic
             if clearing:
-                changes["div_en"] = [(CLEAR_DIVIDER[0], 1), (CLEAR_DIVIDER[1], 0)] + changes.get("div_en", [])
+                reset = CLEAR_RELEASE + 1 / self.fref + CLEAR_RESET
+                changes["div_en"] = [(CLEAR_RELEASE, 1), (reset, 0)] + changes.get("div_en", [])
             reference = self.reference(references, offset, CLEAR_REFERENCES if clearing else ())
             body = deck.top(env, code, reference, changes, logic)
             if free:
