@@ -18,9 +18,14 @@ The detector's three states (idle, UP held, DN held) step with its inputs like a
 saturates at one either way: a REF edge steps up, a DIV edge steps down. No sequence of REF edges
 alone brings an unknown state to idle, but two REF edges and then one DIV edge always do. A run that
 takes the preroll therefore gets two REF pulses of 0.4 ns at 1.5 and 2.5 ns from its start, which leave
-UP held from any state, and DIV_EN high from 2.8 to 7.7 ns, whose one counted window clears UP about
-1 ns before the preroll ends. The counter is then reset and released 0.2 ns after the preroll, as
-before. That window runs with REF idle, so it passes B's static level and moves ring 0's edge, but it
+UP held from any state, and DIV_EN high from 2.8 ns for one reference period and 0.9 ns, whose one
+counted window clears UP about 1 ns before the preroll ends at 250 MHz. The counter is then reset and
+released 0.2 ns after the preroll, as before. The reset must come soon after the counted window. With
+DIV_EN falling at 7.7 ns at every reference, the blocks testbench at ss stopped in its window run at
+−40 °C and 4.8 GHz: the reset came 1.4 ns after the counted window, opened one more window 0.15 ns later,
+and its DIV set DN again (``signoff sim signoff/wavrix.toml blocks --corner ss_0v665_125c`` on 81706d3).
+At 250 MHz the two timings are the same. On 60f66b8 the same command ran through, every window run at −40 °C cleared and
+checked, and printed β = 0.2019, o = 6.011 ps and vr_window_move_mv = 8.207 in 27.16 CPU minutes. That window runs with REF idle, so it passes B's static level and moves ring 0's edge, but it
 does so in every run at the point, and the free and replacement runs still share their history up to
 the measured window.
 
