@@ -28,6 +28,9 @@ SOLVERS = (("klu", STEP), ("klu rshunt=1e10", STEP), ("rshunt=1e10", STEP), ("kl
 START_FAILURE = "initial timepoint"
 # retried like a failed start
 RETRIED = (START_FAILURE, "Timestep too small")
+# A time step that collapses inside the run goes straight to a smaller step. In the loop runs of the
+# sign-off run of 6dbfd99 every 2 ps attempt stopped at the same time, whatever the solver options.
+COLLAPSE = re.compile(r"TRAN:\s+Timestep too small; time =")
 
 
 def zero_crossing(skews, charges):
@@ -141,13 +144,25 @@ def start_point(env, code, ring, control, gear, name, simulators):
     return " ".join(points)
 
 
+def next_attempt(log, attempt):
+    """The index in SOLVERS to run after a failed attempt, or None where the failure is not retried or none is left."""
+    if not any(failure in log for failure in RETRIED):
+        return None
+    later = range(attempt + 1, len(SOLVERS))
+    if COLLAPSE.search(log):
+        later = [index for index in later if SOLVERS[index][1] < SOLVERS[attempt][1]]
+    return next(iter(later), None)
+
+
 def charge_curve(env, code, ring, control, gear, label, simulators, period=None, skews=SKEWS):
     period = period or 1 / env["fref"]
     name = f"{env.get('prefix', '')}charge_{label}"
     body, references, stop = testbench(env, code, ring, control, gear, period, skews)
     body += "\n.nodeset " + start_point(env, code, ring, control, gear, name + "_start", simulators)
     vectors = f"i({HOLD})"
-    for attempt, (options, step) in enumerate(SOLVERS):
+    attempt = 0
+    while True:
+        options, step = SOLVERS[attempt]
         run = f"{name}_{attempt}"
         control_text = f"""save {vectors}
 option {options}
@@ -162,9 +177,10 @@ wrdata {run}.txt {vectors}"""
             break
         except deck.BenchError:
             log_path = env["folder"] / f"{run}.log"
-            if attempt == len(SOLVERS) - 1 or not log_path.is_file() or not any(
-                    failure in log_path.read_text() for failure in RETRIED):
+            following = next_attempt(log_path.read_text() if log_path.is_file() else "", attempt)
+            if following is None:
                 raise
+            attempt = following
     if "temperature" in env:
         deck.check_temperature(log, env["temperature"], run)
     starts = [edge - period / 4 for edge in references[1:]]

@@ -106,3 +106,25 @@ def test_figures_leave_out_a_point_without_a_zero_and_the_worst():
     assert "charge_zero_ps_pll_low" not in result
     assert "charge_zero_ps_worst" not in result
     assert result["charge_zero_missing"] == "1"
+
+
+# retries after a failed run
+
+def test_collapse_inside_the_run_skips_to_a_smaller_step():
+    log = (CASES / "charge_log_collapse.txt").read_text()
+    assert charge.SOLVERS[0][1] > charge.SOLVERS[3][1]
+    assert charge.next_attempt(log, 0) == 3
+    assert charge.next_attempt(log, 2) == 3
+    assert charge.next_attempt(log, 3) is None
+
+
+def test_failed_start_tries_the_next_options():
+    log = (CASES / "charge_log_start.txt").read_text()
+    assert charge.next_attempt(log, 0) == 1
+    assert charge.next_attempt(log, 1) == 2
+    assert charge.next_attempt(log, 3) is None
+
+
+@pytest.mark.parametrize("log", ["", (CASES / "charge_log_other.txt").read_text()])
+def test_other_failures_are_not_retried(log):
+    assert charge.next_attempt(log, 0) is None
