@@ -6,8 +6,8 @@ import deck
 import measure
 
 # one pair of edges a slot after a first pair at zero skew, FB moved against REF by the skew
-# The skews between 1 and 6 ps are left out, since the window must be wider than 8 ps and a narrower
-# one then reads 3.5 ps, and so are 19 to 21 ps, which only a window wider than the widest seen
+# The skews between 1 and 6 ps are left out, since the window must be wider than 8 ps and one narrower
+# than 7 ps then reads 3.5 ps. So are 19 to 21 ps, which only a window wider than the widest seen
 # (12.5 ps) would need.
 SKEWS = numpy.concatenate([[-22.0], numpy.arange(-18, -6.5, 1.0), [0.0], numpy.arange(7, 18.5, 1.0), [22.0]]) * 1e-12
 # a 0.35 ns slot left INWIN between levels at ss, 125 C and 4.0 GHz

@@ -52,9 +52,10 @@ temperature:
 - DC sweeps of the bias block alone give its current into a held VR, for code 0 over the whole VCTRL
   range and for each finger on its own. The fingers share a gate bias and add exactly, and the bench
   fails if the sum differs from the sweep with every bit set by more than 2 %.
-- Ring runs at code ``2**(bits−1)`` at VMID, at code 0 at the low window threshold and at the top code
-  at the high threshold give the ring's frequency and VR against that current. At 25 °C two more runs
-  give Kv, and at −40 and 125 °C one more run at the 25 °C code and VMID gives the temperature ratios.
+- Ring runs at VMID, at code 0 at the low window threshold and at the top code at the high threshold
+  give the ring's frequency and VR against that current. The run at VMID is at code ``2**(bits−1)`` at
+  25 °C, where two more runs give Kv. At −40 and 125 °C it waits for the 25 °C code and runs there, so
+  that the same run gives the temperature ratios.
 
 A quadratic in log current through these points gives each coarse band's frequency at both window
 thresholds, VR being solved where the bias current meets the ring's own VR against current. A coarse
@@ -178,9 +179,12 @@ reference frequency, because the pump is idle for most of the period. The testbe
 is found or missed erratically with ngspice's options (at ff and −40 °C, and at tt at the window's low
 end), so every run takes node sets from an operating point of the bias and pump alone, and a run whose
 start fails is repeated with a 10 GΩ shunt on every node and then without KLU. The shunt draws
-0.05 nA at VCTRL. A run that stops with a time step too small is repeated in the same way, and the last
-attempt also takes a 1.5 ps step, because at tt and 312.5 MHz every setting at 2 ps stopped at the REF
-edge that FB follows by 5 ps, where the corners of the two sources lie 5 ps apart.
+0.05 nA at VCTRL. The last attempt also takes a 1.5 ps step, because at tt and 312.5 MHz every setting
+at 2 ps stopped at the REF edge that FB follows by 5 ps, where the corners of the two sources lie 5 ps
+apart. A run whose start fails with a time step too small is repeated in the same way, but one that
+stops with a time step too small after its start goes straight to the 1.5 ps attempt. In the loop runs
+of the clean-clone sign-off run of 6dbfd99 the three 2 ps settings always stopped at the same time
+point, and at tt and 250 MHz they cost 80 CPU seconds before the 1.5 ps run.
 
 Lock window
 -----------
@@ -201,10 +205,11 @@ FB through a hold gate as DIV is driven, with 2 fF on each input. UP and DN load
 mode, INWIN carries 2 fF and a kit inverter, and the bias and the REF rail run at the operating point
 that puts the ring at 16·fref at each temperature (band code, VCTRL and VR held), starting from the
 bias's operating point. It runs at 4.0 and 4.8 GHz, with the window runs' operating points for
-16·250 MHz and 16·300 MHz. After a first pair at zero skew, 33 pairs of edges 0.5 ns apart move FB
-from 22 ps before REF to 22 ps after it, in 1 ps steps from 4 to 18 ps either side and then at 22 ps.
-The steps of 1 to 3 ps are left out because every window measured is wider than 7 ps, and those of
-19 to 21 ps because only a window wider than 17.5 ps would need them. Pairs 0.35 ns apart gave the same
+16·250 MHz and 16·300 MHz. After a first pair at zero skew, 27 pairs of edges 0.5 ns apart move FB
+from 22 ps before REF to 22 ps after it, in 1 ps steps from 7 to 18 ps either side and then at 22 ps.
+The steps of 1 to 6 ps are left out because every window measured is wider than 8 ps, and a window
+narrower than 7 ps would read 3.5 ps, which still shows it too narrow. Those of 19 to 21 ps are left
+out because only a window wider than 17.5 ps would need them. Pairs 0.35 ns apart gave the same
 half-widths at tt and 25 °C for a fifth less CPU time, but in the clean-clone sign-off run of 6dbfd99
 they left INWIN at 0.397 V, between levels, at ss, 125 °C and 4.0 GHz, and the testbench stopped there,
 so the pairs are 0.5 ns apart again. A 5 ps time step moved the half-widths by 0.1 to 0.4 ps. The error is the rise of FB less the rise of REFD at
