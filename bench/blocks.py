@@ -291,38 +291,22 @@ class Bench:
             if env["temperature"] == self.typical:
                 self.typical_ready.set()
 
-    def first_curve(self, env, code=None):
-        """The bias, the window comparator's taps, and a curve through a first ring run at VMID, at mid code unless given.
-
-        code may be a callable, called once the bias and taps are done, so that a thread can wait there.
-        """
+    def first_curve(self, env):
+        """The bias, the window comparator's taps, and a curve through the first ring run at mid code and VMID."""
         with ThreadPoolExecutor(2) as pool:
             bias_job = pool.submit(self.bias_table, env)
             window_job = pool.submit(self.thresholds, env)
             bias, (v_low, v_high) = bias_job.result(), window_job.result()
         curve = Curve(bias)
-        first_code = 2 ** (self.bits - 1) if code is None else code() if callable(code) else code
+        first_code = 2 ** (self.bits - 1)
         frequency, ring = self.ring_point(env, first_code, bias.vmid, deck.RING_GUESS, self.target, FIRST_RUN)
         curve.add(first_code, bias.vmid, frequency, ring)
-        return bias, v_low, v_high, curve, frequency
-
-    def wait_typical_code(self, celsius):
-        if not self.typical_ready.wait(timeout=3600) or self.typical_code is None:
-            raise deck.BenchError(f"{celsius:g} C: no band code from the typical temperature")
-        return self.typical_code
+        return bias, v_low, v_high, curve
 
     def tuning_at(self, env):
-        """The ring's curve at one temperature, with Kv at the typical one.
-
-        Away from the typical temperature the first ring run is at the typical band code rather than mid
-        code, because that run also gives the frequency ratio to the typical temperature. The curve there
-        then passes through three runs instead of fitting four, to save a ring run (80 s of ngspice at -40 C).
-        """
         celsius = env["temperature"]
-        if celsius == self.typical:
-            bias, v_low, v_high, curve, _ = self.first_curve(env)
-        else:
-            bias, v_low, v_high, curve, fixed = self.first_curve(env, lambda: self.wait_typical_code(celsius))
+        vdd = self.vdd
+        bias, v_low, v_high, curve = self.first_curve(env)
         vmid = bias.vmid
 
         ends = [(0, v_low), (self.top_code, v_high)]
@@ -352,7 +336,12 @@ class Bench:
             result["f_mid"] = (pair[0][0] + pair[1][0]) / 2
             result["code"] = code
         else:
-            result["f_fixed"] = fixed
+            if not self.typical_ready.wait(timeout=3600) or self.typical_code is None:
+                raise deck.BenchError(f"{celsius:g} C: no band code from the typical temperature")
+            code = self.typical_code
+            frequency, ring = self.ring_point(env, code, vmid, curve.ring(code, vmid), curve.frequency(code, vmid))
+            curve.add(code, vmid, frequency, ring)
+            result["f_fixed"] = frequency
         result["bands"] = self.bands(curve, v_low, v_high)
         return result
 
@@ -1249,7 +1238,7 @@ def loop_tuning(bench, env):
     of runs at the code refines the curve, and a pair is run again where the refined pick is more than
     one code away, because one code moves the preset by about a tenth of the window (20 mV at tt).
     """
-    bias, v_low, v_high, curve, _ = bench.first_curve(env)
+    bias, v_low, v_high, curve = bench.first_curve(env)
     vmid = bias.vmid
     top = bench.top_code
     frequency, ring = bench.ring_point(env, top, v_high, curve.ring(top, v_high), curve.frequency(top, v_high))

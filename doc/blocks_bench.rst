@@ -52,10 +52,9 @@ temperature:
 - DC sweeps of the bias block alone give its current into a held VR, for code 0 over the whole VCTRL
   range and for each finger on its own. The fingers share a gate bias and add exactly, and the bench
   fails if the sum differs from the sweep with every bit set by more than 2 %.
-- Ring runs at VMID, at code 0 at the low window threshold and at the top code at the high threshold
-  give the ring's frequency and VR against that current. The run at VMID is at code ``2**(bits−1)`` at
-  25 °C, where two more runs give Kv. At −40 and 125 °C it waits for the 25 °C code and runs there, so
-  that the same run gives the temperature ratios.
+- Ring runs at code ``2**(bits−1)`` at VMID, at code 0 at the low window threshold and at the top code
+  at the high threshold give the ring's frequency and VR against that current. At 25 °C two more runs
+  give Kv, and at −40 and 125 °C one more run at the 25 °C code and VMID gives the temperature ratios.
 
 A quadratic in log current through these points gives each coarse band's frequency at both window
 thresholds, VR being solved where the bias current meets the ring's own VR against current. A coarse
@@ -662,6 +661,17 @@ to 1.85 times their CPU time in the sign-off run. Every row's figure came out as
 except ``jitter_ps`` at ff (14.82 against 14.84 ps), whose ISF run follows the −40 °C tuning. The
 model's window figures at −40 and 125 °C moved by 0.07 ps or less, and ``pll_static_error_ps`` fell by
 0.12 ps at tt and 0.23 ps at ff with the shorter period.
+
+The detector now takes 27 pairs instead of 33, which saves 6 of its 34 slots in each of its six runs.
+``signoff sim signoff/wavrix.toml blocks --corner CORNER`` on 3a3a7bf printed 21.28, 20.20 and 27.40
+CPU minutes at tt, ss and ff, against 37.05 and 39.32 at tt and ff in the clean-clone sign-off run of
+6dbfd99. Most of that gap is the machine's load, not the cuts: with a load average of 2 to 4, the decks
+that did not change took 0.5 to 0.8 of their CPU seconds in the sign-off run, which had every core
+busy. That tree also ran the first ring run at −40 and 125 °C at the 25 °C code, one ring run fewer at
+each, but this was taken back: at ff it moved the band pick of the 125 °C window runs by one code (VCTRL
+by 15 mV) and ``f_cold_ratio`` by 0.11 %, beyond the ring runs' 0.1 % settling check. With INWIN's pairs
+and the charge runs' retries alone, every figure at tt and ss came out as before (INWIN 11.50 and
+10.51 ps at ss, as in its run with the pairs 0.5 ns apart).
 
 β is 0.18 to 0.21 at the three corners, below the plan's 1/3, and the loop design takes the measured
 figure. The offset o moves from 5.6 ps at ss to −5.4 ps at ff, which follows the mux's REF path

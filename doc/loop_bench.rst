@@ -236,6 +236,13 @@ from the operating point, while the window run with the logic starts with uic an
 release, so neither can stand for the other. The free ring is the replacements' reference, and the
 charge testbench checks the offset.
 
+The charge testbench now goes straight to its 1.5 ps attempt when a 2 ps run stops after its start
+(Blocks testbench, Detector and pump charge), which leaves out two of its four runs at tt and 250 MHz.
+``signoff sim signoff/wavrix.toml loop --corner tt_0v70_25c --at fref=250e6`` on 3a3a7bf printed every
+figure of the clean-clone sign-off run of 6dbfd99 unchanged and 16.11 CPU minutes against 25.05. The
+charge runs left out had taken 53.8 s there, and the rest of the gap is the lighter load on the
+machine, under which the unchanged decks took 0.52 to 0.80 of their earlier CPU seconds.
+
 Results
 -------
 
