@@ -180,9 +180,12 @@ reference frequency, because the pump is idle for most of the period. The testbe
 is found or missed erratically with ngspice's options (at ff and −40 °C, and at tt at the window's low
 end), so every run takes node sets from an operating point of the bias and pump alone, and a run whose
 start fails is repeated with a 10 GΩ shunt on every node and then without KLU. The shunt draws
-0.05 nA at VCTRL. A run that stops with a time step too small is repeated in the same way, and the last
-attempt also takes a 1.5 ps step, because at tt and 312.5 MHz every setting at 2 ps stopped at the REF
-edge that FB follows by 5 ps, where the corners of the two sources lie 5 ps apart.
+0.05 nA at VCTRL. The last attempt also takes a 1.5 ps step, because at tt and 312.5 MHz every setting
+at 2 ps stopped at the REF edge that FB follows by 5 ps, where the corners of the two sources lie 5 ps
+apart. A run whose start fails with a time step too small is repeated in the same way, but one that
+stops with a time step too small after its start goes straight to the 1.5 ps attempt. In the loop runs
+of the clean-clone sign-off run of 6dbfd99 the three 2 ps settings always stopped at the same time
+point, and at tt and 250 MHz they cost 80 CPU seconds before the 1.5 ps run.
 
 Lock window
 -----------
@@ -203,10 +206,11 @@ FB through a hold gate as DIV is driven, with 2 fF on each input. UP and DN load
 mode, INWIN carries 2 fF and a kit inverter, and the bias and the REF rail run at the operating point
 that puts the ring at 16·fref at each temperature (band code, VCTRL and VR held), starting from the
 bias's operating point. It runs at 4.0 and 4.8 GHz, with the window runs' operating points for
-16·250 MHz and 16·300 MHz. After a first pair at zero skew, 33 pairs of edges 0.5 ns apart move FB
-from 22 ps before REF to 22 ps after it, in 1 ps steps from 4 to 18 ps either side and then at 22 ps.
-The steps of 1 to 3 ps are left out because every window measured is wider than 7 ps, and those of
-19 to 21 ps because only a window wider than 17.5 ps would need them. Pairs 0.35 ns apart gave the same
+16·250 MHz and 16·300 MHz. After a first pair at zero skew, 27 pairs of edges 0.5 ns apart move FB
+from 22 ps before REF to 22 ps after it, in 1 ps steps from 7 to 18 ps either side and then at 22 ps.
+The steps of 1 to 6 ps are left out because every window measured is wider than 8 ps, and a window
+narrower than 7 ps would read 3.5 ps, which still shows it too narrow. Those of 19 to 21 ps are left
+out because only a window wider than 17.5 ps would need them. Pairs 0.35 ns apart gave the same
 half-widths at tt and 25 °C for a fifth less CPU time, but in the clean-clone sign-off run of 6dbfd99
 they left INWIN at 0.397 V, between levels, at ss, 125 °C and 4.0 GHz, and the testbench stopped there,
 so the pairs are 0.5 ns apart again. A 5 ps time step moved the half-widths by 0.1 to 0.4 ps. The error is the rise of FB less the rise of REFD at
@@ -659,6 +663,17 @@ to 1.85 times their CPU time in the sign-off run. Every row's figure came out as
 except ``jitter_ps`` at ff (14.82 against 14.84 ps), whose ISF run follows the −40 °C tuning. The
 model's window figures at −40 and 125 °C moved by 0.07 ps or less, and ``pll_static_error_ps`` fell by
 0.12 ps at tt and 0.23 ps at ff with the shorter period.
+
+The detector now takes 27 pairs instead of 33, which saves 6 of its 34 slots in each of its six runs.
+``signoff sim signoff/wavrix.toml blocks --corner CORNER`` on 3a3a7bf printed 21.28, 20.20 and 27.40
+CPU minutes at tt, ss and ff, against 37.05 and 39.32 at tt and ff in the clean-clone sign-off run of
+6dbfd99. Most of that gap is the machine's load, not the cuts: with a load average of 2 to 4, the decks
+that did not change took 0.5 to 0.8 of their CPU seconds in the sign-off run, which had every core
+busy. That tree also ran the first ring run at −40 and 125 °C at the 25 °C code, one ring run fewer at
+each, but this was taken back: at ff it moved the band pick of the 125 °C window runs by one code (VCTRL
+by 15 mV) and ``f_cold_ratio`` by 0.11 %, beyond the ring runs' 0.1 % settling check. With INWIN's pairs
+and the charge runs' retries alone, every figure at tt and ss came out as before (INWIN 11.50 and
+10.51 ps at ss, as in its run with the pairs 0.5 ns apart).
 
 β is 0.18 to 0.21 at the three corners, below the plan's 1/3, and the loop design takes the measured
 figure. The offset o moves from 5.6 ps at ss to −5.4 ps at ff, which follows the mux's REF path
