@@ -86,3 +86,12 @@ ran to 29 ps, where β(e − o) with this run's β and o would take back 5.0 ps 
 the seed set the ring slow by, since the seed put the first error at −2.2 ps. The replacement runs' o therefore still does not describe the locked loop at ff and
 250 MHz, against o = 0.69 ps at 300 MHz. What moves it further is not isolated. The select window's
 lift of VR (4.8 mV, reference idle) is the remaining known candidate.
+
+At 300 MHz the clearing costs the free run its settled frequency. In the clean-clone sign-off run of
+7721b2e (``make test``) the free run at ff, −40 °C and band code 190 read the ring at 4.8177 GHz over its
+last eight cycles, against 4.8038 GHz without the clearing in the run of 21ddf1e, with the two Kv runs at
+that code unchanged to 0.01 %. The pump's pulses of the clearing move the bias lines and VR about 1 ns
+before the preroll ends, and the free run is read 7.5 ns later. The locked VCTRL therefore read 0.3496 V
+against 0.3628 V, the periods seeded there found the ring slow, and they ran to 18.8 ps and did not hold
+lock, where they had held it before. The clearing must finish earlier in the preroll, or the free run
+must be read after VR has settled, before the loop testbench holds lock at ff and 300 MHz again.
