@@ -671,9 +671,10 @@ CPU minutes at tt, ss and ff, against 37.05 and 39.32 at tt and ff in the clean-
 that did not change took 0.5 to 0.8 of their CPU seconds in the sign-off run, which had every core
 busy. That tree also ran the first ring run at −40 and 125 °C at the 25 °C code, one ring run fewer at
 each, but this was taken back: at ff it moved the band pick of the 125 °C window runs by one code (VCTRL
-by 15 mV) and ``f_cold_ratio`` by 0.11 %, beyond the ring runs' 0.1 % settling check. With INWIN's pairs
-and the charge runs' retries alone, every figure at tt and ss came out as before (INWIN 11.50 and
-10.51 ps at ss, as in its run with the pairs 0.5 ns apart).
+by 15 mV) and ``f_cold_ratio`` by 0.11 %, beyond the ring runs' 0.1 % settling check. INWIN's half-widths came
+out as before at every corner in those runs (11.50 and 10.51 ps at ss). The tree with INWIN's pairs
+and the charge runs' retries alone was not run by ``signoff sim``; its blocks figures are those of the
+clean-clone sign-off run of 7721b2e (``make test``), in the results.
 
 β is 0.18 to 0.21 at the three corners, below the plan's 1/3, and the loop design takes the measured
 figure. The offset o moves from 5.6 ps at ss to −5.4 ps at ff, which follows the mux's REF path

@@ -113,4 +113,4 @@ The attempt is not placed, because it moved o further from zero at ff and slowed
 at ss. A matched dummy branch on VR, which keeps the stage on VR and its load even over the phases, has
 not been built. The DN held from the start is cleared in the preroll since 81706d3 (design note:
 Detector state at the replacement runs' start). The ff rows at 250 MHz stay in ``signoff/pending`` under lock, lock_offset, ref_spur and
-model_step.
+model_step, and since the clearing so do lock, lock_offset and ref_spur at 300 MHz (same design note).
