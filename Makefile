@@ -5,7 +5,7 @@ SWEEP := $(if $(filter command line,$(origin CORNER)),$(CORNER),$(ALL_CORNERS))
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test measure-test signoff settle loop cell blocks pump ccro-mc vcwin-mc views charge step-check behavioural logic tuning plots results cosim-smoke crossings flow flow-plot clean
+.PHONY: all netlists test measure-test signoff settle loop cell blocks loopgain pump ccro-mc vcwin-mc views charge step-check behavioural logic tuning plots results cosim-smoke crossings flow flow-plot clean
 
 all: netlists
 
@@ -49,6 +49,9 @@ views: netlists
 
 blocks: netlists
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+loopgain: netlists
+	signoff sim $(CONFIG) loopgain --corner $(CORNER)
 
 pump: netlists
 	signoff sim $(CONFIG) pump --corner $(CORNER)

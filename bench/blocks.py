@@ -610,7 +610,8 @@ class Bench:
             while high_end < controls.size - 1 and keep[high_end + 1]:
                 high_end += 1
             result[gear] = {"current": current, "mismatch": float(numpy.max(numpy.abs(both[inside]))) / current,
-                            "match": match, "minimum": controls[low_end], "maximum": controls[high_end]}
+                            "match": match, "minimum": controls[low_end], "maximum": controls[high_end],
+                            "controls": controls, "currents": (up + down) / 2}
         return result
 
 

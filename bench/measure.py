@@ -37,8 +37,8 @@ def _edges(values, what, minimum=0):
     return array
 
 
-def read_table(path, names):
-    """Columns of an ngspice wrdata table (wr_singlescale, wr_vecnames, numdgt=15) by vector name, plus "time"."""
+def read_table(path, names, scale="time"):
+    """Columns of an ngspice wrdata table (wr_singlescale, wr_vecnames, numdgt=15) by vector name, plus its scale."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
@@ -47,8 +47,8 @@ def read_table(path, names):
         raise ValueError(f"{path}: empty file")
 
     header = lines[0].split()
-    if not header or _vector_key(header[0]) != "time":
-        raise ValueError(f"{path}: first column is not time (header {lines[0].strip()!r})")
+    if not header or _vector_key(header[0]) != scale:
+        raise ValueError(f"{path}: first column is not {scale} (header {lines[0].strip()!r})")
     keys = [_vector_key(name) for name in header]
     columns = {}
     for name in names:
@@ -72,12 +72,12 @@ def read_table(path, names):
     if not np.all(np.isfinite(table)):
         row = int(np.argwhere(~np.isfinite(table))[0][0]) + 2
         raise ValueError(f"{path}:{row}: NaN or infinite value")
-    time = table[:, 0]
-    if np.any(np.diff(time) <= 0):
-        row = int(np.argmax(np.diff(time) <= 0)) + 3
-        raise ValueError(f"{path}:{row}: time does not increase (set numdgt=15 before wrdata)")
+    first = table[:, 0]
+    if np.any(np.diff(first) <= 0):
+        row = int(np.argmax(np.diff(first) <= 0)) + 3
+        raise ValueError(f"{path}:{row}: {scale} does not increase (set numdgt=15 before wrdata)")
 
-    result = {"time": time}
+    result = {scale: first}
     for name, column in columns.items():
         result[name] = table[:, column]
     return result
@@ -415,6 +415,20 @@ def frequency(edges, start, cycles):
     if first + cycles >= edges.size:
         raise ValueError(f"{edges.size - first} edges after {start:.6e} s, {cycles + 1} needed")
     return cycles / (edges[first + cycles] - edges[first])
+
+
+def settled_frequency(edges, end, cycles):
+    """Frequency over the last `cycles` cycles before end, and the move of the mean period from their first half to their second."""
+    edges = _edges(edges, "edges", minimum=2)
+    if cycles < 2 or cycles % 2:
+        raise ValueError(f"cycles must be even and at least 2, not {cycles}")
+    before = edges[edges <= end]
+    if before.size < cycles + 1:
+        raise ValueError(f"{before.size} edges before {end:.6e} s, {cycles + 1} needed")
+    periods = np.diff(before[-cycles - 1:])
+    half = cycles // 2
+    move = float(np.mean(periods[half:]) / np.mean(periods[:half]) - 1)
+    return cycles / float(before[-1] - before[-cycles - 1]), move
 
 
 def cycle_stretch(edges):

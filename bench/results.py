@@ -61,9 +61,8 @@ BLOCKS = [
     ("cycle_stretch_ps", "largest ring cycle stretch, REF running, replacement off", "ps"),
     ("icp_ua", "Icp at VMID, PLL mode", "µA"),
     ("pump_gear", "pump current, MDLL mode over PLL mode", ""),
-    ("loop_bw_low_mhz", "PLL-mode closed-loop bandwidth, least over the spread (model)", "MHz"),
-    ("loop_bw_mhz", "PLL-mode closed-loop bandwidth, most over the spread (model)", "MHz"),
-    ("loop_pm_deg", "PLL-mode phase margin, least over the spread (model)", "°"),
+    ("loop_bw_mhz", "PLL-mode closed-loop bandwidth of the fitted model, R, C and Icp·Kv spread (model)", "MHz"),
+    ("loop_pm_deg", "PLL-mode phase margin of the fitted model, R, C and Icp·Kv spread (model)", "°"),
     ("mdll_step_periods", "MDLL-mode periods for 10 ps to settle within 1 ps (model)", ""),
     ("ramp_cycle_slips", "cycle slips in the temperature ramp (model)", ""),
     ("ramp_band_steps", "band steps in the temperature ramp (model)", ""),
@@ -100,6 +99,17 @@ LOOP = [
     ("cpu_minutes", "CPU time of the testbench", "min"),
 ]
 STEP_REFERENCE = 250e6
+LOOPGAIN = [
+    ("loop_bw_mhz", "PLL-mode closed-loop bandwidth, most over both range ends, the window and the R and C spread (model)", "MHz"),
+    ("loop_bw_low_mhz", "PLL-mode closed-loop bandwidth, least over the same (model)", "MHz"),
+    ("loop_pm_deg", "PLL-mode phase margin, least over the same (model)", "°"),
+    ("kv_ghz_per_v_4g0", "Kv at the code nearest 4.0 GHz, VMID", "GHz/V"),
+    ("kv_ghz_per_v_4g8", "Kv at the code nearest 4.8 GHz, VMID", "GHz/V"),
+    ("kv_agreement_pct", "Kv read at 3.5 ns against 10.5 ns, worst", "%"),
+    ("icp_ua_pll", "Icp at VMID, PLL mode", "µA"),
+    ("pump_gear", "pump current, MDLL mode over PLL mode", ""),
+    ("cpu_minutes", "CPU time of the testbench", "min"),
+]
 PUMP = [
     ("match_pct", "pump up against down current, worst over the window, both gears, −40 to 125 °C", "%"),
 ]
@@ -211,6 +221,7 @@ def table(run, specs):
         rows.append(row(specs, text, value, unit, "settle", name, CORNERS[0], STEP_REFERENCE, "settle, tt 0.70 V 25 °C, 250 MHz"))
     rows += corner_rows(spec, specs, "cell", "run.log", CELL, shown=lambda value: f"{float(value):.3g}")
     rows += corner_rows(spec, specs, "blocks", "command.log", BLOCKS, OPTIONAL)
+    rows += corner_rows(spec, specs, "loopgain", "command.log", LOOPGAIN)
     rows += corner_rows(spec, specs, "pump", "command.log", PUMP)
     rows += corner_rows(spec, specs, "ccro_mc", "command.log", CCRO_MC, corners=["ss_0v665_125c"])
     rows += corner_rows(spec, specs, "logic", "command.log", LOGIC, corners=[CORNERS[0]])

@@ -127,6 +127,72 @@ def pll_spread(icp, kv, r, c1, c2, fref, spread=SPREAD, gain_spread=GAIN_SPREAD)
             "worst_bandwidth": max(cases, key=lambda case: case["bandwidth_hz"])}
 
 
+# PLL mode on a measured impedance
+
+def sampled_impedance(frequencies, impedances):
+    """Z(f) between the points of an .ac run, log-linear in magnitude and linear in unwrapped phase against log f."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    impedances = np.asarray(impedances, dtype=complex)
+    if frequencies.ndim != 1 or impedances.shape != frequencies.shape:
+        raise ValueError("frequencies and impedances must be one-dimensional and of one length")
+    if frequencies.size < 10:
+        raise ValueError(f"{frequencies.size} impedance points, at least 10 needed")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(impedances))):
+        raise ValueError("the impedance holds a non-finite point")
+    if frequencies[0] <= 0 or np.any(np.diff(frequencies) <= 0):
+        raise ValueError("the frequencies are not positive and strictly increasing")
+    if np.any(impedances == 0):
+        raise ValueError("the impedance is zero at a point")
+    logs = np.log(frequencies)
+    magnitudes = np.log(np.abs(impedances))
+    phases = np.unwrap(np.angle(impedances))
+
+    def at(frequency):
+        if not frequencies[0] <= frequency <= frequencies[-1]:
+            raise ValueError(f"{frequency:g} Hz lies outside the impedance's {frequencies[0]:g} to {frequencies[-1]:g} Hz")
+        where = math.log(frequency)
+        return cmath.exp(np.interp(where, logs, magnitudes) + 1j * np.interp(where, logs, phases))
+
+    def phase(frequency):
+        return float(np.interp(math.log(frequency), logs, phases))
+
+    return at, phase
+
+
+def pll_measured(frequencies, impedances, icp, kv, fref):
+    """Crossover, phase margin and closed-loop bandwidth of L(s) = Icp Kv Z(s) / (16 s) exp(-s / (2 fref)) on a sampled Z."""
+    if min(icp, kv, fref) <= 0:
+        raise ValueError("Icp, Kv and fref must be positive")
+    impedance_at, phase_at = sampled_impedance(frequencies, impedances)
+    low, high = float(frequencies[0]), min(float(frequencies[-1]), 0.5 * fref)
+
+    def open_loop_at(frequency):
+        s = 2j * math.pi * frequency
+        return icp * kv * impedance_at(frequency) / (DIVIDE * s) * cmath.exp(-s * 0.5 / fref)
+
+    def closed(frequency):
+        loop = open_loop_at(frequency)
+        return abs(loop / (1 + loop))
+
+    crossover = falling_crossing(lambda frequency: abs(open_loop_at(frequency)), 1.0, low, high)
+    phase = math.degrees(phase_at(crossover)) - 90 - 180 * crossover / fref
+    grid = np.logspace(math.log10(low), math.log10(high), 4000)
+    above = [frequency for frequency in grid if closed(frequency) >= 1 / math.sqrt(2)]
+    if not above or above[-1] == grid[-1]:
+        raise ValueError(f"closed loop never falls 3 dB below {high:g} Hz")
+    start = above[-1]
+    bandwidth = falling_crossing(closed, 1 / math.sqrt(2), start, start * (grid[1] / grid[0]))
+    return {"crossover_hz": crossover, "margin_deg": 180 + phase, "bandwidth_hz": bandwidth}
+
+
+def worst_case(cases):
+    """The least margin and the highest bandwidth over cases, each case with its own labels."""
+    if not cases:
+        raise ValueError("no cases")
+    return {"margin": min(cases, key=lambda case: case["margin_deg"]),
+            "bandwidth": max(cases, key=lambda case: case["bandwidth_hz"])}
+
+
 # MDLL mode, per reference period
 #   e(k+1) = (1 - beta - p) e(k) + y(k) - (1 - a) w(k)
 #   y(k+1) = y(k) - g e(k)

@@ -74,6 +74,7 @@ def write_run(folder, skip=()):
     runs = [("settle", f"{results.CORNERS[0]}_fref_250000000.0", "command.log", results.SETTLE)]
     runs += [("cell", corner, "run.log", results.CELL) for corner in results.CORNERS]
     runs += [("blocks", corner, "command.log", results.BLOCKS) for corner in results.CORNERS]
+    runs += [("loopgain", corner, "command.log", results.LOOPGAIN) for corner in results.CORNERS]
     runs += [("pump", corner, "command.log", results.PUMP) for corner in results.CORNERS]
     runs += [("ccro_mc", "ss_0v665_125c", "command.log", results.CCRO_MC)]
     runs += [("logic", results.CORNERS[0], "command.log", results.LOGIC)]

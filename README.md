@@ -127,6 +127,7 @@ The tests (measurement code, then the whole sign-off run, then the pending list)
 | `make loop` | the loop testbench at the typical corner, at 250, 300 and 312.5 MHz |
 | `make cell` | the delay cell testbench at the typical corner |
 | `make blocks` | the blocks testbench, with the model's loop analysis, ramp and jitter budget, at the typical corner |
+| `make loopgain` | the charge-pump loop's bandwidth and phase margin from the filter's impedance, the pump and Kv, at the typical corner |
 | `make pump` | the pump's up and down currents over the control window in both gears, at the typical corner |
 | `make ccro-mc` | the ring's phase spacing over 30 mismatch seeds, at the slow corner |
 | `make vcwin-mc` | the window comparator's trips and the band fingers over 30 mismatch seeds at the slow corner (recorded in `doc/vcwin_mismatch.rst`) |
