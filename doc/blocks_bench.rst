@@ -719,10 +719,8 @@ de8216f with the patch applied and its netlists rebuilt, ``signoff sim signoff/w
 --corner tt_0v70_25c`` gave a match of 183.94 % and a gear of 1.000, against 1.89 % and 23.4 without
 the patch.
 
-``tests/faults/filter_capacitor_unit.patch`` writes the loop filter's C1 as 6.5 fF instead of 6.5 pF, a
-unit slip in ``spice/lf.spice``. The testbench reads R1, C1 and C2 from the netlist for the model, so
-the loop analysis sees the filter's zero at 340 MHz instead of 0.34 MHz. Its ``[[fault]]`` entry expects
-the ``phase_margin`` row to fail. On the parameter file of the clean-clone sign-off run of 8b427d3 at tt
-with C1 set to 6.5 fF, ``python3 model/loop.py`` printed a phase margin of −9.6° and a bandwidth of
-20.9 MHz, against 69.0° and 5.9 MHz. The fault runs this testbench again at every corner, which costs
-about as much as the testbench's own three runs.
+``tests/faults/filter_capacitor_unit.patch``, the loop filter's C1 written as 6.5 fF, was aimed at this
+testbench's phase_margin until its reruns, three blocks runs one after another, took the last 36 minutes
+of the clean-clone sign-off run of 7721b2e. The rows loop_bandwidth and phase_margin and the fault now
+belong to the loop gain testbench (Loop gain testbench). The model's own loop analysis is still
+printed here from the same parameter file that the ramp reads.

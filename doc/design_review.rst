@@ -6,7 +6,8 @@ only the faults they could show. A second reading of the plan added the cases R2
 the first transistor loop, which lost lock at the typical corner, added DR-12 to DR-25, building the
 control logic against the model added DR-26, a review of the loop at the corners, which held lock
 at only part of its corners and references, added DR-27 to DR-37, and a review after the corner repairs
-added DR-38 to DR-44. Each fault below is stated with its failing case, its severity and its fix, and the last column names the test or
+added DR-38 to DR-44, and a review after the flow and the jitter budget, with two readings of the changed
+plan, added DR-45 to DR-57. Each fault below is stated with its failing case, its severity and its fix, and the last column names the test or
 run that covers it. Where that test belongs to a later step, the step is named and the item stands in
 ``signoff/pending``.
 
@@ -440,3 +441,103 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - Hold the pump while the monitor has seen a missing edge, or reset the PFD on a divider edge that
        finds DN already set, and give the model's PFD the circuit's state.
      - not yet built; belongs to the loss-of-lock work (pending: review_missing_edge)
+   * - DR-45
+     - The core is starved: two- and four-fin ring positions under 0.5 fF of wire, 0.46 mW for the whole
+       IP at tt and 4.8 GHz, jitter of 12.95, 11.10 and 14.84 ps at tt, ss and ff against 3 ps (10.7 to
+       14.5 ps of it the bias's current noise into VR, 2.85 to 3.09 ps the ring's own), and a worst
+       phase spacing of 1.37 tq over 30 seeds against 0.3 tq.
+     - high
+     - Ring, replacement stage and tap buffers' first stages as n unit devices each, and a bias whose
+       fingers conduct from a filtered gate line and steer at the drain, ten bits, mirrors in strong
+       inversion, within 8 mW.
+     - not yet built; belongs to the core's and the bias's work (pending: the rows jitter and
+       phase_spacing, review_core_resize)
+   * - DR-46
+     - The filter fault is caught on phase_margin, which the blocks testbench gave, so its reruns were
+       three blocks runs one after another: 94 of the 461 CPU minutes of the clean-clone run of 7721b2e
+       and its last 36 minutes on 8 cores.
+     - medium
+     - A short testbench of the charge-pump loop, ``loopgain``: the filter's impedance by .ac, the pump
+       in both gears and Kv at the codes nearest 4.0 and 4.8 GHz, at the corner's temperature, and the
+       fault aimed at it.
+     - ``loopgain`` at every corner gives loop_bandwidth and phase_margin (Loop gain testbench), and the
+       filter fault fails phase_margin there (11.97° at tt); its CPU figures in the next clean-clone run
+       (pending: ci_cpu)
+   * - DR-47
+     - The detector's clearing ended about 1 ns before the preroll, and the free ring then still ran
+       0.29 % fast at ff and 300 MHz (4.8177 against 4.8038 GHz at code 190), so the preset VCTRL read
+       0.3496 V against 0.3628 V and the transistor periods seeded from it ran to 18.8 ps.
+     - high
+     - Read the preset from a ring that has settled, and check that its period moves less than 0.02 %
+       over the read.
+     - DR47_COVER
+   * - DR-48
+     - A lightly starved ring with VR raised toward VDD leaves a drain-steered finger about 0.165 V on
+       the top code at ss, 0.665 V and 125 °C, so the top bands compress where the ring is slowest.
+     - high
+     - The ring's overdrive comes from its device flavour, and VR is capped at the lowest VDD less a
+       measured finger's drop, its switch and a margin (DR-57).
+     - not yet built; belongs to the core's work (pending: review_core_resize)
+   * - DR-49
+     - The REF rail was sized for one stage; with the REF stage and the mux's B stack n-fold, its ripple
+       rises from about 0.19 mV to a few millivolts.
+     - medium
+     - Scale the pass device, its amplifier's bandwidth, the capacitor and the dummy branch with n.
+     - not yet built; belongs to the core's work (pending: review_core_resize)
+   * - DR-50
+     - With 0.107 tq of systematic error and the worst of 900 spacings near 3.2σ, unit devices alone
+       give about 0.47 tq at n = 8 and 0.36 tq at n = 16.
+     - high
+     - Measure the ring's and the tap buffers' shares at n = 1 and n = 4, set n from that scaling, and
+       give the tap buffer a first stage that switches with real overdrive.
+     - not yet built; belongs to the core's work (pending: phase_spacing, review_core_resize)
+   * - DR-51
+     - Self-biased first stages at their trip points draw 20 to 36 µA each, 3.4 to 6 mW for about 30
+       of them at n = 16 before they switch.
+     - high
+     - No tap buffer stage rests at its trip point, the dump current has its own share, and one tap
+       buffer's current is measured before n is chosen, within 8 mW for the core.
+     - not yet built; belongs to the core's work (pending: review_core_resize)
+   * - DR-52
+     - ccro_mc on a unit view of 1,500 to 3,000 devices read after twelve cycles costs about 95 to 190
+       CPU minutes against 20.
+     - medium
+     - Draw n unit offsets a position and run the merged view with each position's mean offset, with a
+       views test of two or three seeds in the unit view and the 30-seed unit run as a make target.
+     - not yet built; belongs to the core's work (pending: review_core_resize)
+   * - DR-53
+     - A core scaled n-fold at the same frequency lowers Kv n-fold with the V-to-I unchanged, so the
+       crossover falls toward the filter's zero and one band spans about 1 V of VCTRL.
+     - high
+     - The V-to-I's tail and output mirror grow with n, holding Kv and a band's VCTRL span within ±20 %
+       of the first cut's.
+     - not yet built; belongs to the core's work (pending: review_core_resize); ``loopgain`` at every
+       corner will cover it
+   * - DR-54
+     - The tap buffer offered as an example, an inverter on VR and a cross-coupled pull-up on VDD, had
+       1 to 29 ps of rise-against-fall difference moving with VR.
+     - medium
+     - The first stage keeps its systematic skew within 0.3 ps at tt, ss and ff over VR from 0.40 to
+       0.50 V, and the random 0.5 ps a spacing splits into buffer and ring shares of 0.35 ps each.
+     - not yet built; belongs to the core's work (pending: tap_skew_corners, review_core_resize)
+   * - DR-55
+     - The merged view covered only the ring and the mux, while the tap buffers, their dummies and the
+       bias's fingers also become units.
+     - medium
+     - The merged view and ccro_mc's mean offsets cover every block made of units, and the loop
+       testbench prints its FinFET count.
+     - not yet built; belongs to the core's work (pending: review_core_resize)
+   * - DR-56
+     - The plan's CPU caps summed to 172 CPU minutes before the faults' reruns, and nothing cut the loop
+       (110 to 168 CPU minutes for seven runs), blocks (58 to 101) or settle (31 to 48).
+     - medium
+     - Caps of loop 9, blocks 10, settle 25, ccro_mc 15 and a flow fault of 6 CPU minutes, and a figure
+       that does not fit its cap moves to a recorded make target.
+     - DR56_COVER
+   * - DR-57
+     - A strong-inversion finger with degeneration and a switch needs about 0.2 to 0.28 V, so VR must
+       stay near 0.39 to 0.46 V, where the first cut's top band at ss (4.91 GHz) falls below the range.
+     - high
+     - Measure one finger unit with its switch at ss, 0.665 V and 125 °C first, set VR's ceiling from
+       it, and choose the ring's flavour to reach about 5.0 GHz there.
+     - not yet built; belongs to the core's work (pending: review_core_resize)

@@ -119,6 +119,9 @@ The blocks testbench measures Icp, the gear, Kv and β at each corner and runs `
 half-period delay. MDLL mode is the sampled recursion of e, V(C1) and VCTRL, with each pump charge
 landing on C2 and the filter's own response within the period. R and C run over ±20 % together and
 Icp·Kv over 0.7 to 1.4 times the corner's value, which stands for the band.
+The rows loop_bandwidth and phase_margin are not these figures but the loop gain testbench's, which
+measures the filter's impedance and Kv at both ends of the range at the corner's own temperature
+(Loop gain testbench).
 
 .. list-table::
    :header-rows: 1

@@ -85,7 +85,9 @@ runs the jitter budget: the ring's impulse sensitivity from charge kicks in one 
 noise from `.noise` at held points of the cycle, and the bias, pump and filter noise, shaped and
 integrated by `model/jitter.py` (`doc/jitter.rst`). The pump testbench reads the pump's
 match over the control window in both gears at the three temperatures (the project's own row
-pump_match). The loop testbench, the same script, measures
+pump_match). The loop gain testbench gives the charge-pump loop's bandwidth and phase margin from
+the filter's impedance by .ac, the pump's current and Kv at the codes nearest 4.0 and 4.8 GHz, measured at the
+corner's temperature (`doc/loopgain.rst`). The loop testbench, the same script, measures
 those blocks again at the corner's own temperature, settles the loop on a ring and counter fitted to them
 with every other block in transistors, and then runs ten reference periods of the whole top in
 transistors, with the logic in `d_cosim`, through a 10 ps reference step that it compares with the model
