@@ -5,7 +5,7 @@ SWEEP := $(if $(filter command line,$(origin CORNER)),$(CORNER),$(ALL_CORNERS))
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test measure-test signoff settle loop cell blocks pump ccro-mc vcwin-mc views charge step-check behavioural logic tuning plots results cosim-smoke crossings flow flow-plot clean
+.PHONY: all netlists test measure-test signoff settle loop cell blocks blocks-sweep pump ccro-mc vcwin-mc views charge step-check behavioural logic tuning plots results cosim-smoke crossings flow flow-plot clean
 
 all: netlists
 
@@ -49,6 +49,10 @@ views: netlists
 
 blocks: netlists
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+# every corner unless CORNER is given
+blocks-sweep: netlists
+	for corner in $(SWEEP); do signoff sim $(CONFIG) blocks_sweep --corner $$corner || exit 1; done
 
 pump: netlists
 	signoff sim $(CONFIG) pump --corner $(CORNER)

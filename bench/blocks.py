@@ -55,6 +55,9 @@ COMMON_CYCLES = 15
 RAIL_CYCLES = 2
 BETA_ERRORS = (10e-12, -10e-12)
 REFERENCE_START = 0.3e-9
+# The replacements are aimed with the delay of the first REF edge after the start, which at tt read
+# 0.2 ps above the mean of the stretch run's two edges.
+PATH_RUN = 0.2e-9
 # the loop bench aims its replacements with this source-to-B delay (37 to 49 ps over the corners) and
 # reads the real one from them
 REFERENCE_DELAY = 45e-12
@@ -510,6 +513,22 @@ class Bench:
         return {"stretch": measure.cycle_stretch(out), "wander": measure.edge_wander(out),
                 "delay": measure.path_delay(source, replacing)}
 
+    def reference_delay(self, env, point):
+        """REF's delay from its source to B, from one edge shortly after a start with REPL_EN low."""
+        code, control, ring = point
+        name = env["prefix"] + "reference_path"
+        data = self.held(env, code, control, ring, [REFERENCE_START], {"div_en": [(RELEASE, 1)]}, REFERENCE_START + PATH_RUN,
+                         1 / (self.target * TIMING_STEPS), [f"v({REPLACING})", f"v({REFERENCE_SOURCE})", f"v({RING_SUPPLY})"],
+                         name, "reference path")
+        time = data["time"]
+        level = float(numpy.mean(data[f"v({RING_SUPPLY})"])) / 2
+        source = measure.crossings(time, data[f"v({REFERENCE_SOURCE})"], self.vdd / 2, "rise")
+        replacing = measure.crossings(time, data[f"v({REPLACING})"], level, "rise")
+        try:
+            return measure.path_delay(source, replacing)
+        except ValueError as error:
+            raise deck.BenchError(f"{name}: {error}") from None
+
     def replacement(self, env, point, window, free, delay, error):
         name = f"{env['prefix']}replace_{'late' if error > 0 else 'early'}"
         first = window["natural"] - error - delay - deck.EDGE / 2
@@ -767,14 +786,17 @@ def parameters_file(rows):
 
 
 def main():
-    if sys.argv[1:] not in ([], ["--loop"]):
-        deck.fail("blocks", "usage: blocks.py [--loop]")
-    bench = "loop" if sys.argv[1:] else "blocks"
+    modes = {(): "blocks", ("--loop",): "loop", ("--sweep",): "blocks_sweep"}
+    if tuple(sys.argv[1:]) not in modes:
+        deck.fail("blocks", "usage: blocks.py [--loop | --sweep]")
+    bench = modes[tuple(sys.argv[1:])]
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         env = deck.environment()
         if bench == "loop":
             figures = loop(env)
+        elif bench == "blocks_sweep":
+            figures = sweep(env)
         else:
             figures, parameters = run(env)
             path = env["folder"] / "wavrix_parameters.svh"
@@ -786,6 +808,10 @@ def main():
 
 
 def run(env):
+    return finish(env, *tune(env))
+
+
+def tune(env):
     bench = Bench(env)
     envs = {celsius: deck.at_temperature(env, celsius) for celsius in TEMPERATURES}
 
@@ -793,7 +819,7 @@ def run(env):
     with ThreadPoolExecutor(len(TEMPERATURES)) as pool:
         jobs = {celsius: pool.submit(bench.tuning, envs[celsius]) for celsius in TEMPERATURES}
         tuning = {celsius: job.result() for celsius, job in jobs.items()}
-    return finish(env, bench, envs, tuning)
+    return bench, envs, tuning
 
 
 def finish(env, bench, envs, tuning):
@@ -809,41 +835,27 @@ def finish(env, bench, envs, tuning):
 
     # timing at the three temperatures, beta and the offset at the typical one
     points = {celsius: bench.operating_point(envs[celsius], tuning[celsius]) for celsius in TEMPERATURES}
-
-    # select window at both ends of the reference range and at the bench's own reference, from the same tuning
-    references = sorted({*WINDOW_REFERENCES, bench.fref})
-    window_benches = {fref: bench if fref == bench.fref else Bench({**env, "fref": fref}) for fref in references}
-    for other in window_benches.values():
-        other.without_point = bench.without_point
-        other.failed_temperatures = bench.failed_temperatures
-    window_points = {(fref, celsius): points[celsius] if fref == bench.fref else
-                     window_benches[fref].operating_point(envs[celsius], tuning[celsius])
-                     for fref in references for celsius in TEMPERATURES}
-    # the second window, in PLL mode, is checked at 25 C only, to save its 16 ring cycles elsewhere
-    with ThreadPoolExecutor(len(window_points) + 2) as pool:
-        jobs = {(fref, celsius): pool.submit(window_benches[fref].window, envs[celsius], point,
-                                             "window" if fref == bench.fref else f"window_{reference_label(fref)}", False,
-                                             fref == bench.fref and celsius == TYPICAL)
-                for (fref, celsius), point in window_points.items()}
-        stretch_job = pool.submit(bench.stretch, envs[TYPICAL], points[TYPICAL])
-        free_job = pool.submit(bench.free, envs[TYPICAL], points[TYPICAL])
-        all_windows = {key: job.result() for key, job in jobs.items()}
-        stretch, free = stretch_job.result(), free_job.result()
-    windows = {celsius: all_windows[(bench.fref, celsius)] for celsius in TEMPERATURES}
     own = corner_temperature(env)
-    code, control, ring = points[own]
-    walk = {"low": tuning[own]["v_low"], "mid": control, "high": tuning[own]["v_high"]}
-    with ThreadPoolExecutor(len(BETA_ERRORS) + len(TEMPERATURES) + len(walk) + 1) as pool:
-        jobs = [pool.submit(bench.replacement, envs[TYPICAL], points[TYPICAL], windows[TYPICAL], free, stretch["delay"], error)
+    _, noise_points = reference_points(env, bench, envs, tuning, points, [noise.REFERENCE_HZ])
+
+    # select window at the bench's own reference only; the other references are blocks_sweep's
+    references = [bench.fref]
+    window_points = {(bench.fref, celsius): points[celsius] for celsius in TEMPERATURES}
+    with ThreadPoolExecutor(len(TEMPERATURES) + 2) as pool:
+        jobs = {celsius: pool.submit(bench.window, envs[celsius], points[celsius], "window", False, False) for celsius in TEMPERATURES}
+        delay_job = pool.submit(bench.reference_delay, envs[TYPICAL], points[TYPICAL])
+        free_job = pool.submit(bench.free, envs[TYPICAL], points[TYPICAL])
+        windows = {celsius: job.result() for celsius, job in jobs.items()}
+        delay, free = delay_job.result(), free_job.result()
+    all_windows = {(bench.fref, celsius): window for celsius, window in windows.items()}
+    with ThreadPoolExecutor(len(BETA_ERRORS) + len(TEMPERATURES) + 1) as pool:
+        jobs = [pool.submit(bench.replacement, envs[TYPICAL], points[TYPICAL], windows[TYPICAL], free, delay, error)
                 for error in BETA_ERRORS]
-        noise_job = pool.submit(noise.simulate, bench, envs[own], window_points[(noise.REFERENCE_HZ, own)], tuning[own])
+        noise_job = pool.submit(noise.simulate, bench, envs[own], noise_points[(noise.REFERENCE_HZ, own)], tuning[own])
         pump_jobs = {celsius: pool.submit(bench.pump, envs[celsius], points[celsius][0], points[celsius][2],
                                           (tuning[celsius]["v_low"], tuning[celsius]["v_high"])) for celsius in TEMPERATURES}
-        charge_jobs = {place: pool.submit(pll_charge, envs[own], code, tuning[own]["curve"].ring(code, level), level, place)
-                       for place, level in walk.items()}
         replacements = [job.result() for job in jobs]
         pumps = {celsius: job.result() for celsius, job in pump_jobs.items()}
-        zeros = {place: job.result() for place, job in charge_jobs.items()}
     pump = pumps[TYPICAL]
     labels = {fref: reference_label(fref) for fref in references}
     inwin = window_detector.measure_windows(bench, envs, window_points, labels)
@@ -892,8 +904,6 @@ def finish(env, bench, envs, tuning):
         "beta": f"{beta:.4f}",
         "offset_ps": f"{offset * 1e12:.3f}",
         "common_spread_ps": f"{max(r['spread'] for r in replacements) * 1e12:.3f}",
-        "cycle_stretch_ps": f"{stretch['stretch'] * 1e12:.3f}",
-        "edge_wander_ps": f"{stretch['wander'] * 1e12:.3f}",
         "detector_skew_ps": f"{skew * 1e12:.3f}",
         "reset_pulse_ps": f"{pulse * 1e12:.2f}",
         "icp_ua": f"{low_gear['current'] * 1e6:.3f}",
@@ -907,16 +917,6 @@ def finish(env, bench, envs, tuning):
     figures.update(noise.budget(envs[own], noise_job.result(), tuning[own], beta, offset, pulse, pumps[own]))
     if pump["geared"]:
         figures["pump_match_pct_mdll"] = f"{max(p[1]['match'] for p in pumps.values()) * 100:.2f}"
-    # the PLL-mode static error where the band pick leaves VCTRL and at the walk's thresholds, against INWIN there
-    if zeros["mid"] is not None:
-        figures["pll_static_error_ps"] = f"{zeros['mid'] * 1e12:.3f}"
-    for place in ("low", "high"):
-        if zeros[place] is not None:
-            figures[f"pll_zero_ps_{place}"] = f"{zeros[place] * 1e12:.3f}"
-    found = [zero for zero in zeros.values() if zero is not None]
-    if found:
-        windows_here = [pair for (_, celsius), pair in inwin.items() if celsius == own]
-        figures["pll_zero_inwin_ratio"] = f"{window_detector.zero_ratio(found, windows_here):.3f}"
 
     # model parameters
     where = f"blocks bench, {env['corner']}"
@@ -930,6 +930,70 @@ def finish(env, bench, envs, tuning):
                                  for celsius in TEMPERATURES if celsius != TYPICAL}}
     rows = model_rows(env, measured, where, "25 C")
     return figures, parameters_file(rows)
+
+
+def sweep(env):
+    """The blocks figures that no row reads, on the same tuning as the blocks bench.
+
+    The select window and INWIN at 4.0 and 4.8 GHz at -40, 25 and 125 C with the divider's PLL-mode
+    check at the bench's own reference and 25 C, the ring with REF running, and the PLL-mode charge
+    zeros where the band pick leaves VCTRL and at the window comparator's taps.
+    """
+    bench, envs, tuning = tune(env)
+    points = {celsius: bench.operating_point(envs[celsius], tuning[celsius]) for celsius in TEMPERATURES}
+    references = sorted({*WINDOW_REFERENCES, bench.fref})
+    window_benches, window_points = reference_points(env, bench, envs, tuning, points, references)
+    with ThreadPoolExecutor(len(window_points) + 1) as pool:
+        jobs = {(fref, celsius): pool.submit(window_benches[fref].window, envs[celsius], point,
+                                             "window" if fref == bench.fref else f"window_{reference_label(fref)}", False,
+                                             fref == bench.fref and celsius == TYPICAL)
+                for (fref, celsius), point in window_points.items()}
+        stretch_job = pool.submit(bench.stretch, envs[TYPICAL], points[TYPICAL])
+        all_windows = {key: job.result() for key, job in jobs.items()}
+        stretch = stretch_job.result()
+    windows = {celsius: all_windows[(bench.fref, celsius)] for celsius in TEMPERATURES}
+
+    # the PLL-mode static error where the band pick leaves VCTRL and at the walk's thresholds, against INWIN there
+    own = corner_temperature(env)
+    code, control, _ = points[own]
+    walk = {"low": tuning[own]["v_low"], "mid": control, "high": tuning[own]["v_high"]}
+    with ThreadPoolExecutor(len(walk)) as pool:
+        charge_jobs = {place: pool.submit(pll_charge, envs[own], code, tuning[own]["curve"].ring(code, level), level, place)
+                       for place, level in walk.items()}
+        zeros = {place: job.result() for place, job in charge_jobs.items()}
+    labels = {fref: reference_label(fref) for fref in references}
+    inwin = window_detector.measure_windows(bench, envs, window_points, labels)
+
+    figures = window_figures(windows, all_windows, window_points, references, bench.fref)
+    figures["vr_window_move_mv"] = f"{max(abs(w['rail_move']) for w in all_windows.values()) * 1e3:.3f}"
+    figures["pll_divider_checked"] = "1"
+    figures.update({"cycle_stretch_ps": f"{stretch['stretch'] * 1e12:.3f}", "edge_wander_ps": f"{stretch['wander'] * 1e12:.3f}"})
+    figures.update(window_detector.figures(inwin, labels, bench.fref))
+    if zeros["mid"] is not None:
+        figures["pll_static_error_ps"] = f"{zeros['mid'] * 1e12:.3f}"
+    for place in ("low", "high"):
+        if zeros[place] is not None:
+            figures[f"pll_zero_ps_{place}"] = f"{zeros[place] * 1e12:.3f}"
+    found = [zero for zero in zeros.values() if zero is not None]
+    if found:
+        windows_here = [pair for (_, celsius), pair in inwin.items() if celsius == own]
+        figures["pll_zero_inwin_ratio"] = f"{window_detector.zero_ratio(found, windows_here):.3f}"
+    return figures
+
+
+def reference_points(env, bench, envs, tuning, points, references):
+    """A bench for each reference, and the operating point by (fref, celsius) that puts the ring at 16 * fref.
+
+    Every reference takes the same tuning, and the benches share the record of points without an
+    operating point.
+    """
+    benches = {fref: bench if fref == bench.fref else Bench({**env, "fref": fref}) for fref in references}
+    for other in benches.values():
+        other.without_point = bench.without_point
+        other.failed_temperatures = bench.failed_temperatures
+    found = {(fref, celsius): points[celsius] if fref == bench.fref else benches[fref].operating_point(envs[celsius], tuning[celsius])
+             for fref in references for celsius in TEMPERATURES}
+    return benches, found
 
 
 def pll_charge(env, code, ring, control, place):
@@ -980,7 +1044,6 @@ def window_figures(windows, all_windows, points, references, own):
                         f"window_open_margin_ps_{label}": f"{min(w['margin'] for w in chosen.values()) * 1e12:.2f}",
                         f"window_lag_ps_{label}": f"{min(w['lag'] for w in chosen.values()) * 1e12:.2f}",
                         f"vr_window_move_mv_{label}": f"{max(abs(w['rail_move']) for w in chosen.values()) * 1e3:.3f}"})
-    figures["vr_window_move_mv"] = f"{max(abs(w['rail_move']) for w in all_windows.values()) * 1e3:.3f}"
     return figures
 
 
@@ -1076,7 +1139,7 @@ def loop(env):
     typical = loop_tuning(bench, corner)
     code = typical["code"]
     point = (code, typical["preset"], typical["curve"].ring(code, typical["preset"]))
-    # the blocks bench checks the divider's PLL-mode window, so the window run here stops after the first
+    # blocks_sweep checks the divider's PLL-mode window, so the window run here stops after the first
     with ThreadPoolExecutor(2) as pool:
         window_job = pool.submit(bench.window, corner, point, divider=False)
         free_job = pool.submit(bench.free, corner, point)

@@ -58,7 +58,6 @@ BLOCKS = [
     ("beta", "β, share of a replacement kept by the array", ""),
     ("offset_ps", "offset o of a single replacement", "ps"),
     ("detector_skew_ps", "detector-input skew, (DIV − A) less (REFD − B)", "ps"),
-    ("cycle_stretch_ps", "largest ring cycle stretch, REF running, replacement off", "ps"),
     ("icp_ua", "Icp at VMID, PLL mode", "µA"),
     ("pump_gear", "pump current, MDLL mode over PLL mode", ""),
     ("loop_bw_low_mhz", "PLL-mode closed-loop bandwidth, least over the spread (model)", "MHz"),
@@ -68,20 +67,15 @@ BLOCKS = [
     ("ramp_cycle_slips", "cycle slips in the temperature ramp (model)", ""),
     ("ramp_band_steps", "band steps in the temperature ramp (model)", ""),
     ("window_lead_ps_4g0", "select window lead at 4.0 GHz, least of −40, 25 and 125 °C", "ps"),
-    ("window_lead_ps_4g8", "select window lead at 4.8 GHz, least of −40, 25 and 125 °C", "ps"),
-    ("window_open_margin_ps_4g8", "select window opening after A's falling edge at 4.8 GHz, least", "ps"),
-    ("window_lag_ps_4g8", "select window lag at 4.8 GHz, least", "ps"),
     ("inwin_min_ps", "INWIN half-width, least of either sign at −40, 25 and 125 °C", "ps"),
     ("inwin_max_ps", "INWIN half-width, most", "ps"),
     ("pump_match_pct_pll", "pump up against down over the window, PLL mode, worst", "%"),
     ("pump_match_pct_mdll", "pump up against down over the window, MDLL mode, worst", "%"),
-    ("pll_static_error_ps", "PLL-mode static error at the detector, charge zero at the band pick's VCTRL", "ps"),
     ("jitter_ps", "integrated random jitter at 4 GHz, 10 kHz to 100 MHz, estimate (model)", "ps"),
     ("cpu_minutes", "CPU time of the testbench", "min"),
 ]
 # figures added after a release may be missing from an older run's log
-OPTIONAL = {"window_lead_ps_4g0", "window_lead_ps_4g8", "window_open_margin_ps_4g8", "window_lag_ps_4g8", "inwin_min_ps",
-            "inwin_max_ps", "pump_match_pct_pll", "pump_match_pct_mdll", "pll_static_error_ps", "jitter_ps"}
+OPTIONAL = {"window_lead_ps_4g0", "inwin_min_ps", "inwin_max_ps", "pump_match_pct_pll", "pump_match_pct_mdll", "jitter_ps"}
 
 LOOP = [
     ("lock_held", "lock held, fitted settle and transistor periods (1 = yes)", ""),

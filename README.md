@@ -127,6 +127,7 @@ The tests (measurement code, then the whole sign-off run, then the pending list)
 | `make loop` | the loop testbench at the typical corner, at 250, 300 and 312.5 MHz |
 | `make cell` | the delay cell testbench at the typical corner |
 | `make blocks` | the blocks testbench, with the model's loop analysis, ramp and jitter budget, at the typical corner |
+| `make blocks-sweep` | the blocks testbench's figures that no row reads: the select window and INWIN at 4.0 and 4.8 GHz, the PLL-mode charge zeros across the band walk, the ring with REF running and the divider in PLL mode, at every corner |
 | `make pump` | the pump's up and down currents over the control window in both gears, at the typical corner |
 | `make ccro-mc` | the ring's phase spacing over 30 mismatch seeds, at the slow corner |
 | `make vcwin-mc` | the window comparator's trips and the band fingers over 30 mismatch seeds at the slow corner (recorded in `doc/vcwin_mismatch.rst`) |
@@ -145,8 +146,8 @@ The tests (measurement code, then the whole sign-off run, then the pending list)
 
 The transistor targets other than crossings take another corner as, for example,
 `make blocks CORNER=ss_0v665_125c`, with the corner names of `signoff/wavrix.limits.toml`. Without it,
-ccro-mc and vcwin-mc run at the slow corner, which the specification names for mismatch, views and
-charge run at all three corners, and the others run at the typical corner. The behavioural, logic and
+ccro-mc and vcwin-mc run at the slow corner, which the specification names for mismatch, views,
+charge and blocks-sweep run at all three corners, and the others run at the typical corner. The behavioural, logic and
 crossings targets take no corner: the behavioural loop has none, the logic testbench builds the model at
 each corner itself, and the crossings are fixed settings on top of the corners. `make results` reads
 `build/signoff/wavrix`, and `python3 bench/results.py --run FOLDER` reads the run in another folder.
