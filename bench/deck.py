@@ -257,6 +257,11 @@ def deck(env, body, control, title):
     return "\n".join([f"* {title}", env["header"], env["cells"], levels(), DRIVER, body, ".control", control, ".endc", ".end", ""])
 
 
+# every run's CPU seconds in one file of the run's folder, because a retry under the same name overwrites its log
+CPU_RECORD = "ngspice_cpu.txt"
+CPU_GUARD = threading.Lock()
+
+
 def runs(env, decks, failures=FAILURES):
     """Run (name, text) decks at once, one ngspice process each, and return their logs by name."""
     folder, started = env["folder"], []
@@ -272,7 +277,10 @@ def runs(env, decks, failures=FAILURES):
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         log = folder / f"{name}.log"
-        log.write_text(f"{output}\nngspice cpu seconds: {usage.ru_utime + usage.ru_stime:.1f}\n")
+        seconds = usage.ru_utime + usage.ru_stime
+        log.write_text(f"{output}\nngspice cpu seconds: {seconds:.1f}\n")
+        with CPU_GUARD, open(folder / CPU_RECORD, "a") as record:
+            record.write(f"{name} {seconds:.1f}\n")
         failed = [pattern for pattern in failures if re.search(pattern, output)]
         if failed:
             problems.append(f"ngspice run {name} failed ({failed[0]}); see {log}")
