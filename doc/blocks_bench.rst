@@ -7,7 +7,8 @@ It sets the temperature by replacing the ``.temp`` line of the corner's header i
 fails a run whose log reports another analysis temperature. Every figure below is from the schematic
 (xschem leaf cells and the SPICE levels above them, with estimated wire loads). With ``--loop`` the same
 script is the loop testbench, which repeats these runs at the corner's own temperature only (loop
-testbench document).
+testbench document). With ``--sweep`` it is the ``blocks_sweep`` testbench (``make blocks-sweep``),
+which repeats the tuning and runs the figures that no row reads (Sweep testbench, below).
 
 Ring runs
 ---------
@@ -101,25 +102,21 @@ at A and B. The reset pulse is the shorter of the UP and DN pulses in them.
 Reference path and window
 -------------------------
 
-With REPL_EN low and REF running at fref, ring 0's output edges over the reference period around the
-second REF edge give the largest cycle stretch (longest cycle less the mean) and the peak edge wander
-(largest distance from the least-squares uniform grid).
+REF's delay from its source to B aims the replacement runs. It is read from one REF edge 0.3 ns into
+a 0.5 ns run at 25 °C with REPL_EN low, started from the operating point. The replacement runs read
+their own errors, so the delay only places their edges near ±10 ps. At tt it read 45.53 ps, against
+45.32 ps for the mean of the two edges of the stretch run below, which aimed the replacements before.
 
-The select window is run at 16·250 MHz and 16·300 MHz (4.0 and 4.8 GHz) at each temperature, at the
-code and VCTRL that the temperature's tuning curve gives for either ring frequency, and at the
-testbench's own reference where that is neither. REF is idle and REPL_EN is high from the start, the
-counter is released at 0.2 ns, and at the testbench's own reference and 25 °C REPL_EN falls half a
-count after the first window, so that a second window is read in PLL mode. The other runs end after
-the first window, to save its 16 ring cycles. In the first
-window the lead is the natural edge at A (N4 at VR/2) less the rise of SEL, and the lag is the rise of
-SELB less the natural edge, or the fall of SEL if that comes first. The opening margin is the rise of
-SEL or the fall of SELB, whichever comes first, less A's falling edge before it, because either edge
-lets B take the mux. SELB must be low at the natural edge. In the second window, in PLL mode, SEL must
-stay low, and DIV must rise once in each window with exactly 16 natural edges between the two rises.
-Any of these that fails stops the testbench. The least lead, opening margin and lag over the three
-temperatures are printed for each reference (``window_lead_ps_4g8`` and the like) beside the figures
-at each temperature. The model takes WINDOW_LEAD_PS and WINDOW_LAG_PS at each of the three
-temperatures at the testbench's own reference.
+The select window is run at the testbench's own reference at each temperature, at the code and VCTRL
+that the temperature's tuning curve gives for 16·fref. REF is idle and REPL_EN is high from the start,
+the counter is released at 0.2 ns, and the run lasts 20 ring cycles from there, which hold the first
+window. The lead is the natural edge at A (N4 at VR/2) less the rise of SEL, and the lag is the rise
+of SELB less the natural edge, or the fall of SEL if that comes first. The opening margin is the rise of SEL or the
+fall of SELB, whichever comes first, less A's falling edge before it, because either edge lets B take
+the mux. SELB must be low at the natural edge, and a run that fails a check stops the testbench. The
+least lead, opening margin and lag over the three temperatures are printed with the reference in
+their names (``window_lead_ps_4g0`` and the like) beside the figures at each temperature. The model
+takes WINDOW_LEAD_PS and WINDOW_LAG_PS at each of the three temperatures.
 
 Charge pump and window comparator
 ---------------------------------
@@ -161,7 +158,7 @@ alone takes at VMID, and prints ``charge_zero_ps_pll_mid``,
 curve that does not cross zero exactly once leaves its figure and the worst out, and
 ``charge_zero_missing`` counts such points, so that a broken pump still lets the other rows be
 measured. A failed simulation stops the testbench. The six curves take about 4.5 CPU minutes, so the
-blocks testbench runs only the three in PLL mode, at the corner's own temperature, with the band pick's
+sweep testbench runs only the three in PLL mode, at the corner's own temperature, with the band pick's
 code. The band walk lets PLL mode settle anywhere between the window comparator's trips, so the curves
 are run at the VCTRL where the band pick leaves the loop (``pll_static_error_ps``) and at the
 comparator's low and high ladder taps (``pll_zero_ps_low`` and ``pll_zero_ps_high``), each with the VR
@@ -205,8 +202,8 @@ The testbench drives the detector (``pfd``) from two PWL sources, each through t
 FB through a hold gate as DIV is driven, with 2 fF on each input. UP and DN load the charge pump in PLL
 mode, INWIN carries 2 fF and a kit inverter, and the bias and the REF rail run at the operating point
 that puts the ring at 16·fref at each temperature (band code, VCTRL and VR held), starting from the
-bias's operating point. It runs at 4.0 and 4.8 GHz, with the window runs' operating points for
-16·250 MHz and 16·300 MHz. After a first pair at zero skew, 27 pairs of edges 0.5 ns apart move FB
+bias's operating point. The blocks testbench runs it at its own reference, and the sweep testbench at
+4.0 and 4.8 GHz, with the window runs' operating points for 16·250 MHz and 16·300 MHz. After a first pair at zero skew, 27 pairs of edges 0.5 ns apart move FB
 from 22 ps before REF to 22 ps after it, in 1 ps steps from 7 to 18 ps either side and then at 22 ps.
 The steps of 1 to 6 ps are left out because every window measured is wider than 8 ps, and a window
 narrower than 7 ps would read 3.5 ps, which still shows it too narrow. Those of 19 to 21 ps are left
@@ -222,7 +219,7 @@ repeated with Gear. ``inwin_ps_m40c``, ``inwin_ps_25c`` and ``inwin_ps_125c`` ar
 each temperature at the testbench's own reference, and ``inwin_min_ps`` and ``inwin_max_ps`` the least
 and largest of either sign there. ``inwin_ps_4g0_25c``, ``inwin_ps_4g8_25c`` and the like give the
 smaller sign at each reference and temperature, and ``inwin_ps_4g0`` and ``inwin_ps_4g8`` its least
-over temperature. The model takes INWIN_PS and its rows at −40 and 125 °C from the figure at each
+over temperature, the figures at 4.8 GHz coming from the sweep testbench. The model takes INWIN_PS and its rows at −40 and 125 °C from the figure at each
 temperature at the testbench's own reference.
 
 Each column below is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME`` on commit
@@ -266,7 +263,8 @@ Band walk
 ---------
 
 Each column below is one run of ``signoff sim signoff/wavrix.toml blocks --corner NAME`` on the
-schematic at 250 MHz, with the testbench of commit 064a614. The ss corner was not run. The charge zeros
+schematic at 250 MHz, with the testbench of commit 064a614, before these figures moved to the sweep
+testbench. The ss corner was not run. The charge zeros
 are at the corner's own temperature (25 and −40 °C).
 
 .. list-table::
@@ -306,6 +304,43 @@ ring's period would lose, and the samplers' aperture on VDD is the part that doe
 high tap the zero is 0.82 and 0.71 of INWIN's half-width at tt and ff, so the plan's bound of 0.5 is
 not met, and the band walk can still leave PLL mode settled where the switch to MDLL mode comes only
 by chance (Design review, DR-42). No change of the pump was tried with these runs.
+
+Sweep testbench
+---------------
+
+``blocks_sweep`` runs the same tuning at the three temperatures and then the figures that the design
+review asks for and no row reads. It runs at every corner with ``make blocks-sweep``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - figures
+     - review
+   * - select window at 4.0 and 4.8 GHz, −40, 25 and 125 °C
+     - ``window_lead_ps_4g8``, ``vr_window_move_mv_4g8`` and the like, and ``vr_window_move_mv``, the
+       largest move at either reference
+     - DR-38
+   * - the 25 °C window at the testbench's own reference, run on into a second window in PLL mode
+     - ``pll_divider_checked``
+     - 
+   * - INWIN at 4.0 and 4.8 GHz, −40, 25 and 125 °C
+     - ``inwin_ps_4g8`` and the like
+     - DR-42
+   * - PLL-mode charge zeros at the band pick's VCTRL and at the ladder taps
+     - ``pll_static_error_ps``, ``pll_zero_ps_low``, ``pll_zero_ps_high``, ``pll_zero_inwin_ratio``
+     - DR-42
+   * - ring with REF running, REPL_EN low
+     - ``cycle_stretch_ps``, ``edge_wander_ps``
+     - 
+
+The windows at 4.8 GHz take the code and VCTRL that each temperature's tuning curve gives for 16·300
+MHz. In the 25 °C window at the testbench's own reference REPL_EN falls half a count after the first
+window, so that a second window is read in PLL mode: SEL must stay low there, and DIV must rise once in
+each window with exactly 16 natural edges between the two rises, or the testbench stops. With REF
+running at fref and REPL_EN low, ring 0's output edges over the reference period around the second
+REF edge give the largest cycle stretch (longest cycle less the mean) and the peak edge wander
+(largest distance from the least-squares uniform grid).
 
 Model parameters
 ----------------

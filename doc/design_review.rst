@@ -380,8 +380,9 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - high
      - Keep VR's load constant through the window: whatever SEL and SELB switch from VR moves onto
        VREF, or a matched dummy branch draws the same current from VR while the window is open.
-     - VR's move through each window run is printed by ``blocks`` (``vr_window_move_mv`` at both
-       references and three temperatures) and ``loop``; ring 0's mux moved wholly onto VREF took about
+     - VR's move through each window run is printed by ``blocks_sweep`` (``vr_window_move_mv`` at both
+       references and three temperatures, ``make blocks-sweep``), ``blocks`` (at its own reference) and
+       ``loop``; ring 0's mux moved wholly onto VREF took about
        1 mV off the move at ff and 250 MHz but moved o from −4.2 to +11.0 ps with the pump off and was
        taken out (design note Select window lifting the ring's rail at ff); the dummy branch is not built (pending:
        review_window_ring_rail, bench_replacement_start, and the rows lock and ref_spur)
@@ -421,7 +422,7 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - medium
      - Flatten the PLL-mode zero or walk to inner thresholds, so that the PLL-mode static error is at
        most half of INWIN over the walk, and measure INWIN at 4.0 and 4.8 GHz.
-     - ``blocks`` prints INWIN at 4.0 and 4.8 GHz and the PLL-mode zero at both ladder taps
+     - ``blocks_sweep`` (``make blocks-sweep``) prints INWIN at 4.0 and 4.8 GHz and the PLL-mode zero at both ladder taps
        (``pll_zero_ps_low``, ``pll_zero_ps_high``, ``pll_zero_inwin_ratio``); the zero is 0.82 of INWIN
        at tt and 0.71 at ff, and neither the flattened zero nor the inner thresholds are built
        (pending: review_pll_zero_walk)

@@ -28,9 +28,10 @@ them:
 Measurement
 -----------
 
-The blocks testbench prints VR's largest move through each window run (vr_window_move_mv, with the
-reference and temperature in the name, as the window's other figures), and the loop testbench prints it
-from its own window run. The move is the largest difference of VR's mean over one ring cycle, over the
+The blocks testbench prints VR's largest move through each of its window runs at its own reference, and
+its sweep (``make blocks-sweep``) at 4.0 and 4.8 GHz (vr_window_move_mv, with the reference and
+temperature in the name, as the window's other figures). The loop testbench prints it from its own
+window run. The move is the largest difference of VR's mean over one ring cycle, over the
 two cycles from SEL's opening, from its mean over the cycle before the opening. The window runs keep the
 reference idle, so this figure holds the forced edge's move as well as the mux's.
 
