@@ -5,7 +5,7 @@ SWEEP := $(if $(filter command line,$(origin CORNER)),$(CORNER),$(ALL_CORNERS))
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test measure-test signoff settle loop cell blocks loopgain pump ccro-mc vcwin-mc views charge step-check behavioural logic tuning plots results cosim-smoke crossings flow flow-plot clean
+.PHONY: all netlists test measure-test signoff settle loop cell blocks blocks-sweep loopgain pump ccro-mc vcwin-mc views charge step-check behavioural logic tuning plots results cosim-smoke crossings flow flow-plot clean
 
 all: netlists
 
@@ -52,6 +52,10 @@ blocks: netlists
 
 loopgain: netlists
 	signoff sim $(CONFIG) loopgain --corner $(CORNER)
+
+# every corner unless CORNER is given
+blocks-sweep: netlists
+	for corner in $(SWEEP); do signoff sim $(CONFIG) blocks_sweep --corner $$corner || exit 1; done
 
 pump: netlists
 	signoff sim $(CONFIG) pump --corner $(CORNER)
