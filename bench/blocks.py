@@ -1230,7 +1230,10 @@ def loop(env):
         predicted = numpy.array([model[k] for k in range(periods)]) - model[-1]
         for k, value in enumerate(predicted):
             figures[f"model_step_error_ps_{k}"] = f"{value * 1e12:.3f}"
-        figures["model_step_err_pct"] = f"{numpy.max(numpy.abs(schematic - predicted)) / REFERENCE_STEP * 100:.2f}"
+        try:
+            figures["model_step_err_pct"] = f"{measure.step_error_pct(schematic, predicted, REFERENCE_STEP):.2f}"
+        except ValueError as error:
+            print(f"loop: model_step_err_pct not measured: {error}", file=sys.stderr)
     return figures
 
 def offset_reading(cycles, zero, skew):

@@ -230,6 +230,17 @@ def spur_dbc(edges, reference_edges, cycles, fout):
     return 20 * math.log10(abs(c1))
 
 
+def step_error_pct(schematic, predicted, step):
+    """Largest |schematic - predicted| over a step response, as a share of the step's magnitude, in percent."""
+    schematic = _sequence(schematic, "schematic errors", 1)
+    predicted = _sequence(predicted, "predicted errors", 1)
+    if schematic.size != predicted.size:
+        raise ValueError(f"{schematic.size} schematic and {predicted.size} predicted errors do not pair up")
+    if not (math.isfinite(step) and step != 0):
+        raise ValueError(f"a step of {step} is no step")
+    return float(np.max(np.abs(schematic - predicted)) / abs(step) * 100)
+
+
 def half_cycle_error(replaced_edges, other_edges, reference_edges, period):
     """Worst |half-cycle - period/2| outside the two half-cycles that share each replaced edge.
 

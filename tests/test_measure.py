@@ -561,6 +561,29 @@ def test_window_margins_fails_on_missing_or_garbled_edges():
         measure.window_margins([1.0e-9], [float("nan")], [1.05e-9])
 
 
+# step_error_pct
+
+@pytest.mark.parametrize("step", [10 * PS, -10 * PS])
+def test_step_error_pct_over_the_step_magnitude(step):
+    predicted = step * np.array([0.8, 0.5, 0.3, 0.2, 0.1])
+    schematic = predicted + np.array([0.1, -0.3, 0.2, 0.0, 0.05]) * PS
+    assert measure.step_error_pct(schematic, predicted, step) == pytest.approx(3.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("schematic, predicted, step", [
+    ([], [], 10 * PS),
+    ([PS, np.nan], [PS, PS], 10 * PS),
+    ([PS], [PS, 2 * PS], 10 * PS),
+    (["x"], [PS], 10 * PS),
+    ([[PS]], [[PS]], 10 * PS),
+    ([PS], [PS], 0.0),
+    ([PS], [PS], np.nan),
+])
+def test_step_error_pct_rejects(schematic, predicted, step):
+    with pytest.raises(ValueError):
+        measure.step_error_pct(schematic, predicted, step)
+
+
 # settling tail
 
 @pytest.mark.parametrize("pole, final, amplitude", [(0.96, 2.5 * PS, 4 * PS), (0.8, -1.5 * PS, -3 * PS)])
