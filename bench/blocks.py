@@ -87,7 +87,13 @@ STEP_EDGE = 6
 REFERENCE_STEP = 10e-12
 LOCK_LIMIT = 10e-12
 STEP_REFERENCE_HZ = 250e6
-FREE_CYCLES = 8
+# The preset is read over the free ring's last FREE_CYCLES cycles, and refused unless their mean period lies
+# within FREE_SETTLED of the cycles before them. The clearing's counted window stretches ring 0 with REF idle,
+# and at ff, -40 C and 300 MHz the ring then settled with a time constant of about 13 ns, so a cleared free
+# run in the loop bench goes on FREE_TAIL longer.
+FREE_CYCLES = 16
+FREE_SETTLED = 2e-4
+FREE_TAIL = 22e-9
 FILTER_ZERO = "xmdll.xfilter.zero"
 # the loop's own zero of net charge must meet the charge testbench's within this
 ZERO_AGREEMENT = 1e-12
@@ -228,7 +234,7 @@ class Bench:
         raise deck.BenchError(f"{name}: the ring's period still moves by {moving * 100:.2f} % over its last eight cycles")
 
     def held(self, env, code, control, ring, references, controls, stop, step, saves, name, title, free=False, logic=False,
-             after_preroll=None, clear=False):
+             after_preroll=None, clear=False, tail=0.0):
         """A run of the top at a held VCTRL, with REF rising at the given times and the controls' (time, level) changes.
 
         The run starts from its operating point with the ring nodes and VR held, taken with the pump's gear on
@@ -246,7 +252,8 @@ class Bench:
         No operating point of the top with the logic converges (the output bridges run away), so a run
         with the logic takes uic in the same way, without the preroll, which the logic's own release of
         the counter covers. A run given after_preroll stops that long after a preroll, since the
-        preroll has already settled VR. With clear, a preroll also clears the detector (CLEAR_REFERENCES).
+        preroll has already settled VR. With clear, a preroll also clears the detector (CLEAR_REFERENCES),
+        and a cleared run goes on for tail longer.
         """
         starts = [("klu gminsteps=0", 0.0, False, step), ("klu", 0.0, False, step), ("klu", PREROLL, True, step),
                   ("klu method=gear", PREROLL, True, step), ("klu method=gear", PREROLL, True, min(step, FINE_STEP))]
@@ -275,6 +282,8 @@ class Bench:
             else:
                 body += f"\nvhold {CONTROL} 0 {control:.5f}\n.ic {deck.ring_start(ring)} {self.start(env, code, control, ring, gear)}"
             length = min(stop, after_preroll) if offset and after_preroll else stop
+            if clearing:
+                length += tail
             text = deck.deck(env, body, deck.transient(length + offset, largest, " ".join(saves), name, uic=uic, options=options), title)
             try:
                 self.simulate(env, text, name, deck.HELD_FAILURES + (cosim.FAILURES if logic else ()))
@@ -406,7 +415,7 @@ class Bench:
         return self.held(env, code, control, ring, reference, controls, stop, step, self.timing_saves(), name, "select window",
                          logic=logic, clear=True)
 
-    def free(self, env, point):
+    def free(self, env, point, tail=0.0):
         """The ring with REPL_EN high and the counter held in reset, the reference for the replacement runs.
 
         With REF idle and the counter running the open window passes B's static level, which moves the
@@ -419,7 +428,7 @@ class Bench:
         period = 1 / self.target
         stop = RELEASE + (CYCLES + 2 + COMMON_CYCLES + 2) * period
         data = self.held(env, code, control, ring, [], {"repl_en": [(0, 1)]}, stop, period / TIMING_STEPS, self.timing_saves(),
-                         name, "free ring, counter held", clear=True)
+                         name, "free ring, counter held", clear=True, tail=tail)
         self.idle(data, data["time"][-1], name)
         return {"data": data, "level": float(numpy.mean(data[f"v({RING_SUPPLY})"])) / 2}
 
@@ -1079,14 +1088,13 @@ def loop(env):
     # the blocks bench checks the divider's PLL-mode window, so the window run here stops after the first
     with ThreadPoolExecutor(2) as pool:
         window_job = pool.submit(bench.window, corner, point, divider=False)
-        free_job = pool.submit(bench.free, corner, point)
+        free_job = pool.submit(bench.free, corner, point, FREE_TAIL)
         window, free = window_job.result(), free_job.result()
 
     # the preset moved onto 16 fref as the ring ran with the counter's loads, since the held runs at
     # VMID +-20 mV put it 0.08 % fast at tt and 300 MHz and the pump takes tens of periods to mend that
     code, control, ring = point
-    edges = measure.crossings(free["data"]["time"], free["data"]["v(xmdll.n0)"], free["level"], "rise")
-    running = measure.frequency(edges, edges[-FREE_CYCLES - 1], FREE_CYCLES)
+    running, moved = free_frequency(free, corner["prefix"] + "free")
     locked = (code, control + (bench.target - running) / typical["kv"], ring)
     # the logic joins the locked runs in LOCKED on this band, the IP taking its top eight bits
     cosim.build(env["folder"], code << (deck.LOGIC_BAND_BITS - deck.BAND_BITS))
@@ -1161,6 +1169,8 @@ def loop(env):
         "ring_cycles_max": f"{int(cycles['counts'].max())}",
         "initial_error_ps": f"{errors[0] * 1e12:.3f}",
         "steady_error_ps": f"{numpy.mean(errors[STEP_EDGE - 2:STEP_EDGE]) * 1e12:.3f}",
+        "free_ghz": f"{running / 1e9:.4f}",
+        "free_period_move_pct": f"{abs(moved) * 100:.4f}",
         "vctrl_preset_v": f"{locked[1]:.4f}",
         "vctrl_seeded_v": f"{seeded[1]:.5f}",
         "vctrl_v": f"{cycles['control']:.4f}",
@@ -1235,6 +1245,17 @@ def loop(env):
         except ValueError as error:
             print(f"loop: model_step_err_pct not measured: {error}", file=sys.stderr)
     return figures
+
+
+def free_frequency(free, name):
+    """The free ring's frequency over its last FREE_CYCLES cycles, and their period's move from the cycles before."""
+    data = free["data"]
+    edges = measure.crossings(data["time"], data[f"v({OUT})"], free["level"], "rise")
+    try:
+        return measure.settled_frequency(edges, FREE_CYCLES, FREE_SETTLED)
+    except ValueError as error:
+        raise deck.BenchError(f"{name}: the free ring has not settled: {error}") from None
+
 
 def offset_reading(cycles, zero, skew):
     """The periods' error at zero net charge into the filter, and the offset where it meets the charge testbench's zero.

@@ -1,3 +1,4 @@
+import re
 import sys
 import threading
 import time
@@ -300,3 +301,51 @@ def test_detector_idle_rejects():
         measure.detector_idle(time, up, down, 0.35, 5e-9, 5e-9)
     with pytest.raises(ValueError, match="fewer than two points"):
         measure.detector_idle(time, up, down, 0.35, 20e-9, 30e-9)
+
+
+# free ring settling
+
+RING = 208 * PS
+
+
+def ring_edges(before, last, cycles=8, start=1e-9):
+    periods = np.concatenate([np.full(cycles, before), np.full(cycles, last)])
+    return start + np.concatenate([[0], np.cumsum(periods)])
+
+
+def test_settled_frequency_of_a_still_ring():
+    frequency, move = measure.settled_frequency(ring_edges(RING, RING), 8, 2e-4)
+    assert frequency == pytest.approx(1 / RING, rel=1e-9)
+    assert move == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("share", [1e-4, -1e-4])
+def test_settled_frequency_known_move_inside_the_limit(share):
+    edges = np.concatenate([[0.5e-9], ring_edges(RING, RING * (1 + share))])
+    frequency, move = measure.settled_frequency(edges, 8, 2e-4)
+    assert frequency == pytest.approx(1 / (RING * (1 + share)), rel=1e-9)
+    assert move == pytest.approx(share, rel=1e-6)
+
+
+@pytest.mark.parametrize("share", [5e-4, -5e-4])
+def test_settled_frequency_refuses_a_ring_still_moving(share):
+    with pytest.raises(ValueError, match=re.escape(f"moved {share * 100:+.3f} %")):
+        measure.settled_frequency(ring_edges(RING, RING * (1 + share)), 8, 2e-4)
+
+
+def test_settled_frequency_refuses_a_slow_drift():
+    periods = RING * (1 - 5e-4 * np.linspace(0, 2, 32))
+    edges = 1e-9 + np.concatenate([[0], np.cumsum(periods)])
+    with pytest.raises(ValueError, match="moved -0.05"):
+        measure.settled_frequency(edges, 16, 2e-4)
+
+
+def test_settled_frequency_needs_two_spans():
+    edges = ring_edges(RING, RING)
+    with pytest.raises(ValueError, match="17 needed"):
+        measure.settled_frequency(edges[1:], 8, 2e-4)
+    with pytest.raises(ValueError, match="at least 1"):
+        measure.settled_frequency(edges, 0, 2e-4)
+    for garbled in ([], [1e-9, np.nan, 3e-9], edges[::-1]):
+        with pytest.raises(ValueError):
+            measure.settled_frequency(garbled, 1, 2e-4)

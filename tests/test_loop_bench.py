@@ -82,3 +82,22 @@ def test_offset_reading_refuses_one_side_no_zero_and_no_lock():
     assert "lock" in blocks.offset_reading({**READING, "held": 0}, -2.5e-12, -2.0e-12)["reason"]
     no_skew = blocks.offset_reading(READING, -2.5e-12, None)
     assert "offset" not in no_skew and "skew" in no_skew["reason"]
+
+
+def free_run(periods, level=0.22, step=0.5e-12):
+    edges = 1e-9 + numpy.concatenate([[0], numpy.cumsum(periods)])
+    time = numpy.arange(0.8e-9, edges[-1] + 50e-12, step)
+    phase = numpy.interp(time, edges, numpy.arange(edges.size), left=-1, right=edges.size)
+    return {"data": {"time": time, f"v({deck.OUT})": level + 0.2 * numpy.sin(2 * numpy.pi * phase)}, "level": level}
+
+
+def test_free_frequency_reads_a_settled_ring():
+    frequency, moved = blocks.free_frequency(free_run(numpy.full(40, 208e-12)), "free")
+    assert frequency == pytest.approx(1 / 208e-12, rel=2e-5)
+    assert abs(moved) < 2e-5
+
+
+def test_free_frequency_refuses_a_ring_still_settling():
+    periods = numpy.concatenate([numpy.full(24, 208e-12), numpy.full(16, 208e-12 * 1.0005)])
+    with pytest.raises(deck.BenchError, match="free: the free ring has not settled"):
+        blocks.free_frequency(free_run(periods), "free")
