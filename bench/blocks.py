@@ -89,11 +89,13 @@ LOCK_LIMIT = 10e-12
 STEP_REFERENCE_HZ = 250e6
 # The preset is read over the free ring's last FREE_CYCLES cycles, and refused unless their mean period lies
 # within FREE_SETTLED of the cycles before them. The clearing's counted window stretches ring 0 with REF idle,
-# and at ff, -40 C and 300 MHz the ring then settled with a time constant of about 13 ns, so a cleared free
-# run in the loop bench goes on FREE_TAIL longer.
+# and at ff, -40 C and 300 MHz the ring then settled with a time constant of about 9 ns, so a cleared free
+# run in the loop bench goes on FREE_TAIL longer. A run from the operating point still moved 0.021 % over the
+# first two spans of its start at tt and 300 MHz, so it goes on FREE_POINT_TAIL longer.
 FREE_CYCLES = 16
 FREE_SETTLED = 2e-4
 FREE_TAIL = 22e-9
+FREE_POINT_TAIL = 2e-9
 FILTER_ZERO = "xmdll.xfilter.zero"
 # the loop's own zero of net charge must meet the charge testbench's within this
 ZERO_AGREEMENT = 1e-12
@@ -234,7 +236,7 @@ class Bench:
         raise deck.BenchError(f"{name}: the ring's period still moves by {moving * 100:.2f} % over its last eight cycles")
 
     def held(self, env, code, control, ring, references, controls, stop, step, saves, name, title, free=False, logic=False,
-             after_preroll=None, clear=False, tail=0.0):
+             after_preroll=None, clear=False, tail=0.0, point_tail=0.0):
         """A run of the top at a held VCTRL, with REF rising at the given times and the controls' (time, level) changes.
 
         The run starts from its operating point with the ring nodes and VR held, taken with the pump's gear on
@@ -253,7 +255,7 @@ class Bench:
         with the logic takes uic in the same way, without the preroll, which the logic's own release of
         the counter covers. A run given after_preroll stops that long after a preroll, since the
         preroll has already settled VR. With clear, a preroll also clears the detector (CLEAR_REFERENCES),
-        and a cleared run goes on for tail longer.
+        and a cleared run goes on for tail longer. A run from the operating point goes on for point_tail longer.
         """
         starts = [("klu gminsteps=0", 0.0, False, step), ("klu", 0.0, False, step), ("klu", PREROLL, True, step),
                   ("klu method=gear", PREROLL, True, step), ("klu method=gear", PREROLL, True, min(step, FINE_STEP))]
@@ -284,6 +286,8 @@ class Bench:
             length = min(stop, after_preroll) if offset and after_preroll else stop
             if clearing:
                 length += tail
+            elif not offset:
+                length += point_tail
             text = deck.deck(env, body, deck.transient(length + offset, largest, " ".join(saves), name, uic=uic, options=options), title)
             try:
                 self.simulate(env, text, name, deck.HELD_FAILURES + (cosim.FAILURES if logic else ()))
@@ -415,7 +419,7 @@ class Bench:
         return self.held(env, code, control, ring, reference, controls, stop, step, self.timing_saves(), name, "select window",
                          logic=logic, clear=True)
 
-    def free(self, env, point, tail=0.0):
+    def free(self, env, point, tail=0.0, point_tail=0.0):
         """The ring with REPL_EN high and the counter held in reset, the reference for the replacement runs.
 
         With REF idle and the counter running the open window passes B's static level, which moves the
@@ -428,7 +432,7 @@ class Bench:
         period = 1 / self.target
         stop = RELEASE + (CYCLES + 2 + COMMON_CYCLES + 2) * period
         data = self.held(env, code, control, ring, [], {"repl_en": [(0, 1)]}, stop, period / TIMING_STEPS, self.timing_saves(),
-                         name, "free ring, counter held", clear=True, tail=tail)
+                         name, "free ring, counter held", clear=True, tail=tail, point_tail=point_tail)
         self.idle(data, data["time"][-1], name)
         return {"data": data, "level": float(numpy.mean(data[f"v({RING_SUPPLY})"])) / 2}
 
@@ -1088,7 +1092,7 @@ def loop(env):
     # the blocks bench checks the divider's PLL-mode window, so the window run here stops after the first
     with ThreadPoolExecutor(2) as pool:
         window_job = pool.submit(bench.window, corner, point, divider=False)
-        free_job = pool.submit(bench.free, corner, point, FREE_TAIL)
+        free_job = pool.submit(bench.free, corner, point, FREE_TAIL, FREE_POINT_TAIL)
         window, free = window_job.result(), free_job.result()
 
     # the preset moved onto 16 fref as the ring ran with the counter's loads, since the held runs at
