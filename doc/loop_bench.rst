@@ -24,6 +24,15 @@ with a source-to-B delay of 45 ps (37 to 49 ps over the corners) and read the re
 reference periods then take; the ring run with REF running is left to the blocks testbench. The free ring's frequency at the held VCTRL then moves the preset onto 16·fref, because the
 held ring runs put it 0.08 % fast at tt and 300 MHz, which the pump takes tens of periods to mend.
 
+The free ring's frequency is read over the last 16 cycles of its run, and the run fails unless their
+mean period lies within 0.02 % of that of the 16 cycles before them. A free run that was cleared in the
+preroll runs 22 ns longer than the replacements need, because the clearing's counted window leaves the
+ring settling with a time constant of about 9 ns at ff and −40 °C (design note: Detector state at the
+replacement runs' start). A free run from the operating point is not cleared, and runs 2 ns longer:
+at tt and 300 MHz the mean periods of the last two spans of 16 cycles in its earlier length differed
+by 0.021 %, since the first span held the end of its start, and by 0.002 % with the 2 ns added (scratch runs of the free run alone through the bench's own
+functions on 31989fa, which no make target records).
+
 Fitted settle
 -------------
 
@@ -135,6 +144,9 @@ Ten reference periods follow. From the sixth reference edge on, REF is 10 ps lat
        reference edge
    * - ``seed_lead_ps``
      - how much later than the charge zero the first error was set (below)
+   * - ``free_ghz``, ``free_period_move_pct``
+     - the free ring's frequency over its last 16 cycles, which sets the preset, and the move of their
+       mean period from the 16 cycles before them
    * - ``cycle_error_ps_k``, ``cycle_charge_fc_k``
      - each period's error at the mux and net charge into the filter
    * - ``spur_dbc``
@@ -147,7 +159,8 @@ Ten reference periods follow. From the sixth reference edge on, REF is 10 ps lat
        tq = T0/30 (stretch row lock_spacing)
    * - ``model_step_err_pct``
      - at 250 MHz only: the largest difference, over the five edges from the step on, between the
-       schematic's e(k) − e(before) and the model's, as a share of the 10 ps step (row model_step)
+       schematic's e(k) − e(before) and the model's, as a share of the magnitude of the 10 ps step
+       (row model_step)
 
 In lock the pump's integral path settles where the net charge into the filter over a period is zero,
 so the static offset is read there. Each period's charge is C1 times the move of the filter's zero node

@@ -87,6 +87,9 @@ the seed set the ring slow by, since the seed put the first error at −2.2 ps. 
 250 MHz, against o = 0.69 ps at 300 MHz. What moves it further is not isolated. The select window's
 lift of VR (4.8 mV, reference idle) is the remaining known candidate.
 
+The free ring after the clearing
+-------------------------------
+
 At 300 MHz the clearing costs the free run its settled frequency. In the clean-clone sign-off run of
 7721b2e (``make test``) the free run at ff, −40 °C and band code 190 read the ring at 4.8177 GHz over its
 last eight cycles, against 4.8038 GHz without the clearing in the run of 21ddf1e, with the two Kv runs at
@@ -95,3 +98,63 @@ before the preroll ends, and the free run is read 7.5 ns later. The locked VCTRL
 against 0.3628 V, the periods seeded there found the ring slow, and they ran to 18.8 ps and did not hold
 lock, where they had held it before. The clearing must finish earlier in the preroll, or the free run
 must be read after VR has settled, before the loop testbench holds lock at ff and 300 MHz again.
+
+The free run was then run alone at that point (band code 190, VCTRL 0.3741 V), through the bench's own
+``Bench.held`` on f213643 and 20 ns longer than the testbench runs it. These were scratch runs, which no
+make target records. With the clearing as built, UP was high from 1.63 to 6.33 ns into the preroll.
+As the counted window closed, VR rose by 5 mV and the ring's period fell from 208.4 to 205.8 ps. The
+period then recovered with a time constant of about 9 ns (a fit of one exponential from 3 ns after the
+preroll on), while VR, IBN and VBP moved with it. The same run without the clearing, in which the
+detector stayed idle, settled within 2 ns of the preroll's end and moved by less than 0.003 % after
+that. The table gives the ring's frequency over eight cycles that end at the given time after the
+preroll.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clearing in the preroll
+     - 7.5 ns, GHz
+     - 12 ns, GHz
+     - 22 ns, GHz
+   * - as built
+     - 4.8177
+     - 4.8146
+     - 4.8104
+   * - REF pulses at 4.6 and 5.2 ns, UP held 1.56 ns
+     - 4.8158
+     - 4.8135
+     - 4.8097
+   * - as built, CP_EN low from 1.3 to 7.03 ns
+     - 4.8177
+     - 4.8147
+     - 4.8104
+   * - as built, REPL_EN low from 1.3 to 7.03 ns
+     - 4.8090
+     - 4.8085
+     - 4.8084
+   * - none
+     - 4.8081
+     - 4.8083
+     - 4.8084
+
+The first row repeats the sign-off run's 4.8177 GHz. The pump is not the cause, because with the pump
+disabled through the clearing, or with UP held a third as long, the tail was the same. The tail
+follows the counted window in MDLL mode: with REF idle, B sits high and the open window passes it,
+which moves ring 0's edge to the window's opening. Which node holds the slow part was not isolated.
+With REPL_EN low the window does not open SEL and no tail follows, but the gear's return as REPL_EN
+rises moved the ring to 5.0 GHz, and it settled within 0.01 % only about 8 ns after the preroll. That
+clearing would need a longer preroll in every cleared window, free and replacement run of both
+testbenches, so it is not used.
+
+The loop testbench now runs a cleared free ring 22 ns longer, 29.5 ns after the preroll at 300 MHz,
+and reads the preset over its last 16 cycles. The run fails unless their mean period lies within
+0.02 % of that of the 16 cycles before them. In the scratch run as built, that test passed from about
+25 ns after the preroll, and at 27 ns the reading (4.8095 GHz) lay 0.02 % above the ring without the
+clearing. Note that a comparison of short spans does not see a tail this slow: over eight cycles the
+same test passed from about 12 ns, with the ring still 0.12 % fast. A comparison can also pass at a
+turn of the recovery, as the run with the later REF pulses did over 16 cycles at 7.5 ns, 0.17 % fast.
+The run's length is therefore set from these waveforms, and the test guards it. The window and
+replacement runs keep their length, since the replacements are read against the free run over the
+same span and share its history. A free run from the operating point is not cleared, and runs 2 ns
+longer so that the test reads past its start (Loop testbench).
+
