@@ -60,7 +60,7 @@ def ring_reads(bench, env, code, control, ring, frequency):
                       "ring frequency", after_preroll=LONG_RUN)
     edges = measure.crossings(data["time"], data[f"v({OUT})"], bench.vdd / 4, "rise")
     try:
-        return {length: measure.settled_frequency(edges, length, READ_CYCLES) for length in (SHORT_RUN, LONG_RUN)}
+        return {length: measure.frequency_before(edges, length, READ_CYCLES) for length in (SHORT_RUN, LONG_RUN)}
     except ValueError as error:
         raise deck.BenchError(f"{name}: {error}") from None
 

@@ -230,6 +230,17 @@ def spur_dbc(edges, reference_edges, cycles, fout):
     return 20 * math.log10(abs(c1))
 
 
+def step_error_pct(schematic, predicted, step):
+    """Largest |schematic - predicted| over a step response, as a share of the step's magnitude, in percent."""
+    schematic = _sequence(schematic, "schematic errors", 1)
+    predicted = _sequence(predicted, "predicted errors", 1)
+    if schematic.size != predicted.size:
+        raise ValueError(f"{schematic.size} schematic and {predicted.size} predicted errors do not pair up")
+    if not (math.isfinite(step) and step != 0):
+        raise ValueError(f"a step of {step} is no step")
+    return float(np.max(np.abs(schematic - predicted)) / abs(step) * 100)
+
+
 def half_cycle_error(replaced_edges, other_edges, reference_edges, period):
     """Worst |half-cycle - period/2| outside the two half-cycles that share each replaced edge.
 
@@ -417,7 +428,7 @@ def frequency(edges, start, cycles):
     return cycles / (edges[first + cycles] - edges[first])
 
 
-def settled_frequency(edges, end, cycles):
+def frequency_before(edges, end, cycles):
     """Frequency over the last `cycles` cycles before end, and the move of the mean period from their first half to their second."""
     edges = _edges(edges, "edges", minimum=2)
     if cycles < 2 or cycles % 2:
@@ -429,6 +440,25 @@ def settled_frequency(edges, end, cycles):
     half = cycles // 2
     move = float(np.mean(periods[half:]) / np.mean(periods[:half]) - 1)
     return cycles / float(before[-1] - before[-cycles - 1]), move
+
+
+def settled_frequency(edges, cycles, limit):
+    """Frequency over the last `cycles` cycles, and the move of their mean period from the equal span before them.
+
+    A ring whose mean period moved by more than limit (a share of the earlier mean) is refused.
+    """
+    edges = _edges(edges, "edges")
+    if cycles < 1:
+        raise ValueError(f"cycles must be at least 1, not {cycles}")
+    if edges.size < 2 * cycles + 1:
+        raise ValueError(f"{edges.size} edges, {2 * cycles + 1} needed for two spans of {cycles} cycles")
+    last = (edges[-1] - edges[-cycles - 1]) / cycles
+    before = (edges[-cycles - 1] - edges[-2 * cycles - 1]) / cycles
+    move = float(last / before - 1)
+    if not abs(move) <= limit:
+        raise ValueError(f"the mean period moved {move * 100:+.3f} % from the {cycles} cycles before the last {cycles}, "
+                         f"more than {limit * 100:g} %")
+    return float(1 / last), move
 
 
 def cycle_stretch(edges):

@@ -94,25 +94,25 @@ def test_no_cases_fails():
 
 # a ring's frequency over its last cycles before a time
 
-def test_settled_frequency_known_answer():
+def test_frequency_before_known_answer():
     edges = np.arange(30) * 200e-12
-    frequency, move = measure.settled_frequency(edges, 3.0e-9, 8)
+    frequency, move = measure.frequency_before(edges, 3.0e-9, 8)
     assert frequency == pytest.approx(5e9)
     assert move == pytest.approx(0.0, abs=1e-12)
 
 
-def test_settled_frequency_reads_before_the_end():
+def test_frequency_before_reads_before_the_end():
     periods = np.r_[np.full(15, 250e-12), np.full(15, 200e-12)]
     edges = np.r_[0.0, np.cumsum(periods)]
-    assert measure.settled_frequency(edges, edges[15], 8)[0] == pytest.approx(4e9)
-    assert measure.settled_frequency(edges, edges[-1], 8)[0] == pytest.approx(5e9)
+    assert measure.frequency_before(edges, edges[15], 8)[0] == pytest.approx(4e9)
+    assert measure.frequency_before(edges, edges[-1], 8)[0] == pytest.approx(5e9)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_settled_frequency_move_has_its_sign(sign):
+def test_frequency_before_move_has_its_sign(sign):
     periods = np.r_[np.full(4, 200e-12), np.full(4, 200e-12 * (1 + sign * 5e-4))]
     edges = np.r_[0.0, np.cumsum(periods)]
-    _, move = measure.settled_frequency(edges, edges[-1], 8)
+    _, move = measure.frequency_before(edges, edges[-1], 8)
     assert move == pytest.approx(sign * 5e-4, rel=1e-6)
 
 
@@ -122,9 +122,9 @@ def test_settled_frequency_move_has_its_sign(sign):
     (np.arange(30) * 200e-12, 5e-9, 7),
     (np.r_[0.0, 2e-10, 1e-10, 3e-10], 1e-9, 2),
 ])
-def test_settled_frequency_fails_without_enough_cycles(edges, end, cycles):
+def test_frequency_before_fails_without_enough_cycles(edges, end, cycles):
     with pytest.raises(ValueError):
-        measure.settled_frequency(edges, end, cycles)
+        measure.frequency_before(edges, end, cycles)
 
 
 # the .ac table
