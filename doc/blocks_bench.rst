@@ -732,8 +732,10 @@ above, and the band pick leaves VCTRL 67 mV or more inside the window. The detec
 switches turn at gate levels that follow VCTRL (design note: Charge of the pump's steering switches).
 The model does not take the charge zero yet. At ss the model's ramp now slips 247 times, because its
 pump no longer carries the earlier sweep's 28.5 % mismatch, which had kept the error off the select
-window's short lead there (design note: Ramp slips at the slow corner with the matched pump). With the
-charge runs and the pump at three temperatures the testbench takes 13.5 to 14.8 CPU minutes.
+window's short lead there (design note: Ramp slips at the slow corner with the matched pump). In the
+clean-clone sign-off run of 23e6f7e (``make test``) the testbench took 15.0, 13.7 and 15.9 CPU minutes at
+tt, ss and ff, and 10.6 at tt in a run of its own (``signoff sim signoff/wavrix.toml blocks --corner
+tt_0v70_25c`` on 23e6f7e), against the plan's 10.
 
 The PFD, divider and mux delays are not measured yet. The ISF and ``.noise`` runs at the corner's own
 temperature, and the jitter figures they give, are described in the Jitter budget document.

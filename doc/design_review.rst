@@ -461,9 +461,10 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - A short testbench of the charge-pump loop, ``loopgain``: the filter's impedance by .ac, the pump
        in both gears and Kv at the codes nearest 4.0 and 4.8 GHz, at the corner's temperature, and the
        fault aimed at it.
-     - ``loopgain`` at every corner gives loop_bandwidth and phase_margin (Loop gain testbench), and the
-       filter fault fails phase_margin there (11.97° at tt); its CPU figures in the next clean-clone run
-       (pending: ci_cpu)
+     - ``loopgain`` at every corner gives loop_bandwidth and phase_margin (Loop gain testbench); in the
+       clean-clone sign-off run of 23e6f7e the filter fault took phase_margin to 11.97, 9.56 and 13.11°
+       at tt, ss and ff, which signoff counts once phase_margin is met at ss without it (pending: the
+       fault, phase_margin, ci_cpu)
    * - DR-47
      - The detector's clearing ended about 1 ns before the preroll, and the free ring then still ran
        0.29 % fast at ff and 300 MHz (4.8177 against 4.8038 GHz at code 190), so the preset VCTRL read
@@ -471,7 +472,9 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - high
      - Read the preset from a ring that has settled, and check that its period moves less than 0.02 %
        over the read.
-     - DR47_COVER
+     - Lock at ff at 250 and 300 MHz in the loop testbench, met in the clean-clone sign-off run of
+       23e6f7e, where the free ring's mean period moved 0.0140 and 0.0107 % over the read (Loop
+       testbench); at ff at 250 MHz no offset is printed (pending: lock_offset)
    * - DR-48
      - A lightly starved ring with VR raised toward VDD leaves a drain-steered finger about 0.165 V on
        the top code at ss, 0.665 V and 125 °C, so the top bands compress where the ring is slowest.
@@ -534,7 +537,9 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - medium
      - Caps of loop 9, blocks 10, settle 25, ccro_mc 15 and a flow fault of 6 CPU minutes, and a figure
        that does not fit its cap moves to a recorded make target.
-     - DR56_COVER
+     - The CPU figures of each clean-clone run, bench by bench against the caps: 247.6 CPU minutes and
+       45 minutes on 8 cores for 23e6f7e, with the loop, blocks, settle and the filter fault's reruns
+       over their caps (pending: ci_cpu, bench_loop, bench_blocks)
    * - DR-57
      - A strong-inversion finger with degeneration and a switch needs about 0.2 to 0.28 V, so VR must
        stay near 0.39 to 0.46 V, where the first cut's top band at ss (4.91 GHz) falls below the range.

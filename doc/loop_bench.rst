@@ -438,6 +438,8 @@ prints no model_step figure.
 Part of that o came from DN, which a DIV pulse of the counter's ``uic`` start held until the window.
 With the detector cleared in the preroll (design note: Detector state at the replacement runs' start),
 the same command on 81706d3 read β = 0.1262 and o = −10.35 ps, and the periods still did not hold lock.
+With the preset read from a settled free ring, the clean-clone sign-off run of 23e6f7e held lock there
+with the same o (design note: Detector state at the replacement runs' start).
 
 The transistor periods below are from ``make loop`` on commit 50894e4, with the earlier select window,
 detector and pump.

@@ -121,3 +121,14 @@ its ``[[fault]]`` entry expects the phase_margin row to fail. The filter's zero 
 340 MHz, above the crossover. In a copy of the tree of 45b8be4 with the patch applied and its netlists
 rebuilt, ``signoff sim signoff/wavrix.toml loopgain --corner tt_0v70_25c`` gave a margin of 11.97° and a
 bandwidth of 13.48 MHz, against 67.21° and 4.24 MHz without the patch.
+
+In the clean-clone sign-off run of 23e6f7e (``make test``) the fault's run gave 11.97, 9.56 and 13.11°
+and 13.48, 10.80 and 16.04 MHz at tt, ss and ff. Signoff counts a fault only on a row that passes
+without it, and phase_margin misses at ss, so the fault stands in ``signoff/pending`` until that row is
+met.
+
+CPU
+---
+
+In the same run the testbench took 2.2, 2.5 and 9.0 CPU minutes at tt, ss and ff, and the fault's
+reruns 2.1, 2.7 and 8.3, against the plan's 2 a run. At ff each ring run takes the −40 °C preroll.

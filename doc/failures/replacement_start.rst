@@ -158,3 +158,16 @@ replacement runs keep their length, since the replacements are read against the 
 same span and share its history. A free run from the operating point is not cleared, and runs 2 ns
 longer so that the test reads past its start (Loop testbench).
 
+With that change the loop testbench held lock at ff and 300 MHz again (``signoff sim
+signoff/wavrix.toml loop --corner ff_0v735_m40c --at fref=300e6`` on 23e6f7e, schematic). The free ring
+read 4.7991 GHz at band code 190 with its mean period moving 0.0107 % over the read, the preset came to
+0.3614 V against 0.3628 V in the locked periods, and the periods gave an offset of 0.92 ps and a spur of
+−44.66 dBc.
+
+In the clean-clone sign-off run of 23e6f7e (``make test``, schematic) both ff points held lock. At
+300 MHz the figures repeat those above. At 250 MHz the free ring's period moved 0.0140 % over the
+read, and the periods held lock with o still at −10.36 ps: their errors at the mux ran −2.2, 3.3, 4.0,
+4.3, 4.1 and 3.7 ps over periods 0 to 5, against 29 ps before, with a spur of −43.88 dBc and a
+model_step of 8.61 %. The run away from lock at 250 MHz therefore also came from the preset read off
+the free ring's tail, not from o. The charge testbench's MDLL-mode runs stopped in that run, so no
+offset is printed there.
