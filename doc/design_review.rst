@@ -538,8 +538,9 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - Caps of loop 9, blocks 10, settle 25, ccro_mc 15 and a flow fault of 6 CPU minutes, and a figure
        that does not fit its cap moves to a recorded make target.
      - The CPU figures of each clean-clone run, bench by bench against the caps: 247.6 CPU minutes and
-       45 minutes on 8 cores for 23e6f7e, with the loop, blocks, settle and the filter fault's reruns
-       over their caps (pending: ci_cpu, bench_loop, bench_blocks)
+       45 minutes on 8 cores for 23e6f7e, and 349.9 and 65 on a slower host for 7a6b098, the same
+       design, with the loop, blocks, settle and the filter fault's reruns over their caps (pending:
+       ci_cpu, bench_loop, bench_blocks)
    * - DR-57
      - A strong-inversion finger with degeneration and a switch needs about 0.2 to 0.28 V, so VR must
        stay near 0.39 to 0.46 V, where the first cut's top band at ss (4.91 GHz) falls below the range.
