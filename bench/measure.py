@@ -447,18 +447,14 @@ def settled_frequency(edges, cycles, limit):
 
     A ring whose mean period moved by more than limit (a share of the earlier mean) is refused.
     """
-    edges = _edges(edges, "edges")
+    edges = _edges(edges, "edges", minimum=2)
     if cycles < 1:
         raise ValueError(f"cycles must be at least 1, not {cycles}")
-    if edges.size < 2 * cycles + 1:
-        raise ValueError(f"{edges.size} edges, {2 * cycles + 1} needed for two spans of {cycles} cycles")
-    last = (edges[-1] - edges[-cycles - 1]) / cycles
-    before = (edges[-cycles - 1] - edges[-2 * cycles - 1]) / cycles
-    move = float(last / before - 1)
+    _, move = frequency_before(edges, edges[-1], 2 * cycles)
     if not abs(move) <= limit:
         raise ValueError(f"the mean period moved {move * 100:+.3f} % from the {cycles} cycles before the last {cycles}, "
                          f"more than {limit * 100:g} %")
-    return float(1 / last), move
+    return float(frequency(edges, edges[-cycles - 1], cycles)), move
 
 
 def cycle_stretch(edges):

@@ -88,7 +88,7 @@ the seed set the ring slow by, since the seed put the first error at −2.2 ps. 
 lift of VR (4.8 mV, reference idle) is the remaining known candidate.
 
 The free ring after the clearing
--------------------------------
+--------------------------------
 
 At 300 MHz the clearing costs the free run its settled frequency. In the clean-clone sign-off run of
 7721b2e (``make test``) the free run at ff, −40 °C and band code 190 read the ring at 4.8177 GHz over its
