@@ -100,6 +100,12 @@ FREE_SETTLED = 2e-4
 FREE_TAIL = 22e-9
 FREE_POINT_TAIL = 2e-9
 FILTER_ZERO = "xmdll.xfilter.zero"
+# At the typical corner and 250 MHz the reference periods go on with REF stopped after its last edge.
+# The reference-loss monitor flags on the fifth divider output after that edge (the falling edge's count
+# through two flops, then two outputs without a move), so LOCK falls a period before the run ends.
+STOP_PROCESS = "tt"
+STOP_PERIODS = 6
+LOCK = "lock"
 # the loop's own zero of net charge must meet the charge testbench's within this
 ZERO_AGREEMENT = 1e-12
 # Away from the model's reference the first error is set this much later than the charge zero, so that
@@ -565,12 +571,14 @@ class Bench:
                 "delay": measure.path_delay(source, [replacing]),
                 "skew": (feedback - natural) - (detector - replacing), "pulse": float(pulses.min()) if pulses.size else math.nan}
 
-    def cycles(self, env, point, window, delay, logic=False, error=0.0, capacitors=None):
+    def cycles(self, env, point, window, delay, logic=False, error=0.0, capacitors=None, stopped=False):
         """The whole loop over LOOP_PERIODS reference periods, from the first window on, VCTRL and the pump free.
 
         The first reference edge reaches B the given error ahead of the natural edge at A, and REF moves
         later by REFERENCE_STEP from edge STEP_EDGE on. The run ends a period after the last source edge, so
-        that the last period's charge is read over a whole period.
+        that the last period's charge is read over a whole period. With stopped, REF stays low after its
+        last edge for STOP_PERIODS in all, and LOCK is read there; the periods' figures are read up to the
+        run's usual end.
         """
         code, control, ring = point
         period = 1 / self.fref
@@ -579,11 +587,19 @@ class Bench:
         stop = sources[-1] + period
         saves = ([f"v({net})" for net in (OUT, NATURAL, REPLACING, CONTROL, RING_SUPPLY, FILTER_ZERO, FEEDBACK, DETECTOR_INPUT)]
                  + [f"v(ph{k})" for k in range(15)] + ["i(vdd)", f"v({PUMP_UP})", f"v({PUMP_DOWN})"])
+        if stopped:
+            saves.append(f"v({LOCK})")
         controls = {"div_en": [(RELEASE, 1)], "repl_en": [(0, 1)]}
         name = env["prefix"] + "cycles"
-        data = self.held(env, code, control, ring, sources, controls, stop, 1 / (self.target * TIMING_STEPS), saves, name,
-                         "reference cycles in lock", free=True, logic=logic)
+        data = self.held(env, code, control, ring, sources, controls, sources[-1] + (STOP_PERIODS if stopped else 1) * period,
+                         1 / (self.target * TIMING_STEPS), saves, name, "reference cycles in lock", free=True, logic=logic)
+        whole = data
+        if stopped:
+            kept = data["time"] <= stop
+            data = {vector: values[kept] for vector, values in data.items()}
         figures = cycle_figures(data, sources, self.vdd, self.fref, name, capacitors)
+        if stopped:
+            figures["stop"] = reference_stop(whole, sources[-1] + deck.EDGE / 2, period, self.vdd)
 
         # The logic's uic start is not cleared, so the detector's state before the first window is
         # reported rather than enforced.
@@ -1130,6 +1146,19 @@ def cycle_figures(data, sources, vdd, fref, name, capacitors=None):
     }
 
 
+def reference_stop(data, last, period, vdd):
+    """LOCK with REF stopped after its edge at last: high at that edge, and its first fall after it, in periods.
+
+    It has fallen when it is low from that fall to the run's end.
+    """
+    time, lock = data["time"], data[f"v({LOCK})"]
+    held = int(numpy.interp(last, time, lock) > vdd / 2)
+    falls = measure.crossings(time, lock, vdd / 2, "fall")
+    falls = falls[falls > last]
+    fell = int(held and len(falls) > 0 and bool(numpy.all(lock[time >= falls[0] + deck.EDGE] < vdd / 2)))
+    return {"held": held, "fell": fell, "periods": (falls[0] - last) / period if fell else math.nan}
+
+
 def model_step(folder, parameters, periods):
     """The model's error at each reference edge around a REFERENCE_STEP step, by edge index, in seconds."""
     step_folder = folder / "step"
@@ -1216,7 +1245,8 @@ def loop(env):
     # start; aimed at the locked run's edge, the first error was -0.9 to -11.3 ps (sign-off run of dd25c80)
     running = locked_window["frequency"] + seeded_frequency - bench.target
     aim = {**locked_window, "natural": locked_window["natural"] * locked_window["frequency"] / running}
-    cycles = bench.cycles(corner, seeded, aim, delay, True, zero - skew + lead, filter_capacitors(env))
+    stopped = stepped and os.environ.get("SIGNOFF_PROCESS") == STOP_PROCESS
+    cycles = bench.cycles(corner, seeded, aim, delay, True, zero - skew + lead, filter_capacitors(env), stopped)
 
     errors = cycles["errors"]
     figures = {f"{name}": f"{value:.4f}" if name == "fitted_slow_pole" else f"{value:.3f}" if isinstance(value, float) else f"{value}"
@@ -1284,6 +1314,12 @@ def loop(env):
             print(f"loop: {name} not measured: {error}", file=sys.stderr)
     for k, error in enumerate(errors):
         figures[f"cycle_error_ps_{k}"] = f"{error * 1e12:.3f}"
+    if stopped:
+        stop = cycles["stop"]
+        figures["reference_stop_lock_held"] = f"{stop['held']}"
+        figures["reference_stop_lock_fell"] = f"{stop['fell']}"
+        if stop["fell"]:
+            figures["reference_stop_lock_fall_periods"] = f"{stop['periods']:.3f}"
 
     # the model on this run's own measurements, the temperature ratios being one at the corner's temperature
     pulses = [r["pulse"] for r in replacements if not math.isnan(r["pulse"])]

@@ -34,6 +34,11 @@ FILTER_GEAR = "xmdll.xfilter.gear"
 RING_SUPPLY = "xmdll.vr"
 REFERENCE_SOURCE = "ref_source"
 
+# nets of the top's pins, joined by name as an integrator joins them; the band bits take band{k}
+TOP_NETS = {"vdd": "vdd", "vss": "0", **{name: name for name in ("ref_in", "iref", "cp_en", "vc_pre", "div_en", "repl_en", "div",
+                                                                 "el", "inwin", "vc_hi", "vc_lo")},
+            **{f"ph{k}": f"ph{k}" for k in range(15)}}
+
 # the array starts in its own mode from one state of the 15 nodes, since its operating point is metastable
 RING_HIGH = [1, 3, 6, 8, 11, 13, 14]
 RING_GUESS = 0.43
@@ -213,12 +218,11 @@ def top(env, code, reference, controls, logic=False):
     IP's eight band bits take the logic's top eight.
     """
     vdd = env["vdd"]
-    ports = " ".join(f"ph{k}" for k in range(15))
     band = " ".join(f"band{bit}" for bit in reversed(range(BAND_BITS)))
     lines = [
         "vdd vdd 0 {vdd}",
         "iref vdd iref 10u",
-        f"xmdll vdd 0 ref_in iref {ports} {band} cp_en vc_pre div_en repl_en el inwin vc_hi vc_lo mdll",
+        instance((ROOT / "spice" / "mdll.spice").read_text(), "mdll", "xmdll", TOP_NETS),
         f"vref {REFERENCE_SOURCE} 0 {reference}",
         f"xdrive1 {REFERENCE_SOURCE} ref_mid vdd 0 refdriver",
         "xdrive2 ref_mid ref_in vdd 0 refdriver",
@@ -229,7 +233,7 @@ def top(env, code, reference, controls, logic=False):
         lines += [f".include {ROOT / 'bench' / 'cosim_ctrl.spice'}",
                   f"vreset reset_source 0 {vdd:.4f}",
                   "rreset reset_source reset_n 1k",
-                  f"xctrl vdd 0 ref_in {FEEDBACK} reset_n el inwin vc_hi vc_lo {band} {fine} cp_en vc_pre div_en repl_en lock wavrix_ctrl"]
+                  f"xctrl vdd 0 ref_in div reset_n el inwin vc_hi vc_lo {band} {fine} cp_en vc_pre div_en repl_en lock wavrix_ctrl"]
 
         # Hold the band and the pump's pins at the preset until the logic's first outputs arrive, because
         # they stand at zero until then and the fingers switched off for 90 ps let VR sag. Hold DIV_EN low
