@@ -1,5 +1,5 @@
 .subckt mdll VDD VSS REF_IN IREF PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 PH9 PH10 PH11 PH12 PH13 PH14
-+ BAND7 BAND6 BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CP_EN VC_PRE DIV_EN REPL_EN EL INWIN VC_HI VC_LO
++ BAND7 BAND6 BAND5 BAND4 BAND3 BAND2 BAND1 BAND0 CP_EN VC_PRE DIV_EN REPL_EN DIV EL INWIN VC_HI VC_LO
 
 * reference in, and its rail that follows VR
 xreference REF_IN REF VDD VSS refbuf

@@ -173,12 +173,22 @@ def test_preset_band_reaches_verilator(tmp_path, monkeypatch):
     assert not any(word.startswith("-DPRESET_BAND") for word in commands[1])
 
 
-def test_loop_deck_connects_div_to_the_divider():
+def test_loop_deck_joins_the_logic_to_the_top_by_pins():
     sys.path.insert(0, str(ROOT / "bench"))
     import deck
     text = deck.top({"vdd": VDD}, 100, "0", {}, logic=True)
-    line = next(line for line in text.splitlines() if line.startswith("xctrl "))
-    ports = deck.subcircuit_ports((ROOT / "bench" / "cosim_ctrl.spice").read_text(), "wavrix_ctrl")
-    nets = dict(zip(ports, line.split()[1:-1]))
-    assert len(line.split()) - 2 == len(ports)
-    assert nets["REF"] == "ref_in" and nets["DIV"] == deck.FEEDBACK
+    lines = text.splitlines()
+    logic_line = next(line for line in lines if line.startswith("xctrl "))
+    top_line = next(line for line in lines if line.startswith("xmdll "))
+    logic_ports = deck.subcircuit_ports((ROOT / "bench" / "cosim_ctrl.spice").read_text(), "wavrix_ctrl")
+    top_ports = deck.subcircuit_ports((ROOT / "spice" / "mdll.spice").read_text(), "mdll")
+    logic = dict(zip(logic_ports, logic_line.split()[1:-1]))
+    top = dict(zip(top_ports, top_line.split()[1:-1]))
+    assert len(logic_line.split()) - 2 == len(logic_ports) and len(top_line.split()) - 2 == len(top_ports)
+    assert logic["REF"] == top["REF_IN"]
+    for pin in ("DIV", "EL", "INWIN", "VC_HI", "VC_LO", "CP_EN", "VC_PRE", "DIV_EN", "REPL_EN"):
+        assert logic[pin] == top[pin], pin
+    for bit in range(8):
+        assert logic[f"BAND{bit + 2}"] == top[f"BAND{bit}"]
+    assert not any("." in net for net in logic.values())
+    assert deck.FEEDBACK == top["DIV"]
