@@ -135,9 +135,10 @@ event in the past, a full input queue, a step too small).
 Use in the loop decks
 ---------------------
 
-The logic replaces the bench's sources for the band, CP_EN, VC_PRE, DIV_EN and REPL_EN. ``REF`` goes on
-the reference at the IP's input (``REF_IN``), ``DIV`` on the divider's output inside the top
-(``xmdll.div``, reached by its flattened name), ``RESET_N`` on a bench source through 1 kΩ, and
+The logic replaces the bench's sources for the band, CP_EN, VC_PRE, DIV_EN and REPL_EN. The deck joins
+the logic to the top by their pins alone: the top's instance is written from the ``mdll`` subcircuit's
+port list, each pin on the net of its own name, and ``REF`` goes on the reference at the IP's input
+(``REF_IN``), ``DIV`` on the top's ``DIV`` pin, ``RESET_N`` on a bench source through 1 kΩ, and
 ``EL``, ``INWIN``, ``VC_HI`` and ``VC_LO`` on the nets of the same names. The ``mdll`` subcircuit takes
 eight band bits, so the deck connects the logic's ``BAND9`` to ``BAND2`` to them, and ``BAND1`` and
 ``BAND0``, the finest sixteenths, end on their wires.

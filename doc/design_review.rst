@@ -7,7 +7,8 @@ the first transistor loop, which lost lock at the typical corner, added DR-12 to
 control logic against the model added DR-26, a review of the loop at the corners, which held lock
 at only part of its corners and references, added DR-27 to DR-37, and a review after the corner repairs
 added DR-38 to DR-44, and a review after the flow and the jitter budget, with two readings of the changed
-plan, added DR-45 to DR-57. Each fault below is stated with its failing case, its severity and its fix, and the last column names the test or
+plan, added DR-45 to DR-57. Faults found later in the project's own testbenches and documents are P-1
+onward. Each fault below is stated with its failing case, its severity and its fix, and the last column names the test or
 run that covers it. Where that test belongs to a later step, the step is named and the item stands in
 ``signoff/pending``.
 
@@ -548,3 +549,9 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - Measure one finger unit with its switch at ss, 0.665 V and 125 °C first, set VR's ceiling from
        it, and choose the ring's flavour to reach about 5.0 GHz there.
      - not yet built; belongs to the core's work (pending: review_core_resize)
+   * - P-1
+     - ``mdll`` had no DIV pin, so logic joined by pins left the reference-loss monitor unclocked and
+       LOCK high with REF stopped.
+     - medium
+     - DIV is a pin of ``mdll``.
+     - ``loop`` at tt, 250 MHz (row reference_loss)

@@ -2,9 +2,9 @@ Loop testbench
 ==============
 
 The ``loop`` testbench is the blocks testbench's script run with ``--loop`` (``bench/blocks.py``). It
-judges the rows lock, lock_offset, ref_spur, power and model_step, and the stretch rows lock_spacing and
-lock_5g0. Signoff runs it once for each corner and reference that a row asks for: 250 and 300 MHz at
-every corner, and 312.5 MHz at tt. Benches share no results, so each run measures again, at the
+judges the rows lock, lock_offset, ref_spur, power and model_step, the stretch rows lock_spacing and
+lock_5g0, and the project's own row reference_loss. Signoff runs it once for each corner and reference
+that a row asks for: 250 and 300 MHz at every corner, and 312.5 MHz at tt. Benches share no results, so each run measures again, at the
 corner's own temperature, the blocks that it needs. Every figure is from the schematic (xschem leaf cells
 and the SPICE levels above them, with estimated wire loads), except where a figure is named as the
 model's.
@@ -88,8 +88,8 @@ Reference cycles in transistors
 -------------------------------
 
 The second part is the whole top in transistors, with ``wavrix_ctrl`` in ``d_cosim`` started in LOCKED
-on the band code (control logic in the loop decks). No operating point of the top with the logic
-converges, so the run starts with uic from the bias's operating point, with the ring nodes and the
+on the band code and joined to the top by their pins alone (the d_cosim document, Use in the loop
+decks). No operating point of the top with the logic converges, so the run starts with uic from the bias's operating point, with the ring nodes and the
 filter held at the preset, as the settle testbench does. The logic's outputs are low until its first
 step, so the bench holds the band, CP_EN, VC_PRE and REPL_EN at the preset through 1 kΩ switches for the
 first 150 ps, and holds DIV_EN low against the logic until 6 ns, so that the ring and VR settle before
@@ -179,6 +179,37 @@ e(before) is the mean of the two errors before the step. The model's response co
 step testbench (the model document, Reference step) on a parameter file written in the run's folder
 from the run's own measurements, with the temperature ratios at one because the run measures at one
 temperature only.
+
+Reference stop
+--------------
+
+At the typical corner and 250 MHz the reference periods go on with REF held low after its last edge, six
+periods from that edge in all, and LOCK is read there. The logic's reference-loss monitor is clocked by
+the top's DIV pin, and it flags a missing reference on the fifth divider output after that edge: the
+count of falling REF edges moves half a period after the edge, takes two outputs to cross the
+synchroniser, and two outputs without a move make the flag, which lowers LOCK at once. The periods'
+figures are read up to the run's usual end, a period after the last source edge, so the stop moves none
+of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - read from
+   * - ``reference_stop_lock_held``
+     - LOCK high at the last reference edge, at the source's midpoint
+   * - ``reference_stop_lock_fell``
+     - ``reference_stop_lock_held``, and LOCK falling after that edge and low from then to the run's
+       end (the project's own row reference_loss)
+   * - ``reference_stop_lock_fall_periods``
+     - the time from the last reference edge to LOCK's fall, in reference periods
+
+In ``signoff sim signoff/wavrix.toml loop --corner tt_0v70_25c --at fref=250e6`` on a6a3820 (schematic,
+with the logic in RTL) LOCK fell 5.203 periods after the last edge, 3.2 ns before the run's end, and
+the run's other thirteen figures that the results list (``doc/results.rst``) equalled those of the
+clean-clone sign-off run of 7a6b098. The divider's outputs came 4.16 ns apart in the stop. The five
+periods that the stop adds hold 27 % of the run's time points, about 124 of its 463 CPU seconds; the
+other corners and references are not stopped.
 
 Time steps
 ----------

@@ -101,3 +101,33 @@ def test_free_frequency_refuses_a_ring_still_settling():
     periods = numpy.concatenate([numpy.full(24, 208e-12), numpy.full(16, 208e-12 * 1.0005)])
     with pytest.raises(deck.BenchError, match="free: the free ring has not settled"):
         blocks.free_frequency(free_run(periods), "free")
+
+
+def lock_wave(changes, stop=30e-9, vdd=0.7):
+    """LOCK at 1 ps samples, starting high and stepping to each (time, level) of changes."""
+    time = numpy.arange(0.0, stop, 1e-12)
+    lock = numpy.full(time.size, vdd)
+    for when, level in changes:
+        lock[time >= when] = level * vdd
+    return {"time": time, f"v({blocks.LOCK})": lock}
+
+
+def test_reference_stop_reads_the_fall_in_periods():
+    stop = blocks.reference_stop(lock_wave([(25e-9, 0)]), 5e-9, 4e-9, 0.7)
+    assert stop["held"] == 1 and stop["fell"] == 1
+    assert stop["periods"] == pytest.approx(5.0, abs=1e-3)
+
+
+def test_reference_stop_without_a_fall():
+    stop = blocks.reference_stop(lock_wave([]), 5e-9, 4e-9, 0.7)
+    assert stop["held"] == 1 and stop["fell"] == 0
+
+
+def test_reference_stop_refuses_lock_rising_again():
+    stop = blocks.reference_stop(lock_wave([(20e-9, 0), (24e-9, 1)]), 5e-9, 4e-9, 0.7)
+    assert stop["fell"] == 0
+
+
+def test_reference_stop_refuses_lock_low_before_the_stop():
+    stop = blocks.reference_stop(lock_wave([(3e-9, 0)]), 5e-9, 4e-9, 0.7)
+    assert stop["held"] == 0 and stop["fell"] == 0

@@ -90,8 +90,10 @@ the filter's impedance by .ac, the pump's current and Kv at the codes nearest 4.
 corner's temperature (`doc/loopgain.rst`). The loop testbench, the same script, measures
 those blocks again at the corner's own temperature, settles the loop on a ring and counter fitted to them
 with every other block in transistors, and then runs ten reference periods of the whole top in
-transistors, with the logic in `d_cosim`, through a 10 ps reference step that it compares with the model
-(`doc/loop_bench.rst`). The same loop on behavioural blocks (`make behavioural`) locks in 15 periods.
+transistors, with the logic in `d_cosim` joined to the top by their pins, through a 10 ps reference step
+that it compares with the model (`doc/loop_bench.rst`). At the typical corner and 250 MHz those periods go
+on with the reference stopped, where LOCK must fall (the project's own row reference_loss). The same
+loop on behavioural blocks (`make behavioural`) locks in 15 periods.
 
 The transistor figures are from the schematic (xschem leaf cells and hand-written SPICE above them,
 with estimated wire loads), not from an extracted layout, since nothing analog is drawn. The model's
