@@ -90,9 +90,13 @@ LOOP = [
     ("power_mw", "supply power before the step", "mW"),
     ("spacing_err_tq", "worst adjacent-phase spacing error in lock", "tq"),
     ("model_step_err_pct", "largest error of the model's 10 ps step response", "%"),
+    ("reference_stop_lock_fell", "LOCK fell with REF stopped and stayed low (1 = yes)", ""),
+    ("reference_stop_lock_fall_periods", "LOCK's fall after the last reference edge", "periods"),
     ("cpu_minutes", "CPU time of the testbench", "min"),
 ]
 STEP_REFERENCE = 250e6
+# the loop testbench stops the reference at the typical corner and 250 MHz only
+STOPPED = {"reference_stop_lock_fell", "reference_stop_lock_fall_periods"}
 LOOPGAIN = [
     ("loop_bw_mhz", "PLL-mode closed-loop bandwidth, most over both range ends, the window and the R and C spread (model)", "MHz"),
     ("loop_bw_low_mhz", "PLL-mode closed-loop bandwidth, least over the same (model)", "MHz"),
@@ -224,6 +228,8 @@ def table(run, specs):
         loop = printed(find(spec, "loop", corner, fref) / "command.log")
         for name, text, unit in LOOP:
             if name == "model_step_err_pct" and fref != STEP_REFERENCE:
+                continue
+            if name in STOPPED and (corner, fref) != (CORNERS[0], STEP_REFERENCE):
                 continue
             value = loop.get(name, NOT_PRINTED)
             rows.append(row(specs, text, value, unit, "loop", name, corner, fref, f"loop, {corner}, {fref / 1e6:g} MHz"))
