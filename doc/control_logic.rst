@@ -245,7 +245,8 @@ REPL_EN, so SEL is never cut during a replacement. Disabling the loop keeps the 
      - about three time constants of the slowest PLL-mode crossover (1.8 MHz) at 250 MHz
    * - M, loss
      - 32
-     - longer than the 10 to 25 period tail of the MDLL mode
+     - about half the MDLL mode's slowest time constant at ss and 4.8 GHz (Drift tracking), so there a
+       slow transient that the loop corrects can still reach it
    * - R, loss in a row
      - 3
      - the shortest run without INWIN of a disturbance that slips (below)
@@ -343,13 +344,15 @@ control register interval, each on a falling edge, and no request is counted unt
 the last. A request that would pass code 0 or 1023 is refused and sets the band end bit, which clears with
 the next step taken. A band end is not a failure while the loop is locked.
 
-The interval saturates at 62 periods, three times the model's slowest MDLL-mode time constant. That
-constant is 20.5 periods, from the pole of 0.952 at ss and 300 MHz printed by
-``python3 model/loop.py tests/cases/model_ss_0v665_125c.svh --fref 300e6``, and it is 7.4 to 19.3
-periods at the other corners at 250 and 300 MHz. Each fine step has then nearly settled before the next,
-so the sixteen cannot pile up to a slip. In the testbench's interval floor case (tt, 250 MHz, model) the
-error stayed between −0.40 and 7.76 ps over a band step at 62 periods (Results). A write below 62, 0 and 1
-included, is stored as 62. The reset value is 64.
+The interval saturates at 62 periods. At ss and 4.8 GHz, where Kv is least and R and C are at 1.2, the
+model's slowest MDLL-mode time constant is 59.8 periods, from the pole of 0.9834 printed by
+``python3 model/loop.py tests/cases/model_ss_0v665_125c_upper_end.svh`` on ecaa319, which takes Kv at the code
+nearest 4.8 GHz at 125 °C and the corner's R and C from the loop gain testbench (Loop gain testbench,
+Results). There the floor is about one time constant: a fine step's slow tail has fallen only to about a
+third when the next comes, so the tails of the sixteen overlap, and no case runs the floor at that
+corner. In the testbench's interval floor case (tt, 250 MHz, model) the error stayed between −0.40 and
+7.76 ps over a band step at 62 periods (Results). A write below 62, 0 and 1 included, is stored as 62.
+The reset value is 64.
 
 The loss count ignores the 16 periods after each fine step (``blank`` of ``wavrix_window_count``), which
 cover the synchroniser's two periods and the step's peak error, and it runs between steps. A loss in the

@@ -312,8 +312,7 @@ run that covers it. Where that test belongs to a later step, the step is named a
    * - DR-31
      - A tracking interval of 0 or 1 in the register steps a whole band in 16 periods with no blanking.
      - medium
-     - The interval saturates at 62 periods, three times the model's slowest MDLL-mode time constant
-       (20.5 periods at ss and 300 MHz), and the reset value is 64.
+     - The interval saturates at 62 periods, and the reset value is 64.
      - the logic testbench's interval floor case, which writes 0 and 1, reads back 62 and ramps the die
        through a band step of sixteen fine steps 62 periods apart with no loss and no slip, and its check
        that fine steps are at least 62 periods apart in every case
@@ -555,3 +554,9 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - medium
      - DIV is a pin of ``mdll``.
      - ``loop`` at tt, 250 MHz (row reference_loss)
+   * - P-2
+     - Documents took the slowest MDLL-mode time constant as 20.5 periods (Kv at 25 °C, nominal R and C)
+       and gave lock_offset met without mismatch.
+     - low
+     - Restated at ss, 4.8 GHz (Control logic); lock_offset unmet under mismatch.
+     - ``model/loop.py``; pending lock_offset

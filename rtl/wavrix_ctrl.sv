@@ -19,8 +19,8 @@ module wavrix_ctrl (
 );
 
   // INWIN must hold for 64 periods, about three time constants of the slowest PLL-mode
-  // crossover (1.8 MHz) at 250 MHz. Loss takes 32 periods without it, longer than the 10 to 25
-  // period tail of the MDLL mode, so a transient that the loop corrects is not a loss.
+  // crossover (1.8 MHz) at 250 MHz. Loss takes 32 periods without it, shorter than the MDLL mode's
+  // slowest tail at ss and 4.8 GHz (Control logic, the count table).
   localparam int HELD_PERIODS    = 64;
   localparam int MISSING_PERIODS = 32;
 

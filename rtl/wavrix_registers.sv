@@ -53,7 +53,7 @@ module wavrix_registers #(
           drift_enable  <= register_write_data[1];
           manual_enable <= register_write_data[2];
           pll_only      <= register_write_data[3];
-          // three MDLL-mode time constants at least, so the fine steps cannot pile up to a slip
+          // shorter intervals stored as the floor (Control logic, Drift tracking)
           step_periods  <= (register_write_data[15:8] < STEP_PERIODS_LEAST) ? STEP_PERIODS_LEAST
                                                                             : register_write_data[15:8];
         end
