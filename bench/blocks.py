@@ -22,7 +22,7 @@ import noise  # noqa: E402
 import step as model_steps  # noqa: E402
 import verilate  # noqa: E402
 import window_detector  # noqa: E402
-from deck import CONTROL, CYCLES, FEEDBACK, NATURAL, OUT, REFERENCE_SOURCE, REPLACING, RING_SUPPLY, SELECT, SELECT_BAR  # noqa: E402
+from deck import CONTROL, CYCLES, FEEDBACK, LOCK, NATURAL, OUT, REFERENCE_SOURCE, REPLACING, RING_SUPPLY, SELECT, SELECT_BAR  # noqa: E402
 
 TEMPERATURES = (-40, 25, 125)
 TYPICAL = 25
@@ -105,7 +105,6 @@ FILTER_ZERO = "xmdll.xfilter.zero"
 # through two flops, then two outputs without a move), so LOCK falls a period before the run ends.
 STOP_PROCESS = "tt"
 STOP_PERIODS = 6
-LOCK = "lock"
 # the loop's own zero of net charge must meet the charge testbench's within this
 ZERO_AGREEMENT = 1e-12
 # Away from the model's reference the first error is set this much later than the charge zero, so that
@@ -593,13 +592,10 @@ class Bench:
         name = env["prefix"] + "cycles"
         data = self.held(env, code, control, ring, sources, controls, sources[-1] + (STOP_PERIODS if stopped else 1) * period,
                          1 / (self.target * TIMING_STEPS), saves, name, "reference cycles in lock", free=True, logic=logic)
-        whole = data
+        read = {vector: values[data["time"] <= stop] for vector, values in data.items()} if stopped else data
+        figures = cycle_figures(read, sources, self.vdd, self.fref, name, capacitors)
         if stopped:
-            kept = data["time"] <= stop
-            data = {vector: values[kept] for vector, values in data.items()}
-        figures = cycle_figures(data, sources, self.vdd, self.fref, name, capacitors)
-        if stopped:
-            figures["stop"] = reference_stop(whole, sources[-1] + deck.EDGE / 2, period, self.vdd)
+            figures["stop"] = reference_stop(data, sources[-1] + deck.EDGE / 2, period, self.vdd)
 
         # The logic's uic start is not cleared, so the detector's state before the first window is
         # reported rather than enforced.

@@ -26,6 +26,7 @@ NATURAL = "xmdll.n4"
 REPLACING = "xmdll.xosc.b"
 REFERENCE = "xmdll.refr"
 FEEDBACK = "div"
+LOCK = "lock"
 SELECT = "xmdll.sel"
 SELECT_BAR = "xmdll.selb"
 CONTROL = "xmdll.vctrl"
@@ -233,7 +234,7 @@ def top(env, code, reference, controls, logic=False):
         lines += [f".include {ROOT / 'bench' / 'cosim_ctrl.spice'}",
                   f"vreset reset_source 0 {vdd:.4f}",
                   "rreset reset_source reset_n 1k",
-                  f"xctrl vdd 0 ref_in {FEEDBACK} reset_n el inwin vc_hi vc_lo {band} {fine} cp_en vc_pre div_en repl_en lock wavrix_ctrl"]
+                  f"xctrl vdd 0 ref_in {FEEDBACK} reset_n el inwin vc_hi vc_lo {band} {fine} cp_en vc_pre div_en repl_en {LOCK} wavrix_ctrl"]
 
         # Hold the band and the pump's pins at the preset until the logic's first outputs arrive, because
         # they stand at zero until then and the fingers switched off for 90 ps let VR sag. Hold DIV_EN low
