@@ -131,6 +131,11 @@ OFFSET_NOTE = ("The lock_offset figures are from runs without mismatch; with the
                "threshold mismatch the row is not met, since a 30-seed run of the charge pump alone gave 34 ps sigma of "
                "static offset (pending: lock_offset).")
 
+# the loop testbench reads the spur inside the ring, where the tap buffer's share is not seen
+SPUR_NOTE = ("The ref_spur figures are read at the mux output's falling edges inside ring 0, before its tap buffer, and "
+             "not at the phase outputs PH0 to PH14; at the phase outputs the spur fails the limit at the typical corner "
+             "and 300 MHz, since the tap buffer delays the replaced edge more than the others (pending: ref_spur).")
+
 
 def printed(path):
     if not path.exists():
@@ -360,7 +365,7 @@ def main():
             "(and the project's own rows, last) with its figure at each corner and reference, and in brackets the "
             "figure against the row's limit. The second column says what the figure comes from: the schematic, the "
             "real-number model on that corner's blocks testbench, RTL simulation or the routed logic. A stretch row "
-            f"gates nothing. {OFFSET_NOTE} Every figure of the run is in `doc/results.rst`.")
+            f"gates nothing. {OFFSET_NOTE} {SPUR_NOTE} Every figure of the run is in `doc/results.rst`.")
     readme = replace_between(arguments.readme, BEGIN, END, f"{note}\n\n{markdown(rows)}")
     sheet_note = note.replace("`", "``").replace("``doc/results.rst``", "Results (all figures)")
     sheet = replace_between(arguments.datasheet, SHEET_BEGIN, SHEET_END, f"{sheet_note}\n\n{list_table(rows)}")
@@ -369,7 +374,7 @@ def main():
                  "testbench's measurements at that corner, the logic rows, which are RTL simulation, and the rows marked "
                  "(routed logic), which are the flow's. The limit is "
                  "that of each row of the specification, or of the project's own rows (own row), that reads the figure "
-                 f"at that corner and reference, and the mark compares the figure with it. {OFFSET_NOTE}")
+                 f"at that corner and reference, and the mark compares the figure with it. {OFFSET_NOTE} {SPUR_NOTE}")
     full = f"Results (all figures)\n=====================\n\n{full_note}\n\n{list_table(figures)}\n"
 
     arguments.readme.write_text(readme)

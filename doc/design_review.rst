@@ -560,3 +560,9 @@ run that covers it. Where that test belongs to a later step, the step is named a
      - low
      - Restated at ss, 4.8 GHz (Control logic); lock_offset unmet under mismatch.
      - ``model/loop.py``; pending lock_offset
+   * - P-3
+     - Results gave ref_spur met at tt, 300 MHz, read at the mux inside the ring; at the phase outputs
+       it fails.
+     - medium
+     - Results' note and pending row name where it is read and the failing case.
+     - pending ref_spur

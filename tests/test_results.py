@@ -111,6 +111,8 @@ def test_whole_table_names_the_commit(tmp_path, monkeypatch):
     assert f"     - {results.NOT_PRINTED}\n     - ps\n     - at most 3\n     - not measured\n     - loop, ss_0v665_125c, 300 MHz" in text
     for generated in (path, tmp_path / "datasheet.rst"):
         assert "stale table" not in generated.read_text() and generated.read_text().endswith("after\n")
+    for generated in (path, tmp_path / "datasheet.rst", tmp_path / "results.rst"):
+        assert results.SPUR_NOTE in generated.read_text()
 
 
 def test_specification_rows_at_each_corner(tmp_path, monkeypatch):
